@@ -1,0 +1,296 @@
+* Three-stage current-starved ring with band and gain banks
+.subckt ring vdd vss vc vpivot ivco band3 band2 band1 band0 gain3 gain2 gain1 gain0 p1 p2 p3 n1 n2 n3
+
+* Bias mirrors
+Nivco ivco ivco vdd vdd pmos_lvt l=40n nfin=14 $ 14 fins: 3.6 uA a fin keeps ivco near 0.32 V for the bias sink
+Ndnf dn ivco vdd vdd pmos_lvt l=40n nfin=1 $ 1 fin: 3.6 uA of Ivco, a sixth of the ring reference
+Rfeed vdd dn {24k*rscale} $ about 18 uA, the rest of the reference
+Ndn dn dn vss vss nmos_lvt l=40n nfin=24 $ 24 fins: dn sits near the follower sources at vpivot
+Nsink vbot dn vss vss nmos_lvt l=40n nfin=2280 $ 95 x Ndn, about 2.2 mA: weak inversion keeps it a current source down to vbot = 0.25 V at ss
+Nbnf bn ivco vdd vdd pmos_lvt l=40n nfin=2 $ 2/14 of Ivco, about 7 uA for the tail bias
+Nbn bn bn vss vss nmos_lvt l=40n nfin=28 $ 28 fins: 0.25 uA a tail fin
+Cdec vbot vss {1p*cscale} $ about 60 mV of vbot ripple an edge, pole with the ring above 2 GHz
+Cw_dn dn vss {0.15f*cscale*wscale}
+Cw_bn bn vss {0.15f*cscale*wscale}
+Cw_vbot vbot vss {0.15f*cscale*wscale}
+
+* Gain bank, fixed half of the range
+Nfixvc vdd vc fixsrc vss nmos_lvt l=20n nfin=64 $ 8 x 8 fins: weight 8, weak inversion so the source tracks vc down to vlo
+Nfixtail fixsrc bn vss vss nmos_lvt l=40n nfin=8 $ weight 8 of the tail
+Rfix fixsrc dn {1.52meg*rscale/8} $ sets the gain: 1.52meg a weight gives Kvco/f = 0.27 /V at code 8
+Cw_fixsrc fixsrc vss {0.15f*cscale*wscale}
+
+* Gain bank, binary units
+xgain3 vdd vss vc vpivot dn bn gain3 ring_gain weight=8
+xgain2 vdd vss vc vpivot dn bn gain2 ring_gain weight=4
+xgain1 vdd vss vc vpivot dn bn gain1 ring_gain weight=2
+xgain0 vdd vss vc vpivot dn bn gain0 ring_gain weight=1
+
+* Ring core, nodes swing from vbot to vdd
+Nnp1 rp2 rp1 vbot vss nmos_lvt l=20n nfin=192 $ 192 fins: strong enough that vbot sits near 0.28 V, headroom for Nsink
+Npp1 rp2 rp1 vdd vdd pmos_lvt l=20n nfin=192 $ 192 fins, as the NMOS
+Nnp2 rp3 rp2 vbot vss nmos_lvt l=20n nfin=192 $ 192 fins: strong enough that vbot sits near 0.28 V, headroom for Nsink
+Npp2 rp3 rp2 vdd vdd pmos_lvt l=20n nfin=192 $ 192 fins, as the NMOS
+Nnp3 rp1 rp3 vbot vss nmos_lvt l=20n nfin=192 $ 192 fins: strong enough that vbot sits near 0.28 V, headroom for Nsink
+Npp3 rp1 rp3 vdd vdd pmos_lvt l=20n nfin=192 $ 192 fins, as the NMOS
+Nnn1 rn2 rn1 vbot vss nmos_lvt l=20n nfin=192 $ 192 fins: strong enough that vbot sits near 0.28 V, headroom for Nsink
+Npn1 rn2 rn1 vdd vdd pmos_lvt l=20n nfin=192 $ 192 fins, as the NMOS
+Nnn2 rn3 rn2 vbot vss nmos_lvt l=20n nfin=192 $ 192 fins: strong enough that vbot sits near 0.28 V, headroom for Nsink
+Npn2 rn3 rn2 vdd vdd pmos_lvt l=20n nfin=192 $ 192 fins, as the NMOS
+Nnn3 rn1 rn3 vbot vss nmos_lvt l=20n nfin=192 $ 192 fins: strong enough that vbot sits near 0.28 V, headroom for Nsink
+Npn3 rn1 rn3 vdd vdd pmos_lvt l=20n nfin=192 $ 192 fins, as the NMOS
+
+* Cross-coupled keepers
+Nknrn1 rn1 rp1 vbot vss nmos_lvt l=20n nfin=64 $ 64 fins, a third of the stage: keeps p and n apart without stalling the ring
+Nkprn1 rn1 rp1 vdd vdd pmos_lvt l=20n nfin=64 $ 64 fins, as the NMOS
+Nknrp1 rp1 rn1 vbot vss nmos_lvt l=20n nfin=64 $ 64 fins, a third of the stage: keeps p and n apart without stalling the ring
+Nkprp1 rp1 rn1 vdd vdd pmos_lvt l=20n nfin=64 $ 64 fins, as the NMOS
+Nknrn2 rn2 rp2 vbot vss nmos_lvt l=20n nfin=64 $ 64 fins, a third of the stage: keeps p and n apart without stalling the ring
+Nkprn2 rn2 rp2 vdd vdd pmos_lvt l=20n nfin=64 $ 64 fins, as the NMOS
+Nknrp2 rp2 rn2 vbot vss nmos_lvt l=20n nfin=64 $ 64 fins, a third of the stage: keeps p and n apart without stalling the ring
+Nkprp2 rp2 rn2 vdd vdd pmos_lvt l=20n nfin=64 $ 64 fins, as the NMOS
+Nknrn3 rn3 rp3 vbot vss nmos_lvt l=20n nfin=64 $ 64 fins, a third of the stage: keeps p and n apart without stalling the ring
+Nkprn3 rn3 rp3 vdd vdd pmos_lvt l=20n nfin=64 $ 64 fins, as the NMOS
+Nknrp3 rp3 rn3 vbot vss nmos_lvt l=20n nfin=64 $ 64 fins, a third of the stage: keeps p and n apart without stalling the ring
+Nkprp3 rp3 rn3 vdd vdd pmos_lvt l=20n nfin=64 $ 64 fins, as the NMOS
+
+* Fixed load, sets the top band
+Cfixp1 rp1 vss {73.4f*cscale}
+Cfixn1 rn1 vss {73.4f*cscale}
+Cfixp2 rp2 vss {73.4f*cscale}
+Cfixn2 rn2 vss {73.4f*cscale}
+Cfixp3 rp3 vss {73.4f*cscale}
+Cfixn3 rn3 vss {73.4f*cscale}
+Cw_rp1 rp1 vss {0.15f*cscale*wscale}
+Cw_rp2 rp2 vss {0.15f*cscale*wscale}
+Cw_rp3 rp3 vss {0.15f*cscale*wscale}
+Cw_rn1 rn1 vss {0.15f*cscale*wscale}
+Cw_rn2 rn2 vss {0.15f*cscale*wscale}
+Cw_rn3 rn3 vss {0.15f*cscale*wscale}
+
+* Output buffers, restore full swing from the vbot-to-vdd ring nodes
+Nbufnp1 p1 rn1 vss vss nmos_lvt l=20n nfin=4 $ 4 fins: 10 ps edges into a TSPC clock and 1 fF of wire
+Nbufpp1 p1 rn1 vdd vdd pmos_lvt l=20n nfin=16 $ 16 fins, 4 x the NMOS: puts the threshold near the middle of the vbot-to-vdd swing
+Nbufnn1 n1 rp1 vss vss nmos_lvt l=20n nfin=4 $ 4 fins: 10 ps edges into a TSPC clock and 1 fF of wire
+Nbufpn1 n1 rp1 vdd vdd pmos_lvt l=20n nfin=16 $ 16 fins, 4 x the NMOS: puts the threshold near the middle of the vbot-to-vdd swing
+Nbufnp2 p2 rn2 vss vss nmos_lvt l=20n nfin=4 $ 4 fins: 10 ps edges into a TSPC clock and 1 fF of wire
+Nbufpp2 p2 rn2 vdd vdd pmos_lvt l=20n nfin=16 $ 16 fins, 4 x the NMOS: puts the threshold near the middle of the vbot-to-vdd swing
+Nbufnn2 n2 rp2 vss vss nmos_lvt l=20n nfin=4 $ 4 fins: 10 ps edges into a TSPC clock and 1 fF of wire
+Nbufpn2 n2 rp2 vdd vdd pmos_lvt l=20n nfin=16 $ 16 fins, 4 x the NMOS: puts the threshold near the middle of the vbot-to-vdd swing
+Nbufnp3 p3 rn3 vss vss nmos_lvt l=20n nfin=4 $ 4 fins: 10 ps edges into a TSPC clock and 1 fF of wire
+Nbufpp3 p3 rn3 vdd vdd pmos_lvt l=20n nfin=16 $ 16 fins, 4 x the NMOS: puts the threshold near the middle of the vbot-to-vdd swing
+Nbufnn3 n3 rp3 vss vss nmos_lvt l=20n nfin=4 $ 4 fins: 10 ps edges into a TSPC clock and 1 fF of wire
+Nbufpn3 n3 rp3 vdd vdd pmos_lvt l=20n nfin=16 $ 16 fins, 4 x the NMOS: puts the threshold near the middle of the vbot-to-vdd swing
+
+* Output keepers
+* The buffers trip below the middle of the ring swing, so p alone would fall early and rise late.
+* Tying p to n splits the difference and brings the duty cycle back near 50%.
+Noknn1 n1 p1 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: a quarter of the buffer, pulls the pair to the crossing
+Nokpn1 n1 p1 vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins, as the NMOS
+Noknp1 p1 n1 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: a quarter of the buffer, pulls the pair to the crossing
+Nokpp1 p1 n1 vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins, as the NMOS
+Noknn2 n2 p2 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: a quarter of the buffer, pulls the pair to the crossing
+Nokpn2 n2 p2 vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins, as the NMOS
+Noknp2 p2 n2 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: a quarter of the buffer, pulls the pair to the crossing
+Nokpp2 p2 n2 vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins, as the NMOS
+Noknn3 n3 p3 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: a quarter of the buffer, pulls the pair to the crossing
+Nokpn3 n3 p3 vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins, as the NMOS
+Noknp3 p3 n3 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: a quarter of the buffer, pulls the pair to the crossing
+Nokpp3 p3 n3 vdd vdd pmos_lvt l=20n nfin=4 $ 4 fins, as the NMOS
+
+* Band decoder
+* row m is high while the band code is below 4m, col k while its two LSBs are below k
+Ndrow1a row1 band3 vss vss nmos_lvt l=20n nfin=1 $ minimum, static
+Ndrow1b row1 band2 vss vss nmos_lvt l=20n nfin=1 $ minimum, static
+Ndrow1c row1x band3 vdd vdd pmos_lvt l=20n nfin=1 $ minimum, static
+Ndrow1d row1 band2 row1x vdd pmos_lvt l=20n nfin=1 $ minimum, static
+Ndrow3a row3 band3 row3x vss nmos_lvt l=20n nfin=1 $ minimum, static
+Ndrow3b row3x band2 vss vss nmos_lvt l=20n nfin=1 $ minimum, static
+Ndrow3c row3 band3 vdd vdd pmos_lvt l=20n nfin=1 $ minimum, static
+Ndrow3d row3 band2 vdd vdd pmos_lvt l=20n nfin=1 $ minimum, static
+Ndcol1a col1 band1 vss vss nmos_lvt l=20n nfin=1 $ minimum, static
+Ndcol1b col1 band0 vss vss nmos_lvt l=20n nfin=1 $ minimum, static
+Ndcol1c col1x band1 vdd vdd pmos_lvt l=20n nfin=1 $ minimum, static
+Ndcol1d col1 band0 col1x vdd pmos_lvt l=20n nfin=1 $ minimum, static
+Ndcol3a col3 band1 col3x vss nmos_lvt l=20n nfin=1 $ minimum, static
+Ndcol3b col3x band0 vss vss nmos_lvt l=20n nfin=1 $ minimum, static
+Ndcol3c col3 band1 vdd vdd pmos_lvt l=20n nfin=1 $ minimum, static
+Ndcol3d col3 band0 vdd vdd pmos_lvt l=20n nfin=1 $ minimum, static
+Ndrow2a row2 band3 vss vss nmos_lvt l=20n nfin=1 $ minimum, static
+Ndrow2b row2 band3 vdd vdd pmos_lvt l=20n nfin=1 $ minimum, static
+Ndcol2a col2 band1 vss vss nmos_lvt l=20n nfin=1 $ minimum, static
+Ndcol2b col2 band1 vdd vdd pmos_lvt l=20n nfin=1 $ minimum, static
+Cw_row1 row1 vss {0.15f*cscale*wscale}
+Cw_row2 row2 vss {0.15f*cscale*wscale}
+Cw_row3 row3 vss {0.15f*cscale*wscale}
+Cw_col1 col1 vss {0.15f*cscale*wscale}
+Cw_col2 col2 vss {0.15f*cscale*wscale}
+Cw_col3 col3 vss {0.15f*cscale*wscale}
+Cw_row1x row1x vss {0.15f*cscale*wscale}
+Cw_row3x row3x vss {0.15f*cscale*wscale}
+Cw_col1x col1x vss {0.15f*cscale*wscale}
+Cw_col3x col3x vss {0.15f*cscale*wscale}
+
+* Band segments
+* Segment j = 4m + k is on while the band code is below j, through row(m+1) and either row m or col k,
+* so the row and column lines replace a full thermometer decoder. Each segment is a pair of capacitors
+* in series between the p and n nodes of one stage (stages taken in turn), with the switch at the virtual
+* ground between them, so one switch serves both nodes. It is biased at vbot to keep the off switch off
+* while both plates swing. The values step by 7.4% in total capacitance and were trimmed in simulation.
+Cseg1p rp1 sx1 {64.67f*cscale}
+Cseg1n rn1 sy1 {64.67f*cscale}
+Rseg1x sx1 vbot {1meg*rscale} $ bias only, 1 meg is open at the ring frequency
+Rseg1y sy1 vbot {1meg*rscale} $ bias only
+Nseg1a sx1 row1 sm1 vss nmos_lvt l=20n nfin=32 $ 32 fins: two in series, about 550 ohm at 0.42 V of gate drive
+Nseg1b sm1 col1 sy1 vss nmos_lvt l=20n nfin=32 $ as the other
+Rseg1m sm1 vbot {1meg*rscale} $ keeps the stack node defined while both ends are off
+Cw_sx1 sx1 vss {0.15f*cscale*wscale}
+Cw_sy1 sy1 vss {0.15f*cscale*wscale}
+Cw_sm1 sm1 vss {0.15f*cscale*wscale}
+Cseg2p rp2 sx2 {61.83f*cscale}
+Cseg2n rn2 sy2 {61.83f*cscale}
+Rseg2x sx2 vbot {1meg*rscale} $ bias only, 1 meg is open at the ring frequency
+Rseg2y sy2 vbot {1meg*rscale} $ bias only
+Nseg2a sx2 row1 sm2 vss nmos_lvt l=20n nfin=32 $ 32 fins: two in series, about 550 ohm at 0.42 V of gate drive
+Nseg2b sm2 col2 sy2 vss nmos_lvt l=20n nfin=32 $ as the other
+Rseg2m sm2 vbot {1meg*rscale} $ keeps the stack node defined while both ends are off
+Cw_sx2 sx2 vss {0.15f*cscale*wscale}
+Cw_sy2 sy2 vss {0.15f*cscale*wscale}
+Cw_sm2 sm2 vss {0.15f*cscale*wscale}
+Cseg3p rp3 sx3 {57.75f*cscale}
+Cseg3n rn3 sy3 {57.75f*cscale}
+Rseg3x sx3 vbot {1meg*rscale} $ bias only, 1 meg is open at the ring frequency
+Rseg3y sy3 vbot {1meg*rscale} $ bias only
+Nseg3a sx3 row1 sm3 vss nmos_lvt l=20n nfin=32 $ 32 fins: two in series, about 550 ohm at 0.42 V of gate drive
+Nseg3b sm3 col3 sy3 vss nmos_lvt l=20n nfin=32 $ as the other
+Rseg3m sm3 vbot {1meg*rscale} $ keeps the stack node defined while both ends are off
+Cw_sx3 sx3 vss {0.15f*cscale*wscale}
+Cw_sy3 sy3 vss {0.15f*cscale*wscale}
+Cw_sm3 sm3 vss {0.15f*cscale*wscale}
+Cseg4p rp1 sx4 {53.52f*cscale}
+Cseg4n rn1 sy4 {53.52f*cscale}
+Rseg4x sx4 vbot {1meg*rscale} $ bias only, 1 meg is open at the ring frequency
+Rseg4y sy4 vbot {1meg*rscale} $ bias only
+Nseg4 sx4 row1 sy4 vss nmos_lvt l=20n nfin=16 $ 16 fins: about 550 ohm, under 3% of the period with the segment
+Cw_sx4 sx4 vss {0.15f*cscale*wscale}
+Cw_sy4 sy4 vss {0.15f*cscale*wscale}
+Cseg5p rp2 sx5 {48.93f*cscale}
+Cseg5n rn2 sy5 {48.93f*cscale}
+Rseg5x sx5 vbot {1meg*rscale} $ bias only, 1 meg is open at the ring frequency
+Rseg5y sy5 vbot {1meg*rscale} $ bias only
+Nseg5a sx5 row2 sm5 vss nmos_lvt l=20n nfin=32 $ 32 fins: two in series, about 550 ohm at 0.42 V of gate drive
+Nseg5b sm5 row1 sy5 vss nmos_lvt l=20n nfin=32 $ parallel branch, as the other
+Nseg5c sm5 col1 sy5 vss nmos_lvt l=20n nfin=32 $ parallel branch, as the other
+Rseg5m sm5 vbot {1meg*rscale} $ keeps the stack node defined while both ends are off
+Cw_sx5 sx5 vss {0.15f*cscale*wscale}
+Cw_sy5 sy5 vss {0.15f*cscale*wscale}
+Cw_sm5 sm5 vss {0.15f*cscale*wscale}
+Cseg6p rp3 sx6 {47.44f*cscale}
+Cseg6n rn3 sy6 {47.44f*cscale}
+Rseg6x sx6 vbot {1meg*rscale} $ bias only, 1 meg is open at the ring frequency
+Rseg6y sy6 vbot {1meg*rscale} $ bias only
+Nseg6a sx6 row2 sm6 vss nmos_lvt l=20n nfin=32 $ 32 fins: two in series, about 550 ohm at 0.42 V of gate drive
+Nseg6b sm6 row1 sy6 vss nmos_lvt l=20n nfin=32 $ parallel branch, as the other
+Nseg6c sm6 col2 sy6 vss nmos_lvt l=20n nfin=32 $ parallel branch, as the other
+Rseg6m sm6 vbot {1meg*rscale} $ keeps the stack node defined while both ends are off
+Cw_sx6 sx6 vss {0.15f*cscale*wscale}
+Cw_sy6 sy6 vss {0.15f*cscale*wscale}
+Cw_sm6 sm6 vss {0.15f*cscale*wscale}
+Cseg7p rp1 sx7 {42.85f*cscale}
+Cseg7n rn1 sy7 {42.85f*cscale}
+Rseg7x sx7 vbot {1meg*rscale} $ bias only, 1 meg is open at the ring frequency
+Rseg7y sy7 vbot {1meg*rscale} $ bias only
+Nseg7a sx7 row2 sm7 vss nmos_lvt l=20n nfin=32 $ 32 fins: two in series, about 550 ohm at 0.42 V of gate drive
+Nseg7b sm7 row1 sy7 vss nmos_lvt l=20n nfin=32 $ parallel branch, as the other
+Nseg7c sm7 col3 sy7 vss nmos_lvt l=20n nfin=32 $ parallel branch, as the other
+Rseg7m sm7 vbot {1meg*rscale} $ keeps the stack node defined while both ends are off
+Cw_sx7 sx7 vss {0.15f*cscale*wscale}
+Cw_sy7 sy7 vss {0.15f*cscale*wscale}
+Cw_sm7 sm7 vss {0.15f*cscale*wscale}
+Cseg8p rp2 sx8 {43.99f*cscale}
+Cseg8n rn2 sy8 {43.99f*cscale}
+Rseg8x sx8 vbot {1meg*rscale} $ bias only, 1 meg is open at the ring frequency
+Rseg8y sy8 vbot {1meg*rscale} $ bias only
+Nseg8 sx8 row2 sy8 vss nmos_lvt l=20n nfin=16 $ 16 fins: about 550 ohm, under 3% of the period with the segment
+Cw_sx8 sx8 vss {0.15f*cscale*wscale}
+Cw_sy8 sy8 vss {0.15f*cscale*wscale}
+Cseg9p rp3 sx9 {37.35f*cscale}
+Cseg9n rn3 sy9 {37.35f*cscale}
+Rseg9x sx9 vbot {1meg*rscale} $ bias only, 1 meg is open at the ring frequency
+Rseg9y sy9 vbot {1meg*rscale} $ bias only
+Nseg9a sx9 row3 sm9 vss nmos_lvt l=20n nfin=32 $ 32 fins: two in series, about 550 ohm at 0.42 V of gate drive
+Nseg9b sm9 row2 sy9 vss nmos_lvt l=20n nfin=32 $ parallel branch, as the other
+Nseg9c sm9 col1 sy9 vss nmos_lvt l=20n nfin=32 $ parallel branch, as the other
+Rseg9m sm9 vbot {1meg*rscale} $ keeps the stack node defined while both ends are off
+Cw_sx9 sx9 vss {0.15f*cscale*wscale}
+Cw_sy9 sy9 vss {0.15f*cscale*wscale}
+Cw_sm9 sm9 vss {0.15f*cscale*wscale}
+Cseg10p rp1 sx10 {33.56f*cscale}
+Cseg10n rn1 sy10 {33.56f*cscale}
+Rseg10x sx10 vbot {1meg*rscale} $ bias only, 1 meg is open at the ring frequency
+Rseg10y sy10 vbot {1meg*rscale} $ bias only
+Nseg10a sx10 row3 sm10 vss nmos_lvt l=20n nfin=32 $ 32 fins: two in series, about 550 ohm at 0.42 V of gate drive
+Nseg10b sm10 row2 sy10 vss nmos_lvt l=20n nfin=32 $ parallel branch, as the other
+Nseg10c sm10 col2 sy10 vss nmos_lvt l=20n nfin=32 $ parallel branch, as the other
+Rseg10m sm10 vbot {1meg*rscale} $ keeps the stack node defined while both ends are off
+Cw_sx10 sx10 vss {0.15f*cscale*wscale}
+Cw_sy10 sy10 vss {0.15f*cscale*wscale}
+Cw_sm10 sm10 vss {0.15f*cscale*wscale}
+Cseg11p rp2 sx11 {32.57f*cscale}
+Cseg11n rn2 sy11 {32.57f*cscale}
+Rseg11x sx11 vbot {1meg*rscale} $ bias only, 1 meg is open at the ring frequency
+Rseg11y sy11 vbot {1meg*rscale} $ bias only
+Nseg11a sx11 row3 sm11 vss nmos_lvt l=20n nfin=32 $ 32 fins: two in series, about 550 ohm at 0.42 V of gate drive
+Nseg11b sm11 row2 sy11 vss nmos_lvt l=20n nfin=32 $ parallel branch, as the other
+Nseg11c sm11 col3 sy11 vss nmos_lvt l=20n nfin=32 $ parallel branch, as the other
+Rseg11m sm11 vbot {1meg*rscale} $ keeps the stack node defined while both ends are off
+Cw_sx11 sx11 vss {0.15f*cscale*wscale}
+Cw_sy11 sy11 vss {0.15f*cscale*wscale}
+Cw_sm11 sm11 vss {0.15f*cscale*wscale}
+Cseg12p rp3 sx12 {39.36f*cscale}
+Cseg12n rn3 sy12 {39.36f*cscale}
+Rseg12x sx12 vbot {1meg*rscale} $ bias only, 1 meg is open at the ring frequency
+Rseg12y sy12 vbot {1meg*rscale} $ bias only
+Nseg12 sx12 row3 sy12 vss nmos_lvt l=20n nfin=16 $ 16 fins: about 550 ohm, under 3% of the period with the segment
+Cw_sx12 sx12 vss {0.15f*cscale*wscale}
+Cw_sy12 sy12 vss {0.15f*cscale*wscale}
+Cseg13p rp1 sx13 {24.99f*cscale}
+Cseg13n rn1 sy13 {24.99f*cscale}
+Rseg13x sx13 vbot {1meg*rscale} $ bias only, 1 meg is open at the ring frequency
+Rseg13y sy13 vbot {1meg*rscale} $ bias only
+Nseg13a sx13 row3 sy13 vss nmos_lvt l=20n nfin=16 $ 16 fins: either branch alone gives 550 ohm
+Nseg13b sx13 col1 sy13 vss nmos_lvt l=20n nfin=16 $ as the other
+Cw_sx13 sx13 vss {0.15f*cscale*wscale}
+Cw_sy13 sy13 vss {0.15f*cscale*wscale}
+Cseg14p rp2 sx14 {24.04f*cscale}
+Cseg14n rn2 sy14 {24.04f*cscale}
+Rseg14x sx14 vbot {1meg*rscale} $ bias only, 1 meg is open at the ring frequency
+Rseg14y sy14 vbot {1meg*rscale} $ bias only
+Nseg14a sx14 row3 sy14 vss nmos_lvt l=20n nfin=16 $ 16 fins: either branch alone gives 550 ohm
+Nseg14b sx14 col2 sy14 vss nmos_lvt l=20n nfin=16 $ as the other
+Cw_sx14 sx14 vss {0.15f*cscale*wscale}
+Cw_sy14 sy14 vss {0.15f*cscale*wscale}
+Cseg15p rp3 sx15 {22.49f*cscale}
+Cseg15n rn3 sy15 {22.49f*cscale}
+Rseg15x sx15 vbot {1meg*rscale} $ bias only, 1 meg is open at the ring frequency
+Rseg15y sy15 vbot {1meg*rscale} $ bias only
+Nseg15a sx15 row3 sy15 vss nmos_lvt l=20n nfin=16 $ 16 fins: either branch alone gives 550 ohm
+Nseg15b sx15 col3 sy15 vss nmos_lvt l=20n nfin=16 $ as the other
+Cw_sx15 sx15 vss {0.15f*cscale*wscale}
+Cw_sy15 sy15 vss {0.15f*cscale*wscale}
+.ends ring
+
+* Gain unit, input muxed between vc and vpivot
+.subckt ring_gain vdd vss vc vpivot dn bn bit weight=1
+Nbitn bitb bit vss vss nmos_lvt l=20n nfin=1 $ minimum, static
+Nbitp bitb bit vdd vdd pmos_lvt l=20n nfin=1 $ minimum, static
+Nmuxn vc bit gate vss nmos_lvt l=20n nfin=1 $ 1 fin: charges the follower gate in 50 ps
+Nmuxp vc bitb gate vdd pmos_lvt l=20n nfin=1 $ 1 fin, passes the top of the vc range
+Nmuxpivot vpivot bit gate vdd pmos_lvt l=20n nfin=1 $ 1 fin: vpivot sits 0.42 V above its gate
+Nfollow vdd gate src vss nmos_lvt l=20n nfin={8*weight} $ 8 fins a weight: weak inversion so the source tracks vc down to vlo
+Ntail src bn vss vss nmos_lvt l=40n nfin={weight} $ 1 fin a weight, 0.25 uA
+Rgain src dn {1.52meg*rscale/weight} $ as Rfix
+Cw_bitb bitb vss {0.15f*cscale*wscale}
+Cw_gate gate vss {0.15f*cscale*wscale}
+Cw_src src vss {0.15f*cscale*wscale}
+.ends ring_gain

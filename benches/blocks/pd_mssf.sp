@@ -1,0 +1,326 @@
+* Phase detector and sampling filter bench
+.include header.spice
+.include cells.spice
+.options method=trap
+
+* Power each block separately
+vdd_bench vdd 0 {vdd}
+vdd_pd vdd_pd 0 {vdd}
+vdd_mssf vdd_mssf 0 {vdd}
+
+* Buffer every clock through two inverters
+.subckt bench_buffer in out vdd vss
+Nfirst_n mid in vss vss nmos_lvt l=20n nfin=2
+Nfirst_p mid in vdd vdd pmos_lvt l=20n nfin=3
+Nsecond_n out mid vss vss nmos_lvt l=20n nfin=4
+Nsecond_p out mid vdd vdd pmos_lvt l=20n nfin=6
+Cw_mid mid vss {0.15f*cscale*wscale}
+.ends bench_buffer
+
+* Drive the phases at N = 16: phe 0 to 3.5 ns, pht 3.53 to 3.72 ns, php 3.78 to 3.97 ns
+vphe_src phe_src 0 pulse(0 {vdd} 0.5n 20p 20p 3.48n 4n)
+vpht_src pht_src 0 pulse(0 {vdd} 0.03n 20p 20p 0.17n 4n)
+vphtb_src phtb_src 0 pulse({vdd} 0 0.03n 20p 20p 0.17n 4n)
+vphp_src php_src 0 pulse(0 {vdd} 0.28n 20p 20p 0.17n 4n)
+xphe_buffer phe_src phe vdd 0 bench_buffer
+xpht_buffer pht_src pht vdd 0 bench_buffer
+xphtb_buffer phtb_src phtb vdd 0 bench_buffer
+xphp_buffer php_src php vdd 0 bench_buffer
+
+* Drive the reference, one edge per phe
+* Cycle 0 settles at t_d = 1.75 ns, and cycles 1 to 6 sweep t_d from 0.5 to 3.0 ns. The edge of
+* cycle 7 comes just before phe, of cycle 8 inside php, of cycle 10 inside pht, and cycle 9 has none.
+* Cycles 11 to 13 repeat t_d = 2.5, 1.0 and 0.5 ns with other duty cycles. Cycles 14 to 37 hold t_d at
+* 0.5, 1.6 and 2.6 ns for eight cycles each, and cycles 38 to 73 keep 1.6 ns through calibration.
+vref_cases ref_src ref_lock1 pwl(
++ 0n 0 2.25n 0 2.27n {vdd} 4.25n {vdd} 4.27n 0 5n 0
++ 5.02n {vdd} 7n {vdd} 7.02n 0 9.5n 0 9.52n {vdd} 11.5n {vdd}
++ 11.52n 0 14n 0 14.02n {vdd} 16n {vdd} 16.02n 0 18.5n 0
++ 18.52n {vdd} 20.5n {vdd} 20.52n 0 23n 0 23.02n {vdd} 25n {vdd}
++ 25.02n 0 27.5n 0 27.52n {vdd} 28.3n {vdd} 28.32n 0 28.485n 0
++ 28.505n {vdd} 30.485n {vdd} 30.505n 0 32.38n 0 32.4n {vdd} 34.38n {vdd}
++ 34.4n 0 44.1n 0 44.12n {vdd} 46.1n {vdd} 46.12n 0 47n 0
++ 47.02n {vdd} 48.2n {vdd} 48.22n 0 49.5n 0 49.52n {vdd} 50.7n {vdd}
++ 50.72n 0 53n 0 53.02n {vdd} 56.2n {vdd} 56.22n 0 )
+vref_lock1 ref_lock1 ref_lock2 pulse(0 {vdd} 57n 20p 20p 1.98n 4n 8)
+vref_lock2 ref_lock2 ref_lock3 pulse(0 {vdd} 90.1n 20p 20p 1.98n 4n 8)
+vref_lock3 ref_lock3 ref_cal pulse(0 {vdd} 123.1n 20p 20p 1.98n 4n 8)
+vref_cal ref_cal 0 pulse(0 {vdd} 154.1n 20p 20p 1.98n 4n 36)
+xref_buffer ref_src ref vdd 0 bench_buffer
+
+* Step calsel through 00, 01, 10 and 11, eight cycles each from cycle 38
+* calsel = 10 during the low lock puts vhi on the open preset switch, its worst leakage.
+vcal cal 0 pwl(0 0 153.5n 0 153.52n {vdd} 281.5n {vdd} 281.52n 0)
+vcalsel1 calsel1 0 pwl(0 0 117.5n 0 117.52n {vdd} 153n {vdd} 153.02n 0 217.5n 0 217.52n {vdd} 281.5n {vdd} 281.52n 0)
+vcalsel0 calsel0 0 pwl(0 0 185.5n 0 185.52n {vdd} 217.5n {vdd} 217.52n 0 249.5n 0 249.52n {vdd} 281.5n {vdd} 281.52n 0)
+
+* Divide vdd into the presets
+Rladder_top vdd vhi {10k*rscale}
+Rladder_high vhi vpivot {30k*rscale}
+Rladder_low vpivot vlo {30k*rscale}
+Rladder_bottom vlo 0 {30k*rscale}
+
+* Filter the Ipd mirror reference
+ibias vdd bias {4.4u*vdd/0.7*cscale} $ tracks vdd and Csc, as the switched-capacitor reference does
+Ndiode bias bias 0 0 nmos_lvt l=40n nfin=64
+Rfilter bias ipd {500k*rscale}
+Cfilter ipd 0 {1p*cscale}
+
+* Place the blocks under test
+xpd vdd_pd 0 ref phe php ipd vs pd
+xmssf vdd_mssf 0 vs vc pht phtb cal calsel1 calsel0 vlo vpivot vhi mssf
+
+* Load the long nets and the ring's tuning input
+Cw_vs vs 0 {1f*cscale*wscale}
+Cw_vc vc 0 {1f*cscale*wscale}
+Cw_ipd ipd 0 {1f*cscale*wscale}
+Nring_load 0 vc 0 0 nmos_lvt l=20n nfin=16
+
+.control
+set num_threads=1
+save v(vs) v(vc) v(ref) v(phe) v(pht) v(php) v(vdd) v(ipd) v(vlo) v(vpivot) v(vhi)
+save v(xpd.tail) @n.xpd.nmirror[ids] @n.xpd.nmirror[vdssat] i(vdd_pd) i(vdd_mssf)
+echo "pd_mssf: transient, 74 cycles"
+tran 1p 296.5n 0 2p
+
+let vddv = v(vdd)[0]
+let half = vddv/2
+
+* Sample vs before each transfer
+echo "pd_mssf: sampling vs"
+let vs_pre = vector(14)
+let vc_pre = vector(14)
+let tpht_rise = vector(14)
+let k = 0
+while k < 14
+  let n = k + 2
+  let t = -1
+  meas tran t when v(pht)=$&half rise=$&n
+  let tpht_rise[k] = t
+  meas tran sample find v(vs) at=$&t
+  let vs_pre[k] = sample
+  meas tran sample find v(vc) at=$&t
+  let vc_pre[k] = sample
+  let k = k + 1
+end
+
+* Measure the delay of ref after phe
+echo "pd_mssf: t_d sweep"
+let td = vector(6)
+let vs_sweep = vector(6)
+let k = 0
+while k < 6
+  let n = k + 2
+  meas tran tphe when v(phe)=$&half rise=$&n
+  meas tran tref when v(ref)=$&half rise=$&n
+  let td[k] = tref - tphe
+  let vs_sweep[k] = vs_pre[k+1]
+  let cycle = k + 1
+  let value = td[k]*1e12
+  echo "td_ps_$&cycle = $&value"
+  let value = vs_sweep[k]
+  echo "vs_before_transfer_v_$&cycle = $&value"
+  let k = k + 1
+end
+
+* Fit a line and the local gains
+let tdm = mean(td)
+let vsm = mean(vs_sweep)
+let slope = mean((td - tdm)*(vs_sweep - vsm))/mean((td - tdm)*(td - tdm))
+let fit_error = vs_sweep - (vsm + slope*(td - tdm))
+let linearity_mv = 1e3*vecmax(abs(fit_error))
+let slope_v_per_ns = -slope*1e-9
+let kpd = -slope*4n/(2*pi)
+echo "slope_v_per_ns = $&slope_v_per_ns"
+echo "kpd_v_per_rad = $&kpd"
+echo "linearity_mv = $&linearity_mv"
+let k = 0
+while k < 5
+  let local = -(vs_sweep[k+1] - vs_sweep[k])/(td[k+1] - td[k])*4n/(2*pi)
+  let cycle = k + 1
+  echo "kpd_local_v_per_rad_$&cycle = $&local"
+  let k = k + 1
+end
+
+* Check edges outside the evaluate window
+let vs_before = vs_pre[7]
+let vs_php_edge = vs_pre[8]
+let vs_never = vs_pre[9]
+let vs_pht_edge = vs_pre[10]
+echo "vs_ref_before_phe_v = $&vs_before"
+echo "vs_ref_in_php_v = $&vs_php_edge"
+echo "vs_ref_never_v = $&vs_never"
+echo "vs_ref_in_pht_v = $&vs_pht_edge"
+let disarm_mv = 1e3*(vs_pre[11] - vs_pre[5])
+let duty30_mv = 1e3*(vs_pre[12] - vs_pre[2])
+let duty80_mv = 1e3*(vs_pre[13] - vs_pre[1])
+echo "after_pht_edge_error_mv = $&disarm_mv"
+echo "duty30_error_mv = $&duty30_mv"
+echo "duty80_error_mv = $&duty80_mv"
+
+* Measure the mirror on the no-edge ramp
+echo "pd_mssf: mirror"
+let level = vector(4)
+let level[0] = 0.6
+let level[1] = 0.42
+let level[2] = 0.25
+let level[3] = 0.14
+let k = 0
+while k < 4
+  let upper = level[k] + 0.02
+  let lower = level[k] - 0.02
+  let centre = level[k]
+  meas tran tupper when v(vs)=$&upper fall=1 td=36.5n
+  meas tran tlower when v(vs)=$&lower fall=1 td=36.5n
+  meas tran tcentre when v(vs)=$&centre fall=1 td=36.5n
+  meas tran ids find @n.xpd.nmirror[ids] at=$&tcentre
+  let c_eff = 1e15*ids*(tlower - tupper)/0.04
+  let ids_ua = 1e6*ids
+  let mv = 1e3*centre
+  echo "mirror_current_ua_at_vs_mv_$&mv = $&ids_ua"
+  echo "c1_eff_ff_at_vs_mv_$&mv = $&c_eff"
+  let k = k + 1
+end
+meas tran tail14 find v(xpd.tail) at=$&tcentre
+meas tran vdssat14 find @n.xpd.nmirror[vdssat] at=$&tcentre
+let margin = 1e3*(tail14 - vdssat14)
+let tail14_mv = 1e3*tail14
+echo "mirror_vds_at_vs_0p14_mv = $&tail14_mv"
+echo "mirror_sat_margin_mv = $&margin"
+meas tran ids_min min @n.xpd.nmirror[ids] from=4.5n to=28.5n
+meas tran ids_max max @n.xpd.nmirror[ids] from=4.5n to=28.5n
+meas tran ipd_min min v(ipd) from=4.5n to=28.5n
+meas tran ipd_max max v(ipd) from=4.5n to=28.5n
+let ids_min_ua = 1e6*ids_min
+let ids_max_ua = 1e6*ids_max
+let ipd_ripple_mv = 1e3*(ipd_max - ipd_min)
+echo "mirror_current_min_ua = $&ids_min_ua"
+echo "mirror_current_max_ua = $&ids_max_ua"
+echo "ipd_gate_ripple_mv = $&ipd_ripple_mv"
+
+* Measure the precharge and transfer residuals
+echo "pd_mssf: settling"
+meas tran tphp when v(php)=$&half rise=11
+meas tran tphp_end when v(php)=$&half fall=11
+let t = tphp + 170p
+meas tran vs_170 find v(vs) at=$&t
+let precharge_mv = 1e3*(vddv - vs_170)
+echo "precharge_residual_170ps_mv = $&precharge_mv"
+meas tran vs_end find v(vs) at=$&tphp_end
+let precharge_end_mv = 1e3*(vddv - vs_end)
+echo "precharge_residual_end_mv = $&precharge_end_mv"
+meas tran tphe10 when v(phe)=$&half rise=11
+let t = tphe10 - 5p
+meas tran vs_start find v(vs) at=$&t
+let kick_mv = 1e3*(vs_start - vddv)
+echo "vs_at_phe_minus_vdd_mv = $&kick_mv"
+let k = 7
+while k < 10
+  let t = tpht_rise[k] + 170p
+  meas tran vs_t find v(vs) at=$&t
+  meas tran vc_t find v(vc) at=$&t
+  let residual_mv = 1e3*abs(vs_t - vc_t)
+  let step_v = vs_pre[k] - vc_pre[k]
+  echo "transfer_step_v_$&k = $&step_v"
+  echo "transfer_residual_170ps_mv_$&k = $&residual_mv"
+  let k = k + 1
+end
+
+* Measure the charge shared by one transfer
+let n = 3
+meas tran tpht_fall when v(pht)=$&half fall=$&n
+let t = tpht_fall + 60p
+meas tran vc_after find v(vc) at=$&t
+let vc_step_mv = 1e3*(vc_after - vc_pre[1])
+let share = (vc_after - vc_pre[1])/(vs_pre[1] - vc_pre[1])
+echo "vc_step_one_transfer_mv = $&vc_step_mv"
+echo "vc_share_ratio = $&share"
+
+* Measure switch charge and hold droop at lock
+echo "pd_mssf: lock levels"
+let lock_cycle = vector(3)
+let lock_cycle[0] = 20
+let lock_cycle[1] = 28
+let lock_cycle[2] = 36
+let j = 0
+while j < 3
+  let n = lock_cycle[j] + 2
+  let m = n + 1
+  meas tran tr when v(pht)=$&half rise=$&n
+  meas tran tf when v(pht)=$&half fall=$&n
+  meas tran tnext when v(pht)=$&half rise=$&m
+  let t = tr - 2p
+  meas tran vs_lock find v(vs) at=$&t
+  meas tran vc_lock find v(vc) at=$&t
+  let t = tf - 5p
+  meas tran vc_on find v(vc) at=$&t
+  let t = tf + 100p
+  meas tran vc_off find v(vc) at=$&t
+  let t = tnext - 2p
+  meas tran vc_hold find v(vc) at=$&t
+  let injection_mv = 1e3*(vc_off - vc_on)
+  let droop_mv = 1e3*(vc_hold - vc_off)
+  let error_mv = 1e3*(vs_lock - vc_lock)
+  let n = lock_cycle[j]
+  echo "lock_vc_v_$&n = $&vc_lock"
+  echo "lock_vs_minus_vc_mv_$&n = $&error_mv"
+  echo "lock_vc_injection_mv_$&n = $&injection_mv"
+  echo "lock_vc_hold_droop_mv_$&n = $&droop_mv"
+  let j = j + 1
+end
+
+* Check the calibration presets
+echo "pd_mssf: presets"
+meas tran vc00 find v(vc) at=185.4n
+meas tran vlo00 find v(vlo) at=185.4n
+meas tran vc01 find v(vc) at=217.4n
+meas tran vpivot01 find v(vpivot) at=217.4n
+meas tran vc10 find v(vc) at=249.4n
+meas tran vhi10 find v(vhi) at=249.4n
+meas tran vc11 find v(vc) at=281.4n
+meas tran vpivot11 find v(vpivot) at=281.4n
+let err00 = 1e3*(vc00 - vlo00)
+let err01 = 1e3*(vc01 - vpivot01)
+let err10 = 1e3*(vc10 - vhi10)
+let err11 = 1e3*(vc11 - vpivot11)
+echo "preset00_vc_v = $&vc00"
+echo "preset00_error_mv = $&err00"
+echo "preset01_vc_v = $&vc01"
+echo "preset01_error_mv = $&err01"
+echo "preset10_vc_v = $&vc10"
+echo "preset10_error_mv = $&err10"
+echo "preset11_vc_v = $&vc11"
+echo "preset11_error_mv = $&err11"
+let target = vpivot01 - 1m
+meas tran t01 when v(vc)=$&target rise=1 td=185.5n
+let target = vhi10 - 1m
+meas tran t10 when v(vc)=$&target rise=1 td=217.5n
+let target = vpivot11 + 1m
+meas tran t11 when v(vc)=$&target fall=1 td=249.5n
+let settle01 = 1e9*(t01 - 185.51n)
+let settle10 = 1e9*(t10 - 217.51n)
+let settle11 = 1e9*(t11 - 249.51n)
+echo "preset_settle_00_to_01_ns = $&settle01"
+echo "preset_settle_01_to_10_ns = $&settle10"
+echo "preset_settle_10_to_11_ns = $&settle11"
+meas tran vc_cal_max max v(vc) from=245.5n to=249.5n
+meas tran vc_cal_min min v(vc) from=245.5n to=249.5n
+let cal_ripple_mv = 1e3*(vc_cal_max - vc_cal_min)
+echo "vc_ripple_in_cal_mv = $&cal_ripple_mv"
+
+* Average the supply power over the sweep and at lock
+meas tran i_pd avg i(vdd_pd) from=4.5n to=28.5n
+meas tran i_mssf avg i(vdd_mssf) from=4.5n to=28.5n
+let p_pd = -1e6*vddv*i_pd
+let p_mssf = -1e6*vddv*i_mssf
+echo "power_pd_uw = $&p_pd"
+echo "power_mssf_uw = $&p_mssf"
+meas tran i_pd_lock avg i(vdd_pd) from=94.5n to=118.5n
+meas tran i_mssf_lock avg i(vdd_mssf) from=94.5n to=118.5n
+let p_pd_lock = -1e6*vddv*i_pd_lock
+let p_mssf_lock = -1e6*vddv*i_mssf_lock
+echo "power_pd_lock_uw = $&p_pd_lock"
+echo "power_mssf_lock_uw = $&p_mssf_lock"
+echo "pd_mssf: done"
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Sampling clock multiplier helpers."""
