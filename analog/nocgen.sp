@@ -13,7 +13,7 @@ Nzp2 win st1 xz vdd pmos_lvt l=20n nfin=2 $ 2 fins, as Nzp1
 * Gate capacitors load it, so it spreads with the devices and not with cscale.
 Ndn1 st0d1 st0 vss vss nmos_lvt l=20n nfin=1 $ 1 fin into the gate capacitors sets the delay
 Ndp1 st0d1 st0 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin, as Ndn1
-Ndcn vss st0d1 vss vss nmos_lvt l=40n nfin=14 $ gate capacitor, about 1.2 fF
+Ndcn vss st0d1 vss vss nmos_lvt l=40n nfin=14 $ gate capacitor, about 1 fF
 Ndcp vdd st0d1 vdd vdd pmos_lvt l=40n nfin=14 $ gate capacitor, evens rise and fall
 Ndn2 st0d st0d1 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: sharp edge into the phase gates
 Ndp2 st0d st0d1 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins, as Ndn2

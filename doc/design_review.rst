@@ -86,3 +86,27 @@ not built yet, the row says so and the part stands in ``signoff/pending``.
      - low
      - Decode the phases from the divider's states at ring-cycle resolution.
      - The divider and phase generator decks at N = 12, 16 and 20.
+   * - S1
+     - The Ipd mirror cannot meet 3 % matching and its headroom together. At 4.4 uA in 64 fins
+       (68 nA a fin) the devices are in weak inversion with gm/Id near 35 /V, measured on the
+       bias and detector decks, so the 64:512 pair alone has a sigma near 14 % with 30 mV over the
+       square root of the fins. Forcing gm/Id down to 8 needs about 0.25 V of overdrive, which the
+       output device cannot have at vs = 0.14 V. The gain trim measures only Kvco, so this error
+       goes straight into the loop gain, and a bandwidth figure taken without mismatch hides it.
+     - high
+     - Still open. The fix taken into the plan is an on-chip Ipd trim that compares the C1 ramp
+       after a reference-timed interval with a ladder tap, and a bandwidth figure taken as the
+       worst over mismatch seeds. Neither is built yet.
+     - Listed in ``signoff/pending`` (``ipd_trim``). The model bench over mismatch seeds will
+       cover it.
+   * - S2
+     - A corrector that compares the averages of out and outb settles when their duties are
+       equal, which is 50 % only if they are complementary. Ring halves of equal duty (both high
+       45 % of the time) through matching paths give out and outb the same wrong duty, and a bench
+       with complementary inputs hides it.
+     - high
+     - Fixed in the buffer. Only inp is used, out and outb are split from one trimmed edge, so
+       they are complementary by construction, and inn carries a gate-only dummy to keep the ring
+       loads equal.
+     - The buffer deck drives inputs of equal duty half a period apart. The dcc bench of the
+       sign-off, which will carry it as a case over mismatch seeds, is not built yet.
