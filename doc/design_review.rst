@@ -80,6 +80,8 @@ not built yet, the row says so and the part stands in ``signoff/pending``.
      - Measure the cost on the first loop run and record it, use the two-run form where a corner
        would exceed 30 minutes, and run benches side by side.
      - The loop bench prints its wall time, steps, device count and cost per device and step.
+       The first CI run at tt measured 23.5 us per device and step (348 devices, 125,778 steps,
+       1027 s), recorded under Results in the README.
    * - R10
      - At N = 12 the divide-by-3 states (1.33 ns each) cannot place a 3.2 ns evaluate window with
        transfer and precharge in the rest of the period.

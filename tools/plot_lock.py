@@ -35,6 +35,9 @@ def main():
     times, errors = phase_error(div, ref)
     errors = -errors
 
+    # Drop the first divider edge, which the bench pairs with an extra early reference edge
+    times, errors = times[1:], errors[1:]
+
     # Draw vc and phase error
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.2), dpi=100)
     step = max(1, len(time) // 4000)

@@ -28,19 +28,28 @@ comes from an extracted layout. The model is not built yet.
 
 | Figure | Specification | Result | Source |
 |---|---|---|---|
-| Lock on transistors, tt | locks and holds | RESULT_LOCK | schematic, loop bench at tt |
-| Residual phase error, last 10 cycles | settled | RESULT_PP | schematic, loop bench at tt |
-| Settling after a 100 ps phase step | | RESULT_SETTLE | schematic, loop bench at tt |
-| Reference spur | -35 dBc or lower | RESULT_SPUR | schematic, loop bench at tt |
-| Power (all analog blocks, divider, buffer) | 20 mW or less | RESULT_POWER | schematic, loop bench at tt |
-| Lock on transistors, ss and ff | locks and holds | RESULT_CORNERS | schematic, loop bench at ss and ff |
+| Lock on transistors, tt | locks and holds | locked: 16 ring cycles in each of the last 10 reference periods | schematic, CI loop run at tt |
+| Phase error wander, last 10 cycles | settled within 5 ps | 1.45 ps peak to peak | schematic, CI loop run at tt |
+| Settling to 5 ps after a 100 ps phase step | | 148 ns | schematic, CI loop run at tt |
+| Reference spur (noiseless run, from the phase modulation of clk_out) | -35 dBc or lower | -107.1 dBc | schematic, CI loop run at tt |
+| Power (all analog blocks, divider, buffer) | 20 mW or less | 1.891 mW | schematic, CI loop run at tt |
+| Lock on transistors, ss and ff | locks and holds | not measured: the loop bench stops in its bias pre-run | schematic, CI loop runs at ss and ff |
 | Tuning range, band overlap | 3.0 to 5.0 GHz, 15 % | see the ring deck | schematic, block deck; the ring bench of the sign-off is not built yet |
 | Bandwidth, phase margin, jitter, lock time | | not built | model |
 | Output duty | 50 +/- 1.5 % | not judged yet | the dcc bench is not built yet |
 
-The loop bench on transistors costs COST_US us per device and time step (COST_RUN). Every
-figure that is not met yet, and every part that is not built, is listed in `signoff/pending`,
-which CI prints.
+The CI loop run at tt is the `loop` bench of `signoff run signoff/pll.toml` on commit c198e20. It
+chose band 7 and gain code 7, locked with vc at 0.6015 V and the reference edge 569 ps after the
+divider edge, and took 1027 s for 125,778 time steps with 348 transistors. That is 23.5 us per
+device and time step, so a 250 ns loop run costs about 17 minutes of one core plus about 4 minutes
+of pre-runs and ring sweep. The run is noiseless, so its spur comes from deterministic ripple alone
+and says nothing about random jitter. Every figure that is not met yet, and every part that is not
+built, is listed in `signoff/pending`, which CI prints.
+
+![Lock transient at tt](doc/plots/lock_transient_tt.png)
+
+The plot comes from `tools/plot_lock.py` on the waveform of that run (vc, and the time of each
+divider edge against its nearest reference edge).
 
 ## Commands
 
