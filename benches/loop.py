@@ -220,6 +220,9 @@ class Bench:
             say(f"operating point of {name} failed; running it again from zero with uic")
             self.from_zero.add(family)
             return self.run(name, deck, family)
+        if problems and name.startswith("prerun") and "method=trap" in deck and re.search(r"(?i)timestep too small", text):
+            say(f"{name} stopped on a time step too small; running it again with gear integration")
+            return self.run(name, deck.replace("method=trap", "method=gear"), family)
         if done.returncode != 0 or problems:
             tail = "\n".join(text.splitlines()[-15:])
             raise SimulationFailed(f"ngspice run {name} failed (exit {done.returncode}"

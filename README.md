@@ -33,7 +33,8 @@ comes from an extracted layout. The model is not built yet.
 | Settling to 5 ps after a 100 ps phase step | | 148 ns | schematic, CI loop run at tt |
 | Reference spur (noiseless run, from the phase modulation of clk_out) | -35 dBc or lower | -107.1 dBc | schematic, CI loop run at tt |
 | Power (all analog blocks, divider, buffer) | 20 mW or less | 1.891 mW | schematic, CI loop run at tt |
-| Lock on transistors, ss and ff | locks and holds | not measured: the loop bench stops in its bias pre-run | schematic, CI loop runs at ss and ff |
+| Lock on transistors, ss | locks and holds | locked (band 10, gain 10, vc 0.546 V), spur -75.6 dBc, power 1.584 mW | schematic, loop bench at ss by `signoff sim` on this bench and these blocks |
+| Lock on transistors, ff | locks and holds | not measured: the loop bench stops in its bias pre-run | schematic, loop bench at ff |
 | Tuning range, band overlap | 3.0 to 5.0 GHz, 15 % | see the ring deck | schematic, block deck; the ring bench of the sign-off is not built yet |
 | Bandwidth, phase margin, jitter, lock time | | not built | model |
 | Output duty | 50 +/- 1.5 % | not judged yet | the dcc bench is not built yet |
