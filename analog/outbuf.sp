@@ -44,7 +44,7 @@ Nqbn outb yb vss vss nmos_lvt l=20n nfin=16     $ same as Nqn
 Nqbp outb yb vdd vdd pmos_lvt l=20n nfin=20     $ same as Nqp
 
 * Duty sense filters
-* Two sections keep the 4 GHz ripple at the pair small, so its curvature cannot rectify it into an offset.
+* Two short sections filter the 4 GHz ripple with less phase lag in the loop than one long section.
 Rsa1 out fa {12k*rscale}
 Csa1 fa vss {40f*cscale}
 Rsa2 fa sa {8k*rscale}
@@ -63,11 +63,11 @@ Rbiass rbn vss {21k*rscale}
 * Offset sets the residual duty error, so the pair is large and the mirror is degenerated.
 Nia m sa tail vss nmos_lvt l=40n nfin=512       $ 512 fins: sigma Vos 1.9 mV with delvtrand
 Nib d1 sb tail vss nmos_lvt l=40n nfin=512       $ same as Nia
-Ntail tail nb rtn vss nmos_lvt l=40n nfin=8      $ same as Nbias: about 5 uA
+Ntail tail nb rtn vss nmos_lvt l=40n nfin=8      $ same as Nbias: about 5.5 uA
 Rtails rtn vss {21k*rscale}
 
 * Degenerated mirror load
-Nma d1 d1 ra vdd pmos_lvt l=40n nfin=64          $ 64 fins with 60 mV across Rma: adds 1.7 mV
+Nma d1 d1 ra vdd pmos_lvt l=40n nfin=64          $ 64 fins with 70 mV across Rma: adds 1.5 mV
 Rma ra vdd {25k*rscale}
 Nmb m d1 rb vdd pmos_lvt l=40n nfin=64           $ same as Nma
 Rmb rb vdd {25k*rscale}
@@ -85,7 +85,7 @@ Rzero mz vctl {9k*rscale}                        $ about 1/gm of Ncs: cancels th
 * Hold at mid
 * With dccen low, m is tied to the diode and vctl to the divider, so the integrator starts from zero error.
 * The uncorrected duty error still steers the pair, so Nholdm must carry half the tail current with little drop.
-Nholdm m dccen d1 vdd pmos_lvt l=20n nfin=48      $ 48 fins: 3 mV at 2.4 uA
+Nholdm m dccen d1 vdd pmos_lvt l=20n nfin=48      $ 48 fins: a few mV at 2.8 uA
 Nholdc vctl dccen vmid vdd pmos_lvt l=20n nfin=16 $ 16 fins: holds vctl within a few mV
 Rmidu vdd vmid {30k*rscale}                      $ low impedance, since the output stage imbalance flows here
 Rmidl vmid vss {40k*rscale}

@@ -33,23 +33,26 @@ comes from an extracted layout. The model is not built yet.
 | Settling to 5 ps after a 100 ps phase step | | 148 ns | schematic, CI loop run at tt |
 | Reference spur (noiseless run, from the phase modulation of clk_out) | -35 dBc or lower | -107.1 dBc | schematic, CI loop run at tt |
 | Power (all analog blocks, divider, buffer) | 20 mW or less | 1.891 mW | schematic, CI loop run at tt |
-| Lock on transistors, ss | locks and holds | locked (band 10, gain 10, vc 0.546 V), spur -75.6 dBc, power 1.584 mW | schematic, loop bench at ss by `signoff sim` on this bench and these blocks |
-| Lock on transistors, ff | locks and holds | not measured: the loop bench stops in its bias pre-run | schematic, loop bench at ff |
-| Tuning range, band overlap | 3.0 to 5.0 GHz, 15 % | see the ring deck | schematic, block deck; the ring bench of the sign-off is not built yet |
+| Lock on transistors, ss | locks and holds | locked (band 10, gain 10, vc 0.546 V), spur -75.6 dBc, power 1.584 mW | schematic, CI loop run at ss |
+| Lock on transistors, ff | locks and holds | not measured: the loop bench stops in its bias pre-run | schematic, CI loop run at ff |
+| Tuning range (band 0 at vlo to band 15 at vhi) | 3.0 to 5.0 GHz covered | 2.166 to 7.079 GHz at tt, 1.743 to 5.634 at ss, 2.903 to 9.326 at ff | schematic, `tools/ring_sweep.py` on the ring deck at gain 8 with a bench-side 50 uA bias; the ring bench of the sign-off is not built yet |
+| Least overlap of adjacent bands | 15 % of a band's span | 36.8 % at tt, 24.0 % at ss, 43.4 % at ff | schematic, same sweep |
 | Bandwidth, phase margin, jitter, lock time | | not built | model |
-| Output duty | 50 +/- 1.5 % | not judged yet | the dcc bench is not built yet |
+| Output duty, input 40 to 60 %, complementary and equal-duty inputs | 50 +/- 1.5 % | 50.12 to 50.32 % at tt, 49.68 to 50.40 % at ss and ff (40 and 60 % inputs) | schematic, buffer deck `benches/blocks/outbuf.sp` at 4 GHz, nominal devices; the dcc bench over mismatch seeds is not built yet |
+| Buffer power | | 0.177 mW at tt | schematic, buffer deck at 4 GHz |
 
-The CI loop run at tt is the `loop` bench of `signoff run signoff/pll.toml` on commit c198e20. It
+The CI loop runs are the `loop` bench of `signoff run signoff/pll.toml` on commit dc41bda, whose tt
+run gave the same figures as the first CI run on commit c198e20. At tt the bench
 chose band 7 and gain code 7, locked with vc at 0.6015 V and the reference edge 569 ps after the
-divider edge, and took 1027 s for 125,778 time steps with 348 transistors. That is 23.5 us per
-device and time step, so a 250 ns loop run costs about 17 minutes of one core plus about 4 minutes
+divider edge. The first CI run took 1027 s for 125,778 time steps with 348 transistors, which
+is 23.5 us per device and time step (24.4 us in the second CI run), so a 250 ns loop run costs about 17 minutes of one core plus about 4 minutes
 of pre-runs and ring sweep. The run is noiseless, so its spur comes from deterministic ripple alone
 and says nothing about random jitter. Every figure that is not met yet, and every part that is not
 built, is listed in `signoff/pending`, which CI prints.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
-The plot comes from `tools/plot_lock.py` on the waveform of that run (vc, and the time of each
+The plot comes from `tools/plot_lock.py` on the waveform of the first tt run (vc, and the time of each
 divider edge against its nearest reference edge).
 
 ## Commands
