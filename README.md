@@ -30,7 +30,7 @@ comes from an extracted layout. The model is not built yet.
 |---|---|---|---|
 | Lock on transistors, tt | locks and holds | locked: 16 ring cycles in each of the last 10 reference periods | schematic, CI loop run at tt |
 | Phase error wander, last 10 cycles | settled within 5 ps | 1.45 ps peak to peak | schematic, CI loop run at tt |
-| Settling to 5 ps after a 100 ps phase step | | 148 ns | schematic, CI loop run at tt |
+| Settling to within 5 ps of the final phase, from a start 132 ps early of it | | 148 ns | schematic, CI loop run at tt |
 | Reference spur (noiseless run, from the phase modulation of clk_out) | -35 dBc or lower | -107.1 dBc | schematic, CI loop run at tt |
 | Power (all analog blocks, divider, buffer) | 20 mW or less | 1.891 mW | schematic, CI loop run at tt |
 | Lock on transistors, ss | locks and holds | locked (band 10, gain 10, vc 0.546 V), spur -75.6 dBc, power 1.584 mW | schematic, CI loop run at ss |
@@ -46,7 +46,9 @@ run gave the same figures as the first CI run on commit c198e20. At tt the bench
 chose band 7 and gain code 7, locked with vc at 0.6015 V and the reference edge 569 ps after the
 divider edge. The first CI run took 1027 s for 125,778 time steps with 348 transistors, which
 is 23.5 us per device and time step (24.4 us in the second CI run), so a 250 ns loop run costs about 17 minutes of one core plus about 4 minutes
-of pre-runs and ring sweep. The run is noiseless, so its spur comes from deterministic ripple alone
+of pre-runs and ring sweep. The bench places the first reference edge 100 ps from a lock delay estimated as (1 - vc/vdd) Tref,
+which is only a rough form of (vdd - vc) C1/Ipd, so the real start error is the 100 ps less the
+printed `phase_error_ps` (232 ps at tt, 726 ps at ss), that is 132 ps at tt and 626 ps at ss. The run is noiseless, so its spur comes from deterministic ripple alone
 and says nothing about random jitter. Every figure that is not met yet, and every part that is not
 built, is listed in `signoff/pending`, which CI prints.
 
