@@ -1,0 +1,125 @@
+"""ngspice runs for command benches."""
+import math
+import os
+import random
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+LOG_ERRORS = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
+                        r"timestep too small|no such vector|^undefined parameter|unable to open input file|"
+                        r"too (few|many) parameters for subcircuit|could not find|measure .* failed", re.I | re.M)
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$", re.M)
+DEVICE = re.compile(r"^(N\S*)\s+((?:\S+\s+){4})(nmos_lvt|pmos_lvt)\b(.*)$", re.I)
+FINS = re.compile(r"\bnfin\s*=\s*(\d+)", re.I)
+
+
+class SimulationFailed(RuntimeError):
+    """An ngspice run that did not finish cleanly, or a deck that cannot be built."""
+
+
+def figures(text):
+    """Every 'name = number' line of a log, the last value of each name kept."""
+    found = {}
+    for name, value in FIGURE.findall(text):
+        found[name] = float(value)
+    return found
+
+
+def with_mismatch(netlist, seed, sigma_mv=30.0, only=None):
+    """The netlist with a threshold offset on every transistor, drawn with sigma = sigma_mv/sqrt(nfin).
+
+    only, when given, is a set of subcircuit names; devices outside them are left alone. Devices are
+    visited in file order, so one seed always gives the same offsets to the same devices.
+    """
+    generator = random.Random(seed)
+    lines, current, count = [], None, 0
+    for raw in netlist.splitlines():
+        words = raw.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt":
+            current = words[1].lower()
+        elif keyword == ".ends":
+            current = None
+        match = DEVICE.match(raw)
+        if match and (only is None or current in only):
+            body = re.split(r"\s[$;]", raw, maxsplit=1)
+            fins = FINS.search(body[0])
+            if not fins:
+                raise SimulationFailed(f"device without nfin: {raw.strip()}")
+            sigma = sigma_mv * 1e-3 / math.sqrt(int(fins[1]))
+            offset = generator.gauss(0.0, sigma)
+            raw = f"{body[0].rstrip()} delvtrand={offset:.6e}" + (raw[len(body[0]):] if len(body) > 1 else "")
+            count += 1
+        lines.append(raw)
+    if count == 0:
+        raise SimulationFailed("with_mismatch: no transistor matched")
+    return "\n".join(lines) + "\n"
+
+
+class Session:
+    """A run folder with the corner's header and cells, from signoff or from a hand-picked corner."""
+
+    def __init__(self, corner="tt", folder=None, wscale=None, say=print):
+        self.say = say
+        self.environment = dict(os.environ)
+        if os.environ.get("SIGNOFF_HEADER"):
+            netlist = os.environ.get("SIGNOFF_NETLIST")
+            if not netlist:
+                raise SimulationFailed("SIGNOFF_HEADER is set but SIGNOFF_NETLIST is not")
+            self.folder = Path(os.environ.get("SIGNOFF_DIR") or folder or ".").resolve()
+            self.corner = os.environ.get("SIGNOFF_CORNER", "signoff")
+            self.header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+            self.netlist = Path(netlist).resolve()
+        else:
+            self.folder = Path(folder or ROOT / "build" / "run" / corner).resolve()
+            self.folder.mkdir(parents=True, exist_ok=True)
+            self.corner = corner
+            command = [sys.executable, str(ROOT / "tools" / "corner_header.py"), corner, "--spiceinit", str(self.folder)]
+            if wscale is not None:
+                command += ["--wscale", str(wscale)]
+            made = subprocess.run(command, capture_output=True, text=True)
+            if made.returncode != 0:
+                raise SimulationFailed(f"corner_header failed: {made.stderr.strip() or made.stdout.strip()}")
+            self.header = self.folder / "header.spice"
+            self.header.write_text(made.stdout)
+            self.environment["SPICE_USERINIT_DIR"] = str(self.folder)
+            files = sorted(path for path in (ROOT / "analog").glob("*.sp") if path.name != "pll.sp")
+            self.netlist = self.folder / "cells.spice"
+            self.netlist.write_text("".join(path.read_text() + "\n" for path in files))
+        self.folder.mkdir(parents=True, exist_ok=True)
+        header = self.header.read_text()
+        match = re.search(r"(?im)^\.param\s+vdd\s*=\s*\{?([0-9.eE+-]+)", header)
+        if os.environ.get("SIGNOFF_VDD"):
+            self.vdd = float(os.environ["SIGNOFF_VDD"])
+        elif match:
+            self.vdd = float(match[1])
+        else:
+            raise SimulationFailed(f"no .param vdd in {self.header}")
+        self.runs = 0
+
+    def includes(self, netlist=None):
+        """The .include lines of a deck: the corner header, then the cells (or another netlist file)."""
+        return [f".include {self.header}", f".include {netlist or self.netlist}"]
+
+    def run(self, name, deck):
+        """Run one deck in the run folder and return its log, raising on any error in it."""
+        path = self.folder / f"{name}.sp"
+        log = self.folder / f"{name}.log"
+        path.write_text(deck)
+        for output in re.findall(r"(?m)^\s*(?:wrdata|write)\s+(\S+)", deck):
+            (self.folder / output).unlink(missing_ok=True)
+        with open(log, "w") as handle:
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, env=self.environment,
+                                  stdout=handle, stderr=subprocess.STDOUT)
+        self.runs += 1
+        text = log.read_text(errors="replace")
+        problems = [match.group(0).strip() for match in LOG_ERRORS.finditer(text)]
+        if done.returncode != 0 or problems:
+            tail = "\n".join(text.splitlines()[-12:])
+            raise SimulationFailed(f"ngspice run {name} failed (exit {done.returncode}"
+                                   f"{', ' + problems[0] if problems else ''}); see {log}\n{tail}")
+        return text
