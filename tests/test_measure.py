@@ -31,6 +31,12 @@ def test_read_wrdata_from_ngspice():
     np.testing.assert_allclose(waves["i(vmeter)"], waves["v(a)"] / 2e3, rtol=1e-6, atol=1e-12)
     assert np.all(waves["b"] <= waves["v(a)"].max())
 
+    # Pin the RC node at 56 ps, where a column holding the time axis would read 5.6e-11
+    at = int(np.argmin(np.abs(waves["time"] - 56e-12)))
+    assert waves["time"][at] == pytest.approx(56e-12)
+    assert waves["b"][at] == pytest.approx(0.579676, rel=1e-5)
+    assert not np.allclose(waves["b"], waves["time"])
+
 
 def test_read_wrdata_name_forms(tmp_path):
     path = tmp_path / "forms.dat"
@@ -232,3 +238,46 @@ def test_read_wrdata_two_analyses_in_one_file(tmp_path):
     path.write_text(" time v(a)\n 0 0\n 1e-12 1\n 0 0\n 1e-12 1\n")
     with pytest.raises(WaveformError, match="monotonic"):
         read_wrdata(path, ["v(a)"])
+
+
+# Gaps found by one-line changes to the measurement code
+
+def test_read_wrdata_refuses_nan(tmp_path):
+    path = tmp_path / "nan.dat"
+    path.write_text(" time v(a)\n 0 0.1\n 1e-12 nan\n")
+    with pytest.raises(WaveformError, match="nan"):
+        read_wrdata(path, ["v(a)"])
+
+
+def test_read_wrdata_refuses_short_and_long_rows(tmp_path):
+    path = tmp_path / "width.dat"
+    path.write_text(" time v(a) v(b)\n 0 0.1 0.2\n 1e-12 0.3\n")
+    with pytest.raises(WaveformError):
+        read_wrdata(path, ["v(a)"])
+    path.write_text(" time v(a)\n 0 0.1 0.2\n 1e-12 0.3 0.4\n")
+    with pytest.raises(WaveformError, match="columns"):
+        read_wrdata(path, ["v(a)"])
+
+
+def test_phase_error_refuses_empty_edges():
+    with pytest.raises(WaveformError):
+        phase_error([], [1e-9, 2e-9])
+    with pytest.raises(WaveformError):
+        phase_error([1e-9, 2e-9], [])
+
+
+def test_cycles_per_reference_refuses_too_few_reference_edges():
+    with pytest.raises(WaveformError):
+        cycles_per_reference([], np.arange(10) * 1e-10)
+    with pytest.raises(WaveformError):
+        cycles_per_reference([1e-9], np.arange(10) * 1e-10)
+
+
+def test_settling_time_default_final_is_mean_of_last_ten():
+    # The last ten errors average 10 ps, while the very last is 13 ps and the whole mean is far off
+    times = np.arange(30) * TREF
+    errors = np.array([100.0] * 10 + [40.0] * 5 + [11.0] * 5 + [7.0, 13.0] * 5) * 1e-12
+    assert settling_time(times, errors, 4e-12) == pytest.approx(times[15])
+    assert settling_time(times, errors, 4e-12, final=13e-12) == pytest.approx(times[29])
+    assert settling_time(times, errors, 4e-12, final=errors.mean()) == math.inf
+    assert settling_time(times, errors, 2.5e-12) == math.inf

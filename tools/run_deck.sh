@@ -2,8 +2,32 @@
 # Run one block deck at one corner
 set -euo pipefail
 root=$(cd "$(dirname "$0")/.." && pwd)
-deck=${1:?usage: tools/run_deck.sh DECK [CORNER] [FOLDER]}
+
+list_decks() {
+    echo "run_deck: block decks are:" >&2
+    for file in "$root"/benches/blocks/*.sp; do
+        echo "  $(basename "$file" .sp)" >&2
+    done
+}
+
+# Check the arguments before anything is written
+if [ $# -lt 1 ] || [ -z "$1" ]; then
+    echo "usage: tools/run_deck.sh DECK [CORNER] [FOLDER]" >&2
+    list_decks
+    exit 2
+fi
+deck=$1
 corner=${2:-tt}
+[ -f "$deck" ] || deck=$root/benches/blocks/$(basename "$deck" .sp).sp
+if [ ! -f "$deck" ]; then
+    echo "run_deck: no deck $1" >&2
+    list_decks
+    exit 2
+fi
+if [ -z "${PDK_ROOT:-}" ] || [ ! -d "$PDK_ROOT/asap7" ]; then
+    echo "run_deck: PDK_ROOT must point at a folder holding asap7" >&2
+    exit 2
+fi
 name=$(basename "$deck" .sp)
 folder=${3:-$root/build/run/$name-$corner}
 
@@ -29,4 +53,16 @@ if grep -Eiq '^(error|fatal)|simulation\(s\) aborted|timestep too small|no such 
     exit 1
 fi
 grep -E '^[A-Za-z_][A-Za-z0-9_]* *= ' run.log || true
-echo "run_deck: done"
+
+# Hold the deck to its own pass conditions
+checks=$(grep -Ec '^check_[A-Za-z0-9_]* *= *[-+0-9.eE]+ *$' run.log || true)
+if [ "$checks" -eq 0 ]; then
+    echo "run_deck: $name prints no check_ line, so nothing was judged"
+    exit 1
+fi
+missed=$(grep -E '^check_[A-Za-z0-9_]* *= *' run.log | awk -F= '{ value = $2 + 0; if (value != 1) print $1 }' | tr -d ' ')
+if [ -n "$missed" ]; then
+    echo "run_deck: $name missed $(echo "$missed" | tr '\n' ' ')"
+    exit 1
+fi
+echo "run_deck: $name met all $checks check(s)"
