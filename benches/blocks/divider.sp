@@ -63,10 +63,11 @@ Np y a vdd vdd pmos_lvt l=20n nfin=4
 .control
 set num_threads=1
 
-* Find the highest ring rate the calibration may visit at this corner
-let ftop = 7e9
+* Cover the ring's whole range at this corner, with 5 % over its fastest band at vhi
+* The band search meets less than this, so every count the calibration makes is inside it.
+let ftop = 7.5e9
 if vsup gt 0.72
-  let ftop = 8e9
+  let ftop = 9.8e9
 end
 if vsup lt 0.68
   let ftop = 6e9
@@ -139,5 +140,7 @@ end
 let ftop_ghz = ftop / 1e9
 echo ftop_ghz = $&ftop_ghz
 echo failed_cases = $&bad
+let check_ratio = bad eq 0
+echo check_ratio = $&check_ratio
 .endc
 .end
