@@ -1,0 +1,222 @@
+"""Noise reduction tests."""
+import json
+import math
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from model import params
+from wenmere import noise
+from wenmere.noise import NoiseError
+
+CASES = Path(__file__).resolve().parent / "cases"
+PERIOD = 250e-12
+CHARGE = 2e-15
+K_BOLTZMANN = 1.380649e-23
+
+
+def gamma_function(x):
+    """Gamma/q_max in 1/C with a known dc of 1e12 and a known rms."""
+    return 1e12 + 5e12 * np.cos(2 * np.pi * x) + 2e12 * np.sin(4 * np.pi * x)
+
+
+GAMMA_DC = 1e12
+GAMMA_RMS = math.sqrt(1e24 + 25e24 / 2 + 4e24 / 2)
+
+
+def kicked_run(kicks=24, gap=5, overshoot=0.0, ratio=0.5):
+    """Reference and kicked edges of a ring whose kicks follow gamma_function.
+
+    Each kick's offset settles geometrically: the j-th edge after it carries overshoot * ratio^j of
+    its shift on top.
+    """
+    reference = 1e-9 + PERIOD * np.arange(kicks * gap + 8)
+    times = np.array([reference[2 + index * gap] + PERIOD * (index + 0.5) / kicks for index in range(kicks)])
+    kicked = reference.copy()
+    final = np.zeros_like(reference)
+    for kick in times:
+        before = reference < kick
+        phase = ((kick - reference[before][-1] - final[before][-1]) / PERIOD) % 1.0
+        shift = -gamma_function(phase) * CHARGE * PERIOD / (2 * np.pi)
+        later = ~before
+        final[later] += shift
+        kicked[later] += shift * (1 + overshoot * ratio ** np.arange(np.count_nonzero(later)))
+    return times, kicked, reference
+
+
+# Impulse sensitivity
+
+def test_isf_from_kicks_recovers_a_known_isf():
+    times, kicked, reference = kicked_run(overshoot=0.6, ratio=0.5)
+    phases, gamma, ratio = noise.isf_from_kicks(times, kicked, reference, PERIOD, CHARGE)
+    assert len(phases) == 24
+    assert ratio == pytest.approx(0.5, rel=1e-6)
+    np.testing.assert_allclose(gamma, gamma_function(phases), rtol=1e-6, atol=1e6)
+    np.testing.assert_allclose(np.sort(phases), (np.arange(24) + 0.5) / 24, atol=0.02)
+
+    # Settled at once, the offsets need no extension
+    phases, gamma, ratio = noise.isf_from_kicks(*kicked_run(), PERIOD, CHARGE)
+    assert ratio == 0.0
+    np.testing.assert_allclose(gamma, gamma_function(phases), rtol=1e-6, atol=1e6)
+
+
+def test_isf_from_kicks_sign_and_scale():
+    # An edge brought 0.1 ps earlier by 2 fC at a 250 ps period gives Gamma/q_max = 2 pi 0.1/250 / 2 fC
+    reference = PERIOD * np.arange(12)
+    kicked = reference.copy()
+    kicked[5:] -= 0.1e-12
+    phases, gamma, _ = noise.isf_from_kicks([reference[4] + 0.25 * PERIOD], kicked, reference, PERIOD, CHARGE)
+    assert phases[0] == pytest.approx(0.25)
+    assert gamma[0] == pytest.approx(2 * math.pi * 0.1 / 250 / 2e-15, rel=1e-9)
+    assert gamma[0] > 0
+    _, later, _ = noise.isf_from_kicks([reference[4] + 0.25 * PERIOD], 2 * reference - kicked, reference, PERIOD, CHARGE)
+    assert later[0] == pytest.approx(-gamma[0])
+
+
+def test_isf_moments_of_a_known_isf():
+    phases = (np.arange(48) + 0.5) / 48
+    dc, rms = noise.isf_moments(phases, gamma_function(phases))
+    assert dc == pytest.approx(GAMMA_DC, rel=2e-2)
+    assert rms == pytest.approx(GAMMA_RMS, rel=2e-2)
+    doubled = noise.isf_moments(phases, 2 * gamma_function(phases))
+    assert doubled[1] == pytest.approx(2 * rms)
+
+
+def test_isf_input_refused():
+    times, kicked, reference = kicked_run()
+    with pytest.raises(NoiseError):
+        noise.isf_from_kicks(times, kicked[:-1], reference, PERIOD, CHARGE)
+    with pytest.raises(NoiseError):
+        noise.isf_from_kicks(times, kicked, reference, PERIOD, 0.0)
+    garbled = kicked.copy()
+    garbled[7] = np.nan
+    with pytest.raises(NoiseError):
+        noise.isf_from_kicks(times, garbled, reference, PERIOD, CHARGE)
+    with pytest.raises(NoiseError):
+        noise.isf_from_kicks(times[::-1], kicked, reference, PERIOD, CHARGE)
+    with pytest.raises(NoiseError):
+        noise.periodic([0.1, 1.2], [1.0, 2.0], [0.5])
+    with pytest.raises(NoiseError):
+        noise.periodic([0.1, 0.2], [1.0], [0.5])
+
+
+# Ring phase noise
+
+def spectra(points, white, flicker):
+    freq = np.geomspace(1e3, 1e10, 71)
+    low = np.array([[flicker / freq] * points])
+    return freq, np.array([[white] * points]), low
+
+
+def test_ring_phase_noise_white_and_flicker():
+    points = 12
+    fractions = np.arange(points) / points
+    gamma = np.array([1e12 + 5e12 * np.cos(2 * np.pi * fractions)])
+    freq, white, low = spectra(points, 1e-23, 1e-17)
+    out = np.array([1e4, 1e6, 1e8])
+    s_phi = noise.ring_phase_noise(freq, gamma, white, low, out)
+    expected = ((1e24 + 25e24 / 2) * 1e-23 + 1e24 * 1e-17 / out) / (2 * np.pi * out) ** 2
+    np.testing.assert_allclose(s_phi, expected, rtol=1e-6)
+
+    # Check that two independent nodes add
+    twice = noise.ring_phase_noise(freq, np.vstack([gamma, gamma]), np.vstack([white, white]),
+                                   np.vstack([low, low]), out)
+    np.testing.assert_allclose(twice, 2 * expected, rtol=1e-6)
+
+
+def test_ring_flicker_follows_the_sign_of_gamma():
+    points = 12
+    gamma = np.array([[2e12] * 6 + [-2e12] * 6])
+    freq, white, low = spectra(points, 0.0, 1e-17)
+    out = np.array([1e5])
+    even = noise.ring_phase_noise(freq, gamma, white, low, out)
+    assert even[0] == pytest.approx(0.0, abs=1e-30)
+
+    # Noise only where Gamma is positive leaves half of Gamma as the effective dc
+    low[0, 6:] = 0.0
+    half = noise.ring_phase_noise(freq, gamma, white, low, out)
+    assert half[0] == pytest.approx((1e12) ** 2 * 1e-17 / 1e5 / (2 * np.pi * 1e5) ** 2, rel=1e-6)
+
+
+def test_ring_phase_noise_refuses_bad_shapes():
+    freq, white, low = spectra(12, 1e-23, 1e-17)
+    with pytest.raises(NoiseError):
+        noise.ring_phase_noise(freq, np.ones((1, 11)), white, low, [1e6])
+    with pytest.raises(NoiseError):
+        noise.ring_phase_noise(freq, np.ones((1, 12)), -white, low, [1e6])
+    with pytest.raises(NoiseError):
+        noise.ring_phase_noise(freq[::-1], np.ones((1, 12)), white, low, [1e6])
+
+
+# Timing referral
+
+def test_discharge_time_psd_white_and_flicker():
+    freq = np.geomspace(1e3, 1e10, 71)
+    white, flicker, current, duration = 1e-24, 1e-19, 35e-6, 0.8e-9
+    psd = noise.discharge_time_psd(freq, white + flicker / freq, current, duration)
+    expected = flicker / freq * (duration / current) ** 2 + white * duration / (current ** 2 * 250e6)
+    np.testing.assert_allclose(psd, expected, rtol=1e-3)
+    with pytest.raises(NoiseError):
+        noise.discharge_time_psd(freq, white + 0 * freq, current, 5e-9)
+    with pytest.raises(NoiseError):
+        noise.discharge_time_psd(freq, white + 0 * freq, -current, duration)
+
+
+def test_ktc_time_psd():
+    c1, c2, ipd, temp = 200e-15, 100e-15, 35e-6, 300.0
+    variance = K_BOLTZMANN * temp * (c1 + c1 * (c1 + c2) / c2) / ipd ** 2
+    assert noise.ktc_time_psd(temp, c1, c2, ipd) == pytest.approx(2 * variance / 250e6, rel=1e-12)
+    assert noise.ktc_time_psd(temp, c1, c2, 2 * ipd) == pytest.approx(variance / 2 / 250e6, rel=1e-12)
+    with pytest.raises(NoiseError):
+        noise.ktc_time_psd(temp, c1, c2, 0.0)
+
+
+# Spectra from ngspice and the finished section
+
+def test_read_spectrum_squares_ngspice_density():
+    freq, psd = noise.read_spectrum(CASES / "noise_spectrum.dat")
+    assert freq[0] == pytest.approx(1e3)
+    assert np.all(np.diff(freq) > 0)
+    assert freq[-1] == pytest.approx(1e10)
+    assert psd[-1] == pytest.approx(5.09094258e-12 ** 2, rel=1e-6)
+    assert psd[0] > 10 * psd[-1]
+
+
+@pytest.mark.parametrize("name", ["noise_missing.dat", "noise_garbled.dat"])
+def test_read_spectrum_refuses_bad_files(name):
+    with pytest.raises(NoiseError):
+        noise.read_spectrum(CASES / name)
+
+
+def test_section_is_a_valid_noise_section():
+    freq = noise.OUTPUT_FREQ_HZ
+    inputs = {name: np.full(freq.size, 1e-30) for name in ("detector", "filter", "bias", "divider")}
+    made = noise.section(freq, 1e-10 / freq ** 2, inputs)
+    assert made["note"] == noise.NOTE
+    data = json.loads((CASES / "params_tt.json").read_text())
+    data["noise"] = made
+    loaded = params.from_dict(data, "test set")
+    np.testing.assert_allclose(loaded.noise.input_s2_per_hz["filter"], 1e-30)
+
+    # Refuse a missing source, a short table and a short axis
+    with pytest.raises(NoiseError):
+        noise.section(freq, 1e-10 / freq ** 2, {key: value for key, value in inputs.items() if key != "bias"})
+    with pytest.raises(NoiseError):
+        noise.section(freq, (1e-10 / freq ** 2)[:-1], inputs)
+    with pytest.raises(NoiseError):
+        noise.section(freq[:-2], (1e-10 / freq ** 2)[:-2], {key: value[:-2] for key, value in inputs.items()})
+
+
+def test_measure_refuses_bad_lock_points():
+    session = SimpleNamespace(vdd=0.7)
+    presets = {"vlo": 0.21, "vpivot": 0.42, "vhi": 0.63}
+    with pytest.raises(NoiseError):
+        noise.measure(session, presets, 16, 16, 7, 0.6)
+    with pytest.raises(NoiseError):
+        noise.measure(session, presets, 15, 7, 7, 0.6)
+    with pytest.raises(NoiseError):
+        noise.measure(session, presets, 16, 7, 7, 0.75)
+    with pytest.raises(NoiseError):
+        noise.measure(session, {"vlo": 0.21, "vhi": 0.63}, 16, 7, 7, 0.6)
