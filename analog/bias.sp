@@ -32,34 +32,133 @@ Rladder3 vpivot vmid {14k*rscale}
 Rladder4 vmid vlo {28k*rscale}
 Rladder5 vlo vss {42k*rscale}
 
-* Switched-capacitor reference
-* Csc is drawn 1% small because the switch and wire capacitance on sctop is
-* charged and emptied with it.
-Nsource x vg vdd vdd pmos_lvt l=40n nfin=5 $ 0.9 uA a fin, the density of Nampd
-Cres x vss {4p*cscale}
-Ncharge sctop ref x vdd pmos_lvt l=20n nfin=8 $ settles Csc to x in the 2 ns low phase at -40 C
-Ndump sctop ref vss vss nmos_lvt l=20n nfin=2 $ full gate drive, empties Csc in 2 ns
-Csc sctop vss {49.5f*cscale}
+* Fast-start timers
+* pre is high for about 0.25 us after en rises and clamps the reservoir to vdd/2, which Csc alone
+* would fill in microseconds. fast is high for about 0.5 us and bypasses the ipd filter, which alone
+* would take over 1 us to settle. The first inverter of each sees a slow ramp, so it is 1 fin.
+Rearly en early {1meg*rscale}
+Cearly early vss {360f*cscale}
+Nearly_n earlyb early vss vss nmos_lvt l=20n nfin=1 $ 1 fin: small crowbar current on the slow ramp
+Nearly_p earlyb early vdd vdd pmos_lvt l=20n nfin=1 $ as Nearly_n
+Nclamped_n clamped earlyb vss vss nmos_lvt l=20n nfin=1 $ static logic
+Nclamped_p clamped earlyb vdd vdd pmos_lvt l=20n nfin=1 $ static logic
+Npre_pa pre_mid enb vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: series pull-up of the NOR
+Npre_pb pre clamped pre_mid vdd pmos_lvt l=20n nfin=2 $ as Npre_pa
+Npre_na pre enb vss vss nmos_lvt l=20n nfin=1 $ static logic
+Npre_nb pre clamped vss vss nmos_lvt l=20n nfin=1 $ static logic
+Npreb_n preb pre vss vss nmos_lvt l=20n nfin=4 $ drives the 96-fin clamp switch
+Npreb_p preb pre vdd vdd pmos_lvt l=20n nfin=4 $ drives the 96-fin clamp switch
+Rlate en late {1meg*rscale}
+Clate late vss {720f*cscale}
+Nlate_n lateb late vss vss nmos_lvt l=20n nfin=1 $ 1 fin: small crowbar current on the slow ramp
+Nlate_p lateb late vdd vdd pmos_lvt l=20n nfin=1 $ as Nlate_n
+Nsettled_n settled lateb vss vss nmos_lvt l=20n nfin=1 $ static logic
+Nsettled_p settled lateb vdd vdd pmos_lvt l=20n nfin=1 $ static logic
+Nfast_pa fast_mid enb vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: series pull-up of the NOR
+Nfast_pb fast settled fast_mid vdd pmos_lvt l=20n nfin=2 $ as Nfast_pa
+Nfast_na fast enb vss vss nmos_lvt l=20n nfin=1 $ static logic
+Nfast_nb fast settled vss vss nmos_lvt l=20n nfin=1 $ static logic
 
-* Amplifier holding x at vdd/2
-* Rgain holds the gain near 7 and Cgain sets its pole, so that the loop
-* through Cres stays stable and the fref ripple on vg stays near 2 mV.
-Nampx ampa x ampt vss nmos_lvt l=20n nfin=4 $ low vgs keeps the tail saturated
-Nampm vg vmid ampt vss nmos_lvt l=20n nfin=4 $ pair to Nampx
-Nampd ampa ampa vdd vdd pmos_lvt l=40n nfin=1 $ 0.9 uA a fin, the density of Nsource
-Nampl vg ampa vdd vdd pmos_lvt l=40n nfin=1 $ mirror to Nampd
-Namptail ampt vn vss vss nmos_lvt l=40n nfin=2 $ 1.8 uA from Nbeta1
-Rgain vg ampa {400k*rscale}
-Cgain vg vdd {20f*cscale}
-Noffvg vg en vdd vdd pmos_lvt l=20n nfin=1 $ only holds a gate
+* Switched-capacitor reference
+* Csc is charged to vdd while ref is low and shares its charge with Cres while ref is high, so
+* the sink stack carries Csc*fref*(vdd - x) once the amplifier holds x at vdd/2. Csc is drawn
+* 1.6 fF small because the switch and wire capacitance on sctop swings with it. Ncharge_en stops
+* the pumping while en is low, when it would draw 5 uA into Noffx.
+Ncharge_en charge_top enb vdd vdd pmos_lvt l=20n nfin=16 $ 16 fins: in series with Ncharge, keeps its settling
+Ncharge sctop ref charge_top vdd pmos_lvt l=20n nfin=8 $ fills Csc to vdd in the 2 ns low phase
+Ndump sctop ref x vss nmos_lvt l=20n nfin=24 $ only 0.35 V of gate drive, settles Csc to x in 2 ns at ss
+Csc sctop vss {48.4f*cscale}
+Cres x vss {20p*cscale}
 Noffx x enb vss vss nmos_lvt l=20n nfin=1 $ empties Cres when off
 
-* Detector reference mirror
-Nmirror mirror vg vdd vdd pmos_lvt l=40n nfin=5 $ copy of Nsource
-Nshift d ampt mirror vdd pmos_lvt l=20n nfin=16 $ 16 fins put the mirror drain within 25 mV of x
-Nref d d vss vss nmos_lvt l=40n nfin=64 $ one eighth of the pd output device, same L
-Rfilter d ipd {500*rscale}
-Cfilter ipd vss {10p*cscale}
+* Clamp the reservoir to vdd/2 in the fast start
+* The switches sit on the x side, because tiny nodes between a switch and x upset trap integration.
+Rclamp_top vdd clamp_top {2.5k*rscale}
+Nclamp_p x preb clamp_top vdd pmos_lvt l=20n nfin=96 $ 96 fins: about 1% of Rclamp, so x lands within 2 mV of vdd/2
+Nclamp_n x pre clamp_bottom vss nmos_lvt l=20n nfin=48 $ 48 fins: as Nclamp_p
+Rclamp_bottom clamp_bottom vss {2.5k*rscale}
+
+* Ipd reference sink
+* Same stack and current density as the pd output stack, one eighth of its fins. Its drain is x,
+* held at vdd/2, inside the range of the detector's tail at the lock points.
+Nsink1 x vgate nsink_1 vss nmos_lvt l=160n nfin=128 $ 16 x 128 fins at 4.4 uA: gm/Id near 20, 1.4% sigma with the pd stack
+Nsink2 nsink_1 vgate nsink_2 vss nmos_lvt l=160n nfin=128 $ 16 x 128 fins at 4.4 uA: gm/Id near 20, 1.4% sigma with the pd stack
+Nsink3 nsink_2 vgate nsink_3 vss nmos_lvt l=160n nfin=128 $ 16 x 128 fins at 4.4 uA: gm/Id near 20, 1.4% sigma with the pd stack
+Nsink4 nsink_3 vgate nsink_4 vss nmos_lvt l=160n nfin=128 $ 16 x 128 fins at 4.4 uA: gm/Id near 20, 1.4% sigma with the pd stack
+Nsink5 nsink_4 vgate nsink_5 vss nmos_lvt l=160n nfin=128 $ 16 x 128 fins at 4.4 uA: gm/Id near 20, 1.4% sigma with the pd stack
+Nsink6 nsink_5 vgate nsink_6 vss nmos_lvt l=160n nfin=128 $ 16 x 128 fins at 4.4 uA: gm/Id near 20, 1.4% sigma with the pd stack
+Nsink7 nsink_6 vgate nsink_7 vss nmos_lvt l=160n nfin=128 $ 16 x 128 fins at 4.4 uA: gm/Id near 20, 1.4% sigma with the pd stack
+Nsink8 nsink_7 vgate nsink_8 vss nmos_lvt l=160n nfin=128 $ 16 x 128 fins at 4.4 uA: gm/Id near 20, 1.4% sigma with the pd stack
+Nsink9 nsink_8 vgate nsink_9 vss nmos_lvt l=160n nfin=128 $ 16 x 128 fins at 4.4 uA: gm/Id near 20, 1.4% sigma with the pd stack
+Nsink10 nsink_9 vgate nsink_10 vss nmos_lvt l=160n nfin=128 $ 16 x 128 fins at 4.4 uA: gm/Id near 20, 1.4% sigma with the pd stack
+Nsink11 nsink_10 vgate nsink_11 vss nmos_lvt l=160n nfin=128 $ 16 x 128 fins at 4.4 uA: gm/Id near 20, 1.4% sigma with the pd stack
+Nsink12 nsink_11 vgate nsink_12 vss nmos_lvt l=160n nfin=128 $ 16 x 128 fins at 4.4 uA: gm/Id near 20, 1.4% sigma with the pd stack
+Nsink13 nsink_12 vgate nsink_13 vss nmos_lvt l=160n nfin=128 $ 16 x 128 fins at 4.4 uA: gm/Id near 20, 1.4% sigma with the pd stack
+Nsink14 nsink_13 vgate nsink_14 vss nmos_lvt l=160n nfin=128 $ 16 x 128 fins at 4.4 uA: gm/Id near 20, 1.4% sigma with the pd stack
+Nsink15 nsink_14 vgate nsink_15 vss nmos_lvt l=160n nfin=128 $ 16 x 128 fins at 4.4 uA: gm/Id near 20, 1.4% sigma with the pd stack
+Nsink16 nsink_15 vgate vss vss nmos_lvt l=160n nfin=128 $ 16 x 128 fins at 4.4 uA: gm/Id near 20, 1.4% sigma with the pd stack
+
+* Gate drive
+* Nsource feeds the diode stack, whose gate carries the sink and, through the filter, the detector.
+Ndiode1 vgate vgate ndiode_1 vss nmos_lvt l=160n nfin=128 $ copy of the sink stack, low impedance on vgate
+Ndiode2 ndiode_1 vgate ndiode_2 vss nmos_lvt l=160n nfin=128 $ copy of the sink stack, low impedance on vgate
+Ndiode3 ndiode_2 vgate ndiode_3 vss nmos_lvt l=160n nfin=128 $ copy of the sink stack, low impedance on vgate
+Ndiode4 ndiode_3 vgate ndiode_4 vss nmos_lvt l=160n nfin=128 $ copy of the sink stack, low impedance on vgate
+Ndiode5 ndiode_4 vgate ndiode_5 vss nmos_lvt l=160n nfin=128 $ copy of the sink stack, low impedance on vgate
+Ndiode6 ndiode_5 vgate ndiode_6 vss nmos_lvt l=160n nfin=128 $ copy of the sink stack, low impedance on vgate
+Ndiode7 ndiode_6 vgate ndiode_7 vss nmos_lvt l=160n nfin=128 $ copy of the sink stack, low impedance on vgate
+Ndiode8 ndiode_7 vgate ndiode_8 vss nmos_lvt l=160n nfin=128 $ copy of the sink stack, low impedance on vgate
+Ndiode9 ndiode_8 vgate ndiode_9 vss nmos_lvt l=160n nfin=128 $ copy of the sink stack, low impedance on vgate
+Ndiode10 ndiode_9 vgate ndiode_10 vss nmos_lvt l=160n nfin=128 $ copy of the sink stack, low impedance on vgate
+Ndiode11 ndiode_10 vgate ndiode_11 vss nmos_lvt l=160n nfin=128 $ copy of the sink stack, low impedance on vgate
+Ndiode12 ndiode_11 vgate ndiode_12 vss nmos_lvt l=160n nfin=128 $ copy of the sink stack, low impedance on vgate
+Ndiode13 ndiode_12 vgate ndiode_13 vss nmos_lvt l=160n nfin=128 $ copy of the sink stack, low impedance on vgate
+Ndiode14 ndiode_13 vgate ndiode_14 vss nmos_lvt l=160n nfin=128 $ copy of the sink stack, low impedance on vgate
+Ndiode15 ndiode_14 vgate ndiode_15 vss nmos_lvt l=160n nfin=128 $ copy of the sink stack, low impedance on vgate
+Ndiode16 ndiode_15 vgate vss vss nmos_lvt l=160n nfin=128 $ copy of the sink stack, low impedance on vgate
+Nsource1 vgate vg nsource_1 vdd pmos_lvt l=80n nfin=58 $ 4.4 uA at the fin density of Nampd, so vg balances near ampa
+Nsource2 nsource_1 vg nsource_2 vdd pmos_lvt l=80n nfin=58 $ 4.4 uA at the fin density of Nampd, so vg balances near ampa
+Nsource3 nsource_2 vg nsource_3 vdd pmos_lvt l=80n nfin=58 $ 4.4 uA at the fin density of Nampd, so vg balances near ampa
+Nsource4 nsource_3 vg nsource_4 vdd pmos_lvt l=80n nfin=58 $ 4.4 uA at the fin density of Nampd, so vg balances near ampa
+Nsource5 nsource_4 vg nsource_5 vdd pmos_lvt l=80n nfin=58 $ 4.4 uA at the fin density of Nampd, so vg balances near ampa
+Nsource6 nsource_5 vg nsource_6 vdd pmos_lvt l=80n nfin=58 $ 4.4 uA at the fin density of Nampd, so vg balances near ampa
+Nsource7 nsource_6 vg nsource_7 vdd pmos_lvt l=80n nfin=58 $ 4.4 uA at the fin density of Nampd, so vg balances near ampa
+Nsource8 nsource_7 vg vdd vdd pmos_lvt l=80n nfin=58 $ 4.4 uA at the fin density of Nampd, so vg balances near ampa
+Noffgate vgate enb vss vss nmos_lvt l=20n nfin=1 $ only holds a gate
+
+* Amplifier holding x at vdd/2
+* In the fast start both inputs see vmid, so vg sits at ampa and Nsource passes close to the final
+* current while the clamp fills Cres.
+* Rgain holds the gain near 5. With Cres the dominant pole, the loop crosses near 3 MHz, below the
+* pole at vgate while the filter is bypassed.
+Nxin_run xin preb x vss nmos_lvt l=20n nfin=1 $ only passes a gate voltage
+Nxin_pre xin pre vmid vss nmos_lvt l=20n nfin=1 $ only passes a gate voltage
+Nampx vg xin ampt vss nmos_lvt l=20n nfin=400 $ 400 fins: 2.1 mV offset sigma for the pair
+Nampm ampa vmid ampt vss nmos_lvt l=20n nfin=400 $ pair to Nampx
+Nampd1 ampa ampa nampd_1 vdd pmos_lvt l=80n nfin=24 $ 8 x 24 fins: low gm/Id keeps the load offset near 1 mV
+Nampd2 nampd_1 ampa nampd_2 vdd pmos_lvt l=80n nfin=24 $ 8 x 24 fins: low gm/Id keeps the load offset near 1 mV
+Nampd3 nampd_2 ampa nampd_3 vdd pmos_lvt l=80n nfin=24 $ 8 x 24 fins: low gm/Id keeps the load offset near 1 mV
+Nampd4 nampd_3 ampa nampd_4 vdd pmos_lvt l=80n nfin=24 $ 8 x 24 fins: low gm/Id keeps the load offset near 1 mV
+Nampd5 nampd_4 ampa nampd_5 vdd pmos_lvt l=80n nfin=24 $ 8 x 24 fins: low gm/Id keeps the load offset near 1 mV
+Nampd6 nampd_5 ampa nampd_6 vdd pmos_lvt l=80n nfin=24 $ 8 x 24 fins: low gm/Id keeps the load offset near 1 mV
+Nampd7 nampd_6 ampa nampd_7 vdd pmos_lvt l=80n nfin=24 $ 8 x 24 fins: low gm/Id keeps the load offset near 1 mV
+Nampd8 nampd_7 ampa vdd vdd pmos_lvt l=80n nfin=24 $ 8 x 24 fins: low gm/Id keeps the load offset near 1 mV
+Nampl1 vg ampa nampl_1 vdd pmos_lvt l=80n nfin=24 $ mirror to Nampd
+Nampl2 nampl_1 ampa nampl_2 vdd pmos_lvt l=80n nfin=24 $ mirror to Nampd
+Nampl3 nampl_2 ampa nampl_3 vdd pmos_lvt l=80n nfin=24 $ mirror to Nampd
+Nampl4 nampl_3 ampa nampl_4 vdd pmos_lvt l=80n nfin=24 $ mirror to Nampd
+Nampl5 nampl_4 ampa nampl_5 vdd pmos_lvt l=80n nfin=24 $ mirror to Nampd
+Nampl6 nampl_5 ampa nampl_6 vdd pmos_lvt l=80n nfin=24 $ mirror to Nampd
+Nampl7 nampl_6 ampa nampl_7 vdd pmos_lvt l=80n nfin=24 $ mirror to Nampd
+Nampl8 nampl_7 ampa vdd vdd pmos_lvt l=80n nfin=24 $ mirror to Nampd
+Namptail ampt vn vss vss nmos_lvt l=40n nfin=4 $ 3.6 uA from Nbeta1; low vgs keeps it saturated
+Rgain vg ampa {100k*rscale}
+Noffvg vg en vdd vdd pmos_lvt l=20n nfin=1 $ only holds a gate
+
+* Ipd filter
+Rfilter vgate ipd {150k*rscale}
+Cfilter ipd vss {0.5p*cscale}
+Nbypass vgate fast ipd vss nmos_lvt l=20n nfin=4 $ about 3k, so ipd follows vgate within 20 ns in the fast start
 Noffipd ipd enb vss vss nmos_lvt l=20n nfin=1 $ empties Cfilter when off
 
 * Wire loads
@@ -70,11 +169,76 @@ Cw_bsrc bsrc vss {0.15f*cscale*wscale}
 Cw_kick kick vss {0.15f*cscale*wscale}
 Cw_ltop ltop vss {0.15f*cscale*wscale}
 Cw_vmid vmid vss {0.15f*cscale*wscale}
+Cw_early early vss {0.15f*cscale*wscale}
+Cw_earlyb earlyb vss {0.15f*cscale*wscale}
+Cw_clamped clamped vss {0.15f*cscale*wscale}
+Cw_pre_mid pre_mid vss {0.15f*cscale*wscale}
+Cw_pre pre vss {0.15f*cscale*wscale}
+Cw_preb preb vss {0.15f*cscale*wscale}
+Cw_clamp_top clamp_top vss {0.15f*cscale*wscale}
+Cw_clamp_bottom clamp_bottom vss {0.15f*cscale*wscale}
+Cw_xin xin vss {0.15f*cscale*wscale}
+Cw_late late vss {0.15f*cscale*wscale}
+Cw_lateb lateb vss {0.15f*cscale*wscale}
+Cw_settled settled vss {0.15f*cscale*wscale}
+Cw_fast_mid fast_mid vss {0.15f*cscale*wscale}
+Cw_fast fast vss {0.15f*cscale*wscale}
 Cw_x x vss {0.15f*cscale*wscale}
 Cw_sctop sctop vss {0.15f*cscale*wscale}
+Cw_charge_top charge_top vss {0.15f*cscale*wscale}
+Cw_vgate vgate vss {0.15f*cscale*wscale}
 Cw_ampa ampa vss {0.15f*cscale*wscale}
 Cw_ampt ampt vss {0.15f*cscale*wscale}
 Cw_vg vg vss {0.15f*cscale*wscale}
-Cw_d d vss {0.15f*cscale*wscale}
-Cw_mirror mirror vss {0.15f*cscale*wscale}
+Cw_nsink_1 nsink_1 vss {0.15f*cscale*wscale}
+Cw_nsink_2 nsink_2 vss {0.15f*cscale*wscale}
+Cw_nsink_3 nsink_3 vss {0.15f*cscale*wscale}
+Cw_nsink_4 nsink_4 vss {0.15f*cscale*wscale}
+Cw_nsink_5 nsink_5 vss {0.15f*cscale*wscale}
+Cw_nsink_6 nsink_6 vss {0.15f*cscale*wscale}
+Cw_nsink_7 nsink_7 vss {0.15f*cscale*wscale}
+Cw_nsink_8 nsink_8 vss {0.15f*cscale*wscale}
+Cw_nsink_9 nsink_9 vss {0.15f*cscale*wscale}
+Cw_nsink_10 nsink_10 vss {0.15f*cscale*wscale}
+Cw_nsink_11 nsink_11 vss {0.15f*cscale*wscale}
+Cw_nsink_12 nsink_12 vss {0.15f*cscale*wscale}
+Cw_nsink_13 nsink_13 vss {0.15f*cscale*wscale}
+Cw_nsink_14 nsink_14 vss {0.15f*cscale*wscale}
+Cw_nsink_15 nsink_15 vss {0.15f*cscale*wscale}
+Cw_ndiode_1 ndiode_1 vss {0.15f*cscale*wscale}
+Cw_ndiode_2 ndiode_2 vss {0.15f*cscale*wscale}
+Cw_ndiode_3 ndiode_3 vss {0.15f*cscale*wscale}
+Cw_ndiode_4 ndiode_4 vss {0.15f*cscale*wscale}
+Cw_ndiode_5 ndiode_5 vss {0.15f*cscale*wscale}
+Cw_ndiode_6 ndiode_6 vss {0.15f*cscale*wscale}
+Cw_ndiode_7 ndiode_7 vss {0.15f*cscale*wscale}
+Cw_ndiode_8 ndiode_8 vss {0.15f*cscale*wscale}
+Cw_ndiode_9 ndiode_9 vss {0.15f*cscale*wscale}
+Cw_ndiode_10 ndiode_10 vss {0.15f*cscale*wscale}
+Cw_ndiode_11 ndiode_11 vss {0.15f*cscale*wscale}
+Cw_ndiode_12 ndiode_12 vss {0.15f*cscale*wscale}
+Cw_ndiode_13 ndiode_13 vss {0.15f*cscale*wscale}
+Cw_ndiode_14 ndiode_14 vss {0.15f*cscale*wscale}
+Cw_ndiode_15 ndiode_15 vss {0.15f*cscale*wscale}
+Cw_nsource_1 nsource_1 vss {0.15f*cscale*wscale}
+Cw_nsource_2 nsource_2 vss {0.15f*cscale*wscale}
+Cw_nsource_3 nsource_3 vss {0.15f*cscale*wscale}
+Cw_nsource_4 nsource_4 vss {0.15f*cscale*wscale}
+Cw_nsource_5 nsource_5 vss {0.15f*cscale*wscale}
+Cw_nsource_6 nsource_6 vss {0.15f*cscale*wscale}
+Cw_nsource_7 nsource_7 vss {0.15f*cscale*wscale}
+Cw_nampd_1 nampd_1 vss {0.15f*cscale*wscale}
+Cw_nampd_2 nampd_2 vss {0.15f*cscale*wscale}
+Cw_nampd_3 nampd_3 vss {0.15f*cscale*wscale}
+Cw_nampd_4 nampd_4 vss {0.15f*cscale*wscale}
+Cw_nampd_5 nampd_5 vss {0.15f*cscale*wscale}
+Cw_nampd_6 nampd_6 vss {0.15f*cscale*wscale}
+Cw_nampd_7 nampd_7 vss {0.15f*cscale*wscale}
+Cw_nampl_1 nampl_1 vss {0.15f*cscale*wscale}
+Cw_nampl_2 nampl_2 vss {0.15f*cscale*wscale}
+Cw_nampl_3 nampl_3 vss {0.15f*cscale*wscale}
+Cw_nampl_4 nampl_4 vss {0.15f*cscale*wscale}
+Cw_nampl_5 nampl_5 vss {0.15f*cscale*wscale}
+Cw_nampl_6 nampl_6 vss {0.15f*cscale*wscale}
+Cw_nampl_7 nampl_7 vss {0.15f*cscale*wscale}
 .ends bias

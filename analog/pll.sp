@@ -1,12 +1,12 @@
 * Sampling clock multiplier, top level
 .subckt pll vdd vss ref en nsel1 nsel0 band3 band2 band1 band0 gain3 gain2 gain1 gain0
-+ cal calsel1 calsel0 dccen clk_out clk_outb div div4 vc
++ cal calsel1 calsel0 dccen clk_out clk_outb div div4 vc hit
 
 * Reference-timed bias and presets
 xbias vdd vss en ref ipd ivco vlo vpivot vhi bias
 
 * Detector and sampling filter
-xpd vdd vss ref phe php ipd vs pd
+xpd vdd vss ref phe php ipd vs hit pd
 xmssf vdd vss vs vc pht phtb cal calsel1 calsel0 vlo vpivot vhi mssf
 
 * Oscillator
