@@ -2,8 +2,9 @@
 CORNER ?= tt
 N ?= 16
 PYTHON ?= python3
+RUN = build/run
 
-.PHONY: all test loop bench signoff lock-copy clean
+.PHONY: all test loop model ring dcc logic tuning bench signoff clean
 
 all: test
 
@@ -11,9 +12,30 @@ all: test
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Closed loop on transistors at one corner
+# Closed loop on transistors at one corner, started from the model's codes
 loop:
 	$(PYTHON) benches/loop.py --corner $(CORNER) --n $(N)
+
+# Block measurements, the model and the logic around it at one corner
+model:
+	$(PYTHON) benches/model.py --corner $(CORNER)
+
+# Tuning range and band overlap at one corner
+ring:
+	$(PYTHON) benches/ring.py --corner $(CORNER)
+
+# Output duty over mismatch seeds at one corner
+dcc:
+	$(PYTHON) benches/dcc.py --corner $(CORNER)
+
+# Self-checking logic bench and reset test
+logic:
+	$(PYTHON) benches/logic.py
+
+# Tuning curves at the three corners, and their plot
+tuning:
+	for corner in tt ss ff; do $(PYTHON) benches/ring.py --corner $$corner || exit 1; done
+	$(PYTHON) tools/plot_tuning.py
 
 # One block deck at one corner, e.g. make bench BENCH=divider
 bench:

@@ -55,12 +55,12 @@ Nknrp3 rp3 rn3 vbot vss nmos_lvt l=20n nfin=64 $ 64 fins, a third of the stage: 
 Nkprp3 rp3 rn3 vdd vdd pmos_lvt l=20n nfin=64 $ 64 fins, as the NMOS
 
 * Fixed load, sets the top band
-Cfixp1 rp1 vss {73.4f*cscale}
-Cfixn1 rn1 vss {73.4f*cscale}
-Cfixp2 rp2 vss {73.4f*cscale}
-Cfixn2 rn2 vss {73.4f*cscale}
-Cfixp3 rp3 vss {73.4f*cscale}
-Cfixn3 rn3 vss {73.4f*cscale}
+Cfixp1 rp1 vss {83.7f*cscale} $ 83.7 fF: band 15 near 4.9 GHz at ss, so it still reaches 5 GHz at vhi
+Cfixn1 rn1 vss {83.7f*cscale} $ 83.7 fF: band 15 near 4.9 GHz at ss, so it still reaches 5 GHz at vhi
+Cfixp2 rp2 vss {83.7f*cscale} $ 83.7 fF: band 15 near 4.9 GHz at ss, so it still reaches 5 GHz at vhi
+Cfixn2 rn2 vss {83.7f*cscale} $ 83.7 fF: band 15 near 4.9 GHz at ss, so it still reaches 5 GHz at vhi
+Cfixp3 rp3 vss {83.7f*cscale} $ 83.7 fF: band 15 near 4.9 GHz at ss, so it still reaches 5 GHz at vhi
+Cfixn3 rn3 vss {83.7f*cscale} $ 83.7 fF: band 15 near 4.9 GHz at ss, so it still reaches 5 GHz at vhi
 Cw_rp1 rp1 vss {0.15f*cscale*wscale}
 Cw_rp2 rp2 vss {0.15f*cscale*wscale}
 Cw_rp3 rp3 vss {0.15f*cscale*wscale}
@@ -136,144 +136,145 @@ Cw_col3x col3x vss {0.15f*cscale*wscale}
 * so the row and column lines replace a full thermometer decoder. Each segment is a pair of capacitors
 * in series between the p and n nodes of one stage (stages taken in turn), with the switch at the virtual
 * ground between them, so one switch serves both nodes. It is biased at vbot to keep the off switch off
-* while both plates swing. The values step by 7.4% in total capacitance and were trimmed in simulation.
-Cseg1p rp1 sx1 {64.67f*cscale}
-Cseg1n rn1 sy1 {64.67f*cscale}
-Rseg1x sx1 vbot {1meg*rscale} $ bias only, 1 meg is open at the ring frequency
-Rseg1y sy1 vbot {1meg*rscale} $ bias only
+* while both plates swing. Each value was scaled from its measured frequency step, for steps of 6.7% at ss
+* (about 6.4% at tt), so that adjacent bands overlap by more than 15% at the lowest gain code the trim uses.
+Cseg1p rp1 sx1 {59.12f*cscale}
+Cseg1n rn1 sy1 {59.12f*cscale}
+Rseg1x sx1 vbot {10k*rscale} $ bias only: 7 x the reactance of the largest plate at 2 GHz, settles it in 0.7 ns
+Rseg1y sy1 vbot {10k*rscale} $ bias only
 Nseg1a sx1 row1 sm1 vss nmos_lvt l=20n nfin=32 $ 32 fins: two in series, about 550 ohm at 0.42 V of gate drive
 Nseg1b sm1 col1 sy1 vss nmos_lvt l=20n nfin=32 $ as the other
-Rseg1m sm1 vbot {1meg*rscale} $ keeps the stack node defined while both ends are off
+Rseg1m sm1 vbot {10k*rscale} $ keeps the stack node defined while both ends are off
 Cw_sx1 sx1 vss {0.15f*cscale*wscale}
 Cw_sy1 sy1 vss {0.15f*cscale*wscale}
 Cw_sm1 sm1 vss {0.15f*cscale*wscale}
-Cseg2p rp2 sx2 {61.83f*cscale}
-Cseg2n rn2 sy2 {61.83f*cscale}
-Rseg2x sx2 vbot {1meg*rscale} $ bias only, 1 meg is open at the ring frequency
-Rseg2y sy2 vbot {1meg*rscale} $ bias only
+Cseg2p rp2 sx2 {56.01f*cscale}
+Cseg2n rn2 sy2 {56.01f*cscale}
+Rseg2x sx2 vbot {10k*rscale} $ bias only: 7 x the reactance of the largest plate at 2 GHz, settles it in 0.7 ns
+Rseg2y sy2 vbot {10k*rscale} $ bias only
 Nseg2a sx2 row1 sm2 vss nmos_lvt l=20n nfin=32 $ 32 fins: two in series, about 550 ohm at 0.42 V of gate drive
 Nseg2b sm2 col2 sy2 vss nmos_lvt l=20n nfin=32 $ as the other
-Rseg2m sm2 vbot {1meg*rscale} $ keeps the stack node defined while both ends are off
+Rseg2m sm2 vbot {10k*rscale} $ keeps the stack node defined while both ends are off
 Cw_sx2 sx2 vss {0.15f*cscale*wscale}
 Cw_sy2 sy2 vss {0.15f*cscale*wscale}
 Cw_sm2 sm2 vss {0.15f*cscale*wscale}
-Cseg3p rp3 sx3 {57.75f*cscale}
-Cseg3n rn3 sy3 {57.75f*cscale}
-Rseg3x sx3 vbot {1meg*rscale} $ bias only, 1 meg is open at the ring frequency
-Rseg3y sy3 vbot {1meg*rscale} $ bias only
+Cseg3p rp3 sx3 {53.25f*cscale}
+Cseg3n rn3 sy3 {53.25f*cscale}
+Rseg3x sx3 vbot {10k*rscale} $ bias only: 7 x the reactance of the largest plate at 2 GHz, settles it in 0.7 ns
+Rseg3y sy3 vbot {10k*rscale} $ bias only
 Nseg3a sx3 row1 sm3 vss nmos_lvt l=20n nfin=32 $ 32 fins: two in series, about 550 ohm at 0.42 V of gate drive
 Nseg3b sm3 col3 sy3 vss nmos_lvt l=20n nfin=32 $ as the other
-Rseg3m sm3 vbot {1meg*rscale} $ keeps the stack node defined while both ends are off
+Rseg3m sm3 vbot {10k*rscale} $ keeps the stack node defined while both ends are off
 Cw_sx3 sx3 vss {0.15f*cscale*wscale}
 Cw_sy3 sy3 vss {0.15f*cscale*wscale}
 Cw_sm3 sm3 vss {0.15f*cscale*wscale}
-Cseg4p rp1 sx4 {53.52f*cscale}
-Cseg4n rn1 sy4 {53.52f*cscale}
-Rseg4x sx4 vbot {1meg*rscale} $ bias only, 1 meg is open at the ring frequency
-Rseg4y sy4 vbot {1meg*rscale} $ bias only
+Cseg4p rp1 sx4 {53.30f*cscale}
+Cseg4n rn1 sy4 {53.30f*cscale}
+Rseg4x sx4 vbot {10k*rscale} $ bias only: 7 x the reactance of the largest plate at 2 GHz, settles it in 0.7 ns
+Rseg4y sy4 vbot {10k*rscale} $ bias only
 Nseg4 sx4 row1 sy4 vss nmos_lvt l=20n nfin=16 $ 16 fins: about 550 ohm, under 3% of the period with the segment
 Cw_sx4 sx4 vss {0.15f*cscale*wscale}
 Cw_sy4 sy4 vss {0.15f*cscale*wscale}
-Cseg5p rp2 sx5 {48.93f*cscale}
-Cseg5n rn2 sy5 {48.93f*cscale}
-Rseg5x sx5 vbot {1meg*rscale} $ bias only, 1 meg is open at the ring frequency
-Rseg5y sy5 vbot {1meg*rscale} $ bias only
+Cseg5p rp2 sx5 {45.73f*cscale}
+Cseg5n rn2 sy5 {45.73f*cscale}
+Rseg5x sx5 vbot {10k*rscale} $ bias only: 7 x the reactance of the largest plate at 2 GHz, settles it in 0.7 ns
+Rseg5y sy5 vbot {10k*rscale} $ bias only
 Nseg5a sx5 row2 sm5 vss nmos_lvt l=20n nfin=32 $ 32 fins: two in series, about 550 ohm at 0.42 V of gate drive
 Nseg5b sm5 row1 sy5 vss nmos_lvt l=20n nfin=32 $ parallel branch, as the other
 Nseg5c sm5 col1 sy5 vss nmos_lvt l=20n nfin=32 $ parallel branch, as the other
-Rseg5m sm5 vbot {1meg*rscale} $ keeps the stack node defined while both ends are off
+Rseg5m sm5 vbot {10k*rscale} $ keeps the stack node defined while both ends are off
 Cw_sx5 sx5 vss {0.15f*cscale*wscale}
 Cw_sy5 sy5 vss {0.15f*cscale*wscale}
 Cw_sm5 sm5 vss {0.15f*cscale*wscale}
-Cseg6p rp3 sx6 {47.44f*cscale}
-Cseg6n rn3 sy6 {47.44f*cscale}
-Rseg6x sx6 vbot {1meg*rscale} $ bias only, 1 meg is open at the ring frequency
-Rseg6y sy6 vbot {1meg*rscale} $ bias only
+Cseg6p rp3 sx6 {43.97f*cscale}
+Cseg6n rn3 sy6 {43.97f*cscale}
+Rseg6x sx6 vbot {10k*rscale} $ bias only: 7 x the reactance of the largest plate at 2 GHz, settles it in 0.7 ns
+Rseg6y sy6 vbot {10k*rscale} $ bias only
 Nseg6a sx6 row2 sm6 vss nmos_lvt l=20n nfin=32 $ 32 fins: two in series, about 550 ohm at 0.42 V of gate drive
 Nseg6b sm6 row1 sy6 vss nmos_lvt l=20n nfin=32 $ parallel branch, as the other
 Nseg6c sm6 col2 sy6 vss nmos_lvt l=20n nfin=32 $ parallel branch, as the other
-Rseg6m sm6 vbot {1meg*rscale} $ keeps the stack node defined while both ends are off
+Rseg6m sm6 vbot {10k*rscale} $ keeps the stack node defined while both ends are off
 Cw_sx6 sx6 vss {0.15f*cscale*wscale}
 Cw_sy6 sy6 vss {0.15f*cscale*wscale}
 Cw_sm6 sm6 vss {0.15f*cscale*wscale}
-Cseg7p rp1 sx7 {42.85f*cscale}
-Cseg7n rn1 sy7 {42.85f*cscale}
-Rseg7x sx7 vbot {1meg*rscale} $ bias only, 1 meg is open at the ring frequency
-Rseg7y sy7 vbot {1meg*rscale} $ bias only
+Cseg7p rp1 sx7 {39.70f*cscale}
+Cseg7n rn1 sy7 {39.70f*cscale}
+Rseg7x sx7 vbot {10k*rscale} $ bias only: 7 x the reactance of the largest plate at 2 GHz, settles it in 0.7 ns
+Rseg7y sy7 vbot {10k*rscale} $ bias only
 Nseg7a sx7 row2 sm7 vss nmos_lvt l=20n nfin=32 $ 32 fins: two in series, about 550 ohm at 0.42 V of gate drive
 Nseg7b sm7 row1 sy7 vss nmos_lvt l=20n nfin=32 $ parallel branch, as the other
 Nseg7c sm7 col3 sy7 vss nmos_lvt l=20n nfin=32 $ parallel branch, as the other
-Rseg7m sm7 vbot {1meg*rscale} $ keeps the stack node defined while both ends are off
+Rseg7m sm7 vbot {10k*rscale} $ keeps the stack node defined while both ends are off
 Cw_sx7 sx7 vss {0.15f*cscale*wscale}
 Cw_sy7 sy7 vss {0.15f*cscale*wscale}
 Cw_sm7 sm7 vss {0.15f*cscale*wscale}
-Cseg8p rp2 sx8 {43.99f*cscale}
-Cseg8n rn2 sy8 {43.99f*cscale}
-Rseg8x sx8 vbot {1meg*rscale} $ bias only, 1 meg is open at the ring frequency
-Rseg8y sy8 vbot {1meg*rscale} $ bias only
+Cseg8p rp2 sx8 {46.31f*cscale}
+Cseg8n rn2 sy8 {46.31f*cscale}
+Rseg8x sx8 vbot {10k*rscale} $ bias only: 7 x the reactance of the largest plate at 2 GHz, settles it in 0.7 ns
+Rseg8y sy8 vbot {10k*rscale} $ bias only
 Nseg8 sx8 row2 sy8 vss nmos_lvt l=20n nfin=16 $ 16 fins: about 550 ohm, under 3% of the period with the segment
 Cw_sx8 sx8 vss {0.15f*cscale*wscale}
 Cw_sy8 sy8 vss {0.15f*cscale*wscale}
-Cseg9p rp3 sx9 {37.35f*cscale}
-Cseg9n rn3 sy9 {37.35f*cscale}
-Rseg9x sx9 vbot {1meg*rscale} $ bias only, 1 meg is open at the ring frequency
-Rseg9y sy9 vbot {1meg*rscale} $ bias only
+Cseg9p rp3 sx9 {35.53f*cscale}
+Cseg9n rn3 sy9 {35.53f*cscale}
+Rseg9x sx9 vbot {10k*rscale} $ bias only: 7 x the reactance of the largest plate at 2 GHz, settles it in 0.7 ns
+Rseg9y sy9 vbot {10k*rscale} $ bias only
 Nseg9a sx9 row3 sm9 vss nmos_lvt l=20n nfin=32 $ 32 fins: two in series, about 550 ohm at 0.42 V of gate drive
 Nseg9b sm9 row2 sy9 vss nmos_lvt l=20n nfin=32 $ parallel branch, as the other
 Nseg9c sm9 col1 sy9 vss nmos_lvt l=20n nfin=32 $ parallel branch, as the other
-Rseg9m sm9 vbot {1meg*rscale} $ keeps the stack node defined while both ends are off
+Rseg9m sm9 vbot {10k*rscale} $ keeps the stack node defined while both ends are off
 Cw_sx9 sx9 vss {0.15f*cscale*wscale}
 Cw_sy9 sy9 vss {0.15f*cscale*wscale}
 Cw_sm9 sm9 vss {0.15f*cscale*wscale}
-Cseg10p rp1 sx10 {33.56f*cscale}
-Cseg10n rn1 sy10 {33.56f*cscale}
-Rseg10x sx10 vbot {1meg*rscale} $ bias only, 1 meg is open at the ring frequency
-Rseg10y sy10 vbot {1meg*rscale} $ bias only
+Cseg10p rp1 sx10 {32.28f*cscale}
+Cseg10n rn1 sy10 {32.28f*cscale}
+Rseg10x sx10 vbot {10k*rscale} $ bias only: 7 x the reactance of the largest plate at 2 GHz, settles it in 0.7 ns
+Rseg10y sy10 vbot {10k*rscale} $ bias only
 Nseg10a sx10 row3 sm10 vss nmos_lvt l=20n nfin=32 $ 32 fins: two in series, about 550 ohm at 0.42 V of gate drive
 Nseg10b sm10 row2 sy10 vss nmos_lvt l=20n nfin=32 $ parallel branch, as the other
 Nseg10c sm10 col2 sy10 vss nmos_lvt l=20n nfin=32 $ parallel branch, as the other
-Rseg10m sm10 vbot {1meg*rscale} $ keeps the stack node defined while both ends are off
+Rseg10m sm10 vbot {10k*rscale} $ keeps the stack node defined while both ends are off
 Cw_sx10 sx10 vss {0.15f*cscale*wscale}
 Cw_sy10 sy10 vss {0.15f*cscale*wscale}
 Cw_sm10 sm10 vss {0.15f*cscale*wscale}
-Cseg11p rp2 sx11 {32.57f*cscale}
-Cseg11n rn2 sy11 {32.57f*cscale}
-Rseg11x sx11 vbot {1meg*rscale} $ bias only, 1 meg is open at the ring frequency
-Rseg11y sy11 vbot {1meg*rscale} $ bias only
+Cseg11p rp2 sx11 {31.13f*cscale}
+Cseg11n rn2 sy11 {31.13f*cscale}
+Rseg11x sx11 vbot {10k*rscale} $ bias only: 7 x the reactance of the largest plate at 2 GHz, settles it in 0.7 ns
+Rseg11y sy11 vbot {10k*rscale} $ bias only
 Nseg11a sx11 row3 sm11 vss nmos_lvt l=20n nfin=32 $ 32 fins: two in series, about 550 ohm at 0.42 V of gate drive
 Nseg11b sm11 row2 sy11 vss nmos_lvt l=20n nfin=32 $ parallel branch, as the other
 Nseg11c sm11 col3 sy11 vss nmos_lvt l=20n nfin=32 $ parallel branch, as the other
-Rseg11m sm11 vbot {1meg*rscale} $ keeps the stack node defined while both ends are off
+Rseg11m sm11 vbot {10k*rscale} $ keeps the stack node defined while both ends are off
 Cw_sx11 sx11 vss {0.15f*cscale*wscale}
 Cw_sy11 sy11 vss {0.15f*cscale*wscale}
 Cw_sm11 sm11 vss {0.15f*cscale*wscale}
-Cseg12p rp3 sx12 {39.36f*cscale}
-Cseg12n rn3 sy12 {39.36f*cscale}
-Rseg12x sx12 vbot {1meg*rscale} $ bias only, 1 meg is open at the ring frequency
-Rseg12y sy12 vbot {1meg*rscale} $ bias only
+Cseg12p rp3 sx12 {41.84f*cscale}
+Cseg12n rn3 sy12 {41.84f*cscale}
+Rseg12x sx12 vbot {10k*rscale} $ bias only: 7 x the reactance of the largest plate at 2 GHz, settles it in 0.7 ns
+Rseg12y sy12 vbot {10k*rscale} $ bias only
 Nseg12 sx12 row3 sy12 vss nmos_lvt l=20n nfin=16 $ 16 fins: about 550 ohm, under 3% of the period with the segment
 Cw_sx12 sx12 vss {0.15f*cscale*wscale}
 Cw_sy12 sy12 vss {0.15f*cscale*wscale}
-Cseg13p rp1 sx13 {24.99f*cscale}
-Cseg13n rn1 sy13 {24.99f*cscale}
-Rseg13x sx13 vbot {1meg*rscale} $ bias only, 1 meg is open at the ring frequency
-Rseg13y sy13 vbot {1meg*rscale} $ bias only
+Cseg13p rp1 sx13 {25.82f*cscale}
+Cseg13n rn1 sy13 {25.82f*cscale}
+Rseg13x sx13 vbot {10k*rscale} $ bias only: 7 x the reactance of the largest plate at 2 GHz, settles it in 0.7 ns
+Rseg13y sy13 vbot {10k*rscale} $ bias only
 Nseg13a sx13 row3 sy13 vss nmos_lvt l=20n nfin=16 $ 16 fins: either branch alone gives 550 ohm
 Nseg13b sx13 col1 sy13 vss nmos_lvt l=20n nfin=16 $ as the other
 Cw_sx13 sx13 vss {0.15f*cscale*wscale}
 Cw_sy13 sy13 vss {0.15f*cscale*wscale}
-Cseg14p rp2 sx14 {24.04f*cscale}
-Cseg14n rn2 sy14 {24.04f*cscale}
-Rseg14x sx14 vbot {1meg*rscale} $ bias only, 1 meg is open at the ring frequency
-Rseg14y sy14 vbot {1meg*rscale} $ bias only
+Cseg14p rp2 sx14 {24.86f*cscale}
+Cseg14n rn2 sy14 {24.86f*cscale}
+Rseg14x sx14 vbot {10k*rscale} $ bias only: 7 x the reactance of the largest plate at 2 GHz, settles it in 0.7 ns
+Rseg14y sy14 vbot {10k*rscale} $ bias only
 Nseg14a sx14 row3 sy14 vss nmos_lvt l=20n nfin=16 $ 16 fins: either branch alone gives 550 ohm
 Nseg14b sx14 col2 sy14 vss nmos_lvt l=20n nfin=16 $ as the other
 Cw_sx14 sx14 vss {0.15f*cscale*wscale}
 Cw_sy14 sy14 vss {0.15f*cscale*wscale}
-Cseg15p rp3 sx15 {22.49f*cscale}
-Cseg15n rn3 sy15 {22.49f*cscale}
-Rseg15x sx15 vbot {1meg*rscale} $ bias only, 1 meg is open at the ring frequency
-Rseg15y sy15 vbot {1meg*rscale} $ bias only
+Cseg15p rp3 sx15 {23.64f*cscale}
+Cseg15n rn3 sy15 {23.64f*cscale}
+Rseg15x sx15 vbot {10k*rscale} $ bias only: 7 x the reactance of the largest plate at 2 GHz, settles it in 0.7 ns
+Rseg15y sy15 vbot {10k*rscale} $ bias only
 Nseg15a sx15 row3 sy15 vss nmos_lvt l=20n nfin=16 $ 16 fins: either branch alone gives 550 ohm
 Nseg15b sx15 col3 sy15 vss nmos_lvt l=20n nfin=16 $ as the other
 Cw_sx15 sx15 vss {0.15f*cscale*wscale}

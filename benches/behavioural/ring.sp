@@ -1,6 +1,6 @@
 * Behavioural ring oscillator
 .subckt ring vdd vss vc vpivot ivco band3 band2 band1 band0 gain3 gain2 gain1 gain0 p1 p2 p3 n1 n2 n3
-+ params: fmin=2.3e9 fmax=6.7e9 kr=0.245 edge=15p
++ params: fmin=2.29e9 fmax=5.98e9 kr=0.287 edge=15p
 
 * Decode codes
 Bband band vss V = 8*u(v(band3,vss)-v(vdd,vss)/2) + 4*u(v(band2,vss)-v(vdd,vss)/2)

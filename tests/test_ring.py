@@ -1,0 +1,356 @@
+"""Ring table measurement and reduction tests."""
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from wenmere import ring
+from wenmere.measure import WaveformError
+from wenmere.spice import SimulationFailed
+
+GEOMETRIC = [2.3e9 * 1.074 ** band for band in range(16)]
+
+
+def table(curves, vc=(0.21, 0.63)):
+    return {"vc_v": list(vc), "gain_codes": [0, 15],
+            "f_hz": [[[low, high], [low * 0.98, high * 1.02]] for low, high in curves]}
+
+
+# Overlap
+
+def test_overlap_known_answer():
+    # Pair 1-2 overlaps by 0.02 GHz on the wider span of 0.11 GHz
+    curves = [(1.00e9, 1.10e9), (1.07e9, 1.18e9), (1.16e9, 1.26e9)]
+    share, band = ring.overlap(curves)
+    assert share == pytest.approx(100 * 0.02 / 0.11, rel=1e-9)
+    assert band == 1
+
+
+def test_overlap_finds_worst_pair_first_or_last():
+    # The same two pairs, the tight one first this time
+    curves = [(1.00e9, 1.10e9), (1.08e9, 1.19e9), (1.16e9, 1.27e9)]
+    share, band = ring.overlap(curves)
+    assert share == pytest.approx(100 * 0.02 / 0.11, rel=1e-9)
+    assert band == 0
+    later = [(1.00e9, 1.10e9), (1.07e9, 1.18e9), (1.16e9, 1.27e9)]
+    assert ring.overlap(later) == (pytest.approx(100 * 0.02 / 0.11, rel=1e-9), 1)
+
+
+def test_overlap_uses_wider_span():
+    # Spans of 0.10 and 0.20 GHz with 0.05 GHz in common: 25 %, not 50 %
+    share, _ = ring.overlap([(1.00e9, 1.10e9), (1.05e9, 1.25e9)])
+    assert share == pytest.approx(25.0, rel=1e-9)
+
+
+def test_overlap_negative_for_a_gap():
+    share, _ = ring.overlap([(1.00e9, 1.10e9), (1.12e9, 1.22e9)])
+    assert share == pytest.approx(-20.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("curves", [
+    [(1.0e9, 1.1e9)],
+    [(1.0e9, 1.1e9), (1.2e9, 1.1e9)],
+    [(1.1e9, 1.2e9), (1.0e9, 1.15e9)],
+    [(1.0e9, math.nan), (1.05e9, 1.2e9)],
+])
+def test_overlap_refuses_bad_curves(curves):
+    with pytest.raises(ring.TableError):
+        ring.overlap(curves)
+
+
+# Table access
+
+def test_band_curves_interpolates_and_picks_code():
+    source = {"vc_v": [0.2, 0.4, 0.6], "gain_codes": [0, 15],
+              "f_hz": [[[1.0e9, 1.1e9, 1.2e9], [0.9e9, 1.1e9, 1.3e9]]]}
+    assert ring.band_curves(source, 0, 0.3, 0.6) == [(pytest.approx(1.05e9), pytest.approx(1.2e9))]
+    assert ring.band_curves(source, 15, 0.2, 0.5) == [(pytest.approx(0.9e9), pytest.approx(1.2e9))]
+
+
+@pytest.mark.parametrize("broken", [
+    {"gain_codes": [0, 15], "f_hz": [[[1e9, 2e9], [1e9, 2e9]]]},
+    {"vc_v": [0.21, 0.63], "gain_codes": [0, 15], "f_hz": [[[1e9, 2e9]]]},
+    {"vc_v": [0.21, 0.63], "gain_codes": [0, 15], "f_hz": [[[1e9, 2e9], [1e9, math.inf]]]},
+    {"vc_v": [0.21, 0.63], "gain_codes": [0, 15], "f_hz": [[[1e9, 2e9], [1e9, -2e9]]]},
+    {"vc_v": [0.21, "x"], "gain_codes": [0, 15], "f_hz": [[[1e9, 2e9], [1e9, 2e9]]]},
+    {"vc_v": [0.21, 0.63], "gain_codes": [8, 15], "f_hz": [[[1e9, 2e9], [1e9, 2e9]]]},
+])
+def test_band_curves_refuses_garbled_table(broken):
+    with pytest.raises(ring.TableError):
+        ring.band_curves(broken, 0, 0.21, 0.63)
+
+
+def test_band_curves_refuses_vc_outside_table():
+    with pytest.raises(ring.TableError):
+        ring.band_curves(table([(1e9, 1.1e9)]), 0, 0.1, 0.63)
+
+
+def test_table_from_sweep_and_missing_point():
+    found = {0: {(0, 0.2): 1.0, (0, 0.6): 2.0, (15, 0.2): 3.0, (15, 0.6): 4.0}}
+    assert ring.table_from(found, [0], [15, 0], [0.6, 0.2]) == {
+        "vc_v": [0.2, 0.6], "gain_codes": [0, 15], "f_hz": [[[1.0, 2.0], [3.0, 4.0]]]}
+    del found[0][(15, 0.6)]
+    with pytest.raises(ring.TableError):
+        ring.table_from(found, [0], [0, 15], [0.2, 0.6])
+
+
+# Band search
+
+@pytest.mark.parametrize("target, visited, chosen", [
+    (3.0e9, [8, 4, 2, 3], 4),
+    (4.0e9, [8, 4, 6, 7], 8),
+    (5.0e9, [8, 12, 10, 11], 11),
+    (9.0e9, [8, 12, 14, 15], 15),
+    (1.0e9, [8, 4, 2, 1, 0], 0),
+])
+def test_search_visits_known_table(target, visited, chosen):
+    assert ring.search_visits(GEOMETRIC, target) == (visited, chosen)
+
+
+def test_search_max_over_divide_ratios_in_either_order():
+    expected = (pytest.approx(GEOMETRIC[12]), 12)
+    assert ring.search_max(GEOMETRIC) == expected
+    assert ring.search_max(GEOMETRIC, divide_ratios=(20, 16, 12)) == expected
+    assert ring.search_max(GEOMETRIC, divide_ratios=(12,)) == (pytest.approx(GEOMETRIC[8]), 8)
+
+
+@pytest.mark.parametrize("pivot", [GEOMETRIC[:15], GEOMETRIC[:15] + [math.nan], GEOMETRIC[:15] + [0.0]])
+def test_search_refuses_bad_view(pivot):
+    with pytest.raises(ring.TableError):
+        ring.search_visits(pivot, 4e9)
+
+
+# Edge timing
+
+def test_window_frequency_even_cycles():
+    # Alternate 240 and 260 ps periods, as the divider load makes them: 4 GHz over pairs
+    periods = np.tile([240e-12, 260e-12], 10)
+    edges = np.concatenate([[0.0], np.cumsum(periods)])
+    assert ring.window_frequency(edges, 0.0, edges[5] + 1e-12) == pytest.approx(4e9, rel=1e-9)
+    assert ring.window_frequency(edges, edges[1], edges[-1]) == pytest.approx(4e9, rel=1e-9)
+    with pytest.raises(WaveformError):
+        ring.window_frequency(edges, 0.0, edges[1] + 1e-12)
+
+
+def test_point_order_keeps_steps_short():
+    assert ring.point_order([15, 0], [0.6, 0.2, 0.4]) == [(0, 0.2), (0, 0.4), (0, 0.6),
+                                                          (15, 0.6), (15, 0.4), (15, 0.2)]
+
+
+def test_code_bits():
+    assert ring.code_bits(11) == [1, 0, 1, 1]
+    for bad in (-1, 16, 2.5):
+        with pytest.raises(ValueError):
+            ring.code_bits(bad)
+
+
+# Whole band measurement on a written waveform
+
+PRESETS_LOG = """vlo = 2.100000e-01
+vhi = 6.300000e-01
+xbias.vn = 3.000000e-01
+vpivot = 4.200000e-01
+xbias.late = 7.000000e-01
+ivco = 4.800000e-01
+"""
+
+RAW = """Title: bias presets
+Plotname: Transient Analysis
+No. Variables: 4
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(vlo)\tvoltage
+\t2\tv(xbias.vn)\tvoltage
+\t3\ti(vsupply)\tcurrent
+Values:
+ 0\t0.0
+\t0.0
+\t0.0
+\t0.0
+ 1\t2.0e-08
+\t0.21
+\t0.3
+\t-1e-4
+"""
+
+
+class FakeSession:
+    """Writes a sine on p1 at a fixed frequency and vc at a fixed voltage in place of an ngspice run."""
+
+    def __init__(self, folder, frequency, vc, columns="time v(p1) v(vc)"):
+        self.folder, self.frequency, self.vc, self.columns = Path(folder), frequency, vc, columns
+        self.vdd, self.decks = 0.7, []
+        self.header = self.folder / f"header-{id(self)}.spice"
+
+    def includes(self):
+        return []
+
+    def run(self, name, deck):
+        if name == "ring_presets":
+            return PRESETS_LOG
+        self.decks.append(deck)
+        stop = float(next(line.split()[2] for line in deck.splitlines() if line.startswith("tran ")))
+        time = np.arange(0.0, stop, 1e-12)
+        p1 = 0.5 * self.vdd * (1 + np.sin(2 * np.pi * self.frequency * time))
+        rows = np.column_stack([time, p1, np.full_like(time, self.vc)])
+        lines = [self.columns] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+        (self.folder / f"{name}.dat").write_text("\n".join(lines) + "\n")
+        return ""
+
+
+def test_measure_band_reads_its_own_run(tmp_path):
+    session = FakeSession(tmp_path, 3.1e9, 0.42)
+    found = ring.measure_band(session, 5, [(8, 0.42), (0, 0.42)], say=lambda text: None)
+    assert found == {(8, 0.42): pytest.approx(3.1e9, rel=1e-4), (0, 0.42): pytest.approx(3.1e9, rel=1e-4)}
+    assert "xring vdd 0 vc vpivot ivco 0 vdd 0 vdd gain3" in session.decks[0]
+    assert ".ic v(vhi)=0.63 v(vlo)=0.21 v(vpivot)=0.42 v(xbias.late)=0.7\n.ic v(xbias.vn)=0.3" in session.decks[0]
+
+
+def test_presets_read_and_checked(tmp_path):
+    assert ring.presets(FakeSession(tmp_path, 3e9, 0.42), say=lambda text: None) == {
+        "vlo": 0.21, "vpivot": 0.42, "vhi": 0.63}
+    session = FakeSession(tmp_path, 3e9, 0.42)
+    session.vdd = 0.5
+    with pytest.raises(SimulationFailed):
+        ring.presets(session, say=lambda text: None)
+
+
+def test_measure_band_refuses_wrong_vc(tmp_path):
+    with pytest.raises(SimulationFailed):
+        ring.measure_band(FakeSession(tmp_path, 3.1e9, 0.40), 5, [(8, 0.42)], say=lambda text: None)
+
+
+def test_measure_band_refuses_missing_column(tmp_path):
+    session = FakeSession(tmp_path, 3.1e9, 0.42, columns="time v(p2) v(vc)")
+    with pytest.raises(WaveformError):
+        ring.measure_band(session, 5, [(8, 0.42)], say=lambda text: None)
+
+
+def test_measure_band_refuses_dead_ring(tmp_path):
+    with pytest.raises(WaveformError):
+        ring.measure_band(FakeSession(tmp_path, 0.0, 0.42), 5, [(8, 0.42)], say=lambda text: None)
+
+
+def test_measure_table_refuses_bad_arguments(tmp_path):
+    session = FakeSession(tmp_path, 3.1e9, 0.42)
+    with pytest.raises(ValueError):
+        ring.measure_table(session, [0, 0], [0, 15], [0.2, 0.6], say=lambda text: None)
+    with pytest.raises(ValueError):
+        ring.measure_table(session, [0], [0, 16], [0.2, 0.6], say=lambda text: None)
+    with pytest.raises(ValueError):
+        ring.measure_table(session, [0], [0, 15], [0.2], say=lambda text: None)
+
+
+# Gain trim
+
+def test_trim_code_follows_the_bank_law():
+    # Kvco(g) = Kvco(8) (0.5 + g/16): the target at Kvco(8) is code 8, three quarters of it is code 4
+    assert ring.trim_code(1.0e9, 1.0e9) == pytest.approx(8.0)
+    assert ring.trim_code(1.0e9, 0.75e9) == pytest.approx(4.0)
+    assert ring.trim_code(2.0e9, 0.75e9) == pytest.approx(-2.0)
+    with pytest.raises(ring.TableError):
+        ring.trim_code(0.0, 1e9)
+
+
+def test_trim_range_known_answer():
+    # Kvco/f of 0.288 /V at gain 8 on every band gives exact codes 4.14 (band 4, N = 12, target low)
+    # to 4.78 (band 11, N = 20, target high)
+    kvco8 = {band: 0.288 * frequency for band, frequency in enumerate(GEOMETRIC)}
+    low, high, exact = ring.trim_range(GEOMETRIC, kvco8)
+    assert ring.trim_bands(GEOMETRIC) == {12: 4, 16: 8, 20: 11}
+    assert len(exact) == 6
+    assert min(exact) == pytest.approx(16 * 0.2275 * 0.98 * 3e9 / (0.288 * GEOMETRIC[4]) - 8)
+    assert max(exact) == pytest.approx(16 * 0.2275 * 1.02 * 5e9 / (0.288 * GEOMETRIC[11]) - 8)
+    assert (low, high) == (4, 5)
+
+
+def test_trim_range_moves_with_kvco():
+    # A fast corner with 1.3 times the Kvco ends on lower codes, a slow one with 0.8 times on higher
+    fast = {band: 1.3 * 0.288 * frequency for band, frequency in enumerate(GEOMETRIC)}
+    slow = {band: 0.8 * 0.288 * frequency for band, frequency in enumerate(GEOMETRIC)}
+    assert ring.trim_range(GEOMETRIC, fast)[:2] == (1, 2)
+    assert ring.trim_range(GEOMETRIC, slow)[:2] == (7, 8)
+
+
+def test_trim_range_clips_and_needs_kept_bands():
+    tiny = {band: 0.01 * frequency for band, frequency in enumerate(GEOMETRIC)}
+    assert ring.trim_range(GEOMETRIC, tiny)[:2] == (15, 15)
+    with pytest.raises(ring.TableError):
+        ring.trim_range(GEOMETRIC, {4: 1e9, 8: 1e9})
+
+
+def test_divider_included_only_when_missing(tmp_path):
+    session = FakeSession(tmp_path, 3.1e9, 0.42)
+    session.netlist = tmp_path / "cells.spice"
+    session.netlist.write_text(".subckt ring a b\n.ends ring\n")
+    assert ring.load_includes(session)[-1].endswith("analog/divider.sp")
+    session.netlist.write_text(".subckt divider_tspc vdd vss clk out\n.ends divider_tspc\n")
+    assert ring.load_includes(session) == []
+
+
+class StallingSession(FakeSession):
+    """Fails its first runs with the given message, then writes the waveform."""
+
+    def __init__(self, folder, failures, message):
+        super().__init__(folder, 3.1e9, 0.42)
+        self.failures, self.message = failures, message
+
+    def run(self, name, deck):
+        if self.failures and name != "ring_presets":
+            self.failures -= 1
+            self.decks.append(deck)
+            raise SimulationFailed(self.message)
+        return super().run(name, deck)
+
+
+def steps(deck):
+    return float(next(line.split()[4] for line in deck.splitlines() if line.startswith("tran ")))
+
+
+def test_measure_band_retries_with_shorter_steps(tmp_path):
+    session = StallingSession(tmp_path, 2, "ngspice run x failed (exit 1, Timestep too small)")
+    found = ring.measure_band(session, 5, [(8, 0.42)], say=lambda text: None)
+    assert found[(8, 0.42)] == pytest.approx(3.1e9, rel=1e-4)
+    first, second, third = (steps(deck) for deck in session.decks)
+    assert second == pytest.approx(first / 1.5) and third == pytest.approx(first / 2.25)
+
+
+def test_measure_band_gives_up_after_its_retries(tmp_path):
+    with pytest.raises(SimulationFailed):
+        ring.measure_band(StallingSession(tmp_path, 3, "Timestep too small"), 5, [(8, 0.42)], say=lambda text: None)
+    other = StallingSession(tmp_path, 1, "ngspice run x failed (exit 1, no such vector)")
+    with pytest.raises(SimulationFailed):
+        ring.measure_band(other, 5, [(8, 0.42)], say=lambda text: None)
+    assert len(other.decks) == 1
+
+
+def test_last_values_of_raw_file(tmp_path):
+    (tmp_path / "run.raw").write_text(RAW)
+    assert ring.last_values(tmp_path / "run.raw") == {"vlo": 0.21, "xbias.vn": 0.3}
+    (tmp_path / "cut.raw").write_text(RAW.split("Values:")[0])
+    with pytest.raises(SimulationFailed):
+        ring.last_values(tmp_path / "cut.raw")
+    with pytest.raises(SimulationFailed):
+        ring.last_values(tmp_path / "missing.raw")
+
+
+class NoOperatingPoint(FakeSession):
+    """Fails the operating point and writes a start-up raw file with the presets at its end."""
+
+    def run(self, name, deck):
+        if name == "ring_presets":
+            raise SimulationFailed("ngspice run ring_presets failed (exit 1, Error)")
+        if name == "ring_presets_startup":
+            (self.folder / "ring_presets_startup.raw").write_text(
+                RAW.replace("No. Variables: 4", "No. Variables: 5").replace(
+                    "\t3\ti(vsupply)\tcurrent", "\t3\tv(vpivot)\tvoltage\n\t4\tv(vhi)\tvoltage").replace(
+                    "\t0.0\n\t0.0\n\t0.0\n", "\t0.0\n\t0.0\n\t0.0\n\t0.0\n").replace("\t-1e-4", "\t0.42\n\t0.63"))
+            return ""
+        return super().run(name, deck)
+
+
+def test_presets_fall_back_to_a_start_up(tmp_path):
+    found = ring.presets(NoOperatingPoint(tmp_path, 3e9, 0.42), say=lambda text: None)
+    assert found == {"vlo": 0.21, "vpivot": 0.42, "vhi": 0.63}

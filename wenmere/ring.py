@@ -1,0 +1,439 @@
+"""Ring tuning table."""
+import math
+import re
+import time
+from pathlib import Path
+
+import numpy as np
+
+from wenmere.measure import WaveformError, crossings, read_wrdata
+from wenmere.spice import ROOT, SimulationFailed
+
+BANDS = 16
+GAIN_MAX = 15
+SEARCH_GAIN = 8
+SEARCH_N = (12, 16, 20)
+FREF = 250e6
+BAND_RATIO = 1.074
+
+# Trim target: the loop's Kvco of 0.91 GHz/V at 4 GHz, and the two Delta-count targets either side of it
+TRIM_KVCO_PER_F = 0.2275
+TRIM_SPREAD = 0.02
+
+# Run plan, in seconds and cycles
+START_S = 3e-9
+SETTLE_S = 2e-9
+WINDOW_CYCLES = 2.5
+STEPS_PER_CYCLE = 40
+MAX_STEP_S = 4.5e-12
+STEP_RETRIES = 2
+EDGE_S = 20e-12
+
+
+# Bias node voltages from each session's operating point, keyed by its header and cells
+_BIAS_NODES = {}
+
+
+class TableError(ValueError):
+    """A ring table or band curve that cannot be reduced."""
+
+
+def code_bits(code):
+    if not 0 <= code <= GAIN_MAX or int(code) != code:
+        raise ValueError(f"code {code!r} is not an integer from 0 to {GAIN_MAX}")
+    return [(int(code) >> bit) & 1 for bit in (3, 2, 1, 0)]
+
+
+def presets(session, say=print):
+    """The bias block's vlo, vpivot and vhi at the session's corner, from an operating point.
+
+    Where the operating point fails, the values come from the end of a 20 ns start-up from zero.
+    """
+    lines = ["Bias presets", *session.includes(), "",
+             "vsupply vdd 0 {vdd}",
+             "xbias vdd 0 vdd 0 ipd ivco vlo vpivot vhi bias",
+             "* The resistor on ivco stands in for the ring's mirror device",
+             "rivco vdd ivco {6k*rscale}",
+             ".options rshunt=1e12 gmin=1e-11"]
+    try:
+        log = session.run("ring_presets", "\n".join(lines + [".control", "op", "print all", ".endc", ".end", ""]))
+        nodes = {name: float(value) for name, value in
+                 re.findall(r"(?m)^\s*(xbias\.[\w.]+|vlo|vpivot|vhi)\s*=\s*([-+0-9.eE]+)\s*$", log)}
+    except SimulationFailed:
+        say("ring: the bias has no operating point here; its presets come from a 20 ns start-up from zero")
+        session.run("ring_presets_startup", "\n".join(lines + [
+            ".control", "set filetype=ascii", "tran 10p 20n 0 10p uic", "write ring_presets_startup.raw",
+            ".endc", ".end", ""]))
+        nodes = {name: value for name, value in last_values(session.folder / "ring_presets_startup.raw").items()
+                 if name.startswith("xbias.") or name in ("vlo", "vpivot", "vhi")}
+    _BIAS_NODES[_key(session)] = nodes
+    try:
+        found = {name: nodes[name] for name in ("vlo", "vpivot", "vhi")}
+    except KeyError as missing:
+        raise SimulationFailed(f"the bias run gave no preset {missing}") from None
+    if not 0 < found["vlo"] < found["vpivot"] < found["vhi"] < session.vdd:
+        raise SimulationFailed(f"presets out of order: {found}")
+    say("ring: presets vlo {vlo:.4f} V, vpivot {vpivot:.4f} V, vhi {vhi:.4f} V".format(**found))
+    return found
+
+
+def last_values(path):
+    """Node voltages at the last point of an ASCII raw file, by plain node name."""
+    text = Path(path).read_text(errors="replace") if Path(path).is_file() else ""
+    head, _, values = text.partition("Values:")
+    count = re.search(r"No\. Variables:\s*(\d+)", head)
+    if not count or not values.strip():
+        raise SimulationFailed(f"{path}: not an ASCII raw file with values")
+    count = int(count[1])
+    variables = re.findall(r"(?m)^\s*\d+\s+(\S+)\s+(\S+)", head.split("Variables:")[-1])[:count]
+    numbers = values.split()
+    points = len(numbers) // (count + 1)
+    if points < 1 or len(variables) != count:
+        raise SimulationFailed(f"{path}: garbled raw file")
+    last = numbers[(points - 1) * (count + 1) + 1:points * (count + 1)]
+    found = {}
+    for (name, kind), value in zip(variables, last):
+        plain = name.lower()[2:-1] if name.lower().startswith("v(") and name.endswith(")") else name.lower()
+        if kind == "voltage" and "#" not in plain:
+            found[plain] = float(value)
+    return found
+
+
+def _key(session):
+    return (str(getattr(session, "header", "")), str(getattr(session, "netlist", "")))
+
+
+def bias_start(session):
+    """.ic lines that start the bias block from its own operating point."""
+    if _key(session) not in _BIAS_NODES:
+        presets(session, say=lambda text: None)
+    words = [f"v({name})={value:.6g}" for name, value in sorted(_BIAS_NODES[_key(session)].items())]
+    return [".ic " + " ".join(words[first:first + 4]) for first in range(0, len(words), 4)]
+
+
+def point_order(gain_codes, vc_values):
+    """(gain, vc) points in an order that keeps each step short: vc ascends at one code, descends at the next."""
+    order = []
+    for index, gain in enumerate(sorted(set(gain_codes))):
+        values = sorted(set(vc_values))
+        order += [(gain, vc) for vc in (values if index % 2 == 0 else values[::-1])]
+    return order
+
+
+def guess(band, known):
+    """Expected frequency of a band, from the nearest band already measured."""
+    if not known:
+        return 1.7e9 * BAND_RATIO ** band
+    nearest = min(known, key=lambda other: abs(other - band))
+    return known[nearest] * BAND_RATIO ** (band - nearest)
+
+
+def schedule(points, f_guess):
+    """Start time, window start and window stop of each point, and the run's stop time."""
+    window = WINDOW_CYCLES / (0.75 * f_guess)
+    plan, now = [], 0.0
+    for index, point in enumerate(points):
+        settle = START_S if index == 0 else SETTLE_S
+        plan.append((point, now, now + settle, now + settle + window))
+        now += settle + window
+    return plan, now
+
+
+def pwl(levels, starts, name, node, scale="1"):
+    """A PWL source holding each level from its start time, with 20 ps steps."""
+    words = [f"0 {{{levels[0]}*{scale}}}"]
+    for previous, level, start in zip(levels, levels[1:], starts[1:]):
+        if level != previous:
+            words += [f"{start:.6e} {{{previous}*{scale}}}", f"{start + EDGE_S:.6e} {{{level}*{scale}}}"]
+    lines = [f"{name} {node} 0 pwl("]
+    for first in range(0, len(words), 6):
+        lines.append("+ " + " ".join(words[first:first + 6]))
+    lines[-1] += ")"
+    return lines
+
+
+def load_includes(session):
+    """The session's includes, and the divider's schematic when the session's cells lack its first stage."""
+    lines = session.includes()
+    netlist = getattr(session, "netlist", None)
+    if netlist and not re.search(r"(?im)^\.subckt\s+divider_tspc\b", Path(netlist).read_text()):
+        lines.append(f".include {ROOT / 'analog' / 'divider.sp'}")
+    return lines
+
+
+def max_step(f_guess):
+    """Largest time step for a band expected near f_guess."""
+    # Cap the step, because the first cycles after the kick run near 10 GHz at every band
+    return min(MAX_STEP_S, 1 / (1.4 * f_guess * STEPS_PER_CYCLE))
+
+
+def band_deck(session, band, plan, stop, tmax, data):
+    """One transient at one band, stepping gain code and vc through the plan."""
+    bits = code_bits(band)
+    starts = [start for _, start, _, _ in plan]
+    lines = [f"Ring band {band} stepped through gain and vc", *load_includes(session), "",
+             "vsupply vdd 0 {vdd}", "",
+             "* Reference through 1k",
+             "* An inverter pair here stopped the operating point at ff on its middle node.",
+             "vref refs 0 pulse(0 {vdd} 0.5n 20p 20p 1.98n 4n)",
+             "rref refs ref {1k*rscale}",
+             "cw_ref ref 0 {1f*cscale*wscale}", "",
+             "* Bias as in the top level",
+             "xbias vdd 0 vdd ref ipd ivco vlo vpivot vhi bias",
+             "cw_ipd ipd 0 {1f*cscale*wscale}",
+             "cw_ivco ivco 0 {1f*cscale*wscale}",
+             "cw_vlo vlo 0 {0.15f*cscale*wscale}",
+             "cw_vpivot vpivot 0 {0.15f*cscale*wscale}",
+             "cw_vhi vhi 0 {0.15f*cscale*wscale}", "",
+             "* Control voltage through 1k onto the slave capacitor"]
+    lines += pwl([f"{vc:.6g}" for (_, vc), _, _, _ in plan], starts, "vvc", "vcsource")
+    lines += ["rvc vcsource vc {1k*rscale}",
+              "chold vc 0 {100f*cscale}",
+              "cw_vc vc 0 {1f*cscale*wscale}", "",
+              "* Codes"]
+    for position, bit in enumerate((3, 2, 1, 0)):
+        levels = [str(code_bits(gain)[position]) for (gain, _), _, _, _ in plan]
+        lines += pwl(levels, starts, f"vgain{bit}", f"gain{bit}", "vdd")
+    band_pins = " ".join("vdd" if value else "0" for value in bits)
+    lines += ["", f"xring vdd 0 vc vpivot ivco {band_pins} gain3 gain2 gain1 gain0 p1 p2 p3 n1 n2 n3 ring", "",
+              "* Divider input on p1, its balance load on n1",
+              "xfirst vdd 0 p1 st0 divider_tspc",
+              "xsecond vdd 0 st0 st1 divider_tspc",
+              "cbal n1 0 {0.37f*cscale}",
+              "cw_st0 st0 0 {0.15f*cscale*wscale}",
+              "cw_st1 st1 0 {0.15f*cscale*wscale}", "",
+              "* Buffer input on p2, the same gate load on n2",
+              "Nbufn a0 p2 0 0 nmos_lvt l=20n nfin=2 $ as the buffer's input stage",
+              "Nbufp a0 p2 vdd vdd pmos_lvt l=20n nfin=3 $ as the buffer's input stage",
+              "Ndumn b0 n2 0 0 nmos_lvt l=20n nfin=2 $ gate area of the buffer's dummy",
+              "Ndump b0 n2 vdd vdd pmos_lvt l=20n nfin=3 $ gate area of the buffer's dummy",
+              "cw_a0 a0 0 {0.15f*cscale*wscale}",
+              "cw_b0 b0 0 {0.15f*cscale*wscale}", ""]
+    lines += [f"cw_{net} {net} 0 {{1f*cscale*wscale}}" for net in ("p1", "p2", "p3", "n1", "n2", "n3")]
+    lines += ["",
+              "* Start the bias from its own operating point and every other node from zero",
+              "* The operating point of the whole deck failed at ff with nan in the models on most bands, so",
+              "* the run starts with uic. The ring starts itself, and the kick breaks the tie between its sides."]
+    lines += bias_start(session)
+    lines += ["ikick 0 xring.rp1 pulse(0 200u 10p 10p 10p 40p)", "",
+              ".options method=trap abstol=1e-9 rshunt=1e12",
+              ".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran 1p {stop:.6e} 0 {tmax:.3e} uic",
+              f"wrdata {data} v(p1) v(vc)",
+              "rusage totiter",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def window_frequency(edges, start, stop):
+    """Frequency from the rising edges inside [start, stop], over an even number of cycles.
+
+    The divider's first stage loads p1 differently on alternate cycles, so odd counts are dropped.
+    """
+    edges = np.asarray(edges, dtype=float)
+    inside = edges[(edges >= start) & (edges <= stop)]
+    cycles = len(inside) - 1
+    cycles -= cycles % 2
+    if cycles < 2:
+        raise WaveformError(f"fewer than two cycles between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    return cycles / (inside[cycles] - inside[0])
+
+
+def measure_band(session, band, points, known=None, say=print, tag="ring", caps=None):
+    """Frequency at each (gain, vc) point of one band, from one transient.
+
+    known maps bands to frequencies already measured, and caps holds the largest time step that ran;
+    both are updated, so a sweep passes them from band to band.
+    """
+    known = {} if known is None else known
+    caps = {} if caps is None else caps
+    f_guess = guess(band, known)
+    plan, stop = schedule(points, f_guess)
+    name = f"{tag}_band{band}"
+    data = f"{name}.dat"
+    began = time.monotonic()
+    tmax = min(max_step(f_guess), caps.get("max_step", MAX_STEP_S))
+
+    # Run again with shorter steps when Newton stalls, as it did at ff during start-up with 4.5 ps steps
+    for attempt in range(STEP_RETRIES + 1):
+        try:
+            session.run(name, band_deck(session, band, plan, stop, tmax, data))
+            break
+        except SimulationFailed as error:
+            if attempt == STEP_RETRIES or "timestep too small" not in str(error).lower():
+                raise
+            tmax /= 1.5
+            caps["max_step"] = tmax
+            say(f"ring: band {band} stopped on a time step too small; running it again with steps of at most "
+                f"{tmax * 1e12:.1f} ps")
+    wall = time.monotonic() - began
+    waves = read_wrdata(session.folder / data, ["v(p1)", "v(vc)"])
+    edges = crossings(waves["time"], waves["v(p1)"], session.vdd / 2, "rise")
+    result = {}
+    for (gain, vc), _, begin, end in plan:
+        frequency = window_frequency(edges, begin, end)
+        inside = (waves["time"] >= begin) & (waves["time"] <= end)
+        reached = float(np.mean(waves["v(vc)"][inside]))
+        if abs(reached - vc) > 2e-3:
+            raise SimulationFailed(f"band {band}: vc reached {reached:.4f} V, not {vc:.4f} V")
+        result[(gain, vc)] = frequency
+    known.setdefault(band, float(np.mean(list(result.values()))))
+    say(f"ring: band {band:2d} " + " ".join(f"g{gain}@{vc:.3f}:{frequency / 1e9:.4f}"
+                                          for (gain, vc), frequency in result.items())
+        + f" GHz ({stop * 1e9:.1f} ns, {wall:.1f} s)")
+    return result
+
+
+def sweep(session, bands, points, say=print, known=None, tag="ring", caps=None):
+    """Frequencies {band: {(gain, vc): Hz}} from one transient a band, in ascending band order."""
+    known = {} if known is None else known
+    caps = {} if caps is None else caps
+    found = {}
+    for band in sorted(set(bands)):
+        found[band] = measure_band(session, band, points, known, say, tag, caps)
+    return found
+
+
+def table_from(found, bands, gain_codes, vc_values):
+    """The parameter file's ring section from sweep results."""
+    gains, values = sorted(set(gain_codes)), sorted(set(vc_values))
+    try:
+        f_hz = [[[found[band][(gain, vc)] for vc in values] for gain in gains] for band in bands]
+    except KeyError as missing:
+        raise TableError(f"sweep results lack point {missing}") from None
+    return {"vc_v": values, "gain_codes": gains, "f_hz": f_hz}
+
+
+def measure_table(session, bands, gain_codes, vc_values, say=print):
+    """Ring table f(band, gain, vc) in the parameter file's form, f_hz[band index][gain index][vc index]."""
+    bands = list(bands)
+    if len(set(bands)) != len(bands) or any(not 0 <= band < BANDS for band in bands):
+        raise ValueError(f"bands must be distinct codes from 0 to {BANDS - 1}: {bands}")
+    for code in gain_codes:
+        code_bits(code)
+    if len(set(vc_values)) < 2:
+        raise ValueError("vc_values needs two distinct voltages or more")
+    found = sweep(session, bands, point_order(gain_codes, vc_values), say, tag="table")
+    return table_from(found, bands, gain_codes, vc_values)
+
+
+def search_view(session, vpivot, say=print):
+    """Frequency of every band at vpivot and gain 8, as the band search sees it."""
+    found = sweep(session, range(BANDS), [(SEARCH_GAIN, vpivot)], say, tag="search")
+    return [found[band][(SEARCH_GAIN, vpivot)] for band in range(BANDS)]
+
+
+def band_curves(table, gain_code, vlo, vhi):
+    """(f at vlo, f at vhi) of every band at one gain code, from a ring table."""
+    try:
+        values = [float(value) for value in table["vc_v"]]
+        gains = [int(code) for code in table["gain_codes"]]
+        f_hz = np.asarray(table["f_hz"], dtype=float)
+    except (KeyError, TypeError, ValueError) as error:
+        raise TableError(f"garbled ring table: {error}") from None
+    if f_hz.ndim != 3 or f_hz.shape[1:] != (len(gains), len(values)):
+        raise TableError(f"f_hz has shape {f_hz.shape}, expected (bands, {len(gains)}, {len(values)})")
+    if not np.all(np.isfinite(f_hz)) or np.any(f_hz <= 0):
+        raise TableError("f_hz holds a value that is not a positive number")
+    if gain_code not in gains:
+        raise TableError(f"gain code {gain_code} is not in the table ({gains})")
+    curves = []
+    for band in range(f_hz.shape[0]):
+        row = f_hz[band, gains.index(gain_code)]
+        curves.append((_at(values, row, vlo), _at(values, row, vhi)))
+    return curves
+
+
+def _at(values, row, vc):
+    if not values[0] - 1e-9 <= vc <= values[-1] + 1e-9:
+        raise TableError(f"vc {vc} V is outside the table ({values[0]} to {values[-1]} V)")
+    return float(np.interp(vc, values, row))
+
+
+def overlap(curves):
+    """Least overlap of adjacent bands in percent, and the lower band of that pair.
+
+    curves holds (f at vlo, f at vhi) for bands 0, 1, 2 and so on. The overlap of a pair is the
+    upper end of the lower band less the lower end of the upper band, as a share of the wider of
+    the two spans, so a pair never reads better than either band allows.
+    """
+    if len(curves) < 2:
+        raise TableError("overlap needs two bands or more")
+    worst = None
+    for band, (lower, upper) in enumerate(zip(curves, curves[1:])):
+        for low, high in (lower, upper):
+            if not (math.isfinite(low) and math.isfinite(high)) or high <= low or low <= 0:
+                raise TableError(f"band curve ({low}, {high}) does not rise with vc")
+        if upper[0] <= lower[0]:
+            raise TableError(f"band {band + 1} is not faster than band {band} at vlo")
+        span = max(lower[1] - lower[0], upper[1] - upper[0])
+        share = 100 * (lower[1] - upper[0]) / span
+        if worst is None or share < worst[0]:
+            worst = (share, band)
+    return worst
+
+
+def search_visits(f_pivot, target):
+    """Bands the band search counts for a target: four binary steps from band 8, then the final pair.
+
+    A step keeps its band when the band runs at or below the target. The final comparison counts the
+    kept band and the one above it, and keeps the nearer, so both are visited.
+    """
+    if len(f_pivot) != BANDS:
+        raise TableError(f"the search needs {BANDS} bands, got {len(f_pivot)}")
+    if not all(math.isfinite(value) and value > 0 for value in f_pivot):
+        raise TableError("f at vpivot holds a value that is not a positive number")
+    code, visited = 0, []
+    for bit in (3, 2, 1, 0):
+        trial = code | (1 << bit)
+        visited.append(trial)
+        if f_pivot[trial] <= target:
+            code = trial
+    final = [code] + ([code + 1] if code < BANDS - 1 else [])
+    chosen = min(final, key=lambda band: abs(math.log(f_pivot[band] / target)))
+    for band in final:
+        if band not in visited:
+            visited.append(band)
+    return visited, chosen
+
+
+def trim_code(kvco8, kvco_target):
+    """Exact gain code for a target Kvco, from the bank's law Kvco(g) = Kvco(8) (0.5 + g/16)."""
+    if not kvco8 > 0:
+        raise TableError(f"Kvco at gain 8 is {kvco8}, not positive")
+    return 16 * (kvco_target / kvco8 - 0.5)
+
+
+def trim_bands(f_pivot, divide_ratios=SEARCH_N, fref=FREF):
+    """The band that the search keeps for each divide ratio."""
+    return {ratio: search_visits(f_pivot, ratio * fref)[1] for ratio in divide_ratios}
+
+
+def trim_range(f_pivot, kvco8, divide_ratios=SEARCH_N, fref=FREF, kvco_per_f=TRIM_KVCO_PER_F, spread=TRIM_SPREAD):
+    """Lowest and highest gain code the trim can end on, with the exact codes behind them.
+
+    kvco8 maps a band to its Kvco at gain 8 and must hold every band the search keeps. For each
+    divide ratio the target Kvco is kvco_per_f times the output frequency, moved by the spread
+    either way. The trim ends on a code next to the exact one, so the range runs from the floor
+    of the lowest exact code to the ceiling of the highest.
+    """
+    exact = []
+    for ratio, band in trim_bands(f_pivot, divide_ratios, fref).items():
+        if band not in kvco8:
+            raise TableError(f"no Kvco at gain 8 for band {band}, which the search keeps for N = {ratio}")
+        for scale in (1 - spread, 1 + spread):
+            exact.append(trim_code(kvco8[band], kvco_per_f * scale * ratio * fref))
+    low = min(GAIN_MAX, max(0, math.floor(min(exact))))
+    high = min(GAIN_MAX, max(0, math.ceil(max(exact))))
+    return low, high, exact
+
+
+def search_max(f_pivot, divide_ratios=SEARCH_N, fref=FREF):
+    """Fastest frequency that the band search meets over the divide ratios, and the band of it."""
+    fastest = None
+    for ratio in divide_ratios:
+        visited, _ = search_visits(f_pivot, ratio * fref)
+        band = max(visited, key=lambda code: f_pivot[code])
+        if fastest is None or f_pivot[band] > fastest[0]:
+            fastest = (f_pivot[band], band)
+    return fastest
