@@ -7,9 +7,11 @@ Nip0 a0 inp vdd vdd pmos_lvt l=20n nfin=3       $ 3 fins: matches the NMOS edge
 
 * Dummy load on inn
 * Only inp is used, so that out and outb come from one trimmed edge and stay complementary.
-* The gate-only dummy keeps the ring's p2 and n2 equally loaded.
-Ndn vss inn vss vss nmos_lvt l=20n nfin=2       $ same gate area as Nin0
-Ndp vdd inn vdd vdd pmos_lvt l=20n nfin=3       $ same gate area as Nip0
+* The dummy is a copy of the input inverter into an unused node, so inn sees the same gate and
+* Miller load as inp, and every device has a DC path. Gate-only dummies with drain tied to source
+* left the model's internal nodes singular in the whole loop.
+Ndn a0d inn vss vss nmos_lvt l=20n nfin=2       $ same as Nin0
+Ndp a0d inn vdd vdd pmos_lvt l=20n nfin=3       $ same as Nip0
 
 * Trim stage on the falling edge
 Nt1p a1 a0 vdd vdd pmos_lvt l=20n nfin=2        $ 2 fins: fixed rising edge
@@ -43,6 +45,26 @@ Nqp out y vdd vdd pmos_lvt l=20n nfin=20        $ 20 fins: matches the NMOS edge
 Nqbn outb yb vss vss nmos_lvt l=20n nfin=16     $ same as Nqn
 Nqbp outb yb vdd vdd pmos_lvt l=20n nfin=20     $ same as Nqp
 
+* Duty-cycle corrector
+xdcc vdd vss out outb dccen vctl outbuf_dcc
+
+* Wire loads
+Cw_a0 a0 vss {0.15f*cscale*wscale}
+Cw_a0d a0d vss {0.15f*cscale*wscale}
+Cw_a1 a1 vss {0.15f*cscale*wscale}
+Cw_s1 s1 vss {0.15f*cscale*wscale}
+Cw_a2 a2 vss {0.15f*cscale*wscale}
+Cw_a3 a3 vss {0.15f*cscale*wscale}
+Cw_s3 s3 vss {0.15f*cscale*wscale}
+Cw_x x vss {0.15f*cscale*wscale}
+Cw_y y vss {0.15f*cscale*wscale}
+Cw_yb yb vss {0.15f*cscale*wscale}
+Cw_vctl vctl vss {0.15f*cscale*wscale}
+.ends outbuf
+
+* Duty-cycle corrector, senses out and outb and drives the trim control
+.subckt outbuf_dcc vdd vss out outb dccen vctl
+
 * Duty sense filters
 * Two short sections filter the 4 GHz ripple with less phase lag in the loop than one long section.
 Rsa1 out fa {12k*rscale}
@@ -67,15 +89,15 @@ Ntail tail nb rtn vss nmos_lvt l=40n nfin=8      $ same as Nbias: about 5.5 uA
 Rtails rtn vss {21k*rscale}
 
 * Degenerated mirror load
-Nma d1 d1 ra vdd pmos_lvt l=40n nfin=64          $ 64 fins with 70 mV across Rma: adds 1.5 mV
+Nma d1 d1 ra vdd pmos_lvt l=40n nfin=256         $ 256 fins with 70 mV across Rma: 0.76 mV of input offset sigma at ss
 Rma ra vdd {25k*rscale}
-Nmb m d1 rb vdd pmos_lvt l=40n nfin=64           $ same as Nma
+Nmb m d1 rb vdd pmos_lvt l=40n nfin=256          $ same as Nma
 Rmb rb vdd {25k*rscale}
 
 * Miller integrator
 * The output stage is four mirror halves and its load two tails, so m rests at d1.
 * Any other rest point would reach the pair's drains and add offset through DIBL.
-Ncs vctl m rc vdd pmos_lvt l=40n nfin=256        $ four times Nma: high gm keeps the Miller zero away
+Ncs vctl m rc vdd pmos_lvt l=40n nfin=1024       $ four times Nma: high gm keeps the Miller zero away
 Rcsd rc vdd {6.25k*rscale}
 Nload vctl nb rln vss nmos_lvt l=40n nfin=16     $ twice Ntail
 Rloads rln vss {10.5k*rscale}
@@ -91,15 +113,6 @@ Rmidu vdd vmid {30k*rscale}                      $ low impedance, since the outp
 Rmidl vmid vss {40k*rscale}
 
 * Wire loads
-Cw_a0 a0 vss {0.15f*cscale*wscale}
-Cw_a1 a1 vss {0.15f*cscale*wscale}
-Cw_s1 s1 vss {0.15f*cscale*wscale}
-Cw_a2 a2 vss {0.15f*cscale*wscale}
-Cw_a3 a3 vss {0.15f*cscale*wscale}
-Cw_s3 s3 vss {0.15f*cscale*wscale}
-Cw_x x vss {0.15f*cscale*wscale}
-Cw_y y vss {0.15f*cscale*wscale}
-Cw_yb yb vss {0.15f*cscale*wscale}
 Cw_fa fa vss {0.15f*cscale*wscale}
 Cw_fb fb vss {0.15f*cscale*wscale}
 Cw_sa sa vss {0.15f*cscale*wscale}
@@ -116,5 +129,4 @@ Cw_d1 d1 vss {0.15f*cscale*wscale}
 Cw_ra ra vss {0.15f*cscale*wscale}
 Cw_rb rb vss {0.15f*cscale*wscale}
 Cw_m m vss {0.15f*cscale*wscale}
-Cw_vctl vctl vss {0.15f*cscale*wscale}
-.ends outbuf
+.ends outbuf_dcc

@@ -6,8 +6,8 @@
 
 * Bench inverter
 .subckt outbuf_bench_inv a y vdd vss
-Nn y a vss vss nmos_lvt l=20n nfin=4
-Np y a vdd vdd pmos_lvt l=20n nfin=5
+Nn y a vss vss nmos_lvt l=20n nfin=4 $ 4 fins: the NMOS size of the ring's output inverters
+Np y a vdd vdd pmos_lvt l=20n nfin=5 $ 5 fins: near-balanced edges from a full-swing input
 .ends outbuf_bench_inv
 
 * Supplies
@@ -100,6 +100,10 @@ foreach k 1 2 3 4 5
   echo "settle_ns_$case = $&settle"
   echo "vctl_off_$case = $&vctl_off"
   echo "vctl_on_$case = $&vctl_on"
+
+  * Judge both outputs against 50 +/- 1.5 %
+  let good = (abs(don - 50) lt 1.5) and (abs(donb - 50) lt 1.5)
+  echo "check_duty_$case = $&good"
   destroy all
 end
 .endc
