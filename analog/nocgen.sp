@@ -10,11 +10,12 @@ Nzp2 win st1 xz vdd pmos_lvt l=20n nfin=2 $ 2 fins, as Nzp1
 
 * Delay st0
 * The delay sets every gap and must exceed the st0-to-st1 skew by 30 ps at ff.
-* Gate capacitors load it, so it spreads with the devices and not with cscale.
-Ndn1 st0d1 st0 vss vss nmos_lvt l=20n nfin=1 $ 1 fin into the gate capacitors sets the delay
+* A load inverter's gates set it, so it spreads with the devices and not with cscale. The load is a
+* working inverter, not devices with drain tied to source, because those leave no DC path.
+Ndn1 st0d1 st0 vss vss nmos_lvt l=20n nfin=1 $ 1 fin into the load gates sets the delay
 Ndp1 st0d1 st0 vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin, as Ndn1
-Ndcn vss st0d1 vss vss nmos_lvt l=40n nfin=14 $ gate capacitor, about 1 fF
-Ndcp vdd st0d1 vdd vdd pmos_lvt l=40n nfin=14 $ gate capacitor, evens rise and fall
+Nloadn st0d1b st0d1 vss vss nmos_lvt l=40n nfin=14 $ load gate, about 1 fF
+Nloadp st0d1b st0d1 vdd vdd pmos_lvt l=40n nfin=14 $ load gate, evens rise and fall
 Ndn2 st0d st0d1 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: sharp edge into the phase gates
 Ndp2 st0d st0d1 vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins, as Ndn2
 
@@ -55,6 +56,7 @@ Neop phe pheb vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: fast rise on the timing ed
 Cw_win win vss {0.15f*cscale*wscale}
 Cw_xz xz vss {0.15f*cscale*wscale}
 Cw_st0d1 st0d1 vss {0.15f*cscale*wscale}
+Cw_st0d1b st0d1b vss {0.15f*cscale*wscale}
 Cw_st0d st0d vss {0.15f*cscale*wscale}
 Cw_xt1 xt1 vss {0.15f*cscale*wscale}
 Cw_xt2 xt2 vss {0.15f*cscale*wscale}

@@ -55,7 +55,8 @@ Np y a vdd vdd pmos_lvt l=20n nfin=4
 .ends bench_inv
 
 * Start two st1 periods before a count
-* The run starts from these values (uic), since the operating point fails at ff.
+* The operating point holds these nodes, since the clock sits at a rail and leaves the TSPC stages
+* without a DC path (the divider alone has no operating point at ff).
 .ic v(ckp1)={vdd} v(ckp)=0 v(ckn1)=0 v(ckn)={vdd}
 .ic v(st0)=0 v(st1)=0 v(xdivider.xfirst.lat)={vdd} v(xdivider.xsecond.lat)={vdd}
 .ic v(xdivider.xfirst.pre)={vdd} v(xdivider.xsecond.pre)={vdd}
@@ -85,7 +86,7 @@ while k < 3
   reset
   echo "nocgen: N = $&nexp at $&f Hz"
   let tstop = (8 + 3.3 * nexp) / f
-  tran 1p $&tstop 0 1p uic
+  tran 1p $&tstop 0 1p
   let tck = 1 / f
 
   * Clear the results, since a failed meas keeps its old value
@@ -172,8 +173,30 @@ while k < 3
   echo {$tag}_gap_pht_php_ps = $&gap_pht_php_ps
   echo {$tag}_gap_php_phe_ps = $&gap_php_phe_ps
   echo {$tag}_delay_ckp_phe_ps = $&delay_ckp_phe_ps
+  let open_from_div_ps = (te1 - td1) * 1e12
+  let close_from_div_ps = (tef - td1) * 1e12
+  let pht_end_from_div_ps = (ttf - td1) * 1e12
+  echo {$tag}_phe_open_from_div_ps = $&open_from_div_ps
+  echo {$tag}_phe_close_from_div_ps = $&close_from_div_ps
+  echo {$tag}_pht_end_from_div_ps = $&pht_end_from_div_ps
   echo {$tag}_divider_uw = $&pdiv_uw
   echo {$tag}_nocgen_uw = $&pnoc_uw
+
+  * Judge the count, the window and the gaps
+  let gaps = vector(3)
+  let gaps[0] = gap_phe_pht_ps
+  let gaps[1] = gap_pht_php_ps
+  let gaps[2] = gap_php_phe_ps
+  let gap_min_ps = vecmin(gaps)
+  echo {$tag}_gap_min_ps = $&gap_min_ps
+  let check_count = valid * (abs(ratio - nexp) lt 0.5)
+  let check_edges = (abs(ephe - 1) lt 0.5) * (abs(epht - 1) lt 0.5) * (abs(ephtb - 1) lt 0.5) * (abs(ephp - 1) lt 0.5) * (runt_pht_mv lt 0.1 * vsup * 1000) * (runt_phtb_mv lt 0.1 * vsup * 1000)
+  let check_window = valid * (phe_ns ge 3.2)
+  let check_gaps = valid * (gap_min_ps ge 30)
+  echo check_{$tag}_count = $&check_count
+  echo check_{$tag}_edges = $&check_edges
+  echo check_{$tag}_window = $&check_window
+  echo check_{$tag}_gaps = $&check_gaps
   let k = k + 1
 end
 .endc

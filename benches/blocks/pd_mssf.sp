@@ -31,7 +31,8 @@ xphp_buffer php_src php vdd 0 bench_buffer
 * Cycle 0 settles at t_d = 1.75 ns, and cycles 1 to 6 sweep t_d from 0.5 to 3.0 ns. The edge of
 * cycle 7 comes just before phe, of cycle 8 inside php, of cycle 10 inside pht, and cycle 9 has none.
 * Cycles 11 to 13 repeat t_d = 2.5, 1.0 and 0.5 ns with other duty cycles. Cycles 14 to 37 hold t_d at
-* 0.5, 1.6 and 2.6 ns for eight cycles each, and cycles 38 to 73 keep 1.6 ns through calibration.
+* 0.43, 1.6 and 2.74 ns for eight cycles each, which puts vc near 0.9, 0.6 and 0.3 of vdd, and cycles
+* 38 to 73 keep 1.6 ns through calibration.
 vref_cases ref_src ref_lock1 pwl(
 + 0n 0 2.25n 0 2.27n {vdd} 4.25n {vdd} 4.27n 0 5n 0
 + 5.02n {vdd} 7n {vdd} 7.02n 0 9.5n 0 9.52n {vdd} 11.5n {vdd}
@@ -42,9 +43,9 @@ vref_cases ref_src ref_lock1 pwl(
 + 34.4n 0 44.1n 0 44.12n {vdd} 46.1n {vdd} 46.12n 0 47n 0
 + 47.02n {vdd} 48.2n {vdd} 48.22n 0 49.5n 0 49.52n {vdd} 50.7n {vdd}
 + 50.72n 0 53n 0 53.02n {vdd} 56.2n {vdd} 56.22n 0 )
-vref_lock1 ref_lock1 ref_lock2 pulse(0 {vdd} 57n 20p 20p 1.98n 4n 8)
+vref_lock1 ref_lock1 ref_lock2 pulse(0 {vdd} 56.93n 20p 20p 1.98n 4n 8)
 vref_lock2 ref_lock2 ref_lock3 pulse(0 {vdd} 90.1n 20p 20p 1.98n 4n 8)
-vref_lock3 ref_lock3 ref_cal pulse(0 {vdd} 123.1n 20p 20p 1.98n 4n 8)
+vref_lock3 ref_lock3 ref_cal pulse(0 {vdd} 123.24n 20p 20p 1.98n 4n 8)
 vref_cal ref_cal 0 pulse(0 {vdd} 154.1n 20p 20p 1.98n 4n 36)
 xref_buffer ref_src ref vdd 0 bench_buffer
 
@@ -60,31 +61,66 @@ Rladder_high vhi vpivot {30k*rscale}
 Rladder_low vpivot vlo {30k*rscale}
 Rladder_bottom vlo 0 {30k*rscale}
 
-* Filter the Ipd mirror reference
-ibias vdd bias {4.4u*vdd/0.7*cscale} $ tracks vdd and Csc, as the switched-capacitor reference does
-Ndiode bias bias 0 0 nmos_lvt l=40n nfin=64
-Rfilter bias ipd {500k*rscale}
-Cfilter ipd 0 {1p*cscale}
+* Hold the Ipd mirror gate as the bias does
+* An ideal Ipd/8 flows into a copy of the bias sink stack, and a servo holds its drain at vdd/2. The
+* servo stands in for the bias amplifier, since the bias block itself takes microseconds to settle.
+vhalf half 0 {vdd/2}
+iref vdd xr {vdd/2*250e6*50e-15*cscale}
+Nsink1 xr gsink sink_1 0 nmos_lvt l=160n nfin=128
+Nsink2 sink_1 gsink sink_2 0 nmos_lvt l=160n nfin=128
+Nsink3 sink_2 gsink sink_3 0 nmos_lvt l=160n nfin=128
+Nsink4 sink_3 gsink sink_4 0 nmos_lvt l=160n nfin=128
+Nsink5 sink_4 gsink sink_5 0 nmos_lvt l=160n nfin=128
+Nsink6 sink_5 gsink sink_6 0 nmos_lvt l=160n nfin=128
+Nsink7 sink_6 gsink sink_7 0 nmos_lvt l=160n nfin=128
+Nsink8 sink_7 gsink sink_8 0 nmos_lvt l=160n nfin=128
+Nsink9 sink_8 gsink sink_9 0 nmos_lvt l=160n nfin=128
+Nsink10 sink_9 gsink sink_10 0 nmos_lvt l=160n nfin=128
+Nsink11 sink_10 gsink sink_11 0 nmos_lvt l=160n nfin=128
+Nsink12 sink_11 gsink sink_12 0 nmos_lvt l=160n nfin=128
+Nsink13 sink_12 gsink sink_13 0 nmos_lvt l=160n nfin=128
+Nsink14 sink_13 gsink sink_14 0 nmos_lvt l=160n nfin=128
+Nsink15 sink_14 gsink sink_15 0 nmos_lvt l=160n nfin=128
+Nsink16 sink_15 gsink 0 0 nmos_lvt l=160n nfin=128
+* Filter the servo at 1 us, so the gate holds its operating point through the run and the
+* detector's switching does not move Ipd.
+bsink gsink_raw 0 v = max(0, min(0.6, 0.3 + 50*(v(xr) - v(half))))
+rservo gsink_raw gsink 1meg
+cservo gsink 0 1p
+cxr xr 0 1p
+rgate gsink ipd 1k
 
 * Place the blocks under test
-xpd vdd_pd 0 ref phe php ipd vs pd
+xpd vdd_pd 0 ref phe php ipd vs hit pd
 xmssf vdd_mssf 0 vs vc pht phtb cal calsel1 calsel0 vlo vpivot vhi mssf
 
 * Load the long nets and the ring's tuning input
 Cw_vs vs 0 {1f*cscale*wscale}
 Cw_vc vc 0 {1f*cscale*wscale}
 Cw_ipd ipd 0 {1f*cscale*wscale}
-Nring_load 0 vc 0 0 nmos_lvt l=20n nfin=16
+Nring_load vdd vc ring_load 0 nmos_lvt l=20n nfin=128 $ the ring's followers at gain 8
+Rring_load ring_load 0 {200k*rscale}
 
 .control
 set num_threads=1
 save v(vs) v(vc) v(ref) v(phe) v(pht) v(php) v(vdd) v(ipd) v(vlo) v(vpivot) v(vhi)
-save v(xpd.tail) @n.xpd.nmirror[ids] @n.xpd.nmirror[vdssat] i(vdd_pd) i(vdd_mssf)
+save v(xpd.tail) @n.xpd.nout1[ids] i(vdd_pd) i(vdd_mssf)
+save v(xmssf.gn) v(xmssf.gp)
 echo "pd_mssf: transient, 74 cycles"
 tran 1p 296.5n 0 2p
 
 let vddv = v(vdd)[0]
 let half = vddv/2
+
+* Give transfer and precharge the narrowest phase that the phase generator gives at this corner
+* These are pht and php at N = 20 from the phase generator deck, less a few picoseconds.
+let settle = 138p
+if vddv lt 0.68
+  let settle = 117p
+end
+if vddv gt 0.72
+  let settle = 150p
+end
 
 * Sample vs before each transfer
 echo "pd_mssf: sampling vs"
@@ -160,20 +196,19 @@ echo "duty80_error_mv = $&duty80_mv"
 
 * Measure the mirror on the no-edge ramp
 echo "pd_mssf: mirror"
-let level = vector(4)
+let level = vector(3)
 let level[0] = 0.6
 let level[1] = 0.42
 let level[2] = 0.25
-let level[3] = 0.14
 let k = 0
-while k < 4
+while k < 3
   let upper = level[k] + 0.02
   let lower = level[k] - 0.02
   let centre = level[k]
   meas tran tupper when v(vs)=$&upper fall=1 td=36.5n
   meas tran tlower when v(vs)=$&lower fall=1 td=36.5n
   meas tran tcentre when v(vs)=$&centre fall=1 td=36.5n
-  meas tran ids find @n.xpd.nmirror[ids] at=$&tcentre
+  meas tran ids find @n.xpd.nout1[ids] at=$&tcentre
   let c_eff = 1e15*ids*(tlower - tupper)/0.04
   let ids_ua = 1e6*ids
   let mv = 1e3*centre
@@ -181,14 +216,8 @@ while k < 4
   echo "c1_eff_ff_at_vs_mv_$&mv = $&c_eff"
   let k = k + 1
 end
-meas tran tail14 find v(xpd.tail) at=$&tcentre
-meas tran vdssat14 find @n.xpd.nmirror[vdssat] at=$&tcentre
-let margin = 1e3*(tail14 - vdssat14)
-let tail14_mv = 1e3*tail14
-echo "mirror_vds_at_vs_0p14_mv = $&tail14_mv"
-echo "mirror_sat_margin_mv = $&margin"
-meas tran ids_min min @n.xpd.nmirror[ids] from=4.5n to=28.5n
-meas tran ids_max max @n.xpd.nmirror[ids] from=4.5n to=28.5n
+meas tran ids_min min @n.xpd.nout1[ids] from=4.5n to=28.5n
+meas tran ids_max max @n.xpd.nout1[ids] from=4.5n to=28.5n
 meas tran ipd_min min v(ipd) from=4.5n to=28.5n
 meas tran ipd_max max v(ipd) from=4.5n to=28.5n
 let ids_min_ua = 1e6*ids_min
@@ -202,10 +231,10 @@ echo "ipd_gate_ripple_mv = $&ipd_ripple_mv"
 echo "pd_mssf: settling"
 meas tran tphp when v(php)=$&half rise=11
 meas tran tphp_end when v(php)=$&half fall=11
-let t = tphp + 170p
-meas tran vs_170 find v(vs) at=$&t
-let precharge_mv = 1e3*(vddv - vs_170)
-echo "precharge_residual_170ps_mv = $&precharge_mv"
+let t = tphp + settle
+meas tran vs_settle find v(vs) at=$&t
+let precharge_mv = 1e3*(vddv - vs_settle)
+echo "precharge_residual_mv = $&precharge_mv"
 meas tran vs_end find v(vs) at=$&tphp_end
 let precharge_end_mv = 1e3*(vddv - vs_end)
 echo "precharge_residual_end_mv = $&precharge_end_mv"
@@ -214,17 +243,23 @@ let t = tphe10 - 5p
 meas tran vs_start find v(vs) at=$&t
 let kick_mv = 1e3*(vs_start - vddv)
 echo "vs_at_phe_minus_vdd_mv = $&kick_mv"
+let transfer_worst_mv = 0
 let k = 7
 while k < 10
-  let t = tpht_rise[k] + 170p
+  let t = tpht_rise[k] + settle
   meas tran vs_t find v(vs) at=$&t
   meas tran vc_t find v(vc) at=$&t
   let residual_mv = 1e3*abs(vs_t - vc_t)
   let step_v = vs_pre[k] - vc_pre[k]
   echo "transfer_step_v_$&k = $&step_v"
-  echo "transfer_residual_170ps_mv_$&k = $&residual_mv"
+  echo "transfer_residual_mv_$&k = $&residual_mv"
+  let transfer_worst_mv = transfer_worst_mv + (residual_mv - transfer_worst_mv)*(residual_mv gt transfer_worst_mv)
   let k = k + 1
 end
+let check_transfer_settle = transfer_worst_mv lt 1
+let check_precharge_settle = abs(precharge_mv) lt 1
+echo "check_transfer_settle = $&check_transfer_settle"
+echo "check_precharge_settle = $&check_precharge_settle"
 
 * Measure the charge shared by one transfer
 let n = 3
@@ -234,7 +269,7 @@ meas tran vc_after find v(vc) at=$&t
 let vc_step_mv = 1e3*(vc_after - vc_pre[1])
 let share = (vc_after - vc_pre[1])/(vs_pre[1] - vc_pre[1])
 echo "vc_step_one_transfer_mv = $&vc_step_mv"
-echo "vc_share_ratio = $&share"
+echo "filter_share = $&share"
 
 * Measure switch charge and hold droop at lock
 echo "pd_mssf: lock levels"
@@ -242,6 +277,9 @@ let lock_cycle = vector(3)
 let lock_cycle[0] = 20
 let lock_cycle[1] = 28
 let lock_cycle[2] = 36
+let hold_worst_mv = 0
+let offset_sum = 0
+let leak_sum = 0
 let j = 0
 while j < 3
   let n = lock_cycle[j] + 2
@@ -259,15 +297,30 @@ while j < 3
   let t = tnext - 2p
   meas tran vc_hold find v(vc) at=$&t
   let injection_mv = 1e3*(vc_off - vc_on)
-  let droop_mv = 1e3*(vc_hold - vc_off)
+  let leak = (vc_hold - vc_off)/(tnext - tf - 102p)
+  let droop_mv = 1e3*leak*4n
+  let hold_mv = abs(injection_mv) + abs(droop_mv)
   let error_mv = 1e3*(vs_lock - vc_lock)
   let n = lock_cycle[j]
   echo "lock_vc_v_$&n = $&vc_lock"
   echo "lock_vs_minus_vc_mv_$&n = $&error_mv"
   echo "lock_vc_injection_mv_$&n = $&injection_mv"
   echo "lock_vc_hold_droop_mv_$&n = $&droop_mv"
+  echo "lock_vc_hold_total_mv_$&n = $&hold_mv"
+  let hold_worst_mv = hold_worst_mv + (hold_mv - hold_worst_mv)*(hold_mv gt hold_worst_mv)
+  let offset_sum = offset_sum + injection_mv
+  let leak_sum = leak_sum + leak
   let j = j + 1
 end
+
+* Report the filter figures for the model
+let offset_mv = offset_sum/3
+let leak_v_per_s = leak_sum/3
+echo "filter_offset_mv = $&offset_mv"
+echo "filter_leak_v_per_s = $&leak_v_per_s"
+echo "hold_worst_mv = $&hold_worst_mv"
+let check_hold = hold_worst_mv lt 0.3
+echo "check_hold = $&check_hold"
 
 * Check the calibration presets
 echo "pd_mssf: presets"
@@ -307,6 +360,30 @@ meas tran vc_cal_max max v(vc) from=245.5n to=249.5n
 meas tran vc_cal_min min v(vc) from=245.5n to=249.5n
 let cal_ripple_mv = 1e3*(vc_cal_max - vc_cal_min)
 echo "vc_ripple_in_cal_mv = $&cal_ripple_mv"
+let errors = vector(4)
+let errors[0] = abs(err00)
+let errors[1] = abs(err01)
+let errors[2] = abs(err10)
+let errors[3] = abs(err11)
+let preset_worst_mv = vecmax(errors)
+let check_presets = preset_worst_mv lt 1
+echo "check_presets = $&check_presets"
+
+* Time the end of a transfer from the falling pht
+* The phase generator deck gives pht's fall from the divider edge, and the two add up to the
+* transfer delay from the divider edge.
+echo "pd_mssf: transfer timing"
+let t_pht = -1
+let t_gn = -1
+let t_gp = -1
+meas tran t_pht when v(pht)=$&half fall=22
+meas tran t_gn when v(xmssf.gn)=$&half fall=1 td=$&t_pht
+meas tran t_gp when v(xmssf.gp)=$&half rise=1 td=$&t_pht
+let t_end = t_gn + (t_gp - t_gn)*(t_gp gt t_gn)
+let after_ps = 1e12*(t_end - t_pht)
+echo "transfer_end_after_pht_ps = $&after_ps"
+let check_transfer_timing = (t_pht gt 0) and (t_gn gt t_pht) and (t_gp gt t_pht) and (after_ps lt 100)
+echo "check_transfer_timing = $&check_transfer_timing"
 
 * Average the supply power over the sweep and at lock
 meas tran i_pd avg i(vdd_pd) from=4.5n to=28.5n

@@ -1,0 +1,7 @@
+# Transfer gate too slow for the real pht, and leaky at ss
+
+At N = 20 the phase generator gives pht only 141 ps at tt and 121 ps at ss, less than the 170 ps that the gate was first sized for. With 22 + 28 fins the pd and mssf deck left 2.5 mV of a 0.47 V step at tt (138 ps) and 38.6 mV at ss (117 ps). At ss, droop plus switch charge also reached 0.54 mV a cycle at vc = 0.23 V, against 0.3 mV.
+
+Fix at tt: 28 + 35 fins, dummies of 15 + 20 fins and gate drivers a quarter stronger. A 0.5 V step now leaves 0.72 mV at tt and 0.02 mV at ff, and droop plus switch charge at tt is 0.22 mV a cycle or less. At ff, though, the switch step at vc = 0.91 vdd rose to 0.39 mV, so the PMOS dummy still needs a new trim for the larger gate (the step is positive, so it needs more fins).
+
+Still open at ss: a 0.42 V step leaves 21.2 mV, and droop plus switch charge is 0.63 mV a cycle at vc = 0.23 V. The droop comes from the PMOS half. From the precharge until vs has fallen about 0.1 V below vdd, its gate and source both sit at vdd, and at 125 C each fin leaks about 5 nA into vc (147 nA for 28 fins at vc = 0.2 V, 91 nA at 0.6 V). The NMOS half leaks under 0.2 nA in all, because its source never falls below vlo. The same PMOS fins carry every transfer that ends above about 0.45 V, where one fin has 15 kohm at ss. Settling 0.5 V to 1 mV in 117 ps needs about 270 ohm, near 57 PMOS fins, while the hold budget allows about 10. Stacked or 40 nm PMOS devices leak about half as much a fin but conduct about half as well, so they do not move the trade. A gate boosted above vdd, or a T-switch whose middle node is driven by a buffer that follows vc, would break it, at the cost of oxide stress or a bias current, and neither is in the design.
