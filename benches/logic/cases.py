@@ -443,6 +443,6 @@ async def cold_start(dut):
     """Cold start to lock at one N, for the model bench."""
     p = model_params.load(SETTINGS["params"])
     bench = harness.Bench(dut, p, SETTINGS["n"], say=dut._log.info)
-    result = await harness.cold_start(bench, SETTINGS["n"], SETTINGS["limit"])
+    result = await harness.cold_start(bench, SETTINGS["n"], SETTINGS["limit"], SETTINGS.get("targets"))
     dut._log.info("cold start: %s", result)
     record("cold_start", result)

@@ -382,16 +382,20 @@ def simulate(folder, settings, testcase=None, test_filter=None, runner=None, log
     return {path.stem: json.loads(path.read_text()) for path in sorted(results.glob("*.json"))}
 
 
-def run_cold_start(params_path, n, limit_cycles, folder):
+def run_cold_start(params_path, n, limit_cycles, folder, targets=None):
     """Cold start of the logic around the model at N, under Icarus in its own folder.
 
-    Returns lock_s (None without lock), band, gain, vc_v at lock, locked, failed and reason.
+    targets, when given, are the (below, above) count targets written to the registers before the
+    start; without them the bench's own targets apply. Returns lock_s (None without lock), band,
+    gain, vc_v at lock, locked, failed and reason.
     """
     if n not in NSEL_CODES:
         raise ValueError(f"N = {n!r} is not one of {sorted(NSEL_CODES)}")
     params_path = Path(params_path).resolve()
     model_params.load(params_path)
     settings = {"params": str(params_path), "n": n, "limit": int(limit_cycles)}
+    if targets is not None:
+        settings["targets"] = [int(targets[0]), int(targets[1])]
     results = simulate(folder, settings, testcase="cold_start", log_file="cold_start.log")
     if "cold_start" not in results:
         raise RuntimeError(f"the cold start left no result in {folder}")
