@@ -123,7 +123,7 @@ Nsource4 nsource_3 vg nsource_4 vdd pmos_lvt l=80n nfin=58 $ 4.4 uA at the fin d
 Nsource5 nsource_4 vg nsource_5 vdd pmos_lvt l=80n nfin=58 $ 4.4 uA at the fin density of Nampd, so vg balances near ampa
 Nsource6 nsource_5 vg nsource_6 vdd pmos_lvt l=80n nfin=58 $ 4.4 uA at the fin density of Nampd, so vg balances near ampa
 Nsource7 nsource_6 vg nsource_7 vdd pmos_lvt l=80n nfin=58 $ 4.4 uA at the fin density of Nampd, so vg balances near ampa
-Nsource8 nsource_7 vg vdd vdd pmos_lvt l=80n nfin=58 $ 4.4 uA at the fin density of Nampd, so vg balances near ampa
+Nsource8 nsource_7 vg ampvdd vdd pmos_lvt l=80n nfin=58 $ 4.4 uA at the fin density of Nampd, so vg balances near ampa
 Noffgate vgate enb vss vss nmos_lvt l=20n nfin=1 $ only holds a gate
 
 * Amplifier holding x at vdd/2
@@ -142,7 +142,7 @@ Nampd4 nampd_3 ampa nampd_4 vdd pmos_lvt l=80n nfin=24 $ 8 x 24 fins: low gm/Id 
 Nampd5 nampd_4 ampa nampd_5 vdd pmos_lvt l=80n nfin=24 $ 8 x 24 fins: low gm/Id keeps the load offset near 1 mV
 Nampd6 nampd_5 ampa nampd_6 vdd pmos_lvt l=80n nfin=24 $ 8 x 24 fins: low gm/Id keeps the load offset near 1 mV
 Nampd7 nampd_6 ampa nampd_7 vdd pmos_lvt l=80n nfin=24 $ 8 x 24 fins: low gm/Id keeps the load offset near 1 mV
-Nampd8 nampd_7 ampa vdd vdd pmos_lvt l=80n nfin=24 $ 8 x 24 fins: low gm/Id keeps the load offset near 1 mV
+Nampd8 nampd_7 ampa ampvdd vdd pmos_lvt l=80n nfin=24 $ 8 x 24 fins: low gm/Id keeps the load offset near 1 mV
 Nampl1 vg ampa nampl_1 vdd pmos_lvt l=80n nfin=24 $ mirror to Nampd
 Nampl2 nampl_1 ampa nampl_2 vdd pmos_lvt l=80n nfin=24 $ mirror to Nampd
 Nampl3 nampl_2 ampa nampl_3 vdd pmos_lvt l=80n nfin=24 $ mirror to Nampd
@@ -150,10 +150,16 @@ Nampl4 nampl_3 ampa nampl_4 vdd pmos_lvt l=80n nfin=24 $ mirror to Nampd
 Nampl5 nampl_4 ampa nampl_5 vdd pmos_lvt l=80n nfin=24 $ mirror to Nampd
 Nampl6 nampl_5 ampa nampl_6 vdd pmos_lvt l=80n nfin=24 $ mirror to Nampd
 Nampl7 nampl_6 ampa nampl_7 vdd pmos_lvt l=80n nfin=24 $ mirror to Nampd
-Nampl8 nampl_7 ampa vdd vdd pmos_lvt l=80n nfin=24 $ mirror to Nampd
+Nampl8 nampl_7 ampa ampvdd vdd pmos_lvt l=80n nfin=24 $ mirror to Nampd
 Namptail ampt vn vss vss nmos_lvt l=40n nfin=4 $ 3.6 uA from Nbeta1; low vgs keeps it saturated
 Rgain vg ampa {100k*rscale}
-Noffvg vg en vdd vdd pmos_lvt l=20n nfin=1 $ only holds a gate
+Noffvg vg enb vss vss nmos_lvt l=20n nfin=1 $ only holds a gate
+
+* Gate the PMOS stacks off
+* The header opens while en is low and Noffvg pulls vg and ampa to vss, so every PMOS stack conducts
+* and its inner nodes follow vss. With the gates at vdd instead, those nodes float on leakage far
+* below gmin at -40 C and the operating point fails at ff.
+Nheader ampvdd enb vdd vdd pmos_lvt l=20n nfin=32 $ 32 fins: about 2 mV drop at the 8 uA of Nampd, Nampl and Nsource
 
 * Ipd filter
 Rfilter vgate ipd {150k*rscale}
@@ -190,6 +196,7 @@ Cw_vgate vgate vss {0.15f*cscale*wscale}
 Cw_ampa ampa vss {0.15f*cscale*wscale}
 Cw_ampt ampt vss {0.15f*cscale*wscale}
 Cw_vg vg vss {0.15f*cscale*wscale}
+Cw_ampvdd ampvdd vss {0.15f*cscale*wscale}
 Cw_nsink_1 nsink_1 vss {0.15f*cscale*wscale}
 Cw_nsink_2 nsink_2 vss {0.15f*cscale*wscale}
 Cw_nsink_3 nsink_3 vss {0.15f*cscale*wscale}

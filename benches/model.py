@@ -27,7 +27,7 @@ DIVIDES = (12, 16, 20)
 NSEL = {12: (0, 0), 16: (0, 1), 20: (1, 0)}
 SEEDS = tuple(range(1, 11))
 SEARCH_GAIN = 8
-TABLE_GAINS = (0, 15)
+TABLE_GAINS = (0, 8, 15)
 ENABLE = 10e-9
 REF_DELAY = 1e-9
 BIAS_FLAT = 1.0e-6
@@ -559,7 +559,7 @@ class Bench:
         search = [float(value) for value in ring_table.search_view(self.session, vpivot, self.say)]
         chosen = {n: ring_table.search_visits(search, n * FREF)[1] for n in DIVIDES}
         near = sorted(set(chosen.values()))
-        # Take the gain bank as linear in its code between its end codes, to keep the table within budget
+        # Keep five control voltages, to hold the table within budget
         vc_values = [vlo - 0.05, vlo, vpivot, vhi, vhi + 0.05]
         self.say(f"ring: search keeps band {chosen[12]}, {chosen[16]} and {chosen[20]} for N 12, 16 and 20; "
                  f"bands {', '.join(map(str, near))} over gain {', '.join(map(str, TABLE_GAINS))} and vc from "
