@@ -559,8 +559,7 @@ class Bench:
         search = [float(value) for value in ring_table.search_view(self.session, vpivot, self.say)]
         chosen = {n: ring_table.search_visits(search, n * FREF)[1] for n in DIVIDES}
         near = sorted(set(chosen.values()))
-        # Keep five control voltages, to hold the table within budget
-        vc_values = [vlo - 0.05, vlo, vpivot, vhi, vhi + 0.05]
+        vc_values = [vlo - 0.05, vlo, 0.5 * (vlo + vpivot), vpivot, 0.5 * (vpivot + vhi), vhi, vhi + 0.05]
         self.say(f"ring: search keeps band {chosen[12]}, {chosen[16]} and {chosen[20]} for N 12, 16 and 20; "
                  f"bands {', '.join(map(str, near))} over gain {', '.join(map(str, TABLE_GAINS))} and vc from "
                  f"{vc_values[0]:.3f} to {vc_values[-1]:.3f} V")
