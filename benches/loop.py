@@ -1,10 +1,9 @@
 #!/usr/bin/env python3
 """Closed-loop bench."""
 import argparse
+import importlib.util
 import math
-import os
 import re
-import subprocess
 import sys
 import time as clock
 from pathlib import Path
@@ -15,25 +14,28 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from wenmere.measure import (WaveformError, average_power, crossings, cycles_per_reference,  # noqa: E402
-                             phase_error, read_wrdata, settled, settling_time, spur_dbc)
+                             read_wrdata, settled, settling_time, spur_dbc)
+from wenmere.spice import Session, SimulationFailed  # noqa: E402
 
 BLOCKS = ("bias", "pd", "mssf", "nocgen", "ring", "divider", "outbuf")
-BEHAVIOURAL = ROOT / "benches" / "behavioural"
 FREF = 250e6
 TREF = 1 / FREF
-KVCO_PER_F = 0.245
 NSEL = {12: (0, 0), 16: (0, 1), 20: (1, 0)}
-OPTIONS = [
-    "* Runs stopped with a time step too small at reference edges, on the branch current of a source",
-    "* that drives only gates and on the internal nodes of shorted dummy devices. An abstol of 1 nA and",
-    "* 1 Tohm shunts on every node let them finish.",
-    ".options method=trap abstol=1e-9 rshunt=1e12",
-]
-OP_FAILED = re.compile(r"operating point could not be simulated|transient op failed", re.I)
+PLL_PORTS = "vddp 0 ref en nsel1 nsel0 band3 band2 band1 band0 gain3 gain2 gain1 gain0 cal calsel1 calsel0 dccen clk_out clk_outb div div4 vc hit"
+STEP_S = 100e-12
+AFTER_CYCLES = 40
+JUDGED_CYCLES = 10
+SPUR_CYCLES = 12
+DRIFT_S = 20e-9
+SLOW_NODES = ("xpll.ipd", "xpll.xbias.x")
+HELD_PREFIXES = ("xpll.ipd", "xpll.xbias.", "xpll.xpd.nout_")
+QUIET_V = 5e-3
+RELEASE_S = 2 * TREF
+# Whole-loop runs at tt cost about 26 us per transistor and time step on one core
+DEVICE_STEP_S = 26e-6
+VECTORS = ["v(ref)", "v(div)", "v(xpll.p1)", "v(vc)", "v(xpll.vs)", "v(xpll.vlo)", "v(xpll.vhi)", "v(xpll.ipd)",
+           "v(clk_out)", "i(vmeter)"]
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-LOG_ERRORS = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) aborted|interrupted due to error|"
-                        r"timestep too small|no such vector|^undefined parameter|unable to open input file|"
-                        r"too (few|many) parameters for subcircuit|could not find", re.I | re.M)
 
 
 def say(text):
@@ -54,8 +56,91 @@ def seconds(text):
     return float(text)
 
 
-class SimulationFailed(RuntimeError):
-    pass
+# Judge lock and compare step responses
+
+def _series(values, name):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise WaveformError(f"{name}: not a sequence of numbers") from None
+    if array.ndim != 1 or len(array) == 0:
+        raise WaveformError(f"{name}: needs a non-empty 1-D sequence")
+    if not np.all(np.isfinite(array)):
+        raise WaveformError(f"{name}: holds nan or inf")
+    return array
+
+
+def reference_delays(ref_edges, div_edges):
+    """Each reference edge less the last divider rising edge at or before it.
+
+    The reference edge ends a discharge that the divider edge started, so it always pairs with the
+    divider edge ahead of it, even when the delay passes half a period.
+    """
+    ref_edges = _series(ref_edges, "reference edges")
+    div_edges = np.sort(_series(div_edges, "divider edges"))
+    index = np.searchsorted(div_edges, ref_edges, side="right") - 1
+    if np.any(index < 0):
+        raise WaveformError("a reference edge comes before the first divider edge")
+    return ref_edges - div_edges[index]
+
+
+def lock_verdict(ref_edges, div_edges, ring_edges, n, tolerance, cycles=JUDGED_CYCLES):
+    """Lock over the last cycles reference periods: n ring edges in each, and the phase settled.
+
+    Returns (locked, counts, delays), where delays are those of the last cycles reference edges
+    after their divider edges, and the phase is settled when they stay within tolerance of their
+    mean and their fitted drift over the window is within tolerance as well.
+    """
+    ref_edges = _series(ref_edges, "reference edges")
+    div_edges = _series(div_edges, "divider edges")
+    ring_edges = _series(ring_edges, "ring edges")
+    if len(ref_edges) < cycles + 1:
+        raise WaveformError(f"lock needs {cycles + 1} reference edges, got {len(ref_edges)}")
+    if np.any(np.diff(ref_edges) <= 0):
+        raise WaveformError("reference edges do not advance")
+    last = ref_edges[-(cycles + 1):]
+    counts = cycles_per_reference(last, ring_edges)
+    delays = reference_delays(last[1:], div_edges)
+    locked = bool(np.all(counts == n) and settled(delays, cycles, tolerance))
+    return locked, counts, delays
+
+
+def step_error_pct(first, second, final_cycles=JUDGED_CYCLES):
+    """100 times the largest gap between two normalised phase-step responses.
+
+    Each response holds the reference delay after the divider edge at the reference edge of the
+    step and at each later edge.
+    It is taken as its deviation from its own final value (the mean of its last final_cycles
+    values) and divided by its own deviation at the step, so a static offset or a different step
+    size does not count. A response whose deviation at the step is not at least half its largest
+    is refused, because it did not see the step.
+    """
+    first = _series(first, "first response")
+    second = _series(second, "second response")
+    if len(first) != len(second):
+        raise WaveformError(f"responses differ in length ({len(first)} and {len(second)})")
+    if len(first) < final_cycles + 2:
+        raise WaveformError(f"responses need at least {final_cycles + 2} values, got {len(first)}")
+    shapes = []
+    for name, response in (("first", first), ("second", second)):
+        deviation = response - response[-final_cycles:].mean()
+        if abs(deviation[0]) <= 1e-6 * np.max(np.abs(response)) or abs(deviation[0]) < 0.5 * np.max(np.abs(deviation)):
+            raise WaveformError(f"{name} response does not start from its largest deviation at the step")
+        shapes.append(deviation / deviation[0])
+    return float(100 * np.max(np.abs(shapes[0] - shapes[1])))
+
+
+def phase_drift(times, delays, start, stop):
+    """Fitted change of the reference delay over [start, stop], in the units of delays."""
+    times = _series(times, "times")
+    delays = _series(delays, "delays")
+    if len(times) != len(delays):
+        raise WaveformError("phase_drift: times and delays differ in length")
+    inside = (times >= start) & (times <= stop)
+    if np.count_nonzero(inside) < 3:
+        raise WaveformError(f"phase_drift: fewer than three edges in [{start:g}, {stop:g}]")
+    slope = np.polyfit(times[inside], delays[inside], 1)[0]
+    return float(slope * (stop - start))
 
 
 # Read and edit netlists
@@ -98,25 +183,6 @@ def subcircuits(text):
     return found, other
 
 
-def without_subcircuits(text, names):
-    """The netlist text with the named top-level subcircuits cut out."""
-    kept, depth, skipping = [], 0, False
-    for raw in text.splitlines():
-        words = raw.split()
-        keyword = words[0].lower() if words else ""
-        if keyword == ".subckt":
-            depth += 1
-            if depth == 1 and words[1].lower() in names:
-                skipping = True
-        if not skipping:
-            kept.append(raw)
-        if keyword == ".ends":
-            depth -= 1
-            if depth == 0 and skipping:
-                skipping = False
-    return "\n".join(kept) + "\n"
-
-
 def instance_target(line):
     words = line.split()[1:]
     if "params:" in [word.lower() for word in words]:
@@ -152,130 +218,48 @@ def count_devices(texts):
     return inside(top, frozenset())
 
 
-# Run ngspice
-
-class Bench:
-    def __init__(self, args):
-        self.args = args
-        self.folder = Path(os.environ.get("SIGNOFF_DIR") or args.folder).resolve()
-        self.folder.mkdir(parents=True, exist_ok=True)
-        self.environment = dict(os.environ)
-        if os.environ.get("SIGNOFF_HEADER"):
-            self.corner = os.environ.get("SIGNOFF_CORNER", "signoff")
-            self.header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
-            netlist_path = os.environ.get("SIGNOFF_NETLIST")
-            if not netlist_path:
-                raise SimulationFailed("SIGNOFF_HEADER is set but SIGNOFF_NETLIST is not")
-            self.netlist = Path(netlist_path).read_text()
-            say(f"corner {self.corner} from signoff, run folder {self.folder}")
-        else:
-            self.corner = args.corner
-            self.header = self.folder / "header.spice"
-            made = subprocess.run([sys.executable, str(ROOT / "tools" / "corner_header.py"), self.corner,
-                                   "--spiceinit", str(self.folder)], capture_output=True, text=True)
-            if made.returncode != 0:
-                raise SimulationFailed(f"corner_header failed: {made.stderr.strip() or made.stdout.strip()}")
-            self.header.write_text(made.stdout)
-            self.environment["SPICE_USERINIT_DIR"] = str(self.folder)
-            files = sorted(path for path in (ROOT / "analog").glob("*.sp") if path.name != "pll.sp")
-            self.netlist = "".join(path.read_text() + "\n" for path in files)
-            (self.folder / "netlist.spice").write_text(self.netlist)
-            say(f"corner {self.corner}, own header and netlist of {len(files)} block file(s), "
-                f"run folder {self.folder}")
-        header_text = self.header.read_text()
-        match = re.search(r"(?im)^\.param\s+vdd\s*=\s*\{?([0-9.eE+-]+)", header_text)
-        if os.environ.get("SIGNOFF_VDD"):
-            self.vdd = float(os.environ["SIGNOFF_VDD"])
-        elif match:
-            self.vdd = float(match[1])
-        else:
-            raise SimulationFailed(f"no .param vdd in {self.header}")
-        self.runs = 0
-        self.from_zero = set()
-
-    def run(self, name, deck, family=None):
-        """Run one deck in the run folder and return its log and wall time, raising on any failure.
-
-        When the operating point fails, the deck runs again from zero volts with uic (the bench's
-        .ic lines still apply), and later decks of the same family start that way at once, so
-        that the timing run and the closed loop start alike.
-        """
-        family = family or name
-        if family in self.from_zero:
-            deck = re.sub(r"(?m)^(tran .*)$", r"\1 uic", deck)
-        path = self.folder / f"{name}.sp"
-        log = self.folder / f"{name}.log"
-        path.write_text(deck)
-        for output in re.findall(r"(?m)^(?:wrdata|write)\s+(\S+)", deck):
-            (self.folder / output).unlink(missing_ok=True)
-        started = clock.monotonic()
-        with open(log, "w") as handle:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, env=self.environment,
-                                  stdout=handle, stderr=subprocess.STDOUT)
-        wall = clock.monotonic() - started
-        self.runs += 1
-        text = log.read_text(errors="replace")
-        problems = [match.group(0).strip() for match in LOG_ERRORS.finditer(text)]
-        if problems and family not in self.from_zero and OP_FAILED.search(text):
-            say(f"operating point of {name} failed; running it again from zero with uic")
-            self.from_zero.add(family)
-            return self.run(name, deck, family)
-        if problems and name.startswith("prerun") and "method=trap" in deck and re.search(r"(?i)timestep too small", text):
-            say(f"{name} stopped on a time step too small; running it again with gear integration")
-            return self.run(name, deck.replace("method=trap", "method=gear"), family)
-        if done.returncode != 0 or problems:
-            tail = "\n".join(text.splitlines()[-15:])
-            raise SimulationFailed(f"ngspice run {name} failed (exit {done.returncode}"
-                                   f"{', ' + problems[0] if problems else ''}); see {log}\n{tail}")
-        return text, wall
+def read_raw(path):
+    """Every vector of an ASCII raw file as {name: array}, names lower case without v()."""
+    text = Path(path).read_text(errors="replace")
+    head, _, values = text.partition("Values:")
+    match = re.search(r"No\. Variables:\s*(\d+)", head)
+    if not match or not values.strip() or "\nVariables:" not in head:
+        raise SimulationFailed(f"{path}: not an ASCII raw file with values")
+    count = int(match[1])
+    names = re.findall(r"^\s*\d+\s+(\S+)\s+\S+", head.split("\nVariables:")[1], re.M)[:count]
+    numbers = values.split()
+    width = count + 1
+    points = len(numbers) // width
+    if points < 2 or len(names) != count:
+        raise SimulationFailed(f"{path}: fewer than two points or a garbled header")
+    table = np.array([float(word) for word in numbers[:points * width]]).reshape(points, width)[:, 1:]
+    result = {}
+    for index, name in enumerate(names):
+        name = name.lower()
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        result[name] = table[:, index]
+    return result
 
 
-# Choose transistor or behavioural blocks
+# Write the cells
 
-def select_blocks(netlist, option):
-    present = {name for name in subcircuits(netlist)[0] if name in BLOCKS}
-    words = [word.strip().lower() for word in option.split(",") if word.strip()]
-    if words == ["none"] or not words:
-        chosen = set()
-    elif words == ["all"]:
-        chosen = set(BLOCKS)
-    elif words == ["missing"]:
-        chosen = set(BLOCKS) - present
-    else:
-        unknown = set(words) - set(BLOCKS)
-        if unknown:
-            raise SimulationFailed(f"unknown block(s) {', '.join(sorted(unknown))}; blocks are {', '.join(BLOCKS)}")
-        chosen = set(words)
-    absent = set(BLOCKS) - present - chosen
+def check_blocks(netlist):
+    absent = set(BLOCKS) - set(subcircuits(netlist)[0])
     if absent:
-        raise SimulationFailed(f"no transistor subcircuit for {', '.join(sorted(absent))}; "
-                               f"add them to --behavioural or write the blocks")
-    return chosen, present
+        raise SimulationFailed(f"no transistor subcircuit for {', '.join(sorted(absent))}")
 
 
-def behavioural_text(block, ring_fit=None):
-    text = (BEHAVIOURAL / f"{block}.sp").read_text()
-    if block == "ring" and ring_fit:
-        for key, value in ring_fit.items():
-            text, count = re.subn(rf"\b{key}=[0-9.eE+-]+", f"{key}={value:.6g}", text, count=1)
-            if count != 1:
-                raise SimulationFailed(f"behavioural ring has no parameter {key}")
-    return text
-
-
-def write_cells(bench, name, behavioural, ring_fit=None):
-    text = without_subcircuits(bench.netlist, behavioural)
-    for block in sorted(behavioural):
-        text += "\n" + behavioural_text(block, ring_fit)
-    path = bench.folder / name
-    path.write_text(text)
+def write_cells(session):
+    path = session.folder / "cells_transistor.spice"
+    path.write_text(Path(session.netlist).read_text())
     return path
 
 
 # Build deck pieces
 
-def deck_start(bench, title, cells, top=False):
-    lines = [title, f".include {bench.header}", f".include {cells}"]
+def deck_start(session, title, cells, top=False):
+    lines = [title] + session.includes(cells)
     if top:
         lines.append(f".include {ROOT / 'analog' / 'pll.sp'}")
     lines += [
@@ -297,10 +281,8 @@ def deck_start(bench, title, cells, top=False):
     return lines
 
 
-def reference(delay, width=None, period=TREF):
-    width = period / 2 - 20e-12 if width is None else width
+def reference_buffer():
     return [
-        f"vref refs 0 pulse(0 {{vdd}} {delay:.6e} 20p 20p {width:.6e} {period:.6e})",
         "xrefsmall refs refm vdd 0 loop_inverter_small",
         "cw_refm refm 0 {0.15f*cscale*wscale}",
         "xreflarge refm ref vdd 0 loop_inverter_large",
@@ -308,12 +290,16 @@ def reference(delay, width=None, period=TREF):
     ]
 
 
-def reference_pwl(edges, buffer_delay, vdd, stop):
-    """A reference through the same buffer, rising at the given buffered 50% times."""
+def reference_pulse(delay, width=None, period=TREF):
+    width = period / 2 - 20e-12 if width is None else width
+    return [f"vref refs 0 pulse(0 {{vdd}} {delay:.6e} 20p 20p {width:.6e} {period:.6e})"] + reference_buffer()
+
+
+def reference_pwl(sources, vdd):
+    """A reference source rising at the given times (10 ps either side), high for half a period."""
     points = [(0.0, 0.0)]
-    sources = [edge - buffer_delay for edge in edges]
     for index, edge in enumerate(sources):
-        following = sources[index + 1] if index + 1 < len(sources) else stop + TREF
+        following = sources[index + 1] if index + 1 < len(sources) else edge + TREF
         width = min(TREF / 2, (following - edge) / 2)
         points += [(edge - 10e-12, 0.0), (edge + 10e-12, vdd), (edge + width - 10e-12, vdd), (edge + width + 10e-12, 0.0)]
     words = [f"{when:.6e} {level:g}" for when, level in points]
@@ -321,12 +307,7 @@ def reference_pwl(edges, buffer_delay, vdd, stop):
     for start in range(0, len(words), 6):
         lines.append("+ " + " ".join(words[start:start + 6]))
     lines[-1] += ")"
-    return lines + [
-        "xrefsmall refs refm vdd 0 loop_inverter_small",
-        "cw_refm refm 0 {0.15f*cscale*wscale}",
-        "xreflarge refm ref vdd 0 loop_inverter_large",
-        "cw_ref ref 0 {1f*cscale*wscale}",
-    ]
+    return lines + reference_buffer()
 
 
 def tied(ports, pins):
@@ -350,428 +331,514 @@ def initial_conditions(values):
     return lines
 
 
-def control(analysis, vectors, data, state=None):
-    lines = OPTIONS + [".control", "set wr_singlescale", "set wr_vecnames"]
-    if state:
-        lines.append("set filetype=ascii")
-    lines += [analysis, f"wrdata {data} {' '.join(vectors)}"]
-    if state:
-        lines.append(f"write {state}")
-    return lines + ["rusage all", ".endc", ".end", ""]
+def control(analysis, vectors, data):
+    return [".options method=trap", ".control", "set wr_singlescale", "set wr_vecnames", analysis,
+            f"wrdata {data} {' '.join(vectors)}", "rusage all", ".endc", ".end", ""]
 
 
-def read_raw_last(path):
-    """Names and the first and last values of every voltage in an ASCII raw file."""
-    text = path.read_text(errors="replace")
-    head, _, values = text.partition("Values:")
-    match = re.search(r"No\. Variables:\s*(\d+)", head)
-    if not match or not values.strip():
-        raise SimulationFailed(f"{path}: not an ASCII raw file with values")
-    count = int(match[1])
-    variables = re.findall(r"^\s*\d+\s+(\S+)\s+(\S+)", head.split("\nVariables:")[1], re.M)[:count]
-    numbers = values.split()
-    width = count + 1
-    points = len(numbers) // width
-    if points < 2:
-        raise SimulationFailed(f"{path}: fewer than two points")
-    first = [float(word) for word in numbers[1:width]]
-    last = [float(word) for word in numbers[(points - 1) * width + 1:points * width]]
-    result = {}
-    for (name, kind), start, end in zip(variables, first, last):
-        if kind == "voltage":
-            name = name.lower()
-            if name.startswith("v(") and name.endswith(")"):
-                name = name[2:-1]
-            result[name] = (start, end)
-    return result
+def clamps(hold, release, vdd):
+    """Switched sources that hold the given nodes until release, for a start with uic.
 
-
-# Run the bench steps
-
-def prerun_deck(bench, cells, name, stop, n, switching, ic):
-    cycle, start = TREF / n, 0.5e-9
-
-    def phase(net, begin, width, invert=False):
-        if not switching:
-            return f"v{net} {net} vss {'{vdd}' if invert else '0'}"
-        low, high = ("{vdd}", "0") if invert else ("0", "{vdd}")
-        return f"v{net} {net} vss pulse({low} {high} {begin:.6e} 15p 15p {width:.6e} {TREF:.6e})"
-
-    lines = deck_start(bench, f"Bias pre-run, {name}", cells)
-    lines += [
-        "",
-        "* Bias, detector and filter as in the loop, on phases of a lock at vc = vdd/2",
-        "* The resistor on ivco stands in for the ring's mirror device.",
-        ".subckt loop_prerun vdd vss ref en",
-        "xbias vdd vss en ref ipd ivco vlo vpivot vhi bias",
-        "xpd vdd vss ref phe php ipd vs pd",
-        "xmssf vdd vss vs vc pht phtb vss vss vss vlo vpivot vhi mssf",
-        phase("phe", start, (n - 2) * cycle - 40e-12),
-        phase("pht", start + (n - 2) * cycle, cycle - 40e-12),
-        phase("phtb", start + (n - 2) * cycle, cycle - 40e-12, invert=True),
-        phase("php", start + (n - 1) * cycle, cycle - 40e-12),
-        "rivco vdd ivco {6k*rscale}",
-    ]
-    lines += [f"cw_{net} {net} vss {{1f*cscale*wscale}}" for net in ("ipd", "ivco", "vs", "vc")]
-    lines += [f"cw_{net} {net} vss {{0.15f*cscale*wscale}}" for net in ("vlo", "vpivot", "vhi", "phe", "php", "pht", "phtb")]
-    lines += [".ends loop_prerun", ""]
-    lines += reference(start + TREF / 2 - 10e-12)
-    lines += ["xpll vdd 0 ref vdd loop_prerun", ""]
-    lines += initial_conditions(ic)
-    lines += OPTIONS + [".control", "set filetype=ascii",
-              f"tran 20p {stop:.6e} {stop - TREF * math.ceil(0.1 * stop / TREF):.6e} 20p", f"write {name}.raw",
-              ".endc", ".end", ""]
-    _, wall = bench.run(name, "\n".join(lines))
-    voltages = read_raw_last(bench.folder / f"{name}.raw")
-    keep = {"xpll.ipd", "xpll.vlo", "xpll.vpivot", "xpll.vhi"}
-    chosen = {node: ends for node, ends in voltages.items()
-              if "#" not in node and (node.startswith("xpll.xbias.") or node in keep)}
-    if not chosen:
-        raise SimulationFailed(f"{name} gave no xpll.xbias nodes")
-    drift_node = max(chosen, key=lambda node: abs(chosen[node][1] - chosen[node][0]))
-    drift = chosen[drift_node][1] - chosen[drift_node][0]
-    say(f"{name} took {wall:.1f} s, {len(chosen)} nodes kept, largest drift over the last tenth "
-        f"{drift * 1e3:+.2f} mV at {drift_node}")
-    if abs(drift) > 1e-3:
-        say(f"note: the bias has not settled to 1 mV in {name}; lengthen --prerun")
-    return {node: ends[1] for node, ends in chosen.items()}
-
-
-def settle_bias(bench, cells, stop, n):
-    # Start the bias with the detector idle, then switch the detector and filter on bench phases.
-    # The detector's switching loads the ipd filter, but it must wait for the bias, because a
-    # detector without mirror current can stop the transient.
-    stop = TREF * math.ceil(stop / TREF)
-    switching = TREF * math.ceil(0.3 * stop / TREF)
-    say(f"step a, bias pre-run over {stop * 1e9:.0f} ns idle, then {switching * 1e9:.0f} ns on bench phases")
-    start = {"xpll.vs": bench.vdd / 2, "xpll.vc": bench.vdd / 2}
-    idle = prerun_deck(bench, cells, "prerun_idle", stop, n, False, start)
-    final = prerun_deck(bench, cells, "prerun_switching", switching, n, True, {**idle, **start})
-    presets = {name: final[f"xpll.{name}"] for name in ("vlo", "vpivot", "vhi")}
-    say("presets vlo {vlo:.4f} V, vpivot {vpivot:.4f} V, vhi {vhi:.4f} V".format(**presets))
-    return final, presets
-
-
-class RingSweep:
-    """Ring frequencies with the bias, divider and buffer, each run starting from the last one's state.
-
-    The first run is long, so the slow nodes of every block in it settle. Each later run starts with
-    uic from the node voltages at the end of the one before, and the closed loop starts from the
-    state at the chosen band.
+    With uic, ngspice keeps an .ic value only on a node with a capacitor of its own, so the bias's
+    amplifier and the sink stacks start from 0 V and their charge kicks the filtered Ipd gate by
+    about 37 mV, which then drifts back over microseconds.
     """
-
-    def __init__(self, bench, cells, bias_ic, kick, n):
-        self.bench, self.cells, self.bias_ic, self.kick, self.n = bench, cells, bias_ic, kick, n
-        self.results, self.states, self.state = {}, {}, None
-
-    def frequency(self, band, gain, preset):
-        key = (band, gain, preset)
-        if key in self.results:
-            return self.results[key]
-        bench = self.bench
-        stop = bench.args.sweep_stop if self.state else bench.args.sweep_settle
-        window = min(1.5e-9, stop / 2)
-        lines = deck_start(bench, f"Ring sweep band {band} gain {gain} at {preset}", self.cells)
-        lines += [
-            "",
-            "* Ring held at a preset, loaded by the divider and the buffer",
-            ".subckt loop_ring vdd vss ref en band3 band2 band1 band0 gain3 gain2 gain1 gain0 nsel1 nsel0 dccen",
-            "xbias vdd vss en ref ipd ivco vlo vpivot vhi bias",
-            f"xring vdd vss {preset} vpivot ivco band3 band2 band1 band0 gain3 gain2 gain1 gain0 p1 p2 p3 n1 n2 n3 ring",
-            "xdivider vdd vss p1 n1 nsel1 nsel0 div div4 st0 st1 st2 divider",
-            "xoutbuf vdd vss p2 n2 dccen clk_out clk_outb outbuf",
-        ]
-        lines += [f"cw_{net} {net} vss {{1f*cscale*wscale}}" for net in ("p1", "p2", "p3", "n1", "n2", "n3", "ipd", "ivco")]
-        lines += [f"cw_{net} {net} vss {{2f*cscale*wscale}}" for net in ("div", "div4")]
-        lines += [f"cw_{net} {net} vss {{0.15f*cscale*wscale}}" for net in ("vlo", "vpivot", "vhi", "st0", "st1", "st2")]
-        lines += ["cw_clk_out clk_out vss {10f*cscale*wscale}", "cw_clk_outb clk_outb vss {10f*cscale*wscale}",
-                  "cload_out clk_out vss 20f", "cload_outb clk_outb vss 20f", ".ends loop_ring", ""]
-        lines += reference(0.5e-9)
-        select = NSEL[self.n]
-        pins = {"en": 1, "dccen": 1, "nsel1": select[0], "nsel0": select[1]}
-        pins.update(code_pins("band", band))
-        pins.update(code_pins("gain", gain))
-        ports = "vdd 0 ref en band3 band2 band1 band0 gain3 gain2 gain1 gain0 nsel1 nsel0 dccen"
-        lines += [f"xpll {tied(ports, pins)} loop_ring", ""]
-        if self.state:
-            lines += initial_conditions(self.state)
-            analysis = f"tran 2p {stop:.6e} {stop - window:.6e} 2p uic"
-        else:
-            lines += initial_conditions(self.bias_ic)
-            lines += initial_conditions(self.kick)
-            analysis = f"tran 2p {stop:.6e} {stop - window:.6e} 2p"
-        lines += control(analysis, ["v(xpll.p1)", f"v(xpll.{preset})"], "sweep.dat", "sweep.raw")
-        _, wall = bench.run("sweep", "\n".join(lines))
-
-        # Measure the frequency over the saved window and keep the end state
-        waves = read_wrdata(bench.folder / "sweep.dat", ["v(xpll.p1)", f"v(xpll.{preset})"])
-        edges = crossings(waves["time"], waves["v(xpll.p1)"], bench.vdd / 2, "rise")
-        if len(edges) < 4:
-            raise SimulationFailed(f"ring does not oscillate at band {band}, gain {gain}, vc at {preset}")
-        frequency = (len(edges) - 1) / (edges[-1] - edges[0])
-        volts = float(np.mean(waves[f"v(xpll.{preset})"]))
-        self.state = {node: ends[1] for node, ends in read_raw_last(bench.folder / "sweep.raw").items()
-                      if node.startswith("xpll.") and "#" not in node}
-        self.states[key] = self.state
-        say(f"ring band {band:2d} gain {gain:2d} at {preset:6s} ({volts:.4f} V): {frequency / 1e9:.4f} GHz "
-            f"({stop * 1e9:.0f} ns, {wall:.1f} s)")
-        self.results[key] = (frequency, volts)
-        return frequency, volts
+    lines = [f".model loop_release sw vt={vdd / 2:g} vh={vdd / 10:g} ron=10 roff=1e12",
+             f"vrelease release 0 pwl(0 {{vdd}} {release:.6e} {{vdd}} {release + 50e-12:.6e} 0)"]
+    for index, (node, value) in enumerate(sorted(hold.items())):
+        lines += [f"vhold{index} hold{index} 0 {value:.6g}", f"shold{index} {node} hold{index} release 0 loop_release"]
+    return lines
 
 
-def choose_codes(sweep, target):
-    say(f"step b, band search for {target / 1e9:.3f} GHz at gain 8 with vc at vpivot")
-    code = 0
-    for bit in (3, 2, 1, 0):
-        trial = code | (1 << bit)
-        if sweep.frequency(trial, 8, "vpivot")[0] <= target:
-            code = trial
-    candidates = [code] + ([code + 1] if code < 15 else [])
-    band = min(candidates, key=lambda c: abs(math.log(sweep.frequency(c, 8, "vpivot")[0] / target)))
-    f_pivot, v_pivot = sweep.frequency(band, 8, "vpivot")
-    say(f"band {band} chosen, {100 * (f_pivot / target - 1):+.2f}% from the target at vpivot")
-
-    say("step b, gain trim from vlo and vhi at gain 8")
-    f_low, v_low = sweep.frequency(band, 8, "vlo")
-    f_high, v_high = sweep.frequency(band, 8, "vhi")
-    kvco8 = (f_high - f_low) / (v_high - v_low)
-    if kvco8 <= 0:
-        raise SimulationFailed(f"ring frequency does not rise with vc at band {band} ({kvco8 / 1e9:.3f} GHz/V)")
-    exact = 16 * (KVCO_PER_F * target / kvco8 - 0.5)
-    gain = int(min(15, max(0, round(exact))))
-    kvco = kvco8 * (0.5 + gain / 16)
-    vc = v_pivot + (target - f_pivot) / kvco
-    say(f"Kvco at gain 8 {kvco8 / 1e9:.4f} GHz/V ({kvco8 / target:.4f} /V), gain {gain} (exact {exact:.2f}) "
-        f"gives {kvco / target:.4f} /V")
-    say(f"vc estimate {vc:.4f} V for {target / 1e9:.3f} GHz (presets {v_low:.3f} to {v_high:.3f} V)")
-    if not v_low <= vc <= v_high:
-        say("note: the vc estimate lies outside vlo to vhi")
-    return band, gain, vc, {"f_pivot": f_pivot, "kvco8": kvco8, "v_pivot": v_pivot}
-
-
-def loop_deck(bench, cells, title, n, band, gain, ic, ref_lines, stop, vectors, data):
-    lines = deck_start(bench, title, cells, top=True)
+def loop_deck(session, cells, title, n, band, gain, ic, ref_lines, analysis, vectors, data, hold=None):
+    lines = deck_start(session, title, cells, top=True)
     lines += ["vmeter vdd vddp 0", ""]
     lines += ref_lines
     select = NSEL[n]
     pins = {"en": 1, "cal": 0, "calsel1": 0, "calsel0": 0, "dccen": 1, "nsel1": select[0], "nsel0": select[1]}
     pins.update(code_pins("band", band))
     pins.update(code_pins("gain", gain))
-    ports = ("vddp 0 ref en nsel1 nsel0 band3 band2 band1 band0 gain3 gain2 gain1 gain0 cal calsel1 calsel0 "
-             "dccen clk_out clk_outb div div4 vc")
     lines += ["",
-              f"xpll {tied(ports, pins)} pll",
+              f"xpll {tied(PLL_PORTS, pins)} pll",
               "cload_out clk_out 0 20f",
               "cload_outb clk_outb 0 20f",
               ""]
     lines += initial_conditions(ic)
-    lines += control(f"tran 2p {stop:.6e} 0 2p", vectors, data)
+    if hold:
+        lines += [""] + clamps(hold, RELEASE_S, session.vdd) + [""]
+    lines += control(analysis, vectors, data)
     return "\n".join(lines)
 
 
-def divider_edges(bench, cells, n, band, gain, ic):
-    stop, probe = 6e-9, 5.2e-9
-    say("step c, timing run with the reference held low to place its first edge")
-    deck = loop_deck(bench, cells, "Loop timing run", n, band, gain, ic,
-                     reference(probe, width=0.5e-9, period=1e-6), stop, ["v(div)", "v(ref)"], "timing.dat")
-    _, wall = bench.run("timing", deck, family="loop")
-    waves = read_wrdata(bench.folder / "timing.dat", ["v(div)", "v(ref)"])
-    div = crossings(waves["time"], waves["v(div)"], bench.vdd / 2, "rise")
-    ref = crossings(waves["time"], waves["v(ref)"], bench.vdd / 2, "rise")
-    div = div[(div > 20e-12) & (div < probe)]
-    if len(div) == 0 or len(ref) == 0:
-        raise SimulationFailed("timing run shows no divider or reference edge")
-    buffer_delay = ref[0] - (probe + 10e-12)
-    say(f"first divider edge at {div[0] * 1e9:.4f} ns, reference buffer delay {buffer_delay * 1e12:.1f} ps "
-        f"({wall:.1f} s)")
-    return div, buffer_delay
+def timed_run(session, name, deck):
+    started = clock.monotonic()
+    log = session.run(name, deck)
+    return log, clock.monotonic() - started
 
 
-def measure_loop(bench, waves, n, offset, start, stop):
-    vdd, time = bench.vdd, waves["time"]
-    ref = crossings(time, waves["v(ref)"], vdd / 2, "rise")
-    div = crossings(time, waves["v(div)"], vdd / 2, "rise")
-    ring = crossings(time, waves["v(xpll.p1)"], vdd / 2, "rise")
-    out = crossings(time, waves["v(clk_out)"], vdd / 2, "rise")
-    if len(div) < 2 or len(ref) < 12:
-        raise WaveformError(f"too few edges ({len(ref)} reference, {len(div)} divider)")
+# Settle the bias
 
-    # Compare each reference edge from the first judged one with the divider edge expected ahead of it
-    shifted = ref - offset
-    judged = (ref > start - TREF / 4) & (shifted < div[-1] + TREF / 2)
-    times, errors = phase_error(shifted[judged], div)
-    times = times + offset
-    results = {"initial_error_ps": errors[0] * 1e12}
-    tolerance = bench.args.tolerance * 1e-12
-    last = ref[judged][-11:]
-    counts = cycles_per_reference(last, ring)
-    tail = errors[-10:]
-    steady = settled(errors, 10, tolerance)
-    settle = settling_time(times, errors, tolerance)
-    results["settle_ns"] = (settle - times[0]) * 1e9 if math.isfinite(settle) else math.inf
-    results["phase_error_ps"] = float(tail.mean()) * 1e12
-    results["phase_error_pp_ps"] = float(tail.max() - tail.min()) * 1e12
-    results["ref_delay_ps"] = (offset - float(tail.mean())) * 1e12
-    window = (time >= last[0]) & (time <= last[-1])
-    results["vc_final"] = float(np.mean(waves["v(vc)"][window]))
-    counted = bool(np.all(counts == n))
-    say(f"ring cycles in the last 10 reference periods: {' '.join(str(count) for count in counts)}")
-    say(f"phase error over the last 10 cycles: mean {results['phase_error_ps']:+.2f} ps, "
-        f"peak to peak {results['phase_error_pp_ps']:.2f} ps, settled within {bench.args.tolerance:g} ps: {steady}")
+def quiet_nodes(waves, start, prefixes=HELD_PREFIXES, spread=QUIET_V):
+    """Mean from start to the end of every node named by a prefix that moves less than spread there.
 
-    results["locked"] = int(counted and steady and math.isfinite(settle) and time[-1] >= 0.999 * stop)
+    Device-internal nodes (with # in the name) are left out.
+    """
+    if "time" not in waves:
+        raise WaveformError("quiet_nodes: no time vector")
+    window = _series(waves["time"], "time") >= start
+    if np.count_nonzero(window) < 2:
+        raise WaveformError(f"quiet_nodes: fewer than two points after {start:g}")
+    held = {}
+    for node, values in waves.items():
+        if "#" in node or not node.startswith(tuple(prefixes)):
+            continue
+        values = _series(values, node)[window]
+        if np.ptp(values) <= spread:
+            held[node] = float(values.mean())
+    if not held:
+        raise WaveformError("quiet_nodes: no quiet node matched")
+    return held
 
-    # Measure the spur over the last 12 reference periods
+
+def settle_bias(session, cells, stop):
+    """Bias and detector sink state at the end of a run on the reference, from enable.
+
+    The operating point sees a static reference, so it has no switched-capacitor current and no Ipd,
+    and the filtered Ipd gate takes about half a microsecond to settle even with the bias's fast start.
+    The detector is idle here (phases low, its own reference input low, vs held), so its 16-device
+    sink stack loads the filtered gate and runs its current into the dump switch as in the loop. The
+    switching detector stopped the run at the reference buffer at tt.
+
+    Returns the slow nodes (reservoir and filtered gate), held through an operating point, and every
+    bias and sink node that is quiet over the last reference period, held in a start with uic.
+    """
+    stop = TREF * math.ceil(stop / TREF)
+    say(f"bias pre-run over {stop * 1e9:.0f} ns on the reference, with the idle detector on ipd")
+    lines = deck_start(session, "Bias pre-run", cells)
+    lines += [
+        "",
+        "* Bias as in the loop; the resistor on ivco stands in for the ring's mirror device",
+        ".subckt loop_prerun vdd vss ref en",
+        "xbias vdd vss en ref ipd ivco vlo vpivot vhi bias",
+        "xpd vdd vss vss vss vss ipd vsidle hit pd",
+        "vvsidle vsidle vss {vdd-0.05}",
+        "rivco vdd ivco {6k*rscale}",
+        "cw_ipd ipd vss {1f*cscale*wscale}",
+        "cw_ivco ivco vss {1f*cscale*wscale}",
+        "cw_hit hit vss {0.15f*cscale*wscale}",
+    ]
+    lines += [f"cw_{net} {net} vss {{0.15f*cscale*wscale}}" for net in ("vlo", "vpivot", "vhi")]
+    lines += [".ends loop_prerun", ""]
+    lines += reference_pulse(0.5e-9 + TREF / 2)
+    lines += ["* Enable after the reference starts, as the logic does, so the bias's fast start runs",
+              "ven en 0 pwl(0 0 5n 0 5.02n {vdd})",
+              "xpll vdd 0 ref en loop_prerun", ""]
+    lines += [".options method=trap", ".control", "set filetype=ascii",
+              f"tran 10p {stop:.6e} {stop - 2 * TREF:.6e} 10p", "write prerun.raw", "rusage all", ".endc", ".end", ""]
+    _, wall = timed_run(session, "prerun", "\n".join(lines))
+    waves = read_raw(session.folder / "prerun.raw")
+    time = waves["time"]
+    last = time >= time[-1] - TREF
+    earlier = (time >= time[-1] - 2 * TREF) & ~last
+    missing = [node for node in SLOW_NODES if node not in waves]
+    if missing:
+        raise SimulationFailed(f"bias pre-run has no {', '.join(missing)}")
+    quiet = quiet_nodes(waves, time[-1] - TREF)
+    moving = [node for node in SLOW_NODES if node not in quiet]
+    if moving:
+        raise SimulationFailed(f"bias pre-run left {', '.join(moving)} moving by more than {QUIET_V * 1e3:.0f} mV "
+                               f"in the last period")
+    slow = {node: quiet[node] for node in SLOW_NODES}
+    changes = ", ".join(f"{node} {slow[node]:.5f} V ({(slow[node] - waves[node][earlier].mean()) * 1e6:+.2f} uV "
+                        f"over the last period)" for node in SLOW_NODES)
+    say(f"bias pre-run took {wall:.1f} s: {changes}, {len(quiet)} quiet bias and sink nodes")
+    return {"slow": slow, "quiet": quiet}
+
+
+# Place the reference
+
+def start_state(session, cells, n, band, gain, ic, name, hold=None):
+    """Phases at the start, which set how vs starts and whether an early edge is needed."""
+    vectors = ["v(xpll.phe)", "v(xpll.pht)", "v(xpll.php)", "v(vc)", "v(div)"]
+    deck = loop_deck(session, cells, "Loop operating point", n, band, gain, ic, reference_pulse(1e-6),
+                     "tran 1p 2p 0 1p" + (" uic" if hold else ""), vectors, f"{name}_start.dat", hold)
+    _, wall = timed_run(session, f"{name}_start", deck)
+    waves = read_wrdata(session.folder / f"{name}_start.dat", vectors)
+    high = {name: waves[f"v(xpll.{name})"][0] > session.vdd / 2 for name in ("phe", "pht", "php")}
+    phase = next((name for name in ("phe", "pht", "php") if high[name]), "idle")
+    say(f"{'start with uic' if hold else 'operating point found'} in {wall:.1f} s: phase {phase}, vc {waves['v(vc)'][0]:.4f} V, "
+        f"div {waves['v(div)'][0]:.3f} V")
+    return phase
+
+
+def lock_delay(session, cells, n, band, gain, ic, early, vc, latch_delay, name, hold=None):
+    """First divider edge, reference buffer delay, and the reference delay after div that meets vc.
+
+    The reference is held low, so vs runs down through the whole window. The time from the divider
+    edge to vs crossing the start value of vc, less the latch delay, is where the reference edge
+    must fall for the loop to start in its settled phase.
+    """
+    stop = 2.75 * TREF
+    probe = stop - 0.3e-9
+    vectors = ["v(div)", "v(ref)", "v(xpll.vs)", "v(xpll.p1)"]
+    sources = ([40e-12] if early else []) + [probe]
+    deck = loop_deck(session, cells, "Loop timing run", n, band, gain, ic, reference_pwl(sources, session.vdd),
+                     f"tran 2p {stop:.6e} 0 2p" + (" uic" if hold else ""), vectors, f"{name}_timing.dat", hold)
+    _, wall = timed_run(session, f"{name}_timing", deck)
+    waves = read_wrdata(session.folder / f"{name}_timing.dat", vectors)
+    time, vs = waves["time"], waves["v(xpll.vs)"]
+    div = crossings(time, waves["v(div)"], session.vdd / 2, "rise")
+    ref = crossings(time, waves["v(ref)"], session.vdd / 2, "rise")
+    ring = crossings(time, waves["v(xpll.p1)"], session.vdd / 2, "rise")
+    div = div[div > 20e-12]
+    if len(div) == 0 or len(ref) == 0 or ref[-1] < probe:
+        raise SimulationFailed("timing run shows no divider edge or no probe reference edge")
+    buffer_delay = ref[-1] - probe
+    for edge in div:
+        if np.interp(edge, time, vs) < session.vdd - 0.02:
+            continue
+        after = (time > edge) & (time < min(edge + 0.9 * TREF, probe))
+        falls = crossings(time[after], vs[after], vc, "fall")
+        if len(falls):
+            delay = falls[0] - edge - latch_delay
+            break
+    else:
+        raise SimulationFailed(f"vs never runs from vdd down to vc = {vc:.4f} V in a window of the timing run")
+    # Read the ring's rate ahead of the first transfer, which the held reference pulls down
+    early_ring = ring[(ring > 0.2e-9) & (ring < div[0] + 0.75 * TREF)]
+    rate = (len(early_ring) - 1) / (early_ring[-1] - early_ring[0]) if len(early_ring) > 3 else math.nan
+    say(f"timing run took {wall:.1f} s: first divider edge {div[0] * 1e9:.4f} ns, ring {rate / 1e9:.4f} GHz "
+        f"({100 * (rate / (n * FREF) - 1):+.2f}% from the target), reference {delay * 1e12:.1f} ps after div, "
+        f"buffer delay {buffer_delay * 1e12:.1f} ps")
+    return div[0], delay, buffer_delay
+
+
+# Close the loop and measure it
+
+def last_cycles(session, waves, seen):
+    """Spur over the last SPUR_CYCLES reference periods, and power and vc over the last JUDGED_CYCLES."""
+    time, results = waves["time"], {}
+    out = crossings(time, waves["v(clk_out)"], session.vdd / 2, "rise")
+    start, stop = seen[-(JUDGED_CYCLES + 1)], seen[-1]
+    window = (time >= start) & (time <= stop)
     try:
-        spur_edges = out[out >= ref[judged][-13]] if len(ref[judged]) >= 13 else out[out >= last[0]]
-        results["spur_dbc"] = spur_dbc(spur_edges, FREF)
+        results["spur_dbc"] = spur_dbc(out[(out >= seen[-(SPUR_CYCLES + 1)]) & (out <= stop)], FREF)
     except WaveformError as error:
         say(f"no spur measured: {error}")
-
-    # Average the supply power over the last 10 cycles
-    results["power_mw"] = average_power(time, waves["i(vmeter)"], vdd, last[0], last[-1]) * 1e3
+    results["power_mw"] = average_power(time, waves["i(vmeter)"], session.vdd, start, stop) * 1e3
+    results["vc_final"] = float(np.mean(waves["v(vc)"][window]))
+    results["vc_to_vlo_mv"] = (results["vc_final"] - float(np.mean(waves["v(xpll.vlo)"][window]))) * 1e3
+    results["vc_to_vhi_mv"] = (float(np.mean(waves["v(xpll.vhi)"][window])) - results["vc_final"]) * 1e3
     return results
 
 
+def measure_loop(session, waves, n, edges, step_index, tolerance):
+    vdd, time = session.vdd, waves["time"]
+    ref = crossings(time, waves["v(ref)"], vdd / 2, "rise")
+    div = crossings(time, waves["v(div)"], vdd / 2, "rise")
+    ring = crossings(time, waves["v(xpll.p1)"], vdd / 2, "rise")
+
+    # Pair every placed reference edge with the one seen at the detector
+    seen = np.array([ref[np.argmin(np.abs(ref - edge))] if len(ref) else math.nan for edge in edges])
+    if len(ref) < len(edges) or not np.all(np.abs(seen - edges) < 0.2 * TREF):
+        raise WaveformError(f"{len(ref)} reference edges seen at the detector for {len(edges)} placed")
+    if len(div) < 2:
+        raise WaveformError(f"only {len(div)} divider edges")
+    times, delays = seen, reference_delays(seen, div)
+    results = {"times": times, "delays": delays}
+
+    # Judge lock on the last reference cycles
+    locked, counts, tail = lock_verdict(seen, div, ring, n, tolerance)
+    say(f"ring cycles in the last {JUDGED_CYCLES} reference periods: {' '.join(str(count) for count in counts)}")
+    say(f"reference delay after div over them: mean {tail.mean() * 1e12:.2f} ps, peak to peak {np.ptp(tail) * 1e12:.2f} ps")
+    results["locked"] = int(locked)
+
+    # Measure drift before the step and settling after it
+    step = times[step_index]
+    results["drift_ps"] = phase_drift(times, delays, step - DRIFT_S - TREF / 4, step - TREF / 4) * 1e12
+    before = (time >= step - DRIFT_S - TREF / 4) & (time <= step - TREF / 4)
+    gate = np.polyfit(time[before], waves["v(xpll.ipd)"][before], 1)[0] * DRIFT_S
+    say(f"ipd moves {gate * 1e6:+.1f} uV and vc {np.polyfit(time[before], waves['v(vc)'][before], 1)[0] * DRIFT_S * 1e3:+.3f} mV "
+        f"over the {DRIFT_S * 1e9:.0f} ns before the step")
+    after = delays[step_index:]
+    final = after[-JUDGED_CYCLES:].mean()
+    settle = settling_time(times[step_index:], after, tolerance, final)
+    results["settle_ns"] = (settle - step) * 1e9 if math.isfinite(settle) else math.inf
+    results["delay_before_ps"] = float(delays[step_index - 1]) * 1e12
+    results["delay_final_ps"] = float(final) * 1e12
+
+    # Keep the state at the divider edge ahead of the step for the model
+    last_div = step - delays[step_index]
+    results["state"] = {
+        "vc": float(np.interp(last_div, time, waves["v(vc)"])),
+        "vs": float(np.interp(last_div, time, waves["v(xpll.vs)"])),
+        "offset_s": float(step - STEP_S - last_div),
+    }
+
+    results.update(last_cycles(session, waves, seen))
+    return results
+
+
+# Run the model from the settled state
+
+def model_response(parameters, n, band, gain, state, after=AFTER_CYCLES, settle_limit=200):
+    """Reference delay of the model at the step edge and the after edges that follow it.
+
+    The model starts from the transistors' state and first settles to its own lock, because its
+    static offset differs from theirs and the comparison must see the step alone.
+    """
+    from model.loop import Loop
+    loop = Loop.from_state(parameters, n, band, gain, state["vc"], state["vs"], state["offset_s"])
+    ref_edges, div_edges, delays, quiet = [], [], [], 0
+    for count in range(settle_limit):
+        cycle = loop.cycle()
+        ref_edges.append(cycle.t_ref)
+        div_edges += list(cycle.div_rises)
+        delays.append(float(reference_delays(ref_edges[-1:], div_edges)[0]))
+        quiet = quiet + 1 if len(delays) >= 2 and abs(delays[-1] - delays[-2]) < 0.01e-12 else 0
+        if quiet >= 3 and count >= 20:
+            break
+    else:
+        raise WaveformError(f"model did not settle within {settle_limit} cycles from the transistors' state")
+    settled_at = len(ref_edges)
+    loop.ref_step_s = STEP_S
+    for _ in range(after + 1):
+        cycle = loop.cycle()
+        ref_edges.append(cycle.t_ref)
+        div_edges += list(cycle.div_rises)
+    delays = reference_delays(ref_edges, div_edges)
+    say(f"model settled in {settled_at} cycles from the transistors' state, reference delay "
+        f"{delays[settled_at - 1] * 1e12:.1f} ps (transistors {state['offset_s'] * 1e12:.1f} ps)")
+    return delays[settled_at:]
+
+
+def lock_vc(parameters, n, band, gain):
+    """Control voltage between vlo and vhi at which the ring table gives n times fref, or None."""
+    from model.ring import frequency
+    grid = np.linspace(parameters.presets_v["vlo"], parameters.presets_v["vhi"], 421)
+    error = np.array([frequency(parameters, band, gain, vc) for vc in grid]) - n * parameters.fref_hz
+    sign = np.nonzero(np.diff(np.sign(error)) != 0)[0]
+    if error[0] == 0:
+        return float(grid[0])
+    if len(sign) == 0:
+        return None
+    index = sign[0]
+    return float(grid[index] - error[index] * (grid[index + 1] - grid[index]) / (error[index + 1] - error[index]))
+
+
+def table_codes(parameters, n, bandwidth_hz=10e6):
+    """Band, gain and vc from the ring table, for when the logic found no lock around the model.
+
+    The band is the one whose lock vc at gain code 8 lies nearest vpivot, and the gain the one whose
+    model bandwidth at that band lies nearest bandwidth_hz.
+    """
+    from model.analysis import bandwidth_mhz
+    pivot = parameters.presets_v["vpivot"]
+    reach = {}
+    for band in range(16):
+        vc = lock_vc(parameters, n, band, 8)
+        if vc is not None:
+            reach[band] = vc
+    if not reach:
+        raise SimulationFailed(f"no band reaches {n * parameters.fref_hz / 1e9:g} GHz between vlo and vhi at gain 8")
+    band = min(reach, key=lambda code: abs(reach[code] - pivot))
+    choices = {}
+    for gain in range(16):
+        vc = lock_vc(parameters, n, band, gain)
+        if vc is None:
+            continue
+        try:
+            choices[gain] = (abs(bandwidth_mhz(parameters, n, band, gain, vc) * 1e6 - bandwidth_hz), vc)
+        except (ValueError, RuntimeError, ArithmeticError):
+            continue
+    if not choices:
+        raise SimulationFailed(f"band {band} has no gain code with a stable model loop")
+    gain = min(choices, key=lambda code: choices[code][0])
+    return band, gain, choices[gain][1]
+
+
+def model_bench_codes(session, args):
+    """Codes, vc and parameters from the model bench at this corner, or the ones given by hand."""
+    if args.band is not None:
+        if args.gain is None or args.vc is None:
+            raise SimulationFailed("--band needs --gain and --vc")
+        parameters = None
+        if args.params:
+            from model.params import load
+            parameters = load(args.params)
+        say(f"codes by hand: band {args.band}, gain {args.gain}, vc {args.vc:.4f} V, "
+            f"parameters {args.params or 'none'}")
+        return args.band, args.gain, args.vc, parameters
+    path = ROOT / "benches" / "model.py"
+    if not path.is_file():
+        raise SimulationFailed("the model bench is not there to pick the codes; give --band, --gain and --vc")
+    spec = importlib.util.spec_from_file_location("model_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    say("model bench: block tables, model and logic at this corner")
+    try:
+        found = module.run_model_bench(session, lambda text: print(f"model: {text}", flush=True))
+    except (SimulationFailed, WaveformError) as error:
+        raise SimulationFailed(f"model bench: {error}") from None
+    except Exception as error:  # the model bench's own failures
+        raise SimulationFailed(f"model bench: {type(error).__name__}: {error}") from None
+    for name, value in found.get("figures", {}).items():
+        figure(f"model_{name}", float(value) if isinstance(value, float) else value)
+    vc = found.get("vc_lock_v", found.get("vc"))
+    parameters = found.get("parameters", found.get("params"))
+    if parameters is None:
+        raise SimulationFailed(f"model bench result lacks the parameters (keys {', '.join(found)})")
+    if "band" not in found or "gain" not in found or vc is None:
+        band, gain, vc = table_codes(parameters, args.n)
+        say(f"the logic found no lock around the model, so the codes come from the ring table: band {band}, "
+            f"gain {gain}, vc {vc:.4f} V")
+        return band, gain, vc, parameters
+    say(f"codes from the logic in the model: band {found['band']}, gain {found['gain']}, vc {vc:.4f} V")
+    return int(found["band"]), int(found["gain"]), float(vc), parameters
+
+
+def prepare(session, cells, args, band, gain, vc, settled, latch_delay, name):
+    """Initial conditions, start phase and reference placement for the closed-loop run.
+
+    The operating point is tried first. When the whole loop has none, every run starts with uic from
+    the pre-run's quiet bias and sink nodes, so the filtered Ipd gate and the sink stack start where
+    the pre-run left them and no start-up charge lands on ipd.
+    """
+    # Hold vs 2 mV off vc and off vdd, because a device whose drain and source are both held at one
+    # voltage leaves its thermal node singular in the operating point
+    ic = dict(settled["slow"])
+    ic.update({"vc": vc, "xpll.vs": vc + 2e-3})
+
+    # Hold the ring off its balance point, so it starts at once
+    ic.update({"xpll.p1": session.vdd - 0.05, "xpll.n1": 0.05})
+    uic = False
+    try:
+        phase = start_state(session, cells, args.n, band, gain, ic, name)
+    except SimulationFailed as error:
+        say(f"no operating point for the whole loop ({str(error).splitlines()[0]})")
+        say(f"every loop run starts with uic, with {len(settled['quiet'])} settled bias and sink nodes held for "
+            f"the first {RELEASE_S * 1e9:.0f} ns, vc, vs and the ring kick; the other nodes start at 0 V")
+        uic = True
+        ic.update(settled["quiet"])
+        phase = start_state(session, cells, args.n, band, gain, ic, name, settled["quiet"])
+    early = phase == "phe"
+    if phase in ("php", "idle"):
+        ic["xpll.vs"] = session.vdd - 2e-3
+    hold = settled["quiet"] if uic else None
+    first_div, delay, buffer_delay = lock_delay(session, cells, args.n, band, gain, ic, early, vc, latch_delay, name,
+                                                hold)
+    return ic, early, first_div + delay, buffer_delay, hold
+
+
+def close_loop(session, cells, args, band, gain, ic, edges, early, buffer_delay, name, hold):
+    """Run the closed loop on the given reference edges and return its waves, steps, devices and wall time."""
+    sources = ([40e-12] if early else []) + list(edges - buffer_delay)
+    stop = edges[-1] + 0.25e-9
+    deck = loop_deck(session, cells, f"Closed loop at N = {args.n}", args.n, band, gain, ic,
+                     reference_pwl(sources, session.vdd), f"tran 2p {stop:.6e} 0 2p" + (" uic" if hold else ""),
+                     VECTORS, f"{name}.dat", hold)
+    say(f"{name} run over {stop * 1e9:.1f} ns {'with uic' if hold else 'from the operating point'}, trap, 2 ps steps "
+        f"at most, first reference edge {edges[0] * 1e9:.4f} ns"
+        f"{', an early edge stops the discharge at the start' if early else ''}")
+    log, wall = timed_run(session, name, deck)
+    steps = re.search(r"Accepted timepoints\s*=\s*(\d+)", log) or re.search(r"Transient timepoints\s*=\s*(\d+)", log)
+    if not steps:
+        raise SimulationFailed(f"{name} log has no time-point count")
+    waves = read_wrdata(session.folder / f"{name}.dat", VECTORS)
+    if waves["time"][-1] < stop * 0.999:
+        raise SimulationFailed(f"{name} run stopped at {waves['time'][-1] * 1e9:.3f} ns")
+    devices = count_devices([cells.read_text(), (ROOT / "analog" / "pll.sp").read_text(), deck.split("\n", 1)[1]])
+    say(f"{name} run took {wall:.1f} s for {int(steps[1])} steps with {devices} transistors")
+    return waves, int(steps[1]), devices, wall
+
+
+def planned_device_steps(session, cells, args):
+    top = f"xpll {PLL_PORTS} pll\n" + "\n".join(deck_start(session, "", cells)[1:])
+    devices = count_devices([cells.read_text(), (ROOT / "analog" / "pll.sp").read_text(), top])
+    return devices * (args.settle + args.after + 2) * TREF / 2e-12
+
+
 def main():
-    parser = argparse.ArgumentParser(description="Closed loop of the clock multiplier at one corner.")
+    parser = argparse.ArgumentParser(description="Closed loop of the clock multiplier on transistors at one corner.")
     parser.add_argument("--corner", default="tt", help="corner when SIGNOFF_HEADER is not set")
     parser.add_argument("--folder", default=str(ROOT / "build" / "loop"), help="run folder when SIGNOFF_DIR is not set")
     parser.add_argument("--n", type=int, default=16, choices=sorted(NSEL))
-    parser.add_argument("--stop", default="250n", help="closed-loop run length")
+    parser.add_argument("--settle", type=int, default=25, help="reference cycles from the first one to the step")
+    parser.add_argument("--after", type=int, default=AFTER_CYCLES, help="reference cycles after the step")
     parser.add_argument("--prerun", default="1u", help="bias pre-run length")
-    parser.add_argument("--sweep-stop", default="3n", help="length of each ring sweep run after the first")
-    parser.add_argument("--sweep-settle", default="30n", help="length of the first ring sweep run")
-    parser.add_argument("--behavioural", default="none",
-                        help="blocks to replace by their behavioural models: a list such as ring,divider, "
-                             "or all, missing, none")
-    parser.add_argument("--no-fit", action="store_true",
-                        help="keep the behavioural ring's own law even when a transistor ring exists")
-    parser.add_argument("--band", type=int, help="skip the sweep and use this band (needs --gain and --vc)")
+    parser.add_argument("--band", type=int, help="band code, instead of the model bench's (needs --gain and --vc)")
     parser.add_argument("--gain", type=int)
     parser.add_argument("--vc", type=float)
-    parser.add_argument("--step", type=float, default=100.0, help="initial phase error in ps, divider late")
+    parser.add_argument("--params", help="model parameter file when the codes are given by hand")
+    parser.add_argument("--latch-delay", default="0", help="reference edge to the end of the discharge, "
+                        "when no parameter file gives it")
     parser.add_argument("--tolerance", type=float, default=5.0, help="settling band in ps")
-    parser.add_argument("--kick", action="append", default=[], metavar="NODE=VOLTS",
-                        help="extra .ic to start the ring, e.g. xpll.xring.rp1=0.3 (repeatable)")
     args = parser.parse_args()
-    args.stop, args.prerun = seconds(args.stop), seconds(args.prerun)
-    args.sweep_stop, args.sweep_settle = seconds(args.sweep_stop), seconds(args.sweep_settle)
-    target = args.n * FREF
-    try:
-        args.kick = [(node.strip().lower(), float(volts)) for node, volts in (item.split("=") for item in args.kick)]
-    except ValueError:
-        parser.error("--kick takes NODE=VOLTS")
+    args.prerun = seconds(args.prerun)
+    tolerance = args.tolerance * 1e-12
+    started = clock.monotonic()
 
     try:
-        bench = Bench(args)
-        behavioural, present = select_blocks(bench.netlist, args.behavioural)
-        say(f"transistor blocks: {', '.join(b for b in BLOCKS if b not in behavioural) or 'none'}; "
-            f"behavioural: {', '.join(b for b in BLOCKS if b in behavioural) or 'none'}")
+        session = Session(args.corner, args.folder, say=say)
+        say(f"corner {session.corner}, run folder {session.folder}")
+        band, gain, vc, parameters = model_bench_codes(session, args)
+        check_blocks(Path(session.netlist).read_text())
+        cells = write_cells(session)
+        latch_delay = parameters.detector.latch_delay_s if parameters is not None else seconds(args.latch_delay)
+        planned = planned_device_steps(session, cells, args)
+        say(f"form: whole loop on transistors, {args.settle} cycles to the step and {args.after} after it, "
+            f"{planned / 1e6:.1f} million device-steps planned, about {planned * DEVICE_STEP_S / 60:.0f} minutes")
 
-        # Fit the behavioural ring to the transistor ring when there is one
-        fit_ring = "ring" in behavioural and "ring" in present and not args.no_fit
-        sweep_behavioural = behavioural - {"ring"} if fit_ring else behavioural
-        sweep_cells = write_cells(bench, "cells_sweep.spice", sweep_behavioural)
-        bias_ic, presets = settle_bias(bench, sweep_cells, args.prerun, args.n)
-        kick = dict(args.kick)
+        # Settle the bias under its detector load
+        settled = settle_bias(session, cells, args.prerun)
 
-        if args.band is not None:
-            if args.gain is None or args.vc is None:
-                raise SimulationFailed("--band needs --gain and --vc")
-            band, gain, vc = args.band, args.gain, args.vc
-            say(f"step b skipped, band {band}, gain {gain}, vc {vc:.4f} V as given")
-            ring_fit = None
-        else:
-            sweep = RingSweep(bench, sweep_cells, bias_ic, kick, args.n)
-            band, gain, vc, found = choose_codes(sweep, target)
-            ring_fit = None
-            if fit_ring:
-                model = dict(re.findall(r"\b(fmin|fmax)=([0-9.eE+-]+)", behavioural_text("ring")))
-                low, high = float(model["fmin"]), float(model["fmax"])
-                scale = found["f_pivot"] / (low * (high / low) ** (band / 15))
-                ring_fit = {"fmin": low * scale, "fmax": high * scale, "kr": found["kvco8"] / found["f_pivot"]}
-                say(f"behavioural ring fitted: band {band} at {found['f_pivot'] / 1e9:.4f} GHz, "
-                    f"kr {ring_fit['kr']:.4f} /V at gain 8")
-
-        loop_cells = write_cells(bench, "cells_loop.spice", behavioural, ring_fit)
-        ic = dict(bias_ic)
-        ic.update(kick)
-        if args.band is None:
-            # Start the loop from the sweep state at the chosen band, so the ring, divider and buffer
-            # begin settled and in step with each other
-            state = sweep.states.get((band, 8, "vpivot"), sweep.state)
-            ports = {"xpll.div": "div", "xpll.div4": "div4", "xpll.clk_out": "clk_out", "xpll.clk_outb": "clk_outb"}
-            ic.update({ports.get(node, node): value for node, value in state.items()
-                       if not (fit_ring and node.startswith("xpll.xring."))})
-            bench.from_zero.add("loop")
-            say(f"closed loop starts with uic from the sweep state at band {band}, {len(ic)} nodes")
-        ic.update({"vc": vc, "xpll.vs": vc})
-
-        # Place the reference against the first divider edge
-        # Only the first edge of the timing run counts, because the held reference pulls vc down at
-        # the first transfer. Before that edge the detector may already be evaluating. When no grid
-        # edge falls there, an extra early edge stops the discharge, so vs keeps its start value.
-        offset = (1 - vc / bench.vdd) * TREF
-        div, buffer_delay = divider_edges(bench, loop_cells, args.n, band, gain, ic)
-        first_judged = div[0] + offset - args.step * 1e-12
-        grid = first_judged - TREF * math.floor((first_judged - 0.1e-9) / TREF)
-        edges = list(np.arange(grid, args.stop, TREF))
-        if first_judged - TREF >= 0.1e-9:
-            ic["xpll.vs"] = min(bench.vdd, vc + bench.vdd * (first_judged - TREF) / TREF)
-            say(f"reference grid from {grid * 1e9:.4f} ns, vs starts at {ic['xpll.vs']:.4f} V "
-                f"to meet vc at the first edge")
-        else:
-            edges.insert(0, 40e-12 + buffer_delay)
-            say(f"reference grid from {grid * 1e9:.4f} ns, with an extra edge at 40 ps")
-        say(f"expected delay of ref after div {offset * 1e12:.0f} ps from vc, first judged edge at "
-            f"{first_judged * 1e9:.4f} ns, {args.step:g} ps early")
-
-        # Close the loop
-        vectors = ["v(ref)", "v(div)", "v(xpll.p1)", "v(vc)", "v(xpll.vs)", "v(clk_out)", "i(vmeter)"]
-        deck = loop_deck(bench, loop_cells, f"Closed loop at N = {args.n}", args.n, band, gain, ic,
-                         reference_pwl(edges, buffer_delay, bench.vdd, args.stop), args.stop, vectors,
-                         "loop.dat")
-        say(f"step c, closed loop over {args.stop * 1e9:.0f} ns, trap, 2 ps steps at most")
-        log, wall = bench.run("loop", deck, family="loop")
-        steps = re.search(r"Accepted timepoints\s*=\s*(\d+)", log) or re.search(r"Transient timepoints\s*=\s*(\d+)", log)
-        if not steps:
-            raise SimulationFailed("closed-loop log has no time-point count")
-        steps = int(steps[1])
-        waves = read_wrdata(bench.folder / "loop.dat", vectors)
-        if waves["time"][-1] < 0.999 * args.stop:
-            raise SimulationFailed(f"closed loop stopped at {waves['time'][-1] * 1e9:.3f} ns")
-        devices = count_devices([loop_cells.read_text(), (ROOT / "analog" / "pll.sp").read_text(),
-                                 deck.split("\n", 1)[1]])
-        say(f"closed loop took {wall:.1f} s for {steps} steps with {devices} transistors")
-
-        # Measure the last 10 reference cycles
-        say("step d, measuring the last 10 reference cycles")
-        try:
-            results = measure_loop(bench, waves, args.n, offset, first_judged, args.stop)
-        except WaveformError as error:
-            say(f"no lock measured: {error}")
-            results = {"locked": 0}
+        # Settle the loop and step the reference
+        ic, early, first, buffer_delay, hold = prepare(session, cells, args, band, gain, vc, settled, latch_delay,
+                                                      "loop")
+        edges = first + TREF * np.arange(args.settle + args.after + 1)
+        edges[args.settle:] += STEP_S
+        say(f"step of {STEP_S * 1e12:.0f} ps at {edges[args.settle] * 1e9:.3f} ns")
+        waves, steps, devices, wall = close_loop(session, cells, args, band, gain, ic, edges, early, buffer_delay,
+                                                 "loop", hold)
+        results = measure_loop(session, waves, args.n, edges, args.settle, tolerance)
+        say(f"reference delay after div {results['delay_before_ps']:.2f} ps before the step, "
+            f"{results['delay_final_ps']:.2f} ps at the end")
+        say(f"phase drift over the {DRIFT_S * 1e9:.0f} ns before the step {results['drift_ps']:+.2f} ps")
     except (SimulationFailed, WaveformError) as error:
         say(f"failed: {error}")
         return 1
 
-    say(f"initial phase error {results.get('initial_error_ps', float('nan')):+.1f} ps")
+    # Compare the same step on the model
+    # A failed comparison is reported without hiding the lock verdict of the transistor run.
+    comparison = None
+    if parameters is None:
+        say("no model parameters, so the step is not compared with the model")
+    else:
+        try:
+            response = model_response(parameters, args.n, band, gain, results["state"], args.after)
+            transistor = results["delays"][args.settle:args.settle + args.after + 1]
+            comparison = step_error_pct(transistor, response)
+            np.savetxt(session.folder / "step.csv", np.column_stack([np.arange(len(response)), transistor, response]),
+                       delimiter=",", header="cycle,transistor_s,model_s", comments="")
+        except WaveformError as error:
+            say(f"step not compared with the model: {error}")
+
     figure("locked", results["locked"])
-    for name in ("settle_ns", "phase_error_ps", "phase_error_pp_ps", "ref_delay_ps", "vc_final", "spur_dbc",
-                 "power_mw"):
+    for name in ("spur_dbc", "power_mw", "vc_final", "vc_to_vlo_mv", "vc_to_vhi_mv", "settle_ns", "drift_ps"):
         if name in results and math.isfinite(results[name]):
-            figure(name, float(results[name]))
-    figure("wall_s", float(wall))
+            figure(name, float(results[name]) if isinstance(results[name], float) else results[name])
+    if comparison is not None:
+        figure("step_error_pct", comparison)
+    figure("uic_start", int(hold is not None))
     figure("steps", steps)
     figure("devices", devices)
-    if devices:
-        figure("cost_us", wall / devices / steps * 1e6)
+    figure("wall_s", wall)
+    figure("cost_us", wall / devices / steps * 1e6)
+    figure("bench_s", float(clock.monotonic() - started))
     figure("band", band)
     figure("gain", gain)
     figure("n", args.n)
-    figure("behavioural_blocks", len(behavioural))
-    return 0
+    return 0 if comparison is not None else 1
 
 
 if __name__ == "__main__":
