@@ -22,7 +22,8 @@ not built yet, the row says so and the part stands in ``signoff/pending``.
      - Target fu of about 6.8 MHz through the count target of the gain trim. Loop delay counted
        from the divider edge. Loop-gain spread budgeted at +/-14 %.
      - Model bench ``bandwidth`` at every corner, and a unit test of the bandwidth extraction
-       against the analytic sampled loop. Not built yet (model).
+       against the analytic sampled loop: ``tests/test_model.py`` gives 12.93 MHz at fu = 8 MHz with
+       the transfer at 0.8 of a period. The model bench gives 23.94 MHz at ss (listed).
    * - R2
      - Counting ``div`` for 256 cycles resolves the gain only to +/-7.7 %, and a binary search of
        the gain code takes 9.7 us against 5 us.
@@ -30,7 +31,8 @@ not built yet, the row says so and the part stands in ``signoff/pending``.
      - Count the divide-by-4 output. Make the gain bank linear in its code, measure once at the
        mid code, compute the code, verify once and step by one.
      - Logic bench lock time at N = 12, 16, 20 with the gain law moved by +/-30 % and a case that
-       needs code 0 or 15. Not built yet (logic, model).
+       needs code 0 or 15. The logic bench locks in 4.036 to 4.096 us in every such case (hand parameter
+       sets).
    * - R3
      - A binary capacitor band bank gives band steps from 12.8 % down to 4.6 %, so the fastest
        pairs fail the 15 % overlap row.
@@ -38,41 +40,45 @@ not built yet, the row says so and the part stands in ``signoff/pending``.
      - The 4-bit band code is decoded to 15 thermometer segments sized for equal frequency
        ratios.
      - Ring bench ``band_overlap`` over every adjacent pair at every corner. The segments are in
-       the ring; the ring bench is not built yet.
+       the ring. The ring bench gives 22.59 % at tt, 17.99 % at ss and 24.78 % at ff at the trim's
+       gain codes, after the segments were rescaled at ss.
    * - R4
      - A four-step band search on ``div`` over 32 cycles can end a full band step from the target,
        outside the pull-in range of the loop, at ff and 4 GHz.
      - high
      - Count the divide-by-4 output, add a fifth comparison that keeps the nearer band, and centre
        the presets at 0.3, 0.6 and 0.9 of vdd in the detector range.
-     - Logic and model sweep of the target across one band step. Not built yet (logic, model).
+     - Logic bench sweep of the target across one band step in 0.5 % steps at tt, N = 16: lock in
+       every step, vc between 0.291 and 0.584 V.
    * - R5
      - A lock detector that allows one count of error keeps lock asserted on a ring that slips a
        cycle every few hundred nanoseconds.
      - high
      - Lock on zero count error in four successive 32-cycle windows; loss of lock on any error in
        two successive windows or four missed evaluate windows.
-     - Logic bench drift cases of 2, 3 and 4 %. Not built yet (logic).
+     - Logic bench drift cases of 2, 3 and 4 %: lock falls 13, 12 and 31 cycles after the drift.
    * - R6
      - Mismatch in the 8:1 Ipd mirror goes straight into the loop gain, which the trim does not
        measure.
      - medium
      - Size the mirror for a sigma of 3 % or less, in saturation down to vs = 0.14 V at ss, with
        its drain capacitance counted in C1. See also case S1.
-     - Model bench bandwidth over mismatch seeds (make target). Not built yet (model).
+     - Model bench bandwidth over 10 mismatch seeds at every corner. Not met (``ipd_mismatch``).
    * - R7
      - The duty budget gave the sense offset 1.0 % at 4 sigma at 0.7 V, which is 1.05 % at
        0.665 V and breaks the 1.5 % total.
      - medium
      - Budget the sense offset at 0.8 % at 0.665 V (sigma of 2.7 mV or less).
-     - DCC bench at ss with 40 % and 60 % input duty over the mismatch seeds. Not built yet (dcc
+     - DCC bench over mismatch seeds at every corner: 0.705 % worst at ss, and a sense offset of
+       0.73 % at 4 sigma at 0.665 V over 200 seeds after the corrector's mirror was widened (dcc
        bench).
    * - R8
      - The detector and bias contribute about 1.4 ps of jitter, not 0.8 ps, so the total is
        2.2 ps and the 3 ps stretch row is at risk.
      - medium
      - Filter the Ipd mirror gate well below the reference rate; budget 1.4 ps.
-     - Model jitter at ss broken down by source. Not built yet (model).
+     - Model jitter at ss broken down by source: 7.741 ps, of which 1.084 ps detector and 1.541 ps
+       bias; the ring dominates (listed).
    * - R9
      - The benches need about 123 CPU minutes, and the cost of the loop run per device and step
        was not known.
@@ -96,11 +102,11 @@ not built yet, the row says so and the part stands in ``signoff/pending``.
        output device cannot have at vs = 0.14 V. The gain trim measures only Kvco, so this error
        goes straight into the loop gain, and a bandwidth figure taken without mismatch hides it.
      - high
-     - Still open. The fix taken into the plan is an on-chip Ipd trim that compares the C1 ramp
-       after a reference-timed interval with a ladder tap, and a bandwidth figure taken as the
-       worst over mismatch seeds. Neither is built yet.
-     - Listed in ``signoff/pending`` (``ipd_trim``). The model bench over mismatch seeds will
-       cover it.
+     - Still open. The bias and detector were rebuilt on 16-high series stacks (case F3), and the
+       bandwidth figure is now the worst over mismatch seeds. The stacks match, but the bias
+       amplifier's tail starves on some seeds, so the spread is still 6.2 %.
+     - Model bench over 10 seeds and ``benches/ipd_mismatch.py``. Listed in ``signoff/pending``
+       (``ipd_mismatch``).
    * - S2
      - A corrector that compares the averages of out and outb settles when their duties are
        equal, which is 50 % only if they are complementary. Ring halves of equal duty (both high
@@ -111,4 +117,133 @@ not built yet, the row says so and the part stands in ``signoff/pending``.
        they are complementary by construction, and inn carries a gate-only dummy to keep the ring
        loads equal.
      - The buffer deck drives inputs of equal duty half a period apart. The dcc bench of the
-       sign-off, which will carry it as a case over mismatch seeds, is not built yet.
+       sign-off carries it as the cases e40 and e60 over mismatch seeds (0.705 % worst at ss).
+
+Review of the first loop
+========================
+
+The landed first loop was read as a designer reads it and its decks and loop bench were run at
+every corner. Each row is a failing case seen in that design. The covering run or test is named,
+with its result where it was run for this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - At ff the loop bench stopped in its switching pre-run, with a singular matrix at the
+       internal node of the filter's transfer dummy and then a time step too small at the
+       reference buffer. Devices with drain and source tied also left the loop without an
+       operating point.
+     - high
+     - Every device in the filter, phase generator and buffer now has a DC path (the dummies
+       are split or copied as driven inverters, see the failure notes of each block).
+     - ``benches/blocks/pll_op.sp`` (operating point of the whole top level) and the loop bench
+       at ff. The filter, phase-generator and buffer decks now find their operating points. The whole top level still has none at any corner (the TSPC divider has dynamic nodes, and the buffer alone fails at tt), so the loop bench starts with uic from a settled bias. Listed as ``loop_operating_point``.
+   * - F2
+     - The detector gain was about 10 % high and moved with the lock point: a mirror ratio of
+       8.58 for 8, and Ipd falling from 37.3 to 31.5 uA as vs went from 0.6 to 0.14 V.
+     - high
+     - The bias copies the switched-capacitor current into a sink stack whose gate is the
+       detector's gate, and the detector's output is the same stack at eight times the fins, so
+       the ratio no longer rests on unequal drain voltages. The trim targets fu = 6.4 MHz through
+       the model's count targets.
+     - ``benches/blocks/pd.sp`` and ``benches/blocks/bias.sp`` at every corner; the model bench
+       ``bandwidth``. At tt the pd deck holds Ipd within -0.65 % and +0.82 % of its vpivot value over vlo to vhi, with the ratio 0.03 % off. At ss the ratio is 1.49 % low and Ipd 8.4 % low at 0.14 V, and at ff Ipd is 5.9 % off at vhi (listed as ``bias_ss_ff``). The model bench finds the effective C1 near 110 fF at tt, so the bandwidth misses (listed as ``detector_gain``).
+   * - F3
+     - Ipd mismatch was outside the trim (sigma near 14 % for the 64:512 pair and near 38 % for
+       the bias's source mirror).
+     - high
+     - Larger series stacks in the bias and detector; the bandwidth figure is the worst over
+       fixed mismatch seeds.
+     - The model bench over seeds and ``benches/ipd_mismatch.py``. Not met. The model bench gives sigma(Ipd)/Ipd of 6.2 % over 10 seeds at ss, amplifier offset included. Listed as ``ipd_mismatch``.
+   * - F4
+     - The loop locked at vc = 0.6015 V at tt, 98 mV from vdd, because the bench picked its band
+       from 3 ns sweeps.
+     - medium
+     - The loop bench starts from the codes that the logic picks in the model at that corner and
+       prints the distance of vc to vlo and vhi.
+     - Loop bench at every corner; logic bench target sweep across one band step. At ss the logic around the model picked band 12 and gain 8 and locked at vc = 0.385 V, 186 mV above vlo and 213 mV below vhi (model bench, hand run). The loop bench prints ``vc_to_vlo_mv`` and ``vc_to_vhi_mv``.
+   * - F5
+     - After lock at tt the phase offset drifted 15 ps over the last 190 ns, and Ipd took 501 ns
+       to settle to 1 %.
+     - medium
+     - The reworked bias settles Ipd in 445 ns at tt with its 1 MHz filter and drifts 0.02 %
+       between 1.0 and 1.1 us. The loop bench prints the drift over the 20 ns before its step.
+     - Bias deck ``check_drift`` at every corner; loop bench drift figure. The bias deck drifts 0.021 % at tt, 0.043 % at ff and 0.17 % at ss (missed, listed as ``bias_ss_ff``). The loop bench pre-runs the bias with the detector load on ipd and holds the settled bias nodes for the first 8 ns.
+   * - F6
+     - At ff the band search's first step runs near 5.5 GHz, so a counter timed for 1.25 GHz
+       that drops counts drives the search to band 15.
+     - medium
+     - The ring bench prints the fastest frequency the search can meet (5.59 GHz at tt, band 14,
+       so 1.40 GHz at the divide-by-4 output). The logic counts div4 in its own clock domain on
+       both edges. The divider deck runs over the ring's whole reach.
+     - Ring bench ``f_search_max_ghz``; logic bench counter case at 1.41 to 1.61 GHz; divider
+       deck. The divider deck counts every ratio in use at 7.5 GHz at tt, 6.0 GHz at ss and 9.8 GHz at ff. The unused code 11 stops at 9.8 GHz at ff (listed as ``divider_nsel11_ff``).
+   * - F7
+     - The tt loop's phase error had closed-loop poles at 1.3 to 1.4 times the intended loop
+       gain (f-3dB of 15 to 18 MHz).
+     - high
+     - The trim's count targets come from the model for fu = 6.4 MHz, and the loop bench starts
+       from the codes that the logic picks.
+     - Model bench ``bandwidth``; loop bench ``step_error_pct``. The model's own analysis gives
+       15.6 MHz at fu = 8.8 MHz and 17.2 MHz at fu = 9.4 MHz (0.9 of a period of transfer delay),
+       as the review found. The model bench gives 23.94 MHz at ss (worst of 10 seeds), because the detector gain is about twice its aim. Listed under ``bandwidth`` and ``detector_gain``.
+
+Review of the updated plan
+==========================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - At ff and N = 12, and at ss and N = 20, a search that ends at band 0 or 15 would be
+       judged a failure although the trimmed band still reaches the target.
+     - high
+     - Calibration fails only when 8N lies outside the counts at vlo and vhi less a margin after
+       the trim, or the gain code saturates.
+     - Logic bench cold starts at ff, N = 12 (band 0, gain 4, lock in 4.228 us) and at ss,
+       N = 20 (band 14, gain 9, 4.072 us), on the hand parameter sets.
+   * - G2
+     - A phase step compared from the same start measures the model's static accuracy, not its
+       dynamics.
+     - high
+     - The loop bench settles the transistors first, steps the reference by 100 ps, starts the
+       model from the settled state, and compares each run's deviation from its own final
+       value, normalised by its own deviation at the step.
+     - Loop bench ``step_error_pct`` and its unit tests in ``tests/test_loop.py``. The tt hand run gave TT_STEP_TEXT.
+   * - G3
+     - A target 0.05 to 0.2 % beyond the detector's reach slips once every 63 to 220 cycles,
+       which 32-cycle count windows cannot see.
+     - high
+     - The detector brings out ``hit``, synchronised on ref. Lock needs ``hit`` on every cycle
+       of four windows, and four missing ``hit`` in a row raise loss of lock.
+     - ``benches/blocks/pd.sp`` hit cases at every corner; logic bench cases 0.05, 0.1 and 0.2 %
+       beyond reach (lock fell 26, 23 and 21 cycles after the drift); the fault
+       ``lock_ignores_hit``, which the bench catches with three failures.
+   * - G4
+     - The loop-gain spread's worst case exceeded the -12 % side of the bandwidth window.
+     - medium
+     - Count both edges of div4, sigma(Ipd) at 2 % or less, and two count targets for each N,
+       for lock points below and above vpivot.
+     - Model bench ``bandwidth``, worst over seeds, at every corner; the logic bench's target
+       sweep. Not met while the detector gain is twice its aim (bandwidth row listed).
+   * - G5
+     - Thermal noise of the bias reached the loop band because the Ipd gate filter acted only
+       above 32 MHz.
+     - medium
+     - The Ipd gate filter is at 0.35 MHz at tt (bias deck), and the model applies Ipd noise as
+       a change in the discharge rate.
+     - Bias deck ``filter_pole_mhz`` and ``check_filter``; model ``jitter`` at ss by source
+       (bias share). The bias deck gives a filter pole of 0.35 MHz at tt, 0.34 MHz at ss and 0.37 MHz at ff. The bias share of the ss jitter estimate is 1.541 ps.
