@@ -222,7 +222,7 @@ Review of the updated plan
      - The loop bench settles the transistors first, steps the reference by 100 ps, starts the
        model from the settled state, and compares each run's deviation from its own final
        value, normalised by its own deviation at the step.
-     - Loop bench ``step_error_pct`` and its unit tests in ``tests/test_loop.py``. The tt hand run gave TT_STEP_TEXT.
+     - Loop bench ``step_error_pct`` and its unit tests in ``tests/test_loop.py``. The tt hand run gave 39.95 % (the model responds about twice as fast as the transistors); listed.
    * - G3
      - A target 0.05 to 0.2 % beyond the detector's reach slips once every 63 to 220 cycles,
        which 32-cycle count windows cannot see.

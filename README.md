@@ -8,77 +8,202 @@ the reference edge, and once a reference period C1 shares its charge with the sl
 which holds the ring's control voltage vc. The filter pole is set by C2/(C1+C2) and the reference
 rate, and the detector current comes from a switched capacitor clocked by the reference, so the
 detector gain is a ratio of capacitors and vdd. Calibration therefore only has to set the ring's
-tuning gain.
+tuning gain, which the control logic does by counting the divider at two preset control voltages.
 
 ```
 ref ──┬──────────────▶ pd ──vs──▶ mssf (C1 │ C2) ──vc──▶ ring ──┬──▶ outbuf + DCC ──▶ clk_out
-      │                ▲   ▲         ▲                  ▲       │
-      │         phases │   │ ipd     │ vlo/vpivot/vhi   │ band, │
-      │                │   │         │                  │ gain  └──▶ divider ÷12/16/20 ──┬─ div
-      │            nocgen ◀──────────┼──────── st0..st2 ◀┼─────────────────────────────────┤
+      │                ▲ ▲  │hit      ▲                 ▲       │
+      │         phases │ │ipd│        │ vlo/vpivot/vhi  │ band, │
+      │                │ │   │        │                 │ gain  └──▶ divider ÷12/16/20 ──┬─ div
+      │            nocgen ◀──┼────────┼──────── st0..st2 ◀┼────────────────────────────────┤
       │                   bias (beta multiplier, switched-capacitor Ipd, ladder)        ├─ div4
-      └──▶ control logic (band, gain, nsel, cal, lock; not built yet) ◀─────────────────┘
+      └──▶ control logic (start-up, band search, gain trim, lock, registers) ◀─────────────┘
 ```
 
 ## Results
 
-Figures at 4 GHz (N = 16). "Schematic" means the hand-written transistor netlists with estimated
-wire loads, simulated in ngspice 45 with the kit's BSIM-CMG models. Nothing is drawn, so no figure
-comes from an extracted layout. The model is not built yet.
+Every figure below is a schematic figure (hand-written transistor netlists with estimated wire
+loads in ngspice 45 and the kit's BSIM-CMG models) or a model figure (the edge-by-edge model in
+`model/`, fed by block runs at that corner). Nothing is drawn, so no figure comes from an extracted
+layout. Each figure names the command that made it; "signoff sim" is
+`signoff sim signoff/pll.toml BENCH --corner C`, and the hand runs are the same bench scripts run by
+`make BENCH CORNER=C`. Figures in bold miss the specification and are listed in `signoff/pending`.
 
-| Figure | Specification | Result | Source |
-|---|---|---|---|
-| Lock on transistors, tt | locks and holds | locked: 16 ring cycles in each of the last 10 reference periods | schematic, CI loop run at tt |
-| Phase error wander, last 10 cycles | settled within 5 ps | 1.45 ps peak to peak | schematic, CI loop run at tt |
-| Settling to within 5 ps of the final phase, from a start 132 ps early of it | | 148 ns | schematic, CI loop run at tt |
-| Reference spur (noiseless run, from the phase modulation of clk_out) | -35 dBc or lower | -107.1 dBc | schematic, CI loop run at tt |
-| Power (all analog blocks, divider, buffer) | 20 mW or less | 1.891 mW | schematic, CI loop run at tt |
-| Lock on transistors, ss | locks and holds | locked (band 10, gain 10, vc 0.546 V), spur -75.6 dBc, power 1.584 mW | schematic, CI loop run at ss |
-| Lock on transistors, ff | locks and holds | not measured: the loop bench stops in its bias pre-run | schematic, CI loop run at ff |
-| Tuning range (band 0 at vlo to band 15 at vhi) | 3.0 to 5.0 GHz covered | 2.166 to 7.079 GHz at tt, 1.743 to 5.634 at ss, 2.903 to 9.326 at ff | schematic, `tools/ring_sweep.py` on the ring deck at gain 8 with a bench-side 50 uA bias; the ring bench of the sign-off is not built yet |
-| Least overlap of adjacent bands | 15 % of a band's span | 36.8 % at tt, 24.0 % at ss, 43.4 % at ff | schematic, same sweep |
-| Bandwidth, phase margin, jitter, lock time | | not built | model |
-| Output duty, input 40 to 60 %, complementary and equal-duty inputs | 50 +/- 1.5 % | 50.12 to 50.32 % at tt, 49.68 to 50.40 % at ss and ff (40 and 60 % inputs) | schematic, buffer deck `benches/blocks/outbuf.sp` at 4 GHz, nominal devices; the dcc bench over mismatch seeds is not built yet |
-| Buffer power | | 0.177 mW at tt | schematic, buffer deck at 4 GHz |
+| Row | Specification | tt | ss | ff | Source and run |
+|---|---|---|---|---|---|
+| Lowest frequency, band 0 at vlo | 3.0 GHz or less | 2.174 GHz | 1.745 GHz | 2.939 GHz | schematic; ring bench (tt signoff sim, ss and ff hand runs) |
+| Highest frequency, band 15 at vhi | 5.0 GHz or more | 6.292 GHz | 5.120 GHz | 8.282 GHz | schematic; same runs |
+| Least adjacent-band overlap at the trim's gain codes | 15 % or more | 22.59 % | 17.99 % | 24.78 % | schematic; same runs |
+| Fastest frequency the band search meets | | 5.590 GHz | 4.876 GHz | 5.033 GHz | schematic; same runs |
+| Output duty error, worst over 3 seeds and 5 input cases | 1.5 % or less | 0.449 % | 0.705 % | 0.492 % | schematic; dcc bench (ss signoff sim, tt and ff hand runs) |
+| Closed-loop bandwidth after trim, worst of 10 seeds | 8 to 12 MHz | **25.56 MHz** | **23.94 MHz** | **no figure** | model; model bench (hand runs) |
+| Phase margin, worst of 10 seeds | 50 deg or more | 55.53 deg | 57.28 deg | **no figure** | model; same runs |
+| Integrated jitter, 10 kHz to 125 MHz | 4 ps or less at ss | | **7.741 ps** | | model from ISF and .noise sensitivities; model bench at ss (hand run) |
+| Lock from cold start at N = 16 | 5 us or less | 4.056 us | 4.068 us | **no figure** | model with the RTL under cocotb; model bench (hand runs) |
+| Lock on transistors, last 10 cycles | locks and holds | locked: 16 ring cycles in each of the last 10 periods, 0.59 ps peak to peak | run in CI | **no figure** | schematic; loop bench (tt hand run) |
+| Reference spur | -35 dBc or lower | -82.79 dBc | run in CI | **no figure** | schematic; same run |
+| Power, analog blocks, divider and buffer | 20 mW or less at tt | 1.787 mW | | | schematic; same run |
+| Model against transistors on a 100 ps step | 20 % or less | **39.95 %** | run in CI | **no figure** | schematic and model; same run |
+| Logic bench failures, outputs unknown after reset | 0, 0 | 0, 0 | | | RTL under Icarus; logic bench (signoff sim) |
 
-The CI loop runs are the `loop` bench of `signoff run signoff/pll.toml` on commit dc41bda, whose tt
-run gave the same figures as the first CI run on commit c198e20. At tt the bench
-chose band 7 and gain code 7, locked with vc at 0.6015 V and the reference edge 569 ps after the
-divider edge. The first CI run took 1027 s for 125,778 time steps with 348 transistors, which
-is 23.5 us per device and time step (24.4 us in the second CI run), so a 250 ns loop run costs about 17 minutes of one core plus about 4 minutes
-of pre-runs and ring sweep. The bench places the first reference edge 100 ps from a lock delay estimated as (1 - vc/vdd) Tref,
-which is only a rough form of (vdd - vc) C1/Ipd, so the real start error is the 100 ps less the
-printed `phase_error_ps` (232 ps at tt, 726 ps at ss), that is 132 ps at tt and 626 ps at ss. The run is noiseless, so its spur comes from deterministic ripple alone
-and says nothing about random jitter. Every figure that is not met yet, and every part that is not
-built, is listed in `signoff/pending`, which CI prints.
+At ff the model bench stops in its first deck, the bias run, on a time step too small, and the loop
+bench stops with it, so neither gives a figure there. The detector discharges C1 about twice as fast
+in its window as its static current allows (an effective C1 of 110 fF at tt and 134 fF at ss), so
+the loop gain after trim is about twice its aim and the bandwidth misses its window. The jitter
+figure keeps the correlation between the ring's nodes, because the noise of the ring's tail node
+reaches every stage at once; summed as if the nodes were independent it would be 3.785 ps. Jitter is
+an estimate from sensitivities, since ngspice's devices are silent in transient. The model bench at
+ss locked the logic around the model in 4.072 us at N = 12 (band 7, gain 8) and N = 20 (band 15,
+gain 9) as well, with worst bandwidths of 23.38 and 24.38 MHz.
+
+The model figures come from hand runs of `benches/model.py --corner tt` (1958 s on a shared
+machine; the logic chose band 9, gain 5 and locked at vc = 0.381 V) and `--corner ss` (1666 s), made
+on the blocks of this version. The ring bench took 531 s at ss and 960 s at ff by hand, and 521 s at tt under signoff sim.
+The dcc bench took 177 s at tt, 336 s at ss and 150 s at ff. The logic bench runs 42 cases in about
+50 s. The loop bench at tt ran by hand with the codes that the logic chose around the model at tt (band 9,
+gain 5, vc 0.381 V): the whole loop of 482 transistors on transistors, 25 reference cycles, a 100 ps
+reference step, and 40 cycles more, took 2280 s for 132,346 time steps (35.7 us per device and step
+on a shared machine), and 2927 s with its bias pre-run and timing run. The whole loop has no
+operating point, so the run starts with uic from a settled bias. vc ended at 0.379 V, 169 mV above
+vlo and 251 mV below vhi, and the loop settled from the step in 56 ns. Its response to the step is
+slower than the model's (see the plot), which puts `step_error_pct` at 39.95 %: the model's
+detector gain, from its window runs, is about twice what the transistor loop shows. A whole CI run
+of this version has not been timed yet.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
-The plot comes from `tools/plot_lock.py` on the waveform of the first tt run (vc, and the time of each
-divider edge against its nearest reference edge).
+The lock plot comes from `tools/plot_lock.py` on that run (vc, the reference delay after the
+divider edge, and the normalised step responses of the transistors and the model).
+
+![Tuning curves](doc/plots/tuning_curves.png)
+
+The tuning curves come from `tools/plot_tuning.py` on the ring bench's runs at the three corners, at
+the lowest gain code the trim can choose there (4 at tt, 6 at ss, 3 at ff).
+
+![Phase noise by source at ss](doc/plots/phase_noise_ss.png)
+
+The phase-noise plot comes from `tools/plot_noise.py` on a hand run of `python3 -m wenmere.noise`
+at ss for the first cut's lock point (band 10, gain 10, vc 0.546 V), before the detector and bias
+changes of this version, so its figures are not those of the table.
 
 ## Commands
 
-On a fresh machine with the tools below, from the project's root:
+From the project's root, on a machine set up as in "Installing":
 
 ```
-make loop          # the main job: closed loop on transistors at tt, N = 16 (about 30 minutes)
-make test          # the unit tests of the measurement code
+make loop          # the main job: model bench, then the closed loop on transistors at tt, N = 16 (about 60 minutes)
+make test          # the unit tests of the measurement, model and bench code
 ```
 
-`make loop CORNER=ss N=12` picks another corner or divide ratio, and
-`make bench BENCH=ring CORNER=ff` runs one block deck from `benches/blocks/`.
-`bash .ci/run` is what CI runs: it installs the Python packages, runs `make test`, runs
-`signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+`make loop CORNER=ss N=12` picks another corner or divide ratio. `make ring`, `make dcc`,
+`make model` and `make logic` run one sign-off bench by hand, `make tuning` runs the ring bench at
+the three corners and draws the tuning curves, and `make bench BENCH=divider CORNER=ff` runs one
+block deck. `bash .ci/run` is what CI runs: it installs the Python packages and Icarus, runs
+`make test`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
 
-## Required tools
+| Block deck | What it prints and checks | Run time at tt |
+|---|---|---|
+| `bias` | reference and mirror error, settling, filter pole, drift, presets | about 10 minutes |
+| `pd` | Ipd over vs, ratio, the four `hit` cases and their margins | a few minutes |
+| `pd_mssf` | filter share, switch step, droop, transfer and precharge settling | about 5 minutes |
+| `nocgen` | window, gaps and phase ends at N = 12, 16 and 20 | a few minutes |
+| `divider` | the ratio from every start state at the band ends and over the ring's reach | about 10 minutes |
+| `ring` | oscillation and frequency at band 8, gain 8, vpivot | a few minutes |
+| `outbuf` | settled duty of out and outb for five input cases | about 10 minutes |
+| `pll_op` | the operating point of the whole top level | under a minute |
 
-- ngspice 45 with OSDI, and the ASAP7 PDK under `$PDK_ROOT` (its BSIM-CMG build and model cards).
-- `signoff`, the project's sign-off command. It runs the benches of `signoff/pll.toml` at the
-  typical, slow and fast corners and holds each figure to the specification's limits. The last line
-  of its output is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that
-  everything that failed is on the pending list.
-- Python 3.11 with the packages in `requirements.txt`.
+Each deck prints `check_NAME = 1` or `0` for its own pass conditions, and `tools/run_deck.sh` fails
+a deck that misses one or prints none. A wrong deck name lists the decks, and a missing `PDK_ROOT`
+stops the script before it writes anything.
+
+## Installing
+
+The project needs four tools besides Python. On the machine it was built on they come as follows,
+and a fresh machine needs the same.
+
+| Tool | Where it comes from | What the project uses |
+|---|---|---|
+| ngspice 45 with OSDI | built from the ngspice 45 source release with `--enable-osdi` (KLU is optional) and installed on `PATH` | every deck and command bench |
+| ASAP7 PDK | The OpenROAD Project's asap7 repository, placed as `$PDK_ROOT/asap7`, with its BSIM-CMG model compiled by OpenVAF into `$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi` | `models/ngspice/7nm_{TT,SS,FF}.pm` and the OSDI build |
+| `signoff` | the sign-off command of the project's tool set, installed under `/opt/signoff` and linked on `PATH`; it is not a package of any registry | `signoff run signoff/pll.toml` |
+| Icarus Verilog 12 or later | `apt-get install iverilog` (the build machine has Icarus 13 under `/opt/sim`) | the logic bench under cocotb |
+
+Set `PDK_ROOT` (for example `export PDK_ROOT=/opt/pdk`) and install the Python packages with
+`pip install -r requirements.txt` (numpy, matplotlib, pytest and cocotb). `bash .ci/run` does the
+Python install and the Icarus install by itself.
+
+## Sign-off
+
+`signoff` is the project's sign-off command. It runs the benches of `signoff/pll.toml` at the
+typical, slow and fast corners and holds each figure to the specification's limits. The last line
+of its output is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that
+everything that failed is on the pending list, `signoff/pending`, which also lists every part not
+built yet.
+
+| Bench | Command | Corners | Rows |
+|---|---|---|---|
+| ring | `benches/ring.py` | tt, ss, ff | range_low, range_high, band_overlap |
+| dcc | `benches/dcc.py` | tt, ss, ff | duty |
+| model | `benches/model.py` | tt, ss, ff | bandwidth, phase_margin, jitter (ss), lock_time |
+| loop | `benches/loop.py` | tt, ss, ff | lock_typical, lock_corners, ref_spur, power, model_agreement |
+| logic | `benches/logic.py` | none | logic_bench, reset_unknowns |
+
+The logic's fault (`tests/faults/lock_ignores_hit.patch`, a lock detector that ignores `hit`) is a
+`[[fault]]` of the configuration. The circuit fault that moves a model row is written but not yet
+entered, as the pending list says.
+
+## Control logic
+
+The logic in `rtl/` is synthesisable SystemVerilog, one module a file, with `wenmere_ctrl` on top.
+It is clocked by the reference, counts the divide-by-4 output on both edges in its own clock domain
+with a synchronised request and a handshake back, counts `div` for the lock detector in a third
+domain, and takes `hit` through a two-flop synchroniser. Each domain has an asynchronous reset that
+is released synchronously.
+
+After `enable` and a start command, the sequencer waits 64 reference cycles for the bias and ring,
+holds vc at vpivot for a four-step binary band search from band 8 (8 settle and 32 count cycles a
+step, then the nearer of the last two bands), counts 128 cycles at vlo and at vhi at gain code 8,
+computes the gain code from the bank's linear law and the count target for the lock's side of
+vpivot, verifies it once and steps it by one if needed, releases vc and waits for lock. Lock is
+`hit` on every cycle and a count error of at most one for four successive 32-cycle windows. Four
+cycles in a row without `hit`, or a count error beyond one in two successive windows, is a loss of
+lock, which starts a new calibration when relock is enabled. Calibration fails only when the target
+lies outside the counts at vlo and vhi less a margin, or the gain code saturates.
+
+| Port | Direction | Width | Meaning |
+|---|---|---|---|
+| `ref_clk` | in | 1 | 250 MHz reference, the logic's clock |
+| `rst_n` | in | 1 | asynchronous reset, active low |
+| `div4` | in | 1 | divider's divide-by-4 output, counted on both edges |
+| `div` | in | 1 | divider output, for the lock detector |
+| `hit` | in | 1 | detector: the reference edge fell inside the evaluate window |
+| `reg_write`, `reg_addr[4:0]`, `reg_wdata[15:0]` | in | | register write port |
+| `reg_rdata` | out | 16 | read data of `reg_addr`, one cycle late |
+| `en` | out | 1 | bias and ring enable |
+| `nsel` | out | 2 | 00 for N = 12, 01 for 16, 10 for 20, latched at calibration start |
+| `band`, `gain` | out | 4 each | ring codes |
+| `cal`, `calsel` | out | 1, 2 | hold vc at vlo (00), vpivot (01) or vhi (10) |
+| `dccen` | out | 1 | duty-cycle corrector enable |
+| `lock` | out | 1 | lock indicator |
+
+| Address | Name | Access | Reset | Meaning |
+|---|---|---|---|---|
+| 0x00 | CONTROL | rw | 0x0000 | bit 0 enable, bit 1 relock enable, bit 2 DCC enable |
+| 0x01 | COMMAND | wo, reads 0 | | bit 0 start calibration (while enabled), bit 1 clear the sticky loss-of-lock and error bits |
+| 0x02 | NSEL | rw | 0x0001 | bits 1:0, 00 N = 12, 01 N = 16, 10 N = 20; 11 is refused |
+| 0x03 | OVERRIDE | rw | 0x0088 | bits 3:0 band, 7:4 gain, bit 8 band override, bit 9 gain override, taken at the next calibration |
+| 0x04, 0x05 | TARGET12_BELOW, TARGET12_ABOVE | rw | 74, 74 | count targets at N = 12 for lock points below and above vpivot (both edges of div4, 128 cycles), 32 to 511 |
+| 0x06, 0x07 | TARGET16_BELOW, TARGET16_ABOVE | rw | 99, 99 | the same at N = 16 |
+| 0x08, 0x09 | TARGET20_BELOW, TARGET20_ABOVE | rw | 124, 124 | the same at N = 20 |
+| 0x0A | STATUS | ro | 0 | bit 0 lock, 1 sticky loss of lock, 2 calibration done, 3 calibration failed, 6:4 reason (1 too fast at vlo, 2 too slow at vhi, 3 gain saturated, 4 no div4 clock), 7 busy, 8 write error, 9 lock side above vpivot |
+| 0x0B | CODES | ro | | bits 3:0 band, 7:4 gain, 9:8 nsel in use |
+| 0x0C, 0x0D, 0x0E | SEARCH_COUNT, LOW_COUNT, HIGH_COUNT | ro | 0 | last counts |
+| 0x0F | WINDOW_ERROR | ro | 0 | last lock-window count error, signed |
+| 0x10 to 0x1F | | unmapped | | |
+
+A write to a read-only or unmapped address, or a value out of range, changes nothing and sets the
+write-error bit. A valid write to NSEL or a target during calibration restarts it.
+
 
 ## Blocks
 
@@ -87,16 +212,24 @@ and adds the long-net wire loads. It is included only by decks.
 
 | Block | File | Devices | What it holds |
 |---|---|---|---|
-| Phase detector | `analog/pd.sp` | 20 | 512-fin Ipd mirror output steered between vs and a dump node, reference-edge latch reset by precharge, 128-fin precharge |
-| Sampling filter | `analog/mssf.sp` | 23 | C1 = 193 fF (plus the detector's drain capacitance, 200 fF in all), C2 = 100 fF, transfer gate with half-size dummies, preset switches for calibration |
+| Phase detector | `analog/pd.sp` | 78 | 16-high sink stack at eight times the bias's fins, steered between vs and a dump node, reference-edge latch, `hit` capture held for a period, precharge |
+| Sampling filter | `analog/mssf.sp` | 23 | C1 and C2, transfer gate with strapped dummies, preset switches for calibration |
 | Phase generator | `analog/nocgen.sp` | 36 | evaluate, transfer and precharge phases decoded from the divider states at ring-cycle resolution |
 | Ring | `analog/ring.sp` | 116 | three pseudo-differential stages fed from a bottom current sink, 15 thermometer capacitor segments in equal frequency ratios, a linear gain bank about vpivot |
 | Divider | `analog/divider.sp` | 41 | two TSPC divide-by-2 stages, then a static divide-by-3, 4 or 5 |
-| Bias | `analog/bias.sp` | 26 | beta multiplier with start-up, switched-capacitor Ipd reference with a filtered mirror gate, preset ladder |
-| Output buffer | `analog/outbuf.sp` | 32 | edge-trim stage, driver, duty-cycle integrator |
+| Bias | `analog/bias.sp` | 102 | beta multiplier with start-up, switched-capacitor reference held at vdd/2 by an amplifier that drives the sink stack, 1 MHz gate filter, preset ladder |
+| Output buffer | `analog/outbuf.sp` | 32 | edge-trim stage, driver, duty-cycle integrator with a 256-fin mirror |
 
 Resistors and capacitors are ideal elements scaled by the corner's `rscale` and `cscale`, since the
 kit has none. Every local net carries 0.15 fF of wire scaled by `cscale` and `wscale`.
+
+## Model
+
+The model in `model/` follows the loop edge by edge from one parameter file a corner, which the
+model bench writes from its block runs. `model/README.md` gives the file's fields and the model's
+conventions. Bandwidth and phase margin come from the linearised sampled loop at the lock point
+after trim, lock time from the RTL closed around the model under cocotb, and jitter from the
+noise section that `wenmere/noise.py` measures.
 
 ## Layout
 
@@ -105,7 +238,5 @@ configuration is of kind `models` and judges the schematic.
 
 ## Further reading
 
-- `doc/design_review.rst` keeps the cases of the design review, their fixes and the run that covers each.
+- `doc/design_review.rst` keeps the cases of the design reviews, their fixes and the run that covers each.
 - `doc/failures/` has a short note on each design failure met, with its cause and fix.
-- `benches/behavioural/` holds behavioural stand-ins with the same ports, for the two-run form of
-  the loop bench (`python3 benches/loop.py --behavioural ring,divider`).
