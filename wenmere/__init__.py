@@ -1,1 +1,1 @@
-"""Sampling clock multiplier helpers."""
+"""Sampling clock multiplier measurement code."""
