@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from wenmere.measure import (WaveformError, average_power, crossings, cycles_per_reference,  # noqa: E402
                              read_wrdata, settled, settling_time, spur_dbc)
+from wenmere.blocks import logical_lines  # noqa: E402
 from wenmere.spice import Session, SimulationFailed  # noqa: E402
 
 BLOCKS = ("bias", "pd", "mssf", "nocgen", "ring", "divider", "outbuf")
@@ -144,20 +145,6 @@ def phase_drift(times, delays, start, stop):
 
 
 # Read and edit netlists
-
-def logical_lines(text):
-    """Lines with continuations joined and comments dropped."""
-    lines = []
-    for raw in text.splitlines():
-        line = re.split(r"\s[$;]", raw, maxsplit=1)[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    return lines
-
 
 def subcircuits(text):
     """Top-level .subckt definitions as {name: lines}, and the other logical lines."""

@@ -230,7 +230,8 @@ def full_ring_table(search, measured, gain_codes, vc_values, search_gain, search
 
 # Netlist ports and nodes
 
-def _logical_lines(text):
+def logical_lines(text):
+    """Lines with continuations joined and comments dropped."""
     lines = []
     for raw in text.splitlines():
         line = re.split(r"\s[$;]", raw, maxsplit=1)[0].rstrip()
@@ -246,7 +247,7 @@ def _logical_lines(text):
 def subcircuit(text, name):
     """(ports, body lines) of a top-level subcircuit."""
     ports, body, depth, inside = None, [], 0, False
-    for line in _logical_lines(text):
+    for line in logical_lines(text):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
