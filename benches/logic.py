@@ -6,7 +6,10 @@ import sys
 import time
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent / "logic"))
+# The bench folder holds a script named model.py, which would hide the model package: the
+# project's root goes ahead of it, and the logic bench's own modules ahead of both.
+HERE = Path(__file__).resolve().parent
+sys.path[:] = [str(HERE / "logic"), str(HERE.parent)] + [p for p in sys.path if Path(p or ".").resolve() != HERE]
 
 import cases  # noqa: E402
 import harness  # noqa: E402
@@ -55,6 +58,9 @@ def main():
         print(f"reset_unknowns = {results['reset_unknowns']['reset_unknowns']}")
     if missing:
         print(f"logic bench: {len(missing)} cases left no result, so the bench did not finish")
+        return 1
+    if not results:
+        print("logic bench: no case ran, so there is nothing to judge")
         return 1
     return 0
 

@@ -11,7 +11,7 @@ from cocotb.utils import get_sim_time
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
-if str(ROOT) not in sys.path:
+if sys.path[:1] != [str(ROOT)]:
     sys.path.insert(0, str(ROOT))
 
 from model import params as model_params  # noqa: E402
