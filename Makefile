@@ -4,7 +4,7 @@ N ?= 16
 PYTHON ?= python3
 RUN = build/run
 
-.PHONY: all test loop model ring dcc logic tuning bench signoff clean
+.PHONY: all test loop ratios ratio-12 ratio-20 model ring dcc logic tuning bench signoff clean
 
 all: test
 
@@ -15,6 +15,13 @@ test:
 # Closed loop on transistors at one corner, started from the model's codes
 loop:
 	$(PYTHON) benches/loop.py --corner $(CORNER) --n $(N)
+
+# Closed loop at N = 12 and 20 at tt, each from the codes the logic picks in the model
+# Run both side by side with make -j2 ratios
+ratios: ratio-12 ratio-20
+
+ratio-12 ratio-20:
+	$(PYTHON) benches/loop.py --corner tt --n $(@:ratio-%=%) --folder $(RUN)/loop-tt-n$(@:ratio-%=%)
 
 # Block measurements, the model and the logic around it at one corner
 model:

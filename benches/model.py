@@ -34,9 +34,12 @@ BIAS_FLAT = 1.0e-6
 RAMP_PERIODS = 24
 SETTLE_LIMIT = 0.85e-6
 PREFIX = 16e-9
+HOLD_RELEASE = 2e-9
 LIMIT_CYCLES = 2500
 TIMING_STEPS = ("2p", "1.5p", "2.5p")
-BIAS_STEPS = ("80p", "40p", "10p")
+# At ff the trap runs stop on the detector's precharge edge; gear damps that edge, and this run
+# takes only slow quantities (presets, settling and the Ipd ramp), which the method does not move.
+BIAS_STEPS = ("80p", "40p", ("40p", "gear"), ("10p", "gear"))
 SPARE_PORTS = ("hit",)
 DESIGN_MIRROR = 8
 DESIGN_CSC = 50e-15
@@ -141,13 +144,16 @@ class Bench:
         A run that stops on a time step too small is tried again with the next limit, because one
         limit can stop on a clock edge where its neighbours pass.
         """
-        for step in steps:
+        for attempt, choice in enumerate(steps):
+            step, method = choice if isinstance(choice, tuple) else (choice, "trap")
+            deck = [line.replace(" STEP", f" {step}").replace("method=trap", f"method={method}") for line in lines]
             try:
-                return self.run(name, [line.replace(" STEP", f" {step}") for line in lines])
+                return self.run(name, deck)
             except SimulationFailed as error:
-                if "timestep too small" not in str(error).lower() or step == steps[-1]:
+                if "timestep too small" not in str(error).lower() or attempt == len(steps) - 1:
                     raise
-                self.say(f"{name} stopped on a time step too small with steps of at most {step}; running it again")
+                self.say(f"{name} stopped on a time step too small with {method} integration and steps of at "
+                         f"most {step}; running it again")
 
     # Bias: presets, settling and Ipd(vs)
 
@@ -160,6 +166,7 @@ class Bench:
         stop = ramp_end + 2 * TREF
         top, bottom, hold = vdd - 0.05, 0.1, 0.6 * vdd
         nodes = internal_nodes(self.netlist_text, "bias")
+        stack = [node for node in internal_nodes(self.netlist_text, "pd") if node == "tail" or node.startswith("nout")]
         lines = self.start(f"Bias and detector current at {self.session.corner}")
         lines += [
             "* Enable the bias after 10 ns, reference on its own buffer",
@@ -188,11 +195,15 @@ class Bench:
         lines += [f"cw_{net} {net} 0 {{{load}*cscale*wscale}}" for net, load in
                   (("ipd", "1f"), ("ivco", "1f"), ("vlo", "0.15f"), ("vpivot", "0.15f"), ("vhi", "0.15f"))]
         vectors = ["v(vs)", "i(vforce)", "v(vlo)", "v(vpivot)", "v(vhi)"]
-        saved = vectors + ["v(ipd)", "v(ivco)"] + [f"v(xbias.{node})" for node in nodes]
+        saved = vectors + ["v(ipd)", "v(ivco)"] + [f"v(xbias.{node})" for node in nodes] + \
+            [f"v(xpd.{node})" for node in stack]
         lines += OPTIONS + [".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(saved)}",
                             f"tran 10p {stop:.6e} 0 STEP",
                             f"wrdata bias.dat {' '.join(vectors)}"]
-        state = ["ipd", "ivco", "vlo", "vpivot", "vhi"] + [f"xbias.{node}" for node in nodes]
+        # Keep the detector's sink stack too: its inner nodes charging from zero would couple through
+        # the stack's gate capacitance and lift the filtered ipd gate for microseconds.
+        state = ["ipd", "ivco", "vlo", "vpivot", "vhi"] + [f"xbias.{node}" for node in nodes] + \
+            [f"xpd.{node}" for node in stack]
         for index, node in enumerate(state):
             lines.append(f"meas tran state_{index} find v({node}) at={stop - 1e-12:.6e}")
         lines += [".endc", ".end"]
@@ -321,6 +332,20 @@ class Bench:
                       "ckn_mid": 0.0, "ckn": vdd})
         words = [f"v({node})={value:.6g}" for node, value in start.items()]
         lines += [".ic " + " ".join(words[index:index + 4]) for index in range(0, len(words), 4)]
+
+        # Hold the Ipd filter at its settled value while the detector's stack charges
+        # The OSDI devices start from no charge under uic, and the sink stack's channel charge
+        # couples through its 6 pF of gate into the filtered ipd node: unheld, ipd rose 37 mV in
+        # 100 ps at tt and the window current doubled for the rest of the run.
+        lines += [
+            f".model bench_release sw vt={vdd / 2:g} vh={vdd / 10:g} ron=10 roff=1e12",
+            f"vrelease release 0 pwl(0 {vdd:g} {HOLD_RELEASE:.6e} {vdd:g} {HOLD_RELEASE + 20e-12:.6e} 0)",
+        ]
+        for index, node in enumerate(("ipd", "xbias.vgate")):
+            if node not in self.bias_state:
+                raise BenchFailed(f"the bias run kept no settled value of {node} to hold")
+            lines += [f"vhold{index} hold{index} 0 {self.bias_state[node]:.6g}",
+                      f"shold{index} {node} hold{index} release 0 bench_release"]
         vectors = ["v(ckp)", "v(div)", "v(phe)", "v(pht)", "v(php)", "v(vs)", "v(vc)", "v(pdref)"]
         lines += OPTIONS + [".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(vectors)}",
                             f"tran 1p {stop:.6e} 0 STEP uic", f"wrdata {name}.dat {' '.join(vectors)}", ".endc",
