@@ -664,7 +664,9 @@ def model_bench_codes(session, args):
     spec.loader.exec_module(module)
     say("model bench: block tables, model and logic at this corner")
     try:
-        found = module.run_model_bench(session, lambda text: print(f"model: {text}", flush=True), jitter=False)
+        # The loop needs the nominal codes and parameters; the seeds belong to the model bench's rows
+        found = module.run_model_bench(session, lambda text: print(f"model: {text}", flush=True), jitter=False,
+                                       mismatch=False)
     except (SimulationFailed, WaveformError) as error:
         raise SimulationFailed(f"model bench: {error}") from None
     except Exception as error:  # the model bench's own failures

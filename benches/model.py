@@ -679,12 +679,14 @@ def cold_start(path, n, targets, folder, say):
     return result, locked
 
 
-def run_model_bench(session, say=say, jitter=None):
+def run_model_bench(session, say=say, jitter=None, mismatch=True):
     """Measure the blocks at the session's corner, write the parameter file and run the model around the logic.
 
     Returns the figures, the codes and vc at lock for N = 16, the parameter file's path and the loaded
-    Parameters. Raises on any failed run or missing measurement. jitter defaults to the slow corner
-    alone, where the specification sets it.
+    Parameters. Raises on any failed run or missing measurement, except the mismatch step: when its
+    runs fail, the bandwidth and phase margin over seeds are left out and results["missing"] says why.
+    jitter defaults to the slow corner alone, where the specification sets it. mismatch=False skips
+    the seeds, for a caller that needs only the nominal codes.
     """
     if jitter is None:
         jitter = session.corner == "ss"
@@ -702,21 +704,27 @@ def run_model_bench(session, say=say, jitter=None):
     detector = bench.detector(16, bench.chosen[16], SEARCH_GAIN, phases[16])
     for n in (12, 20):
         phases[n] = bench.phases(n, bench.chosen[n], SEARCH_GAIN, False)
-    spread = bench.mismatch()
+    spread, missing = None, None
+    if mismatch:
+        try:
+            spread = bench.mismatch()
+        except (BenchFailed, SimulationFailed) as error:
+            missing = f"the mismatch step failed ({error}), so there is no bandwidth or phase margin over seeds"
+            say(f"failed: {missing}")
     say(f"block runs took {clock.monotonic() - started:.1f} s, {session.runs} ngspice runs")
 
     # Write the parameter files, nominal and one for each seed
     path = write_json(bench.folder / f"params_{session.corner}.json", bench.parameters(phases, detector))
     parameters = model_params.load(path)
     seeds = {}
-    for seed, scale in spread["scales"].items():
+    for seed, scale in (spread["scales"].items() if spread else ()):
         seed_path = write_json(bench.folder / f"params_{session.corner}_seed{seed}.json",
                                bench.parameters(phases, detector, scale, f", Ipd of mismatch seed {seed}"))
         seeds[seed] = model_params.load(seed_path)
     say(f"parameter file {path}")
 
     # Run the logic around the model from cold
-    results = {"figures": {}, "params_path": path, "parameters": parameters}
+    results = {"figures": {}, "params_path": path, "parameters": parameters, "missing": missing}
     figures_out = results["figures"]
     bandwidth_window = window("bandwidth")
     complete = True
@@ -740,8 +748,9 @@ def run_model_bench(session, say=say, jitter=None):
         say(f"N {n}: nominal bandwidth {nominal_bw:.3f} MHz, phase margin {nominal_pm:.2f} deg; over seeds "
             + ", ".join(f"{seed}: {bandwidths[seed]:.3f} MHz {margins[seed]:.2f} deg" for seed in seeds))
         figures_out[f"lock{suffix}_us"] = result["lock_s"] * 1e6
-        figures_out[f"bw{suffix}_mhz"] = least_margin(bandwidths.values(), *bandwidth_window)
-        figures_out[f"pm{suffix}_deg"] = least(margins.values())
+        if seeds:
+            figures_out[f"bw{suffix}_mhz"] = least_margin(bandwidths.values(), *bandwidth_window)
+            figures_out[f"pm{suffix}_deg"] = least(margins.values())
         figures_out[f"bw{suffix}_nominal_mhz"] = nominal_bw
         figures_out[f"pm{suffix}_nominal_deg"] = nominal_pm
         if n == 16:
@@ -776,8 +785,9 @@ def run_model_bench(session, say=say, jitter=None):
     else:
         say(f"jitter not estimated at {session.corner}: the specification sets it at ss")
 
-    figures_out.update({"ipd_sigma_pct": spread["ipd_sigma_pct"], "ratio_sigma_pct": spread["ratio_sigma_pct"],
-                        "seeds": len(seeds), "bias_settle_ns": bench.settle * 1e9,
+    if spread:
+        figures_out.update({"ipd_sigma_pct": spread["ipd_sigma_pct"], "ratio_sigma_pct": spread["ratio_sigma_pct"]})
+    figures_out.update({"seeds": len(seeds), "bias_settle_ns": bench.settle * 1e9,
                         "wall_s": clock.monotonic() - started})
     results["complete"] = complete
     return results
@@ -797,6 +807,9 @@ def main():
         return 1
     for name, value in results["figures"].items():
         figure(name, float(value) if isinstance(value, float) else value)
+    if results["missing"]:
+        # Keep the figures that stand without the seeds; the rows over seeds get no value and fail
+        say(f"failed: {results['missing']}; bw_mhz and pm_deg are not given")
     if not results["complete"]:
         say("failed: the logic did not lock around the model at every N, so some figures are missing")
         return 1
