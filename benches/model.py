@@ -709,7 +709,8 @@ def run_model_bench(session, say=say, jitter=None, mismatch=True):
         try:
             spread = bench.mismatch()
         except (BenchFailed, SimulationFailed) as error:
-            missing = f"the mismatch step failed ({error}), so there is no bandwidth or phase margin over seeds"
+            first = str(error).strip().splitlines()[0]
+            missing = f"the mismatch step failed ({first}), so there is no bandwidth or phase margin over seeds"
             say(f"failed: {missing}")
     say(f"block runs took {clock.monotonic() - started:.1f} s, {session.runs} ngspice runs")
 

@@ -154,7 +154,7 @@ with its result where it was run for this table.
        the ratio no longer rests on unequal drain voltages. The trim targets fu = 6.4 MHz through
        the model's count targets.
      - ``benches/blocks/pd.sp`` and ``benches/blocks/bias.sp`` at every corner; the model bench
-       ``bandwidth``. At tt the pd deck holds Ipd within -0.65 % and +0.82 % of its vpivot value over vlo to vhi, with the ratio 0.03 % off. At ss the ratio is 1.49 % low and Ipd 8.4 % low at 0.14 V, and at ff Ipd is 5.9 % off at vhi (listed as ``bias_ss_ff``). The model bench finds the effective C1 near 110 fF at tt, so the bandwidth misses (listed as ``detector_gain``).
+       ``bandwidth``. At tt the pd deck holds Ipd within -0.65 % and +0.82 % of its vpivot value over vlo to vhi, with the ratio 0.03 % off. At ss the ratio is 1.49 % low and Ipd 8.4 % low at 0.14 V, and at ff Ipd is 5.9 % off at vhi (listed as ``bias_ss_ff``). The model bench first read the effective C1 as 110 fF at tt, because its timing runs let the detector's stack lift the filtered ipd node at the start (see the failure note on the detector current in the model bench's timing runs); with that node held while the stack charges, it reads 200.3 fF at tt, 221.9 fF at ss and 182.5 fF at ff.
    * - F3
      - Ipd mismatch was outside the trim (sigma near 14 % for the 64:512 pair and near 38 % for
        the bias's source mirror).
@@ -193,7 +193,7 @@ with its result where it was run for this table.
        from the codes that the logic picks.
      - Model bench ``bandwidth``; loop bench ``step_error_pct``. The model's own analysis gives
        15.6 MHz at fu = 8.8 MHz and 17.2 MHz at fu = 9.4 MHz (0.9 of a period of transfer delay),
-       as the review found. The model bench gives 23.94 MHz at ss (worst of 10 seeds), because the detector gain is about twice its aim. Listed under ``bandwidth`` and ``detector_gain``.
+       as the review found. With the trim's targets from the design's detector gain, the model bench gives 10.26 MHz at tt nominal (8.18 MHz worst of 10 seeds) and 10.89 MHz at ss nominal (12.16 MHz worst, listed under ``bandwidth`` with the Ipd mismatch), and the tt loop on transistors follows the model within 2.8 % after a 100 ps step.
 
 Review of the updated plan
 ==========================
@@ -222,7 +222,7 @@ Review of the updated plan
      - The loop bench settles the transistors first, steps the reference by 100 ps, starts the
        model from the settled state, and compares each run's deviation from its own final
        value, normalised by its own deviation at the step.
-     - Loop bench ``step_error_pct`` and its unit tests in ``tests/test_loop.py``. The tt hand run gave 39.95 % (the model responds about twice as fast as the transistors); listed.
+     - Loop bench ``step_error_pct`` and its unit tests in ``tests/test_loop.py``. The tt hand run gives 2.786 % at N = 16 (0.456 % at N = 12 and 1.506 % at N = 20). An earlier run gave 39.95 % while the model bench read the detector gain twice too high.
    * - G3
      - A target 0.05 to 0.2 % beyond the detector's reach slips once every 63 to 220 cycles,
        which 32-cycle count windows cannot see.
@@ -238,7 +238,7 @@ Review of the updated plan
      - Count both edges of div4, sigma(Ipd) at 2 % or less, and two count targets for each N,
        for lock points below and above vpivot.
      - Model bench ``bandwidth``, worst over seeds, at every corner; the logic bench's target
-       sweep. Not met while the detector gain is twice its aim (bandwidth row listed).
+       sweep. At tt the worst of 10 seeds is 8.18 MHz (met); at ss seed 2, with Ipd 7.4 % high, gives 12.16 MHz, so the row stays listed until sigma(Ipd) is within 2 %.
    * - G5
      - Thermal noise of the bias reached the loop band because the Ipd gate filter acted only
        above 32 MHz.
