@@ -33,7 +33,8 @@ folder=${3:-$root/build/run/$name-$corner}
 
 # Prepare the run folder
 mkdir -p "$folder"
-python3 "$root/tools/corner_header.py" "$corner" --spiceinit "$folder" ${WSCALE:+--wscale "$WSCALE"} > "$folder/header.spice"
+# HEADER_ARGS may move the corner, e.g. HEADER_ARGS="--vdd 0.665 --temp -40"
+python3 "$root/tools/corner_header.py" "$corner" --spiceinit "$folder" ${WSCALE:+--wscale "$WSCALE"} ${HEADER_ARGS:-} > "$folder/header.spice"
 : > "$folder/cells.spice"
 for file in "$root"/analog/*.sp; do
     [ "$(basename "$file")" = pll.sp ] && continue
