@@ -72,11 +72,19 @@ Cres x vss {20p*cscale}
 Noffx x enb vss vss nmos_lvt l=20n nfin=1 $ empties Cres when off
 
 * Clamp the reservoir to vdd/2 in the fast start
-* The switches sit on the x side, because tiny nodes between a switch and x upset trap integration.
-Rclamp_top vdd clamp_top {2.5k*rscale}
-Nclamp_p x preb clamp_top vdd pmos_lvt l=20n nfin=96 $ 96 fins: about 1% of Rclamp, so x lands within 2 mV of vdd/2
+* Each clamp resistor has a switch at both ends. Once pre falls, the inner ends are parked at the
+* far rail, so the off switches on x see their gate beyond their source by vdd - x. An off 20n
+* switch with its gate at its source leaks about 4.7 nA a fin (pmos_lvt) at ss, which on x would add
+* to the reference current. The switches on x have their sources near vdd/2, so they open before
+* the park devices close.
+Nclamp_ps clamp_supply preb vdd vdd pmos_lvt l=20n nfin=96 $ 96 fins: about 1% of Rclamp, as Nclamp_p
+Rclamp_top clamp_supply clamp_top {2.5k*rscale}
+Nclamp_p x preb clamp_top vdd pmos_lvt l=20n nfin=96 $ 96 fins: about 1% of Rclamp, so x lands within a few mV of vdd/2
+Npark_top clamp_top preb vss vss nmos_lvt l=20n nfin=1 $ only holds a node
 Nclamp_n x pre clamp_bottom vss nmos_lvt l=20n nfin=48 $ 48 fins: as Nclamp_p
-Rclamp_bottom clamp_bottom vss {2.5k*rscale}
+Rclamp_bottom clamp_bottom clamp_ground {2.5k*rscale}
+Nclamp_ns clamp_ground pre vss vss nmos_lvt l=20n nfin=96 $ 96 fins: with 48 the clamp left x 5 mV above vdd/2
+Npark_bottom clamp_bottom pre vdd vdd pmos_lvt l=20n nfin=1 $ only holds a node
 
 * Ipd reference sink
 * Same stack and current density as the pd output stack, one eighth of its fins. Its drain is x,
@@ -116,14 +124,14 @@ Ndiode13 ndiode_12 vgate ndiode_13 vss nmos_lvt l=160n nfin=128 $ copy of the si
 Ndiode14 ndiode_13 vgate ndiode_14 vss nmos_lvt l=160n nfin=128 $ copy of the sink stack, low impedance on vgate
 Ndiode15 ndiode_14 vgate ndiode_15 vss nmos_lvt l=160n nfin=128 $ copy of the sink stack, low impedance on vgate
 Ndiode16 ndiode_15 vgate vss vss nmos_lvt l=160n nfin=128 $ copy of the sink stack, low impedance on vgate
-Nsource1 vgate vg nsource_1 vdd pmos_lvt l=80n nfin=58 $ 4.4 uA at the fin density of Nampd, so vg balances near ampa
-Nsource2 nsource_1 vg nsource_2 vdd pmos_lvt l=80n nfin=58 $ 4.4 uA at the fin density of Nampd, so vg balances near ampa
-Nsource3 nsource_2 vg nsource_3 vdd pmos_lvt l=80n nfin=58 $ 4.4 uA at the fin density of Nampd, so vg balances near ampa
-Nsource4 nsource_3 vg nsource_4 vdd pmos_lvt l=80n nfin=58 $ 4.4 uA at the fin density of Nampd, so vg balances near ampa
-Nsource5 nsource_4 vg nsource_5 vdd pmos_lvt l=80n nfin=58 $ 4.4 uA at the fin density of Nampd, so vg balances near ampa
-Nsource6 nsource_5 vg nsource_6 vdd pmos_lvt l=80n nfin=58 $ 4.4 uA at the fin density of Nampd, so vg balances near ampa
-Nsource7 nsource_6 vg nsource_7 vdd pmos_lvt l=80n nfin=58 $ 4.4 uA at the fin density of Nampd, so vg balances near ampa
-Nsource8 nsource_7 vg ampvdd vdd pmos_lvt l=80n nfin=58 $ 4.4 uA at the fin density of Nampd, so vg balances near ampa
+Nsource1 vgate vg nsource_1 vdd pmos_lvt l=80n nfin=54 $ 54 fins: x balances within 3 mV of vdd/2 at every corner
+Nsource2 nsource_1 vg nsource_2 vdd pmos_lvt l=80n nfin=54 $ 54 fins: x balances within 3 mV of vdd/2 at every corner
+Nsource3 nsource_2 vg nsource_3 vdd pmos_lvt l=80n nfin=54 $ 54 fins: x balances within 3 mV of vdd/2 at every corner
+Nsource4 nsource_3 vg nsource_4 vdd pmos_lvt l=80n nfin=54 $ 54 fins: x balances within 3 mV of vdd/2 at every corner
+Nsource5 nsource_4 vg nsource_5 vdd pmos_lvt l=80n nfin=54 $ 54 fins: x balances within 3 mV of vdd/2 at every corner
+Nsource6 nsource_5 vg nsource_6 vdd pmos_lvt l=80n nfin=54 $ 54 fins: x balances within 3 mV of vdd/2 at every corner
+Nsource7 nsource_6 vg nsource_7 vdd pmos_lvt l=80n nfin=54 $ 54 fins: x balances within 3 mV of vdd/2 at every corner
+Nsource8 nsource_7 vg ampvdd vdd pmos_lvt l=80n nfin=54 $ 54 fins: x balances within 3 mV of vdd/2 at every corner
 Noffgate vgate enb vss vss nmos_lvt l=20n nfin=1 $ only holds a gate
 
 * Amplifier holding x at vdd/2
@@ -162,10 +170,12 @@ Noffvg vg enb vss vss nmos_lvt l=20n nfin=1 $ only holds a gate
 Nheader ampvdd enb vdd vdd pmos_lvt l=20n nfin=32 $ 32 fins: about 2 mV drop at the 8 uA of Nampd, Nampl and Nsource
 
 * Ipd filter
-Rfilter vgate ipd {150k*rscale}
+* Rfilter is 80 k, so the gate leakage of the detector's stack drops only about 0.2 mV across it at
+* ss. With that stack's gate the pole is near 0.65 MHz. A larger Cfilter would load vgate in the fast start.
+Rfilter vgate ipd {80k*rscale}
 Cfilter ipd vss {0.5p*cscale}
 Nbypass vgate fast ipd vss nmos_lvt l=20n nfin=4 $ about 3k, so ipd follows vgate within 20 ns in the fast start
-Noffipd ipd enb vss vss nmos_lvt l=20n nfin=1 $ empties Cfilter when off
+Noffipd ipd enb vss vss nmos_lvt l=160n nfin=1 $ empties Cfilter when off, 160n long to leak 0.23 nA at ss (1.8 nA at 20n)
 
 * Wire loads
 Cw_enb enb vss {0.15f*cscale*wscale}
@@ -248,4 +258,6 @@ Cw_nampl_4 nampl_4 vss {0.15f*cscale*wscale}
 Cw_nampl_5 nampl_5 vss {0.15f*cscale*wscale}
 Cw_nampl_6 nampl_6 vss {0.15f*cscale*wscale}
 Cw_nampl_7 nampl_7 vss {0.15f*cscale*wscale}
+Cw_clamp_supply clamp_supply vss {0.15f*cscale*wscale}
+Cw_clamp_ground clamp_ground vss {0.15f*cscale*wscale}
 .ends bias

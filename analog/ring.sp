@@ -2,22 +2,25 @@
 .subckt ring vdd vss vc vpivot ivco band3 band2 band1 band0 gain3 gain2 gain1 gain0 p1 p2 p3 n1 n2 n3
 
 * Bias mirrors
+* The sink hands the reference branch's relative current noise to every stage at once, so the
+* branch runs at 185 uA, far above what the mirror alone needs, and the gain bank scales with it.
 Nivco ivco ivco vdd vdd pmos_lvt l=40n nfin=14 $ 14 fins: 3.6 uA a fin keeps ivco near 0.32 V for the bias sink
-Ndnf dn ivco vdd vdd pmos_lvt l=40n nfin=1 $ 1 fin: 3.6 uA of Ivco, a sixth of the ring reference
-Rfeed vdd dn {24k*rscale} $ about 18 uA, the rest of the reference
-Ndn dn dn vss vss nmos_lvt l=40n nfin=24 $ 24 fins: dn sits near the follower sources at vpivot
-Nsink vbot dn vss vss nmos_lvt l=40n nfin=2280 $ 95 x Ndn, about 2.2 mA: weak inversion keeps it a current source down to vbot = 0.25 V at ss
+Ndnf dn ivco vdd vdd pmos_lvt l=40n nfin=8 $ 8 fins: 29 uA of Ivco, a sixth of the reference, which the band range needs at ss and ff
+Rfeed vdd dn {3k*rscale} $ about 140 uA, the rest of the reference
+Ndn dn dn vss vss nmos_lvt l=40n nfin=192 $ 192 fins for 185 uA, the sink's density: the sink copies this branch's relative noise to every stage
+Nsink vbot dn vss vss nmos_lvt l=40n nfin=2280 $ 11.9 x Ndn, about 2.2 mA: weak inversion keeps it a current source down to vbot = 0.25 V at ss
 Nbnf bn ivco vdd vdd pmos_lvt l=40n nfin=2 $ 2/14 of Ivco, about 7 uA for the tail bias
 Nbn bn bn vss vss nmos_lvt l=40n nfin=28 $ 28 fins: 0.25 uA a tail fin
+Cdn dn vss {600f*cscale} $ 600 fF: holds the dn pole near 0.6 GHz, so the branch's noise stays off the carrier
 Cdec vbot vss {1p*cscale} $ about 60 mV of vbot ripple an edge, pole with the ring above 2 GHz
 Cw_dn dn vss {0.15f*cscale*wscale}
 Cw_bn bn vss {0.15f*cscale*wscale}
 Cw_vbot vbot vss {0.15f*cscale*wscale}
 
 * Gain bank, fixed half of the range
-Nfixvc vdd vc fixsrc vss nmos_lvt l=20n nfin=64 $ 8 x 8 fins: weight 8, weak inversion so the source tracks vc down to vlo
-Nfixtail fixsrc bn vss vss nmos_lvt l=40n nfin=8 $ weight 8 of the tail
-Rfix fixsrc dn {1.52meg*rscale/8} $ sets the gain: 1.52meg a weight gives Kvco/f = 0.27 /V at code 8
+Nfixvc vdd vc fixsrc vss nmos_lvt l=20n nfin=512 $ 64 fins a weight, weight 8: weak inversion so the source tracks vc down to vlo
+Nfixtail fixsrc bn vss vss nmos_lvt l=40n nfin=64 $ 8 fins a weight, weight 8
+Rfix fixsrc dn {190k*rscale/8} $ sets the gain: 190k a weight gives Kvco/f = 0.27 /V at code 8
 Cw_fixsrc fixsrc vss {0.15f*cscale*wscale}
 
 * Gain bank, binary units
@@ -285,12 +288,12 @@ Cw_sy15 sy15 vss {0.15f*cscale*wscale}
 .subckt ring_gain vdd vss vc vpivot dn bn bit weight=1
 Nbitn bitb bit vss vss nmos_lvt l=20n nfin=1 $ minimum, static
 Nbitp bitb bit vdd vdd pmos_lvt l=20n nfin=1 $ minimum, static
-Nmuxn vc bit gate vss nmos_lvt l=20n nfin=1 $ 1 fin: charges the follower gate in 50 ps
+Nmuxn vc bit gate vss nmos_lvt l=20n nfin=1 $ 1 fin: with the follower's gate, a pole near 2 GHz in the vc path
 Nmuxp vc bitb gate vdd pmos_lvt l=20n nfin=1 $ 1 fin, passes the top of the vc range
 Nmuxpivot vpivot bit gate vdd pmos_lvt l=20n nfin=1 $ 1 fin: vpivot sits 0.42 V above its gate
-Nfollow vdd gate src vss nmos_lvt l=20n nfin={8*weight} $ 8 fins a weight: weak inversion so the source tracks vc down to vlo
-Ntail src bn vss vss nmos_lvt l=40n nfin={weight} $ 1 fin a weight, 0.25 uA
-Rgain src dn {1.52meg*rscale/weight} $ as Rfix
+Nfollow vdd gate src vss nmos_lvt l=20n nfin={64*weight} $ 64 fins a weight: weak inversion so the source tracks vc down to vlo
+Ntail src bn vss vss nmos_lvt l=40n nfin={8*weight} $ 8 fins a weight, 2 uA, scaled with the follower
+Rgain src dn {190k*rscale/weight} $ as Rfix
 Cw_bitb bitb vss {0.15f*cscale*wscale}
 Cw_gate gate vss {0.15f*cscale*wscale}
 Cw_src src vss {0.15f*cscale*wscale}

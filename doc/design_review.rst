@@ -175,7 +175,7 @@ with its result where it was run for this table.
      - medium
      - The reworked bias settles Ipd in 445 ns at tt with its 1 MHz filter and drifts 0.02 %
        between 1.0 and 1.1 us. The loop bench prints the drift over the 20 ns before its step.
-     - Bias deck ``check_drift`` at every corner; loop bench drift figure. The bias deck drifts 0.021 % at tt, 0.043 % at ff and 0.17 % at ss (missed, listed as ``bias_ss_ff``). The loop bench pre-runs the bias with the detector load on ipd and holds the settled bias nodes for the first 8 ns.
+     - Bias deck ``check_drift`` at every corner; loop bench drift figure. With the parked reservoir clamp the bias deck drifts +0.003 % at tt, -0.098 % at ss and +0.004 % at ff. The loop bench pre-runs the bias with the detector load on ipd and holds the settled bias nodes for the first 8 ns.
    * - F6
      - At ff the band search's first step runs near 5.5 GHz, so a counter timed for 1.25 GHz
        that drops counts drives the search to band 15.
@@ -246,4 +246,4 @@ Review of the updated plan
      - The Ipd gate filter is at 0.35 MHz at tt (bias deck), and the model applies Ipd noise as
        a change in the discharge rate.
      - Bias deck ``filter_pole_mhz`` and ``check_filter``; model ``jitter`` at ss by source
-       (bias share). The bias deck gives a filter pole of 0.35 MHz at tt, 0.34 MHz at ss and 0.37 MHz at ff. The bias share of the ss jitter estimate is 1.541 ps.
+       (bias share). The bias deck gives a filter pole of 0.66 MHz at tt, 0.64 MHz at ss and 0.69 MHz at ff, with an 80 k filter resistor. The bias share of the ss jitter estimate was 1.516 ps in the last hand run of the model bench.

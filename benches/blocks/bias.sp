@@ -148,7 +148,7 @@ meas tran cscale avg v(cscale_level) from=1.1u to=1.2u
 meas tran wscale avg v(wscale_level) from=1.1u to=1.2u
 let load_gate_pf = (gate1 + gate2 + gate3 + gate4 + gate5 + gate6 + gate7 + gate8 + gate9 + gate10 + gate11 + gate12 + gate13 + gate14 + gate15 + gate16) * 1e12
 let filter_c_pf = 0.5*cscale + 1e-3*cscale*wscale + load_gate_pf
-let filter_pole_mhz = 1 / (2*pi*150e3*rscale*filter_c_pf*1e-12) / 1e6
+let filter_pole_mhz = 1 / (2*pi*80e3*rscale*filter_c_pf*1e-12) / 1e6
 
 * Print the figures
 let ipd_ref_ua = ipd_ref_ua * 1e6
