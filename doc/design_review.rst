@@ -144,7 +144,7 @@ with its result where it was run for this table.
      - Every device in the filter, phase generator and buffer now has a DC path (the dummies
        are split or copied as driven inverters, see the failure notes of each block).
      - ``benches/blocks/pll_op.sp`` (operating point of the whole top level) and the loop bench
-       at ff. The filter, phase-generator and buffer decks now find their operating points. The whole top level still has none at any corner (the TSPC divider has dynamic nodes, and the buffer alone fails at tt), so the loop bench starts with uic from a settled bias. Listed as ``loop_operating_point``.
+       at ff. The filter, phase-generator and buffer decks now find their operating points. The whole top level still has none at any corner (the TSPC divider has dynamic nodes, and the buffer alone fails at tt), so the loop bench starts with uic from a settled bias. Listed as ``loop_operating_point``. The loop bench now runs at ff (the model bench's bias run falls back to gear there) and the loop locks: 16 ring cycles in each of the last 10 periods, spur -86.52 dBc, step_error_pct 0.542 (CI run of commit 4b3d509).
    * - F2
      - The detector gain was about 10 % high and moved with the lock point: a mirror ratio of
        8.58 for 8, and Ipd falling from 37.3 to 31.5 uA as vs went from 0.6 to 0.14 V.
@@ -161,7 +161,7 @@ with its result where it was run for this table.
      - high
      - Larger series stacks in the bias and detector; the bandwidth figure is the worst over
        fixed mismatch seeds.
-     - The model bench over seeds and ``benches/ipd_mismatch.py``. Not met. The model bench gives sigma(Ipd)/Ipd of 6.2 % over 10 seeds at ss, amplifier offset included. Listed as ``ipd_mismatch``.
+     - The model bench over seeds and ``benches/ipd_mismatch.py``. Not met. With the parked reservoir clamp the model bench gives sigma(Ipd)/Ipd of 24.05 % at tt and 26.04 % at ss over 10 seeds, because seed 3 lands in a low-current state (CI run of commit 4b3d509); the nine other seeds lie within -17 % and +7 %. Three amplifier reworks reached 1.06 to 1.71 % in side runs but missed the bias deck's other checks. Listed as ``ipd_mismatch``.
    * - F4
      - The loop locked at vc = 0.6015 V at tt, 98 mV from vdd, because the bench picked its band
        from 3 ns sweeps.
@@ -193,7 +193,7 @@ with its result where it was run for this table.
        from the codes that the logic picks.
      - Model bench ``bandwidth``; loop bench ``step_error_pct``. The model's own analysis gives
        15.6 MHz at fu = 8.8 MHz and 17.2 MHz at fu = 9.4 MHz (0.9 of a period of transfer delay),
-       as the review found. With the trim's targets from the design's detector gain, the model bench gives 10.26 MHz at tt nominal (8.18 MHz worst of 10 seeds) and 10.89 MHz at ss nominal (12.16 MHz worst, listed under ``bandwidth`` with the Ipd mismatch), and the tt loop on transistors follows the model within 2.8 % after a 100 ps step.
+       as the review found. With the trim's targets from the design's detector gain, the model bench gives a nominal bandwidth of 10.18, 9.909 and 9.504 MHz at tt, ss and ff, and the loop on transistors follows the model within 1.2 to 1.9 % after a 100 ps step (CI run of commit 4b3d509). The worst seed misses (see G4).
 
 Review of the updated plan
 ==========================
@@ -222,7 +222,7 @@ Review of the updated plan
      - The loop bench settles the transistors first, steps the reference by 100 ps, starts the
        model from the settled state, and compares each run's deviation from its own final
        value, normalised by its own deviation at the step.
-     - Loop bench ``step_error_pct`` and its unit tests in ``tests/test_loop.py``. The tt hand run gives 2.786 % at N = 16 (0.456 % at N = 12 and 1.506 % at N = 20). An earlier run gave 39.95 % while the model bench read the detector gain twice too high.
+     - Loop bench ``step_error_pct`` and its unit tests in ``tests/test_loop.py``. The CI run of commit 4b3d509 gives 1.222, 1.929 and 0.542 % at tt, ss and ff, and tt hand runs on the blocks before that version's ring and bias changes gave 2.786 % at N = 16, 0.456 % at N = 12 and 1.506 % at N = 20. An earlier run gave 39.95 % while the model bench read the detector gain twice too high.
    * - G3
      - A target 0.05 to 0.2 % beyond the detector's reach slips once every 63 to 220 cycles,
        which 32-cycle count windows cannot see.
@@ -238,7 +238,7 @@ Review of the updated plan
      - Count both edges of div4, sigma(Ipd) at 2 % or less, and two count targets for each N,
        for lock points below and above vpivot.
      - Model bench ``bandwidth``, worst over seeds, at every corner; the logic bench's target
-       sweep. At tt the worst of 10 seeds is 8.18 MHz (met); at ss seed 2, with Ipd 7.4 % high, gives 12.16 MHz, so the row stays listed until sigma(Ipd) is within 2 %.
+       sweep. Nominal bandwidths are 10.18, 9.909 and 9.504 MHz at tt, ss and ff (CI run of commit 4b3d509), but seed 3 of the mismatch step puts the bias in a low-current state, so the worst seed is 1.807 MHz at tt and 1.401 MHz at ss, and at ff the step finds no operating point (listed under ``bandwidth``, ``ipd_mismatch`` and ``bias_ff_start``).
    * - G5
      - Thermal noise of the bias reached the loop band because the Ipd gate filter acted only
        above 32 MHz.

@@ -25,77 +25,104 @@ ref ──┬──────────────▶ pd ──vs──▶ 
 Every figure below is a schematic figure (hand-written transistor netlists with estimated wire
 loads in ngspice 45 and the kit's BSIM-CMG models) or a model figure (the edge-by-edge model in
 `model/`, fed by block runs at that corner). Nothing is drawn, so no figure comes from an extracted
-layout. Each figure names the command that made it; "signoff sim" is
-`signoff sim signoff/pll.toml BENCH --corner C`, and the hand runs are the same bench scripts run by
-`make BENCH CORNER=C`. Figures in bold miss the specification and are listed in `signoff/pending`.
+layout. The table comes from one run of `bash .ci/run` on a clean clone of commit 4b3d509, which holds
+this version's circuits, benches and logic (`signoff run signoff/pll.toml` on 8 cores, started
+06:11 UTC on 2026-12-21). Its spec check took 5691 s: the loop bench took 4740, 4364 and 4812 s at
+tt, ss and ff with its model pre-run, and the model bench 2360, 2331 and 2754 s. The machine also
+carried hand runs for the first 40 minutes. Figures in bold miss the specification and are listed
+in `signoff/pending`.
 
-| Row | Specification | tt | ss | ff | Source and run |
+| Row | Specification | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Lowest frequency, band 0 at vlo | 3.0 GHz or less | 2.174 GHz | 1.745 GHz | 2.939 GHz | schematic; ring bench (tt signoff sim, ss and ff hand runs) |
-| Highest frequency, band 15 at vhi | 5.0 GHz or more | 6.292 GHz | 5.120 GHz | 8.282 GHz | schematic; same runs |
-| Least adjacent-band overlap at the trim's gain codes | 15 % or more | 22.59 % | 17.99 % | 24.78 % | schematic; same runs |
-| Fastest frequency the band search meets | | 5.590 GHz | 4.876 GHz | 5.033 GHz | schematic; same runs |
-| Output duty error, worst over 3 seeds and 5 input cases | 1.5 % or less | 0.449 % | 0.705 % | 0.492 % | schematic; dcc bench (ss signoff sim, tt and ff hand runs) |
-| Closed-loop bandwidth after trim, worst of 10 seeds | 8 to 12 MHz | **25.56 MHz** | **23.94 MHz** | **no figure** | model; model bench (hand runs) |
-| Phase margin, worst of 10 seeds | 50 deg or more | 55.53 deg | 57.28 deg | **no figure** | model; same runs |
-| Integrated jitter, 10 kHz to 125 MHz | 4 ps or less at ss | | **7.741 ps** | | model from ISF and .noise sensitivities; model bench at ss (hand run) |
-| Lock from cold start at N = 16 | 5 us or less | 4.056 us | 4.068 us | **no figure** | model with the RTL under cocotb; model bench (hand runs) |
-| Lock on transistors, last 10 cycles | locks and holds | locked: 16 ring cycles in each of the last 10 periods, 0.59 ps peak to peak | run in CI | **no figure** | schematic; loop bench (tt hand run) |
-| Reference spur | -35 dBc or lower | -82.79 dBc | run in CI | **no figure** | schematic; same run |
-| Power, analog blocks, divider and buffer | 20 mW or less at tt | 1.787 mW | | | schematic; same run |
-| Model against transistors on a 100 ps step | 20 % or less | **39.95 %** | run in CI | **no figure** | schematic and model; same run |
-| Logic bench failures, outputs unknown after reset | 0, 0 | 0, 0 | | | RTL under Icarus; logic bench (signoff sim) |
+| Lowest frequency, band 0 at vlo | 3.0 GHz or less | 2.1745 GHz | 1.7445 GHz | 2.9385 GHz | schematic, ring bench |
+| Highest frequency, band 15 at vhi | 5.0 GHz or more | 6.2935 GHz | 5.1192 GHz | 8.2887 GHz | schematic, ring bench |
+| Least adjacent-band overlap at the trim's gain codes | 15 % or more | 23.22 % | 18.74 % | 26.13 % | schematic, ring bench |
+| Fastest frequency the band search meets | | 5.5915 GHz | 4.8775 GHz | 5.0337 GHz | schematic, ring bench |
+| Output duty error, worst over 3 seeds and 5 input cases | 1.5 % or less | 0.449 % | 0.705 % | 0.492 % | schematic, dcc bench |
+| Closed-loop bandwidth after trim, worst of 10 seeds | 8 to 12 MHz | **1.807 MHz** (10.18 nominal) | **1.401 MHz** (9.909 nominal) | **no figure** (9.504 nominal) | model, model bench |
+| Phase margin, worst of 10 seeds | 50 deg or more | 70.0 deg | 70.19 deg | **no figure** (71.94 nominal) | model, model bench |
+| Integrated jitter, 10 kHz to 125 MHz | 4 ps or less at ss | | **6.584 ps** | | model from ISF and .noise sensitivities, model bench |
+| Lock from cold start at N = 16 | 5 us or less | 4.056 us | 4.068 us | 4.048 us | model with the RTL under cocotb, model bench |
+| Lock on transistors, last 10 cycles | locks and holds | locked: 16 ring cycles in each of the last 10 periods, 0.28 ps peak to peak | locked: 16 in each, 0.04 ps | locked: 16 in each, 0.10 ps | schematic, loop bench |
+| Reference spur | -35 dBc or lower | -83.56 dBc | -71.91 dBc | -86.52 dBc | schematic, loop bench |
+| Power, analog blocks, divider and buffer | 20 mW or less at tt | 1.919 mW | | | schematic, loop bench |
+| Model against transistors on a 100 ps step | 20 % or less | 1.222 % | 1.929 % | 0.542 % | schematic and model, loop bench |
+| Logic bench failures, outputs unknown after reset | 0, 0 | 0, 0 | | | RTL under Icarus, logic bench |
 
-At ff the model bench stops in its first deck, the bias run, on a time step too small, and the loop
-bench stops with it, so neither gives a figure there. The detector discharges C1 about twice as fast
-in its window as its static current allows (an effective C1 of 110 fF at tt and 134 fF at ss), so
-the loop gain after trim is about twice its aim and the bandwidth misses its window. The jitter
-figure keeps the correlation between the ring's nodes, because the noise of the ring's tail node
-reaches every stage at once; summed as if the nodes were independent it would be 3.785 ps. Jitter is
-an estimate from sensitivities, since ngspice's devices are silent in transient. The model bench at
-ss locked the logic around the model in 4.072 us at N = 12 (band 7, gain 8) and N = 20 (band 15,
-gain 9) as well, with worst bandwidths of 23.38 and 24.38 MHz.
+The bandwidth misses on one mismatch seed. With the bias's reservoir clamp parked (this version),
+seed 3 of the model bench's mismatch step lands the bias in a low-current state (Ipd at 25 % of
+nominal at tt), which puts that seed's bandwidth near 1.8 MHz; the other nine seeds give 7.75 to
+11.21 MHz at tt. The step takes the bias from an operating point with the start-up circuit idle, and
+whether the cell reaches that state from enable is not known yet. At ff the same step finds no
+operating point at all, so bandwidth and phase margin have no figure over seeds there, and the
+nominal figures are given beside them. The jitter figure keeps the correlation between the ring's
+nodes (3.602 ps if they were independent). Of its 6.584 ps, 6.143 ps come from the ring, 2.137 ps
+from the bias, 0.811 ps from the detector, 0.595 ps from the filter switches and 0.159 ps from the
+divider. Jitter is an estimate from sensitivities, since ngspice's devices are silent in transient.
 
-The model figures come from hand runs of `benches/model.py --corner tt` (1958 s on a shared
-machine; the logic chose band 9, gain 5 and locked at vc = 0.381 V) and `--corner ss` (1666 s), made
-on the blocks of this version. The ring bench took 531 s at ss and 960 s at ff by hand, and 521 s at tt under signoff sim.
-The dcc bench took 177 s at tt, 336 s at ss and 150 s at ff. The logic bench runs 42 cases in about
-50 s. The loop bench at tt ran by hand with the codes that the logic chose around the model at tt (band 9,
-gain 5, vc 0.381 V): the whole loop of 482 transistors on transistors, 25 reference cycles, a 100 ps
-reference step, and 40 cycles more, took 2280 s for 132,346 time steps (35.7 us per device and step
-on a shared machine), and 2927 s with its bias pre-run and timing run. The whole loop has no
-operating point, so the run starts with uic from a settled bias. vc ended at 0.379 V, 169 mV above
-vlo and 251 mV below vhi, and the loop settled from the step in 56 ns. Its response to the step is
-slower than the model's (see the plot), which puts `step_error_pct` at 39.95 %: the model's
-detector gain, from its window runs, is about twice what the transistor loop shows. A whole CI run
-of this version has not been timed yet.
+The model bench read the detector gain twice too high until this version: its timing runs let the
+detector's sink stack lift the filtered Ipd node at their start. With that fixed, the trim's targets
+from the design's detector gain put the nominal bandwidth near 10 MHz at every corner, and the
+transistor loop follows the model after a 100 ps reference step within the `step_error_pct` above.
+
+### The three ratios at tt
+
+The loop bench ran by hand at tt at each divide ratio (`make -j2 ratios` runs the same), from the
+codes that the logic picked around the model at tt, on the design before this version's ring and
+bias changes (hand runs of `benches/loop.py --band B --gain G --vc V --params FILE` with the model
+bench's tt parameter file).
+
+| N | Band, gain | Locked | vc | Settling after the step | Spur | Power | step_error_pct |
+|---|---|---|---|---|---|---|---|
+| 12 | 4, 5 | 12 ring cycles in each of the last 10 periods | 0.5033 V | 52 ns | -88.66 dBc | 1.797 mW | 0.456 % |
+| 16 | 9, 5 | 16 in each | 0.3787 V | 56 ns | -82.7 dBc | 1.787 mW | 2.786 % |
+| 20 | 12, 5 | 20 in each | 0.5056 V | 48 ns | -90.33 dBc | 1.886 mW | 1.506 % |
+
+The same hand runs at ss (band 12, gain 8) and ff (band 4, gain 3) locked with spurs of -72.55 and
+-83.09 dBc and step_error_pct of 1.916 and 0.263 %. Each loop run on transistors takes 2400 to
+3200 s for about 132,000 time steps of 482 transistors (37 to 50 us a device and step on a shared
+machine).
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
-The lock plot comes from `tools/plot_lock.py` on that run (vc, the reference delay after the
-divider edge, and the normalised step responses of the transistors and the model).
+The lock plot comes from `tools/plot_lock.py` on the N = 16 hand run (vc, the reference delay after
+the divider edge, and the normalised step responses of the transistors and the model).
 
 ![Tuning curves](doc/plots/tuning_curves.png)
 
-The tuning curves come from `tools/plot_tuning.py` on the ring bench's runs at the three corners, at
-the lowest gain code the trim can choose there (4 at tt, 6 at ss, 3 at ff).
+The tuning curves come from `tools/plot_tuning.py` on the ring bench's runs at the three corners in
+the CI run above, at the lowest gain code the trim can choose there (4 at tt, 6 at ss, 3 at ff).
 
 ![Phase noise by source at ss](doc/plots/phase_noise_ss.png)
 
 The phase-noise plot comes from `tools/plot_noise.py` on a hand run of `python3 -m wenmere.noise`
-at ss for the first cut's lock point (band 10, gain 10, vc 0.546 V), before the detector and bias
-changes of this version, so its figures are not those of the table.
+at ss on this version's blocks, at the CI run's ss lock point (band 12, gain 8, vc 0.3867 V) and with
+its parameter file. Its black total takes the ring's nodes as independent (3.603 ps). The
+specification's row takes the dashed ring, whose nodes keep their correlation, and gives 6.59 ps in
+this run (6.584 ps in the CI run).
+
+### Crossings
+
+`tools/crossings.py` runs each block's deck at four crossings of the specification's ranges: slow
+devices cold, fast devices hot at the low supply, and each with its passives moved against its
+devices. The table in `doc/crossings.md` comes from its run on the pd, filter, phase generator,
+divider and buffer decks (20 runs, 2 to 23 minutes each). The phase generator, divider and buffer
+meet every check there. The detector misses its ratio and saturation checks with fast devices hot
+or fast passives at ss, and the filter misses its transfer settling or hold at three crossings, as
+it does at the ss and ff corners. The bias and ring decks have not run there yet.
 
 ## Commands
 
 From the project's root, on a machine set up as in "Installing":
 
 ```
-make loop          # the main job: model bench, then the closed loop on transistors at tt, N = 16 (about 60 minutes)
+make loop          # the main job: model bench, then the closed loop on transistors at tt, N = 16 (about 80 minutes)
 make test          # the unit tests of the measurement, model and bench code
 ```
 
-`make loop CORNER=ss N=12` picks another corner or divide ratio. `make ring`, `make dcc`,
+`make loop CORNER=ss N=12` picks another corner or divide ratio, and `make -j2 ratios` runs the loop
+at tt at N = 12 and 20 side by side. `tools/crossings.py` runs the block decks at the crossings of
+the corners. `make ring`, `make dcc`,
 `make model` and `make logic` run one sign-off bench by hand, `make tuning` runs the ring bench at
 the three corners and draws the tuning curves, and `make bench BENCH=divider CORNER=ff` runs one
 block deck. `bash .ci/run` is what CI runs: it installs the Python packages and Icarus, runs
@@ -148,9 +175,14 @@ built yet.
 | loop | `benches/loop.py` | tt, ss, ff | lock_typical, lock_corners, ref_spur, power, model_agreement |
 | logic | `benches/logic.py` | none | logic_bench, reset_unknowns |
 
-The logic's fault (`tests/faults/lock_ignores_hit.patch`, a lock detector that ignores `hit`) is a
-`[[fault]]` of the configuration. The circuit fault that moves a model row is written but not yet
-entered, as the pending list says.
+Three planted faults are `[[fault]]` entries of the configuration, each a patch that the sign-off
+applies to a copy of the project:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `lock_ignores_hit` | the lock detector ignores `hit` | the logic bench's cases beyond the detector's reach (three failures) |
+| `csc_double` | the bias's switched capacitor drawn at twice its size, which moves the bandwidth | the bias deck at tt, whose reference check fails |
+| `dcc_inputs_swapped` | the duty corrector's integrator takes its two sense inputs swapped | a short dcc run at tt (one seed, one case, 20 offset seeds), whose offset loop rails |
 
 ## Control logic
 
