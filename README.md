@@ -105,8 +105,9 @@ this run (6.584 ps in the CI run).
 
 `tools/crossings.py` runs each block's deck at four crossings of the specification's ranges: slow
 devices cold, fast devices hot at the low supply, and each with its passives moved against its
-devices. The table in `doc/crossings.md` comes from its run on the pd, filter, phase generator,
-divider and buffer decks (20 runs, 2 to 23 minutes each). The phase generator, divider and buffer
+devices. The table in `doc/crossings.md` comes from its hand run on the pd, filter, phase generator,
+divider and buffer decks of commit 35d6531, which those five blocks share with this version (20
+schematic runs, 2 to 23 minutes each). The phase generator, divider and buffer
 meet every check there. The detector misses its ratio and saturation checks with fast devices hot
 or fast passives at ss, and the filter misses its transfer settling or hold at three crossings, as
 it does at the ss and ff corners. The bias and ring decks have not run there yet.
