@@ -166,7 +166,6 @@ class Bench:
         stop = ramp_end + 2 * TREF
         top, bottom, hold = vdd - 0.05, 0.1, 0.6 * vdd
         nodes = internal_nodes(self.netlist_text, "bias")
-        stack = [node for node in internal_nodes(self.netlist_text, "pd") if node == "tail" or node.startswith("nout")]
         lines = self.start(f"Bias and detector current at {self.session.corner}")
         lines += [
             "* Enable the bias after 10 ns, reference on its own buffer",
@@ -195,15 +194,11 @@ class Bench:
         lines += [f"cw_{net} {net} 0 {{{load}*cscale*wscale}}" for net, load in
                   (("ipd", "1f"), ("ivco", "1f"), ("vlo", "0.15f"), ("vpivot", "0.15f"), ("vhi", "0.15f"))]
         vectors = ["v(vs)", "i(vforce)", "v(vlo)", "v(vpivot)", "v(vhi)"]
-        saved = vectors + ["v(ipd)", "v(ivco)"] + [f"v(xbias.{node})" for node in nodes] + \
-            [f"v(xpd.{node})" for node in stack]
+        saved = vectors + ["v(ipd)", "v(ivco)"] + [f"v(xbias.{node})" for node in nodes]
         lines += OPTIONS + [".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(saved)}",
                             f"tran 10p {stop:.6e} 0 STEP",
                             f"wrdata bias.dat {' '.join(vectors)}"]
-        # Keep the detector's sink stack too: its inner nodes charging from zero would couple through
-        # the stack's gate capacitance and lift the filtered ipd gate for microseconds.
-        state = ["ipd", "ivco", "vlo", "vpivot", "vhi"] + [f"xbias.{node}" for node in nodes] + \
-            [f"xpd.{node}" for node in stack]
+        state = ["ipd", "ivco", "vlo", "vpivot", "vhi"] + [f"xbias.{node}" for node in nodes]
         for index, node in enumerate(state):
             lines.append(f"meas tran state_{index} find v({node}) at={stop - 1e-12:.6e}")
         lines += [".endc", ".end"]
