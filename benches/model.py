@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 
 from wenmere.blocks import (MeasurementError, discharge_capacitance, full_ring_table, instance,  # noqa: E402
                             internal_nodes, least, least_margin, period_means, ramp_crossing, relative_sigma,
-                            ring_position, settle_time, share_fit, subcircuit)
+                            ring_position, settle_time, settled_mean, share_fit, subcircuit)
 from wenmere.measure import WaveformError, crossings, read_wrdata  # noqa: E402
 from wenmere.spice import Session, SimulationFailed, figures, with_mismatch  # noqa: E402
 
@@ -35,6 +35,12 @@ RAMP_PERIODS = 24
 SETTLE_LIMIT = 0.85e-6
 PREFIX = 16e-9
 HOLD_RELEASE = 2e-9
+MISMATCH_STOP = 2e-6
+MISMATCH_WINDOW = 200e-9
+MISMATCH_DRIFT = 0.002
+# Nothing switches in the mismatch runs, and they read a settled current, which gear's damping
+# does not move.
+MISMATCH_STEPS = (("1n", "gear"), ("200p", "gear"), ("40p", "gear"))
 LIMIT_CYCLES = 2500
 TIMING_STEPS = ("2p", "1.5p", "2.5p")
 # At ff the trap runs stop on the detector's precharge edge; gear damps that edge, and this run
@@ -194,22 +200,26 @@ class Bench:
         lines += [f"cw_{net} {net} 0 {{{load}*cscale*wscale}}" for net, load in
                   (("ipd", "1f"), ("ivco", "1f"), ("vlo", "0.15f"), ("vpivot", "0.15f"), ("vhi", "0.15f"))]
         vectors = ["v(vs)", "i(vforce)", "v(vlo)", "v(vpivot)", "v(vhi)"]
-        saved = vectors + ["v(ipd)", "v(ivco)"] + [f"v(xbias.{node})" for node in nodes]
+        # The detector's nodes in evaluate, as the mismatch runs start from them
+        held = [f"xpd.{node}" for node in internal_nodes(self.netlist_text, "pd")] + ["php_mid", "php"]
+        saved = (vectors + ["v(ipd)", "v(ivco)"] + [f"v(xbias.{node})" for node in nodes]
+                 + [f"v({node})" for node in held])
         lines += OPTIONS + [".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(saved)}",
                             f"tran 10p {stop:.6e} 0 STEP",
                             f"wrdata bias.dat {' '.join(vectors)}"]
         state = ["ipd", "ivco", "vlo", "vpivot", "vhi"] + [f"xbias.{node}" for node in nodes]
-        for index, node in enumerate(state):
+        for index, node in enumerate(state + held):
             lines.append(f"meas tran state_{index} find v({node}) at={stop - 1e-12:.6e}")
         lines += [".endc", ".end"]
         self.say(f"bias run: enable at {ENABLE * 1e9:.0f} ns, vs held at {hold:.3f} V to {ramp_start * 1e6:.3f} us, "
                  f"then ramped from {top:.3f} to {bottom:.3f} V over {RAMP_PERIODS} reference periods")
         log, wall = self.run_steps("bias", lines, BIAS_STEPS)
         found = figures(log)
-        missing = [node for index, node in enumerate(state) if f"state_{index}" not in found]
+        missing = [node for index, node in enumerate(state + held) if f"state_{index}" not in found]
         if missing:
             raise BenchFailed(f"bias run gave no end value for {', '.join(missing)}")
         self.bias_state = {node: found[f"state_{index}"] for index, node in enumerate(state)}
+        self.detector_state = {node: found[f"state_{index + len(state)}"] for index, node in enumerate(held)}
         self.bias_stop = stop
 
         waves = read_wrdata(self.folder / "bias.dat", vectors)
@@ -513,9 +523,13 @@ class Bench:
 
         Csc is swapped for the resistor 1/(Csc fref) from its top plate to the far side of the switch
         that ref turns on, and ref is held low, so the resistor carries the mean current of the switched
-        reference through the other switch. The bias needs no settling then, so a short transient from
-        its operating point is enough: one precharge pulse clears the detector's latches, which an op
-        could leave in either state, and Ipd is read on the vs source, forced at vpivot.
+        reference through the other switch. Each seed starts from an operating point with every node
+        of the bias and the detector held where the bias run ended (.ic without uic), where the
+        detector is in evaluate with its reference low, and runs MISMATCH_STOP once the nodes are
+        let go, so that the seed's offsets settle through the amplifier loop and the Ipd filter. The
+        free operating point with en high, which ngspice cannot find at ff, is not needed, and no
+        edge falls in the run. Ipd is read on the vs source, forced at vpivot, over the last
+        MISMATCH_WINDOW; the window before it must agree within MISMATCH_DRIFT.
         """
         text = self.netlist_text
         pattern = re.compile(r"(?im)^(Csc)\s+(\S+)\s+(\S+)\s+\{?([^}\s$]+)\}?(.*)$")
@@ -526,6 +540,11 @@ class Bench:
         far = self._switch_side(top)
         text = pattern.sub(lambda match: f"Rsc_mean {match[2]} {far} {{1/(({value})*{FREF:.6g})}}", text)
         self.say(f"mismatch: Csc ({top} to {bottom}) taken as 1/(Csc fref) from {top} to {far}")
+        vdd = self.vdd
+        start = {"vdd": vdd, "vs": self.presets["vpivot"]}
+        start.update(self.bias_state)
+        start.update(self.detector_state)
+        last, before = MISMATCH_STOP - MISMATCH_WINDOW, MISMATCH_STOP - 2 * MISMATCH_WINDOW
         results = {}
         for seed in (None,) + tuple(seeds):
             name = "mismatch_nominal" if seed is None else f"mismatch_seed{seed}"
@@ -538,19 +557,28 @@ class Bench:
                 "Nring_ivco ivco ivco vdd vdd pmos_lvt l=40n nfin=14 $ 14 fins at 40 nm: the ring's ivco diode",
                 self.place("xpd", "pd", {"vdd": "vdd", "vss": "0", "ref": "0", "phe": "vdd", "php": "php",
                                          "ipd": "ipd", "vs": "vs"}),
-                "vphp_source php_source 0 pwl(0 {vdd} 0.4n {vdd} 0.42n 0)",
+                "vphp_source php_source 0 0",
             ] + buffered("php_source", "php", "0.15f") + [
                 f"vforce vs 0 {self.presets['vpivot']:.6f}",
             ]
-            lines += OPTIONS + [".control", "save i(vforce) @r.xbias.rsc_mean[i]", "tran 5p 3n 0 STEP",
-                                "meas tran force_a avg i(vforce) from=2n to=3n",
-                                "meas tran isc_a avg @r.xbias.rsc_mean[i] from=2n to=3n",
-                                "let ipd_a = -force_a", "print ipd_a isc_a", ".endc", ".end"]
-            log, _ = self.run_steps(name, lines, TIMING_STEPS)
+            words = [f"v({node})={level:.6g}" for node, level in start.items()]
+            lines += [".ic " + " ".join(words[index:index + 4]) for index in range(0, len(words), 4)]
+            lines += OPTIONS + [".control", "save i(vforce) @r.xbias.rsc_mean[i]",
+                                f"tran 1p {MISMATCH_STOP:.6e} 0 STEP",
+                                f"meas tran force_a avg i(vforce) from={last:.6e} to={MISMATCH_STOP:.6e}",
+                                f"meas tran before_a avg i(vforce) from={before:.6e} to={last:.6e}",
+                                f"meas tran isc_a avg @r.xbias.rsc_mean[i] from={last:.6e} to={MISMATCH_STOP:.6e}",
+                                "let ipd_a = -force_a", "let ipd_before_a = -before_a",
+                                "print ipd_a ipd_before_a isc_a", ".endc", ".end"]
+            log, _ = self.run_steps(name, lines, MISMATCH_STEPS)
             found = figures(log)
-            if "ipd_a" not in found or "isc_a" not in found:
-                raise BenchFailed(f"{name}: op printed no Ipd or reference current")
-            results[seed] = (found["ipd_a"], abs(found["isc_a"]))
+            if any(key not in found for key in ("ipd_a", "ipd_before_a", "isc_a")):
+                raise BenchFailed(f"{name}: the run printed no Ipd or reference current")
+            try:
+                ipd = settled_mean(found["ipd_a"], found["ipd_before_a"], MISMATCH_DRIFT)
+            except MeasurementError as error:
+                raise BenchFailed(f"{name}: Ipd over the last two {MISMATCH_WINDOW * 1e9:.0f} ns windows: {error}")
+            results[seed] = (ipd, abs(found["isc_a"]))
         nominal, reference = results.pop(None)
         if not 4 < nominal / reference < 16:
             raise BenchFailed(f"nominal Ipd {nominal * 1e6:.3f} uA is {nominal / reference:.3f} times the switched "

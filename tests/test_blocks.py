@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from wenmere.blocks import (MeasurementError, discharge_capacitance, full_ring_table, instance, internal_nodes,
+from wenmere.blocks import (MeasurementError, settled_mean, discharge_capacitance, full_ring_table, instance, internal_nodes,
                             least, least_margin, period_means, ramp_crossing, relative_sigma, ring_position,
                             settle_time, share_fit)
 
@@ -183,3 +183,26 @@ def test_instance_refuses_an_undriven_or_unknown_port():
 def test_internal_nodes_skip_ports_and_ground():
     assert internal_nodes(CELLS, "pd") == ["tail", "qb"]
     assert internal_nodes(CELLS, "bias") == ["x"]
+
+
+# Settled window means
+
+def test_settled_mean_passes_a_small_move_and_returns_the_last_window():
+    assert settled_mean(33.40e-6, 33.38e-6, 0.002) == 33.40e-6
+    assert settled_mean(33.38e-6, 33.40e-6, 0.002) == 33.38e-6
+
+
+def test_settled_mean_refuses_a_move_either_way():
+    with pytest.raises(MeasurementError, match="moved"):
+        settled_mean(1.003, 1.0, 0.002)
+    with pytest.raises(MeasurementError, match="moved"):
+        settled_mean(1.0, 1.003, 0.002)
+    with pytest.raises(MeasurementError, match="moved"):
+        settled_mean(2.0, 1.0, 0.002)
+
+
+@pytest.mark.parametrize("last, before", [(0.0, 1.0), (1.0, -1.0), (-1.0, -1.0), (math.nan, 1.0), (1.0, math.inf),
+                                          ("1.0", 1.0), (None, 1.0)])
+def test_settled_mean_refuses_a_garbled_window(last, before):
+    with pytest.raises(MeasurementError):
+        settled_mean(last, before, 0.002)

@@ -1,5 +1,6 @@
-"""Crossings table: reading a deck run."""
+"""Crossings table: reading deck runs and earlier tables."""
 import importlib.util
+import sys
 from pathlib import Path
 
 import pytest
@@ -52,8 +53,77 @@ def test_table_marks_misses_and_unrun_cells():
     results = {("pd", "ss-cold"): ({"ratio": True, "flatness": True}, 12.0),
                ("bias", "ss-cold"): ({"reference": False, "settling": True}, 30.0),
                ("ring", "ss-cold"): ("the run stopped: ngspice stopped", 5.0)}
-    text = crossings.table(results, "test")
-    assert "| pd | `pd` | all 2 checks met (12 s) |" in text
+    text = crossings.table(results, "test", commit="abc1234")
+    assert "| pd | `pd` | abc1234 | all 2 checks met (12 s) |" in text
     assert "**missed** reference (1 of 2 met) (30 s)" in text
     assert "**no verdict**: the run stopped" in text
     assert text.count("not run") == 4 * len(crossings.DECKS) - 3
+    assert "(test of pd, bias and ring on commit abc1234)" in text
+
+
+def test_merge_keeps_earlier_rows_and_names_each_commit():
+    kept = crossings.read_table(read("crossings/table_without_commits.md"))
+    assert kept[0][("pd", "ff-low-hot")] == "**missed** ratio, saturation (3 of 5 met) (162 s)"
+    assert kept[0][("outbuf", "ff-slow-rc")] == "all 5 checks met (1403 s)"
+    assert len(kept[0]) == 20 and kept[1] == {}
+    kept = (kept[0], {block: ["1111111"] for block in ("pd", "mssf", "nocgen", "divider", "outbuf")})
+    results = {("bias", crossing): ({"ratio": True}, 600.0) for crossing in crossings.CROSSINGS}
+    results[("ring", "ss-cold")] = ({"oscillates": False, "frequency": True}, 90.0)
+    first = crossings.table(results, "runs", kept, "2222222")
+    assert "| pd | `pd` | 1111111 | all 5 checks met (202 s) | **missed** ratio, saturation" in first
+    assert "| bias | `bias` | 2222222 | all 1 checks met (600 s) |" in first
+    assert "| ring | `ring` | 2222222 | **missed** oscillates (1 of 2 met) (90 s) | not run |" in first
+    assert "(runs of pd, mssf, nocgen, divider and outbuf on commit 1111111 and of bias and ring on commit" \
+        " 2222222)" in first
+
+    # Rerun one ring cell on a later commit: the row names both, and the new cell wins
+    again = crossings.read_table(first)
+    assert again[1]["ring"] == ["2222222"] and again[1]["pd"] == ["1111111"]
+    second = crossings.table({("ring", "ff-slow-rc"): ({"oscillates": True}, 80.0),
+                              ("pd", "ss-cold"): ({"ratio": False}, 10.0)}, "runs", again, "3333333")
+    assert "| ring | `ring` | 2222222, 3333333 | **missed** oscillates (1 of 2 met) (90 s) | not run | not run |" \
+        " all 1 checks met (80 s) |" in second
+    assert "| pd | `pd` | 1111111, 3333333 | **missed** ratio (0 of 1 met) (10 s) |" in second
+    assert "(runs of pd on commits 1111111 and 3333333, of mssf, nocgen, divider and outbuf on commit 1111111, of" \
+        " bias on commit 2222222 and of ring on commits 2222222 and 3333333)" in second
+    assert crossings.read_table(second)[0] == {**again[0], ("ring", "ff-slow-rc"): "all 1 checks met (80 s)",
+                                               ("pd", "ss-cold"): "**missed** ratio (0 of 1 met) (10 s)"}
+
+
+def test_missing_table_starts_empty():
+    assert crossings.read_table(None) == ({}, {})
+    assert "(runs, none yet)" in crossings.table({}, "runs", crossings.read_table(None), "abc1234")
+
+
+def test_rows_without_a_commit_say_so():
+    text = crossings.table({}, "runs", crossings.read_table(read("crossings/table_without_commits.md")), "abc1234")
+    assert "(runs of pd, mssf, nocgen, divider and outbuf on an unrecorded commit)" in text
+    assert "| bias | `bias` |  | not run |" in text
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("| Block | Deck |", "| Name | Deck |"), "no block rows"),
+    (lambda text: text.replace("| ff-slow-rc |\n|---", "| ff-hot |\n|---"), "does not know: ff-hot"),
+    (lambda text: text.replace("| nocgen | `nocgen` |", "| phases | `nocgen` |"), "unknown block 'phases'"),
+    (lambda text: text.replace("| divider | `divider` |", "| divider | `div` |"), "ran deck `div`"),
+    (lambda text: text.replace(" (1400 s) |", " (1400 s) | extra |"), "7 cells, not 6"),
+])
+def test_garbled_table_is_refused(change, message):
+    text = change(read("crossings/table_without_commits.md"))
+    with pytest.raises(crossings.CrossingError, match=message):
+        crossings.read_table(text)
+
+
+def test_command_merges_into_the_earlier_table(tmp_path, monkeypatch):
+    output = tmp_path / "crossings.md"
+    output.write_text(read("crossings/table_without_commits.md"))
+    monkeypatch.setattr(crossings, "run", lambda block, crossing, folder:
+                        (block, crossing, {"frequency": crossing != "ss-cold"}, 40.0))
+    monkeypatch.setattr(sys, "argv", ["crossings.py", "--blocks", "ring", "--folder", str(tmp_path / "runs"),
+                                      "--output", str(output), "--commit", "abc1234", "--jobs", "1"])
+    assert crossings.main() == 1
+    text = output.read_text()
+    assert "| ring | `ring` | abc1234 | **missed** frequency (0 of 1 met) (40 s) | all 1 checks met (40 s) |" in text
+    assert "| outbuf | `outbuf` |  | all 5 checks met (1400 s) |" in text
+    assert "| bias | `bias` |  | not run | not run | not run | not run |" in text
+    assert "on an unrecorded commit and of ring on commit abc1234)" in text

@@ -74,6 +74,23 @@ def relative_sigma(values):
     return mean, sigma, sigma / abs(mean)
 
 
+
+def settled_mean(last, before, limit):
+    """The mean of a run's last window, once it agrees with the window before it within limit.
+
+    Both means must be positive and finite; a relative move beyond limit, either way, means the
+    quantity has not settled, and raises.
+    """
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in (last, before, limit)):
+        raise MeasurementError(f"window means {last!r}, {before!r} or limit {limit!r} are not finite numbers")
+    if not (last > 0 and before > 0):
+        raise MeasurementError(f"window means {last:g} and {before:g} must both be positive")
+    drift = last / before - 1
+    if abs(drift) > limit:
+        raise MeasurementError(f"moved {drift * 100:+.3f}% between the last two windows, beyond {limit * 100:g}%")
+    return last
+
+
 # Ramps on the detector's vs
 
 def ramp_crossing(time, values, upper, lower, level, start=None, stop=None):

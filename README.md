@@ -105,12 +105,17 @@ this run (6.584 ps in the CI run).
 
 `tools/crossings.py` runs each block's deck at four crossings of the specification's ranges: slow
 devices cold, fast devices hot at the low supply, and each with its passives moved against its
-devices. The table in `doc/crossings.md` comes from its hand run on the pd, filter, phase generator,
-divider and buffer decks of commit 35d6531, which those five blocks share with this version (20
-schematic runs, 2 to 23 minutes each). The phase generator, divider and buffer
-meet every check there. The detector misses its ratio and saturation checks with fast devices hot
-or fast passives at ss, and the filter misses its transfer settling or hold at three crossings, as
-it does at the ss and ff corners. The bias and ring decks have not run there yet.
+devices. The table in `doc/crossings.md` comes from its hand runs: the pd, filter, phase generator,
+divider and buffer decks on commit 35d6531, which those five blocks share with this version, and the
+bias and ring decks on commit 4703620 (28 schematic runs, 1 to 23 minutes each). The phase
+generator, divider and buffer meet every check there. The ring does not: at slow devices and cold
+its band 8 at vpivot runs at 2.358 GHz, and side runs of its deck give 4.129 GHz for band 15 at vhi
+there and 3.243 GHz for band 0 at vlo with fast devices hot, so the 3 to 5 GHz cover breaks at both
+crossings, because the ring's reference current follows temperature and the resistors. The bias
+misses its reference check at all four (-2.89 to +6.56 %), the detector its ratio and saturation
+with fast devices hot or fast passives at ss, and the filter its transfer settling or hold at three
+crossings, as at the ss and ff corners. None of these is mended yet; they are listed in
+`signoff/pending`.
 
 ## Commands
 

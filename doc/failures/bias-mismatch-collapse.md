@@ -5,3 +5,15 @@ With the parked reservoir clamp, the model bench's mismatch step in the CI run o
 Cause, as far as it is known: the step replaces Csc by its mean resistor and takes the bias from an operating point with en high, so the start-up circuit never runs. On some draws the operating point lands in a low-current state of the beta multiplier and the amplifier loop around x. It is not known yet whether the cell reaches that state from enable, since the start-up transient with mismatch (`benches/ipd_mismatch.py`) stopped on a time step too small at seed 2.
 
 This failure is open. The step needs either a start-up transient for each seed (about 5 minutes a seed at tt) or a bias whose only operating point with en high is the wanted one. Until then the bandwidth row's worst seed and the Ipd mismatch are listed.
+
+## The step from the bias run's nodes
+
+The mismatch step now starts each seed from an operating point held at the nodes where the bias run ended, lets them go and runs 2 us (see the note on the mismatch step at ff), instead of taking the free operating point with en high. Hand runs of the bias run and the step on this version's cells (`build/coord/mm-tt`, `mm-ss` and `mm-ff` in a worktree) gave:
+
+| Corner | Ipd/nominal, seeds 1 to 10 | sigma(Ipd)/Ipd | Ratio sigma |
+|---|---|---|---|
+| tt | 0.9849, 1.0394, 1.0325, 1.0313, 1.0013, 1.0320, 1.0140, 0.9903, 1.0133, 1.0340 | 1.96 % | 1.26 % |
+| ss | 0.9873, 1.0365, 1.0263, 1.0362, 1.0034, 1.0496, 1.0120, 0.9882, 1.0109, 1.0496 | 2.32 % | 1.00 % |
+| ff | 0.9819, 1.0463, 1.0411, 1.0298, 0.9983, 1.0279, 1.0174, 0.9949, 1.0177, 1.0298 | 2.09 % | 1.63 % |
+
+No seed collapses from that start, and seed 3 sits at +3.3 % at tt. So the low-current state of seed 3 (and the -17 % of seed 9) came from the free operating point, which on those draws lands away from the state that the bias holds once running. Whether the cell can fall into the low state from enable is still not known: a start-up transient with mismatch for each seed is not run (about 5 minutes a seed at tt). The spread itself is over the 2 % aimed at by the review at ss and ff (listed as `ipd_mismatch`).

@@ -1,0 +1,22 @@
+# Ring range at the crossings
+
+At ss-cold (ss devices, 0.665 V, -40 C, slow passives) the ring deck's band 8 at vpivot and gain 8 runs at 2.358 GHz, below the 3 to 6 GHz that the band search's first step needs (`build/crossings-br/ring-ss-cold`). The deck passes at the other three crossings, with 5.627 GHz at ff-low-hot, 4.470 GHz at ss-fast-rc and 3.243 GHz at ff-slow-rc.
+
+Side runs of the same deck with other codes and vc (`build/crossings-br/side/r*`) show that the range row is missed at both ends of the crossings, not only the search's first step. Gain 15 reaches further than any code the trim chooses, so the trim's codes do worse. The side runs agree with the ring bench at the corners (band 8 at vpivot 5.032 GHz at ff against its 5.0337 GHz, band 15 at vhi 5.115 GHz at ss against 5.1192 GHz).
+
+| Point | Corner | Crossing | Needed |
+|---|---|---|---|
+| Band 8 at vpivot, gain 8 | 3.086 GHz at ss, 3.787 GHz at tt, 5.032 GHz at ff | 2.358 GHz at ss-cold | 3 to 6 GHz |
+| Band 15 at vhi, gain 8 | 5.115 GHz at ss | 4.129 GHz at ss-cold | 5.0 GHz or more |
+| Band 15 at vhi, gain 15 | | 4.258 GHz at ss-cold, 5.741 GHz at ff-slow-rc | 5.0 GHz or more |
+| Band 0 at vlo, gain 15 | 2.811 GHz at ff | 3.243 GHz at ff-low-hot | 3.0 GHz or less |
+
+## Cause
+
+The ring's reference branch is a copy of the bias's ivco (about a sixth) and a current through Rfeed from vdd into the Ndn diode (the rest). The ivco copy follows temperature over resistance, and the current through Rfeed falls when cold because Ndn's gate voltage rises. Both fall with slow resistors, while the load capacitors grow with cscale. At band 8 and vpivot the ivco copy falls from 31.8 uA at ss to 17.7 uA at ss-cold, the current through Rfeed from 114.0 to 103.1 uA (dn from 0.255 to 0.294 V), and the ring's sink from 1777 to 1320 uA. At band 0 and vlo the sink rises from 2236 uA at ff to 2537 uA at ff-low-hot, with the ivco copy at 49.1 uA against 29.2 uA.
+
+At the corners the temperature moves against the devices, since ss is hot and ff is cold, and the bands were set there with about 2 % of margin at each end (see the note on adjacent-band overlap at ss). At ss-cold and ff-low-hot the temperature moves with the devices. Band 8 at vpivot then spans 2.358 to 5.627 GHz, a ratio of 2.39 against 1.63 at the corners. Covering 3 to 5 GHz at both ends would need a range of about 4 to 1 from band 0 at vlo to band 15 at vhi, against about 2.9 to 1 now, so re-spacing the bands cannot mend it alone.
+
+## Proposed fix
+
+Not applied, so the miss stands. Make the ring's reference current follow neither temperature nor rscale, for instance a switched-capacitor current like the detector's, which follows cscale and vdd as the ring's load and swing do. Then set the fixed load and the band segments again, and run the ring bench at the crossings as well as at the corners.
