@@ -4,7 +4,7 @@ N ?= 16
 PYTHON ?= python3
 RUN = build/run
 
-.PHONY: all test loop ratios ratio-12 ratio-20 model ring dcc logic tuning bench signoff clean
+.PHONY: all test loop ratios ratio-12 ratio-20 model ring dcc logic tuning wires wires-table bench signoff clean
 
 all: test
 
@@ -43,6 +43,17 @@ logic:
 tuning:
 	for corner in tt ss ff; do $(PYTHON) benches/ring.py --corner $$corner || exit 1; done
 	$(PYTHON) tools/plot_tuning.py
+
+# Every transistor bench at tt, ss and ff with the stated and with doubled wire loads, each sim
+# in its own clone of the commit, then the margin table in doc/wires.md (hours: the loop runs too)
+JOBS ?= 3
+WIRES_BENCHES ?= ring,dcc,model,loop
+wires:
+	$(PYTHON) tools/wires.py run --jobs $(JOBS) --benches $(WIRES_BENCHES)
+
+# The margin table again from the runs already in build/wires
+wires-table:
+	$(PYTHON) tools/wires.py table
 
 # One block deck at one corner, e.g. make bench BENCH=divider
 bench:
