@@ -123,6 +123,18 @@ def test_search_refuses_bad_view(pivot):
 
 # Edge timing
 
+def test_schedule_window_holds_two_cycles_down_to_three_quarters_of_the_guess():
+    f_guess = 4.8688e9
+    plan, stop = ring.schedule([(8, 0.42), (15, 0.16)], f_guess)
+    for frequency in (0.75 * f_guess, 0.88 * f_guess, f_guess):
+        period = 1 / frequency
+        for (_, _, begin, end) in plan:
+            for phase in np.linspace(0.0, period, 7, endpoint=False):
+                edges = begin + phase + period * np.arange(-2, 40)
+                assert ring.window_frequency(edges, begin, end) == pytest.approx(frequency, rel=1e-9)
+    assert stop == pytest.approx(plan[-1][3])
+
+
 def test_window_frequency_even_cycles():
     # Alternate 240 and 260 ps periods, as the divider load makes them: 4 GHz over pairs
     periods = np.tile([240e-12, 260e-12], 10)

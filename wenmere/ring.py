@@ -23,7 +23,9 @@ TRIM_SPREAD = 0.02
 # Run plan, in seconds and cycles
 START_S = 3e-9
 SETTLE_S = 2e-9
-WINDOW_CYCLES = 2.5
+# A window of 3.5 cycles at 0.75 of the guess holds three rising edges, so two cycles, in any phase;
+# 2.5 held only two edges in some phases once a point ran 12 % below the guess
+WINDOW_CYCLES = 3.5
 STEPS_PER_CYCLE = 40
 MAX_STEP_S = 4.5e-12
 STEP_RETRIES = 2
