@@ -1,0 +1,330 @@
+# wenmere-clock datasheet
+
+wenmere-clock is the sampling clock of a time-interleaved SAR converter on the ASAP7 predictive
+FinFET PDK. You feed it a 250 MHz reference and it gives you 3.0, 4.0 or 5.0 GHz on a
+complementary output pair, with a duty-cycle corrector that holds the output near 50 % whatever
+the ring's own duty. The loop is Type-I. A dynamic phase detector discharges the master capacitor
+C1 of a master-slave sampling filter for the time between the divider edge and the reference edge,
+and once a reference period C1 shares its charge with the slave capacitor C2, which holds the
+ring's control voltage vc. The filter pole is set by the ratio C2/(C1+C2) and the reference rate,
+and the detector current comes from a switched capacitor clocked by the reference, so the loop gain
+depends only on the ring's tuning gain. The control logic trims that gain once at start-up by
+counting the divider at two preset control voltages, which aims the bandwidth at 10 MHz, a
+twenty-fifth of the reference, at every corner.
+
+This is a pre-layout design. Every analog figure below comes from hand-written transistor netlists
+simulated in ngspice with estimated wire loads (schematic), or from the edge-by-edge model of the
+loop fed by block runs of those netlists at the same corner (model). The logic's figures come from
+the RTL under Icarus. Nothing is drawn, so no figure comes from an extracted layout.
+
+## Block diagram
+
+```
+ref ──┬──────────────▶ pd ──vs──▶ mssf (C1 │ C2) ──vc──▶ ring ──┬──▶ outbuf + DCC ──▶ clk_out, clk_outb
+      │                ▲ ▲  │hit      ▲                 ▲       │
+      │         phases │ │ipd│        │ vlo/vpivot/vhi  │ band, │
+      │                │ │   │        │                 │ gain  └──▶ divider ÷12/16/20 ──┬─ div
+      │            nocgen ◀──┼────────┼──────── st0..st2 ◀┼────────────────────────────────┤
+      │                   bias (beta multiplier, switched-capacitor Ipd, ladder)        ├─ div4
+      └──▶ wenmere_ctrl (start-up, band search, gain trim, lock, registers) ◀──────────────┘
+```
+
+The analog top level is the subcircuit `pll` in `analog/pll.sp`. It places seven blocks and the
+long-net wire loads, and you include it from your own deck. The logic's top is the module
+`wenmere_ctrl` in `rtl/wenmere_ctrl.sv`, clocked by the reference.
+
+| Block | Subcircuit | What it does |
+|---|---|---|
+| Phase detector | `pd` | Precharges vs to vdd, then sinks Ipd from vs from the divider edge until the latched reference edge, and reports in `hit` whether the reference edge fell inside the evaluate window |
+| Sampling filter | `mssf` | C1 on vs, C2 on vc and the transfer gate between them, with switches that hold vc at vlo, vpivot or vhi during calibration |
+| Phase generator | `nocgen` | Evaluate, transfer and precharge phases decoded from the divider's states at ring-cycle resolution |
+| Ring | `ring` | Three pseudo-differential starved stages, a 4-bit band bank of 15 thermometer capacitor segments and a 4-bit tuning-gain bank that is linear about vpivot |
+| Divider | `divider` | Two TSPC divide-by-2 stages (`div4`), then a static divide-by-3, 4 or 5 (`div`) |
+| Bias | `bias` | Beta multiplier with start-up, the switched-capacitor detector current, the ring's reference current and the preset ladder vlo, vpivot and vhi (0.3, 0.6 and 0.9 of vdd) |
+| Output buffer | `outbuf` | Edge-trim stage and driver, with a duty-cycle integrator that senses both outputs |
+
+## Pins
+
+### Analog top level `pll`
+
+Every local net carries 0.15 fF of wire, and the long nets carry the stated loads below. All
+wire loads scale with the corner's `cscale` and `wscale`. The logic-level inputs are static
+during lock and are driven by the flops of `wenmere_ctrl`.
+
+| Pin | Direction | Domain | Load and what you must respect |
+|---|---|---|---|
+| `vdd`, `vss` | supply | | 0.7 V ±5 % |
+| `ref` | in | reference, 250 MHz | Drives the detector's reference latch and the bias's switched capacitor. The loop bench drives it from a 6-fin inverter (after a 2-fin one) through 1 fF of wire with 20 ps source edges, so drive it at least as hard. Its duty cycle does not enter the detector gain. |
+| `en` | in | static, from `en` | Enables the bias and the ring. |
+| `nsel1`, `nsel0` | in | static, from `nsel` | Divide ratio: 00 for 12, 01 for 16, 10 for 20. Code 11 is not used and the logic refuses it. |
+| `band3` to `band0` | in | static, from `band` | Band code of the ring. |
+| `gain3` to `gain0` | in | static, from `gain` | Tuning-gain code of the ring. |
+| `cal`, `calsel1`, `calsel0` | in | from `cal`, `calsel` | High `cal` holds vc at vlo (00), vpivot (01) or vhi (10). Low `cal` closes the loop. |
+| `dccen` | in | static, from `dccen` | Enables the duty-cycle corrector. |
+| `clk_out`, `clk_outb` | out | ring, N × 250 MHz | The sampling clock pair. Each carries 10 fF of wire inside `pll`, and the loop and dcc benches add 20 fF of sampling switches to each. Your switches must not load either output with more than 20 fF, and the two outputs must be loaded alike, because the corrector senses both. |
+| `div` | out | reference rate | Divider output to the phase generator and to the logic's `div`, with 2 fF of wire. The benches load it with that wire alone, so place the logic's input close to the divider. |
+| `div4` | out | ring ÷ 4, up to the band search's fastest rate | Divide-by-4 output to the logic's counter, with 2 fF of wire and no other bench load. Place the logic's input close to the divider. |
+| `vc` | out | analog | Control voltage on C2, with 1 fF of wire. It is brought out for observation only. Any load you add adds to C2 and to its droop, so leave it unconnected in the product. |
+| `hit` | out | reference rate, asynchronous to `ref_clk` | Set once a reference period when the reference edge fell inside the evaluate window. It is driven by a 2-fin inverter and carries 0.15 fF of local wire, and the logic takes it through a two-flop synchroniser. |
+
+The internal long nets carry these stated loads: the ring phases p1 to p3 and n1 to n3 to the
+divider and the buffer 1 fF each, and vc, vs, ipd and ivco 1 fF each.
+
+### Logic top level `wenmere_ctrl`
+
+Every output is a flop on `ref_clk`. The divider's outputs are counted in their own clock domains,
+and each domain has an asynchronous reset that is released synchronously to its own clock.
+
+| Port | Direction | Width | Domain | Meaning |
+|---|---|---|---|---|
+| `ref_clk` | in | 1 | | 250 MHz reference, the logic's clock, the same signal as `ref` |
+| `rst_n` | in | 1 | asynchronous | Reset, active low, released synchronously in each domain |
+| `div4` | in | 1 | own clock | Counted on both edges during the band search and the gain trim |
+| `div` | in | 1 | own clock | Counted in Gray code for the lock detector |
+| `hit` | in | 1 | asynchronous | Two-flop synchroniser on `ref_clk` |
+| `reg_write` | in | 1 | `ref_clk` | Write strobe, one cycle a write |
+| `reg_addr` | in | 5 | `ref_clk` | Register address for both write and read |
+| `reg_wdata` | in | 16 | `ref_clk` | Write data |
+| `reg_rdata` | out | 16 | `ref_clk` | Read data of `reg_addr`, one cycle late |
+| `en` | out | 1 | `ref_clk` | To `pll` pin `en` |
+| `nsel` | out | 2 | `ref_clk` | To `nsel1`, `nsel0`, latched when calibration starts |
+| `band` | out | 4 | `ref_clk` | To `band3` to `band0` |
+| `gain` | out | 4 | `ref_clk` | To `gain3` to `gain0` |
+| `cal` | out | 1 | `ref_clk` | To `cal` |
+| `calsel` | out | 2 | `ref_clk` | To `calsel1`, `calsel0` |
+| `dccen` | out | 1 | `ref_clk` | To `dccen` |
+| `lock` | out | 1 | `ref_clk` | Lock indicator |
+
+## Registers
+
+The register port is synchronous to `ref_clk`. A write to a read-only or unmapped address, or a
+value out of range, changes nothing and sets the write-error bit. A valid write to NSEL or to a
+target during calibration restarts the calibration.
+
+| Address | Name | Access | Reset | Meaning |
+|---|---|---|---|---|
+| 0x00 | CONTROL | rw | 0x0000 | bit 0 enable, bit 1 relock enable, bit 2 DCC enable |
+| 0x01 | COMMAND | wo, reads 0 | | bit 0 start calibration (while enabled), bit 1 clear the sticky loss-of-lock and error bits |
+| 0x02 | NSEL | rw | 0x0001 | bits 1:0, 00 N = 12, 01 N = 16, 10 N = 20; 11 is refused |
+| 0x03 | OVERRIDE | rw | 0x0088 | bits 3:0 band, 7:4 gain, bit 8 band override, bit 9 gain override, taken at the next calibration |
+| 0x04, 0x05 | TARGET12_BELOW, TARGET12_ABOVE | rw | 74, 74 | count targets at N = 12 for lock points below and above vpivot (both edges of div4, 128 cycles), 32 to 511 |
+| 0x06, 0x07 | TARGET16_BELOW, TARGET16_ABOVE | rw | 99, 99 | the same at N = 16 |
+| 0x08, 0x09 | TARGET20_BELOW, TARGET20_ABOVE | rw | 124, 124 | the same at N = 20 |
+| 0x0A | STATUS | ro | 0 | bit 0 lock, 1 sticky loss of lock, 2 calibration done, 3 calibration failed, 6:4 reason (1 too fast at vlo, 2 too slow at vhi, 3 gain saturated, 4 no div4 clock), 7 busy, 8 write error, 9 lock side above vpivot |
+| 0x0B | CODES | ro | | bits 3:0 band, 7:4 gain, 9:8 nsel in use |
+| 0x0C, 0x0D, 0x0E | SEARCH_COUNT, LOW_COUNT, HIGH_COUNT | ro | 0 | last counts |
+| 0x0F | WINDOW_ERROR | ro | 0 | last lock-window count error, signed |
+| 0x10 to 0x1F | | unmapped | | |
+
+The reset targets are the first cut, equal on both sides of vpivot. The model bench sets the
+targets of each ratio from the corner's tuning curve and the design's detector gain, and its lock
+points were found with them. They are listed under "Model lock points", and you write them before
+you start a calibration.
+
+## Start-up and calibration
+
+After reset, bring the IP up as follows:
+
+1. Release `rst_n`. The registers take their reset values, so N = 16 is selected and vc is held at vpivot.
+2. If you need another ratio or other targets, write NSEL and the two targets of that ratio.
+3. Write CONTROL with the enable bit set, and with relock and DCC enable as you need them (0x0007 sets all three).
+4. In a later cycle, write COMMAND with bit 0 set. A start written while the enable bit is clear is ignored.
+5. Poll STATUS. Busy stays set through the steps below, then calibration done and, a little later, lock are set.
+
+The sequencer takes these steps, counted in reference cycles of 4 ns.
+
+| Step | What it does | Reference cycles |
+|---|---|---|
+| Start | Waits for the bias and the ring with vc at vpivot | 64 |
+| Band search | Four binary steps from band 8, each 8 cycles to settle and a 32-cycle count of both edges of `div4` against 16·N, then the nearer of the last two bands. A fifth step probes band 0 when the search reaches band 1 without having met a slow band. | 4 or 5 steps of 40 and the count's handshake |
+| Gain trim | Counts 128 cycles at vlo and at vhi at gain code 8, computes the code from the bank's linear law and the target for the lock's side of vpivot, counts at vlo and vhi once more at that code and steps it by one if it is more than half a step off | 4 counts of 136 and their handshakes, and up to 16 to compute |
+| Close | Releases vc and lets the loop settle before the lock detector starts | 75 |
+| Lock | `hit` on every cycle and a count error of at most one for four successive 32-cycle windows | at least 128 |
+
+Each count ends with a handshake back from the `div4` domain of a few cycles. A count that gets
+no answer within 16 cycles fails the calibration with reason 4, so a stopped ring is reported
+rather than waited for. The model's lock time from cold start, with this sequence closed around
+the RTL at each corner's block parameters, is in the results, and the lock time at each ratio is
+in the table under "Model lock points".
+
+Calibration fails only when the target is out of reach after the trim: the target count lies
+outside the counts at vlo and vhi less a margin (reasons 1 and 2), or the gain code saturates
+(reason 3). A search that ends at band 0 or 15 is not by itself a failure, because a trimmed band
+reaches about ±5 % about its pivot. After a failure the sequencer holds vc at vpivot until the
+next start, and you can set the band or the gain by OVERRIDE and start again.
+
+In lock, four successive reference cycles without `hit`, or a count error beyond one in two
+successive windows, is a loss of lock. It sets the sticky bit, which COMMAND bit 1 clears, and
+starts a new calibration when relock is enabled. Temperature drift after the trim is not
+compensated, so if the die temperature moves a long way after lock, start a new calibration.
+
+## Operating conditions
+
+The IP runs from a 250 MHz reference at N = 12, 16 or 20, from a supply of 0.7 V ±5 % and from
+-40 to 125 °C. The PDK has no resistors or capacitors, so they are ideal elements whose spread is
+carried by the corners' `rscale` and `cscale`, and `wscale` scales every wire load. Mismatch is a
+threshold offset with a sigma of 30 mV divided by the square root of the fin count. The three
+sign-off corners are these.
+
+<!-- generated: corners -->
+Made by `tools/datasheet.py` from the specification's limits file.
+
+| Corner | Devices | vdd | Temperature | rscale | cscale | wscale |
+|---|---|---|---|---|---|---|
+| tt | tt | 0.7 V | 25 °C | 1.0 | 1.0 | 1.0 |
+| ss | ss | 0.665 V | 125 °C | 1.2 | 1.1 | 1.0 |
+| ff | ff | 0.735 V | -40 °C | 0.8 | 0.9 | 1.0 |
+<!-- end generated -->
+
+The corners pair slow devices with the low supply, hot and slow passives, and fast devices with
+the high supply, cold and fast passives. Each block's shortest deck was also run at the four
+crossings that the ranges allow (slow devices cold, fast devices hot at the low supply, and each
+with its passives moved against its devices), as the table "Block decks at the crossings" records.
+The phase generator, the divider and the buffer meet every check there. The ring's 3 to 5 GHz
+cover breaks with slow devices cold and with fast devices hot, because the ring's reference
+current follows temperature and the resistors. The bias misses its reference check at all four
+crossings. The detector misses its ratio and saturation checks with fast devices hot and with
+fast passives at ss, and its flatness with slow passives at ff. The filter misses its transfer
+settling or hold at three crossings. None
+of these is mended yet, so you should treat the IP as specified at the three corners alone.
+
+## Results
+
+The table gives every row of the specification at every corner where it applies. Sign-off holds
+each figure to its limit in the run that the table names.
+
+<!-- generated: results -->
+Made by `tools/datasheet.py` from the CI run of commit 4b3d509 on a clean clone. The sign-off verdict of that run is FAIL.
+
+| Row | Limit | tt | ss | ff | Source | Run |
+|---|---|---|---|---|---|---|
+| Lowest frequency of the slowest band (`range_low`) | at most 3 GHz | 2.1745 | 1.7445 | 2.9385 | schematic | ring bench, `spec/ring/tt`, `spec/ring/ss`, `spec/ring/ff` |
+| Highest frequency of the fastest band (`range_high`) | at least 5 GHz | 6.2935 | 5.1192 | 8.2887 | schematic | ring bench, `spec/ring/tt`, `spec/ring/ss`, `spec/ring/ff` |
+| Least overlap of adjacent bands, as a share of a band's span (`band_overlap`) | at least 15 % | 23.2179 | 18.7443 | 26.1327 | schematic | ring bench, `spec/ring/tt`, `spec/ring/ss`, `spec/ring/ff` |
+| Closed-loop bandwidth at 4 GHz after trim (model) (`bandwidth`) | 8 to 12 MHz | **no figure** (the bench printed 1.807, which sign-off did not take) | **no figure** (the bench printed 1.401, which sign-off did not take) | **no figure** | model, fed by schematic block runs | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff` |
+| Closed-loop bandwidth within 10% (model, stretch) (`bandwidth_stretch`, stretch) | 9 to 11 MHz | **no figure** (the bench printed 1.807, which sign-off did not take) | **no figure** (the bench printed 1.401, which sign-off did not take) | **no figure** | model, fed by schematic block runs | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff` |
+| Phase margin at 4 GHz after trim (model) (`phase_margin`) | at least 50 deg | **no figure** (the bench printed 70, which sign-off did not take) | **no figure** (the bench printed 70.19, which sign-off did not take) | **no figure** | model, fed by schematic block runs | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff` |
+| Integrated jitter, 10 kHz to 125 MHz, estimated from ISF and device noise (model) (`jitter`) | at most 4 ps | n/a | **6.584** | n/a | model, fed by schematic block runs | model bench, `spec/model/ss` |
+| Integrated jitter (model, stretch) (`jitter_stretch`, stretch) | at most 3 ps | n/a | **6.584** | n/a | model, fed by schematic block runs | model bench, `spec/model/ss` |
+| Lock from cold start with band search and gain trim (model and logic) (`lock_time`) | at most 5 us | 4.056 | 4.068 | 4.048 | model with the RTL under cocotb, fed by schematic block runs | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff` |
+| Closed loop on transistors reaches and holds lock (typical corner) (`lock_typical`) | at least 1 | 1 | n/a | n/a | schematic | loop bench, `spec/loop/tt` |
+| Closed loop on transistors reaches and holds lock (every corner) (`lock_corners`) | at least 1 | 1 | 1 | 1 | schematic | loop bench, `spec/loop/tt`, `spec/loop/ss`, `spec/loop/ff` |
+| Reference spur in the locked loop run (transistors) (`ref_spur`) | at most -35 dBc | -83.56 | -71.91 | -86.52 | schematic | loop bench, `spec/loop/tt`, `spec/loop/ss`, `spec/loop/ff` |
+| Power of the analog blocks, divider and buffer (transistors) (`power`) | at most 20 mW | 1.919 | n/a | n/a | schematic | loop bench, `spec/loop/tt` |
+| Model against transistors on the phase-step response (`model_agreement`) | at most 20 % | 1.222 | 1.929 | 0.5416 | schematic against the model | loop bench, `spec/loop/tt`, `spec/loop/ss`, `spec/loop/ff` |
+| Worst output duty error after correction, input duty 40 to 60%, over mismatch seeds (`duty`) | at most 1.5 % | 0.4492 | 0.7054 | 0.4917 | schematic | dcc bench, `spec/dcc/tt`, `spec/dcc/ss`, `spec/dcc/ff` |
+| Failed checks of the self-checking logic bench around the model (`logic_bench`) | at most 0 | 0 | n/a | n/a | RTL under Icarus | logic bench, `spec/logic/tt` |
+| Outputs unknown after reset in Icarus (`reset_unknowns`) | at most 0 | 0 | n/a | n/a | RTL under Icarus | logic bench, `spec/logic/tt` |
+| Violations left by the routed logic (`route_violations`) | at most 0 | **not run** (pending `pll:spec:route_violations`) | n/a | n/a | routed logic | flow bench, `spec/flow/tt` |
+| Worst setup slack of the logic at slow and fast corners, 5% derate (`setup_slack`) | at least 0 ns | **not run** (pending `pll:spec:setup_slack`) | n/a | n/a | routed logic | flow bench, `spec/flow/tt` |
+| Worst hold slack of the logic at slow and fast corners, 5% derate (`hold_slack`) | at least 0 ns | **not run** (pending `pll:spec:hold_slack`) | n/a | n/a | routed logic | flow bench, `spec/flow/tt` |
+
+Bold marks a figure that misses its limit, or a row with no figure where it applies. n/a marks a corner at which the row sets no limit. A stretch row gates nothing. Each run folder is inside the sign-off run named above, and its `command.log` holds the bench's output.
+
+- `bandwidth` has no figure at tt, ss, ff. Sign-off says: 1 of 3 runs gave no value: at ff, no line 'bw_mhz = number' was printed (only: target_below, target_above, lock_us, bw_nominal_mhz, pm_nominal_deg, band, gain, vc_lock_v and 13 more); see build/signoff/pll/spec/model/ff/command.log
+- `phase_margin` has no figure at tt, ss, ff. Sign-off says: 1 of 3 runs gave no value: at ff, no line 'pm_deg = number' was printed (only: target_below, target_above, lock_us, bw_nominal_mhz, pm_nominal_deg, band, gain, vc_lock_v and 13 more); see build/signoff/pll/spec/model/ff/command.log
+<!-- end generated -->
+
+### Model lock points
+
+<!-- generated: model -->
+Made by `tools/datasheet.py` from the model bench's logs (`spec/model/CORNER/command.log`) in the run named in the results. These are model figures at each corner's block parameters: the lock times and lock points from the RTL closed around the model under cocotb, bandwidth and phase margin from the sampled loop at that lock point without mismatch, and the count targets that the model set.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Lock at N = 12 (us) | 4.056 | 4.08 | 4.228 |
+| Lock at N = 16 (us) | 4.056 | 4.068 | 4.048 |
+| Lock at N = 20 (us) | 4.056 | 4.072 | 4.052 |
+| Band at N = 16 | 9 | 12 | 4 |
+| Gain code at N = 16 | 5 | 8 | 3 |
+| vc at lock, N = 16 (V) | 0.3808 | 0.3867 | 0.5034 |
+| Bandwidth without mismatch, N = 16 (MHz) | 10.18 | 9.909 | 9.504 |
+| Phase margin without mismatch, N = 16 (deg) | 71.18 | 71.5 | 71.94 |
+| Target below vpivot, N = 12 | 76 | 74 | 77 |
+| Target above vpivot, N = 12 | 73 | 74 | 71 |
+| Target below vpivot, N = 16 | 101 | 99 | 103 |
+| Target above vpivot, N = 16 | 97 | 98 | 95 |
+| Target below vpivot, N = 20 | 126 | 123 | 128 |
+| Target above vpivot, N = 20 | 121 | 124 | 119 |
+<!-- end generated -->
+
+### Tuning curves
+
+![Tuning curves at tt, ss and ff](plots/tuning_curves.png)
+
+Frequency against vc for every band at each corner, at the lowest gain code the trim can choose
+there, drawn by `tools/plot_tuning.py` from the ring bench's runs. The grey band is the 3 to 5 GHz
+range that must be covered.
+
+### Lock transient
+
+![Lock transient at tt](plots/lock_transient_tt.png)
+
+The closed loop on transistors at tt and N = 16, drawn by `tools/plot_lock.py` from a run of the
+loop bench: vc, the reference delay after the divider edge, and the normalised responses of
+the transistors and of the model to a 100 ps reference step.
+
+### Phase noise at ss
+
+![Phase noise by source at ss](plots/phase_noise_ss.png)
+
+Output phase noise by source after the loop's shaping at ss, with each source's integrated jitter
+from 10 kHz to 125 MHz, drawn by `tools/plot_noise.py` from a hand run of the noise measurement at
+the ss lock point. ngspice's devices are silent in transient, so the jitter is an estimate from
+the ring's impulse sensitivity and the `.noise` sources at the cycle's bias points, never the
+jitter of a noiseless run. The specification's row keeps the correlation between the ring's nodes
+(the dashed ring curve), while the black total takes them as independent.
+
+### Output duty against input duty
+
+![Duty error against input duty](plots/duty_input.png)
+
+The worst output duty error over the mismatch seeds for an input duty of 40, 50 and 60 %, with
+the two ring phases complementary, and for 40 and 60 % with two equal-duty phases half a period
+apart, at each corner. `tools/plot_duty.py` draws it from the dcc bench's logs in the sign-off run
+named in the results, and the dashed line is the specification's limit.
+
+### Doubled wire loads
+
+![Margins with stated and doubled wire loads](plots/wire_margins.png)
+
+Nothing is drawn, so every wire load is an estimate. Each panel gives one row's margin to its
+nearer bound, with the stated loads and with every wire load doubled, at each corner where the row
+applies. A negative margin is a miss. `tools/plot_wires.py` draws it from the runs of `make wires`,
+each bench at each corner and load in its own clone of one commit, which the plot's title names.
+A run that has not finished is marked as not run.
+
+## What is still open
+
+Every figure still unmet, and every part not built yet, stands below. A row that the run named in
+the results missed, but that the pending list does not name, comes first. The jitter estimate at ss
+is above its limit, with the ring the largest source. The routed logic and its slack are not
+built. The detector current's matching is at the edge of its aim, and the bias has no free
+operating point at the fast corner. The crossings show the misses described under "Operating
+conditions".
+
+<!-- generated: pending -->
+Made by `tools/datasheet.py` from the pending list of this tree (`signoff/pending`) and the misses of the run named in the results. No release is cut while any of these stands.
+
+| Open item | What stands |
+|---|---|
+| Closed-loop bandwidth at 4 GHz after trim (model) (`bandwidth`) | Missed at tt, ss, ff in the run named in the results, and not on the pending list. |
+| Closed-loop bandwidth within 10% (model, stretch) (`bandwidth_stretch`) | A stretch row, which gates nothing. Missed at tt, ss, ff in the run named in the results, and not on the pending list. |
+| Phase margin at 4 GHz after trim (model) (`phase_margin`) | Missed at tt, ss, ff in the run named in the results, and not on the pending list. |
+| Integrated jitter (model, stretch) (`jitter_stretch`) | A stretch row, which gates nothing. Missed at ss in the run named in the results, and not on the pending list. |
+| Integrated jitter, 10 kHz to 125 MHz, estimated from ISF and device noise (model) (`jitter`) | Estimate at ss of 6.584 ps against 4 ps (model bench), 6.143 ps of it from the ring with its nodes' correlation kept and 2.137 ps from the bias; the ring's reference branch scaled by 8 with 600 fF on dn took the ring's share from 7.50 to 5.08 ps on the same loop parameters (doc/failures ring-noise-1 and ring-noise-2); the rest comes from the bias's beta multiplier through ivco, and filtering the ivco mirror gate (not built) bounds the ring near 2.4 ps. |
+| Violations left by the routed logic (`route_violations`) | The flow script of the logic is not built yet. |
+| Worst setup slack of the logic at slow and fast corners, 5% derate (`setup_slack`) | The flow script of the logic is not built yet. |
+| Worst hold slack of the logic at slow and fast corners, 5% derate (`hold_slack`) | The flow script of the logic is not built yet. |
+| Flow bench | OpenROAD flow script of the logic not built yet. |
+| Ipd mismatch | Sigma(Ipd)/Ipd over 10 seeds is 1.96 % at tt, 2.32 % at ss and 2.09 % at ff against the 2 % aimed at (hand runs of the model bench's mismatch step from the bias run's nodes); three amplifier reworks reached 1.06 to 1.71 % but missed the bias deck's ratio, settling or drift (doc/failures bias-match-1, -2 and -3); a start-up from enable with mismatch is not run, so whether the low-current state that the free operating point gave on seed 3 is reachable is not known (doc/failures bias-mismatch-collapse). |
+| Bias ff start | The bias has no free operating point with en high at ff (-40 C) that ngspice can find; the model bench's mismatch step now starts from held nodes and does not need it (doc/failures model-mismatch-ff-op), and the bias run itself runs with gear integration at 10 ps steps. |
+| Bias ss ff | The detector's ratio is 1.5 % low and its current 8.4 % low at vs = 0.14 V at ss, and 5.9 % off at vhi at ff (pd deck, not rerun on the parked-clamp bias); the bias deck's reference and drift checks now pass at every corner. |
+| Loop operating point | The whole top level has no operating point at any corner (benches/blocks/pll_op.sp): the TSPC divider's dynamic nodes have no DC path at static clock levels and the buffer alone fails at tt, so the loop bench starts with uic from a settled bias, holding its quiet nodes for 8 ns. |
+| Mssf ss hold | At ss the transfer gate leaves 21 mV of the acquisition step and the hold droop is 0.60 to 0.85 mV a cycle against the 0.3 mV spur budget (pd_mssf deck, model bench); the PMOS dummy needs a new trim at ff (0.39 mV step at 0.91 vdd). |
+| Divider dynamic latches | The divide-by-3/4/5 input latches hold on charge for half an st1 period (at most 1 ns in the band); a fully static stage needs 76 devices. |
+| Divider nsel11 ff | The unused ratio code nsel = 11 stops counting at 9.8 GHz at ff in the divider deck (the three codes in use count there; the logic refuses 11). |
+| Bench budgets | The ring bench takes 5 to 16 minutes a corner against its 3-minute budget, the model bench 26 to 39 minutes against 10, and the loop bench about 50 minutes for its loop alone. |
+| Wire loads | The doubled-wire-load runs (make wires) and their margin table are not built yet. |
+| Crossings | The block decks ran at the four crossings (doc/crossings.md, made by tools/crossings.py); the ring misses the specification's range there: at ss-cold band 15 at vhi reaches 4.129 GHz (gain 8) and band 8 at vpivot 2.358 GHz, and at ff-low-hot band 0 at vlo stays at 3.243 GHz, because the ring's reference current follows temperature and rscale (doc/failures ring-crossing-range); the bias misses its reference check at all four (-2.89 to +6.56 %, the amplifier's tail follows the beta multiplier; doc/failures bias-crossing-reference and bias-crossing-fast-passives); pd misses its ratio and saturation checks at ff-low-hot and ss-fast-rc and its flatness at ff-slow-rc, and the filter's deck misses transfer settling or hold at ss-cold, ff-low-hot and ss-fast-rc, as at the ss and ff corners (bias_ss_ff, mssf_ss_hold); none of these is mended yet. |
+<!-- end generated -->
