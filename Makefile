@@ -4,7 +4,7 @@ N ?= 16
 PYTHON ?= python3
 RUN = build/run
 
-.PHONY: all test loop ratios ratio-12 ratio-20 model ring dcc logic tuning wires wires-table bench signoff clean
+.PHONY: all test loop ratios ratio-12 ratio-20 model ring dcc logic tuning wires wires-table flow datasheet bench signoff clean
 
 all: test
 
@@ -54,6 +54,18 @@ wires:
 # The margin table again from the runs already in build/wires
 wires-table:
 	$(PYTHON) tools/wires.py table
+
+# The logic through the stock OpenROAD flow, and its timing at the slow and fast libraries
+flow:
+	bash flow/run.sh
+
+# The datasheet's tables and plots from a sign-off run (RUN is its folder, LABEL names it)
+RUN_FOLDER ?= build/signoff/pll
+LABEL ?= the sign-off run in $(RUN_FOLDER)
+datasheet:
+	$(PYTHON) tools/datasheet.py --run $(RUN_FOLDER) --label "$(LABEL)"
+	$(PYTHON) tools/plot_duty.py --run $(RUN_FOLDER) --label "$(LABEL)"
+	$(PYTHON) tools/plot_wires.py
 
 # One block deck at one corner, e.g. make bench BENCH=divider
 bench:
