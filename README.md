@@ -131,7 +131,9 @@ at tt at N = 12 and 20 side by side. `tools/crossings.py` runs the block decks a
 the corners. `make ring`, `make dcc`,
 `make model` and `make logic` run one sign-off bench by hand, `make tuning` runs the ring bench at
 the three corners and draws the tuning curves, and `make bench BENCH=divider CORNER=ff` runs one
-block deck. `bash .ci/run` is what CI runs: it installs the Python packages and Icarus, runs
+block deck. `make flow` takes the logic through the stock OpenROAD flow, `make wires` runs the
+transistor benches with stated and doubled wire loads, and `make datasheet` writes the datasheet's
+tables and plots from a sign-off run. `bash .ci/run` is what CI runs: it installs the Python packages and Icarus, runs
 `make test`, runs `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
 
 | Block deck | What it prints and checks | Run time at tt |
@@ -151,7 +153,7 @@ stops the script before it writes anything.
 
 ## Installing
 
-The project needs four tools besides Python. On the machine it was built on they come as follows,
+The project needs five tools besides Python. On the machine it was built on they come as follows,
 and a fresh machine needs the same.
 
 | Tool | Where it comes from | What the project uses |
@@ -159,9 +161,10 @@ and a fresh machine needs the same.
 | ngspice 45 with OSDI | built from the ngspice 45 source release with `--enable-osdi` (KLU is optional) and installed on `PATH` | every deck and command bench |
 | ASAP7 PDK | The OpenROAD Project's asap7 repository, placed as `$PDK_ROOT/asap7`, with its BSIM-CMG model compiled by OpenVAF into `$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi` | `models/ngspice/7nm_{TT,SS,FF}.pm` and the OSDI build |
 | `signoff` | the sign-off command of the project's tool set, installed under `/opt/signoff` and linked on `PATH`; it is not a package of any registry | `signoff run signoff/pll.toml` |
+| OpenROAD-flow-scripts | its repository with OpenROAD and Yosys built, at `$FLOW_HOME` (the build machine has `/opt/orfs/flow`), with the asap7 platform | the flow bench |
 | Icarus Verilog 12 or later | `apt-get install iverilog` (the build machine has Icarus 13 under `/opt/sim`) | the logic bench under cocotb |
 
-Set `PDK_ROOT` (for example `export PDK_ROOT=/opt/pdk`) and install the Python packages with
+Set `PDK_ROOT` (for example `export PDK_ROOT=/opt/pdk`) and `FLOW_HOME` and install the Python packages with
 `pip install -r requirements.txt` (numpy, matplotlib, pytest and cocotb). `bash .ci/run` does the
 Python install and the Icarus install by itself.
 
@@ -180,6 +183,7 @@ built yet.
 | model | `benches/model.py` | tt, ss, ff | bandwidth, phase_margin, jitter (ss), lock_time |
 | loop | `benches/loop.py` | tt, ss, ff | lock_typical, lock_corners, ref_spur, power, model_agreement |
 | logic | `benches/logic.py` | none | logic_bench, reset_unknowns |
+| flow | `flow/run.sh` | none (the kit's slow and fast libraries) | route_violations, setup_slack, hold_slack |
 
 Three planted faults are `[[fault]]` entries of the configuration, each a patch that the sign-off
 applies to a copy of the project:
@@ -189,6 +193,41 @@ applies to a copy of the project:
 | `lock_ignores_hit` | the lock detector ignores `hit` | the logic bench's cases beyond the detector's reach (three failures) |
 | `csc_double` | the bias's switched capacitor drawn at twice its size, which moves the bandwidth | the bias deck at tt, whose reference check fails |
 | `dcc_inputs_swapped` | the duty corrector's integrator takes its two sense inputs swapped | a short dcc run at tt (one seed, one case, 20 offset seeds), whose offset loop rails |
+
+## Logic flow
+
+`bash flow/run.sh` takes the logic through the stock OpenROAD-flow-scripts in `$FLOW_HOME` on the
+asap7 platform, with `flow/config.mk` and `flow/constraint.sdc`, from synthesis at the slow library
+to a routed and filled design. The flow repairs timing at the slow and fast libraries together; the
+script then times the routed design with OpenSTA at each library corner alone, from the flow's
+extracted parasitics and with cell and net delays derated by 5 %, and prints the router's
+violations, the worst setup and hold slack, and the logic's cell count and area. A hand run took
+852 s on 4 threads and gave 0 violations, 0.0492 ns of setup slack (slow) and 0.0298 ns of hold
+slack (fast), with 3407 cells and 435.59 um2 (`bash flow/run.sh --folder build/flow/run4`). The SDC
+clocks the reference at 4000 ps, `div4` at 650 ps (the fastest frequency the band search meets,
+5.5915 GHz at tt in the ring bench of the CI run of commit 4b3d509, divided by 4 and made 10 %
+faster) and `div` at 1950 ps, and names each synchronised crossing. The layout picture comes from
+`tools/layout_png.py` on that run's GDS.
+
+![Routed logic](doc/plots/flow_layout.png)
+
+## Doubled wire loads
+
+`make wires` runs the ring, dcc, model and loop benches at tt, ss and ff, once with the stated wire
+loads and once with every wire load doubled (`signoff sim signoff/pll.toml BENCH --corner C --at
+wscale=2`), each sim in its own clone of the commit, checks that each run's corner header carries
+the wscale it asked for, and `tools/wires.py table` writes the margin table in `doc/wires.md`. The
+logic and flow benches see no wire load of this configuration. So far the ring and dcc benches have
+run this way (see `doc/wires.md` for the commit); the model and loop benches have not, and the
+item is listed in `signoff/pending`.
+
+## Datasheet
+
+`doc/datasheet.md` is the user guide of the IP: pins, registers, start-up, operating conditions,
+results and what is open. Its tables come from `tools/datasheet.py` on a sign-off run, which
+rewrites only its generated blocks, the duty plot from `tools/plot_duty.py` and the wire-margin
+plot from `tools/plot_wires.py` on the runs of `make wires` (`make datasheet` runs all three). Its
+register map is the same as the one below.
 
 ## Control logic
 
