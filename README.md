@@ -218,8 +218,15 @@ loads and once with every wire load doubled (`signoff sim signoff/pll.toml BENCH
 wscale=2`), each sim in its own clone of the commit, checks that each run's corner header carries
 the wscale it asked for, and `tools/wires.py table` writes the margin table in `doc/wires.md`. The
 logic and flow benches see no wire load of this configuration. So far the ring and dcc benches have
-run this way (see `doc/wires.md` for the commit); the model and loop benches have not, and the
-item is listed in `signoff/pending`.
+run this way, on commit 5f5b3a8 (schematic): every row holds with doubled loads. The largest move is
+the duty error at ss, from 0.7054 to 1.138 % against 1.5 %; band 15 at vhi at ss falls from 5.121 to
+5.084 GHz, and a line through the two runs puts the break of the 3 to 5 GHz cover at 4.28 times the
+stated wire loads at ss (30.78 at tt, 60.10 at ff). The ring's range hardly moves because its band
+capacitors, not its wires, load its phases; an extracted ring would add device parasitics that these
+estimates do not hold. The model and loop benches have not run with doubled loads, and the item is
+listed in `signoff/pending`.
+
+![Wire-load margins](doc/plots/wire_margins.png)
 
 ## Datasheet
 
