@@ -61,3 +61,7 @@ The ring bench at ss gave the range and overlap rows within 1 % of the landed ri
 | This bias | 1.7448 | 5.1221 | 18.3614 | 4.8783 | `build/jitter/ring-ss` |
 
 The specification's jitter row is met in this estimate, with 3.795 ps against 4 ps at ss. The ring gives 3.015 ps of it and the Ipd noise of the bias 2.067 ps, so a further gain must come from the ring itself or from the detector's reference current.
+
+## Taken out again
+
+In the clean-clone CI run of commit ca0dd14, which carried this bias, the model bench's bias run at ff stopped on a time step too small in each of its four step limits, the last with gear at 10 ps ("trouble with node ref_mid" at 2.04 ns, just after the detector's precharge edge), so the model and loop benches at ff gave no figure. The bias run of the landed bias passes there with gear at 10 ps. None of the hand runs above ran the model bench's bias run at ff. The change is taken out of the design until that run passes with it, and the jitter row stays open with this attempt's 3.795 ps as its best estimate.
