@@ -35,7 +35,9 @@ RAMP_PERIODS = 24
 SETTLE_LIMIT = 0.85e-6
 PREFIX = 16e-9
 HOLD_RELEASE = 2e-9
-MISMATCH_STOP = 2e-6
+# 4 us: a draw whose bias falls to its low-current state from the held nodes was still moving
+# 0.66 % in 200 ns at 2 us, and 0.06 % in 500 ns at 4 us (ss, seed 3 of the sign-off's draw)
+MISMATCH_STOP = 4e-6
 MISMATCH_WINDOW = 200e-9
 MISMATCH_DRIFT = 0.002
 # Nothing switches in the mismatch runs, and they read a settled current, which gear's damping

@@ -17,3 +17,19 @@ The mismatch step now starts each seed from an operating point held at the nodes
 | ff | 0.9819, 1.0463, 1.0411, 1.0298, 0.9983, 1.0279, 1.0174, 0.9949, 1.0177, 1.0298 | 2.09 % | 1.63 % |
 
 No seed collapses from that start, and seed 3 sits at +3.3 % at tt. So the low-current state of seed 3 (and the -17 % of seed 9) came from the free operating point, which on those draws lands away from the state that the bias holds once running. Whether the cell can fall into the low state from enable is still not known: a start-up transient with mismatch for each seed is not run (about 5 minutes a seed at tt). The spread itself is over the 2 % aimed at by the review at ss and ff (listed as `ipd_mismatch`).
+
+## The collapse is real: seed 3 in the sign-off's draw at ss
+
+In the clean-clone CI run of commit f17c351, the step from held nodes stopped at ss on seed 3: its Ipd moved +0.657 % between the last two 200 ns windows. The sign-off's netlist holds the cells in another order than a hand session's, so its seed 3 is another draw than the hand runs' seed 3 above. The same deck run for 8 us by hand (`build/coord/ss-seed3`) shows where it goes:
+
+| Time after release | Ipd | x | vn | vg | vgate |
+|---|---|---|---|---|---|
+| 0 (held) | | 0.3293 V | 0.2729 V | 0.3811 V | 0.3075 V |
+| 10 ns | 36.00 uA | 0.3298 V | 0.1585 V | 0.5044 V | 0.2589 V |
+| 0.5 us | 7.51 uA | 0.3955 V | 0.1585 V | 0.4897 V | 0.2215 V |
+| 2.9 us | 6.95 uA | 0.5467 V | 0.1585 V | 0.4811 V | 0.2254 V |
+| 7.5 us | 6.98 uA | 0.5877 V | 0.1585 V | | |
+
+Cause: on this draw the beta multiplier leaves the held state within 10 ns and settles at vn = 0.1585 V, a second operating point at a small fraction of its design current, which the start-up circuit does not catch because its sense device, gated by vn, still holds the kick off there. The amplifier's tail, mirrored from vn, then carries too little current to pull vg down, the source stack turns off, vgate falls and x climbs toward vdd on the reference current, and Ipd ends at about 19 % of nominal. The beta multiplier's devices are 5 fins each, so 30 mV/sqrt(nfin) gives 13 mV of threshold spread on each of its mirrors, which in weak inversion moves the branch ratio that sets its operating point by tens of percent.
+
+Fix, not applied: a beta multiplier drawn larger (the third jitter attempt drew it 16 times larger, which cuts this spread by 4, but stopped the model bench's bias run at ff; see the note on ring phase noise with a filtered ring current) and a start-up that senses the branch current rather than vn. The step now runs 4 us, so that a draw which falls settles before its two windows are compared (the same deck at 4 us moved 0.03 % between them), and such a seed gives its figure: the bandwidth row is listed with a worst seed near 2 MHz at ss.
