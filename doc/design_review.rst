@@ -63,7 +63,8 @@ not built yet, the row says so and the part stands in ``signoff/pending``.
      - medium
      - Size the mirror for a sigma of 3 % or less, in saturation down to vs = 0.14 V at ss, with
        its drain capacitance counted in C1. See also case S1.
-     - Model bench bandwidth over 10 mismatch seeds at every corner. Not met (``ipd_mismatch``).
+     - Model bench bandwidth over 10 mismatch seeds at every corner. Not met: one draw at ss falls to a low-current
+       state of the beta multiplier (``bandwidth``, ``ipd_mismatch``).
    * - R7
      - The duty budget gave the sense offset 1.0 % at 4 sigma at 0.7 V, which is 1.05 % at
        0.665 V and breaks the 1.5 % total.
@@ -103,8 +104,9 @@ not built yet, the row says so and the part stands in ``signoff/pending``.
        goes straight into the loop gain, and a bandwidth figure taken without mismatch hides it.
      - high
      - Still open. The bias and detector were rebuilt on 16-high series stacks (case F3), and the
-       bandwidth figure is now the worst over mismatch seeds. The stacks match, but the bias
-       amplifier's tail starves on some seeds, so the spread is still 6.2 %.
+       bandwidth figure is now the worst over mismatch seeds. The stacks match (1.96 to 2.32 % in
+       hand runs of the model bench's step), but on one draw at ss the beta multiplier falls to a
+       second operating point and takes the amplifier's tail with it.
      - Model bench over 10 seeds and ``benches/ipd_mismatch.py``. Listed in ``signoff/pending``
        (``ipd_mismatch``).
    * - S2
@@ -161,7 +163,7 @@ with its result where it was run for this table.
      - high
      - Larger series stacks in the bias and detector; the bandwidth figure is the worst over
        fixed mismatch seeds.
-     - The model bench over seeds and ``benches/ipd_mismatch.py``. Not met. With the parked reservoir clamp the model bench gives sigma(Ipd)/Ipd of 24.05 % at tt and 26.04 % at ss over 10 seeds, because seed 3 lands in a low-current state (CI run of commit 4b3d509); the nine other seeds lie within -17 % and +7 %. Three amplifier reworks reached 1.06 to 1.71 % in side runs but missed the bias deck's other checks. Listed as ``ipd_mismatch``.
+     - The model bench over seeds and ``benches/ipd_mismatch.py``. Not met. The step now starts each seed from the bias run's held nodes (see the failure note on the mismatch step at ff), and hand runs gave sigma(Ipd)/Ipd of 1.96 % at tt, 2.32 % at ss and 2.09 % at ff with no seed falling. In the sign-off's own draw, seed 3 at ss leaves the held state for a second operating point of the beta multiplier and Ipd settles near 19 % of nominal (CI run of commit f17c351 and a hand run of its deck; failure note on the bias's collapse under mismatch). Three amplifier reworks reached 1.06 to 1.71 % in side runs but missed the bias deck's other checks. Listed as ``ipd_mismatch`` and ``bandwidth``.
    * - F4
      - The loop locked at vc = 0.6015 V at tt, 98 mV from vdd, because the bench picked its band
        from 3 ns sweeps.
@@ -238,7 +240,7 @@ Review of the updated plan
      - Count both edges of div4, sigma(Ipd) at 2 % or less, and two count targets for each N,
        for lock points below and above vpivot.
      - Model bench ``bandwidth``, worst over seeds, at every corner; the logic bench's target
-       sweep. Nominal bandwidths are 10.18, 9.909 and 9.504 MHz at tt, ss and ff (CI run of commit 4b3d509), but seed 3 of the mismatch step puts the bias in a low-current state, so the worst seed is 1.807 MHz at tt and 1.401 MHz at ss, and at ff the step finds no operating point (listed under ``bandwidth``, ``ipd_mismatch`` and ``bias_ff_start``).
+       sweep. The mismatch step now runs at every corner, ff included. Its worst seed misses at ss, where one draw of the beta multiplier falls to a low-current state (listed under ``bandwidth`` and ``ipd_mismatch``); see the README's results for the figures of the last CI run.
    * - G5
      - Thermal noise of the bias reached the loop band because the Ipd gate filter acted only
        above 32 MHz.
