@@ -33,3 +33,5 @@ In the clean-clone CI run of commit f17c351, the step from held nodes stopped at
 Cause: on this draw the beta multiplier leaves the held state within 10 ns and settles at vn = 0.1585 V, a second operating point at a small fraction of its design current, which the start-up circuit does not catch because its sense device, gated by vn, still holds the kick off there. The amplifier's tail, mirrored from vn, then carries too little current to pull vg down, the source stack turns off, vgate falls and x climbs toward vdd on the reference current, and Ipd ends at about 19 % of nominal. The beta multiplier's devices are 5 fins each, so 30 mV/sqrt(nfin) gives 13 mV of threshold spread on each of its mirrors, which in weak inversion moves the branch ratio that sets its operating point by tens of percent.
 
 Fix, not applied: a beta multiplier drawn larger (the third jitter attempt drew it 16 times larger, which cuts this spread by 4, but stopped the model bench's bias run at ff; see the note on ring phase noise with a filtered ring current) and a start-up that senses the branch current rather than vn. The step now runs 4 us, so that a draw which falls settles before its two windows are compared (the same deck at 4 us moved 0.03 % between them), and such a seed gives its figure: the bandwidth row is listed with a worst seed near 2 MHz at ss.
+
+The same draw falls at tt as well: seed 3 of the sign-off's draw moved +0.446 % between the windows at 2 us in that CI run, and its deck run for 4 us by hand (`build/coord/tt-seed3`) settles at 8.435 uA against 33.384 uA nominal, 25 % of it, with 0.02 % between the last two windows.
