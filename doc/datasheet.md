@@ -298,10 +298,11 @@ A run that has not finished is marked as not run.
 
 Every figure still unmet, and every part not built yet, stands below. A row that the run named in
 the results missed, but that the pending list does not name, comes first. The jitter estimate at ss
-is above its limit, with the ring the largest source. The routed logic and its slack are not
-built. The detector current's matching is at the edge of its aim, and the bias has no free
-operating point at the fast corner. The crossings show the misses described under "Operating
-conditions".
+is above its limit, with the ring the largest source; a larger, filtered bias that met it in hand
+runs is not in the design, because the model bench's bias run does not converge with it at ff. On
+one mismatch draw at tt and ss the bias's beta multiplier falls to a second operating point, so the
+worst seed's bandwidth is far below its window. The bias has no free operating point at the fast
+corner, and the crossings show the misses described under "Operating conditions".
 
 <!-- generated: pending -->
 Made by `tools/datasheet.py` from the pending list of this tree (`signoff/pending`) and the misses of the run named in the results. No release is cut while any of these stands.
