@@ -34,4 +34,4 @@ Cause: on this draw the beta multiplier leaves the held state within 10 ns and s
 
 Fix, not applied: a beta multiplier drawn larger (the third jitter attempt drew it 16 times larger, which cuts this spread by 4, but stopped the model bench's bias run at ff; see the note on ring phase noise with a filtered ring current) and a start-up that senses the branch current rather than vn. The step now runs 4 us, so that a draw which falls settles before its two windows are compared (the same deck at 4 us moved 0.03 % between them), and such a seed gives its figure: the bandwidth row is listed with a worst seed near 2 MHz at ss.
 
-The same draw falls at tt as well: seed 3 of the sign-off's draw moved +0.446 % between the windows at 2 us in that CI run, and its deck run for 4 us by hand (`build/coord/tt-seed3`) settles at 8.435 uA against 33.384 uA nominal, 25 % of it, with 0.02 % between the last two windows.
+The same draw falls at tt as well: seed 3 of the sign-off's draw moved +0.446 % between the windows at 2 us in that CI run, and its deck run for 4 us by hand (`build/coord/tt-seed3`) settles at 8.435 uA against 33.384 uA nominal, 25 % of it, with 0.02 % between the last two windows. At ff the same seed moved +0.546 % at 2 us in that run, and settles at 4 us at 12.584 uA against 31.778 uA nominal, 40 % of it (`build/coord/ff-seed3`).
