@@ -300,7 +300,7 @@ Every figure still unmet, and every part not built yet, stands below. A row that
 the results missed, but that the pending list does not name, comes first. The jitter estimate at ss
 is above its limit, with the ring the largest source; a larger, filtered bias that met it in hand
 runs is not in the design, because the model bench's bias run does not converge with it at ff. On
-one mismatch draw at tt and ss the bias's beta multiplier falls to a second operating point, so the
+one mismatch draw at every corner the bias's beta multiplier falls to a second operating point, so the
 worst seed's bandwidth is far below its window. The bias has no free operating point at the fast
 corner, and the crossings show the misses described under "Operating conditions".
 
