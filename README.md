@@ -23,47 +23,51 @@ ref ──┬──────────────▶ pd ──vs──▶ 
 ## Results
 
 Every figure below is a schematic figure (hand-written transistor netlists with estimated wire
-loads in ngspice 45 and the kit's BSIM-CMG models) or a model figure (the edge-by-edge model in
-`model/`, fed by block runs at that corner). Nothing is drawn, so no figure comes from an extracted
-layout. The table comes from one run of `bash .ci/run` on a clean clone of commit 4b3d509, which holds
-this version's circuits, benches and logic (`signoff run signoff/pll.toml` on 8 cores, started
-06:11 UTC on 2026-12-21). Its spec check took 5691 s: the loop bench took 4740, 4364 and 4812 s at
-tt, ss and ff with its model pre-run, and the model bench 2360, 2331 and 2754 s. The machine also
-carried hand runs for the first 40 minutes. Figures in bold miss the specification and are listed
-in `signoff/pending`.
+loads in ngspice 45 and the kit's BSIM-CMG models), a model figure (the edge-by-edge model in
+`model/`, fed by block runs at that corner), an RTL figure or a routed-logic figure. Nothing analog
+is drawn, so no analog figure comes from an extracted layout. The table comes from one run of
+`bash .ci/run` on a clean clone of commit f17c351 (`signoff run signoff/pll.toml` on 8 cores,
+started 12:55 UTC on 2026-12-21), whose circuits, logic and benches are this version's but for one
+change made after it: the model bench's mismatch step now runs each seed 4 us instead of 2 us. In
+that run the ring bench took 650, 620 and 1166 s at tt, ss and ff, the model bench 2623, 2335 and
+3162 s, the flow bench 1073 s, and the loop bench 4928 s at ss with its model pre-run. The loop
+bench at tt and ff had not finished when this table was written, so the loop rows at tt and ff come
+from the CI run of commit 4b3d509, whose analog blocks and loop bench are the same as this
+version's. Figures in bold miss the specification and are listed in `signoff/pending`.
 
 | Row | Specification | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Lowest frequency, band 0 at vlo | 3.0 GHz or less | 2.1745 GHz | 1.7445 GHz | 2.9385 GHz | schematic, ring bench |
-| Highest frequency, band 15 at vhi | 5.0 GHz or more | 6.2935 GHz | 5.1192 GHz | 8.2887 GHz | schematic, ring bench |
-| Least adjacent-band overlap at the trim's gain codes | 15 % or more | 23.22 % | 18.74 % | 26.13 % | schematic, ring bench |
-| Fastest frequency the band search meets | | 5.5915 GHz | 4.8775 GHz | 5.0337 GHz | schematic, ring bench |
-| Output duty error, worst over 3 seeds and 5 input cases | 1.5 % or less | 0.449 % | 0.705 % | 0.492 % | schematic, dcc bench |
-| Closed-loop bandwidth after trim, worst of 10 seeds | 8 to 12 MHz | **1.807 MHz** (10.18 nominal) | **1.401 MHz** (9.909 nominal) | **no figure** (9.504 nominal) | model, model bench |
-| Phase margin, worst of 10 seeds | 50 deg or more | 70.0 deg | 70.19 deg | **no figure** (71.94 nominal) | model, model bench |
-| Integrated jitter, 10 kHz to 125 MHz | 4 ps or less at ss | | **6.584 ps** | | model from ISF and .noise sensitivities, model bench |
-| Lock from cold start at N = 16 | 5 us or less | 4.056 us | 4.068 us | 4.048 us | model with the RTL under cocotb, model bench |
-| Lock on transistors, last 10 cycles | locks and holds | locked: 16 ring cycles in each of the last 10 periods, 0.28 ps peak to peak | locked: 16 in each, 0.04 ps | locked: 16 in each, 0.10 ps | schematic, loop bench |
-| Reference spur | -35 dBc or lower | -83.56 dBc | -71.91 dBc | -86.52 dBc | schematic, loop bench |
-| Power, analog blocks, divider and buffer | 20 mW or less at tt | 1.919 mW | | | schematic, loop bench |
-| Model against transistors on a 100 ps step | 20 % or less | 1.222 % | 1.929 % | 0.542 % | schematic and model, loop bench |
+| Lowest frequency, band 0 at vlo | 3.0 GHz or less | 2.1746 GHz | 1.7444 GHz | 2.9383 GHz | schematic, ring bench |
+| Highest frequency, band 15 at vhi | 5.0 GHz or more | 6.2924 GHz | 5.1214 GHz | 8.2860 GHz | schematic, ring bench |
+| Least adjacent-band overlap at the trim's gain codes | 15 % or more | 23.12 % | 18.89 % | 25.85 % | schematic, ring bench |
+| Fastest frequency the band search meets | | 5.5907 GHz | 4.8784 GHz | 5.0337 GHz | schematic, ring bench |
+| Output duty error, worst over 3 seeds and 5 input cases | 1.5 % or less | 0.4492 % | 0.7054 % | 0.4917 % | schematic, dcc bench |
+| Closed-loop bandwidth after trim, worst of 10 seeds | 8 to 12 MHz | **no figure** (10.4 nominal) | **no figure** (10.05 nominal) | **no figure** (9.539 nominal) | model, model bench |
+| Phase margin, worst of 10 seeds | 50 deg or more | no figure (70.93 nominal) | no figure (71.32 nominal) | no figure (71.89 nominal) | model, model bench |
+| Integrated jitter, 10 kHz to 125 MHz | 4 ps or less at ss | | **6.548 ps** | | model from ISF and .noise sensitivities, model bench |
+| Lock from cold start at N = 16 (N = 12, 20) | 5 us or less | 4.056 us (4.06, 4.056) | 4.068 us (4.072, 4.072) | 4.048 us (4.228, 4.052) | model with the RTL under cocotb, model bench |
+| Lock on transistors, last 10 cycles | locks and holds | locked: 16 ring cycles in each of the last 10 periods, 0.28 ps peak to peak (4b3d509) | locked: 16 in each, 0.04 ps | locked: 16 in each, 0.10 ps (4b3d509) | schematic, loop bench |
+| Reference spur | -35 dBc or lower | -83.56 dBc (4b3d509) | -71.92 dBc | -86.52 dBc (4b3d509) | schematic, loop bench |
+| Power, analog blocks, divider and buffer | 20 mW or less at tt | 1.919 mW (4b3d509) | | | schematic, loop bench |
+| Model against transistors on a 100 ps step | 20 % or less | 1.222 % (4b3d509) | 2.228 % | 0.542 % (4b3d509) | schematic and model, loop bench |
 | Logic bench failures, outputs unknown after reset | 0, 0 | 0, 0 | | | RTL under Icarus, logic bench |
+| Routed logic: violations, setup and hold slack (slow and fast libraries, 5 % derate) | 0, 0 ns or more, 0 ns or more | 0, 0.0492 ns, 0.0298 ns | | | routed logic, flow bench |
 
-The bandwidth misses on one mismatch seed. With the bias's reservoir clamp parked (this version),
-seed 3 of the model bench's mismatch step lands the bias in a low-current state (Ipd at 25 % of
-nominal at tt), which puts that seed's bandwidth near 1.8 MHz; the other nine seeds give 7.75 to
-11.21 MHz at tt. The step takes the bias from an operating point with the start-up circuit idle, and
-whether the cell reaches that state from enable is not known yet. At ff the same step finds no
-operating point at all, so bandwidth and phase margin have no figure over seeds there, and the
-nominal figures are given beside them. The jitter figure keeps the correlation between the ring's
-nodes (3.602 ps if they were independent). Of its 6.584 ps, 6.143 ps come from the ring, 2.137 ps
-from the bias, 0.811 ps from the detector, 0.595 ps from the filter switches and 0.159 ps from the
-divider. Jitter is an estimate from sensitivities, since ngspice's devices are silent in transient.
-
-The model bench read the detector gain twice too high until this version: its timing runs let the
-detector's sink stack lift the filtered Ipd node at their start. With that fixed, the trim's targets
-from the design's detector gain put the nominal bandwidth near 10 MHz at every corner, and the
-transistor loop follows the model after a 100 ps reference step within the `step_error_pct` above.
+Bandwidth and phase margin over seeds have no figure in that run. The mismatch step now starts each
+seed from the bias run's held nodes, so it runs at ff too, and on seed 3 of the sign-off's draw the
+bias left the held state at every corner: its beta multiplier fell to a second operating point
+(vn 0.1585 V against 0.2729 V at ss) and Ipd was still moving at 2 us. Hand runs of those decks for
+4 us settle at 25, 19 and 40 % of nominal Ipd at tt, ss and ff, which puts that seed's bandwidth at
+a few MHz; the step now runs 4 us so that such a seed gives its figure. The other draws' spread,
+and a hand session's draw, stay near 2 % (1.96, 2.32 and 2.09 % at tt, ss and ff in hand runs).
+The phase margin is not at risk from a low-gain seed; the nominal figures are given. The jitter
+figure keeps the correlation between the ring's nodes (3.596 ps if they were independent). Of its
+6.548 ps, 6.099 ps come from the ring, 2.151 ps from the bias, 0.818 ps from the detector,
+0.599 ps from the filter switches and 0.160 ps from the divider. Jitter is an estimate from
+sensitivities, since ngspice's devices are silent in transient. A third attempt at the ring's
+share, a beta multiplier 16 times larger with the ring's current filtered at 40 kHz, gave 3.795 ps
+in hand runs but stopped the model bench's bias run at ff, so it is not in this version (failure
+note on ring phase noise with a filtered ring current).
 
 ### The three ratios at tt
 
@@ -96,10 +100,10 @@ the CI run above, at the lowest gain code the trim can choose there (4 at tt, 6 
 ![Phase noise by source at ss](doc/plots/phase_noise_ss.png)
 
 The phase-noise plot comes from `tools/plot_noise.py` on a hand run of `python3 -m wenmere.noise`
-at ss on this version's blocks, at the CI run's ss lock point (band 12, gain 8, vc 0.3867 V) and with
-its parameter file. Its black total takes the ring's nodes as independent (3.603 ps). The
-specification's row takes the dashed ring, whose nodes keep their correlation, and gives 6.59 ps in
-this run (6.584 ps in the CI run).
+at ss on this version's blocks, at the ss lock point of the CI run of commit 4b3d509 (band 12, gain
+8, vc 0.3867 V) and with its parameter file. Its black total takes the ring's nodes as independent
+(3.603 ps). The specification's row takes the dashed ring, whose nodes keep their correlation, and
+gives 6.59 ps in this run (6.548 ps in the CI run of commit f17c351, at vc 0.3852 V).
 
 ### Crossings
 
