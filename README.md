@@ -30,10 +30,8 @@ is drawn, so no analog figure comes from an extracted layout. The table comes fr
 started 12:55 UTC on 2026-12-21), whose circuits, logic and benches are this version's but for one
 change made after it: the model bench's mismatch step now runs each seed 4 us instead of 2 us. In
 that run the ring bench took 650, 620 and 1166 s at tt, ss and ff, the model bench 2623, 2335 and
-3162 s, the flow bench 1073 s, and the loop bench 5778 and 4928 s at tt and ss with its model
-pre-run. The loop bench at ff had not finished when this table was written, so the loop rows at ff
-come from the CI run of commit 4b3d509, whose analog blocks and loop bench are the same as this
-version's. Figures in bold miss the specification and are listed in `signoff/pending`.
+3162 s, the flow bench 1073 s, and the loop bench 5778, 4928 and 6160 s at tt, ss and ff with its
+model pre-run. Figures in bold miss the specification and are listed in `signoff/pending`.
 
 | Row | Specification | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -46,10 +44,10 @@ version's. Figures in bold miss the specification and are listed in `signoff/pen
 | Phase margin, worst of 10 seeds | 50 deg or more | no figure (70.93 nominal) | no figure (71.32 nominal) | no figure (71.89 nominal) | model, model bench |
 | Integrated jitter, 10 kHz to 125 MHz | 4 ps or less at ss | | **6.548 ps** | | model from ISF and .noise sensitivities, model bench |
 | Lock from cold start at N = 16 (N = 12, 20) | 5 us or less | 4.056 us (4.06, 4.056) | 4.068 us (4.072, 4.072) | 4.048 us (4.228, 4.052) | model with the RTL under cocotb, model bench |
-| Lock on transistors, last 10 cycles | locks and holds | locked: 16 ring cycles in each of the last 10 periods, 0.29 ps peak to peak | locked: 16 in each, 0.04 ps | locked: 16 in each, 0.10 ps (4b3d509) | schematic, loop bench |
-| Reference spur | -35 dBc or lower | -83.6 dBc | -71.92 dBc | -86.52 dBc (4b3d509) | schematic, loop bench |
+| Lock on transistors, last 10 cycles | locks and holds | locked: 16 ring cycles in each of the last 10 periods, 0.29 ps peak to peak | locked: 16 in each, 0.04 ps | locked: 16 in each, 0.10 ps | schematic, loop bench |
+| Reference spur | -35 dBc or lower | -83.6 dBc | -71.92 dBc | -86.53 dBc | schematic, loop bench |
 | Power, analog blocks, divider and buffer | 20 mW or less at tt | 1.919 mW | | | schematic, loop bench |
-| Model against transistors on a 100 ps step | 20 % or less | 1.952 % | 2.228 % | 0.542 % (4b3d509) | schematic and model, loop bench |
+| Model against transistors on a 100 ps step | 20 % or less | 1.952 % | 2.228 % | 0.4747 % | schematic and model, loop bench |
 | Logic bench failures, outputs unknown after reset | 0, 0 | 0, 0 | | | RTL under Icarus, logic bench |
 | Routed logic: violations, setup and hold slack (slow and fast libraries, 5 % derate) | 0, 0 ns or more, 0 ns or more | 0, 0.0492 ns, 0.0298 ns | | | routed logic, flow bench |
 
