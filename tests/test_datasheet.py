@@ -234,3 +234,13 @@ def test_flow_row_that_ran_without_a_figure_says_no_figure(tmp_path):
     report = run / "report.json"
     report.write_text(report.read_text().replace("there is no [[bench]] named flow yet", "the flow log ended early"))
     assert cells(made(run), "setup_slack")[0] == "**no figure**"
+
+
+def test_wire_run_that_missed_a_row_keeps_its_figures(tmp_path):
+    results = tmp_path / "results"
+    shutil.copytree(CASES / "wires" / "results", results)
+    (results / "ring-tt-doubled" / "status.txt").write_text("1\n")
+    table = margins(collect(results, (CASES / "limits.toml").read_text()))
+    found = {name: cells for name, _, cells in table}
+    assert found["range_low"][("tt", "doubled")] == pytest.approx(1.0)
+    assert found["range_low"][("ss", "doubled")] == "exit 1"

@@ -123,9 +123,14 @@ def test_load_result_checks_status_and_header(tmp_path):
     write_run(tmp_path / "wrong", scale=1.0, values=[("range_high", "tt", 5.5)])
     with pytest.raises(WiresError, match="wscale 1"):
         load_result(tmp_path / "wrong", "tt", 2.0)
-    write_run(tmp_path / "failed", status=1, values=[("range_high", "tt", 5.5)])
-    with pytest.raises(WiresError, match="exited 1"):
+    write_run(tmp_path / "missed", status=1, values=[("range_high", "tt", 4.5)])
+    assert load_result(tmp_path / "missed", "tt", 1.0) == {"range_high": 4.5}
+    write_run(tmp_path / "failed", status=1)
+    with pytest.raises(WiresError, match="exited 1 with no figure"):
         load_result(tmp_path / "failed", "tt", 1.0)
+    write_run(tmp_path / "failed-empty", status=1, values=[])
+    with pytest.raises(WiresError, match="exited 1 with no figure"):
+        load_result(tmp_path / "failed-empty", "tt", 1.0)
     write_run(tmp_path / "empty")
     with pytest.raises(WiresError, match="missing"):
         load_result(tmp_path / "empty", "tt", 1.0)

@@ -8,7 +8,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
 
-from wires import BENCHES, CORNERS, LOADS, LIMITS, WiresError, limits, load_result, margin, result_name  # noqa: E402
+from wires import (BENCHES, CORNERS, LOADS, LIMITS, RunGaveNothing, WiresError, limits, load_result, margin,  # noqa: E402
+                   result_name)
 
 COLOURS = {"stated": "tab:blue", "doubled": "tab:orange"}
 
@@ -16,8 +17,8 @@ COLOURS = {"stated": "tab:blue", "doubled": "tab:orange"}
 def run_state(folder, corner, scale):
     """Figures of one result folder, or a short word for a run that gave none.
 
-    A run that has not finished or that exited non-zero is a state to mark. A finished run whose
-    files are garbled raises, because the plot would otherwise hide it.
+    A run that has not finished, or that exited non-zero without a figure, is a state to mark. A
+    finished run whose files are garbled raises, because the plot would otherwise hide it.
     """
     folder = Path(folder)
     status = folder / "status.txt"
@@ -28,9 +29,10 @@ def run_state(folder, corner, scale):
         code = int(state)
     except ValueError:
         raise WiresError(f"{folder.name}: status.txt holds {state!r}, not an exit code") from None
-    if code != 0:
+    try:
+        return load_result(folder, corner, scale)
+    except RunGaveNothing:
         return f"exit {code}"
-    return load_result(folder, corner, scale)
 
 
 def collect(results_folder, limits_text, benches=BENCHES):

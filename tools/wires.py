@@ -30,6 +30,10 @@ class WiresError(ValueError):
     """A run or a file that the table cannot use."""
 
 
+class RunGaveNothing(WiresError):
+    """A run that exited non-zero without a figure."""
+
+
 # Limits and margins
 
 def limits(text):
@@ -128,16 +132,20 @@ def load_result(folder, corner, scale):
     if not status.exists():
         raise WiresError(f"{folder.name}: not run")
     state = status.read_text().strip()
-    if state != "0":
-        raise WiresError(f"{folder.name}: signoff sim exited {state}")
+
+    # signoff sim also exits 1 when a row is missed, so a run that exited non-zero keeps the figures
+    # it gave, and only a run with none fails
+    values = folder / "values.csv"
+    text = values.read_text() if values.exists() else ""
+    if state != "0" and len(text.strip().splitlines()) < 2:
+        raise RunGaveNothing(f"{folder.name}: signoff sim exited {state} with no figure")
     header = folder / "header.spice"
     if not header.exists():
         raise WiresError(f"{folder.name}: no corner header kept")
     carried = header_scale(header.read_text())
     if abs(carried - scale) > 1e-9:
         raise WiresError(f"{folder.name}: the header carries wscale {carried:g}, not {scale:g}")
-    values = folder / "values.csv"
-    return read_values(values.read_text() if values.exists() else "", corner)
+    return read_values(text, corner)
 
 
 def result_name(bench, corner, load):

@@ -219,14 +219,16 @@ faster) and `div` at 1950 ps, and names each synchronised crossing. The layout p
 loads and once with every wire load doubled (`signoff sim signoff/pll.toml BENCH --corner C --at
 wscale=2`), each sim in its own clone of the commit, checks that each run's corner header carries
 the wscale it asked for, and `tools/wires.py table` writes the margin table in `doc/wires.md`. The
-logic and flow benches see no wire load of this configuration. So far the ring and dcc benches have
-run this way, on commit 5f5b3a8 (schematic): every row holds with doubled loads. The largest move is
-the duty error at ss, from 0.7054 to 1.138 % against 1.5 %; band 15 at vhi at ss falls from 5.121 to
-5.084 GHz, and a line through the two runs puts the break of the 3 to 5 GHz cover at 4.28 times the
-stated wire loads at ss (30.78 at tt, 60.10 at ff). The ring's range hardly moves because its band
+logic and flow benches see no wire load of this configuration. All four benches ran this way on
+commit ec18f57 (schematic and model figures, 24 runs on 7 cores, 20 minutes), and no row changes
+from met to missed or back. The largest moves are the duty error at ss, from 0.7054 to 1.138 %
+against 1.5 %, the reference spur at tt, from -83.6 to -82.42 dBc, and the model's agreement with
+the transistors at ss, from 2.228 to 1.262 %. Band 15 at vhi at ss falls from 5.121 to 5.084 GHz,
+and a line through the two runs puts the break of the 3 to 5 GHz cover at 4.28 times the stated
+wire loads at ss (30.78 at tt, 60.10 at ff). The ring's range hardly moves because its band
 capacitors, not its wires, load its phases; an extracted ring would add device parasitics that these
-estimates do not hold. The model and loop benches have not run with doubled loads, and the item is
-listed in `signoff/pending`.
+estimates do not hold. The bandwidth and jitter rows miss with either load, as in the results
+above.
 
 ![Wire-load margins](doc/plots/wire_margins.png)
 
