@@ -644,6 +644,22 @@ def table_codes(parameters, n, bandwidth_hz=10e6):
     return band, gain, choices[gain][1]
 
 
+def ratio_codes(found, n):
+    """Band, gain and vc where the logic locked around the model at N, or None where it did not.
+
+    The model bench keeps the lock point of each ratio under codes; its own band, gain and vc keys
+    are those of N = 16.
+    """
+    codes = found.get("codes", {})
+    if n in codes:
+        band, gain, vc = codes[n]
+        return int(band), int(gain), float(vc)
+    vc = found.get("vc_lock_v", found.get("vc"))
+    if n == 16 and "band" in found and "gain" in found and vc is not None:
+        return int(found["band"]), int(found["gain"]), float(vc)
+    return None
+
+
 def model_bench_codes(session, args):
     """Codes, vc and parameters from the model bench at this corner, or the ones given by hand."""
     if args.band is not None:
@@ -673,17 +689,19 @@ def model_bench_codes(session, args):
         raise SimulationFailed(f"model bench: {type(error).__name__}: {error}") from None
     for name, value in found.get("figures", {}).items():
         figure(f"model_{name}", float(value) if isinstance(value, float) else value)
-    vc = found.get("vc_lock_v", found.get("vc"))
     parameters = found.get("parameters", found.get("params"))
     if parameters is None:
         raise SimulationFailed(f"model bench result lacks the parameters (keys {', '.join(found)})")
-    if "band" not in found or "gain" not in found or vc is None:
+    picked = ratio_codes(found, args.n)
+    if picked is not None:
+        band, gain, vc = picked
+    else:
         band, gain, vc = table_codes(parameters, args.n)
-        say(f"the logic found no lock around the model, so the codes come from the ring table: band {band}, "
-            f"gain {gain}, vc {vc:.4f} V")
+        say(f"the logic found no lock around the model at N {args.n}, so the codes come from the ring table: "
+            f"band {band}, gain {gain}, vc {vc:.4f} V")
         return band, gain, vc, parameters
-    say(f"codes from the logic in the model: band {found['band']}, gain {found['gain']}, vc {vc:.4f} V")
-    return int(found["band"]), int(found["gain"]), float(vc), parameters
+    say(f"codes from the logic in the model at N {args.n}: band {band}, gain {gain}, vc {vc:.4f} V")
+    return int(band), int(gain), float(vc), parameters
 
 
 def prepare(session, cells, args, band, gain, vc, settled, latch_delay, name):

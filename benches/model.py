@@ -769,6 +769,7 @@ def run_model_bench(session, say=say, jitter=None, mismatch=True):
             complete = False
             continue
         band, gain, vc = int(result["band"]), int(result["gain"]), float(result["vc_v"])
+        results.setdefault("codes", {})[n] = (band, gain, vc)
         bandwidths = {seed: analysis.bandwidth_mhz(p, n, band, gain, vc) for seed, p in seeds.items()}
         margins = {seed: analysis.phase_margin_deg(p, n, band, gain, vc) for seed, p in seeds.items()}
         nominal_bw = analysis.bandwidth_mhz(parameters, n, band, gain, vc)

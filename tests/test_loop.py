@@ -184,3 +184,15 @@ def test_table_codes_pick_band_and_gain():
     assert loop.table_codes(parameters, 12)[0] < band < loop.table_codes(parameters, 20)[0]
     with pytest.raises(loop.SimulationFailed):
         loop.table_codes(parameters, 40)
+
+
+def test_ratio_codes_take_each_ratio_own_lock_point():
+    found = {"band": 9, "gain": 5, "vc_lock_v": 0.3795,
+             "codes": {16: (9, 5, 0.3795), 12: (4, 4, 0.5107), 20: (12, 5, 0.5071)}}
+    assert loop.ratio_codes(found, 12) == (4, 4, pytest.approx(0.5107))
+    assert loop.ratio_codes(found, 20) == (12, 5, pytest.approx(0.5071))
+    assert loop.ratio_codes(found, 16) == (9, 5, pytest.approx(0.3795))
+    del found["codes"][20]
+    assert loop.ratio_codes(found, 20) is None
+    assert loop.ratio_codes({"band": 9, "gain": 5, "vc_lock_v": 0.3795}, 16) == (9, 5, pytest.approx(0.3795))
+    assert loop.ratio_codes({"band": 9, "gain": 5, "vc_lock_v": 0.3795}, 12) is None
