@@ -69,21 +69,19 @@ note on ring phase noise with a filtered ring current).
 
 ### The three ratios at tt
 
-The loop bench ran by hand at tt at each divide ratio (`make -j2 ratios` runs the same), from the
-codes that the logic picked around the model at tt, on the design before this version's ring and
-bias changes (hand runs of `benches/loop.py --band B --gain G --vc V --params FILE` with the model
-bench's tt parameter file).
+`make -j2 ratios` runs the loop bench at tt at N = 12 and 20, each from the lock point that the
+logic picked around the model at that ratio. The N = 12 and 20 rows come from its run on commit
+fe0aaef (schematic, loop runs of 260 and 278 s), the N = 16 row from the CI run of commit 7e7c3fe.
+All three lock, with the ring counting exactly N cycles in each of the last 10 reference periods.
 
-| N | Band, gain | Locked | vc | Settling after the step | Spur | Power | step_error_pct |
+| N | Band, gain | Reference delay after div, last 10 periods | vc | Settling after the step | Spur | Power | step_error_pct |
 |---|---|---|---|---|---|---|---|
-| 12 | 4, 5 | 12 ring cycles in each of the last 10 periods | 0.5033 V | 52 ns | -88.66 dBc | 1.797 mW | 0.456 % |
-| 16 | 9, 5 | 16 in each | 0.3787 V | 56 ns | -82.7 dBc | 1.787 mW | 2.786 % |
-| 20 | 12, 5 | 20 in each | 0.5056 V | 48 ns | -90.33 dBc | 1.886 mW | 1.506 % |
+| 12 | 4, 4 | 1138.34 ps, 0.17 ps peak to peak | 0.5102 V | 60 ns | -88.75 dBc | 1.934 mW | 1.896 % |
+| 16 | 9, 5 | 1906.50 ps, 0.29 ps peak to peak | 0.3787 V | 56 ns | -83.6 dBc | 1.919 mW | 1.952 % |
+| 20 | 12, 5 | 1161.64 ps, 0.14 ps peak to peak | 0.5056 V | 52 ns | -89.01 dBc | 2.023 mW | 0.6411 % |
 
-The same hand runs at ss (band 12, gain 8) and ff (band 4, gain 3) locked with spurs of -72.55 and
--83.09 dBc and step_error_pct of 1.916 and 0.263 %. Each loop run on transistors takes 2400 to
-3200 s for about 132,000 time steps of 482 transistors (37 to 50 us a device and step on a shared
-machine).
+An earlier version of the target started every ratio from N = 16's codes and did not lock at 12 or
+20 (failure note on the loop at N = 12 and 20).
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
