@@ -11,6 +11,15 @@ Side runs of the same deck with other codes and vc (`build/crossings-br/side/r*`
 | Band 15 at vhi, gain 15 | | 4.258 GHz at ss-cold, 5.741 GHz at ff-slow-rc | 5.0 GHz or more |
 | Band 0 at vlo, gain 15 | 2.811 GHz at ff | 3.243 GHz at ff-low-hot | 3.0 GHz or less |
 
+Hand runs of the ring bench itself at the crossings, on a header from the corner header script, show that the overlap row is missed there as well (`build/ringxhead-NAME`).
+
+| Crossing | f_low_ghz | f_high_ghz | overlap_pct | f_search_max_ghz | Trim codes |
+|---|---|---|---|---|---|
+| ss-cold | 1.3388 | 4.0945 | 11.4882 | 3.8268 | 1 to 6 |
+| ff-low-hot | 3.3020 | 8.9480 | 14.3345 | 5.6240 | 5 to 9 |
+| ss-fast-rc | 2.5975 | 7.1972 | 19.7915 | 5.7167 | 6 to 8 |
+| ff-slow-rc | 1.8390 | 5.5490 | 27.6143 | 5.2364 | 3 to 5 |
+
 ## Cause
 
 The ring's reference branch is a copy of the bias's ivco (about a sixth) and a current through Rfeed from vdd into the Ndn diode (the rest). The ivco copy follows temperature over resistance, and the current through Rfeed falls when cold because Ndn's gate voltage rises. Both fall with slow resistors, while the load capacitors grow with cscale. At band 8 and vpivot the ivco copy falls from 31.8 uA at ss to 17.7 uA at ss-cold, the current through Rfeed from 114.0 to 103.1 uA (dn from 0.255 to 0.294 V), and the ring's sink from 1777 to 1320 uA. At band 0 and vlo the sink rises from 2236 uA at ff to 2537 uA at ff-low-hot, with the ivco copy at 49.1 uA against 29.2 uA.
@@ -20,3 +29,7 @@ At the corners the temperature moves against the devices, since ss is hot and ff
 ## Proposed fix
 
 Not applied, so the miss stands. Make the ring's reference current follow neither temperature nor rscale, for instance a switched-capacitor current like the detector's, which follows cscale and vdd as the ring's load and swing do. Then set the fixed load and the band segments again, and run the ring bench at the crossings as well as at the corners.
+
+## Attempts
+
+Two attempts at this fix are in their own notes, and the miss stands. A temperature-flat current set by a resistor still misses at both ends (ring range at the crossings with a temperature-flat resistor current). A copy of the bias's Ipd meets the range rows at every corner and crossing, but the noise of the bias's Ipd filter takes the ring's jitter at ss from 6.099 to 37.65 ps (ring reference copied from Ipd: range met, phase noise lost). A switched-capacitor reference needs to be quiet at the ring's offsets and settled within the sequencer's start step before the ring can use it.
