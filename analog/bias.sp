@@ -6,23 +6,31 @@ Nenbp enb en vdd vdd pmos_lvt l=20n nfin=1 $ 1 fin: static logic
 Nenbn enb en vss vss nmos_lvt l=20n nfin=1 $ 1 fin: static logic
 
 * Beta multiplier
-Nbeta1 vn vn vss vss nmos_lvt l=40n nfin=5 $ 1 uA a fin, near weak inversion
-Nbeta2 vp vn bsrc vss nmos_lvt l=40n nfin=40 $ 8 x Nbeta1 puts about 72 mV on Rbeta
-Rbeta bsrc vss {14.7k*rscale}
-Nbetap1 vn vp vdd vdd pmos_lvt l=40n nfin=5 $ matches Nbetap2
-Nbetap2 vp vp vdd vdd pmos_lvt l=40n nfin=5 $ 1 uA a fin
+* The cell runs 80 uA a branch, far above what its mirrors need, because a 5-fin cell had a second,
+* low-current operating point on some mismatch draws. The threshold spread of its mirrors falls with
+* the square root of their fins.
+Nbeta1 vn vn vss vss nmos_lvt l=40n nfin=80 $ 1 uA a fin, near weak inversion
+Nbeta2 vp vn bsrc vss nmos_lvt l=40n nfin=640 $ 8 x Nbeta1 puts about 72 mV on Rbeta
+Rbeta bsrc vss {918.75*rscale} $ 14.7k/16, for 16 times the current
+Nbetap1 vn vp vdd vdd pmos_lvt l=40n nfin=80 $ matches Nbetap2
+Nbetap2 vp vp vdd vdd pmos_lvt l=40n nfin=80 $ 1 uA a fin
 
 * Off state
 Noffp vp en vdd vdd pmos_lvt l=20n nfin=1 $ only holds a gate
 Noffn vn enb vss vss nmos_lvt l=20n nfin=1 $ only holds a gate
 
 * Start-up
-Rstart ltop kick {1meg*rscale}
-Nstartoff kick vn vss vss nmos_lvt l=20n nfin=2 $ pulls kick to 10 mV against Rstart once vn is up
-Nstartkick ltop kick vn vss nmos_lvt l=20n nfin=1 $ a few uA into vn is enough to start
+* A copy of the branch current into Rsense is compared with the threshold of an inverter, so the
+* kick stays on in any state below about a third of the design current, whatever vn is there.
+* The inverter runs from ltop, so the kick is off while en is low.
+Nstartsense sense vp vdd vdd pmos_lvt l=40n nfin=16 $ a fifth of Nbetap2: 16 uA puts 1.2 V on Rsense unclamped
+Rsense sense vss {75k*rscale} $ 75k: the inverter flips at 20 to 40 % of the design current over the corners
+Nkick_p kick sense ltop vdd pmos_lvt l=20n nfin=1 $ only drives a gate
+Nkick_n kick sense vss vss nmos_lvt l=20n nfin=1 $ only drives a gate
+Nstartkick ltop kick vn vss nmos_lvt l=20n nfin=16 $ 16 fins: a few uA a fin into vn, for the 80 uA cell
 
 * Ring current sink
-Nivco ivco vn vss vss nmos_lvt l=40n nfin=50 $ 10 x Nbeta1 gives 50 uA
+Nivco ivco vn vss vss nmos_lvt l=40n nfin=50 $ 0.625 x Nbeta1 gives 50 uA
 
 * Preset ladder
 Nladder ltop enb vdd vdd pmos_lvt l=20n nfin=16 $ about 0.5k, taken out of Rladder1
@@ -183,6 +191,7 @@ Cw_vn vn vss {0.15f*cscale*wscale}
 Cw_vp vp vss {0.15f*cscale*wscale}
 Cw_bsrc bsrc vss {0.15f*cscale*wscale}
 Cw_kick kick vss {0.15f*cscale*wscale}
+Cw_sense sense vss {0.15f*cscale*wscale}
 Cw_ltop ltop vss {0.15f*cscale*wscale}
 Cw_vmid vmid vss {0.15f*cscale*wscale}
 Cw_early early vss {0.15f*cscale*wscale}

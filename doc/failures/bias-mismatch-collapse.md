@@ -35,3 +35,27 @@ Cause: on this draw the beta multiplier leaves the held state within 10 ns and s
 Fix, not applied: a beta multiplier drawn larger (the third jitter attempt drew it 16 times larger, which cuts this spread by 4, but stopped the model bench's bias run at ff; see the note on ring phase noise with a filtered ring current) and a start-up that senses the branch current rather than vn. The step now runs 4 us, so that a draw which falls settles before its two windows are compared (the same deck at 4 us moved 0.03 % between them), and such a seed gives its figure: the bandwidth row is listed with a worst seed near 2 MHz at ss.
 
 The same draw falls at tt as well: seed 3 of the sign-off's draw moved +0.446 % between the windows at 2 us in that CI run, and its deck run for 4 us by hand (`build/coord/tt-seed3`) settles at 8.435 uA against 33.384 uA nominal, 25 % of it, with 0.02 % between the last two windows. At ff the same seed moved +0.546 % at 2 us in that run, and settles at 4 us at 12.584 uA against 31.778 uA nominal, 40 % of it (`build/coord/ff-seed3`).
+
+## Fix
+
+The beta multiplier is drawn 16 times larger at the same current density (`Nbeta1`, `Nbetap1` and `Nbetap2` 80 fins, `Nbeta2` 640 fins, `Rbeta` 918.75 ohm), so vn and the mirrored currents stay where they were and the threshold spread of each mirror falls from 13 mV to 3.4 mV. The start-up no longer looks at vn. `Nstartsense`, a 16-fin copy of `Nbetap2`, puts the branch current on `Rsense` (75 k), and an inverter from `ltop` turns that into `kick`. `kick` is high, and `Nstartkick` (16 fins) pulls vn up, whenever the copy carries less than about 20 % (ss) to 40 % (ff) of its design current, whatever vn is in that state.
+
+The bias deck met every check at each corner.
+
+| Corner | `ivco_ua` | `startup_ns` | `settle_ns` | `ipd_drift_pct` | `power_uw` | Run |
+|---|---|---|---|---|---|---|
+| tt | 49.918 | 0.135 | 446.8 | 0.0021 | 126.7 | `build/bias-tt` |
+| ss | 55.696 | 0.205 | 637.0 | -0.0933 | 133.0 | `build/bias-ss` |
+| ff | 50.214 | 0.075 | 331.1 | 0.0032 | 134.9 | `build/bias-ff` |
+
+The start-up figure is now a fraction of a nanosecond, because `kick` is high the moment `ltop` rises. The bias draws about 0.11 mW more than before, almost all of it in the larger beta multiplier.
+
+The model bench's bias run and mismatch step were run by hand on cells and headers written as `signoff sim` writes them (the cells of bench model in the sign-off's order, the corner's vdd, temperature and passive scales, `.option seed=1`), so the seeds draw the sign-off's offsets. The landed cell on that draw gave seed 3 at ff as 0.3960 of a nominal 31.778 uA, as in the CI run, so the draw is the same (`build/landed-ff`). The bias run at ff passed with gear at 10 ps, as it did with the landed cell.
+
+| Corner | Nominal Ipd | Ipd/nominal, seeds 1 to 10 | sigma(Ipd)/Ipd | Ratio sigma | Run |
+|---|---|---|---|---|---|
+| tt | 33.370 uA | 0.9929, 1.0224, 0.9995, 0.9792, 0.9976, 0.9712, 0.9881, 0.9867, 0.9426, 1.0375 | 2.62 % | 2.25 % | `build/mm-tt` |
+| ss | 34.216 uA | 0.9954, 1.0208, 0.9972, 0.9781, 1.0132, 0.9724, 0.9943, 0.9846, 0.9558, 1.0404 | 2.47 % | 1.78 % | `build/mm-ss` |
+| ff | 31.766 uA | 0.9878, 1.0234, 1.0026, 0.9743, 0.9859, 0.9700, 0.9809, 0.9910, 0.9316, 1.0389 | 2.95 % | 2.88 % | `build/mm-ff-hit` |
+
+No seed falls at any corner, and seed 3 sits within 0.3 % of nominal. At ff, seed 6 of the unchanged step stopped on its first time point for a reason outside the bias (see the note on the detector's spare output in the mismatch step at ff). The ff row holds the detector's `hit` output at vdd in every run, which moves no other seed: seeds 1 to 5 and 7 to 10 read the same to four digits in the unchanged step (`build/mm-ff`, `build/mm-ff-rest`). The spread is still over the 2 % aimed at for `ipd_mismatch`, because the amplifier's offset and the sink stacks now set it.
