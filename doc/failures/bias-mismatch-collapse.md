@@ -59,3 +59,13 @@ The model bench's bias run and mismatch step were run by hand on cells and heade
 | ff | 31.766 uA | 0.9878, 1.0234, 1.0026, 0.9743, 0.9859, 0.9700, 0.9809, 0.9910, 0.9316, 1.0389 | 2.95 % | 2.88 % | `build/mm-ff-hit` |
 
 No seed falls at any corner, and seed 3 sits within 0.3 % of nominal. At ff, seed 6 of the unchanged step stopped on its first time point for a reason outside the bias (see the note on the detector's spare output in the mismatch step at ff). The ff row holds the detector's `hit` output at vdd in every run, which moves no other seed: seeds 1 to 5 and 7 to 10 read the same to four digits in the unchanged step (`build/mm-ff`, `build/mm-ff-rest`). The spread is still over the 2 % aimed at for `ipd_mismatch`, because the amplifier's offset and the sink stacks now set it.
+
+The whole model bench ran by hand in the same way at each corner. The bandwidth and phase margin over seeds are the worst of the 10 seeds, as the rows take them.
+
+| Corner | `bw_mhz` | `bw12_mhz` | `bw20_mhz` | `pm_deg` | `bw_nominal_mhz` | `jitter_ps` | Run |
+|---|---|---|---|---|---|---|---|
+| tt | 8.284 | 9.233 | 9.213 | 71.96 | 9.035 | | `build/s1-model-tt` |
+| ss | 9.141 | 8.747 | 10.8 | 70.94 | 9.779 | 3.942 | `build/s1-model-ss` |
+| ff, `hit` held | 8.588 | 8.183 | 11.44 | 71.21 | 9.539 | | `build/s1hit-model-ff` |
+
+At ff the unchanged bench stopped its mismatch step on seed 6, as above, so it gave the nominal figures (9.539, 9.076 and 10.8 MHz) and no `bw_mhz` (`build/s1-model-ff`). The ff row comes from a copy of the bench that holds `hit`. The larger cell also lowers the ring's noise, as in the third jitter attempt, and the jitter estimate at ss is 3.942 ps against 4 ps, of which 3.197 ps comes from the ring and 2.071 ps from the bias.

@@ -65,3 +65,8 @@ The specification's jitter row is met in this estimate, with 3.795 ps against 4 
 ## Taken out again
 
 In the clean-clone CI run of commit ca0dd14, which carried this bias, the model bench's bias run at ff stopped on a time step too small in each of its four step limits, the last with gear at 10 ps ("trouble with node ref_mid" at 2.04 ns, just after the detector's precharge edge), so the model and loop benches at ff gave no figure. The bias run of the landed bias passes there with gear at 10 ps. None of the hand runs above ran the model bench's bias run at ff. The change is taken out of the design until that run passes with it, and the jitter row stays open with this attempt's 3.795 ps as its best estimate.
+
+## The larger cell alone
+
+The beta multiplier is now drawn 16 times larger to cure its collapse under mismatch, without the ring filter, whose bias run at ff still stops (see the note on the ring current filter on the redrawn bias). The model bench at ss then estimates 3.942 ps, of which 3.197 ps comes from the ring and 2.071 ps from the bias (`build/s1-model-ss`). With the filter put back, the same bench gave 3.800 ps, 3.019 ps of it from the ring (`build/s2-model-ss`).
+
