@@ -48,7 +48,7 @@ The bias deck met every check at each corner.
 | ss | 55.696 | 0.205 | 637.0 | -0.0933 | 133.0 | `build/bias-ss` |
 | ff | 50.214 | 0.075 | 331.1 | 0.0032 | 134.9 | `build/bias-ff` |
 
-The start-up figure is now a fraction of a nanosecond, because `kick` is high the moment `ltop` rises. The bias draws about 0.11 mW more than before, almost all of it in the larger beta multiplier.
+The start-up figure is now a fraction of a nanosecond, because `kick` is high the moment `ltop` rises. At tt `kick` falls 0.18 ns after en, with vn peaking at 0.300 V and ivco at 77.7 uA for a fraction of a nanosecond (`build/peak-tt`). The bias draws about 0.11 mW more than before, almost all of it in the larger beta multiplier.
 
 The model bench's bias run and mismatch step were run by hand on cells and headers written as `signoff sim` writes them (the cells of bench model in the sign-off's order, the corner's vdd, temperature and passive scales, `.option seed=1`), so the seeds draw the sign-off's offsets. The landed cell on that draw gave seed 3 at ff as 0.3960 of a nominal 31.778 uA, as in the CI run, so the draw is the same (`build/landed-ff`). The bias run at ff passed with gear at 10 ps, as it did with the landed cell.
 
@@ -69,3 +69,5 @@ The whole model bench ran by hand in the same way at each corner. The bandwidth 
 | ff, `hit` held | 8.588 | 8.183 | 11.44 | 71.21 | 9.539 | | `build/s1hit-model-ff` |
 
 At ff the unchanged bench stopped its mismatch step on seed 6, as above, so it gave the nominal figures (9.539, 9.076 and 10.8 MHz) and no `bw_mhz` (`build/s1-model-ff`). The ff row comes from a copy of the bench that holds `hit`. The larger cell also lowers the ring's noise, as in the third jitter attempt, and the jitter estimate at ss is 3.942 ps against 4 ps, of which 3.197 ps comes from the ring and 2.071 ps from the bias.
+
+The ring bench at ss gave f_low 1.7448 GHz, f_high 5.1218 GHz, overlap 18.8693 % and f_search_max 4.8789 GHz (`build/s1-ring-ss`), within 0.1 % of the landed ring's except the overlap, which is 0.13 points higher.
