@@ -30,26 +30,8 @@ Nkick_p kick sense ltop vdd pmos_lvt l=20n nfin=1 $ only drives a gate
 Nkick_n kick sense vss vss nmos_lvt l=20n nfin=1 $ only drives a gate
 Nstartkick ltop kick vn vss nmos_lvt l=20n nfin=16 $ 16 fins: a few uA a fin into vn, for the 80 uA cell
 
-* Ring current copy
-* A copy of the vn branch drives the ring's filter, so Civco does not load vn. Under a large capacitor
-* the beta multiplier's own loop settles slowly, and vn also sets the amplifier's tail in the fast start.
-Nivcop vnring vp vdd vdd pmos_lvt l=40n nfin=80 $ as Nbetap1, so vnring sits at vn
-Nivcod vnring vnring vss vss nmos_lvt l=40n nfin=80 $ as Nbeta1: 80 uA through the diode charges Civco in about 40 ns
-Noffring vnring enb vss vss nmos_lvt l=20n nfin=1 $ only holds a gate
-
 * Ring current sink
-Nivco ivco vnf vss vss nmos_lvt l=40n nfin=50 $ 0.625 x Nivcod gives 50 uA
-
-* Ring current filter
-* Every stage of the ring takes its current from Nivco, so noise on its gate reaches the carrier flat
-* from 10 kHz to the loop bandwidth. The pole near 40 kHz takes the noise of the beta multiplier and of
-* the copy out of that band. Rivco's own noise stays below the pole, kT/Civco (23 uV rms) in all. Only
-* Nivco's gate leaks into vnf, so Rivco drops under 1 uV. The fast timer closes the bypass, so vnf is
-* charged with vnring in the start, as the ipd filter is.
-Rivco vnring vnf {400k*rscale} $ 400k: with Civco a pole near 40 kHz, far below the loop band of 6 to 10 MHz
-Civco vnf vss {10p*cscale} $ 10 pF: smaller lets kT/C reach the ring
-Nbypass_ivco vnring fast vnf vss nmos_lvt l=20n nfin=16 $ about 1.5k, so vnf follows vnring within 20 ns; the charge it injects moves ivco under 0.1%
-Noffivco vnring enb vnf vss nmos_lvt l=20n nfin=1 $ empties Civco when off; no voltage across it when on
+Nivco ivco vn vss vss nmos_lvt l=40n nfin=50 $ 0.625 x Nbeta1 gives 50 uA
 
 * Preset ladder
 Nladder ltop enb vdd vdd pmos_lvt l=20n nfin=16 $ about 0.5k, taken out of Rladder1
@@ -207,8 +189,6 @@ Noffipd ipd enb vss vss nmos_lvt l=160n nfin=1 $ empties Cfilter when off, 160n 
 * Wire loads
 Cw_enb enb vss {0.15f*cscale*wscale}
 Cw_vn vn vss {0.15f*cscale*wscale}
-Cw_vnring vnring vss {0.15f*cscale*wscale}
-Cw_vnf vnf vss {0.15f*cscale*wscale}
 Cw_vp vp vss {0.15f*cscale*wscale}
 Cw_bsrc bsrc vss {0.15f*cscale*wscale}
 Cw_kick kick vss {0.15f*cscale*wscale}

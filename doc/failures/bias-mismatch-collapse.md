@@ -71,5 +71,3 @@ The whole model bench ran by hand in the same way at each corner. The bandwidth 
 At ff the unchanged bench stopped its mismatch step on seed 6, as above, so it gave the nominal figures (9.539, 9.076 and 10.8 MHz) and no `bw_mhz` (`build/s1-model-ff`). The ff row comes from a copy of the bench that holds `hit`. The larger cell also lowers the ring's noise, as in the third jitter attempt, and the jitter estimate at ss is 3.942 ps against 4 ps, of which 3.197 ps comes from the ring and 2.071 ps from the bias.
 
 The ring bench at ss gave f_low 1.7448 GHz, f_high 5.1218 GHz, overlap 18.8693 % and f_search_max 4.8789 GHz (`build/s1-ring-ss`), within 0.1 % of the landed ring's except the overlap, which is 0.13 points higher.
-
-The ring current filter of the third jitter attempt is now back on this cell. Its devices shift the draw onto other offsets, and on that draw too no seed falls at any corner (see the note on ring phase noise with a filtered ring current).

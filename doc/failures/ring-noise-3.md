@@ -66,26 +66,7 @@ The specification's jitter row is met in this estimate, with 3.795 ps against 4 
 
 In the clean-clone CI run of commit ca0dd14, which carried this bias, the model bench's bias run at ff stopped on a time step too small in each of its four step limits, the last with gear at 10 ps ("trouble with node ref_mid" at 2.04 ns, just after the detector's precharge edge), so the model and loop benches at ff gave no figure. The bias run of the landed bias passes there with gear at 10 ps. None of the hand runs above ran the model bench's bias run at ff. The change is taken out of the design until that run passes with it, and the jitter row stays open with this attempt's 3.795 ps as its best estimate.
 
-## Back on the redrawn bias
+## The larger cell alone
 
-The filter is back, on the beta multiplier redrawn against its collapse under mismatch (80 fins, start-up from a copy of the branch current), and the model bench's bias run at ff now runs through in its fifth setting, gear at 5 ps (see the note on the ring current filter on the redrawn bias). All figures below come from hand runs on headers and cells as `signoff sim` writes them.
+The beta multiplier is now drawn 16 times larger to cure its collapse under mismatch, without the ring filter, whose model bench at ff still fails (see the note on the ring current filter on the redrawn bias). The model bench at ss then estimates 3.942 ps, of which 3.197 ps comes from the ring and 2.071 ps from the bias (`build/s1-model-ss`). With the filter put back, the same bench gave 3.800 ps, 3.019 ps of it from the ring (`build/s2-model-ss`).
 
-The bias deck met every check at each corner.
-
-| Corner | `ivco_ua` | `startup_ns` | `settle_ns` | `ipd_drift_pct` | `power_uw` | Run |
-|---|---|---|---|---|---|---|
-| tt | 49.898 | 57.5 | 446.8 | 0.0021 | 181.7 | `build/s2-bias-tt` |
-| ss | 55.683 | 67.2 | 637.0 | -0.0932 | 192.0 | `build/s2-bias-ss` |
-| ff | 50.182 | 46.5 | 331.1 | 0.0032 | 192.4 | `build/s2-bias-ff` |
-
-The model bench at ss estimates the jitter at 3.800 ps against 4 ps, of which 3.019 ps comes from the ring with its nodes' correlation kept and 2.072 ps from the bias (`build/s2-model-ss`). Without the filter the redrawn cell gave 3.942 ps, 3.197 ps of it from the ring (`build/s1-model-ss`). The ring bench at ss gave f_low 1.7449 GHz, f_high 5.1231 GHz, overlap 18.8394 % and f_search_max 4.8797 GHz (`build/s2-ring-ss`), so the range rows hold.
-
-The mismatch step on the sign-off's draw found no seed in a low-current state. The filter's devices come before most of the bias's devices in the netlist, so the seeds draw other offsets than on the redrawn cell alone.
-
-| Corner | Ipd/nominal, seeds 1 to 10 | sigma(Ipd)/Ipd | Ratio sigma | Run |
-|---|---|---|---|---|
-| tt | 1.0107, 1.0164, 1.0238, 0.9927, 0.9909, 0.9736, 0.9999, 0.9982, 0.9296, 1.0193 | 2.77 % | 1.93 % | `build/s2main-tt` |
-| ss | 1.0231, 1.0280, 1.0206, 1.0007, 0.9914, 0.9792, 1.0208, 0.9924, 0.9455, 1.0107 | 2.54 % | 1.48 % | `build/s2-model-ss` |
-| ff | 1.0012, 1.0124, 1.0299, 0.9841, 0.9903, 0.9671, 0.9889, 1.0056, 0.8955, 1.0273 | 3.85 % | 2.50 % | `build/s2main-ff` |
-
-At ss the worst bandwidth over the seeds is 9.006 MHz at N = 16, 10.670 MHz at 12 and 9.285 MHz at 20, and the least phase margin 70.69 degrees.
