@@ -205,7 +205,10 @@ class Bench:
                   (("ipd", "1f"), ("ivco", "1f"), ("vlo", "0.15f"), ("vpivot", "0.15f"), ("vhi", "0.15f"))]
         vectors = ["v(vs)", "i(vforce)", "v(vlo)", "v(vpivot)", "v(vhi)"]
         # The detector's nodes in evaluate, as the mismatch runs start from them
-        held = [f"xpd.{node}" for node in internal_nodes(self.netlist_text, "pd")] + ["php_mid", "php"]
+        # The spare hit output is held too: left free, the operating point of some seeds put it at
+        # 0.05 V with hitb at 0 V, and the first time point could not pull it up (ff, seed 6).
+        held = ([f"xpd.{node}" for node in internal_nodes(self.netlist_text, "pd")]
+                + ["xpd_hit", "php_mid", "php"])
         saved = (vectors + ["v(ipd)", "v(ivco)"] + [f"v(xbias.{node})" for node in nodes]
                  + [f"v({node})" for node in held])
         lines += OPTIONS + [".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(saved)}",
