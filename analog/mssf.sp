@@ -2,16 +2,16 @@
 .subckt mssf vdd vss vs vc pht phtb cal calsel1 calsel0 vlo vpivot vhi
 
 * Hold the charge
-C1 vs vss {193f*cscale} $ 200 fF less the pd, transfer gate and wire at vs = 0.42 V
-C2 vc vss {100f*cscale} $ half of C1: the pole sits at fref*ln(3)/(2*pi), 44 MHz
+C1 vs vss {186f*cscale} $ 200 fF less the pd, transfer gate and wire at vs = 0.42 V, less 7 fF for the larger pd and gate
+C2 vc vss {96f*cscale} $ half of C1 less the transfer gate and dummies on vc: the pole sits at fref*ln(3)/(2*pi), 44 MHz
 
 * Share charge in pht
-Ntransfer_n vs gn vc vss nmos_lvt l=20n nfin=28 $ with the PMOS half: 0.7 mV of a 0.5 V step in the 138 ps of pht at N = 20, tt
-Ntransfer_p vs gp vc vdd pmos_lvt l=20n nfin=35 $ carries the steps that end above 0.45 V; sets the leakage at ss
+Ntransfer_n vs gn vc vss nmos_lvt l=20n nfin=40 $ carries the steps that end below 0.45 V; its source never falls below vlo, so it hardly leaks
+Ntransfer_p vs gp vc vdd pmos_sram l=20n nfin=56 $ sram Vt: a twentieth of the lvt leakage at 125 C for two thirds of its drive
 * The dummies' sources reach vc through a strap resistor instead of being tied to their drains,
 * because BSIM-CMG leaves the internal node of a tied device without a DC path.
-Ndummy_n vc gp dummy_strap vss nmos_lvt l=20n nfin=15 $ about half size, trimmed for the least step on vc
-Ndummy_p vc gn dummy_strap vdd pmos_lvt l=20n nfin=20 $ above half: part of its charge comes through Ntransfer_p
+Ndummy_n vc gp dummy_strap vss nmos_lvt l=20n nfin=24 $ about half size, trimmed for the least step on vc
+Ndummy_p vc gn dummy_strap vdd pmos_sram l=20n nfin=35 $ above half: part of its charge comes through Ntransfer_p
 Rdummy_strap dummy_strap vc {100*rscale} $ 100 ohm: well below the dummies' channels, so they act as tied
 
 * Enable the transfer unless cal
@@ -19,12 +19,12 @@ Rdummy_strap dummy_strap vc {100*rscale} $ 100 ohm: well below the dummies' chan
 * gn falls before gp rises, so Ndummy_n turns on after Ntransfer_n is off and takes its charge from vc only.
 Ncal_n calb cal vss vss nmos_lvt l=20n nfin=1 $ static
 Ncal_p calb cal vdd vdd pmos_lvt l=20n nfin=1 $ static
-Ngate_n1 gn phtb vss vss nmos_lvt l=20n nfin=5 $ drives the NMOS half and gp
-Ngate_n2 gn cal vss vss nmos_lvt l=20n nfin=5 $ as Ngate_n1
-Ngate_p1 gate_mid cal vdd vdd pmos_lvt l=20n nfin=10 $ stacked, so wider
-Ngate_p2 gn phtb gate_mid vdd pmos_lvt l=20n nfin=10 $ as Ngate_p1
-Ngp_n gp gn vss vss nmos_lvt l=20n nfin=5 $ drives the 35-fin PMOS half
-Ngp_p gp gn vdd vdd pmos_lvt l=20n nfin=8 $ drives the PMOS half
+Ngate_n1 gn phtb vss vss nmos_lvt l=20n nfin=6 $ drives the NMOS half and gp
+Ngate_n2 gn cal vss vss nmos_lvt l=20n nfin=6 $ as Ngate_n1
+Ngate_p1 gate_mid cal vdd vdd pmos_lvt l=20n nfin=12 $ stacked, so wider
+Ngate_p2 gn phtb gate_mid vdd pmos_lvt l=20n nfin=12 $ as Ngate_p1
+Ngp_n gp gn vss vss nmos_lvt l=20n nfin=8 $ drives the 56-fin PMOS half
+Ngp_p gp gn vdd vdd pmos_lvt l=20n nfin=12 $ drives the PMOS half
 
 * Select the preset
 Nsel1_n sel1b calsel1 vss vss nmos_lvt l=20n nfin=1 $ static

@@ -20,19 +20,19 @@ Nout15 nout_14 ipd nout_15 vss nmos_lvt l=160n nfin=1024 $ 8 x the bias sink sta
 Nout16 nout_15 ipd vss vss nmos_lvt l=160n nfin=1024 $ 8 x the bias sink stack in fins, same L and density
 
 * Steer the current to vs or vdd
-Nrun vs qb x vss nmos_lvt l=20n nfin=48 $ 48 fins: about 8 mV drop at vs = 0.14 V, for stack headroom
-Nevaluate x phe tail vss nmos_lvt l=20n nfin=48 $ same as Nrun
-Ndump vdd pheb tail vss nmos_lvt l=20n nfin=24 $ half the run stack: same tail voltage
-Nstop vdd q tail vss nmos_lvt l=20n nfin=24 $ as Ndump
+Nrun vs qb x vss nmos_lvt l=20n nfin=96 $ 96 fins: about 3 mV drop at vs = 0.14 V at ss, for stack headroom
+Nevaluate x phe tail vss nmos_lvt l=20n nfin=96 $ same as Nrun
+Ndump vdd pheb tail vss nmos_lvt l=20n nfin=48 $ half the run stack: same tail voltage
+Nstop vdd q tail vss nmos_lvt l=20n nfin=48 $ as Ndump
 
 * Invert phe
-Nphe_n pheb phe vss vss nmos_lvt l=20n nfin=4 $ drives 24 fins
-Nphe_p pheb phe vdd vdd pmos_lvt l=20n nfin=6 $ drives 24 fins
+Nphe_n pheb phe vss vss nmos_lvt l=20n nfin=8 $ drives 48 fins
+Nphe_p pheb phe vdd vdd pmos_lvt l=20n nfin=12 $ drives 48 fins
 
 * Precharge vs
-Nprecharge vs phpb vdd vdd pmos_lvt l=20n nfin=128 $ 200 fF from 0.08 V to within 1 mV in 170 ps at ss
-Nphp_n phpb php vss vss nmos_lvt l=20n nfin=10 $ drives 128 fins
-Nphp_p phpb php vdd vdd pmos_lvt l=20n nfin=16 $ drives 128 fins
+Nprecharge vs phpb vdd vdd pmos_rvt l=20n nfin=256 $ rvt: a fifth of the lvt leakage into vs at 125 C; 256 fins settle 200 fF in 117 ps at ss
+Nphp_n phpb php vss vss nmos_lvt l=20n nfin=14 $ drives 256 fins
+Nphp_p phpb php vdd vdd pmos_lvt l=20n nfin=22 $ drives 256 fins
 
 * Arm while ref is low and the latch is clear
 Narm_q arm_mid q vdd vdd pmos_lvt l=20n nfin=2 $ small logic

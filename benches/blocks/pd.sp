@@ -60,7 +60,9 @@ Nsink14 sink_13 gsink sink_14 0 nmos_lvt l=160n nfin=128
 Nsink15 sink_14 gsink sink_15 0 nmos_lvt l=160n nfin=128
 Nsink16 sink_15 gsink 0 0 nmos_lvt l=160n nfin=128
 bsink gsink 0 v = max(0, min(0.6, 0.3 + 50*(v(xr) - v(half))))
-cxr xr 0 1p
+* Make the drain capacitance 100 pF, so the servo has one dominant pole. With 1 pF the loop rang up
+* from numerical noise at ff (-40 C) and had its gate swinging between its bounds by 35 ns.
+cxr xr 0 100p
 rgate gsink ipd 1k
 
 * Place the detector on a sampling capacitor
