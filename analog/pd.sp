@@ -20,7 +20,7 @@ Nout15 nout_14 ipd nout_15 vss nmos_lvt l=160n nfin=1024 $ 8 x the bias sink sta
 Nout16 nout_15 ipd vss vss nmos_lvt l=160n nfin=1024 $ 8 x the bias sink stack in fins, same L and density
 
 * Steer the current to vs or vdd
-Nrun vs qb x vss nmos_lvt l=20n nfin=96 $ 96 fins: about 3 mV drop at vs = 0.14 V at ss, for stack headroom
+Nrun vs qb x vss nmos_lvt l=20n nfin=96 $ 96 fins: about 6 mV drop with Nevaluate at vs = 0.14 V at ss, for stack headroom
 Nevaluate x phe tail vss nmos_lvt l=20n nfin=96 $ same as Nrun
 Ndump vdd pheb tail vss nmos_lvt l=20n nfin=48 $ half the run stack: same tail voltage
 Nstop vdd q tail vss nmos_lvt l=20n nfin=48 $ as Ndump

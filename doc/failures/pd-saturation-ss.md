@@ -1,0 +1,11 @@
+# Ipd at vs = 0.14 V at ss
+
+The pd deck wants Ipd at vs = 0.14 V within 5 % of its value at the pivot. At ss the detector gave -8.38 %, with the sink stack's drain at 127 mV.
+
+## Attempt
+
+The steering switches Nrun and Nevaluate went from 48 to 96 fins each, and Ndump and Nstop from 24 to 48, which raised the stack's drain at 0.14 V from 127.5 to 133.6 mV at ss. With the precharge leakage removed (see the note on precharge leakage into vs) the drop is -6.91 % at ss and -4.96 % at the ff-low-hot crossing, which now passes (`build/fin/pd-ss`, `build/cross/pd-ff-low-hot`).
+
+## Still open
+
+The stack alone cannot reach -5 % at ss. A DC sweep of one sink stack against the bench's reference (`build/exp/pd/iv-ss`) gives 0.944 of its current at 0.375 V when its drain is at 0.134 V, and 0.958 at 0.145 V. Its gate sits near weak inversion at 125 C, so it needs about 0.2 V to saturate. The drain can never be above vs, so a cascode cannot help, and the ratio check wants the drain near vdd/2 at the pivot. The remaining lever is a lower current density in the mirror, that is more fins in both the bias sink stack and the detector's stack, which belongs to the bias redraw.
