@@ -19,4 +19,4 @@ Every fin added to the gate adds switch charge that the dummies must cancel to w
 
 ## Resolution
 
-The gate is 40 lvt + 56 sram fins, decoded as before, with dummies of 24 lvt and 35 sram fins. It holds within 0.26 mV a cycle at tt, ss and ff, but it leaves 19 mV of a 0.42 V step at ss, so the transfer settling check stays open there. Settling an acquisition step at ss needs roughly twice the conductance, which needs a gate whose switch charge and coupling do not grow with it (for example a bootstrapped NMOS gate).
+The gate is 40 lvt + 56 sram fins, decoded as before, with dummies of 24 lvt and 35 sram fins. It holds within 0.28 mV a cycle at tt, ss and ff (`build/final`), but it leaves 17 mV of a 0.42 V step at ss, so the transfer settling check stays open there, as it does at the ss-cold and ss-fast-rc crossings. Settling an acquisition step at ss needs roughly twice the conductance, which needs a gate whose switch charge and coupling do not grow with it (for example a bootstrapped NMOS gate).

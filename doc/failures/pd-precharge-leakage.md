@@ -8,4 +8,4 @@ The 128-fin lvt precharge PMOS is off in evaluate with its gate and source at vd
 
 ## Fix
 
-The precharge switch is an rvt PMOS of 256 fins, driven by a 14/22-fin inverter. An rvt fin leaks about a fifth as much and conducts about 0.8 times as well. The ratio is now -0.43 % at ss and -0.94 % at ff-low-hot (`build/fin/pd-ss`, `build/cross/pd-ff-low-hot`), and the precharge leaves 0.16 mV at ss (`build/fin/mssf-ss`). The larger switch adds about 5 fF at vs, which C1 gives up.
+The precharge switch is an rvt PMOS of 256 fins, driven by a 14/22-fin inverter. An rvt fin leaks about a fifth as much and conducts about 0.8 times as well. The ratio is now -0.43 % at ss and -0.94 % at ff-low-hot (`build/fin/pd-ss`, `build/cross/pd-ff-low-hot`), and the precharge leaves 0.16 mV at ss (`build/final/mssf-ss`). The larger switch adds about 5 fF at vs, which C1 gives up.
