@@ -13,7 +13,9 @@ LOG_ERRORS = re.compile(r"^\s*((error|fatal)\b(?!\s*=)|error:)|simulation\(s\) a
                         r"timestep too small|no such vector|^undefined parameter|unable to open input file|"
                         r"too (few|many) parameters for subcircuit|could not find|measure .* failed", re.I | re.M)
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$", re.M)
-DEVICE = re.compile(r"^(N\S*)\s+((?:\S+\s+){4})(nmos_lvt|pmos_lvt)\b(.*)$", re.I)
+# Match every threshold flavour of the kit, so that an rvt or sram device gets its offset and does
+# not shift the draws of the devices after it
+DEVICE = re.compile(r"^(N\S*)\s+((?:\S+\s+){4})([np]mos_(?:lvt|rvt|slvt|sram))\b(.*)$", re.I)
 FINS = re.compile(r"\bnfin\s*=\s*(\d+)", re.I)
 
 

@@ -8,4 +8,4 @@ Still open at ss: a 0.42 V step leaves 21.2 mV, and droop plus switch charge is 
 
 ## Later fix of the hold
 
-An sram-Vt PMOS half of 56 fins, with 40 NMOS fins and dummies of 24 and 35 fins, leaks about a twentieth as much a fin as the lvt device and conducts about two thirds as well. Droop plus switch charge is now 0.27 mV a cycle or less at ss and 0.28 mV at ff, and the switch step at vc = 0.92 vdd at ff is 0.27 mV. The acquisition residual at ss is still 17 mV, and the note on the large transfer gate against the hold budget gives the attempts to close it.
+An sram-Vt PMOS half of 56 fins, with 40 NMOS fins and dummies of 24 and 35 fins, leaks about a twentieth as much a fin as the lvt device and conducts about two thirds as well. Droop plus switch charge is now 0.27 mV a cycle or less at ss and 0.28 mV at ff, and the switch step at vc = 0.92 vdd at ff is 0.27 mV. The acquisition residual at ss is still 17 mV, and the note "Large transfer gate against the hold budget" gives the attempts to close it.

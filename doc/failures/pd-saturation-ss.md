@@ -4,7 +4,7 @@ The pd deck wants Ipd at vs = 0.14 V within 5 % of its value at the pivot. At ss
 
 ## Attempt
 
-The steering switches Nrun and Nevaluate went from 48 to 96 fins each, and Ndump and Nstop from 24 to 48, which raised the stack's drain at 0.14 V from 127.5 to 133.6 mV at ss. With the precharge leakage removed (see the note on precharge leakage into vs) the drop is -6.91 % at ss and -5.95 % at the ss-fast-rc crossing, which still miss, and -4.96 % at the ff-low-hot crossing, which now passes (`build/fin/pd-ss`, `build/cross/pd-ss-fast-rc`, `build/cross/pd-ff-low-hot`).
+The steering switches Nrun and Nevaluate went from 48 to 96 fins each, and Ndump and Nstop from 24 to 48, which raised the stack's drain at 0.14 V from 127.5 to 133.6 mV at ss. With the precharge leakage removed (see the note "Precharge leakage into vs at 125 C") the drop is -6.91 % at ss and -5.95 % at the ss-fast-rc crossing, which still miss, and -4.96 % at the ff-low-hot crossing, which now passes (`build/fin/pd-ss`, `build/cross/pd-ss-fast-rc`, `build/cross/pd-ff-low-hot`).
 
 ## Still open
 
