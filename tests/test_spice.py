@@ -79,3 +79,14 @@ def test_session_runs_and_reports_errors(tmp_path):
 def test_session_refuses_unknown_corner(tmp_path):
     with pytest.raises(SimulationFailed):
         Session("nokit", folder=tmp_path / "run")
+
+
+def test_every_threshold_flavour_gets_an_offset_without_shifting_the_rest():
+    lvt = "Na y a vss vss nmos_lvt l=20n nfin=4\nNb z y vss vss nmos_lvt l=20n nfin=4\n"
+    for flavour in ("rvt", "slvt", "sram"):
+        other = lvt.replace("Na y a vss vss nmos_lvt", f"Na y a vss vss nmos_{flavour}")
+        drawn, reference = offsets(with_mismatch(other, seed=5)), offsets(with_mismatch(lvt, seed=5))
+        assert set(drawn) == {"Na", "Nb"}
+        assert drawn == reference
+    pmos = "Np y a vdd vdd pmos_rvt l=20n nfin=256\n"
+    assert set(offsets(with_mismatch(pmos, seed=1))) == {"Np"}
