@@ -709,15 +709,31 @@ def cold_start(path, n, targets, folder, say):
     return result, locked
 
 
+def ratio_jitter(session, bench, path, n, codes, say):
+    """Jitter at one more ratio's lock point, in a parameter file of its own: (total, ring share) in ps."""
+    from model import analysis
+    from model import params as model_params
+    from wenmere import noise
+    band, gain, vc = codes
+    data = json.loads(path.read_text())
+    section, details = noise.measure_details(session, bench.presets, n, band, gain, vc, say, correlated=True)
+    data["noise"] = dict(section, ring_rad2_per_hz=details["ring_correlated_rad2_per_hz"])
+    ratio_path = write_json(bench.folder / f"params_{session.corner}_n{n}_correlated.json", data)
+    shares = analysis.jitter_ps(model_params.load(ratio_path), n, band, gain, vc)
+    return shares["total"], shares["ring"]
+
+
 def run_model_bench(session, say=say, jitter=None, mismatch=True):
     """Measure the blocks at the session's corner, write the parameter file and run the model around the logic.
 
     Returns the figures, the codes and vc at lock for N = 16, the parameter file's path and the loaded
     Parameters. Raises on any failed run or missing measurement, except the mismatch step: when its
     runs fail, the bandwidth and phase margin over seeds are left out and results["missing"] says why.
-    jitter defaults to the slow corner alone, where the specification sets it. mismatch=False skips
-    the seeds, for a caller that needs only the nominal codes.
+    jitter defaults to the slow corner alone, where the specification sets it, for N = 16, and to
+    every corner for N = 12 and 20; jitter=False skips all of it. mismatch=False skips the seeds,
+    for a caller that needs only the nominal codes.
     """
+    ratios = jitter is not False
     if jitter is None:
         jitter = session.corner == "ss"
     from model import analysis
@@ -815,7 +831,17 @@ def run_model_bench(session, say=say, jitter=None, mismatch=True):
     elif jitter:
         say("jitter not estimated: the logic did not lock at N 16, so there is no lock point")
     else:
-        say(f"jitter not estimated at {session.corner}: the specification sets it at ss")
+        say(f"jitter at N 16 not estimated at {session.corner}: the specification sets it at ss")
+
+    # Jitter at N = 12 and 20 at every corner, for the project's own rows
+    for n in ((12, 20) if ratios else ()):
+        codes = results.get("codes", {}).get(n)
+        if codes is None:
+            say(f"jitter at N {n} not estimated: the logic did not lock there")
+            continue
+        total, ring = ratio_jitter(session, bench, path, n, codes, say)
+        figures_out[f"jitter{n}_ps"] = total
+        figures_out[f"jitter{n}_ring_ps"] = ring
 
     if spread:
         figures_out.update({"ipd_sigma_pct": spread["ipd_sigma_pct"], "ratio_sigma_pct": spread["ratio_sigma_pct"]})
