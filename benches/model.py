@@ -716,7 +716,10 @@ def ratio_jitter(session, bench, path, n, codes, say):
     from wenmere import noise
     band, gain, vc = codes
     data = json.loads(path.read_text())
-    section, details = noise.measure_details(session, bench.presets, n, band, gain, vc, say, correlated=True)
+    # Start each operating point from the bias run's end, which ngspice cannot find alone at ff
+    hint = {node: level for node, level in bench.bias_state.items() if node.startswith("xbias.")}
+    section, details = noise.measure_details(session, bench.presets, n, band, gain, vc, say, correlated=True,
+                                             nodeset=hint)
     data["noise"] = dict(section, ring_rad2_per_hz=details["ring_correlated_rad2_per_hz"])
     ratio_path = write_json(bench.folder / f"params_{session.corner}_n{n}_correlated.json", data)
     shares = analysis.jitter_ps(model_params.load(ratio_path), n, band, gain, vc)
@@ -839,7 +842,13 @@ def run_model_bench(session, say=say, jitter=None, mismatch=True):
         if codes is None:
             say(f"jitter at N {n} not estimated: the logic did not lock there")
             continue
-        total, ring = ratio_jitter(session, bench, path, n, codes, say)
+        # A failed estimate leaves the figure out, so the project's row fails alone and the
+        # specification's rows keep their figures
+        try:
+            total, ring = ratio_jitter(session, bench, path, n, codes, say)
+        except (SimulationFailed, MeasurementError, WaveformError, ValueError) as error:
+            say(f"failed: jitter at N {n}: {str(error).strip().splitlines()[0]}")
+            continue
         figures_out[f"jitter{n}_ps"] = total
         figures_out[f"jitter{n}_ring_ps"] = ring
 
