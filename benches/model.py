@@ -48,8 +48,9 @@ TIMING_STEPS = ("2p", "1.5p", "2.5p")
 # At ff the trap runs stop on the detector's precharge edge; gear damps that edge, and this run
 # takes only slow quantities (presets, settling and the Ipd ramp), which the method does not move.
 # With doubled wire loads at ff every step down to gear at 10 ps stops at the enable edge (ref_mid,
-# 10.04 ns), and gear at 5 ps runs through in about 2 minutes.
-BIAS_STEPS = ("80p", "40p", ("40p", "gear"), ("10p", "gear"), ("5p", "gear"))
+# 10.04 ns), and gear at 5 ps runs through in about 2 minutes. With Csc doubled (a planted fault)
+# gear at 5 ps stops on the first reference edge at ff, and 2 ps runs through in under 5 minutes.
+BIAS_STEPS = ("80p", "40p", ("40p", "gear"), ("10p", "gear"), ("5p", "gear"), ("2p", "gear"))
 SPARE_PORTS = ("hit",)
 DESIGN_MIRROR = 8
 DESIGN_CSC = 50e-15
