@@ -22,7 +22,8 @@ BLOCKS = ("bias", "pd", "mssf", "nocgen", "ring", "divider", "outbuf")
 FREF = 250e6
 TREF = 1 / FREF
 NSEL = {12: (0, 0), 16: (0, 1), 20: (1, 0)}
-PLL_PORTS = "vddp 0 ref en nsel1 nsel0 band3 band2 band1 band0 gain3 gain2 gain1 gain0 cal calsel1 calsel0 dccen clk_out clk_outb div div4 vc hit"
+PLL_PORTS = ("vddp 0 ref en nsel1 nsel0 band3 band2 band1 band0 gain3 gain2 gain1 gain0 cal calsel1 calsel0 dccen clk_out clk_outb div div4 vc hit "
+             "ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7")
 STEP_S = 100e-12
 AFTER_CYCLES = 40
 JUDGED_CYCLES = 10
@@ -348,8 +349,9 @@ def loop_deck(session, cells, title, n, band, gain, ic, ref_lines, analysis, vec
     lines += ["",
               f"xpll {tied(PLL_PORTS, pins)} pll",
               "cload_out clk_out 0 20f",
-              "cload_outb clk_outb 0 20f",
-              ""]
+              "cload_outb clk_outb 0 20f"]
+    lines += [f"cload_ph{index} ph{index} 0 2f" for index in range(8)]
+    lines += [""]
     lines += initial_conditions(ic)
     if hold:
         lines += [""] + clamps(hold, RELEASE_S, session.vdd) + [""]

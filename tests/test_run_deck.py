@@ -21,6 +21,13 @@ def test_deck_with_every_check_met_passes(tmp_path):
     assert "met all 2 check(s)" in done.stdout
 
 
+def test_deck_without_includes_gets_the_header_and_cells(tmp_path):
+    done = run([str(DECKS / "signoff_style.sp"), "tt", str(tmp_path / "run")])
+    assert done.returncode == 0, done.stdout + done.stderr
+    lines = (tmp_path / "run" / "deck.sp").read_text().splitlines()
+    assert lines[:3] == ["Deck written for signoff", ".include header.spice", ".include cells.spice"]
+
+
 @pytest.mark.parametrize("deck", ["check_missed.sp", "no_checks.sp", "check_garbled.sp"])
 def test_deck_not_judged_or_missed_fails(tmp_path, deck):
     done = run([str(DECKS / deck), "tt", str(tmp_path / "run")])

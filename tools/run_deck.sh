@@ -40,7 +40,12 @@ for file in "$root"/analog/*.sp; do
     [ "$(basename "$file")" = pll.sp ] && continue
     cat "$file" >> "$folder/cells.spice"
 done
-cp "$deck" "$folder/deck.sp"
+# A deck written for signoff has no includes, since signoff supplies the models and cells
+if grep -q '^\.include header\.spice' "$deck"; then
+    cp "$deck" "$folder/deck.sp"
+else
+    { head -n 1 "$deck"; echo ".include header.spice"; echo ".include cells.spice"; tail -n +2 "$deck"; } > "$folder/deck.sp"
+fi
 
 # Simulate
 echo "run_deck: $name at $corner in $folder"

@@ -32,12 +32,20 @@ cw_ref ref 0 {1f*cscale*wscale}
 
 * Place the loop
 xpll vdd 0 ref en nsel1 nsel0 band3 band2 band1 band0 gain3 gain2 gain1 gain0
-+ cal calsel1 calsel0 dccen clk_out clk_outb div div4 vc hit pll
++ cal calsel1 calsel0 dccen clk_out clk_outb div div4 vc hit ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 pll
 
 * Load the outputs as the converter and the logic do
 cl_clk_out clk_out 0 {20f*cscale}
 cl_clk_outb clk_outb 0 {20f*cscale}
 cw_hit hit 0 {2f*cscale*wscale}
+cl_ph0 ph0 0 {2f*cscale}
+cl_ph1 ph1 0 {2f*cscale}
+cl_ph2 ph2 0 {2f*cscale}
+cl_ph3 ph3 0 {2f*cscale}
+cl_ph4 ph4 0 {2f*cscale}
+cl_ph5 ph5 0 {2f*cscale}
+cl_ph6 ph6 0 {2f*cscale}
+cl_ph7 ph7 0 {2f*cscale}
 
 .control
 set num_threads=1
