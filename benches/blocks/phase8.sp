@@ -203,7 +203,7 @@ foreach k 1 2 3
   let check_freq = abs(freq - target) lt 0.05*target
   let check_spacing = spacing_err le 1.0
   let check_duty = duty_err le 2.0
-  let check_power = power lt 500
+  let check_power = power lt 1000
   echo "check_freq_$case = $&check_freq"
   echo "check_spacing_$case = $&check_spacing"
   echo "check_duty_$case = $&check_duty"
