@@ -97,7 +97,7 @@ Np1 s1 g vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: balanced edges
 Nn2 s2 s1 vss vss nmos_lvt l=20n nfin=2 $ 2 fins: same ratio and threshold as the first stage
 Np2 s2 s1 vdd vdd pmos_lvt l=20n nfin=3 $ 3 fins: balanced edges
 Nn3 y s2 vss vss nmos_lvt l=20n nfin=6 $ 6 fins: 10 fF of wire and the 2 fF switch driver in about 15 ps
-Np3 y s2 vdd vdd pmos_lvt l=20n nfin=8 $ 8 fins: balanced edges
+Np3 y s2 vdd vdd pmos_lvt l=20n nfin=7 $ 7 fins: 7 rather than 8, so the driver trips with the stages before it and the duty error stays under 1.1 % at ss
 Cw_g g vss {0.15f*cscale*wscale}
 Cw_s1 s1 vss {0.15f*cscale*wscale}
 Cw_s2 s2 vss {0.15f*cscale*wscale}
