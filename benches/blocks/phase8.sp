@@ -171,7 +171,8 @@ foreach k 1 2 3
   let spacing_err = vecmax(abs(spacing))
   let duty_err = vecmax(abs(duty - 50))
   let freq = 1e-9/period
-  * Ring phases for reference, in the same way
+
+  * Report the ring's own spacing errors, measured in the same way
   set ringnodes = ( p1 n2 p3 n1 p2 n3 )
   let ringmean = vector(7)
   meas tran tring when v(p1)=$&half rise=1 td=$&tstart
@@ -189,6 +190,8 @@ foreach k 1 2 3
   let ringmean[6] = ringmean[0] + period
   let ringspacing = 1e12*(ringmean[1,6] - ringmean[0,5] - period/6)
   echo "phase8: ring spacing errors in ps $&ringspacing"
+
+  * Power of the interpolator's own supply
   meas tran ip8 avg i(vp8) from=$&tstart to=$&tstop
   let power = -1e6*ip8*v(vp8)[0]
   echo "phase8: spacing errors in ps $&spacing"
@@ -199,6 +202,7 @@ foreach k 1 2 3
   echo "power_uw_$case = $&power"
 
   * Judge against the converter's limits and the lock point's frequency
+  * The codes are the lock points at tt, so the frequency check holds at tt alone.
   let target = n/4
   let check_freq = abs(freq - target) lt 0.05*target
   let check_spacing = spacing_err le 1.0
