@@ -717,10 +717,7 @@ def ratio_jitter(session, bench, path, n, codes, say):
     from wenmere import noise
     band, gain, vc = codes
     data = json.loads(path.read_text())
-    # Start each operating point from the bias run's end, which ngspice cannot find alone at ff
-    hint = {node: level for node, level in bench.bias_state.items() if node.startswith("xbias.")}
-    section, details = noise.measure_details(session, bench.presets, n, band, gain, vc, say, correlated=True,
-                                             nodeset=hint)
+    section, details = noise.measure_details(session, bench.presets, n, band, gain, vc, say, correlated=True)
     data["noise"] = dict(section, ring_rad2_per_hz=details["ring_correlated_rad2_per_hz"])
     ratio_path = write_json(bench.folder / f"params_{session.corner}_n{n}_correlated.json", data)
     shares = analysis.jitter_ps(model_params.load(ratio_path), n, band, gain, vc)

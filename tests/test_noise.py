@@ -220,14 +220,3 @@ def test_measure_refuses_bad_lock_points():
         noise.measure(session, presets, 16, 7, 7, 0.75)
     with pytest.raises(NoiseError):
         noise.measure(session, {"vlo": 0.21, "vhi": 0.63}, 16, 7, 7, 0.6)
-
-
-def test_bias_nodeset_lines_hold_every_node_once():
-    decks = noise.Decks.__new__(noise.Decks)
-    decks.nodeset = {f"xbias.n{index}": index / 10 for index in range(6)}
-    lines = decks.bias_nodeset()
-    assert [line.split()[0] for line in lines] == [".nodeset", ".nodeset"]
-    words = [word for line in lines for word in line.split()[1:]]
-    assert sorted(words) == sorted(f"v(xbias.n{index})={index / 10:g}" for index in range(6))
-    decks.nodeset = {}
-    assert decks.bias_nodeset() == []

@@ -275,9 +275,8 @@ def _corner_value(session, name):
 class Decks:
     """Deck pieces for one corner and lock point."""
 
-    def __init__(self, session, n, band, gain, vc, nodeset=None):
+    def __init__(self, session, n, band, gain, vc):
         self.session = session
-        self.nodeset = dict(nodeset or {})
         self.netlist = Path(session.netlist).read_text()
         self.n, self.band, self.gain, self.vc = n, band, gain, vc
         found = set(internal_nodes(self.netlist, "ring"))
@@ -304,13 +303,7 @@ class Decks:
             "cw_vlo vlo 0 {0.15f*cscale*wscale}",
             "cw_vpivot vpivot 0 {0.15f*cscale*wscale}",
             "cw_vhi vhi 0 {0.15f*cscale*wscale}",
-        ] + self.bias_nodeset()
-
-    def bias_nodeset(self):
-        """A .nodeset hint at a settled bias state, for a corner where the bias's free operating point
-        with en high is not found (ff)."""
-        words = [f"v({node})={level:.6g}" for node, level in sorted(self.nodeset.items())]
-        return [".nodeset " + " ".join(words[index:index + 4]) for index in range(0, len(words), 4)]
+        ]
 
     def ring(self, loads=True):
         pins = {"vdd": "vdd", "vss": "0", "vc": "vc", "vpivot": "vpivot", "ivco": "ivco"}
@@ -723,12 +716,11 @@ def measure(session, presets, n, band, gain, vc, say=print):
     return measure_details(session, presets, n, band, gain, vc, say)[0]
 
 
-def measure_details(session, presets, n, band, gain, vc, say=print, correlated=False, nodeset=None):
+def measure_details(session, presets, n, band, gain, vc, say=print, correlated=False):
     """The noise section and the figures behind it (ISF moments, Ipd, lock offset).
 
     correlated adds a cross-check of the ring's S_phi that keeps the correlation between nodes,
-    at the cost of one more noise analysis a bias point. nodeset, when given, maps bias nodes to a
-    settled state that every deck's operating point starts its search from.
+    at the cost of one more noise analysis a bias point.
     """
     if n not in NSEL:
         raise NoiseError(f"N must be one of {sorted(NSEL)}, found {n!r}")
@@ -746,7 +738,7 @@ def measure_details(session, presets, n, band, gain, vc, say=print, correlated=F
     temp_k = _corner_value(session, "temp") + 273.15
     cscale = _corner_value(session, "cscale")
     say(f"noise at {session.corner}, N {n}, band {band}, gain {gain}, vc {vc:.4f} V; {NOTE}")
-    decks = Decks(session, n, band, gain, vc, nodeset)
+    decks = Decks(session, n, band, gain, vc)
 
     s_phi, ring = measure_ring(session, decks, n, say, correlated)
     if abs(ring["vpivot_v"] - presets["vpivot"]) > 0.02:

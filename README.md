@@ -2,7 +2,8 @@
 
 wenmere-clock is the sampling clock of a time-interleaved SAR converter on the ASAP7 predictive
 FinFET PDK. It multiplies a 250 MHz reference by 12, 16 or 20 to give 3, 4 or 5 GHz, and a
-duty-cycle corrector squares the output. The loop is Type-I. A dynamic phase detector discharges
+duty-cycle corrector squares the output. An interpolator makes eight sampling phases 45 degrees
+apart from the ring's six, for a wider interleave. The loop is Type-I. A dynamic phase detector discharges
 the master capacitor C1 of a master-slave sampling filter for the time between the divider edge and
 the reference edge, and once a reference period C1 shares its charge with the slave capacitor C2,
 which holds the ring's control voltage vc. The filter pole is set by C2/(C1+C2) and the reference
@@ -12,7 +13,7 @@ tuning gain, which the control logic does by counting the divider at two preset 
 
 ```
 ref ──┬──────────────▶ pd ──vs──▶ mssf (C1 │ C2) ──vc──▶ ring ──┬──▶ outbuf + DCC ──▶ clk_out
-      │                ▲ ▲  │hit      ▲                 ▲       │
+      │                ▲ ▲  │hit      ▲                 ▲       ├──▶ phase8 ──▶ ph0..ph7, 45° apart
       │         phases │ │ipd│        │ vlo/vpivot/vhi  │ band, │
       │                │ │   │        │                 │ gain  └──▶ divider ÷12/16/20 ──┬─ div
       │            nocgen ◀──┼────────┼──────── st0..st2 ◀┼────────────────────────────────┤
@@ -105,24 +106,49 @@ gives 6.59 ps in this run (6.548 ps in the CI run of commit f17c351, at vc 0.385
 
 `tools/crossings.py` runs each block's deck at four crossings of the specification's ranges: slow
 devices cold, fast devices hot at the low supply, and each with its passives moved against its
-devices. The table in `doc/crossings.md` comes from its hand runs: the pd, filter, phase generator,
-divider and buffer decks on commit 35d6531, which those five blocks share with this version, and the
-bias and ring decks on commit 4703620 (28 schematic runs, 1 to 23 minutes each). The phase
-generator, divider and buffer meet every check there. The ring does not: at slow devices and cold
-its band 8 at vpivot runs at 2.358 GHz, and side runs of its deck give 4.129 GHz for band 15 at vhi
-there and 3.243 GHz for band 0 at vlo with fast devices hot, so the 3 to 5 GHz cover breaks at both
-crossings, because the ring's reference current follows temperature and the resistors. The bias
-misses its reference check at all four (-2.89 to +6.56 %), the detector its ratio and saturation
-with fast devices hot or fast passives at ss, and the filter its transfer settling or hold at three
-crossings, as at the ss and ff corners. None of these is mended yet; they are listed in
-`signoff/pending`.
+devices. The table in `doc/crossings.md` comes from its run on commit 1e95c6d, whose blocks are this
+version's but for the eight-phase output, which no block deck places (28 schematic runs, 5 to
+465 s each). The phase generator, divider and buffer meet every check there. The ring does not: at
+slow devices cold its band 8 at vpivot runs below 3 GHz, and hand runs of the ring bench give band 15
+at vhi at 4.0945 GHz there and band 0 at vlo at 3.302 GHz with fast devices hot, so the 3 to 5 GHz
+cover breaks at both crossings, because the ring's reference current follows temperature and the
+resistors. Two attempts at that current are in the failure notes: a temperature-flat resistor
+current still misses, and a copy of the detector's switched-capacitor current meets the range at
+every corner and crossing but takes the ring's jitter share at ss from 6.1 to 37.7 ps. The bias
+misses its reference check at all four crossings (-2.93 to +6.49 %), the detector its saturation
+check and the filter its transfer settling and hold with fast passives at ss, and the filter its
+transfer settling with slow devices cold. These are listed in `signoff/pending`.
+
+### Eight sampling phases
+
+`analog/phase8.sp` makes eight phases 45 degrees apart from the ring's six. Plain weighted pairs of
+tied inverters missed by 9 to 25 ps at 3 GHz, because the tied units fight and the mixing delay grows
+with the gap between the mixed edges, and resistor mixing of the plain taps still missed by 2.45 ps
+at 3 GHz, because at band 4 the band segments load the ring's three stages unequally (failure notes
+on tied inverters for the sampling phases and on the ring's stage skew). The block therefore averages
+each tap with its two neighbours from the other stages, restores the averages to full swing, and
+mixes three neighbouring averages into each output with weights of equal spread, so that every
+output sees the same mixing delay. The `phase8` deck runs the ring, the divider, the output buffer
+and the block at the tt lock points for 3, 4 and 5 GHz, with 10 fF of wire and 2 fF for a
+sampling-switch driver on each output. In the CI run of commit 98e9fa5 (schematic) it gave:
+
+| Frequency | Largest spacing error | Largest duty error | Interpolator power | The ring's own largest spacing error |
+|---|---|---|---|---|
+| 3.0012 GHz | 0.5239 ps | 0.1686 % | 348.7 uW | 3.196 ps |
+| 4.0022 GHz | 0.1645 ps | 0.1035 % | 412.2 uW | 1.978 ps |
+| 5.0042 GHz | 0.2440 ps | 0.0357 % | 472.3 uW | 2.346 ps |
+
+The project's rows hold the spacing error to 1 ps and the duty error to 2 % at tt, since a 1 ps skew
+at a 1.5 GHz input limits an interleaved converter to about 40 dB without skew calibration. Hand runs
+of the same deck at ss and ff, at the tt codes and so off the target frequencies, gave 0.31 to 0.67 ps
+and 0.13 to 0.43 ps.
 
 ## Commands
 
 From the project's root, on a machine set up as in "Installing":
 
 ```
-make loop          # the main job: model bench, then the closed loop on transistors at tt, N = 16 (about 80 minutes)
+make loop          # the main job: model bench, then the closed loop on transistors at tt, N = 16 (about 15 minutes)
 make test          # the unit tests of the measurement, model and bench code
 ```
 
@@ -145,6 +171,7 @@ tables and plots from a sign-off run. `bash .ci/run` is what CI runs: it install
 | `divider` | the ratio from every start state at the band ends and over the ring's reach | about 10 minutes |
 | `ring` | oscillation and frequency at band 8, gain 8, vpivot | a few minutes |
 | `outbuf` | settled duty of out and outb for five input cases | about 10 minutes |
+| `phase8` | spacing and duty of the eight sampling phases at the tt lock points for 3, 4 and 5 GHz, and the interpolator's power | a few minutes |
 | `pll_op` | the operating point of the whole top level | under a minute |
 
 Each deck prints `check_NAME = 1` or `0` for its own pass conditions, and `tools/run_deck.sh` fails
@@ -180,7 +207,8 @@ built yet.
 |---|---|---|---|
 | ring | `benches/ring.py` | tt, ss, ff | range_low, range_high, band_overlap |
 | dcc | `benches/dcc.py` | tt, ss, ff | duty |
-| model | `benches/model.py` | tt, ss, ff | bandwidth, phase_margin, jitter (ss), lock_time |
+| model | `benches/model.py` | tt, ss, ff | bandwidth, phase_margin, jitter (ss), lock_time, and the project's lock_time_n12, lock_time_n20, jitter_n12, jitter_n20 |
+| phase8 | `benches/blocks/phase8.sp` (deck) | tt | the project's phase8 spacing and duty rows at 3, 4 and 5 GHz |
 | loop | `benches/loop.py` | tt, ss, ff | lock_typical, lock_corners, ref_spur, power, model_agreement |
 | logic | `benches/logic.py` | none | logic_bench, reset_unknowns |
 | flow | `flow/run.sh` | none (the kit's slow and fast libraries) | route_violations, setup_slack, hold_slack |
@@ -191,7 +219,7 @@ applies to a copy of the project:
 | Fault | Slip | Caught by |
 |---|---|---|
 | `lock_ignores_hit` | the lock detector ignores `hit` | the logic bench's cases beyond the detector's reach (three failures) |
-| `csc_double` | the bias's switched capacitor drawn at twice its size, which moves the bandwidth | the bias deck at tt, whose reference check fails |
+| `csc_double` | the bias's switched capacitor drawn at twice its size | the model bench's bandwidth row, which the gain trim cannot hold because it measures only Kvco |
 | `dcc_inputs_swapped` | the duty corrector's integrator takes its two sense inputs swapped | a short dcc run at tt (one seed, one case, 20 offset seeds), whose offset loop rails |
 
 ## Logic flow
@@ -303,8 +331,9 @@ and adds the long-net wire loads. It is included only by decks.
 | Phase generator | `analog/nocgen.sp` | 36 | evaluate, transfer and precharge phases decoded from the divider states at ring-cycle resolution |
 | Ring | `analog/ring.sp` | 116 | three pseudo-differential stages fed from a bottom current sink, 15 thermometer capacitor segments in equal frequency ratios, a linear gain bank about vpivot |
 | Divider | `analog/divider.sp` | 41 | two TSPC divide-by-2 stages, then a static divide-by-3, 4 or 5 |
-| Bias | `analog/bias.sp` | 102 | beta multiplier with start-up, switched-capacitor reference held at vdd/2 by an amplifier that drives the sink stack, 1 MHz gate filter, preset ladder |
+| Bias | `analog/bias.sp` | 108 | beta multiplier at 80 uA a branch with a start-up that senses its branch current, switched-capacitor reference held at vdd/2 by an amplifier that drives the sink stack, 1 MHz gate filter, preset ladder |
 | Output buffer | `analog/outbuf.sp` | 32 | edge-trim stage, driver, duty-cycle integrator with a 256-fin mirror |
+| Eight-phase output | `analog/phase8.sp` | 84 | taps on the ring's six outputs, each averaged with its neighbours from the other two stages, eight resistor interpolators of three averages each, and self-biased output buffers |
 
 Resistors and capacitors are ideal elements scaled by the corner's `rscale` and `cscale`, since the
 kit has none. Every local net carries 0.15 fF of wire scaled by `cscale` and `wscale`.

@@ -3,7 +3,7 @@
 wenmere-clock is the sampling clock of a time-interleaved SAR converter on the ASAP7 predictive
 FinFET PDK. You feed it a 250 MHz reference and it gives you 3.0, 4.0 or 5.0 GHz on a
 complementary output pair, with a duty-cycle corrector that holds the output near 50 % whatever
-the ring's own duty. The loop is Type-I. A dynamic phase detector discharges the master capacitor
+the ring's own duty, and eight sampling phases 45 degrees apart for a wider interleave. The loop is Type-I. A dynamic phase detector discharges the master capacitor
 C1 of a master-slave sampling filter for the time between the divider edge and the reference edge,
 and once a reference period C1 shares its charge with the slave capacitor C2, which holds the
 ring's control voltage vc. The filter pole is set by the ratio C2/(C1+C2) and the reference rate,
@@ -21,7 +21,7 @@ the RTL under Icarus. Nothing is drawn, so no figure comes from an extracted lay
 
 ```
 ref ──┬──────────────▶ pd ──vs──▶ mssf (C1 │ C2) ──vc──▶ ring ──┬──▶ outbuf + DCC ──▶ clk_out, clk_outb
-      │                ▲ ▲  │hit      ▲                 ▲       │
+      │                ▲ ▲  │hit      ▲                 ▲       ├──▶ phase8 ──▶ ph0..ph7, 45° apart
       │         phases │ │ipd│        │ vlo/vpivot/vhi  │ band, │
       │                │ │   │        │                 │ gain  └──▶ divider ÷12/16/20 ──┬─ div
       │            nocgen ◀──┼────────┼──────── st0..st2 ◀┼────────────────────────────────┤
@@ -29,7 +29,7 @@ ref ──┬──────────────▶ pd ──vs──▶ 
       └──▶ wenmere_ctrl (start-up, band search, gain trim, lock, registers) ◀──────────────┘
 ```
 
-The analog top level is the subcircuit `pll` in `analog/pll.sp`. It places seven blocks and the
+The analog top level is the subcircuit `pll` in `analog/pll.sp`. It places eight blocks and the
 long-net wire loads, and you include it from your own deck. The logic's top is the module
 `wenmere_ctrl` in `rtl/wenmere_ctrl.sv`, clocked by the reference.
 
@@ -40,8 +40,9 @@ long-net wire loads, and you include it from your own deck. The logic's top is t
 | Phase generator | `nocgen` | Evaluate, transfer and precharge phases decoded from the divider's states at ring-cycle resolution |
 | Ring | `ring` | Three pseudo-differential starved stages, a 4-bit band bank of 15 thermometer capacitor segments and a 4-bit tuning-gain bank that is linear about vpivot |
 | Divider | `divider` | Two TSPC divide-by-2 stages (`div4`), then a static divide-by-3, 4 or 5 (`div`) |
-| Bias | `bias` | Beta multiplier with start-up, the switched-capacitor detector current, the ring's reference current and the preset ladder vlo, vpivot and vhi (0.3, 0.6 and 0.9 of vdd) |
+| Bias | `bias` | Beta multiplier at 80 uA a branch, started by a copy of its branch current, the switched-capacitor detector current, the ring's reference current and the preset ladder vlo, vpivot and vhi (0.3, 0.6 and 0.9 of vdd) |
 | Output buffer | `outbuf` | Edge-trim stage and driver, with a duty-cycle integrator that senses both outputs |
+| Eight-phase output | `phase8` | Taps on the ring's six outputs, each averaged with its neighbours from the other two stages, eight resistor interpolators and an output buffer each |
 
 ## Pins
 
@@ -62,6 +63,7 @@ during lock and are driven by the flops of `wenmere_ctrl`.
 | `cal`, `calsel1`, `calsel0` | in | from `cal`, `calsel` | High `cal` holds vc at vlo (00), vpivot (01) or vhi (10). Low `cal` closes the loop. |
 | `dccen` | in | static, from `dccen` | Enables the duty-cycle corrector. |
 | `clk_out`, `clk_outb` | out | ring, N × 250 MHz | The sampling clock pair. Each carries 10 fF of wire inside `pll`, and the loop and dcc benches add 20 fF of sampling switches to each. Your switches must not load either output with more than 20 fF, and the two outputs must be loaded alike, because the corrector senses both. |
+| `ph0` to `ph7` | out | ring, N × 250 MHz | Eight sampling phases, each 45 degrees after the one before it. Each carries 10 fF of wire inside `pll`, and the phase8 and loop benches add 2 fF for a sub-converter's sampling-switch driver. Load all eight alike, with no more than 2 fF each beyond the wire, because an unequal load skews its phase. |
 | `div` | out | reference rate | Divider output to the phase generator and to the logic's `div`, with 2 fF of wire. The benches load it with that wire alone, so place the logic's input close to the divider. |
 | `div4` | out | ring ÷ 4, up to the band search's fastest rate | Divide-by-4 output to the logic's counter, with 2 fF of wire and no other bench load. Place the logic's input close to the divider. |
 | `vc` | out | analog | Control voltage on C2, with 1 fF of wire. It is brought out for observation only. Any load you add adds to C2 and to its droop, so leave it unconnected in the product. |
@@ -183,10 +185,10 @@ with its passives moved against its devices), as the table "Block decks at the c
 The phase generator, the divider and the buffer meet every check there. The ring's 3 to 5 GHz
 cover breaks with slow devices cold and with fast devices hot, because the ring's reference
 current follows temperature and the resistors. The bias misses its reference check at all four
-crossings. The detector misses its ratio and saturation checks with fast devices hot and with
-fast passives at ss, and its flatness with slow passives at ff. The filter misses its transfer
-settling or hold at three crossings. None
-of these is mended yet, so you should treat the IP as specified at the three corners alone.
+crossings, by -2.9 to +6.5 %. The detector misses its saturation check, and the filter its transfer
+settling and hold, with fast passives at ss, and the filter misses its transfer settling with slow
+devices cold as well. None of these is mended yet, so you should treat the IP as specified at the
+three corners alone.
 
 ## Results
 
@@ -297,12 +299,15 @@ A run that has not finished is marked as not run.
 ## What is still open
 
 Every figure still unmet, and every part not built yet, stands below. A row that the run named in
-the results missed, but that the pending list does not name, comes first. The jitter estimate at ss
-is above its limit, with the ring the largest source; a larger, filtered bias that met it in hand
-runs is not in the design, because the model bench's bias run does not converge with it at ff. On
-one mismatch draw at every corner the bias's beta multiplier falls to a second operating point, so the
-worst seed's bandwidth is far below its window. The bias has no free operating point at the fast
-corner, and the crossings show the misses described under "Operating conditions".
+the results missed, but that the pending list does not name, comes first. Every row of the
+specification is met in that run, with thin margins on two: the worst seed's bandwidth at tt sits
+a few tenths of a MHz above 8 MHz, and the jitter estimate at ss is within a few percent of 4 ps.
+The stretch rows for bandwidth and jitter are missed, and gate nothing. The jitter at N = 12 and 20
+has no estimate at ff, because the noise decks cannot find the bias's operating point there. The
+spread of Ipd over mismatch seeds is above the 2 % aimed at. The detector's current at the bottom of
+vs and the filter's transfer settling miss their block checks at ss, the ring's cover and these two
+blocks miss at some crossings described under "Operating conditions", and the whole top level has
+no operating point, so the loop bench starts from held nodes.
 
 <!-- generated: pending -->
 Made by `tools/datasheet.py` from the pending list of this tree (`signoff/pending`) and the misses of the run named in the results. No release is cut while any of these stands.
