@@ -63,8 +63,10 @@ not built yet, the row says so and the part stands in ``signoff/pending``.
      - medium
      - Size the mirror for a sigma of 3 % or less, in saturation down to vs = 0.14 V at ss, with
        its drain capacitance counted in C1. See also case S1.
-     - Model bench bandwidth over 10 mismatch seeds at every corner. Not met: one draw at ss falls to a low-current
-       state of the beta multiplier (``bandwidth``, ``ipd_mismatch``).
+     - Model bench bandwidth over 10 mismatch seeds at every corner: 8.337, 10.66 and 8.56 MHz worst
+       at tt, ss and ff in the CI run of commit 8e24cb3, after the beta multiplier was redrawn.
+       The Ipd spread is 2.47 to 2.95 % in hand runs, inside the 3 % here and above the 2 % of
+       case S1 (``ipd_mismatch``).
    * - R7
      - The duty budget gave the sense offset 1.0 % at 4 sigma at 0.7 V, which is 1.05 % at
        0.665 V and breaks the 1.5 % total.
@@ -103,10 +105,11 @@ not built yet, the row says so and the part stands in ``signoff/pending``.
        output device cannot have at vs = 0.14 V. The gain trim measures only Kvco, so this error
        goes straight into the loop gain, and a bandwidth figure taken without mismatch hides it.
      - high
-     - Still open. The bias and detector were rebuilt on 16-high series stacks (case F3), and the
-       bandwidth figure is now the worst over mismatch seeds. The stacks match (1.96 to 2.32 % in
-       hand runs of the model bench's step), but on one draw at ss the beta multiplier falls to a
-       second operating point and takes the amplifier's tail with it.
+     - Partly fixed. The bias and detector were rebuilt on 16-high series stacks (case F3), and the
+       bandwidth figure is now the worst over mismatch seeds. A 5-fin beta multiplier fell to a
+       second operating point on one draw and took the amplifier's tail with it; it is now drawn
+       16 times larger with a start-up that senses its branch current, and no seed falls. The
+       spread is 2.47 to 2.95 % in hand runs of the model bench's step, above the 2 % aimed at.
      - Model bench over 10 seeds and ``benches/ipd_mismatch.py``. Listed in ``signoff/pending``
        (``ipd_mismatch``).
    * - S2

@@ -244,3 +244,26 @@ def test_wire_run_that_missed_a_row_keeps_its_figures(tmp_path):
     found = {name: cells for name, _, cells in table}
     assert found["range_low"][("tt", "doubled")] == pytest.approx(1.0)
     assert found["range_low"][("ss", "doubled")] == "exit 1"
+
+
+def test_project_rows_join_the_table_and_unknown_rows_are_refused(tmp_path):
+    run = tmp_path / "run"
+    shutil.copytree(CASES / "run", run)
+    values = run / "spec" / "values.csv"
+    values.write_text(values.read_text() + "phase8_spacing_4g,tt,0.5,ps,schematic\n")
+    limits, pending = (CASES / "limits.toml").read_text(), (CASES / "pending").read_text()
+    document = (CASES / "document.md").read_text()
+    with pytest.raises(DatasheetError, match="phase8_spacing_4g"):
+        build(run, LABEL, limits, pending, document)
+    project = ('[[spec]]\nname = "phase8_spacing_4g"\nfigure = "phase8.spacing_err_ps_f4"\nmax = 1.0\nunit = "ps"\n'
+               'corners = ["tt"]\nreason = "tt alone"\n')
+    text = build(run, LABEL, limits, pending, document, project)
+    line = next(line for line in text.splitlines() if "(`phase8_spacing_4g`" in line)
+    assert "the project's own row" in line and "0.5" in line
+    over = project.replace("max = 1.0", "max = 0.25")
+    line = next(line for line in build(run, LABEL, limits, pending, document, over).splitlines()
+                if "(`phase8_spacing_4g`" in line)
+    assert "**0.5**" in line
+    with pytest.raises(DatasheetError, match="repeats"):
+        build(run, LABEL, limits, pending, document,
+              project + '[[spec]]\nname = "range_low"\nfigure = "ring.f_low_ghz"\nmax = 3\n')

@@ -19,6 +19,7 @@ from wires import limit_text  # noqa: E402
 
 DOCUMENT = ROOT / "doc" / "datasheet.md"
 LIMITS = ROOT / "signoff" / "pll.limits.toml"
+PROJECT = ROOT / "signoff" / "pll.toml"
 PENDING = ROOT / "signoff" / "pending"
 BLOCKS = ("corners", "results", "model", "pending")
 BEGIN = re.compile(r"^<!-- generated: ([a-z_]+) -->$")
@@ -30,6 +31,7 @@ SOURCES = {
     "model": "model, fed by schematic block runs",
     "logic": "RTL under Icarus",
     "flow": "routed logic",
+    "phase8": "schematic",
 }
 # Rows whose figure joins two sources
 ROW_SOURCES = {
@@ -57,6 +59,27 @@ def read_limits(text):
     corners = data.get("corner", [])
     if not corners or any("name" not in corner for corner in corners):
         raise DatasheetError("the limits file has no named [[corner]] entries")
+    rows = spec_rows(data)
+    if not rows:
+        raise DatasheetError("the limits file has no [[spec]] row")
+    return corners, rows
+
+
+def read_project_rows(text):
+    """The project's own [[spec]] rows, from its sign-off configuration; none is an empty list."""
+    if not isinstance(text, str) or not text.strip():
+        raise DatasheetError("the project's configuration is missing or empty")
+    try:
+        data = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"the project's configuration does not parse: {error}") from None
+    rows = spec_rows(data)
+    for row in rows:
+        row["about"] += " (the project's own row)"
+    return rows
+
+
+def spec_rows(data):
     rows = []
     for row in data.get("spec", []):
         for key in ("name", "figure"):
@@ -75,9 +98,7 @@ def read_limits(text):
             "unit": row.get("unit", ""), "about": row.get("about", row["name"]),
             "corners": row.get("corners"), "stretch": bool(row.get("stretch", False)),
         })
-    if not rows:
-        raise DatasheetError("the limits file has no [[spec]] row")
-    return corners, rows
+    return rows
 
 
 def misses(value, low, high):
@@ -316,8 +337,12 @@ def replace_blocks(document, blocks):
     return "\n".join(out) + "\n"
 
 
-def build(run, label, limits_text, pending_text, document):
-    """The rewritten datasheet from one sign-off run folder."""
+def build(run, label, limits_text, pending_text, document, project_text=None):
+    """The rewritten datasheet from one sign-off run folder.
+
+    project_text, the project's sign-off configuration, adds its own [[spec]] rows after the
+    specification's.
+    """
     if not label or not label.strip():
         raise DatasheetError("the run needs a label")
     run = Path(run)
@@ -325,12 +350,20 @@ def build(run, label, limits_text, pending_text, document):
     values = read_values(values_path.read_text() if values_path.is_file() else "")
     report = read_report(report_path.read_text() if report_path.is_file() else "")
     corners, rows = read_limits(limits_text)
+    if project_text is not None:
+        taken = {row["name"] for row in rows}
+        extra = read_project_rows(project_text)
+        clash = [row["name"] for row in extra if row["name"] in taken]
+        if clash:
+            raise DatasheetError(f"the project's configuration repeats the specification's rows {', '.join(clash)}")
+        rows += extra
     pending = read_pending(pending_text)
     names = [corner["name"] for corner in corners]
     known = {row["name"] for row in rows}
     for row, corner in values:
         if row not in known:
-            raise DatasheetError(f"values.csv holds row {row}, which the limits file lacks")
+            raise DatasheetError(f"values.csv holds row {row}, which neither the limits file nor the project's "
+                                 f"configuration has")
         if corner not in names:
             raise DatasheetError(f"values.csv holds corner {corner}, which the limits file lacks")
     results, missed = results_table(rows, names, values, report, run, pending, label)
@@ -348,6 +381,7 @@ def main():
     parser.add_argument("--run", required=True, help="sign-off run folder, e.g. build/signoff/pll")
     parser.add_argument("--label", required=True, help="what the run was, e.g. 'CI run of commit 4b3d509'")
     parser.add_argument("--limits", default=str(LIMITS))
+    parser.add_argument("--project", default=str(PROJECT), help="the project's configuration, for its own rows")
     parser.add_argument("--pending", default=str(PENDING))
     parser.add_argument("--document", default=str(DOCUMENT))
     args = parser.parse_args()
@@ -356,12 +390,14 @@ def main():
     # Read the inputs
     try:
         limits_path, pending_path, document_path = Path(args.limits), Path(args.pending), Path(args.document)
-        for path in (limits_path, pending_path, document_path):
+        project_path = Path(args.project)
+        for path in (limits_path, pending_path, document_path, project_path):
             if not path.is_file():
                 raise DatasheetError(f"{path} does not exist")
         pending_text = pending_path.read_text()
         say(f"run {args.run}, limits {limits_path}, pending {pending_path}")
-        text = build(args.run, args.label, limits_path.read_text(), pending_text, document_path.read_text())
+        text = build(args.run, args.label, limits_path.read_text(), pending_text, document_path.read_text(),
+                     project_path.read_text())
     except DatasheetError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

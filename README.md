@@ -27,46 +27,60 @@ Every figure below is a schematic figure (hand-written transistor netlists with 
 loads in ngspice 45 and the kit's BSIM-CMG models), a model figure (the edge-by-edge model in
 `model/`, fed by block runs at that corner), an RTL figure or a routed-logic figure. Nothing analog
 is drawn, so no analog figure comes from an extracted layout. The table comes from one run of
-`bash .ci/run` on a clean clone of commit f17c351 (`signoff run signoff/pll.toml` on 8 cores,
-started 12:55 UTC on 2026-12-21), whose circuits, logic and benches are this version's but for one
-change made after it: the model bench's mismatch step now runs each seed 4 us instead of 2 us. In
-that run the ring bench took 650, 620 and 1166 s at tt, ss and ff, the model bench 2623, 2335 and
-3162 s, the flow bench 1073 s, and the loop bench 5778, 4928 and 6160 s at tt, ss and ff with its
-model pre-run. Figures in bold miss the specification and are listed in `signoff/pending`.
+`bash .ci/run` on a clean clone of commit 8e24cb3 (`signoff run signoff/pll.toml` on 8 cores,
+shared with the release check of the same commit, started 20:23 UTC on 2026-12-21). Every row of
+the specification is met there; figures in bold miss a limit and are listed in `signoff/pending`.
 
 | Row | Specification | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| Lowest frequency, band 0 at vlo | 3.0 GHz or less | 2.1746 GHz | 1.7444 GHz | 2.9383 GHz | schematic, ring bench |
-| Highest frequency, band 15 at vhi | 5.0 GHz or more | 6.2924 GHz | 5.1214 GHz | 8.2860 GHz | schematic, ring bench |
-| Least adjacent-band overlap at the trim's gain codes | 15 % or more | 23.12 % | 18.89 % | 25.85 % | schematic, ring bench |
-| Fastest frequency the band search meets | | 5.5907 GHz | 4.8784 GHz | 5.0337 GHz | schematic, ring bench |
+| Lowest frequency, band 0 at vlo | 3.0 GHz or less | 2.1748 GHz | 1.7448 GHz | 2.9381 GHz | schematic, ring bench |
+| Highest frequency, band 15 at vhi | 5.0 GHz or more | 6.2937 GHz | 5.1218 GHz | 8.2866 GHz | schematic, ring bench |
+| Least adjacent-band overlap at the trim's gain codes | 15 % or more | 23.20 % | 18.87 % | 25.87 % | schematic, ring bench |
+| Fastest frequency the band search meets | | 5.5913 GHz | 4.8789 GHz | 5.0340 GHz | schematic, ring bench |
 | Output duty error, worst over 3 seeds and 5 input cases | 1.5 % or less | 0.4492 % | 0.7054 % | 0.4917 % | schematic, dcc bench |
-| Closed-loop bandwidth after trim, worst of 10 seeds | 8 to 12 MHz | **no figure** (10.4 nominal) | **no figure** (10.05 nominal) | **no figure** (9.539 nominal) | model, model bench |
-| Phase margin, worst of 10 seeds | 50 deg or more | no figure (70.93 nominal) | no figure (71.32 nominal) | no figure (71.89 nominal) | model, model bench |
-| Integrated jitter, 10 kHz to 125 MHz | 4 ps or less at ss | | **6.548 ps** | | model from ISF and .noise sensitivities, model bench |
-| Lock from cold start at N = 16 (N = 12, 20) | 5 us or less | 4.056 us (4.06, 4.056) | 4.068 us (4.072, 4.072) | 4.048 us (4.228, 4.052) | model with the RTL under cocotb, model bench |
-| Lock on transistors, last 10 cycles | locks and holds | locked: 16 ring cycles in each of the last 10 periods, 0.29 ps peak to peak | locked: 16 in each, 0.04 ps | locked: 16 in each, 0.10 ps | schematic, loop bench |
-| Reference spur | -35 dBc or lower | -83.6 dBc | -71.92 dBc | -86.53 dBc | schematic, loop bench |
-| Power, analog blocks, divider and buffer | 20 mW or less at tt | 1.919 mW | | | schematic, loop bench |
-| Model against transistors on a 100 ps step | 20 % or less | 1.952 % | 2.228 % | 0.4747 % | schematic and model, loop bench |
+| Closed-loop bandwidth after trim, worst of 10 mismatch seeds (nominal) | 8 to 12 MHz | 8.337 MHz (9.094) | 10.66 MHz (10.03) | 8.56 MHz (9.507) | model, model bench |
+| Phase margin, worst of 10 seeds | 50 deg or more | 71.87 deg | 70.61 deg | 71.24 deg | model, model bench |
+| Integrated jitter, 10 kHz to 125 MHz, N = 16 | 4 ps or less at ss | | 3.892 ps | | model from ISF and .noise sensitivities, model bench |
+| Lock from cold start at N = 16 (N = 12, 20) | 5 us or less | 4.056 us (4.06, 4.056) | 4.072 us (4.076, 4.072) | 4.048 us (4.228, 4.052) | model with the RTL under cocotb, model bench |
+| Lock on transistors, last 10 cycles | locks and holds | locked | locked | locked | schematic, loop bench |
+| Reference spur | -35 dBc or lower | -80.92 dBc | -82.86 dBc | -88.97 dBc | schematic, loop bench |
+| Power, analog blocks, divider, buffer and eight-phase output | 20 mW or less at tt | 2.443 mW | | | schematic, loop bench |
+| Model against transistors on a 100 ps step | 20 % or less | 2.176 % | 1.258 % | 0.8356 % | schematic and model, loop bench |
 | Logic bench failures, outputs unknown after reset | 0, 0 | 0, 0 | | | RTL under Icarus, logic bench |
 | Routed logic: violations, setup and hold slack (slow and fast libraries, 5 % derate) | 0, 0 ns or more, 0 ns or more | 0, 0.0492 ns, 0.0298 ns | | | routed logic, flow bench |
 
-Bandwidth and phase margin over seeds have no figure in that run. The mismatch step now starts each
-seed from the bias run's held nodes, so it runs at ff too, and on seed 3 of the sign-off's draw the
-bias left the held state at every corner: its beta multiplier fell to a second operating point
-(vn 0.1585 V against 0.2729 V at ss) and Ipd was still moving at 2 us. Hand runs of those decks for
-4 us settle at 25, 19 and 40 % of nominal Ipd at tt, ss and ff, which puts that seed's bandwidth at
-a few MHz; the step now runs 4 us so that such a seed gives its figure. The other draws' spread,
-and a hand session's draw, stay near 2 % (1.96, 2.32 and 2.09 % at tt, ss and ff in hand runs).
-The phase margin is not at risk from a low-gain seed; the nominal figures are given. The jitter
-figure keeps the correlation between the ring's nodes (3.596 ps if they were independent). Of its
-6.548 ps, 6.099 ps come from the ring, 2.151 ps from the bias, 0.818 ps from the detector,
-0.599 ps from the filter switches and 0.160 ps from the divider. Jitter is an estimate from
-sensitivities, since ngspice's devices are silent in transient. A third attempt at the ring's
-share, a beta multiplier 16 times larger with the ring's current filtered at 40 kHz, gave 3.795 ps
-in hand runs but stopped the model bench's bias run at ff, so it is not in this version (failure
-note on ring phase noise with a filtered ring current).
+The project's own rows, in the same run:
+
+| Row | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| Jitter at N = 12 | 4 ps or less | 3.649 ps | 3.481 ps | **no figure** | model, model bench |
+| Jitter at N = 20 | 4 ps or less | 3.472 ps | 3.318 ps | **no figure** | model, model bench |
+| Lock from cold start at N = 12 and 20 | 5 us or less | 4.06, 4.056 us | 4.076, 4.072 us | 4.228, 4.052 us | model with the RTL, model bench |
+| Eight phases: largest spacing error at 3, 4 and 5 GHz | 1 ps or less | 0.5239, 0.1645, 0.2440 ps | | | schematic, phase8 deck |
+| Eight phases: largest duty error at 3, 4 and 5 GHz | 2 % or less | 0.1686, 0.1035, 0.0357 % | | | schematic, phase8 deck |
+
+The bias's beta multiplier is drawn 16 times larger than before, at the same current density, and
+its start-up now senses a copy of its branch current. The 5-fin cell had a second, low-current
+operating point on one mismatch draw, which took Ipd to 19 to 40 % of nominal and the worst seed's
+bandwidth to 1.4 to 2.8 MHz (failure note on the bias collapsing on some mismatch seeds). The larger
+cell also puts less noise on the ring's reference current, which brought the jitter estimate at ss
+from 6.548 ps (CI run of commit 7e7c3fe) to 3.892 ps. Of that, 3.161 ps come from the ring with its nodes' correlation kept,
+2.035 ps from the bias, 0.801 ps from the detector, 0.592 ps from the filter switches and 0.160 ps
+from the divider (2.828 ps if the ring's nodes were independent). Jitter is an estimate from
+sensitivities, since ngspice's devices are silent in transient. Two rows hold thin margins: the worst
+seed's bandwidth at tt is 0.337 MHz above 8 MHz, and the jitter at ss is 0.108 ps below 4 ps. The
+stretch rows (bandwidth within 9 to 11 MHz, jitter of 3 ps) are missed and gate nothing. The jitter at
+N = 12 and 20 has no figure at ff, because the noise decks find no operating point of the bias there
+(failure note on the noise decks at ff). In that run the ring bench took 249, 210 and 327 s at tt,
+ss and ff, the model bench 933, 962 and 862 s, the loop bench 1205, 1153 and 1121 s with its model
+pre-run, and the flow bench 644 s.
+
+`signoff run signoff/pll.toml --release`, run once on a clean clone of the same commit alongside it,
+ended `SIGNOFF FAIL`: it passed 26 of the 28 items of the spec check and every fault, and failed
+the project's jitter rows at N = 12 and 20, which have no figure at ff and stand open in
+`signoff/pending`. No release can be cut while they stand. The specification's own rows were all
+met there, as in the CI run. An earlier release check, on commit 05bed4b before the bias was redrawn,
+ended `SIGNOFF FAIL` on the bandwidth and jitter rows.
 
 ### The three ratios at tt
 
@@ -82,25 +96,28 @@ All three lock, with the ring counting exactly N cycles in each of the last 10 r
 | 20 | 12, 5 | 1161.64 ps, 0.14 ps peak to peak | 0.5056 V | 52 ns | -89.01 dBc | 2.023 mW | 0.6411 % |
 
 An earlier version of the target started every ratio from N = 16's codes and did not lock at 12 or
-20 (failure note on the loop at N = 12 and 20).
+20 (failure note on the loop at N = 12 and 20). The bias, the detector, the filter and the eight-phase
+output have changed since commit fe0aaef, and the three ratios have not been run on transistors
+again; the CI run above covers N = 16 at every corner.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
-The lock plot comes from `tools/plot_lock.py` on the N = 16 hand run (vc, the reference delay after
-the divider edge, and the normalised step responses of the transistors and the model).
+The lock plot comes from `tools/plot_lock.py` on the loop bench's run at tt in the CI run of commit
+98e9fa5, whose loop is this version's (vc, the reference delay after the divider edge, and the
+normalised step responses of the transistors and the model).
 
 ![Tuning curves](doc/plots/tuning_curves.png)
 
 The tuning curves come from `tools/plot_tuning.py` on the ring bench's runs at the three corners in
-the CI run above, at the lowest gain code the trim can choose there (4 at tt, 6 at ss, 3 at ff).
+the CI run of commit 98e9fa5, at the lowest gain code the trim can choose there.
 
 ![Phase noise by source at ss](doc/plots/phase_noise_ss.png)
 
 The phase-noise plot comes from `tools/plot_noise.py` on a hand run of `python3 -m wenmere.noise`
-at ss on this version's blocks, at the ss lock point of the CI run of commit 4b3d509 (band 12, gain
-8, vc 0.3867 V) and with its parameter file. Its black total takes the ring's nodes as independent
-(3.603 ps). The specification's row takes the dashed ring, whose nodes keep their correlation, and
-gives 6.59 ps in this run (6.548 ps in the CI run of commit f17c351, at vc 0.3852 V).
+at ss on this version's blocks, at the ss lock point of the CI run of commit 98e9fa5 (band 12, gain
+8, vc 0.3861 V) and with its parameter file. Its black total takes the ring's nodes as independent
+(2.834 ps). The specification's row takes the dashed ring, whose nodes keep their correlation, and
+gives 3.909 ps in this run (3.892 ps in the CI run of the results).
 
 ### Crossings
 

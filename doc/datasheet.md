@@ -196,35 +196,45 @@ The table gives every row of the specification at every corner where it applies.
 each figure to its limit in the run that the table names.
 
 <!-- generated: results -->
-Made by `tools/datasheet.py` from the CI run of commit 4b3d509 on a clean clone. The sign-off verdict of that run is FAIL.
+Made by `tools/datasheet.py` from the CI run of commit 8e24cb3 on a clean clone. The sign-off verdict of that run is OPEN.
 
 | Row | Limit | tt | ss | ff | Source | Run |
 |---|---|---|---|---|---|---|
-| Lowest frequency of the slowest band (`range_low`) | at most 3 GHz | 2.1745 | 1.7445 | 2.9385 | schematic | ring bench, `spec/ring/tt`, `spec/ring/ss`, `spec/ring/ff` |
-| Highest frequency of the fastest band (`range_high`) | at least 5 GHz | 6.2935 | 5.1192 | 8.2887 | schematic | ring bench, `spec/ring/tt`, `spec/ring/ss`, `spec/ring/ff` |
-| Least overlap of adjacent bands, as a share of a band's span (`band_overlap`) | at least 15 % | 23.2179 | 18.7443 | 26.1327 | schematic | ring bench, `spec/ring/tt`, `spec/ring/ss`, `spec/ring/ff` |
-| Closed-loop bandwidth at 4 GHz after trim (model) (`bandwidth`) | 8 to 12 MHz | **no figure** (the bench printed 1.807, which sign-off did not take) | **no figure** (the bench printed 1.401, which sign-off did not take) | **no figure** | model, fed by schematic block runs | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff` |
-| Closed-loop bandwidth within 10% (model, stretch) (`bandwidth_stretch`, stretch) | 9 to 11 MHz | **no figure** (the bench printed 1.807, which sign-off did not take) | **no figure** (the bench printed 1.401, which sign-off did not take) | **no figure** | model, fed by schematic block runs | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff` |
-| Phase margin at 4 GHz after trim (model) (`phase_margin`) | at least 50 deg | **no figure** (the bench printed 70, which sign-off did not take) | **no figure** (the bench printed 70.19, which sign-off did not take) | **no figure** | model, fed by schematic block runs | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff` |
-| Integrated jitter, 10 kHz to 125 MHz, estimated from ISF and device noise (model) (`jitter`) | at most 4 ps | n/a | **6.584** | n/a | model, fed by schematic block runs | model bench, `spec/model/ss` |
-| Integrated jitter (model, stretch) (`jitter_stretch`, stretch) | at most 3 ps | n/a | **6.584** | n/a | model, fed by schematic block runs | model bench, `spec/model/ss` |
-| Lock from cold start with band search and gain trim (model and logic) (`lock_time`) | at most 5 us | 4.056 | 4.068 | 4.048 | model with the RTL under cocotb, fed by schematic block runs | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff` |
+| Lowest frequency of the slowest band (`range_low`) | at most 3 GHz | 2.1748 | 1.7448 | 2.9381 | schematic | ring bench, `spec/ring/tt`, `spec/ring/ss`, `spec/ring/ff` |
+| Highest frequency of the fastest band (`range_high`) | at least 5 GHz | 6.2937 | 5.1218 | 8.2866 | schematic | ring bench, `spec/ring/tt`, `spec/ring/ss`, `spec/ring/ff` |
+| Least overlap of adjacent bands, as a share of a band's span (`band_overlap`) | at least 15 % | 23.1997 | 18.8693 | 25.8719 | schematic | ring bench, `spec/ring/tt`, `spec/ring/ss`, `spec/ring/ff` |
+| Closed-loop bandwidth at 4 GHz after trim (model) (`bandwidth`) | 8 to 12 MHz | 8.337 | 10.66 | 8.56 | model, fed by schematic block runs | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff` |
+| Closed-loop bandwidth within 10% (model, stretch) (`bandwidth_stretch`, stretch) | 9 to 11 MHz | **8.337** | 10.66 | **8.56** | model, fed by schematic block runs | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff` |
+| Phase margin at 4 GHz after trim (model) (`phase_margin`) | at least 50 deg | 71.87 | 70.61 | 71.24 | model, fed by schematic block runs | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff` |
+| Integrated jitter, 10 kHz to 125 MHz, estimated from ISF and device noise (model) (`jitter`) | at most 4 ps | n/a | 3.892 | n/a | model, fed by schematic block runs | model bench, `spec/model/ss` |
+| Integrated jitter (model, stretch) (`jitter_stretch`, stretch) | at most 3 ps | n/a | **3.892** | n/a | model, fed by schematic block runs | model bench, `spec/model/ss` |
+| Lock from cold start with band search and gain trim (model and logic) (`lock_time`) | at most 5 us | 4.056 | 4.072 | 4.048 | model with the RTL under cocotb, fed by schematic block runs | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff` |
 | Closed loop on transistors reaches and holds lock (typical corner) (`lock_typical`) | at least 1 | 1 | n/a | n/a | schematic | loop bench, `spec/loop/tt` |
 | Closed loop on transistors reaches and holds lock (every corner) (`lock_corners`) | at least 1 | 1 | 1 | 1 | schematic | loop bench, `spec/loop/tt`, `spec/loop/ss`, `spec/loop/ff` |
-| Reference spur in the locked loop run (transistors) (`ref_spur`) | at most -35 dBc | -83.56 | -71.91 | -86.52 | schematic | loop bench, `spec/loop/tt`, `spec/loop/ss`, `spec/loop/ff` |
-| Power of the analog blocks, divider and buffer (transistors) (`power`) | at most 20 mW | 1.919 | n/a | n/a | schematic | loop bench, `spec/loop/tt` |
-| Model against transistors on the phase-step response (`model_agreement`) | at most 20 % | 1.222 | 1.929 | 0.5416 | schematic against the model | loop bench, `spec/loop/tt`, `spec/loop/ss`, `spec/loop/ff` |
+| Reference spur in the locked loop run (transistors) (`ref_spur`) | at most -35 dBc | -80.92 | -82.86 | -88.97 | schematic | loop bench, `spec/loop/tt`, `spec/loop/ss`, `spec/loop/ff` |
+| Power of the analog blocks, divider and buffer (transistors) (`power`) | at most 20 mW | 2.443 | n/a | n/a | schematic | loop bench, `spec/loop/tt` |
+| Model against transistors on the phase-step response (`model_agreement`) | at most 20 % | 2.176 | 1.258 | 0.8356 | schematic against the model | loop bench, `spec/loop/tt`, `spec/loop/ss`, `spec/loop/ff` |
 | Worst output duty error after correction, input duty 40 to 60%, over mismatch seeds (`duty`) | at most 1.5 % | 0.4492 | 0.7054 | 0.4917 | schematic | dcc bench, `spec/dcc/tt`, `spec/dcc/ss`, `spec/dcc/ff` |
 | Failed checks of the self-checking logic bench around the model (`logic_bench`) | at most 0 | 0 | n/a | n/a | RTL under Icarus | logic bench, `spec/logic/tt` |
 | Outputs unknown after reset in Icarus (`reset_unknowns`) | at most 0 | 0 | n/a | n/a | RTL under Icarus | logic bench, `spec/logic/tt` |
-| Violations left by the routed logic (`route_violations`) | at most 0 | **not run** (pending `pll:spec:route_violations`) | n/a | n/a | routed logic | flow bench, `spec/flow/tt` |
-| Worst setup slack of the logic at slow and fast corners, 5% derate (`setup_slack`) | at least 0 ns | **not run** (pending `pll:spec:setup_slack`) | n/a | n/a | routed logic | flow bench, `spec/flow/tt` |
-| Worst hold slack of the logic at slow and fast corners, 5% derate (`hold_slack`) | at least 0 ns | **not run** (pending `pll:spec:hold_slack`) | n/a | n/a | routed logic | flow bench, `spec/flow/tt` |
+| Violations left by the routed logic (`route_violations`) | at most 0 | 0 | n/a | n/a | routed logic | flow bench, `spec/flow/tt` |
+| Worst setup slack of the logic at slow and fast corners, 5% derate (`setup_slack`) | at least 0 ns | 0.0492 | n/a | n/a | routed logic | flow bench, `spec/flow/tt` |
+| Worst hold slack of the logic at slow and fast corners, 5% derate (`hold_slack`) | at least 0 ns | 0.0298 | n/a | n/a | routed logic | flow bench, `spec/flow/tt` |
+| Largest error of the spacing between successive sampling phases against T/8, at 3 GHz (the project's own row) (`phase8_spacing_3g`) | at most 1 ps | 0.523859 | n/a | n/a | schematic | phase8 bench, `spec/phase8/tt` |
+| Largest error of the spacing between successive sampling phases against T/8, at 4 GHz (the project's own row) (`phase8_spacing_4g`) | at most 1 ps | 0.164531 | n/a | n/a | schematic | phase8 bench, `spec/phase8/tt` |
+| Largest error of the spacing between successive sampling phases against T/8, at 5 GHz (the project's own row) (`phase8_spacing_5g`) | at most 1 ps | 0.244016 | n/a | n/a | schematic | phase8 bench, `spec/phase8/tt` |
+| Largest duty-cycle error of a sampling phase, at 3 GHz (the project's own row) (`phase8_duty_3g`) | at most 2 % | 0.168612 | n/a | n/a | schematic | phase8 bench, `spec/phase8/tt` |
+| Largest duty-cycle error of a sampling phase, at 4 GHz (the project's own row) (`phase8_duty_4g`) | at most 2 % | 0.103506 | n/a | n/a | schematic | phase8 bench, `spec/phase8/tt` |
+| Largest duty-cycle error of a sampling phase, at 5 GHz (the project's own row) (`phase8_duty_5g`) | at most 2 % | 0.0357488 | n/a | n/a | schematic | phase8 bench, `spec/phase8/tt` |
+| Lock from cold start at N = 12 with band search and gain trim (model and logic) (the project's own row) (`lock_time_n12`) | at most 5 us | 4.06 | 4.076 | 4.228 | model, fed by schematic block runs | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff` |
+| Lock from cold start at N = 20 with band search and gain trim (model and logic) (the project's own row) (`lock_time_n20`) | at most 5 us | 4.056 | 4.072 | 4.052 | model, fed by schematic block runs | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff` |
+| Integrated jitter at N = 12, 10 kHz to 125 MHz, estimated from ISF and device noise (model) (the project's own row) (`jitter_n12`) | at most 4 ps | **no figure** (the bench printed 3.649, which sign-off did not take) | **no figure** (the bench printed 3.481, which sign-off did not take) | **no figure** | model, fed by schematic block runs | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff` |
+| Integrated jitter at N = 20, 10 kHz to 125 MHz, estimated from ISF and device noise (model) (the project's own row) (`jitter_n20`) | at most 4 ps | **no figure** (the bench printed 3.472, which sign-off did not take) | **no figure** (the bench printed 3.318, which sign-off did not take) | **no figure** | model, fed by schematic block runs | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff` |
 
 Bold marks a figure that misses its limit, or a row with no figure where it applies. n/a marks a corner at which the row sets no limit. A stretch row gates nothing. Each run folder is inside the sign-off run named above, and its `command.log` holds the bench's output.
 
-- `bandwidth` has no figure at tt, ss, ff. Sign-off says: 1 of 3 runs gave no value: at ff, no line 'bw_mhz = number' was printed (only: target_below, target_above, lock_us, bw_nominal_mhz, pm_nominal_deg, band, gain, vc_lock_v and 13 more); see build/signoff/pll/spec/model/ff/command.log
-- `phase_margin` has no figure at tt, ss, ff. Sign-off says: 1 of 3 runs gave no value: at ff, no line 'pm_deg = number' was printed (only: target_below, target_above, lock_us, bw_nominal_mhz, pm_nominal_deg, band, gain, vc_lock_v and 13 more); see build/signoff/pll/spec/model/ff/command.log
+- `jitter_n12` has no figure at tt, ss, ff. Sign-off says: 1 of 3 runs gave no value: at ff, no line 'jitter12_ps = number' was printed (only: target_below, target_above, lock_us, bw_mhz, pm_deg, bw_nominal_mhz, pm_nominal_deg, band and 21 more); see build/signoff/pll/spec/model/ff/command.log
+- `jitter_n20` has no figure at tt, ss, ff. Sign-off says: 1 of 3 runs gave no value: at ff, no line 'jitter20_ps = number' was printed (only: target_below, target_above, lock_us, bw_mhz, pm_deg, bw_nominal_mhz, pm_nominal_deg, band and 21 more); see build/signoff/pll/spec/model/ff/command.log
 <!-- end generated -->
 
 ### Model lock points
@@ -234,20 +244,20 @@ Made by `tools/datasheet.py` from the model bench's logs (`spec/model/CORNER/com
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Lock at N = 12 (us) | 4.056 | 4.08 | 4.228 |
-| Lock at N = 16 (us) | 4.056 | 4.068 | 4.048 |
+| Lock at N = 12 (us) | 4.06 | 4.076 | 4.228 |
+| Lock at N = 16 (us) | 4.056 | 4.072 | 4.048 |
 | Lock at N = 20 (us) | 4.056 | 4.072 | 4.052 |
 | Band at N = 16 | 9 | 12 | 4 |
-| Gain code at N = 16 | 5 | 8 | 3 |
-| vc at lock, N = 16 (V) | 0.3808 | 0.3867 | 0.5034 |
-| Bandwidth without mismatch, N = 16 (MHz) | 10.18 | 9.909 | 9.504 |
-| Phase margin without mismatch, N = 16 (deg) | 71.18 | 71.5 | 71.94 |
+| Gain code at N = 16 | 4 | 8 | 3 |
+| vc at lock, N = 16 (V) | 0.377 | 0.3861 | 0.5033 |
+| Bandwidth without mismatch, N = 16 (MHz) | 9.094 | 10.03 | 9.507 |
+| Phase margin without mismatch, N = 16 (deg) | 72.51 | 71.36 | 71.92 |
 | Target below vpivot, N = 12 | 76 | 74 | 77 |
 | Target above vpivot, N = 12 | 73 | 74 | 71 |
-| Target below vpivot, N = 16 | 101 | 99 | 103 |
+| Target below vpivot, N = 16 | 100 | 99 | 103 |
 | Target above vpivot, N = 16 | 97 | 98 | 95 |
 | Target below vpivot, N = 20 | 126 | 123 | 128 |
-| Target above vpivot, N = 20 | 121 | 124 | 119 |
+| Target above vpivot, N = 20 | 122 | 124 | 119 |
 <!-- end generated -->
 
 ### Tuning curves
@@ -255,15 +265,15 @@ Made by `tools/datasheet.py` from the model bench's logs (`spec/model/CORNER/com
 ![Tuning curves at tt, ss and ff](plots/tuning_curves.png)
 
 Frequency against vc for every band at each corner, at the lowest gain code the trim can choose
-there, drawn by `tools/plot_tuning.py` from the ring bench's runs. The grey band is the 3 to 5 GHz
-range that must be covered.
+there, drawn by `tools/plot_tuning.py` from the ring bench's runs in the CI run of commit 98e9fa5,
+whose ring and bias are this version's. The grey band is the 3 to 5 GHz range that must be covered.
 
 ### Lock transient
 
 ![Lock transient at tt](plots/lock_transient_tt.png)
 
-The closed loop on transistors at tt and N = 16, drawn by `tools/plot_lock.py` from a run of the
-loop bench: vc, the reference delay after the divider edge, and the normalised responses of
+The closed loop on transistors at tt and N = 16, drawn by `tools/plot_lock.py` from the loop
+bench's run in the CI run of commit 98e9fa5, whose loop is this version's: vc, the reference delay after the divider edge, and the normalised responses of
 the transistors and of the model to a 100 ps reference step.
 
 ### Phase noise at ss
@@ -272,7 +282,8 @@ the transistors and of the model to a 100 ps reference step.
 
 Output phase noise by source after the loop's shaping at ss, with each source's integrated jitter
 from 10 kHz to 125 MHz, drawn by `tools/plot_noise.py` from a hand run of the noise measurement at
-the ss lock point. ngspice's devices are silent in transient, so the jitter is an estimate from
+the ss lock point of the CI run of commit 98e9fa5 (band 12, gain 8, vc 0.3861 V), which gave
+3.909 ps with the ring's nodes correlated against the 3.892 ps of the results table. ngspice's devices are silent in transient, so the jitter is an estimate from
 the ring's impulse sensitivity and the `.noise` sources at the cycle's bias points, never the
 jitter of a noiseless run. The specification's row keeps the correlation between the ring's nodes
 (the dashed ring curve), while the black total takes them as independent.
@@ -314,23 +325,17 @@ Made by `tools/datasheet.py` from the pending list of this tree (`signoff/pendin
 
 | Open item | What stands |
 |---|---|
-| Closed-loop bandwidth at 4 GHz after trim (model) (`bandwidth`) | Missed at tt, ss, ff in the run named in the results, and not on the pending list. |
-| Closed-loop bandwidth within 10% (model, stretch) (`bandwidth_stretch`) | A stretch row, which gates nothing. Missed at tt, ss, ff in the run named in the results, and not on the pending list. |
-| Phase margin at 4 GHz after trim (model) (`phase_margin`) | Missed at tt, ss, ff in the run named in the results, and not on the pending list. |
+| Closed-loop bandwidth within 10% (model, stretch) (`bandwidth_stretch`) | A stretch row, which gates nothing. Missed at tt, ff in the run named in the results, and not on the pending list. |
 | Integrated jitter (model, stretch) (`jitter_stretch`) | A stretch row, which gates nothing. Missed at ss in the run named in the results, and not on the pending list. |
-| Integrated jitter, 10 kHz to 125 MHz, estimated from ISF and device noise (model) (`jitter`) | Estimate at ss of 6.584 ps against 4 ps (model bench), 6.143 ps of it from the ring with its nodes' correlation kept and 2.137 ps from the bias; the ring's reference branch scaled by 8 with 600 fF on dn took the ring's share from 7.50 to 5.08 ps on the same loop parameters (doc/failures ring-noise-1 and ring-noise-2); the rest comes from the bias's beta multiplier through ivco, and filtering the ivco mirror gate (not built) bounds the ring near 2.4 ps. |
-| Violations left by the routed logic (`route_violations`) | The flow script of the logic is not built yet. |
-| Worst setup slack of the logic at slow and fast corners, 5% derate (`setup_slack`) | The flow script of the logic is not built yet. |
-| Worst hold slack of the logic at slow and fast corners, 5% derate (`hold_slack`) | The flow script of the logic is not built yet. |
-| Flow bench | OpenROAD flow script of the logic not built yet. |
-| Ipd mismatch | Sigma(Ipd)/Ipd over 10 seeds is 1.96 % at tt, 2.32 % at ss and 2.09 % at ff against the 2 % aimed at (hand runs of the model bench's mismatch step from the bias run's nodes); three amplifier reworks reached 1.06 to 1.71 % but missed the bias deck's ratio, settling or drift (doc/failures bias-match-1, -2 and -3); a start-up from enable with mismatch is not run, so whether the low-current state that the free operating point gave on seed 3 is reachable is not known (doc/failures bias-mismatch-collapse). |
-| Bias ff start | The bias has no free operating point with en high at ff (-40 C) that ngspice can find; the model bench's mismatch step now starts from held nodes and does not need it (doc/failures model-mismatch-ff-op), and the bias run itself runs with gear integration at 10 ps steps. |
-| Bias ss ff | The detector's ratio is 1.5 % low and its current 8.4 % low at vs = 0.14 V at ss, and 5.9 % off at vhi at ff (pd deck, not rerun on the parked-clamp bias); the bias deck's reference and drift checks now pass at every corner. |
+| Ipd mismatch | Sigma(Ipd)/Ipd over the 10 seeds of the model bench's mismatch step is 2.62 % at tt, 2.47 % at ss and 2.95 % at ff (hand runs of the step on the sign-off's draw with the redrawn beta multiplier, doc/failures bias-mismatch-collapse) against the 2 % aimed at; no seed falls to a low-current state any more, and the worst seed's bandwidth stays inside 8 to 12 MHz, but the amplifier's offset and the sink stacks now set the spread; three amplifier reworks reached 1.06 to 1.71 % but missed the bias deck's ratio, settling or drift (doc/failures bias-match-1, -2 and -3). |
+| Bias ff start | The bias has no free operating point with en high at ff (-40 C) that ngspice can find; the model bench's mismatch step now starts from held nodes and does not need it (doc/failures model-mismatch-ff-op), and the bias run itself needs gear integration at 10 ps steps, or 5 ps with doubled wire loads (doc/failures model-bias-ff-doubled-wires). |
+| Bias ss ff | The detector deck's saturation check misses at ss: the current at vs = 0.14 V is 6.905 % below its mid-range value against 5 % (5.949 % at the ss-fast-rc crossing); its ratio and flatness checks now pass at every corner and crossing, after an rvt precharge switch took 0.57 uA of leakage off vs and the deck's reference servo was made stable (doc/failures pd-precharge-leakage, pd-bench-servo); the output stack gives 0.944 of its current at 0.134 V at ss, and its drain cannot rise above vs, so a cascode cannot help; closing it needs a lower current density in the bias sink and the detector stacks (doc/failures pd-saturation-ss). |
 | Loop operating point | The whole top level has no operating point at any corner (benches/blocks/pll_op.sp): the TSPC divider's dynamic nodes have no DC path at static clock levels and the buffer alone fails at tt, so the loop bench starts with uic from a settled bias, holding its quiet nodes for 8 ns. |
-| Mssf ss hold | At ss the transfer gate leaves 21 mV of the acquisition step and the hold droop is 0.60 to 0.85 mV a cycle against the 0.3 mV spur budget (pd_mssf deck, model bench); the PMOS dummy needs a new trim at ff (0.39 mV step at 0.91 vdd). |
+| Mssf ss hold | The filter deck's transfer settling misses at ss: 17.31 mV of the acquisition step is left against 1 mV (13.53 mV at ss-cold, 8.25 mV at ss-fast-rc); its hold now passes at every corner (0.272 mV a cycle at ss, 0.278 at ff, against 0.3) with an sram-threshold PMOS in the transfer gate, and the ff dummy is retrimmed; transfer gates of 80 to 96 lvt and 104 to 112 sram fins settled at ss but put 0.45 to 3.0 mV a cycle on the hold, since no one dummy trim cancels their charge at ss and ff (doc/failures mssf-ss-hold, mssf-large-transfer-gate); a gate whose charge does not grow with its size, such as a bootstrapped NMOS, is the next step; the loop's spur at ss is -83.08 dBc in a hand run of the loop bench, against -35. |
 | Divider dynamic latches | The divide-by-3/4/5 input latches hold on charge for half an st1 period (at most 1 ns in the band); a fully static stage needs 76 devices. |
 | Divider nsel11 ff | The unused ratio code nsel = 11 stops counting at 9.8 GHz at ff in the divider deck (the three codes in use count there; the logic refuses 11). |
-| Bench budgets | The ring bench takes 5 to 16 minutes a corner against its 3-minute budget, the model bench 26 to 39 minutes against 10, and the loop bench about 50 minutes for its loop alone. |
-| Wire loads | The doubled-wire-load runs (make wires) and their margin table are not built yet. |
-| Crossings | The block decks ran at the four crossings (doc/crossings.md, made by tools/crossings.py); the ring misses the specification's range there: at ss-cold band 15 at vhi reaches 4.129 GHz (gain 8) and band 8 at vpivot 2.358 GHz, and at ff-low-hot band 0 at vlo stays at 3.243 GHz, because the ring's reference current follows temperature and rscale (doc/failures ring-crossing-range); the bias misses its reference check at all four (-2.89 to +6.56 %, the amplifier's tail follows the beta multiplier; doc/failures bias-crossing-reference and bias-crossing-fast-passives); pd misses its ratio and saturation checks at ff-low-hot and ss-fast-rc and its flatness at ff-slow-rc, and the filter's deck misses transfer settling or hold at ss-cold, ff-low-hot and ss-fast-rc, as at the ss and ff corners (bias_ss_ff, mssf_ss_hold); none of these is mended yet. |
+| Bench budgets | The Architecture document (Benches and rows) gives each bench a CPU budget a corner (ring 3 minutes, model 10, flow 10, loop 30); in the runs of make wires on commit ec18f57, 7 side by side on 8 cores, the ring bench took 80 to 148 s, the model bench 263 to 433 s and the loop bench 511 to 707 s, within them; in the CI run of commit 8e24cb3, which shared the machine with a release check, the flow bench took 644 s against its 10 minutes, the ring bench 210 to 327 s, and the model bench 862 to 962 s with the jitter at N = 12 and 20 added. |
+| Crossings | The block decks ran at the four crossings on commit 1e95c6d (doc/crossings.md, made by tools/crossings.py); the ring misses the specification's range there: hand runs of the ring bench give f_high 4.0945 GHz and overlap 11.4882 % at ss-cold and f_low 3.302 GHz and overlap 14.3345 % at ff-low-hot, and the ring deck's band 8 at vpivot falls below 3 GHz at ss-cold, because the ring's reference current follows temperature and rscale (doc/failures ring-crossing-range); a temperature-flat resistor current still misses at both ends, and a copy of the bias's Ipd met every range row at every corner and crossing but took the ring's jitter share at ss from 6.099 to 37.65 ps with the kT/C noise of the Ipd filter (doc/failures ring-crossing-flat-resistor, ring-crossing-ipd-copy, ring-no-ivco-share); the bias misses its reference check at all four (-2.93, +6.00, +6.49 and -2.11 % at ss-cold, ff-low-hot, ss-fast-rc and ff-slow-rc) and its filter pole at ss-fast-rc, because the amplifier's tail follows the beta multiplier (doc/failures bias-crossing-reference, bias-crossing-fast-passives); the detector misses its saturation check at ss-fast-rc and the filter its transfer settling at ss-cold and ss-fast-rc and its hold at ss-fast-rc, as at the ss corner (bias_ss_ff, mssf_ss_hold). |
+| Integrated jitter at N = 12, 10 kHz to 125 MHz, estimated from ISF and device noise (model) (the project's own row) (`jitter_n12`) | At ff the noise measurement stops on the operating point of its first deck (ring_reference: "Timestep too small; initial timepoint", node xbias.enb), because ngspice finds no operating point of the bias with en high at ff (bias_ff_start), and a .nodeset at the bias run's end did not lead it there and stopped the tt run, so it was taken out (doc/failures model-noise-ff-op); the estimate at N = 12 is 3.481 ps at ss (CI run of commit 98e9fa5) and 3.649 ps at tt (signoff sim of the model bench on commit 7093fd5). |
+| Integrated jitter at N = 20, 10 kHz to 125 MHz, estimated from ISF and device noise (model) (the project's own row) (`jitter_n20`) | At ff the noise measurement stops on the operating point of its first deck, as for N = 12 (doc/failures model-noise-ff-op); the estimate at N = 20 is 3.318 ps at ss (CI run of commit 98e9fa5) and 3.472 ps at tt (signoff sim of the model bench on commit 7093fd5). |
 <!-- end generated -->
