@@ -49,7 +49,8 @@ the specification is met there; figures in bold miss a limit and are listed in `
 | Logic bench failures, outputs unknown after reset | 0, 0 | 0, 0 | | | RTL under Icarus, logic bench |
 | Routed logic: violations, setup and hold slack (slow and fast libraries, 5 % derate) | 0, 0 ns or more, 0 ns or more | 0, 0.0492 ns, 0.0298 ns | | | routed logic, flow bench |
 
-The project's own rows, in the same run:
+The project's own rows, in the same run (the jitter figures as the model bench printed them, since
+sign-off takes a row only when every corner gives one):
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
