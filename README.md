@@ -74,7 +74,10 @@ stretch rows (bandwidth within 9 to 11 MHz, jitter of 3 ps) are missed and gate 
 N = 12 and 20 has no figure at ff, because the noise decks find no operating point of the bias there
 (failure note on the noise decks at ff). In that run the ring bench took 249, 210 and 327 s at tt,
 ss and ff, the model bench 933, 962 and 862 s, the loop bench 1205, 1153 and 1121 s with its model
-pre-run, and the flow bench 644 s.
+pre-run, and the flow bench 644 s. A later CI run of commit 21757b2, which changed only documents
+and the datasheet script, had the machine to itself and gave the same verdict: its sign-off took
+966 s, and each bench kept within its CPU budget a corner (ring 55 to 94 s, model 250 to 308 s,
+loop 384 to 491 s, flow 306 s).
 
 `signoff run signoff/pll.toml --release`, run once on a clean clone of the same commit alongside it,
 ended `SIGNOFF FAIL`: it passed 26 of the 28 items of the spec check and every fault, and failed
