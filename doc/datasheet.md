@@ -334,7 +334,6 @@ Made by `tools/datasheet.py` from the pending list of this tree (`signoff/pendin
 | Mssf ss hold | The filter deck's transfer settling misses at ss: 17.31 mV of the acquisition step is left against 1 mV (13.53 mV at ss-cold, 8.25 mV at ss-fast-rc); its hold now passes at every corner (0.272 mV a cycle at ss, 0.278 at ff, against 0.3) with an sram-threshold PMOS in the transfer gate, and the ff dummy is retrimmed; transfer gates of 80 to 96 lvt and 104 to 112 sram fins settled at ss but put 0.45 to 3.0 mV a cycle on the hold, since no one dummy trim cancels their charge at ss and ff (doc/failures mssf-ss-hold, mssf-large-transfer-gate); a gate whose charge does not grow with its size, such as a bootstrapped NMOS, is the next step; the loop's spur at ss is -83.08 dBc in a hand run of the loop bench, against -35. |
 | Divider dynamic latches | The divide-by-3/4/5 input latches hold on charge for half an st1 period (at most 1 ns in the band); a fully static stage needs 76 devices. |
 | Divider nsel11 ff | The unused ratio code nsel = 11 stops counting at 9.8 GHz at ff in the divider deck (the three codes in use count there; the logic refuses 11). |
-| Bench budgets | The Architecture document (Benches and rows) gives each bench a CPU budget a corner (ring 3 minutes, model 10, flow 10, loop 30); in the runs of make wires on commit ec18f57, 7 side by side on 8 cores, the ring bench took 80 to 148 s, the model bench 263 to 433 s and the loop bench 511 to 707 s, within them; in the CI run of commit 8e24cb3, which shared the machine with a release check, the flow bench took 644 s against its 10 minutes, the ring bench 210 to 327 s, and the model bench 862 to 962 s with the jitter at N = 12 and 20 added. |
 | Crossings | The block decks ran at the four crossings on commit 1e95c6d (doc/crossings.md, made by tools/crossings.py); the ring misses the specification's range there: hand runs of the ring bench give f_high 4.0945 GHz and overlap 11.4882 % at ss-cold and f_low 3.302 GHz and overlap 14.3345 % at ff-low-hot, and the ring deck's band 8 at vpivot falls below 3 GHz at ss-cold, because the ring's reference current follows temperature and rscale (doc/failures ring-crossing-range); a temperature-flat resistor current still misses at both ends, and a copy of the bias's Ipd met every range row at every corner and crossing but took the ring's jitter share at ss from 6.099 to 37.65 ps with the kT/C noise of the Ipd filter (doc/failures ring-crossing-flat-resistor, ring-crossing-ipd-copy, ring-no-ivco-share); the bias misses its reference check at all four (-2.93, +6.00, +6.49 and -2.11 % at ss-cold, ff-low-hot, ss-fast-rc and ff-slow-rc) and its filter pole at ss-fast-rc, because the amplifier's tail follows the beta multiplier (doc/failures bias-crossing-reference, bias-crossing-fast-passives); the detector misses its saturation check at ss-fast-rc and the filter its transfer settling at ss-cold and ss-fast-rc and its hold at ss-fast-rc, as at the ss corner (bias_ss_ff, mssf_ss_hold). |
 | Integrated jitter at N = 12, 10 kHz to 125 MHz, estimated from ISF and device noise (model) (the project's own row) (`jitter_n12`) | At ff the noise measurement stops on the operating point of its first deck (ring_reference: "Timestep too small; initial timepoint", node xbias.enb), because ngspice finds no operating point of the bias with en high at ff (bias_ff_start), and a .nodeset at the bias run's end did not lead it there and stopped the tt run, so it was taken out (doc/failures model-noise-ff-op); the estimate at N = 12 is 3.481 ps at ss (CI run of commit 98e9fa5) and 3.649 ps at tt (signoff sim of the model bench on commit 7093fd5). |
 | Integrated jitter at N = 20, 10 kHz to 125 MHz, estimated from ISF and device noise (model) (the project's own row) (`jitter_n20`) | At ff the noise measurement stops on the operating point of its first deck, as for N = 12 (doc/failures model-noise-ff-op); the estimate at N = 20 is 3.318 ps at ss (CI run of commit 98e9fa5) and 3.472 ps at tt (signoff sim of the model bench on commit 7093fd5). |
