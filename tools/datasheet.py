@@ -50,12 +50,7 @@ class DatasheetError(ValueError):
 
 def read_limits(text):
     """Corners and [[spec]] rows of the limits file."""
-    if not isinstance(text, str) or not text.strip():
-        raise DatasheetError("the limits file is missing or empty")
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise DatasheetError(f"the limits file does not parse: {error}") from None
+    data = parse_toml(text, "the limits file")
     corners = data.get("corner", [])
     if not corners or any("name" not in corner for corner in corners):
         raise DatasheetError("the limits file has no named [[corner]] entries")
@@ -67,16 +62,19 @@ def read_limits(text):
 
 def read_project_rows(text):
     """The project's own [[spec]] rows, from its sign-off configuration; none is an empty list."""
-    if not isinstance(text, str) or not text.strip():
-        raise DatasheetError("the project's configuration is missing or empty")
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise DatasheetError(f"the project's configuration does not parse: {error}") from None
-    rows = spec_rows(data)
+    rows = spec_rows(parse_toml(text, "the project's configuration"))
     for row in rows:
         row["about"] += " (the project's own row)"
     return rows
+
+
+def parse_toml(text, what):
+    if not isinstance(text, str) or not text.strip():
+        raise DatasheetError(f"{what} is missing or empty")
+    try:
+        return tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{what} does not parse: {error}") from None
 
 
 def spec_rows(data):
