@@ -39,12 +39,13 @@ dcc:
 logic:
 	$(PYTHON) benches/logic.py
 
-# Tuning curves at the three corners, and their plot
+# Tuning curves at the sign-off corners, and their plot
+CORNERS = tt ss ff ss_cold ff_hot
 tuning:
-	for corner in tt ss ff; do $(PYTHON) benches/ring.py --corner $$corner || exit 1; done
+	for corner in $(CORNERS); do $(PYTHON) benches/ring.py --corner $$corner || exit 1; done
 	$(PYTHON) tools/plot_tuning.py
 
-# Every transistor bench at tt, ss and ff with the stated and with doubled wire loads, each sim
+# Every transistor bench at the sign-off corners with the stated and with doubled wire loads, each sim
 # in its own clone of the commit, then the margin table in doc/wires.md (hours: the loop runs too)
 JOBS ?= 3
 WIRES_BENCHES ?= ring,dcc,model,loop

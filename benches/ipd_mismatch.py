@@ -84,7 +84,7 @@ def measure(session, cells, seed):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt", choices=("tt", "ss", "ff"))
+    parser.add_argument("--corner", default="tt", choices=("tt", "ss", "ff", "ss_cold", "ff_hot"))
     parser.add_argument("--folder", default=None)
     args = parser.parse_args()
     session = Session(args.corner, args.folder or ROOT / "build" / "run" / f"ipd_mismatch-{args.corner}")

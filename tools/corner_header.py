@@ -14,6 +14,11 @@ def corners():
     return {corner["name"]: corner for corner in limits["corner"]}
 
 
+def corner_names():
+    """The sign-off corners in the order of the limits file."""
+    return tuple(corners())
+
+
 def header(name, wscale=None, vdd=None, temp=None, params_over=None):
     table = corners()
     if name not in table:

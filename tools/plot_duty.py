@@ -8,13 +8,15 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tools"))
 
+from corner_header import corner_names  # noqa: E402
 from wenmere.spice import figures  # noqa: E402
 
-CORNERS = ("tt", "ss", "ff")
+CORNERS = corner_names()
 # Case name, input duty of p2 in %, and whether n2 is an equal-duty copy half a period later
 CASES = (("c40", 40, False), ("c50", 50, False), ("c60", 60, False), ("e40", 40, True), ("e60", 60, True))
-COLOURS = {"tt": "tab:blue", "ss": "tab:red", "ff": "tab:green"}
+COLOURS = {"tt": "tab:blue", "ss": "tab:red", "ff": "tab:green", "ss_cold": "tab:purple", "ff_hot": "tab:orange"}
 
 
 class DutyPlotError(ValueError):

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Ring tuning curves: frequency against vc for every band, one panel a corner (tt, ss, ff).
+"""Ring tuning curves: frequency against vc for every band, one panel a sign-off corner.
 
 Reads the ring.json that the ring bench writes in its run folder. Each band is drawn through vlo and
 vhi at the lowest gain code the trim can end on at that corner, and through vpivot, where the code
@@ -17,7 +17,11 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-CORNERS = ("tt", "ss", "ff")
+sys.path.insert(0, str(ROOT / "tools"))
+
+from corner_header import corner_names  # noqa: E402
+
+CORNERS = corner_names()
 
 
 def load(path):
@@ -44,7 +48,7 @@ def load(path):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("results", nargs="*", help="ring.json of tt, ss and ff, in that order")
+    parser.add_argument("results", nargs="*", help="ring.json of each corner, in the limits file's order")
     parser.add_argument("--out", default=str(ROOT / "doc" / "plots" / "tuning_curves.png"))
     args = parser.parse_args()
     paths = args.results or [ROOT / "build" / "ring" / f"bench-{corner}" / "ring.json" for corner in CORNERS]

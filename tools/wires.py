@@ -14,9 +14,13 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+from corner_header import corner_names  # noqa: E402
+
 CONFIG = "signoff/pll.toml"
 LIMITS = ROOT / "signoff" / "pll.limits.toml"
-CORNERS = ("tt", "ss", "ff")
+CORNERS = corner_names()
 LOADS = {"stated": 1.0, "doubled": 2.0}
 # Benches whose figures come from transistors; the logic and flow benches have no wire load
 BENCHES = ("ring", "dcc", "model", "loop")
