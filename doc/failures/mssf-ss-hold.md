@@ -9,3 +9,7 @@ Still open at ss: a 0.42 V step leaves 21.2 mV, and droop plus switch charge is 
 ## Later fix of the hold
 
 An sram-Vt PMOS half of 56 fins, with 40 NMOS fins and dummies of 24 and 35 fins, leaks about a twentieth as much a fin as the lvt device and conducts about two thirds as well. Droop plus switch charge is now 0.27 mV a cycle or less at ss and 0.28 mV at ff, and the switch step at vc = 0.92 vdd at ff is 0.27 mV. The acquisition residual at ss is still 17 mV, and the note "Large transfer gate against the hold budget" gives the attempts to close it.
+
+## At ss_cold and ff_hot
+
+At ss_cold the worst acquisition residual is 9.626 mV against 1 mV, in the 125 ps that the phase generator leaves there, and the hold is 0.2265 mV a cycle. At ff_hot the residual is 0.1523 mV and the hold 0.2861 mV a cycle, within 0.3 mV. Both come from `tools/run_deck.sh benches/blocks/pd_mssf.sp` at each corner (`build/decks/pd_mssf-ss_cold-window`, `build/decks/pd_mssf-ff_hot-window`). The note on the filter deck's window gives the window at these corners.
