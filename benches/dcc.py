@@ -23,10 +23,17 @@ SETTLED_PCT = 0.02
 # Ring node rn2 near 4 GHz: low level as a share of vdd, then 20-80 % rise and fall times.
 # Taken from the ring with a 50 uA ivco source and vc from a source, at tt band 8 gain 7, ss band 11
 # gain 10 and ff band 4 gain 8 (3.88 to 3.98 GHz). Refresh them when the ring's core or bands change.
+# ss_cold and ff_hot are at the band the search keeps for N = 16 and a code the trim can end on
+# there (ring bench at each corner): tools/ring_node.py --corner ss_cold --band 15 --gain 3 --vc 0.30
+# (3.949 GHz, build/ring_node/ss_cold-b15g3-low) and --corner ff_hot --band 1 --gain 9 --vc vpivot
+# (3.912 GHz, build/ring_node/ff_hot-b1g9), schematic, commit eab9221. The same tool gives
+# (0.406, 33.6e-12, 25.4e-12) at tt band 8 gain 7 and 4.009 GHz.
 RING_NODE = {
     "tt": (0.407, 33.9e-12, 25.5e-12),
     "ss": (0.389, 36.0e-12, 30.6e-12),
     "ff": (0.433, 38.8e-12, 24.2e-12),
+    "ss_cold": (0.393, 32.8e-12, 25.0e-12),
+    "ff_hot": (0.449, 44.1e-12, 31.9e-12),
 }
 
 # Input duty of p2 and whether n2 is its complement or an equal-duty copy half a period later

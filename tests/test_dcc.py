@@ -1,11 +1,16 @@
 """Duty measurement tests."""
 import math
+import os
+import subprocess
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 from wenmere.duty import DutyError, crossings, duty_cycle, waveform_duty, worst_error
 
+ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 250e-12
 
 
@@ -144,3 +149,20 @@ def test_worst_error_refuses_empty_and_non_numbers():
         worst_error({"out": 50.1, "outb": math.nan})
     with pytest.raises(DutyError, match="None"):
         worst_error({"out": None})
+
+
+# Bench corners
+
+def test_bench_refuses_a_corner_without_ring_node_data(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.7\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist),
+                       SIGNOFF_CORNER="ss_hot", SIGNOFF_DIR=str(tmp_path / "run"))
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "dcc.py")], capture_output=True, text=True,
+                          env=environment)
+    assert done.returncode == 1
+    assert "dcc: FAILED: no ring node data for corner 'ss_hot'; known: tt, ss, ff, ss_cold, ff_hot" in done.stderr
+    assert "duty_error_pct" not in done.stdout
+    assert not list((tmp_path / "run").glob("*.sp"))
