@@ -65,9 +65,13 @@ set num_threads=1
 
 * Cover the ring's whole range at this corner, with 5 % over its fastest band at vhi
 * The band search meets less than this, so every count the calibration makes is inside it.
+* ff_hot shares ff's supply, and its band 15 reaches 9.894 GHz at vhi (ring bench at ff_hot).
 let ftop = 7.5e9
 if vsup gt 0.72
   let ftop = 9.8e9
+  if $temp gt 50
+    let ftop = 10.4e9
+  end
 end
 if vsup lt 0.68
   let ftop = 6e9

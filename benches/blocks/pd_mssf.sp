@@ -94,9 +94,6 @@ rgate gsink ipd 1k
 xpd vdd_pd 0 ref phe php ipd vs hit pd
 xmssf vdd_mssf 0 vs vc pht phtb cal calsel1 calsel0 vlo vpivot vhi mssf
 
-* Carry the temperature into the control section, since ss and ss_cold, and ff and ff_hot, share a supply
-btemp temp_level 0 v = temper
-
 * Load the long nets and the ring's tuning input
 Cw_vs vs 0 {1f*cscale*wscale}
 Cw_vc vc 0 {1f*cscale*wscale}
@@ -108,17 +105,18 @@ Rring_load ring_load 0 {200k*rscale}
 set num_threads=1
 save v(vs) v(vc) v(ref) v(phe) v(pht) v(php) v(vdd) v(ipd) v(vlo) v(vpivot) v(vhi)
 save v(xpd.tail) @n.xpd.nout1[ids] i(vdd_pd) i(vdd_mssf)
-save v(xmssf.gn) v(xmssf.gp) v(temp_level)
+save v(xmssf.gn) v(xmssf.gp)
 echo "pd_mssf: transient, 74 cycles"
 tran 1p 296.5n 0 2p
 
 let vddv = v(vdd)[0]
 let half = vddv/2
-let temp_c = v(temp_level)[0]
 
 * Give transfer and precharge the narrowest phase that the phase generator gives at this corner
-* These are pht and php at N = 20 from the phase generator deck, less a few picoseconds. Cold
+* These are pht and php at N = 20 from the phase generator deck, less a few picoseconds. ss and
+* ss_cold, and ff and ff_hot, share a supply, so the header's temperature tells them apart: cold
 * slow devices give 129 ps and hot fast devices 147 ps (nocgen deck at ss_cold and ff_hot).
+let temp_c = $temp
 let settle = 138p
 if vddv lt 0.68
   let settle = 117p

@@ -12,4 +12,4 @@ An sram-Vt PMOS half of 56 fins, with 40 NMOS fins and dummies of 24 and 35 fins
 
 ## At ss_cold and ff_hot
 
-At ss_cold the worst acquisition residual is 9.626 mV against 1 mV, in the 125 ps that the phase generator leaves there, and the hold is 0.2265 mV a cycle. At ff_hot the residual is 0.1523 mV and the hold 0.2861 mV a cycle, within 0.3 mV. Both come from `tools/run_deck.sh benches/blocks/pd_mssf.sp` at each corner (`build/decks/pd_mssf-ss_cold-window`, `build/decks/pd_mssf-ff_hot-window`). The note on the filter deck's window gives the window at these corners.
+At ss_cold the worst acquisition residual is 9.626 mV against 1 mV, in the 125 ps that the phase generator leaves there, and the hold is 0.2265 mV a cycle. At ff_hot the residual is 0.1523 mV and the hold 0.2861 mV a cycle, within 0.3 mV. Both come from `tools/run_deck.sh benches/blocks/pd_mssf.sp` at each corner (`build/decks/pd_mssf-ss_cold-temp`, `build/decks/pd_mssf-ff_hot-temp`). The note on block decks that tell the corner by its supply gives the window at these corners.
