@@ -26,7 +26,7 @@ SETTLED_PCT = 0.02
 # ss_cold and ff_hot are at the band the search keeps for N = 16 and a code the trim can end on
 # there (ring bench at each corner): tools/ring_node.py --corner ss_cold --band 15 --gain 3 --vc 0.30
 # (3.949 GHz, build/ring_node/ss_cold-b15g3-low) and --corner ff_hot --band 1 --gain 9 --vc vpivot
-# (3.912 GHz, build/ring_node/ff_hot-b1g9), schematic, commit eab9221. The same tool gives
+# (3.912 GHz, build/ring_node/ff_hot-b1g9), schematic of commit eab9221. The same tool gives
 # (0.406, 33.6e-12, 25.4e-12) at tt band 8 gain 7 and 4.009 GHz.
 RING_NODE = {
     "tt": (0.407, 33.9e-12, 25.5e-12),

@@ -63,7 +63,7 @@ def node_shape(time, values, vdd):
     if len(up) < 3:
         raise ShapeError(f"{len(up)} rising edges, need three for two whole cycles")
 
-    # Levels of every whole cycle
+    # Average the levels of every whole cycle
     lows, highs = [], []
     for start, stop in zip(up, up[1:]):
         inside = (time >= start) & (time <= stop)
@@ -71,13 +71,14 @@ def node_shape(time, values, vdd):
         highs.append(values[inside].max())
     low, high = float(np.mean(lows)), float(np.mean(highs))
 
-    # Edges between the 20 and 80 % points of the swing, taken only inside the whole cycles
-    first20, first80 = crossings(time, values, low + 0.2 * (high - low)), crossings(time, values, low + 0.8 * (high - low))
+    # Time each edge between the 20 and 80 % points of the swing, inside the whole cycles
+    lower = crossings(time, values, low + 0.2 * (high - low))
+    upper = crossings(time, values, low + 0.8 * (high - low))
     rise_mid, fall_mid = crossings(time, values, middle)
     inner_rise = rise_mid[(rise_mid > up[0]) & (rise_mid <= up[-1])]
     inner_fall = fall_mid[(fall_mid > up[0]) & (fall_mid < up[-1])]
-    rises = [late - early for early, late in _around(inner_rise, first20[0], first80[0])]
-    falls = [late - early for early, late in _around(inner_fall, first80[1], first20[1])]
+    rises = [late - early for early, late in _around(inner_rise, lower[0], upper[0])]
+    falls = [late - early for early, late in _around(inner_fall, upper[1], lower[1])]
     if not rises or not falls:
         raise ShapeError("no whole rising or falling edge between the 20 and 80 % points")
     cycles = len(up) - 1
