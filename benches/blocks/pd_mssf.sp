@@ -113,14 +113,26 @@ let vddv = v(vdd)[0]
 let half = vddv/2
 
 * Give transfer and precharge the narrowest phase that the phase generator gives at this corner
-* These are pht and php at N = 20 from the phase generator deck, less a few picoseconds.
+* These are pht and php at N = 20 from the phase generator deck, less a few picoseconds. ss and
+* ss_cold, and ff and ff_hot, share a supply, so the header's temperature tells them apart: cold
+* slow devices give 129 ps and hot fast devices 147 ps (nocgen deck at ss_cold and ff_hot).
+let temp_c = $temp
 let settle = 138p
 if vddv lt 0.68
   let settle = 117p
+  if temp_c lt 50
+    let settle = 125p
+  end
 end
 if vddv gt 0.72
   let settle = 150p
+  if temp_c gt 50
+    let settle = 143p
+  end
 end
+let settle_ps = settle*1e12
+echo "temperature_c = $&temp_c"
+echo "settle_ps = $&settle_ps"
 
 * Sample vs before each transfer
 echo "pd_mssf: sampling vs"
