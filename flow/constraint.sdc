@@ -6,14 +6,16 @@ current_design wenmere_ctrl
 create_clock -name ref_clk -period 4000 [get_ports ref_clk]
 
 # Divide-by-4 clock
-# The ring bench of the CI run of commit 4b3d509 gave 5.5915 GHz as the fastest frequency that
-# the band search can meet (tt, against 4.8775 GHz at ss and 5.0337 GHz at ff), so div4 runs at
-# 1.398 GHz (715 ps) at most. It is constrained 10 % faster.
-create_clock -name div4 -period 650 [get_ports div4]
+# The fastest frequency that the band search can meet over the five corners is 6.2286 GHz at
+# ff_hot, from a hand run of the ring bench on the schematic at commit 6319e06
+# (signoff sim signoff/pll.toml ring --corner ff_hot). The CI run of commit 8e24cb3 gave 5.5913 GHz
+# at tt, 4.8789 GHz at ss and 5.0340 GHz at ff, and ss_cold, with slow devices cold, is slower still.
+# div4 therefore runs at 1.557 GHz (642 ps) at most. It is constrained 10 % faster, rounded down.
+create_clock -name div4 -period 580 [get_ports div4]
 
 # Divider output clock
-# The same 5.5915 GHz at N = 12 gives 466 MHz (2146 ps), and it is constrained 10 % faster.
-create_clock -name div -period 1950 [get_ports div]
+# The same 6.2286 GHz at N = 12 gives 519 MHz (1927 ps), and it is constrained 10 % faster.
+create_clock -name div -period 1750 [get_ports div]
 
 # Derate cell and net delays by 5 %
 set_timing_derate -late  -cell_delay 1.05
@@ -45,5 +47,5 @@ set_false_path -hold -from [get_clocks div4] -to [get_cells {sequencer.count[*}]
 
 # Gray count of div into the lock detector
 # Its bits must arrive within one div period of each other, so that a sample is off by one at most.
-set_max_delay 1950 -from [get_clocks div] -to [get_cells {lock_detect.gray_synchroniser.meta*}]
+set_max_delay 1750 -from [get_clocks div] -to [get_cells {lock_detect.gray_synchroniser.meta*}]
 set_false_path -hold -from [get_clocks div] -to [get_cells {lock_detect.gray_synchroniser.meta*}]
