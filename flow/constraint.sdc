@@ -6,11 +6,12 @@ current_design wenmere_ctrl
 create_clock -name ref_clk -period 4000 [get_ports ref_clk]
 
 # Divide-by-4 clock
-# The fastest frequency that the band search can meet over the five corners is 6.2286 GHz at
-# ff_hot, from a hand run of the ring bench on the schematic at commit 6319e06
-# (signoff sim signoff/pll.toml ring --corner ff_hot). The CI run of commit 8e24cb3 gave 5.5913 GHz
-# at tt, 4.8789 GHz at ss and 5.0340 GHz at ff, and ss_cold, with slow devices cold, is slower still.
-# div4 therefore runs at 1.557 GHz (642 ps) at most. It is constrained 10 % faster, rounded down.
+# The band search meets its fastest ring at ff_hot, on its first step (band 8 at vpivot): 6.2286 GHz
+# in hand runs of the ring bench on the schematic (signoff sim signoff/pll.toml ring --corner
+# ff_hot, commits 6319e06 and b508a6f, which share the ring). The other corners are slower, at
+# 5.5913 GHz at tt, 4.8789 GHz at ss and 5.0340 GHz at ff in the CI run of commit 8e24cb3 and
+# 3.8278 GHz at ss_cold in a hand run on commit b508a6f. div4 therefore runs at 1.557 GHz (642 ps)
+# at most, and it is constrained 10 % faster, rounded down to 10 ps.
 create_clock -name div4 -period 580 [get_ports div4]
 
 # Divider output clock
