@@ -718,15 +718,16 @@ def prepare(session, cells, args, band, gain, vc, settled, latch_delay, name):
     ic = dict(settled["slow"])
     ic.update({"vc": vc, "xpll.vs": vc + 2e-3})
 
-    # Hold the ring off its balance point, so it starts at once
-    ic.update({"xpll.p1": session.vdd - 0.05, "xpll.n1": 0.05})
+    # Start stage 1's sides of the ring 1 mV apart
+    ic.update({"xpll.xring.rp1": session.vdd / 2 + 1e-3, "xpll.xring.rn1": session.vdd / 2})
     uic = False
     try:
         phase = start_state(session, cells, args.n, band, gain, ic, name)
     except SimulationFailed as error:
         say(f"no operating point for the whole loop ({str(error).splitlines()[0]})")
         say(f"every loop run starts with uic, with {len(settled['quiet'])} settled bias and sink nodes held for "
-            f"the first {RELEASE_S * 1e9:.0f} ns, vc, vs and the ring kick; the other nodes start at 0 V")
+            f"the first {RELEASE_S * 1e9:.0f} ns, vc, vs and the ring's stage 1 sides 1 mV apart; the other nodes "
+            "start at 0 V")
         uic = True
         ic.update(settled["quiet"])
         phase = start_state(session, cells, args.n, band, gain, ic, name, settled["quiet"])

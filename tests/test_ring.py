@@ -366,3 +366,12 @@ class NoOperatingPoint(FakeSession):
 def test_presets_fall_back_to_a_start_up(tmp_path):
     found = ring.presets(NoOperatingPoint(tmp_path, 3e9, 0.42), say=lambda text: None)
     assert found == {"vlo": 0.21, "vpivot": 0.42, "vhi": 0.63}
+
+
+def test_band_deck_starts_from_a_small_imbalance(tmp_path):
+    session = FakeSession(tmp_path, 3.1e9, 0.42)
+    ring.measure_band(session, 5, [(8, 0.42)], say=lambda text: None)
+    deck = session.decks[0].lower()
+    assert ".ic v(xring.rp1)=1m\n" in deck
+    assert "ikick" not in deck and "pulse(0 200u" not in deck
+

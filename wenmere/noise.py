@@ -350,8 +350,8 @@ class Decks:
         kicks = list(kicks)
         lines = self.start(f"Ring {'kicked' if kicks else 'reference'} run at {self.session.corner}")
         lines += self.bias("0") + self.ring()
-        lines += ["", "* Start the ring, since the balanced state is an operating point",
-                  "istart 0 xring.rp1 pulse(0 200u 10p 10p 10p 40p)"]
+        lines += ["", "* Hold stage 1's sides 1 mV apart through the balanced operating point",
+                  f".ic v(xring.rp1)={self.session.vdd / 2 + 1e-3:.6g} v(xring.rn1)={self.session.vdd / 2:.6g}"]
         if kicks:
             height = KICK_CHARGE_C / KICK_HALF_WIDTH_S
             points = ["0 0"]

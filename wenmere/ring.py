@@ -165,29 +165,60 @@ def load_includes(session):
 
 def max_step(f_guess):
     """Largest time step for a band expected near f_guess."""
-    # Cap the step, because the first cycles after the kick run near 10 GHz at every band
+    # Cap the step, because the first cycles after the start run near 10 GHz at every band
     return min(MAX_STEP_S, 1 / (1.4 * f_guess * STEPS_PER_CYCLE))
+
+
+def bias_lines():
+    """Supply, reference and bias as in the top level."""
+    return ["vsupply vdd 0 {vdd}", "",
+            "* Reference through 1k",
+            "* An inverter pair here stopped the operating point at ff on its middle node.",
+            "vref refs 0 pulse(0 {vdd} 0.5n 20p 20p 1.98n 4n)",
+            "rref refs ref {1k*rscale}",
+            "cw_ref ref 0 {1f*cscale*wscale}", "",
+            "* Bias as in the top level",
+            "xbias vdd 0 vdd ref ipd ivco vlo vpivot vhi bias",
+            "cw_ipd ipd 0 {1f*cscale*wscale}",
+            "cw_ivco ivco 0 {1f*cscale*wscale}",
+            "cw_vlo vlo 0 {0.15f*cscale*wscale}",
+            "cw_vpivot vpivot 0 {0.15f*cscale*wscale}",
+            "cw_vhi vhi 0 {0.15f*cscale*wscale}", ""]
+
+
+def ring_lines(code_pins):
+    """The ring with its band and gain pins, and the divider, buffer and wire loads on its phases."""
+    lines = ["", f"xring vdd 0 vc vpivot ivco {code_pins} p1 p2 p3 n1 n2 n3 ring", "",
+             "* Divider input on p1, its balance load on n1",
+             "xfirst vdd 0 p1 st0 divider_tspc",
+             "xsecond vdd 0 st0 st1 divider_tspc",
+             "cbal n1 0 {0.37f*cscale}",
+             "cw_st0 st0 0 {0.15f*cscale*wscale}",
+             "cw_st1 st1 0 {0.15f*cscale*wscale}", "",
+             "* Buffer input on p2, the same gate load on n2",
+             "Nbufn a0 p2 0 0 nmos_lvt l=20n nfin=2 $ as the buffer's input stage",
+             "Nbufp a0 p2 vdd vdd pmos_lvt l=20n nfin=3 $ as the buffer's input stage",
+             "Ndumn b0 n2 0 0 nmos_lvt l=20n nfin=2 $ gate area of the buffer's dummy",
+             "Ndump b0 n2 vdd vdd pmos_lvt l=20n nfin=3 $ gate area of the buffer's dummy",
+             "cw_a0 a0 0 {0.15f*cscale*wscale}",
+             "cw_b0 b0 0 {0.15f*cscale*wscale}", ""]
+    return lines + [f"cw_{net} {net} 0 {{1f*cscale*wscale}}" for net in ("p1", "p2", "p3", "n1", "n2", "n3")]
+
+
+def start_imbalance():
+    """The .ic that puts stage 1's p side 1 mV above its n side, in a run with uic.
+
+    With uic, ngspice keeps an .ic only on a node with a capacitor of its own, as rp1 has.
+    """
+    return [".ic v(xring.rp1)=1m"]
 
 
 def band_deck(session, band, plan, stop, tmax, data):
     """One transient at one band, stepping gain code and vc through the plan."""
     bits = code_bits(band)
     starts = [start for _, start, _, _ in plan]
-    lines = [f"Ring band {band} stepped through gain and vc", *load_includes(session), "",
-             "vsupply vdd 0 {vdd}", "",
-             "* Reference through 1k",
-             "* An inverter pair here stopped the operating point at ff on its middle node.",
-             "vref refs 0 pulse(0 {vdd} 0.5n 20p 20p 1.98n 4n)",
-             "rref refs ref {1k*rscale}",
-             "cw_ref ref 0 {1f*cscale*wscale}", "",
-             "* Bias as in the top level",
-             "xbias vdd 0 vdd ref ipd ivco vlo vpivot vhi bias",
-             "cw_ipd ipd 0 {1f*cscale*wscale}",
-             "cw_ivco ivco 0 {1f*cscale*wscale}",
-             "cw_vlo vlo 0 {0.15f*cscale*wscale}",
-             "cw_vpivot vpivot 0 {0.15f*cscale*wscale}",
-             "cw_vhi vhi 0 {0.15f*cscale*wscale}", "",
-             "* Control voltage through 1k onto the slave capacitor"]
+    lines = [f"Ring band {band} stepped through gain and vc", *load_includes(session), ""] + bias_lines()
+    lines += ["* Control voltage through 1k onto the slave capacitor"]
     lines += pwl([f"{vc:.6g}" for (_, vc), _, _, _ in plan], starts, "vvc", "vcsource")
     lines += ["rvc vcsource vc {1k*rscale}",
               "chold vc 0 {100f*cscale}",
@@ -197,27 +228,13 @@ def band_deck(session, band, plan, stop, tmax, data):
         levels = [str(code_bits(gain)[position]) for (gain, _), _, _, _ in plan]
         lines += pwl(levels, starts, f"vgain{bit}", f"gain{bit}", "vdd")
     band_pins = " ".join("vdd" if value else "0" for value in bits)
-    lines += ["", f"xring vdd 0 vc vpivot ivco {band_pins} gain3 gain2 gain1 gain0 p1 p2 p3 n1 n2 n3 ring", "",
-              "* Divider input on p1, its balance load on n1",
-              "xfirst vdd 0 p1 st0 divider_tspc",
-              "xsecond vdd 0 st0 st1 divider_tspc",
-              "cbal n1 0 {0.37f*cscale}",
-              "cw_st0 st0 0 {0.15f*cscale*wscale}",
-              "cw_st1 st1 0 {0.15f*cscale*wscale}", "",
-              "* Buffer input on p2, the same gate load on n2",
-              "Nbufn a0 p2 0 0 nmos_lvt l=20n nfin=2 $ as the buffer's input stage",
-              "Nbufp a0 p2 vdd vdd pmos_lvt l=20n nfin=3 $ as the buffer's input stage",
-              "Ndumn b0 n2 0 0 nmos_lvt l=20n nfin=2 $ gate area of the buffer's dummy",
-              "Ndump b0 n2 vdd vdd pmos_lvt l=20n nfin=3 $ gate area of the buffer's dummy",
-              "cw_a0 a0 0 {0.15f*cscale*wscale}",
-              "cw_b0 b0 0 {0.15f*cscale*wscale}", ""]
-    lines += [f"cw_{net} {net} 0 {{1f*cscale*wscale}}" for net in ("p1", "p2", "p3", "n1", "n2", "n3")]
+    lines += ring_lines(f"{band_pins} gain3 gain2 gain1 gain0")
     lines += ["",
               "* Start the bias from its own operating point and every other node from zero",
               "* The operating point of the whole deck failed at ff with nan in the models on most bands, so",
-              "* the run starts with uic. The ring starts itself, and the kick breaks the tie between its sides."]
+              "* the run starts with uic. The ring starts itself from 1 mV between the sides of stage 1."]
     lines += bias_start(session)
-    lines += ["ikick 0 xring.rp1 pulse(0 200u 10p 10p 10p 40p)", "",
+    lines += start_imbalance() + ["",
               ".options method=trap abstol=1e-9 rshunt=1e12",
               ".control", "set wr_singlescale", "set wr_vecnames",
               f"tran 1p {stop:.6e} 0 {tmax:.3e} uic",
@@ -241,6 +258,23 @@ def window_frequency(edges, start, stop):
     return cycles / (inside[cycles] - inside[0])
 
 
+def run_stepped(session, name, make_deck, tmax, caps, say, label):
+    """Run the deck that make_deck builds for a largest step, shortening the step when Newton stalls.
+
+    A stall at ff during start-up with 4.5 ps steps is the case met. caps keeps the step that ran.
+    """
+    for attempt in range(STEP_RETRIES + 1):
+        try:
+            return session.run(name, make_deck(tmax))
+        except SimulationFailed as error:
+            if attempt == STEP_RETRIES or "timestep too small" not in str(error).lower():
+                raise
+            tmax /= 1.5
+            caps["max_step"] = tmax
+            say(f"ring: {label} stopped on a time step too small; running it again with steps of at most "
+                f"{tmax * 1e12:.1f} ps")
+
+
 def measure_band(session, band, points, known=None, say=print, tag="ring", caps=None):
     """Frequency at each (gain, vc) point of one band, from one transient.
 
@@ -255,19 +289,8 @@ def measure_band(session, band, points, known=None, say=print, tag="ring", caps=
     data = f"{name}.dat"
     began = time.monotonic()
     tmax = min(max_step(f_guess), caps.get("max_step", MAX_STEP_S))
-
-    # Run again with shorter steps when Newton stalls, as it did at ff during start-up with 4.5 ps steps
-    for attempt in range(STEP_RETRIES + 1):
-        try:
-            session.run(name, band_deck(session, band, plan, stop, tmax, data))
-            break
-        except SimulationFailed as error:
-            if attempt == STEP_RETRIES or "timestep too small" not in str(error).lower():
-                raise
-            tmax /= 1.5
-            caps["max_step"] = tmax
-            say(f"ring: band {band} stopped on a time step too small; running it again with steps of at most "
-                f"{tmax * 1e12:.1f} ps")
+    run_stepped(session, name, lambda step: band_deck(session, band, plan, stop, step, data), tmax, caps, say,
+                f"band {band}")
     wall = time.monotonic() - began
     waves = read_wrdata(session.folder / data, ["v(p1)", "v(vc)"])
     edges = crossings(waves["time"], waves["v(p1)"], session.vdd / 2, "rise")
@@ -439,3 +462,4 @@ def search_max(f_pivot, divide_ratios=SEARCH_N, fref=FREF):
         if fastest is None or f_pivot[band] > fastest[0]:
             fastest = (f_pivot[band], band)
     return fastest
+

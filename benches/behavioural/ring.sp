@@ -20,9 +20,9 @@ Cy y vss 1p
 Bx vss x I = 1p*(-6.283185307e9*v(freq,vss)*v(y,vss) + 2e9*(1 - v(x,vss)**2 - v(y,vss)**2)*v(x,vss))
 By vss y I = 1p*(6.283185307e9*v(freq,vss)*v(x,vss) + 2e9*(1 - v(x,vss)**2 - v(y,vss)**2)*v(y,vss))
 
-* Kick at power-up
-* The zero state is an equilibrium that the operating point finds, so a 10 ps pulse starts the oscillation.
-Ikick vss x pulse(0 100m 0 1p 1p 8p 1)
+* Start from 1 mV on x
+* The zero state is an equilibrium that the operating point finds, so x is held 1 mV off it there.
+.ic v(x)=1m
 
 * Phases 60 degrees apart
 Bs1 s1 vss V = v(y,vss)/max(0.05, sqrt(v(x,vss)**2 + v(y,vss)**2))

@@ -85,8 +85,8 @@ Cw_n1 n1 0 {1f*cscale*wscale}
 Cw_n2 n2 0 {1f*cscale*wscale}
 Cw_n3 n3 0 {1f*cscale*wscale}
 
-* Start every node from zero, as the ring deck does, and kick the ring apart
-Ikick 0 xring.rp1 pulse(0 200u 10p 10p 10p 40p)
+* Start every node from zero, as the ring deck does, with 1 mV between the sides of stage 1
+.ic v(xring.rp1)=1m
 
 .options method=trap abstol=1e-9 rshunt=1e12
 .control

@@ -52,8 +52,9 @@ Cw_n2 n2 0 {1f*cscale*wscale}
 Cw_n3 n3 0 {1f*cscale*wscale}
 
 * Start every node from zero, because the operating point of the ring with the bias fails
-* The bias starts itself, and the kick breaks the tie between the ring's sides.
-Ikick 0 xring.rp1 pulse(0 200u 10p 10p 10p 40p)
+* The bias starts itself, and the ring from 1 mV between the sides of stage 1. With uic, ngspice
+* keeps an .ic only on a node with a capacitor of its own, as rp1 has.
+.ic v(xring.rp1)=1m
 
 * Steps of 4.5 ps stalled Newton at ff during start-up
 .options method=trap abstol=1e-9 rshunt=1e12
