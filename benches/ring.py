@@ -53,10 +53,19 @@ def measure(session):
         if band == ring.BANDS - 1 and high != low:
             points.insert(0, (high, vhi))
         found[band].update(ring.measure_band(session, band, points, known, say, "trim", caps))
-    return presets, found, {"low": low, "high": high, "exact": exact, "kvco8": kvco8, "chosen": chosen}
+
+    # Start the ring from equal sides over mismatch seeds, as the start step leaves it
+    seeds = ring.START_SEEDS
+    say(f"ring: step 4, start-up at band {ring.START_BAND}, gain {ring.SEARCH_GAIN}, vc at vpivot, every node "
+        f"from zero with stage 1's sides {ring.START_IMBALANCE_V * 1e3:g} mV apart, over {len(seeds)} mismatch "
+        f"seeds: threshold offsets on every ring and bias device, sigma {ring.START_SIGMA_MV:g} mV/sqrt(nfin), "
+        f"seeds {', '.join(str(seed) for seed in seeds)}; each run lasts {ring.START_STOP_S * 1e9:g} ns and is "
+        f"judged over its last {ring.START_JUDGE_S * 1e9:g} ns")
+    start = ring.measure_start(session, vpivot, pivot[ring.START_BAND], seeds, say, caps)
+    return presets, found, {"low": low, "high": high, "exact": exact, "kvco8": kvco8, "chosen": chosen}, start
 
 
-def report(session, presets, found, trim, wall):
+def report(session, presets, found, trim, start, wall):
     vlo, vpivot, vhi = presets["vlo"], presets["vpivot"], presets["vhi"]
     bands = list(range(ring.BANDS))
     low, high = trim["low"], trim["high"]
@@ -93,6 +102,18 @@ def report(session, presets, found, trim, wall):
     figure("f_search_max_ghz", f_search / 1e9)
     figure("trim_code_low", low)
     figure("trim_code_high", high)
+
+    # Reduce the start-up runs
+    summary = ring.start_summary(start)
+    say(f"ring: start-up runs resting in phase or stalled: {summary['in_phase']} of {summary['seeds']}; "
+        f"differential swing is p - n of a stage and common-mode ripple (p + n)/2 peak to peak, as shares of vdd, "
+        f"worst stage of each run")
+    figure("start_seeds", summary["seeds"])
+    figure("start_in_phase", summary["in_phase"])
+    figure("start_diff_swing_min", summary["diff_swing_min"])
+    figure("start_cm_ripple_max", summary["cm_ripple_max"])
+    figure("start_f_min_ghz", summary["f_min"] / 1e9)
+    figure("start_f_max_ghz", summary["f_max"] / 1e9)
     figure("wall_s", wall)
 
     # Keep the results for the tuning plot
@@ -107,7 +128,12 @@ def report(session, presets, found, trim, wall):
         "bands": [{"band": band, "f_vpivot_hz": pivot[band], "gain": low,
                    "f_vlo_hz": curves[band][0], "f_vhi_hz": curves[band][1]} for band in bands],
         "figures": {"f_low_ghz": f_low / 1e9, "f_high_ghz": f_high / 1e9, "overlap_pct": share,
-                    "f_search_max_ghz": f_search / 1e9},
+                    "f_search_max_ghz": f_search / 1e9, "start_in_phase": summary["in_phase"],
+                    "start_diff_swing_min": summary["diff_swing_min"], "start_cm_ripple_max": summary["cm_ripple_max"]},
+        "start": {"sigma_mv_per_sqrt_fin": ring.START_SIGMA_MV, "imbalance_v": ring.START_IMBALANCE_V,
+                  "runs": {str(seed): {"mode": result["mode"], "f_hz": result["frequency"],
+                                       "diff_swing": result["diff_swing"], "cm_ripple": result["cm_ripple"]}
+                           for seed, result in start.items()}},
         "wall_s": wall,
     }
     path = session.folder / "ring.json"
@@ -125,8 +151,8 @@ def main():
         folder = args.folder or ROOT / "build" / "ring" / f"bench-{args.corner}"
         session = Session(args.corner, folder=folder, say=say)
         say(f"ring: corner {session.corner}, run folder {session.folder}")
-        presets, found, trim = measure(session)
-        report(session, presets, found, trim, time.monotonic() - began)
+        presets, found, trim, start = measure(session)
+        report(session, presets, found, trim, start, time.monotonic() - began)
     except (SimulationFailed, WaveformError, ring.TableError) as error:
         say(f"ring: failed: {error}")
         return 1

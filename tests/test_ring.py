@@ -375,3 +375,232 @@ def test_band_deck_starts_from_a_small_imbalance(tmp_path):
     assert ".ic v(xring.rp1)=1m\n" in deck
     assert "ikick" not in deck and "pulse(0 200u" not in deck
 
+
+# Start-up mode
+
+VDD = 0.7
+OMEGA = 2 * np.pi * 4e9
+TIME = np.arange(0.0, 5e-9, 1e-12)
+
+
+def differential(ripple=0.049):
+    common = 0.5 * VDD + ripple * np.sin(2 * OMEGA * TIME)
+    return common + 0.5 * VDD * np.sin(OMEGA * TIME), common - 0.5 * VDD * np.sin(OMEGA * TIME)
+
+
+def test_start_mode_differential_known_answer():
+    # p - n swings 2 vdd; (p + n)/2 carries 49 mV either way, 0.14 of vdd peak to peak
+    p, n = differential()
+    found = ring.start_mode(TIME, p, n, VDD, 3e-9)
+    assert found["mode"] == "differential"
+    assert found["frequency"] == pytest.approx(4e9, rel=1e-4)
+    assert found["diff_swing"] == pytest.approx(2.0, rel=1e-3)
+    assert found["cm_ripple"] == pytest.approx(0.14, rel=1e-3)
+
+
+def test_start_mode_in_phase_known_answer():
+    p = 0.5 * VDD * (1 + np.sin(OMEGA * TIME))
+    found = ring.start_mode(TIME, p, p.copy(), VDD, 3e-9)
+    assert found["mode"] == "in_phase"
+    assert found["frequency"] == pytest.approx(4e9, rel=1e-4)
+    assert found["diff_swing"] == pytest.approx(0.0, abs=1e-9)
+    assert found["cm_ripple"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_start_mode_sides_60_degrees_apart_are_not_differential():
+    # p - n swings 2 sin(30 deg) = 1.0 of vdd, short of 1.5
+    p = 0.5 * VDD * (1 + np.sin(OMEGA * TIME))
+    n = 0.5 * VDD * (1 + np.sin(OMEGA * TIME - np.pi / 3))
+    found = ring.start_mode(TIME, p, n, VDD, 3e-9)
+    assert found["diff_swing"] == pytest.approx(1.0, rel=1e-3)
+    assert found["mode"] == "in_phase"
+
+
+@pytest.mark.parametrize("p_level, n_level", [(0.45, 0.45), (0.7, 0.0), (0.0, 0.7)])
+def test_start_mode_stalled_or_latched(p_level, n_level):
+    wobble = 1e-3 * np.sin(OMEGA * TIME)
+    found = ring.start_mode(TIME, p_level + wobble, n_level - wobble, VDD, 3e-9)
+    assert found["mode"] == "stalled"
+    assert found["frequency"] == 0.0
+    assert found["diff_swing"] < 0.01
+
+
+def test_start_mode_judges_only_its_window():
+    # In phase up to 2 ns, differential after it
+    p, n = differential(ripple=0.0)
+    early = TIME < 2e-9
+    n[early] = p[early]
+    assert ring.start_mode(TIME, p, n, VDD, 2.5e-9)["mode"] == "differential"
+    assert ring.start_mode(TIME, p, n, VDD, 0.0)["mode"] == "in_phase"
+
+
+@pytest.mark.parametrize("change", ["nan", "short", "vdd", "window", "time"])
+def test_start_mode_refuses_garbled_input(change):
+    p, n = differential()
+    time, vdd, start = TIME.copy(), VDD, 3e-9
+    if change == "nan":
+        p[100] = np.nan
+    elif change == "short":
+        n = n[:-1]
+    elif change == "vdd":
+        vdd = 0.0
+    elif change == "window":
+        start = 6e-9
+    else:
+        time[10] = time[9]
+    with pytest.raises(WaveformError):
+        ring.start_mode(time, p, n, vdd, start)
+
+
+def start_waves(modes):
+    waves = {"time": TIME}
+    for (p_name, n_name), mode in zip(ring.STAGES, modes):
+        p, n = differential()
+        if mode != "differential":
+            p = 0.5 * VDD * (1 + np.sin(OMEGA * TIME))
+            n = p.copy()
+        waves[f"v({p_name})"], waves[f"v({n_name})"] = p, n
+    return waves
+
+
+def test_start_run_needs_every_stage_differential():
+    assert ring.start_run(start_waves(["differential"] * 3), VDD, 3e-9)["mode"] == "differential"
+    found = ring.start_run(start_waves(["differential", "in_phase", "differential"]), VDD, 3e-9)
+    assert found["mode"] == "in_phase"
+    assert found["diff_swing"] == pytest.approx(0.0, abs=1e-9)
+    assert found["cm_ripple"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_start_run_refuses_missing_phase():
+    waves = start_waves(["differential"] * 3)
+    del waves["v(n2)"]
+    with pytest.raises(WaveformError):
+        ring.start_run(waves, VDD, 3e-9)
+
+
+def run_result(mode, frequency, diff_swing, cm_ripple):
+    return {"mode": mode, "frequency": frequency, "diff_swing": diff_swing, "cm_ripple": cm_ripple}
+
+
+def test_start_summary_counts_and_worsts_in_either_order():
+    runs = {1: run_result("differential", 3.8e9, 1.98, 0.14), 2: run_result("in_phase", 4.4e9, 0.02, 0.95),
+            3: run_result("stalled", 0.0, 0.01, 0.02), 4: run_result("differential", 3.7e9, 1.96, 0.16)}
+    for order in (list(runs), list(runs)[::-1]):
+        summary = ring.start_summary({seed: runs[seed] for seed in order})
+        assert summary == {"seeds": 4, "in_phase": 2, "diff_swing_min": 0.01, "cm_ripple_max": 0.95,
+                           "f_min": 3.7e9, "f_max": 4.4e9}
+    good = {seed: runs[seed] for seed in (1, 4)}
+    assert ring.start_summary(good)["in_phase"] == 0
+    assert ring.start_summary(good)["diff_swing_min"] == 1.96
+    assert ring.start_summary(good)["cm_ripple_max"] == 0.16
+
+
+@pytest.mark.parametrize("broken", [{}, {1: run_result("spinning", 3.8e9, 1.98, 0.14)},
+                                    {1: run_result("differential", math.nan, 1.98, 0.14)},
+                                    {1: {"mode": "differential", "frequency": 3.8e9, "diff_swing": 1.98}}])
+def test_start_summary_refuses_garbled_runs(broken):
+    with pytest.raises(ring.TableError):
+        ring.start_summary(broken)
+
+
+# Start-up runs on a written waveform
+
+GAIN_NETLIST = """.subckt bias vdd vss en ref ipd ivco vlo vpivot vhi
+Nb ipd ipd vss vss nmos_lvt l=40n nfin=16
+.ends bias
+.subckt ring vdd vss vc vpivot ivco band3 band2 band1 band0 gain3 gain2 gain1 gain0 p1 p2 p3 n1 n2 n3
+Nnp1 rp2 rp1 vbot vss nmos_lvt l=20n nfin=192 $ stage
+xgain3 vdd vss vc vpivot dn bn gain3 ring_gain weight=8
+xgain0 vdd vss vc vpivot dn bn gain0 ring_gain weight=1
+.ends ring
+.subckt ring_gain vdd vss vc vpivot dn bn bit weight=1
+Nfollow vdd gate src vss nmos_lvt l=20n nfin={64*weight} $ 64 fins a weight
+Ntail src bn vss vss nmos_lvt l=40n nfin={8*weight}
+Nbitn bitb bit vss vss nmos_lvt l=20n nfin=1
+Rgain src dn {190k*rscale/weight}
+.ends ring_gain
+.subckt divider_tspc vdd vss clk out
+Nd out clk vss vss nmos_lvt l=20n nfin=2
+.ends divider_tspc
+"""
+
+
+def test_gain_units_apart_fixes_fin_counts():
+    text, names = ring.gain_units_apart(GAIN_NETLIST)
+    assert names == ["ring_gain_xgain3", "ring_gain_xgain0"]
+    assert "xgain3 vdd vss vc vpivot dn bn gain3 ring_gain_xgain3\n" in text
+    assert ".subckt ring_gain_xgain3 vdd vss vc vpivot dn bn bit weight=8\n" in text
+    eight = text.split(".subckt ring_gain_xgain3")[1].split(".ends")[0]
+    one = text.split(".subckt ring_gain_xgain0")[1].split(".ends")[0]
+    assert "nfin=512 $ 64 fins a weight" in eight and "nfin=64\n" in eight
+    assert "nfin=64 $ 64 fins a weight" in one and "nfin=8\n" in one
+    assert "{190k*rscale/weight}" in eight
+
+
+def test_gain_units_apart_refuses_what_it_cannot_read():
+    with pytest.raises(SimulationFailed):
+        ring.gain_units_apart(GAIN_NETLIST.replace(".subckt ring_gain ", ".subckt other_gain "))
+    with pytest.raises(SimulationFailed):
+        ring.gain_units_apart(GAIN_NETLIST.replace("{8*weight}", "{8*weight+1}"))
+    with pytest.raises(SimulationFailed):
+        ring.gain_units_apart(GAIN_NETLIST.replace("ring_gain weight=8", "other weight=8").replace(
+            "ring_gain weight=1", "other weight=1"))
+
+
+class StartSession(FakeSession):
+    """Writes the six phases of a ring resting in the given mode in place of a start-up run."""
+
+    def __init__(self, folder, modes, stop_early=False):
+        super().__init__(folder, 4e9, 0.42)
+        self.modes, self.stop_early = modes, stop_early
+        self.netlist = self.folder / "cells.spice"
+        self.netlist.write_text(GAIN_NETLIST)
+
+    def includes(self, netlist=None):
+        return [f".include {netlist or self.netlist}"]
+
+    def run(self, name, deck):
+        self.decks.append(deck)
+        waves = start_waves(self.modes.pop(0))
+        stop = ring.START_STOP_S * (0.5 if self.stop_early else 1.0)
+        keep = np.arange(0.0, stop, 1e-12).size
+        columns = ["time"] + [f"v({phase})" for stage in ring.STAGES for phase in stage]
+        rows = np.column_stack([waves[column][:keep] for column in columns])
+        lines = [" ".join(columns)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+        (self.folder / f"{name}.dat").write_text("\n".join(lines) + "\n")
+        return ""
+
+
+def test_measure_start_runs_each_seed_on_its_own_mismatch(tmp_path):
+    modes = [["differential"] * 3, ["differential", "differential", "in_phase"]]
+    session = StartSession(tmp_path, [list(mode) for mode in modes])
+    runs = ring.measure_start(session, 0.42, 4e9, seeds=(3, 5), say=lambda text: None)
+    assert [runs[3]["mode"], runs[5]["mode"]] == ["differential", "in_phase"]
+    assert runs[3]["frequency"] == pytest.approx(4e9, rel=1e-4)
+    deck = session.decks[0]
+    assert ".ic v(xring.rp1)=1m" in deck and "uic" in deck and "pulse(0 200u" not in deck
+    assert "xring vdd 0 vc vpivot ivco vdd 0 0 0 vdd 0 0 0 p1 p2 p3 n1 n2 n3 ring" in deck
+    assert "vvc vcsource 0 0.42" in deck
+    first = (tmp_path / "start_seed3.spice").read_text()
+    assert first != (tmp_path / "start_seed5.spice").read_text()
+    # One bias device, one ring device and three in each of the two gain units; the divider's is left
+    assert first.count("delvtrand=") == 8
+    assert "Nd out clk vss vss nmos_lvt l=20n nfin=2\n" in first
+
+
+def test_measure_start_refuses_a_short_run(tmp_path):
+    session = StartSession(tmp_path, [["differential"] * 3], stop_early=True)
+    with pytest.raises(SimulationFailed):
+        ring.measure_start(session, 0.42, 4e9, seeds=(1,), say=lambda text: None)
+
+
+def test_in_name_order_gives_one_draw_for_either_cell_order():
+    parts = GAIN_NETLIST.split(".subckt ")
+    shuffled = "".join(".subckt " + part for part in parts[:0:-1])
+    assert ring.in_name_order(shuffled) == ring.in_name_order(GAIN_NETLIST)
+    names = [line.split()[1] for line in ring.in_name_order(GAIN_NETLIST).splitlines() if line.startswith(".subckt")]
+    assert names == ["bias", "divider_tspc", "ring", "ring_gain"]
+    for broken in (GAIN_NETLIST.replace(".ends ring_gain\n", ""), GAIN_NETLIST + GAIN_NETLIST,
+                   GAIN_NETLIST + ".ends stray\n"):
+        with pytest.raises(SimulationFailed):
+            ring.in_name_order(broken)

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from wenmere.measure import WaveformError, crossings, read_wrdata
-from wenmere.spice import ROOT, SimulationFailed
+from wenmere.spice import ROOT, SimulationFailed, with_mismatch
 
 BANDS = 16
 GAIN_MAX = 15
@@ -30,6 +30,23 @@ STEPS_PER_CYCLE = 40
 MAX_STEP_S = 4.5e-12
 STEP_RETRIES = 2
 EDGE_S = 20e-12
+
+# Start-up case: band 8 and gain 8 with vc at vpivot, as the start step leaves the ring, from every
+# node at zero with 1 mV between the sides of stage 1, over fixed threshold mismatch seeds
+START_BAND = 8
+START_IMBALANCE_V = 1e-3
+START_STOP_S = 5e-9
+START_JUDGE_S = 2e-9
+START_SEEDS = tuple(range(1, 9))
+START_SIGMA_MV = 30.0
+START_CELLS = frozenset({"ring", "bias"})
+# Mode limits as shares of vdd. A differential stage swings p - n by about 1.98 with about 0.14 of
+# common-mode ripple. Sine-like sides need to be more than 97 degrees apart for a swing of 1.5, and
+# square sides that are only a little apart swing fully but ripple by a whole vdd.
+START_DIFF_MIN = 1.5
+START_CM_MAX = 0.5
+START_SWING_MIN = 0.5
+STAGES = (("p1", "n1"), ("p2", "n2"), ("p3", "n3"))
 
 
 # Bias node voltages from each session's operating point, keyed by its header and cells
@@ -210,7 +227,7 @@ def start_imbalance():
 
     With uic, ngspice keeps an .ic only on a node with a capacitor of its own, as rp1 has.
     """
-    return [".ic v(xring.rp1)=1m"]
+    return [f".ic v(xring.rp1)={START_IMBALANCE_V * 1e3:g}m"]
 
 
 def band_deck(session, band, plan, stop, tmax, data):
@@ -463,3 +480,220 @@ def search_max(f_pivot, divide_ratios=SEARCH_N, fref=FREF):
             fastest = (f_pivot[band], band)
     return fastest
 
+
+# Start-up case
+
+def start_deck(session, netlist, vpivot, stop, tmax, data):
+    """The ring at the start step's band and gain on its bias and loads, every node from zero with uic."""
+    lines = ["Ring start-up from equal sides", *session.includes(netlist)]
+    if not re.search(r"(?im)^\.subckt\s+divider_tspc\b", Path(netlist).read_text()):
+        lines.append(f".include {ROOT / 'analog' / 'divider.sp'}")
+    lines += [""] + bias_lines()
+    lines += ["* Control voltage at vpivot through 1k onto the slave capacitor, as in the start step",
+              f"vvc vcsource 0 {vpivot:.6g}",
+              "rvc vcsource vc {1k*rscale}",
+              "chold vc 0 {100f*cscale}",
+              "cw_vc vc 0 {1f*cscale*wscale}"]
+    gain_pins = " ".join("vdd" if value else "0" for value in code_bits(SEARCH_GAIN))
+    band_pins = " ".join("vdd" if value else "0" for value in code_bits(START_BAND))
+    lines += ring_lines(f"{band_pins} {gain_pins}")
+    lines += ["", "* Start every node from zero, the bias too, so that both start together as at power-up"]
+    lines += start_imbalance()
+    phases = " ".join(f"v({phase})" for stage in STAGES for phase in stage)
+    lines += ["", ".options method=trap abstol=1e-9 rshunt=1e12",
+              ".control", "set wr_singlescale", "set wr_vecnames",
+              f"tran 1p {stop:.6e} 0 {tmax:.3e} uic",
+              f"wrdata {data} {phases}",
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def start_mode(time, p, n, vdd, start):
+    """Mode of one ring stage from its p and n phases between start and the end of the run.
+
+    Returns the frequency of p in Hz (0 when p does not swing through two cycles), the swing of
+    p - n and the peak-to-peak ripple of (p + n)/2, both as shares of vdd, and the mode: stalled,
+    in_phase or differential. In the differential mode p - n swings nearly 2 vdd and the common
+    mode only by the edges' overlap; in the in-phase mode p and n move together.
+    """
+    time, p, n = (np.asarray(values, dtype=float) for values in (time, p, n))
+    if time.ndim != 1 or time.shape != p.shape or time.shape != n.shape:
+        raise WaveformError("start_mode: time, p and n must be 1-D arrays of one length")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(p)) and np.all(np.isfinite(n))):
+        raise WaveformError("start_mode: a waveform holds nan or inf")
+    if not (isinstance(vdd, (int, float)) and math.isfinite(vdd) and vdd > 0):
+        raise WaveformError(f"start_mode: vdd {vdd!r} is not a positive number")
+    if time.size < 2 or np.any(np.diff(time) <= 0):
+        raise WaveformError("start_mode: time must rise strictly")
+    if not time[0] <= start < time[-1]:
+        raise WaveformError(f"start_mode: the window start {start:g} s is outside the run")
+    inside = time >= start
+    if np.count_nonzero(inside) < 20:
+        raise WaveformError(f"start_mode: fewer than 20 points after {start:g} s")
+
+    # Reduce the window
+    time, p, n = time[inside], p[inside], n[inside]
+    diff_swing = float(np.ptp(p - n)) / vdd
+    cm_ripple = float(np.ptp(0.5 * (p + n))) / vdd
+    frequency = 0.0
+    if np.ptp(p) >= START_SWING_MIN * vdd:
+        edges = crossings(time, p, 0.5 * (p.max() + p.min()), "rise")
+        try:
+            frequency = window_frequency(edges, time[0], time[-1])
+        except WaveformError:
+            frequency = 0.0
+
+    # Classify
+    if frequency == 0.0:
+        mode = "stalled"
+    elif diff_swing >= START_DIFF_MIN and cm_ripple <= START_CM_MAX:
+        mode = "differential"
+    else:
+        mode = "in_phase"
+    return {"frequency": frequency, "diff_swing": diff_swing, "cm_ripple": cm_ripple, "mode": mode}
+
+
+def start_run(waves, vdd, start):
+    """The start-up result of one run: the frequency at p1, the worst stage's swing and ripple, and
+    differential only when every stage is."""
+    stages = []
+    for p_name, n_name in STAGES:
+        try:
+            p, n = waves[f"v({p_name})"], waves[f"v({n_name})"]
+        except KeyError as missing:
+            raise WaveformError(f"start_run: no waveform {missing}") from None
+        stages.append(start_mode(waves["time"], p, n, vdd, start))
+    modes = [stage["mode"] for stage in stages]
+    if all(mode == "differential" for mode in modes):
+        mode = "differential"
+    elif "stalled" in modes:
+        mode = "stalled"
+    else:
+        mode = "in_phase"
+    return {"frequency": stages[0]["frequency"], "diff_swing": min(stage["diff_swing"] for stage in stages),
+            "cm_ripple": max(stage["cm_ripple"] for stage in stages), "mode": mode}
+
+
+def start_summary(runs):
+    """Figures of the start-up case from its runs, keyed by seed.
+
+    Counts the runs that rest in phase or stall, and takes the least differential swing, the most
+    common-mode ripple and the frequency span over every run.
+    """
+    if not runs:
+        raise TableError("the start-up case has no runs")
+    results = list(runs.values())
+    for result in results:
+        if result.get("mode") not in ("differential", "in_phase", "stalled"):
+            raise TableError(f"start-up run with mode {result.get('mode')!r}")
+        for key in ("frequency", "diff_swing", "cm_ripple"):
+            value = result.get(key)
+            if not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+                raise TableError(f"start-up run with {key} {value!r}")
+    running = [result["frequency"] for result in results if result["frequency"] > 0]
+    return {"seeds": len(results),
+            "in_phase": sum(result["mode"] != "differential" for result in results),
+            "diff_swing_min": min(result["diff_swing"] for result in results),
+            "cm_ripple_max": max(result["cm_ripple"] for result in results),
+            "f_min": min(running) if running else 0.0,
+            "f_max": max(running) if running else 0.0}
+
+
+def gain_units_apart(netlist):
+    """The netlist with each gain unit of the ring placed as a subcircuit of its own, and their names.
+
+    The unit's fin counts follow its weight parameter, which a mismatch draw cannot read, and
+    instances of one subcircuit share its drawn offsets. Each copy therefore has its fin counts
+    worked out for its instance's weight.
+    """
+    lines = netlist.splitlines()
+    start = next((index for index, line in enumerate(lines) if re.match(r"(?i)\s*\.subckt\s+ring_gain\s", line)), None)
+    if start is None:
+        raise SimulationFailed("the netlist has no subcircuit ring_gain")
+    stop = next((index for index in range(start, len(lines)) if re.match(r"(?i)\s*\.ends\b", lines[index])), None)
+    if stop is None:
+        raise SimulationFailed("the subcircuit ring_gain has no .ends")
+    header = re.sub(r"(?i)\s+weight\s*=\s*\S+", "", lines[start]).split()
+    body = lines[start + 1:stop]
+    instance = re.compile(r"(?i)^(x\S+)(\s.*\s)ring_gain\s+weight\s*=\s*(\d+)\s*$")
+    copies, names, result = [], [], []
+    for line in lines:
+        match = instance.match(line)
+        if not match:
+            result.append(line)
+            continue
+        name, weight = f"ring_gain_{match[1].lower()}", int(match[3])
+        result.append(f"{match[1]}{match[2]}{name}")
+        names.append(name)
+        copies.append(" ".join([header[0], name] + header[2:]) + f" weight={weight}")
+        for device in body:
+            fins = re.search(r"(?i)\bnfin\s*=\s*\{([^}]*)\}", device)
+            if fins:
+                factor = re.fullmatch(r"\s*(\d+)\s*\*\s*weight\s*", fins[1], re.I)
+                if not factor:
+                    raise SimulationFailed(f"ring_gain: cannot work out nfin={{{fins[1]}}}")
+                device = device[:fins.start()] + f"nfin={int(factor[1]) * weight}" + device[fins.end():]
+            copies.append(device)
+        copies.append(f".ends {name}")
+    if not names:
+        raise SimulationFailed("the netlist places no gain unit of the ring")
+    return "\n".join(result + copies) + "\n", names
+
+
+def in_name_order(netlist):
+    """The netlist with its subcircuits sorted by name, after any lines outside them.
+
+    A mismatch draw visits devices in file order, and signoff lists the cells in an order of its own,
+    so sorting keeps each seed's offsets on the same devices in hand runs and in sign-off.
+    """
+    outside, blocks, current = [], {}, None
+    for line in netlist.splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt" and len(words) > 1:
+            if current is not None:
+                raise SimulationFailed(f"subcircuit {words[1]} opens inside {current}")
+            current = words[1].lower()
+            if current in blocks:
+                raise SimulationFailed(f"subcircuit {current} is defined twice")
+            blocks[current] = []
+        if current is None:
+            outside.append(line)
+        else:
+            blocks[current].append(line)
+        if keyword == ".ends":
+            if current is None:
+                raise SimulationFailed(".ends outside a subcircuit")
+            current = None
+    if current is not None:
+        raise SimulationFailed(f"subcircuit {current} has no .ends")
+    return "\n".join(outside + [line for name in sorted(blocks) for line in blocks[name]]) + "\n"
+
+
+def measure_start(session, vpivot, f_guess, seeds=START_SEEDS, say=print, caps=None):
+    """Start-up runs over mismatch seeds: {seed: start_run result}."""
+    caps = {} if caps is None else caps
+    text, units = gain_units_apart(Path(session.netlist).read_text())
+    text = in_name_order(text)
+    cells = START_CELLS | set(units)
+    tmax = min(max_step(f_guess), caps.get("max_step", MAX_STEP_S))
+    runs = {}
+    for seed in seeds:
+        name = f"start_seed{seed}"
+        netlist = session.folder / f"{name}.spice"
+        netlist.write_text(with_mismatch(text, seed, START_SIGMA_MV, only=cells))
+        data = f"{name}.dat"
+        began = time.monotonic()
+        run_stepped(session, name, lambda step: start_deck(session, netlist, vpivot, START_STOP_S, step, data),
+                    tmax, caps, say, f"start-up seed {seed}")
+        tmax = min(tmax, caps.get("max_step", tmax))
+        names = [f"v({phase})" for stage in STAGES for phase in stage]
+        waves = read_wrdata(session.folder / data, names)
+        if waves["time"][-1] < 0.999 * START_STOP_S:
+            raise SimulationFailed(f"start-up seed {seed} stopped at {waves['time'][-1] * 1e9:.3f} ns")
+        result = start_run(waves, session.vdd, START_STOP_S - START_JUDGE_S)
+        runs[seed] = result
+        say(f"ring: start-up seed {seed}: {result['mode']}, {result['frequency'] / 1e9:.4f} GHz, "
+            f"differential swing {result['diff_swing']:.3f} of vdd, common-mode ripple {result['cm_ripple']:.3f} "
+            f"({time.monotonic() - began:.1f} s)")
+    return runs
