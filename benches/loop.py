@@ -718,11 +718,12 @@ def prepare(session, cells, args, band, gain, vc, settled, latch_delay, name):
     ic = dict(settled["slow"])
     ic.update({"vc": vc, "xpll.vs": vc + 2e-3})
 
-    # Start stage 1's sides of the ring 1 mV apart
-    ic.update({"xpll.xring.rp1": session.vdd / 2 + 1e-3, "xpll.xring.rn1": session.vdd / 2})
+    # Try the operating point without the ring's start
+    # Held through the operating point, the ring's sides break the ring's own loop, and ngspice then finds
+    # a point at tt that exists only while the ring is held, not the whole loop's own.
     uic = False
     try:
-        phase = start_state(session, cells, args.n, band, gain, ic, name)
+        start_state(session, cells, args.n, band, gain, ic, name)
     except SimulationFailed as error:
         say(f"no operating point for the whole loop ({str(error).splitlines()[0]})")
         say(f"every loop run starts with uic, with {len(settled['quiet'])} settled bias and sink nodes held for "
@@ -730,7 +731,10 @@ def prepare(session, cells, args, band, gain, vc, settled, latch_delay, name):
             "start at 0 V")
         uic = True
         ic.update(settled["quiet"])
-        phase = start_state(session, cells, args.n, band, gain, ic, name, settled["quiet"])
+
+    # Start stage 1's sides of the ring 1 mV apart
+    ic.update({"xpll.xring.rp1": session.vdd / 2 + 1e-3, "xpll.xring.rn1": session.vdd / 2})
+    phase = start_state(session, cells, args.n, band, gain, ic, name, settled["quiet"] if uic else None)
     early = phase == "phe"
     if phase in ("php", "idle"):
         ic["xpll.vs"] = session.vdd - 2e-3
