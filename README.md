@@ -125,20 +125,31 @@ gives 3.909 ps in this run (3.892 ps in the CI run of the results).
 
 ### Crossings
 
-`tools/crossings.py` runs each block's deck at four crossings of the specification's ranges: slow
-devices cold, fast devices hot at the low supply, and each with its passives moved against its
-devices. The table in `doc/crossings.md` comes from its run on commit 1e95c6d, whose blocks are this
-version's but for the eight-phase output, which no block deck places (28 schematic runs, 5 to
-465 s each). The phase generator, divider and buffer meet every check there. The ring does not: at
-slow devices cold its band 8 at vpivot runs below 3 GHz, and hand runs of the ring bench give band 15
-at vhi at 4.0945 GHz there and band 0 at vlo at 3.302 GHz with fast devices hot, so the 3 to 5 GHz
-cover breaks at both crossings, because the ring's reference current follows temperature and the
-resistors. Two attempts at that current are in the failure notes: a temperature-flat resistor
-current still misses, and a copy of the detector's switched-capacitor current meets the range at
-every corner and crossing but takes the ring's jitter share at ss from 6.1 to 37.7 ps. The bias
-misses its reference check at all four crossings (-2.93 to +6.49 %), the detector its saturation
-check and the filter its transfer settling and hold with fast passives at ss, and the filter its
-transfer settling with slow devices cold. These are listed in `signoff/pending`.
+`tools/crossings.py` runs each block's deck at three crossings of the specification's ranges: fast
+devices hot at the low supply, and ss and ff devices each with its passives moved against them.
+Slow devices cold is the sign-off corner ss_cold, and fast devices hot at the high supply is ff_hot,
+so their decks run there with `tools/run_deck.sh`. The table in `doc/crossings.md` comes from the
+tool's run on commit 1e95c6d, when slow devices cold was still a crossing, and still shows that
+column. Hand runs of the block decks at ss_cold and ff_hot (schematic, `tools/run_deck.sh` on commit
+5934f5f) meet every check but two: the detector's saturation check at ff_hot (-5.312 % against
+-5 %) and the filter's transfer settling at ss_cold (9.626 mV against 1 mV). At the three crossings
+the ring's cover of 3 to 5 GHz breaks, because the ring's reference current follows temperature and
+the resistors (failure notes on the ring's range at the crossings), the detector misses its
+saturation check and the filter its transfer settling and hold with fast passives at ss. These are
+listed in `signoff/pending`.
+
+### Ring start-up
+
+Every bench starts the ring from 1 mV between the two sides of its first stage, set by `.ic`, and
+no ideal source starts it. The ring bench also starts the ring as the start step leaves it (band 8,
+gain 8, vc at vpivot), with every node at zero and the bias starting itself, over eight mismatch
+seeds (threshold offsets of 30 mV/sqrt(nfin) on every ring and bias device, seeds 1 to 8). In
+`signoff sim` runs of the ring bench on commit 6f693d3 (schematic), every run at tt and ss_cold is
+differential within 1.6 ns, with a least differential swing of 1.972 and 1.992 of vdd and a largest
+common-mode ripple of 0.168 and 0.171 of vdd. Hand runs of the same step at ss, ff and ff_hot give
+the same verdict (least swing 1.942, largest ripple 0.173 of vdd), so the ring has no start-up
+circuit. The project's row `ring_start` holds the count of runs that rest in phase or stall to zero
+at every corner.
 
 ### Eight sampling phases
 
@@ -169,7 +180,7 @@ and 0.13 to 0.43 ps.
 From the project's root, on a machine set up as in "Installing":
 
 ```
-make loop          # the main job: model bench, then the closed loop on transistors at tt, N = 16 (about 15 minutes)
+make loop          # the main job: model bench, then the closed loop on transistors at tt, N = 16 (about 40 minutes)
 make test          # the unit tests of the measurement, model and bench code
 ```
 
@@ -219,18 +230,29 @@ Python install and the Icarus install by itself.
 ## Sign-off
 
 `signoff` is the project's sign-off command. It runs the benches of `signoff/pll.toml` at the
-typical, slow and fast corners and holds each figure to the specification's limits. The last line
+five corners of the limits file and holds each figure to the specification's limits. The last line
 of its output is the verdict, and only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that
 everything that failed is on the pending list, `signoff/pending`, which also lists every part not
 built yet.
 
+| Corner | Devices | vdd | Temperature | rscale, cscale |
+|---|---|---|---|---|
+| tt | tt | 0.7 V | 25 C | 1.0, 1.0 |
+| ss | ss | 0.665 V | 125 C | 1.2, 1.1 |
+| ff | ff | 0.735 V | -40 C | 0.8, 0.9 |
+| ss_cold | ss | 0.665 V | -40 C | 1.2, 1.1 |
+| ff_hot | ff | 0.735 V | 125 C | 0.8, 0.9 |
+
+At 0.7 V these devices are slower cold than hot, so ss_cold and ff_hot bound the speed figures.
+
 | Bench | Command | Corners | Rows |
 |---|---|---|---|
-| ring | `benches/ring.py` | tt, ss, ff | range_low, range_high, band_overlap |
-| dcc | `benches/dcc.py` | tt, ss, ff | duty |
-| model | `benches/model.py` | tt, ss, ff | bandwidth, phase_margin, jitter (ss), lock_time, and the project's lock_time_n12, lock_time_n20, jitter_n12, jitter_n20 |
+| ring | `benches/ring.py` | all five | range_low, range_high, band_overlap, and the project's ring_start |
+| dcc | `benches/dcc.py` | all five | duty |
+| model | `benches/model.py` | all five | bandwidth, phase_margin, jitter (ss and ss_cold), lock_time, and the project's lock_time_n12, lock_time_n20, jitter_n12, jitter_n20 |
+| model_nominal | `benches/model_nominal.py` | tt | the project's bandwidth_nominal, the model at the nominal draw without seeds or noise decks |
 | phase8 | `benches/blocks/phase8.sp` (deck) | tt | the project's phase8 spacing and duty rows at 3, 4 and 5 GHz |
-| loop | `benches/loop.py` | tt, ss, ff | lock_typical, lock_corners, ref_spur, power, model_agreement |
+| loop | `benches/loop.py` | all five | lock_typical (tt), lock_corners, ref_spur, power (tt), model_agreement |
 | logic | `benches/logic.py` | none | logic_bench, reset_unknowns |
 | flow | `flow/run.sh` | none (the kit's slow and fast libraries) | route_violations, setup_slack, hold_slack |
 
@@ -240,7 +262,7 @@ applies to a copy of the project:
 | Fault | Slip | Caught by |
 |---|---|---|
 | `lock_ignores_hit` | the lock detector ignores `hit` | the logic bench's cases beyond the detector's reach (three failures) |
-| `csc_double` | the bias's switched capacitor drawn at twice its size | the model bench's bandwidth row, which the gain trim cannot hold because it measures only Kvco |
+| `pd_mirror_double` | the detector's output stack drawn at sixteen times the bias sink's fins, not eight | the model's bandwidth at the nominal draw (`model_nominal` at tt, 24.35 MHz against 8 to 12 MHz in a hand run of the patched copy on commit e87b103), which the gain trim cannot hold because it measures only Kvco |
 | `dcc_inputs_swapped` | the duty corrector's integrator takes its two sense inputs swapped | a short dcc run at tt (one seed, one case, 20 offset seeds), whose offset loop rails |
 
 ## Logic flow
@@ -251,12 +273,14 @@ to a routed and filled design. The flow repairs timing at the slow and fast libr
 script then times the routed design with OpenSTA at each library corner alone, from the flow's
 extracted parasitics and with cell and net delays derated by 5 %, and prints the router's
 violations, the worst setup and hold slack, and the logic's cell count and area. A hand run took
-852 s on 4 threads and gave 0 violations, 0.0492 ns of setup slack (slow) and 0.0298 ns of hold
-slack (fast), with 3407 cells and 435.59 um2 (`bash flow/run.sh --folder build/flow/run4`). The SDC
-clocks the reference at 4000 ps, `div4` at 650 ps (the fastest frequency the band search meets,
-5.5915 GHz at tt in the ring bench of the CI run of commit 4b3d509, divided by 4 and made 10 %
-faster) and `div` at 1950 ps, and names each synchronised crossing. The layout picture comes from
-`tools/layout_png.py` on that run's GDS.
+351 s on 4 threads and gave 0 violations, 0.0141 ns of setup slack (slow) and 0.0291 ns of hold
+slack (fast), with 3410 cells and 435.75 um2 (`bash flow/run.sh --folder build/flow/div4-580` on
+commit b508a6f). The SDC clocks the reference at 4000 ps, `div4` at 580 ps and `div` at 1750 ps,
+and names each synchronised crossing. The two counter clocks come from the fastest frequency that
+the band search meets over the five corners, 6.2286 GHz at ff_hot (schematic, hand runs of the ring
+bench at ff_hot on commits 6319e06 and b508a6f), divided by 4 and by 12 and made 10 % faster. The
+worst setup path is the half-cycle path into the falling-edge counter of `div4`. The layout picture
+comes from `tools/layout_png.py` on the GDS of an earlier run at the older clocks.
 
 ![Routed logic](doc/plots/flow_layout.png)
 
