@@ -252,3 +252,41 @@ Review of the updated plan
        a change in the discharge rate.
      - Bias deck ``filter_pole_mhz`` and ``check_filter``; model ``jitter`` at ss by source
        (bias share). The bias deck gives a filter pole of 0.66 MHz at tt, 0.64 MHz at ss and 0.69 MHz at ff, with an 80 k filter resistor. The bias share of the ss jitter estimate was 1.516 ps in the last hand run of the model bench.
+   * - H1
+     - At 0.665 V these devices are slower cold than hot, so band 15 at vhi reaches only about
+       4.09 GHz with slow devices cold and band 0 at vlo stays above 3.3 GHz with fast devices
+       hot, while the three corners signed off before (ss hot, ff cold) were the mildest for
+       speed.
+     - high
+     - Two more sign-off corners, ss_cold and ff_hot, at which every sign-off bench runs. The
+       ring's current is to be made to hold over temperature and rscale in its redesign.
+     - Ring bench ``range_low``, ``range_high`` and ``band_overlap`` at all five corners. Both
+       ends still miss there (3.6425 GHz at ff_hot, 4.0945 GHz at ss_cold), listed in
+       ``signoff/pending`` until the ring is redrawn.
+   * - H2
+     - Every bench started the ring with an ideal 200 uA kick into one side, so none showed the
+       pseudo-differential ring leaving its in-phase mode by itself.
+     - low
+     - Every bench starts the ring from 1 mV between the sides of its first stage. No start-up
+       circuit, since no corner or seed rests in phase.
+     - The ring bench's start-up step (project row ``ring_start``): eight mismatch seeds at each
+       corner from equal sides, none in phase (signoff sim at tt and ss_cold, hand runs of the
+       step at ss, ff and ff_hot).
+   * - J3
+     - The amplifier that holds the switched-capacitor node at vdd/2 took its tail from the beta
+       multiplier, with a DC gain near 3, so the reference moved by -2.9 % at slow devices cold
+       and +6.0 % with fast devices hot, which the trim cannot see.
+     - high
+     - A gain of 15 to 29 from the node to the amplifier's output, a larger reservoir for the
+       loop's dominant pole, and smaller charge switches whose charge no longer leaks into the
+       node when hot (failure note on the reference node off vdd/2).
+     - Bias deck ``check_reference`` at all five corners and the crossings; model bench
+       ``bandwidth`` at all five corners.
+   * - J5
+     - The faults ran one after another and the Csc fault reran the whole model bench, noise
+       decks and seeds included, at every corner, so sign-off neared CI's time limit.
+     - medium
+     - The model's planted fault doubles the detector's mirror ratio and is caught by a short
+       model run at the nominal draw (``model_nominal`` at tt, without seeds or noise decks).
+     - The fault ``pd_mirror_double`` (bandwidth 24.35 MHz at tt in a hand run of the patched
+       copy); CI's wall time in the README.
