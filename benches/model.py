@@ -267,6 +267,13 @@ class Bench:
         self.ipd_table = (vs, ipd)
         return presets, settle, (vs, ipd)
 
+    def noise_state(self):
+        """The bias run's end as the noise decks take it: the bias, its ports, the detector and its hit output."""
+        state = dict(self.bias_state)
+        state.update({node: level for node, level in self.detector_state.items() if node.startswith("xpd.")})
+        state["hit"] = self.detector_state["xpd_hit"]
+        return state
+
     # Detector, filter, phases and divider on a clean ring clock
 
     def timing_deck(self, name, n, band, gain, with_ring, release=None, edges=(), stop=PREFIX):
@@ -717,7 +724,8 @@ def ratio_jitter(session, bench, path, n, codes, say):
     from wenmere import noise
     band, gain, vc = codes
     data = json.loads(path.read_text())
-    section, details = noise.measure_details(session, bench.presets, n, band, gain, vc, say, correlated=True)
+    section, details = noise.measure_details(session, bench.presets, bench.noise_state(), n, band, gain, vc, say,
+                                             correlated=True)
     data["noise"] = dict(section, ring_rad2_per_hz=details["ring_correlated_rad2_per_hz"])
     ratio_path = write_json(bench.folder / f"params_{session.corner}_n{n}_correlated.json", data)
     shares = analysis.jitter_ps(model_params.load(ratio_path), n, band, gain, vc)
@@ -746,6 +754,7 @@ def run_model_bench(session, say=say, jitter=None, mismatch=True):
 
     # Measure the blocks
     bench.bias()
+    write_json(bench.folder / f"bias_state_{session.corner}.json", bench.noise_state())
     bench.ring()
     phases = {16: bench.phases(16, bench.chosen[16], SEARCH_GAIN, False)}
     detector = bench.detector(16, bench.chosen[16], SEARCH_GAIN, phases[16])
@@ -812,8 +821,8 @@ def run_model_bench(session, say=say, jitter=None, mismatch=True):
     if jitter and "band" in results:
         from wenmere import noise
         data = json.loads(path.read_text())
-        section, details = noise.measure_details(session, bench.presets, 16, results["band"], results["gain"],
-                                                 results["vc"], say, correlated=True)
+        section, details = noise.measure_details(session, bench.presets, bench.noise_state(), 16, results["band"],
+                                                 results["gain"], results["vc"], say, correlated=True)
         data["noise"] = section
         write_json(path, data)
         parameters = results["parameters"] = model_params.load(path)

@@ -213,10 +213,111 @@ def test_measure_refuses_bad_lock_points():
     session = SimpleNamespace(vdd=0.7)
     presets = {"vlo": 0.21, "vpivot": 0.42, "vhi": 0.63}
     with pytest.raises(NoiseError):
-        noise.measure(session, presets, 16, 16, 7, 0.6)
+        noise.measure(session, presets, {}, 16, 16, 7, 0.6)
     with pytest.raises(NoiseError):
-        noise.measure(session, presets, 15, 7, 7, 0.6)
+        noise.measure(session, presets, {}, 15, 7, 7, 0.6)
     with pytest.raises(NoiseError):
-        noise.measure(session, presets, 16, 7, 7, 0.75)
+        noise.measure(session, presets, {}, 16, 7, 7, 0.75)
     with pytest.raises(NoiseError):
-        noise.measure(session, {"vlo": 0.21, "vhi": 0.63}, 16, 7, 7, 0.6)
+        noise.measure(session, {"vlo": 0.21, "vhi": 0.63}, {}, 16, 7, 7, 0.6)
+
+
+# Held nodes
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+@pytest.fixture
+def decks(tmp_path):
+    """Decks on the project's own cells, with a bias state that gives every node a level of its own."""
+    from wenmere.blocks import internal_nodes
+    text = "".join(path.read_text() + "\n" for path in sorted((ROOT / "analog").glob("*.sp")) if path.name != "pll.sp")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(text)
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 25\n.param vdd=0.7\n")
+    session = SimpleNamespace(netlist=netlist, header=header, corner="tt", vdd=0.7,
+                              includes=lambda netlist=None: [f".include {header}", f".include {netlist}"])
+    nodes = ([f"xbias.{node}" for node in internal_nodes(text, "bias")] + list(noise.BIAS_PORTS)
+             + [f"xpd.{node}" for node in internal_nodes(text, "pd") if node != "q"] + ["hit"])
+    state = {node: 0.001 * (index + 1) for index, node in enumerate(nodes)}
+    return session, noise.Decks(session, 16, 9, 5, 0.38, state)
+
+
+def test_held_state_keeps_the_asked_nodes_in_order():
+    state = {"b": 0.2, "a": 0.1, "spare": 0.5}
+    assert list(noise.held_state(state, ["a", "b"]).items()) == [("a", 0.1), ("b", 0.2)]
+
+
+@pytest.mark.parametrize("state", [{"a": 0.1}, {"a": 0.1, "b": "0.2"}, {"a": 0.1, "b": float("nan")}, [0.1, 0.2],
+                                   None])
+def test_held_state_refuses_missing_and_garbled_levels(state):
+    with pytest.raises(NoiseError):
+        noise.held_state(state, ["a", "b"])
+
+
+def test_node_lines_four_a_line():
+    lines = noise.node_lines(".ic", {f"n{index}": index / 10 for index in range(6)})
+    assert lines == [".ic v(n0)=0 v(n1)=0.1 v(n2)=0.2 v(n3)=0.3", ".ic v(n4)=0.4 v(n5)=0.5"]
+
+
+def test_settling_deck_holds_every_quiet_node_without_uic(decks):
+    _, probe = decks
+    deck, nodes = probe.settle()
+    held = dict(pair.split("=") for line in deck.splitlines() if line.startswith(".ic ") for pair in line.split()[1:])
+    assert set(held) == {f"v({node})" for node in probe.bias_nodes + probe.detector_nodes}
+    assert held["v(xbias.x)"] == f"{probe.state['xbias.x']:.6g}"
+    assert "uic" not in deck and "method=gear" in deck and "method=trap" not in deck
+    assert nodes == probe.bias_nodes + probe.detector_nodes
+    assert f"find v({nodes[-1]})" in deck
+    assert "xbias.x" in probe.bias_nodes and "xpd.q" not in probe.detector_nodes
+
+
+def test_decks_refuse_a_state_without_a_node(decks):
+    session, probe = decks
+    state = dict(probe.state)
+    del state["xbias.vgate"]
+    with pytest.raises(NoiseError, match="xbias.vgate"):
+        noise.Decks(session, 16, 9, 5, 0.38, state)
+
+
+def test_decks_start_from_the_settled_state(decks):
+    _, probe = decks
+    with pytest.raises(noise.SimulationFailed):
+        probe.transient("ring_reference", 10e-9)
+    probe.settled = {node: level + 0.5 for node, level in probe.state.items()}
+    quiet = probe.quiet()
+    assert "xbias.x" in quiet and "ipd" in quiet and "vpivot" not in quiet and "xpd.tail" not in quiet
+
+    # The transients hold the bias's nodes for their operating point and let them go
+    deck, _ = probe.transient("ring_reference", 10e-9)
+    assert f"v(xbias.x)={probe.settled['xbias.x']:.6g}" in deck and " uic" not in deck
+
+    # The noise analyses keep them through inductors and print the keeping currents
+    points = [{node: 0.35 for node in noise.RING_NODES + noise.PHASES + ("vbot",)}] * 2
+    for text in (probe.ring_noise(points), probe.detector_noise("detector_noise", 0.38)):
+        keeps = [line for line in text.splitlines() if line.startswith("lkeep")]
+        assert len(keeps) == len(quiet)
+        assert any(line.split()[1] == "xbias.x" and float(line.split()[3]) == noise.KEEP_H for line in keeps)
+        assert noise.keep_print(quiet) in text
+        assert "rsc vdd xbias.x" in text
+    assert "lkeep" not in probe.detector_noise("detector_alone", 0.38, 0.3)
+
+
+def test_kept_current_takes_the_largest_in_both_orders():
+    levels = {"xbias.x": 0.35, "ipd": 0.3}
+    log = "i(vkeep0) = 2.0e-09\ni(vkeep1) = -5.0e-09\n"
+    assert noise.kept_current(log, levels) == ("ipd", -5.0e-09)
+    log = "i(vkeep0) = -5.0e-09\ni(vkeep1) = 2.0e-09\n"
+    assert noise.kept_current(log, levels) == ("xbias.x", -5.0e-09)
+
+
+@pytest.mark.parametrize("log", ["i(vkeep0) = 2.0e-09\n", "i(vkeep0) = 2.0e-09\ni(vkeep1) = nan\n", ""])
+def test_kept_current_refuses_a_missing_or_garbled_current(log):
+    with pytest.raises(noise.SimulationFailed):
+        noise.kept_current(log, {"xbias.x": 0.35, "ipd": 0.3})
+
+
+def test_kept_current_refuses_a_kept_state_off_the_operating_point():
+    with pytest.raises(NoiseError, match="xbias.x"):
+        noise.kept_current("i(vkeep0) = -2.0e-07\ni(vkeep1) = 1.0e-09\n", {"xbias.x": 0.35, "ipd": 0.3})

@@ -12,7 +12,7 @@ import numpy as np
 
 from wenmere.blocks import MeasurementError, instance, internal_nodes
 from wenmere.measure import WaveformError, crossings, read_wrdata
-from wenmere.spice import Session, SimulationFailed
+from wenmere.spice import Session, SimulationFailed, figures
 
 BOLTZMANN = 1.380649e-23
 FREF = 250e6
@@ -31,6 +31,14 @@ WARMUP_S = 3e-9
 KICK_CHARGE_C = 2e-15
 KICK_HALF_WIDTH_S = 5e-12
 BIAS_POINTS = 12
+BIAS_PORTS = ("ipd", "ivco", "vlo", "vpivot", "vhi")
+# Nothing switches in the settling run; at ff 2 us left every node but the enable timers within
+# 20 nV of its end over the last 200 ns.
+SETTLE_S = 2e-6
+KEEP_H = 1e9
+# A kept node more than a few mV off its own level draws far more than this from a bias branch; at ff
+# the largest was 2.3 nA, on an enable timer still settling.
+KEEP_LIMIT_A = 100e-9
 MAX_STEP_S = 2e-12
 C1_F = 200e-15
 C2_F = 100e-15
@@ -45,6 +53,9 @@ OPTIONS = [
 
 class NoiseError(ValueError):
     """A noise measurement that is missing, garbled or out of its valid range."""
+
+
+RING_IVCO = "Nring_ivco ivco ivco vdd vdd pmos_lvt l=40n nfin=14 $ 14 fins at 40 nm: the ring's ivco diode"
 
 
 # Check inputs
@@ -77,6 +88,27 @@ def _number(value, name, positive=False):
     if positive and value <= 0:
         raise NoiseError(f"{name}: must be positive, found {value!r}")
     return float(value)
+
+
+def held_state(state, nodes):
+    """The levels of nodes from a state mapping, checked: every node present and finite."""
+    if not isinstance(state, dict):
+        raise NoiseError(f"bias state: expected a mapping of node to volts, found {type(state).__name__}")
+    missing = [node for node in nodes if node not in state]
+    if missing:
+        raise NoiseError(f"bias state lacks {', '.join(missing[:6])}{' and more' if len(missing) > 6 else ''}")
+    return {node: _number(state[node], f"bias state {node}") for node in nodes}
+
+
+def keep_print(levels):
+    """The print line for the currents of the keeping sources."""
+    return "print " + " ".join(f"i(vkeep{index})" for index in range(len(levels)))
+
+
+def node_lines(keyword, levels):
+    """.ic or .nodeset lines, four nodes a line."""
+    words = [f"v({node})={level:.6g}" for node, level in levels.items()]
+    return [f"{keyword} " + " ".join(words[start:start + 4]) for start in range(0, len(words), 4)]
 
 
 # Reduce the impulse sensitivity
@@ -275,7 +307,7 @@ def _corner_value(session, name):
 class Decks:
     """Deck pieces for one corner and lock point."""
 
-    def __init__(self, session, n, band, gain, vc):
+    def __init__(self, session, n, band, gain, vc, state):
         self.session = session
         self.netlist = Path(session.netlist).read_text()
         self.n, self.band, self.gain, self.vc = n, band, gain, vc
@@ -283,6 +315,12 @@ class Decks:
         missing = [node for node in RING_NODES + ("vbot",) if node not in found]
         if missing:
             raise SimulationFailed(f"the ring has no node {', '.join(missing)}")
+
+        # Every quiet node of the bias and the detector, as the settling run holds them
+        self.bias_nodes = [f"xbias.{node}" for node in internal_nodes(self.netlist, "bias")] + list(BIAS_PORTS)
+        self.detector_nodes = [f"xpd.{node}" for node in internal_nodes(self.netlist, "pd") if node != "q"] + ["hit"]
+        self.state = held_state(state, self.bias_nodes + self.detector_nodes)
+        self.settled = None
 
     def place(self, name, cell, nets):
         try:
@@ -294,10 +332,16 @@ class Decks:
         return [title] + self.session.includes() + ["", "vsupply vdd 0 {vdd}", ""]
 
     def bias(self, ref):
+        """The bias enabled, with a resistor of 1/(Csc fref) into its reservoir in place of the switching.
+
+        Every deck holds ref low, so Csc stays charged to vdd and the resistor carries the switched
+        reference's mean current. Its 4kT/R equals the switched capacitor's sampled noise up to fref/2.
+        """
         return [
-            "* Bias, enabled",
+            "* Bias, enabled, its switched reference as its mean current",
             self.place("xbias", "bias", {"vdd": "vdd", "vss": "0", "en": "vdd", "ref": ref, "ipd": "ipd",
                                          "ivco": "ivco", "vlo": "vlo", "vpivot": "vpivot", "vhi": "vhi"}),
+            f"rsc vdd xbias.x {{1/({CSC_F:.3e}*cscale*{FREF:.6e})}}",
             "cw_ipd ipd 0 {1f*cscale*wscale}",
             "cw_ivco ivco 0 {1f*cscale*wscale}",
             "cw_vlo vlo 0 {0.15f*cscale*wscale}",
@@ -363,6 +407,7 @@ class Decks:
             lines[-1] += ")"
         vectors = [f"v(xring.{node})" for node in RING_NODES] + ["v(xring.vbot)", "v(vpivot)"]
         vectors += [f"v({phase})" for phase in PHASES]
+        lines += self.hold()
         lines += [""] + OPTIONS + [".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(vectors)}",
                                    f"tran 0.5p {stop:.6e} 0 {MAX_STEP_S:.3e}", f"wrdata {name}.dat {' '.join(vectors)}",
                                    ".endc", ".end", ""]
@@ -394,7 +439,8 @@ class Decks:
                 lines += [f"hnode_{node} node_{node} 0 vhold_{node} 1",
                           f"eweight_{node} weighted_{node} {below} node_{node} 0 {weights[0][node]:.6e}"]
                 below = f"weighted_{node}"
-        lines += [""] + OPTIONS + [".control", "set wr_singlescale", "set wr_vecnames"]
+        lines += self.keep()
+        lines += [""] + OPTIONS + [".control", "set wr_singlescale", "set wr_vecnames", "op", keep_print(self.quiet())]
         count = 0
         for index, point in enumerate(points):
             for node in RING_NODES + PHASES + ("vbot",):
@@ -409,17 +455,11 @@ class Decks:
         lines += [".endc", ".end", ""]
         return "\n".join(lines)
 
-    def detector_noise(self, name, vs, ipd_level=None):
-        """Ipd noise at vs with the detector in evaluate, on the bias or on a noiseless gate level.
-
-        ref is held high, so the switched-capacitor reference is a capacitor on x. A resistor of
-        1/(Csc fref) from vdd stands in for its average current, and its 4kT/R equals the switched
-        capacitor's sampled noise up to fref/2.
-        """
-        lines = self.start(f"Detector current noise at {self.session.corner}")
+    def detector(self, title, vs, ipd_level=None):
+        """The detector in evaluate with its latch held clear and vs forced, on the bias or on a gate level."""
+        lines = self.start(title)
         if ipd_level is None:
-            lines += self.bias("vdd")
-            lines += [f"rsc vdd xbias.x {{1/({CSC_F:.3e}*cscale*{FREF:.6e})}}"]
+            lines += self.bias("0") + [RING_IVCO]
         else:
             lines += [f"vipd ipd 0 dc {ipd_level:.6f}", "cw_ipd ipd 0 {1f*cscale*wscale}"]
         lines += [
@@ -432,9 +472,60 @@ class Decks:
             "hsense sense 0 vforce 1",
             "cw_hit hit 0 {1f*cscale*wscale}",
         ]
+        return lines
+
+    def settle(self):
+        """The bias and the detector at the lock point's vs, from the bias run's end, held and let go.
+
+        Every quiet node starts where the bias run ended (.ic without uic), so the operating point is
+        found with them held, and gear at 1 ns steps lets them settle on the mean reference current.
+        The end state is the start of every other deck's operating point here.
+        """
+        lines = self.detector(f"Bias settling at {self.session.corner}", self.vc)
+        lines += [""] + node_lines(".ic", self.state)
+        nodes = self.bias_nodes + self.detector_nodes
+        lines += [""] + [line.replace("method=trap", "method=gear") for line in OPTIONS]
+        lines += [".control", f"tran 1n {SETTLE_S:.6e} 0 1n"]
+        lines += [f"meas tran settled_{index} find v({node}) at={SETTLE_S - 1e-12:.6e}"
+                  for index, node in enumerate(nodes)]
+        lines += [".endc", ".end", ""]
+        return "\n".join(lines), nodes
+
+    def hold(self):
+        """.ic lines that hold the bias's quiet nodes at their settled levels for a transient's operating point."""
+        return [""] + node_lines(".ic", self.quiet())
+
+    def keep(self, nodes=None):
+        """Keep nodes at their settled levels through KEEP_H for a noise analysis's operating point.
+
+        The inductors are shorts at DC, so the operating point is found with the nodes held, and they
+        are open across the sweep, so the nodes' noise moves freely. The sources are named
+        vkeep0, vkeep1 and on in the order of keeping().
+        """
+        lines = ["", "* Keep the quiet nodes at their settled levels for the operating point"]
+        for index, (node, level) in enumerate(self.keeping(nodes).items()):
+            lines += [f"vkeep{index} keep{index} 0 dc {level:.6g}", f"lkeep{index} {node} keep{index} {KEEP_H:.3g}"]
+        return lines
+
+    def keeping(self, nodes=None):
+        return self.quiet() if nodes is None else {node: self.settled[node] for node in nodes}
+
+    def quiet(self):
+        """The settled bias nodes that the other decks start from; the ports follow their own loads."""
+        if self.settled is None:
+            raise SimulationFailed("the bias has not been settled for this lock point")
+        return {node: level for node, level in self.settled.items() if node.startswith("xbias.") or node == "ipd"}
+
+    def detector_noise(self, name, vs, ipd_level=None):
+        """Ipd noise at vs with the detector in evaluate, on the bias or on a noiseless gate level."""
+        lines = self.detector(f"Detector current noise at {self.session.corner}", vs, ipd_level)
+        kept = []
+        if ipd_level is None:
+            lines += self.keep()
+            kept = [keep_print(self.quiet())]
         lines += [""] + OPTIONS + [".control", "set wr_singlescale", "set wr_vecnames", "op",
                                    "let ipd_a = -i(vforce)", "let ipd_v = v(ipd)", "print ipd_a ipd_v",
-                                   ] + noise_lines("v(sense)", "vforce", f"{name}.dat", 1) + [".endc", ".end", ""]
+                                   ] + kept + noise_lines("v(sense)", "vforce", f"{name}.dat", 1) + [".endc", ".end", ""]
         return "\n".join(lines)
 
     def divider_common(self, title):
@@ -515,12 +606,45 @@ def _print_value(log, name):
     return float(match[1])
 
 
+def kept_current(log, levels):
+    """(node, amps) of the keeping source that carries the most current at the operating point."""
+    found = {}
+    for index, value in re.findall(r"(?im)^\s*i\(vkeep(\d+)\)\s*=\s*([-+0-9.eE]+|nan)\s*$", log):
+        found[int(index)] = float(value)
+    nodes = list(levels)
+    missing = [nodes[index] for index in range(len(nodes)) if index not in found]
+    if missing:
+        raise SimulationFailed(f"no current of the source keeping {', '.join(missing[:4])} in the log")
+    if not all(math.isfinite(value) for value in found.values()):
+        raise SimulationFailed("a keeping source's current is not a number")
+    worst = max(range(len(nodes)), key=lambda index: abs(found[index]))
+    if abs(found[worst]) > KEEP_LIMIT_A:
+        raise NoiseError(f"the source keeping {nodes[worst]} carries {found[worst] * 1e9:.4g} nA, so the kept "
+                         f"state is not the deck's own operating point")
+    return nodes[worst], found[worst]
+
+
 def _rising_slope(time, values, level):
     """Mean slope in V/s at the rising crossings of level."""
     index = np.nonzero((values[:-1] < level) & (values[1:] >= level))[0]
     if index.size == 0:
         raise NoiseError("no rising edge")
     return float(np.mean((values[index + 1] - values[index]) / (time[index + 1] - time[index])))
+
+
+def settle_bias(session, decks, say):
+    """Settle the bias and the detector from the bias run's end; the settled level of every quiet node."""
+    started = clock.monotonic()
+    deck, nodes = decks.settle()
+    found = figures(session.run("bias_settle", deck))
+    missing = [node for index, node in enumerate(nodes) if f"settled_{index}" not in found]
+    if missing:
+        raise SimulationFailed(f"the settling run gave no end value for {', '.join(missing)}")
+    decks.settled = {node: found[f"settled_{index}"] for index, node in enumerate(nodes)}
+    say(f"settling run took {clock.monotonic() - started:.1f} s: " + ", ".join(
+        f"{node} {decks.settled[node]:.4f} V ({(decks.settled[node] - decks.state[node]) * 1e3:+.2f} mV from the "
+        f"bias run's end)" for node in ("ipd", "xbias.x", "xbias.vn")))
+    return decks.settled
 
 
 def measure_ring(session, decks, n, say, correlated=False):
@@ -593,7 +717,8 @@ def measure_ring(session, decks, n, say, correlated=False):
     if correlated:
         weights = [{node: float(periodic(phases, gamma, [fraction - delays[node]])[0]) * 1e-15 for node in RING_NODES}
                    for fraction in fractions]
-    session.run("ring_noise", decks.ring_noise(points, weights))
+    log = session.run("ring_noise", decks.ring_noise(points, weights))
+    ring_keep = kept_current(log, decks.quiet())
     kicked_white, kicked_low, freq = [], [], None
     for index in range(BIAS_POINTS):
         freq, psd = read_spectrum(session.folder / f"ring_noise_{index}.dat")
@@ -617,7 +742,8 @@ def measure_ring(session, decks, n, say, correlated=False):
         f"{np.sqrt(white.mean()) * 1e12:.2f} pA/rtHz on average at the carrier, and on average above that "
         f"level up to {corner / 1e6:.3g} MHz; S_phi {10 * math.log10(at_1mhz):.1f} dB rad^2/Hz at 1 MHz "
         f"(L = {10 * math.log10(at_1mhz / 2):.1f} dBc/Hz), of which the white part through Gamma_rms "
-        f"{10 * math.log10(white_1mhz):.1f} dB")
+        f"{10 * math.log10(white_1mhz):.1f} dB; the kept bias nodes carry at most {abs(ring_keep[1]) * 1e9:.3g} nA "
+        f"({ring_keep[0]})")
     details = {}
     if correlated:
         details["ring_correlated_rad2_per_hz"] = correlated_phase_noise(session, period, say).tolist()
@@ -658,6 +784,7 @@ def measure_detector(session, decks, vc, temp_k, cscale, say):
     vdd = session.vdd
     started = clock.monotonic()
     log = session.run("detector_noise", decks.detector_noise("detector_noise", vc))
+    keep_node, keep_amps = kept_current(log, decks.quiet())
     ipd = _print_value(log, "ipd_a")
     ipd_level = _print_value(log, "ipd_v")
     if not ipd > 0:
@@ -675,7 +802,8 @@ def measure_detector(session, decks, vc, temp_k, cscale, say):
     say(f"detector runs took {clock.monotonic() - started:.1f} s: Ipd {ipd * 1e6:.3f} uA at vs = {vc:.4f} V, "
         f"lock offset {offset * 1e12:.1f} ps; Ipd noise at 10 kHz {math.sqrt(np.interp(4, np.log10(freq), total)) * 1e12:.3f} "
         f"pA/rtHz ({math.sqrt(np.interp(4, np.log10(freq), alone)) * 1e12:.3f} from the detector), at 1 GHz "
-        f"{math.sqrt(np.interp(9, np.log10(freq), total)) * 1e12:.3f}; kT/C {ktc:.3e} s^2/Hz at {temp_k:.1f} K")
+        f"{math.sqrt(np.interp(9, np.log10(freq), total)) * 1e12:.3f}; kT/C {ktc:.3e} s^2/Hz at {temp_k:.1f} K; "
+        f"the kept bias nodes carry at most {abs(keep_amps) * 1e9:.3g} nA ({keep_node})")
     return detector, bias, np.full(OUTPUT_FREQ_HZ.size, ktc), {"ipd_a": ipd, "lock_offset_s": offset}
 
 
@@ -707,18 +835,21 @@ def measure_divider(session, decks, n, say):
     return divider
 
 
-def measure(session, presets, n, band, gain, vc, say=print):
+def measure(session, presets, state, n, band, gain, vc, say=print):
     """The parameter file's noise section at a lock point, at the session's corner.
 
     Every figure is an estimate from simulated sensitivities and device noise, since ngspice's
     devices are silent in transient and it has no periodic noise analysis.
     """
-    return measure_details(session, presets, n, band, gain, vc, say)[0]
+    return measure_details(session, presets, state, n, band, gain, vc, say)[0]
 
 
-def measure_details(session, presets, n, band, gain, vc, say=print, correlated=False):
+def measure_details(session, presets, state, n, band, gain, vc, say=print, correlated=False):
     """The noise section and the figures behind it (ISF moments, Ipd, lock offset).
 
+    state maps every internal node of the bias and the detector, the bias's ports and the detector's
+    hit output to its level at the end of the model bench's bias run, taken with ref low; the decks
+    start from it, since ngspice finds no free operating point of the enabled bias at -40 C.
     correlated adds a cross-check of the ring's S_phi that keeps the correlation between nodes,
     at the cost of one more noise analysis a bias point.
     """
@@ -738,8 +869,9 @@ def measure_details(session, presets, n, band, gain, vc, say=print, correlated=F
     temp_k = _corner_value(session, "temp") + 273.15
     cscale = _corner_value(session, "cscale")
     say(f"noise at {session.corner}, N {n}, band {band}, gain {gain}, vc {vc:.4f} V; {NOTE}")
-    decks = Decks(session, n, band, gain, vc)
+    decks = Decks(session, n, band, gain, vc, state)
 
+    settle_bias(session, decks, say)
     s_phi, ring = measure_ring(session, decks, n, say, correlated)
     if abs(ring["vpivot_v"] - presets["vpivot"]) > 0.02:
         say(f"vpivot on the bias is {ring['vpivot_v']:.4f} V against the preset {presets['vpivot']:.4f} V")
@@ -757,6 +889,8 @@ def main():
     parser.add_argument("--corner", default="tt", help="corner when SIGNOFF_HEADER is not set")
     parser.add_argument("--folder", help="run folder when SIGNOFF_DIR is not set (default build/noise/CORNER)")
     parser.add_argument("--params", required=True, help="parameter file for the presets, and for the jitter")
+    parser.add_argument("--state", help="the bias run's end state that the model bench wrote (default "
+                                        "bias_state_CORNER.json beside the parameter file)")
     parser.add_argument("--n", type=int, default=16)
     parser.add_argument("--band", type=int, required=True)
     parser.add_argument("--gain", type=int, required=True)
@@ -773,10 +907,15 @@ def main():
 
     say = lambda text: print(f"noise: {text}", flush=True)  # noqa: E731
     data = json.loads(Path(args.params).read_text())
+    state_path = Path(args.state or Path(args.params).with_name(f"bias_state_{data.get('corner')}.json"))
     try:
+        state = json.loads(state_path.read_text())
         session = Session(args.corner, args.folder or root / "build" / "noise" / args.corner, say=say)
-        noise, details = measure_details(session, data["presets_v"], args.n, args.band, args.gain, args.vc, say,
-                                          args.correlated)
+        noise, details = measure_details(session, data["presets_v"], state, args.n, args.band, args.gain, args.vc,
+                                         say, args.correlated)
+    except (OSError, json.JSONDecodeError) as error:
+        say(f"failed: the bias state {state_path} cannot be read: {error}")
+        return 1
     except (SimulationFailed, NoiseError, WaveformError) as error:
         say(f"failed: {error}")
         return 1
