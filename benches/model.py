@@ -673,12 +673,35 @@ class Bench:
 
 # Run the model at the measured parameters
 
-def window(row):
-    limits = tomllib.loads((ROOT / "signoff" / "pll.limits.toml").read_text())
-    for spec in limits["spec"]:
-        if spec["name"] == row:
-            return spec["min"], spec["max"]
+LIMITS = ROOT / "signoff" / "pll.limits.toml"
+
+
+def limit_row(row, limits=LIMITS):
+    try:
+        table = tomllib.loads(Path(limits).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchFailed(f"the limits file {limits} cannot be read: {error}") from None
+    for spec in table.get("spec", []):
+        if spec.get("name") == row:
+            return spec, [corner["name"] for corner in table.get("corner", [])]
     raise BenchFailed(f"no row {row} among the limits")
+
+
+def window(row, limits=LIMITS):
+    spec, _ = limit_row(row, limits)
+    return spec["min"], spec["max"]
+
+
+def row_corners(row, limits=LIMITS):
+    """The corners where a row of the limits holds: its own list, else every corner of the file."""
+    spec, corners = limit_row(row, limits)
+    chosen = spec.get("corners", corners)
+    if not isinstance(chosen, list) or not chosen or not all(isinstance(name, str) for name in chosen):
+        raise BenchFailed(f"row {row}: corners must be a list of corner names, found {chosen!r}")
+    unknown = [name for name in chosen if name not in corners]
+    if unknown:
+        raise BenchFailed(f"row {row} names corners the limits do not define: {', '.join(unknown)}")
+    return chosen
 
 
 def write_json(path, data):
@@ -738,13 +761,13 @@ def run_model_bench(session, say=say, jitter=None, mismatch=True):
     Returns the figures, the codes and vc at lock for N = 16, the parameter file's path and the loaded
     Parameters. Raises on any failed run or missing measurement, except the mismatch step: when its
     runs fail, the bandwidth and phase margin over seeds are left out and results["missing"] says why.
-    jitter defaults to the slow corner alone, where the specification sets it, for N = 16, and to
-    every corner for N = 12 and 20; jitter=False skips all of it. mismatch=False skips the seeds,
+    jitter defaults to the corners of the limits' jitter row for N = 16, and to every corner for N = 12
+    and 20; jitter=False skips all of it. mismatch=False skips the seeds,
     for a caller that needs only the nominal codes.
     """
     ratios = jitter is not False
     if jitter is None:
-        jitter = session.corner == "ss"
+        jitter = session.corner in row_corners("jitter")
     from model import analysis
     from model import params as model_params
 
@@ -841,7 +864,8 @@ def run_model_bench(session, say=say, jitter=None, mismatch=True):
     elif jitter:
         say("jitter not estimated: the logic did not lock at N 16, so there is no lock point")
     else:
-        say(f"jitter at N 16 not estimated at {session.corner}: the specification sets it at ss")
+        say(f"jitter at N 16 not estimated at {session.corner}: the limits set it at "
+            f"{', '.join(row_corners('jitter'))}")
 
     # Jitter at N = 12 and 20 at every corner, for the project's own rows
     for n in ((12, 20) if ratios else ()):
