@@ -734,10 +734,34 @@ def cold_start(path, n, targets, folder, say):
     if locked:
         say(f"cold start at N {n}: locked in {result['lock_s'] * 1e6:.3f} us at band {result['band']}, gain "
             f"{result['gain']}, vc {result['vc_v']:.4f} V")
-    else:
-        say(f"cold start at N {n}: no lock within {LIMIT_CYCLES} reference cycles (failed {result.get('failed')}, "
-            f"reason {result.get('reason')})")
     return result, locked
+
+
+def unlocked(result, n, p):
+    """Why the logic did not lock around the model at N: its reason, its counts and the ring's reach."""
+    from model.ring import curve
+    search_goal, trim_goal = 16 * n, 64 * n
+    band, gain = result.get("band"), result.get("gain")
+    if result.get("failed"):
+        text = f"the logic failed its calibration ({result.get('reason')})"
+    else:
+        text = f"the logic neither locked nor failed within {LIMIT_CYCLES} reference cycles"
+    text += f" at band {band}, gain {gain}"
+    counts = [result.get(key) for key in ("search_count", "low_count", "high_count")]
+    if all(isinstance(count, int) for count in counts):
+        search, low, high = counts
+        margin = max(high - low, 0) // 16
+        text += (f"; it counted {search} div4 edges in the band search's last 32 cycles against {search_goal}, "
+                 f"and {low} at vlo and {high} at vhi in 128 cycles against {trim_goal} with a margin of {margin}")
+    else:
+        text += "; the logic's counts could not be read"
+    try:
+        tuning = curve(p, band, gain)
+        text += (f"; the model's ring runs {tuning(p.presets_v['vlo']) / 1e9:.4f} GHz at vlo and "
+                 f"{tuning(p.presets_v['vhi']) / 1e9:.4f} GHz at vhi there, against {n * p.fref_hz / 1e9:.4f} GHz")
+    except (TypeError, ValueError):
+        pass
+    return text
 
 
 def ratio_jitter(session, bench, path, n, codes, say):
@@ -755,15 +779,20 @@ def ratio_jitter(session, bench, path, n, codes, say):
     return shares["total"], shares["ring"]
 
 
+NOISE_ERRORS = (SimulationFailed, MeasurementError, WaveformError, ValueError)
+
+
 def run_model_bench(session, say=say, jitter=None, mismatch=True):
     """Measure the blocks at the session's corner, write the parameter file and run the model around the logic.
 
-    Returns the figures, the codes and vc at lock for N = 16, the parameter file's path and the loaded
-    Parameters. Raises on any failed run or missing measurement, except the mismatch step: when its
-    runs fail, the bandwidth and phase margin over seeds are left out and results["missing"] says why.
-    jitter defaults to the corners of the limits' jitter row for N = 16, and to every corner for N = 12
-    and 20; jitter=False skips all of it. mismatch=False skips the seeds,
-    for a caller that needs only the nominal codes.
+    Returns the figures, the codes and vc at lock for each N that locked, the parameter file's path and
+    the loaded Parameters. Raises on a failed block run or missing measurement, except the mismatch step
+    and the noise measurements: when their runs fail, the figures that need them are left out and
+    results["failures"] says why. A ratio where the logic does not lock leaves out its own figures and
+    is listed in results["unlocked"] with the logic's reason and counts; that is a miss of the design's
+    rows, not a failed run. jitter defaults to the corners of the limits' jitter row for N = 16, and to
+    every corner for N = 12 and 20; jitter=False skips all of it. mismatch=False skips the seeds, for a
+    caller that needs only the nominal codes.
     """
     ratios = jitter is not False
     if jitter is None:
@@ -783,14 +812,14 @@ def run_model_bench(session, say=say, jitter=None, mismatch=True):
     detector = bench.detector(16, bench.chosen[16], SEARCH_GAIN, phases[16])
     for n in (12, 20):
         phases[n] = bench.phases(n, bench.chosen[n], SEARCH_GAIN, False)
-    spread, missing = None, None
+    spread, failures = None, []
     if mismatch:
         try:
             spread = bench.mismatch()
         except (BenchFailed, SimulationFailed) as error:
             first = str(error).strip().splitlines()[0]
-            missing = f"the mismatch step failed ({first}), so there is no bandwidth or phase margin over seeds"
-            say(f"failed: {missing}")
+            failures.append(f"the mismatch step failed ({first}), so there is no bandwidth or phase margin over seeds")
+            say(f"failed: {failures[-1]}")
     say(f"block runs took {clock.monotonic() - started:.1f} s, {session.runs} ngspice runs")
 
     # Write the parameter files, nominal and one for each seed
@@ -804,10 +833,9 @@ def run_model_bench(session, say=say, jitter=None, mismatch=True):
     say(f"parameter file {path}")
 
     # Run the logic around the model from cold
-    results = {"figures": {}, "params_path": path, "parameters": parameters, "missing": missing}
+    results = {"figures": {}, "params_path": path, "parameters": parameters, "failures": failures, "unlocked": {}}
     figures_out = results["figures"]
     bandwidth_window = window("bandwidth")
-    complete = True
     for n in (16, 12, 20):
         targets = register_targets(parameters, n)
         measured = analysis.targets(parameters, n)
@@ -818,7 +846,9 @@ def run_model_bench(session, say=say, jitter=None, mismatch=True):
         figures_out[f"target_above{suffix}"] = targets.above
         result, locked = cold_start(path, n, targets, bench.folder / f"cold{n}", say)
         if not locked:
-            complete = False
+            results["unlocked"][n] = unlocked(result, n, parameters)
+            say(f"N {n} did not lock: {results['unlocked'][n]}. Its lock time, bandwidth, phase margin and "
+                f"jitter are left out, so only their rows fail")
             continue
         band, gain, vc = int(result["band"]), int(result["gain"]), float(result["vc_v"])
         results.setdefault("codes", {})[n] = (band, gain, vc)
@@ -837,32 +867,26 @@ def run_model_bench(session, say=say, jitter=None, mismatch=True):
         if n == 16:
             results.update({"band": band, "gain": gain, "vc": vc})
             figures_out.update({"band": band, "gain": gain, "vc_lock_v": vc})
+        else:
+            figures_out.update({f"band{n}": band, f"gain{n}": gain, f"vc{n}_lock_v": vc})
 
     # Measure the noise sources at the lock point and estimate jitter
     # The row's figure keeps the correlation between ring nodes, because the tail node's noise reaches
     # every stage at once; the sum over independent nodes is printed beside it.
     if jitter and "band" in results:
-        from wenmere import noise
-        data = json.loads(path.read_text())
-        section, details = noise.measure_details(session, bench.presets, bench.noise_state(), 16, results["band"],
-                                                 results["gain"], results["vc"], say, correlated=True)
-        data["noise"] = section
-        write_json(path, data)
-        parameters = results["parameters"] = model_params.load(path)
-        independent = analysis.jitter_ps(parameters, 16, results["band"], results["gain"], results["vc"])
-        data["noise"] = dict(section, ring_rad2_per_hz=details["ring_correlated_rad2_per_hz"])
-        correlated_path = write_json(bench.folder / f"params_{session.corner}_correlated.json", data)
-        shares = analysis.jitter_ps(model_params.load(correlated_path), 16, results["band"], results["gain"],
-                                    results["vc"])
-        say("jitter is an estimate from impulse sensitivity and .noise at the cycle's bias points, shaped by the "
-            "loop, since ngspice's devices are silent in transient")
-        figures_out["jitter_ps"] = shares["total"]
-        figures_out["jitter_independent_ps"] = independent["total"]
-        for name, value in shares.items():
-            if name != "total":
-                figures_out[f"jitter_{name}_ps"] = value
+        try:
+            shares, independent = lock_jitter(session, bench, path, results, say)
+        except NOISE_ERRORS as error:
+            failures.append(f"jitter at N 16: {str(error).strip().splitlines()[0]}")
+            say(f"failed: {failures[-1]}")
+        else:
+            figures_out["jitter_ps"] = shares["total"]
+            figures_out["jitter_independent_ps"] = independent["total"]
+            for name, value in shares.items():
+                if name != "total":
+                    figures_out[f"jitter_{name}_ps"] = value
     elif jitter:
-        say("jitter not estimated: the logic did not lock at N 16, so there is no lock point")
+        say("jitter at N 16 not estimated: the logic did not lock there, so there is no lock point")
     else:
         say(f"jitter at N 16 not estimated at {session.corner}: the limits set it at "
             f"{', '.join(row_corners('jitter'))}")
@@ -873,12 +897,12 @@ def run_model_bench(session, say=say, jitter=None, mismatch=True):
         if codes is None:
             say(f"jitter at N {n} not estimated: the logic did not lock there")
             continue
-        # A failed estimate leaves the figure out, so the project's row fails alone and the
-        # specification's rows keep their figures
+        # A failed estimate leaves the figure out, and the bench still gives the others
         try:
             total, ring = ratio_jitter(session, bench, path, n, codes, say)
-        except (SimulationFailed, MeasurementError, WaveformError, ValueError) as error:
-            say(f"failed: jitter at N {n}: {str(error).strip().splitlines()[0]}")
+        except NOISE_ERRORS as error:
+            failures.append(f"jitter at N {n}: {str(error).strip().splitlines()[0]}")
+            say(f"failed: {failures[-1]}")
             continue
         figures_out[f"jitter{n}_ps"] = total
         figures_out[f"jitter{n}_ring_ps"] = ring
@@ -887,8 +911,28 @@ def run_model_bench(session, say=say, jitter=None, mismatch=True):
         figures_out.update({"ipd_sigma_pct": spread["ipd_sigma_pct"], "ratio_sigma_pct": spread["ratio_sigma_pct"]})
     figures_out.update({"seeds": len(seeds), "bias_settle_ns": bench.settle * 1e9,
                         "wall_s": clock.monotonic() - started})
-    results["complete"] = complete
     return results
+
+
+def lock_jitter(session, bench, path, results, say):
+    """Jitter shares at N = 16's lock point with the ring's nodes correlated, and the total with them independent."""
+    from model import analysis
+    from model import params as model_params
+    from wenmere import noise
+    band, gain, vc = results["band"], results["gain"], results["vc"]
+    data = json.loads(path.read_text())
+    section, details = noise.measure_details(session, bench.presets, bench.noise_state(), 16, band, gain, vc, say,
+                                             correlated=True)
+    data["noise"] = section
+    write_json(path, data)
+    parameters = results["parameters"] = model_params.load(path)
+    independent = analysis.jitter_ps(parameters, 16, band, gain, vc)
+    data["noise"] = dict(section, ring_rad2_per_hz=details["ring_correlated_rad2_per_hz"])
+    correlated_path = write_json(bench.folder / f"params_{session.corner}_correlated.json", data)
+    shares = analysis.jitter_ps(model_params.load(correlated_path), 16, band, gain, vc)
+    say("jitter is an estimate from impulse sensitivity and .noise at the cycle's bias points, shaped by the "
+        "loop, since ngspice's devices are silent in transient")
+    return shares, independent
 
 
 def main():
@@ -905,13 +949,13 @@ def main():
         return 1
     for name, value in results["figures"].items():
         figure(name, float(value) if isinstance(value, float) else value)
-    if results["missing"]:
-        # Keep the figures that stand without the seeds; the rows over seeds get no value and fail
-        say(f"failed: {results['missing']}; bw_mhz and pm_deg are not given")
-    if not results["complete"]:
-        say("failed: the logic did not lock around the model at every N, so some figures are missing")
-        return 1
-    return 0
+
+    # A ratio that did not lock is a miss of its rows; only a failed run fails the bench
+    for n, reason in results["unlocked"].items():
+        say(f"not locked at N {n}: {reason}")
+    for failure in results["failures"]:
+        say(f"failed: {failure}")
+    return 1 if results["failures"] else 0
 
 
 if __name__ == "__main__":

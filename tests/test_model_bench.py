@@ -72,3 +72,46 @@ def test_row_corners_refuse_a_garbled_file(tmp_path):
         bench.row_corners("jitter", path)
     with pytest.raises(bench.BenchFailed, match="cannot be read"):
         bench.row_corners("jitter", tmp_path / "none.toml")
+
+
+# A ratio that does not lock
+
+def parameters():
+    from model import params
+    return params.load(ROOT / "tests" / "cases" / "model_tt.json")
+
+
+def test_unlocked_gives_reason_counts_and_reach():
+    result = {"locked": False, "failed": True, "reason": "ring too slow at vhi", "band": 15, "gain": 8,
+              "search_count": 301, "low_count": 1150, "high_count": 1262}
+    text = bench.unlocked(result, 20, parameters())
+    assert "failed its calibration (ring too slow at vhi) at band 15, gain 8" in text
+    assert "301 div4 edges in the band search's last 32 cycles against 320" in text
+    assert "1150 at vlo and 1262 at vhi in 128 cycles against 1280 with a margin of 7" in text
+    assert "against 5.0000 GHz" in text
+
+
+def test_unlocked_says_when_the_counts_are_missing():
+    result = {"locked": False, "failed": False, "reason": "none", "band": 3, "gain": 8, "search_count": None,
+              "low_count": 700, "high_count": 800}
+    text = bench.unlocked(result, 12, parameters())
+    assert "neither locked nor failed" in text and "counts could not be read" in text
+
+
+# Exit status
+
+@pytest.mark.parametrize("unlocked, failures, status", [({}, [], 0), ({20: "too slow"}, [], 0),
+                                                        ({}, ["jitter at N 12: stopped"], 1),
+                                                        ({12: "too fast"}, ["the mismatch step failed"], 1)])
+def test_only_a_failed_run_fails_the_bench(monkeypatch, capsys, tmp_path, unlocked, failures, status):
+    monkeypatch.setattr(bench, "Session", lambda corner, folder, say: None)
+    results = {"figures": {"lock_us": 4.056}, "unlocked": unlocked, "failures": failures}
+    monkeypatch.setattr(bench, "run_model_bench", lambda session, say: results)
+    monkeypatch.setattr("sys.argv", ["model.py", "--folder", str(tmp_path)])
+    assert bench.main() == status
+    printed = capsys.readouterr().out
+    assert "lock_us = 4.056" in printed
+    for n in unlocked:
+        assert f"not locked at N {n}" in printed
+    for failure in failures:
+        assert f"failed: {failure}" in printed

@@ -444,5 +444,9 @@ async def cold_start(dut):
     p = model_params.load(SETTINGS["params"])
     bench = harness.Bench(dut, p, SETTINGS["n"], say=dut._log.info)
     result = await harness.cold_start(bench, SETTINGS["n"], SETTINGS["limit"], SETTINGS.get("targets"))
+
+    # Read the calibration's counts, which say why a start that did not lock failed
+    for key, address in (("search_count", SEARCH_COUNT), ("low_count", LOW_COUNT), ("high_count", HIGH_COUNT)):
+        result[key] = await bench.read(address)
     dut._log.info("cold start: %s", result)
     record("cold_start", result)
