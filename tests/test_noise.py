@@ -292,6 +292,7 @@ def test_decks_start_from_the_settled_state(decks):
     # The transients hold the bias's nodes for their operating point and let them go
     deck, _ = probe.transient("ring_reference", 10e-9)
     assert f"v(xbias.x)={probe.settled['xbias.x']:.6g}" in deck and " uic" not in deck
+    assert ".ic v(st0)=0 v(st1)=0" in deck
 
     # The noise analyses keep them through inductors and print the keeping currents
     points = [{node: 0.35 for node in noise.RING_NODES + noise.PHASES + ("vbot",)}] * 2

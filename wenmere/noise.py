@@ -407,7 +407,9 @@ class Decks:
             lines[-1] += ")"
         vectors = [f"v(xring.{node})" for node in RING_NODES] + ["v(xring.vbot)", "v(vpivot)"]
         vectors += [f"v({phase})" for phase in PHASES]
-        lines += self.hold()
+        # Start the divider's stages low as well, since with their clock at mid-swing the toggling stages
+        # have no operating point that ngspice finds at ff (N = 20, band 8)
+        lines += self.hold() + ["", "* Divider stages start low", ".ic v(st0)=0 v(st1)=0"]
         lines += [""] + OPTIONS + [".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(vectors)}",
                                    f"tran 0.5p {stop:.6e} 0 {MAX_STEP_S:.3e}", f"wrdata {name}.dat {' '.join(vectors)}",
                                    ".endc", ".end", ""]
