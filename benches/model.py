@@ -765,7 +765,7 @@ def unlocked(result, n, p):
 
 
 def ratio_jitter(session, bench, path, n, codes, say):
-    """Jitter at one more ratio's lock point, in a parameter file of its own: (total, ring share) in ps."""
+    """Jitter at one more ratio's lock point, in a parameter file of its own: the total and its shares in ps."""
     from model import analysis
     from model import params as model_params
     from wenmere import noise
@@ -775,8 +775,7 @@ def ratio_jitter(session, bench, path, n, codes, say):
                                              correlated=True)
     data["noise"] = dict(section, ring_rad2_per_hz=details["ring_correlated_rad2_per_hz"])
     ratio_path = write_json(bench.folder / f"params_{session.corner}_n{n}_correlated.json", data)
-    shares = analysis.jitter_ps(model_params.load(ratio_path), n, band, gain, vc)
-    return shares["total"], shares["ring"]
+    return analysis.jitter_ps(model_params.load(ratio_path), n, band, gain, vc)
 
 
 NOISE_ERRORS = (SimulationFailed, MeasurementError, WaveformError, ValueError)
@@ -899,13 +898,15 @@ def run_model_bench(session, say=say, jitter=None, mismatch=True):
             continue
         # A failed estimate leaves the figure out, and the bench still gives the others
         try:
-            total, ring = ratio_jitter(session, bench, path, n, codes, say)
+            shares = ratio_jitter(session, bench, path, n, codes, say)
         except NOISE_ERRORS as error:
             failures.append(f"jitter at N {n}: {str(error).strip().splitlines()[0]}")
             say(f"failed: {failures[-1]}")
             continue
-        figures_out[f"jitter{n}_ps"] = total
-        figures_out[f"jitter{n}_ring_ps"] = ring
+        figures_out[f"jitter{n}_ps"] = shares["total"]
+        for name, value in shares.items():
+            if name != "total":
+                figures_out[f"jitter{n}_{name}_ps"] = value
 
     if spread:
         figures_out.update({"ipd_sigma_pct": spread["ipd_sigma_pct"], "ratio_sigma_pct": spread["ratio_sigma_pct"]})
