@@ -288,6 +288,8 @@ def test_decks_start_from_the_settled_state(decks):
     probe.settled = {node: level + 0.5 for node, level in probe.state.items()}
     quiet = probe.quiet()
     assert "xbias.x" in quiet and "ipd" in quiet and "vpivot" not in quiet and "xpd.tail" not in quiet
+    kept = probe.keeping()
+    assert list(kept) == probe.bias_nodes and "vpivot" in kept and "xpd.tail" not in kept
 
     # The transients hold the bias's nodes for their operating point and let them go
     deck, _ = probe.transient("ring_reference", 10e-9)
@@ -298,9 +300,9 @@ def test_decks_start_from_the_settled_state(decks):
     points = [{node: 0.35 for node in noise.RING_NODES + noise.PHASES + ("vbot",)}] * 2
     for text in (probe.ring_noise(points), probe.detector_noise("detector_noise", 0.38)):
         keeps = [line for line in text.splitlines() if line.startswith("lkeep")]
-        assert len(keeps) == len(quiet)
+        assert len(keeps) == len(kept)
         assert any(line.split()[1] == "xbias.x" and float(line.split()[3]) == noise.KEEP_H for line in keeps)
-        assert noise.keep_print(quiet) in text
+        assert noise.keep_print(kept) in text
         assert "rsc vdd xbias.x" in text
     assert "lkeep" not in probe.detector_noise("detector_alone", 0.38, 0.3)
 
@@ -322,3 +324,21 @@ def test_kept_current_refuses_a_missing_or_garbled_current(log):
 def test_kept_current_refuses_a_kept_state_off_the_operating_point():
     with pytest.raises(NoiseError, match="xbias.x"):
         noise.kept_current("i(vkeep0) = -2.0e-07\ni(vkeep1) = 1.0e-09\n", {"xbias.x": 0.35, "ipd": 0.3})
+
+
+def test_divider_decks_hold_nodes_that_exist(decks):
+    from wenmere.blocks import internal_nodes, subcircuit
+    session, probe = decks
+    text = Path(session.netlist).read_text()
+    ports, body = subcircuit(text, "divider")
+    cells = {line.split()[0].lower(): line.split()[-1].lower() for line in body if line.lower().startswith("x")}
+    for held, output in noise.DIVIDER_STAGES.values():
+        parts = held.split(".")
+        if len(parts) == 1:
+            assert held in ports
+        else:
+            assert parts[0] == "xdivider" and parts[2] in internal_nodes(text, cells[parts[1]])
+        assert output in ports
+    deck = probe.divider_noise()
+    assert "vin_div st2 0 dc 0" in deck
+    assert ".ic v(st0)=0 v(st1)=0" in probe.divider_transient("divider_edges", 250e-12, 7.5e-9)[0]

@@ -36,8 +36,8 @@ BIAS_PORTS = ("ipd", "ivco", "vlo", "vpivot", "vhi")
 # 20 nV of its end over the last 200 ns.
 SETTLE_S = 2e-6
 KEEP_H = 1e9
-# A kept node more than a few mV off its own level draws far more than this from a bias branch; at ff
-# the largest was 2.3 nA, on an enable timer still settling.
+# A kept node more than a few mV off its own level draws far more than this from a bias branch. The
+# largest seen was 21 nA at ss_cold, on an enable timer still settling through its 1 Mohm.
 KEEP_LIMIT_A = 100e-9
 MAX_STEP_S = 2e-12
 C1_F = 200e-15
@@ -442,7 +442,8 @@ class Decks:
                           f"eweight_{node} weighted_{node} {below} node_{node} 0 {weights[0][node]:.6e}"]
                 below = f"weighted_{node}"
         lines += self.keep()
-        lines += [""] + OPTIONS + [".control", "set wr_singlescale", "set wr_vecnames", "op", keep_print(self.quiet())]
+        lines += [""] + OPTIONS + [".control", "set wr_singlescale", "set wr_vecnames", "op",
+                                   keep_print(self.keeping())]
         count = 0
         for index, point in enumerate(points):
             for node in RING_NODES + PHASES + ("vbot",):
@@ -510,10 +511,12 @@ class Decks:
         return lines
 
     def keeping(self, nodes=None):
-        return self.quiet() if nodes is None else {node: self.settled[node] for node in nodes}
+        """The nodes a noise analysis keeps: the bias's own and its ports, unless others are named."""
+        self.quiet()
+        return {node: self.settled[node] for node in (self.bias_nodes if nodes is None else nodes)}
 
     def quiet(self):
-        """The settled bias nodes that the other decks start from; the ports follow their own loads."""
+        """The settled bias nodes that the transients hold; the ports follow their own loads there."""
         if self.settled is None:
             raise SimulationFailed("the bias has not been settled for this lock point")
         return {node: level for node, level in self.settled.items() if node.startswith("xbias.") or node == "ipd"}
@@ -524,7 +527,7 @@ class Decks:
         kept = []
         if ipd_level is None:
             lines += self.keep()
-            kept = [keep_print(self.quiet())]
+            kept = [keep_print(self.keeping())]
         lines += [""] + OPTIONS + [".control", "set wr_singlescale", "set wr_vecnames", "op",
                                    "let ipd_a = -i(vforce)", "let ipd_v = v(ipd)", "print ipd_a ipd_v",
                                    ] + kept + noise_lines("v(sense)", "vforce", f"{name}.dat", 1) + [".endc", ".end", ""]
@@ -561,6 +564,10 @@ class Decks:
                       f"N{net}_p2 {net} {net}_mid vdd vdd pmos_lvt l=20n nfin=16 $ as the ring's output buffer",
                       f"cw_{net}_mid {net}_mid 0 {{0.15f*cscale*wscale}}"]
         vectors = ["v(ckp)", "v(st0)", "v(st1)", "v(div)"]
+
+        # Start the stages low, as in the ring runs, since at N = 20 at ff and ss_cold the divider had no
+        # operating point with its clock at rest
+        lines += ["", "* Divider stages start low", ".ic v(st0)=0 v(st1)=0"]
         lines += [""] + OPTIONS + [".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(vectors)}",
                                    f"tran 1p {stop:.6e} 0 {MAX_STEP_S:.3e}", f"wrdata {name}.dat {' '.join(vectors)}",
                                    ".endc", ".end", ""]
@@ -595,8 +602,9 @@ def noise_lines(output, source, data, count):
             "setplot const"]
 
 
+# The output flop's qb is its port st2, so the divider's own net st2 holds it
 DIVIDER_STAGES = {"st0": ("xdivider.xfirst.pre", "st0"), "st1": ("xdivider.xsecond.pre", "st1"),
-                  "div": ("xdivider.xc.qb", "div")}
+                  "div": ("st2", "div")}
 
 
 # Measure at a lock point
@@ -720,7 +728,7 @@ def measure_ring(session, decks, n, say, correlated=False):
         weights = [{node: float(periodic(phases, gamma, [fraction - delays[node]])[0]) * 1e-15 for node in RING_NODES}
                    for fraction in fractions]
     log = session.run("ring_noise", decks.ring_noise(points, weights))
-    ring_keep = kept_current(log, decks.quiet())
+    ring_keep = kept_current(log, decks.keeping())
     kicked_white, kicked_low, freq = [], [], None
     for index in range(BIAS_POINTS):
         freq, psd = read_spectrum(session.folder / f"ring_noise_{index}.dat")
@@ -786,7 +794,7 @@ def measure_detector(session, decks, vc, temp_k, cscale, say):
     vdd = session.vdd
     started = clock.monotonic()
     log = session.run("detector_noise", decks.detector_noise("detector_noise", vc))
-    keep_node, keep_amps = kept_current(log, decks.quiet())
+    keep_node, keep_amps = kept_current(log, decks.keeping())
     ipd = _print_value(log, "ipd_a")
     ipd_level = _print_value(log, "ipd_v")
     if not ipd > 0:
