@@ -401,6 +401,11 @@ class Bench:
             cycle["php_rise"] = after(php_rise, cycle["pht_fall"]) if cycle["pht_fall"] else None
             if any(value is None for value in cycle.values()) or cycle["php_rise"] > start + TREF:
                 continue
+
+            # Drop a cycle whose transfer ends after the run's last ring edge, since its ring cycle is
+            # not closed (the last cycle of the 16 ns run at ss_cold)
+            if not np.any(ring > cycle["pht_fall"]):
+                continue
             inside = refs[(refs > start) & (refs < start + TREF)]
             cycle["ref"] = float(inside[0]) if len(inside) else None
             found.append(cycle)

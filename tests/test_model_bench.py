@@ -2,6 +2,7 @@
 import importlib.util
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -115,3 +116,37 @@ def test_only_a_failed_run_fails_the_bench(monkeypatch, capsys, tmp_path, unlock
         assert f"not locked at N {n}" in printed
     for failure in failures:
         assert f"failed: {failure}" in printed
+
+
+# Divider cycles in a timing run
+
+def square(time, rises, width):
+    level = np.zeros_like(time)
+    for rise in rises:
+        level[(time >= rise) & (time < rise + width)] = 0.7
+    return level
+
+
+def timing_waves(stop, transfer_end):
+    """Ring at 16 times the reference, div every 16 ring edges, and the phases after each div."""
+    time = np.arange(0, stop, 1e-12)
+    ring = 0.05e-9 + np.arange(0, stop, 0.25e-9)
+    divs = ring[1::16]
+    waves = {"time": time, "v(ckp)": square(time, ring, 0.125e-9), "v(div)": square(time, divs, 2e-9)}
+    waves["v(phe)"] = square(time, divs + 0.01e-9, 3.0e-9)
+    waves["v(pht)"] = square(time, divs + 3.1e-9, transfer_end - 3.1e-9)
+    waves["v(php)"] = square(time, divs + transfer_end + 0.05e-9, 0.1e-9)
+    waves["v(pdref)"] = square(time, divs + 2e-9, 1e-9)
+    return waves
+
+
+def test_cycles_drop_a_transfer_after_the_last_ring_edge():
+    probe = bench.Bench.__new__(bench.Bench)
+    probe.vdd = 0.7
+    ring, found = probe.cycles(timing_waves(16e-9, 3.45e-9), 16)
+    assert [round(cycle["div"] * 1e9, 1) for cycle in found] == [4.3, 8.3, 12.3]
+    assert ring[-1] == pytest.approx(15.8e-9, abs=2e-12)
+
+    # The same run with the transfer ending after the last ring edge loses its last cycle
+    _, found = probe.cycles(timing_waves(16e-9, 3.55e-9), 16)
+    assert [round(cycle["div"] * 1e9, 1) for cycle in found] == [4.3, 8.3]
