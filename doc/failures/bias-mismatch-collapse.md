@@ -71,3 +71,13 @@ The whole model bench ran by hand in the same way at each corner. The bandwidth 
 At ff the unchanged bench stopped its mismatch step on seed 6, as above, so it gave the nominal figures (9.539, 9.076 and 10.8 MHz) and no `bw_mhz` (`build/s1-model-ff`). The ff row comes from a copy of the bench that holds `hit`. The larger cell also lowers the ring's noise, as in the third jitter attempt, and the jitter estimate at ss is 3.942 ps against 4 ps, of which 3.197 ps comes from the ring and 2.071 ps from the bias.
 
 The ring bench at ss gave f_low 1.7448 GHz, f_high 5.1218 GHz, overlap 18.8693 % and f_search_max 4.8789 GHz (`build/s1-ring-ss`), within 0.1 % of the landed ring's except the overlap, which is 0.13 points higher.
+
+## ss_cold and ff_hot
+
+In the `signoff sim` runs of the model bench on commit 50f5309, the step gave sigma(Ipd)/Ipd of
+6.07 % at ss_cold (nominal 33.956 uA, ratio sigma 2.45 %) and 1.99 % at ff_hot (nominal 32.470 uA,
+ratio sigma 2.19 %). At ss_cold seed 9 sits at 0.8326 of nominal and seed 3 at 0.9328. Seed 9's
+switched reference carries 3.608 uA against 4.248 uA nominal, while its ratio to it (7.835 against
+7.994) stays within the spread, so on that draw the amplifier holds x about 48 mV higher than
+nominal, far beyond its 2.1 mV offset sigma. That draw has not been run further. At ss_cold only N = 12 locks, and seed 9 puts its worst bandwidth at 5.641 MHz (nominal
+7.242 MHz), which no row judges.

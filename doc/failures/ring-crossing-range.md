@@ -33,3 +33,21 @@ Not applied, so the miss stands. Make the ring's reference current follow neithe
 ## Attempts
 
 Two attempts at this fix are in their own notes, and the miss stands. A temperature-flat current set by a resistor still misses at both ends (ring range at the crossings with a temperature-flat resistor current). A copy of the bias's Ipd meets the range rows at every corner and crossing, but the noise of the bias's Ipd filter takes the ring's jitter at ss from 6.099 to 37.65 ps (ring reference copied from Ipd: range met, phase noise lost). A switched-capacitor reference needs to be quiet at the ring's offsets and settled within the sequencer's start step before the ring can use it.
+
+## In the model bench at ss_cold and ff_hot
+
+Sign-off now runs ss_cold and ff_hot as corners, and the model bench shows what the range miss does
+to the loop there. In its `signoff sim` runs (model, on commit 50f5309 at both corners) the logic
+closed around the model failed its calibration at three ratios, each for want of reach.
+
+| Corner | N | Band, gain | Reason | div4 edges in 128 cycles at vlo, vhi | Goal, margin | Model's ring at vlo, vhi |
+|---|---|---|---|---|---|---|
+| ss_cold | 16 | 15, 2 | ring too slow at vhi | 940, 1028 | 1024, 5 | 3.6733, 4.0168 GHz |
+| ss_cold | 20 | 15, 5 | ring too slow at vhi | 928, 1042 | 1280, 7 | 3.6246, 4.0725 GHz |
+| ff_hot | 12 | 0, 5 | ring too fast at vlo | 948, 1020 | 768, 4 | 3.7082, 3.9889 GHz |
+
+At ss_cold N = 16 misses by one count, since the trim asks for a sixteenth of the span beyond the
+goal. N = 12 locks at ss_cold (band 12) and N = 16 and 20 lock at ff_hot. The ratios that do not lock
+give no lock time, bandwidth, phase margin or jitter, so at ss_cold the specification's rows at N = 16
+(lock time, bandwidth, phase margin and jitter) have no figure, and the project's rows at N = 20 at
+ss_cold and N = 12 at ff_hot have none either.
