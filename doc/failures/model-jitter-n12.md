@@ -1,4 +1,4 @@
-# Jitter at N = 12 at ff
+# Jitter at N = 12 at ff and ss_cold
 
 Once the noise decks converged at ff, the model bench gave the project's jitter row at N = 12 its
 first figure there, and it misses: 4.379 ps against 4 ps, in a `signoff sim` of the model bench at ff
@@ -29,3 +29,13 @@ ratio of the offsets (1.36).
 Not applied, so the row is listed. The lock at N = 12 would sit nearer vpivot with a slower band 0 at
 ff, which belongs to the ring's range work (the note on the ring's range at the crossings), or the
 bias's Ipd would need less low-frequency noise at the detector's gate.
+
+## ss_cold
+
+At ss_cold the row misses further, 5.463 ps, in the `signoff sim` of the model bench on commit 50f5309
+(model). There the ring carries it: ring 4.537 ps, bias 2.904 ps, detector 0.812 ps, filter switches
+0.410 ps, divider 0.039 ps, at band 12, gain 3 and vc 0.2744 V with a lock offset of 2413.4 ps. The
+ring's impulse sensitivity is about twice that at ff (Gamma/q_max rms 0.00945 /fC against 0.00486
+/fC), because its reference current falls when cold (the note on the ring's range at the crossings)
+and its swing shrinks to 0.268 to 0.658 V, and the lock near vlo gives the bias's share the long
+offset seen at ff. Both causes belong to the ring's reference current, so the fix is the ring's.
