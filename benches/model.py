@@ -267,6 +267,13 @@ class Bench:
         self.ipd_table = (vs, ipd)
         return presets, settle, (vs, ipd)
 
+    def noise_state(self):
+        """The bias run's end as the noise decks take it: the bias, its ports, the detector and its hit output."""
+        state = dict(self.bias_state)
+        state.update({node: level for node, level in self.detector_state.items() if node.startswith("xpd.")})
+        state["hit"] = self.detector_state["xpd_hit"]
+        return state
+
     # Detector, filter, phases and divider on a clean ring clock
 
     def timing_deck(self, name, n, band, gain, with_ring, release=None, edges=(), stop=PREFIX):
@@ -393,6 +400,11 @@ class Bench:
             cycle["pht_fall"] = after(pht_fall, cycle["pht_rise"]) if cycle["pht_rise"] else None
             cycle["php_rise"] = after(php_rise, cycle["pht_fall"]) if cycle["pht_fall"] else None
             if any(value is None for value in cycle.values()) or cycle["php_rise"] > start + TREF:
+                continue
+
+            # Drop a cycle whose transfer ends after the run's last ring edge, since its ring cycle is
+            # not closed (the last cycle of the 16 ns run at ss_cold)
+            if not np.any(ring > cycle["pht_fall"]):
                 continue
             inside = refs[(refs > start) & (refs < start + TREF)]
             cycle["ref"] = float(inside[0]) if len(inside) else None
@@ -666,12 +678,35 @@ class Bench:
 
 # Run the model at the measured parameters
 
-def window(row):
-    limits = tomllib.loads((ROOT / "signoff" / "pll.limits.toml").read_text())
-    for spec in limits["spec"]:
-        if spec["name"] == row:
-            return spec["min"], spec["max"]
+LIMITS = ROOT / "signoff" / "pll.limits.toml"
+
+
+def limit_row(row, limits=LIMITS):
+    try:
+        table = tomllib.loads(Path(limits).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchFailed(f"the limits file {limits} cannot be read: {error}") from None
+    for spec in table.get("spec", []):
+        if spec.get("name") == row:
+            return spec, [corner["name"] for corner in table.get("corner", [])]
     raise BenchFailed(f"no row {row} among the limits")
+
+
+def window(row, limits=LIMITS):
+    spec, _ = limit_row(row, limits)
+    return spec["min"], spec["max"]
+
+
+def row_corners(row, limits=LIMITS):
+    """The corners where a row of the limits holds: its own list, else every corner of the file."""
+    spec, corners = limit_row(row, limits)
+    chosen = spec.get("corners", corners)
+    if not isinstance(chosen, list) or not chosen or not all(isinstance(name, str) for name in chosen):
+        raise BenchFailed(f"row {row}: corners must be a list of corner names, found {chosen!r}")
+    unknown = [name for name in chosen if name not in corners]
+    if unknown:
+        raise BenchFailed(f"row {row} names corners the limits do not define: {', '.join(unknown)}")
+    return chosen
 
 
 def write_json(path, data):
@@ -704,39 +739,68 @@ def cold_start(path, n, targets, folder, say):
     if locked:
         say(f"cold start at N {n}: locked in {result['lock_s'] * 1e6:.3f} us at band {result['band']}, gain "
             f"{result['gain']}, vc {result['vc_v']:.4f} V")
-    else:
-        say(f"cold start at N {n}: no lock within {LIMIT_CYCLES} reference cycles (failed {result.get('failed')}, "
-            f"reason {result.get('reason')})")
     return result, locked
 
 
+def unlocked(result, n, p):
+    """Why the logic did not lock around the model at N: its reason, its counts and the ring's reach."""
+    from model.ring import curve
+    search_goal, trim_goal = 16 * n, 64 * n
+    band, gain = result.get("band"), result.get("gain")
+    if result.get("failed"):
+        text = f"the logic failed its calibration ({result.get('reason')})"
+    else:
+        text = f"the logic neither locked nor failed within {LIMIT_CYCLES} reference cycles"
+    text += f" at band {band}, gain {gain}"
+    counts = [result.get(key) for key in ("search_count", "low_count", "high_count")]
+    if all(isinstance(count, int) for count in counts):
+        search, low, high = counts
+        margin = max(high - low, 0) // 16
+        text += (f"; it counted {search} div4 edges in the band search's last 32 cycles against {search_goal}, "
+                 f"and {low} at vlo and {high} at vhi in 128 cycles against {trim_goal} with a margin of {margin}")
+    else:
+        text += "; the logic's counts could not be read"
+    try:
+        tuning = curve(p, band, gain)
+        text += (f"; the model's ring runs {tuning(p.presets_v['vlo']) / 1e9:.4f} GHz at vlo and "
+                 f"{tuning(p.presets_v['vhi']) / 1e9:.4f} GHz at vhi there, against {n * p.fref_hz / 1e9:.4f} GHz")
+    except (TypeError, ValueError):
+        pass
+    return text
+
+
 def ratio_jitter(session, bench, path, n, codes, say):
-    """Jitter at one more ratio's lock point, in a parameter file of its own: (total, ring share) in ps."""
+    """Jitter at one more ratio's lock point, in a parameter file of its own: the total and its shares in ps."""
     from model import analysis
     from model import params as model_params
     from wenmere import noise
     band, gain, vc = codes
     data = json.loads(path.read_text())
-    section, details = noise.measure_details(session, bench.presets, n, band, gain, vc, say, correlated=True)
+    section, details = noise.measure_details(session, bench.presets, bench.noise_state(), n, band, gain, vc, say,
+                                             correlated=True)
     data["noise"] = dict(section, ring_rad2_per_hz=details["ring_correlated_rad2_per_hz"])
     ratio_path = write_json(bench.folder / f"params_{session.corner}_n{n}_correlated.json", data)
-    shares = analysis.jitter_ps(model_params.load(ratio_path), n, band, gain, vc)
-    return shares["total"], shares["ring"]
+    return analysis.jitter_ps(model_params.load(ratio_path), n, band, gain, vc)
+
+
+NOISE_ERRORS = (SimulationFailed, MeasurementError, WaveformError, ValueError)
 
 
 def run_model_bench(session, say=say, jitter=None, mismatch=True):
     """Measure the blocks at the session's corner, write the parameter file and run the model around the logic.
 
-    Returns the figures, the codes and vc at lock for N = 16, the parameter file's path and the loaded
-    Parameters. Raises on any failed run or missing measurement, except the mismatch step: when its
-    runs fail, the bandwidth and phase margin over seeds are left out and results["missing"] says why.
-    jitter defaults to the slow corner alone, where the specification sets it, for N = 16, and to
-    every corner for N = 12 and 20; jitter=False skips all of it. mismatch=False skips the seeds,
-    for a caller that needs only the nominal codes.
+    Returns the figures, the codes and vc at lock for each N that locked, the parameter file's path and
+    the loaded Parameters. Raises on a failed block run or missing measurement, except the mismatch step
+    and the noise measurements: when their runs fail, the figures that need them are left out and
+    results["failures"] says why. A ratio where the logic does not lock leaves out its own figures and
+    is listed in results["unlocked"] with the logic's reason and counts; that is a miss of the design's
+    rows, not a failed run. jitter defaults to the corners of the limits' jitter row for N = 16, and to
+    every corner for N = 12 and 20; jitter=False skips all of it. mismatch=False skips the seeds, for a
+    caller that needs only the nominal codes.
     """
     ratios = jitter is not False
     if jitter is None:
-        jitter = session.corner == "ss"
+        jitter = session.corner in row_corners("jitter")
     from model import analysis
     from model import params as model_params
 
@@ -746,19 +810,20 @@ def run_model_bench(session, say=say, jitter=None, mismatch=True):
 
     # Measure the blocks
     bench.bias()
+    write_json(bench.folder / f"bias_state_{session.corner}.json", bench.noise_state())
     bench.ring()
     phases = {16: bench.phases(16, bench.chosen[16], SEARCH_GAIN, False)}
     detector = bench.detector(16, bench.chosen[16], SEARCH_GAIN, phases[16])
     for n in (12, 20):
         phases[n] = bench.phases(n, bench.chosen[n], SEARCH_GAIN, False)
-    spread, missing = None, None
+    spread, failures = None, []
     if mismatch:
         try:
             spread = bench.mismatch()
         except (BenchFailed, SimulationFailed) as error:
             first = str(error).strip().splitlines()[0]
-            missing = f"the mismatch step failed ({first}), so there is no bandwidth or phase margin over seeds"
-            say(f"failed: {missing}")
+            failures.append(f"the mismatch step failed ({first}), so there is no bandwidth or phase margin over seeds")
+            say(f"failed: {failures[-1]}")
     say(f"block runs took {clock.monotonic() - started:.1f} s, {session.runs} ngspice runs")
 
     # Write the parameter files, nominal and one for each seed
@@ -772,10 +837,9 @@ def run_model_bench(session, say=say, jitter=None, mismatch=True):
     say(f"parameter file {path}")
 
     # Run the logic around the model from cold
-    results = {"figures": {}, "params_path": path, "parameters": parameters, "missing": missing}
+    results = {"figures": {}, "params_path": path, "parameters": parameters, "failures": failures, "unlocked": {}}
     figures_out = results["figures"]
     bandwidth_window = window("bandwidth")
-    complete = True
     for n in (16, 12, 20):
         targets = register_targets(parameters, n)
         measured = analysis.targets(parameters, n)
@@ -786,7 +850,9 @@ def run_model_bench(session, say=say, jitter=None, mismatch=True):
         figures_out[f"target_above{suffix}"] = targets.above
         result, locked = cold_start(path, n, targets, bench.folder / f"cold{n}", say)
         if not locked:
-            complete = False
+            results["unlocked"][n] = unlocked(result, n, parameters)
+            say(f"N {n} did not lock: {results['unlocked'][n]}. Its lock time, bandwidth, phase margin and "
+                f"jitter are left out, so only their rows fail")
             continue
         band, gain, vc = int(result["band"]), int(result["gain"]), float(result["vc_v"])
         results.setdefault("codes", {})[n] = (band, gain, vc)
@@ -805,34 +871,29 @@ def run_model_bench(session, say=say, jitter=None, mismatch=True):
         if n == 16:
             results.update({"band": band, "gain": gain, "vc": vc})
             figures_out.update({"band": band, "gain": gain, "vc_lock_v": vc})
+        else:
+            figures_out.update({f"band{n}": band, f"gain{n}": gain, f"vc{n}_lock_v": vc})
 
     # Measure the noise sources at the lock point and estimate jitter
     # The row's figure keeps the correlation between ring nodes, because the tail node's noise reaches
     # every stage at once; the sum over independent nodes is printed beside it.
     if jitter and "band" in results:
-        from wenmere import noise
-        data = json.loads(path.read_text())
-        section, details = noise.measure_details(session, bench.presets, 16, results["band"], results["gain"],
-                                                 results["vc"], say, correlated=True)
-        data["noise"] = section
-        write_json(path, data)
-        parameters = results["parameters"] = model_params.load(path)
-        independent = analysis.jitter_ps(parameters, 16, results["band"], results["gain"], results["vc"])
-        data["noise"] = dict(section, ring_rad2_per_hz=details["ring_correlated_rad2_per_hz"])
-        correlated_path = write_json(bench.folder / f"params_{session.corner}_correlated.json", data)
-        shares = analysis.jitter_ps(model_params.load(correlated_path), 16, results["band"], results["gain"],
-                                    results["vc"])
-        say("jitter is an estimate from impulse sensitivity and .noise at the cycle's bias points, shaped by the "
-            "loop, since ngspice's devices are silent in transient")
-        figures_out["jitter_ps"] = shares["total"]
-        figures_out["jitter_independent_ps"] = independent["total"]
-        for name, value in shares.items():
-            if name != "total":
-                figures_out[f"jitter_{name}_ps"] = value
+        try:
+            shares, independent = lock_jitter(session, bench, path, results, say)
+        except NOISE_ERRORS as error:
+            failures.append(f"jitter at N 16: {str(error).strip().splitlines()[0]}")
+            say(f"failed: {failures[-1]}")
+        else:
+            figures_out["jitter_ps"] = shares["total"]
+            figures_out["jitter_independent_ps"] = independent["total"]
+            for name, value in shares.items():
+                if name != "total":
+                    figures_out[f"jitter_{name}_ps"] = value
     elif jitter:
-        say("jitter not estimated: the logic did not lock at N 16, so there is no lock point")
+        say("jitter at N 16 not estimated: the logic did not lock there, so there is no lock point")
     else:
-        say(f"jitter at N 16 not estimated at {session.corner}: the specification sets it at ss")
+        say(f"jitter at N 16 not estimated at {session.corner}: the limits set it at "
+            f"{', '.join(row_corners('jitter'))}")
 
     # Jitter at N = 12 and 20 at every corner, for the project's own rows
     for n in ((12, 20) if ratios else ()):
@@ -840,22 +901,44 @@ def run_model_bench(session, say=say, jitter=None, mismatch=True):
         if codes is None:
             say(f"jitter at N {n} not estimated: the logic did not lock there")
             continue
-        # A failed estimate leaves the figure out, so the project's row fails alone and the
-        # specification's rows keep their figures
+        # A failed estimate leaves the figure out, and the bench still gives the others
         try:
-            total, ring = ratio_jitter(session, bench, path, n, codes, say)
-        except (SimulationFailed, MeasurementError, WaveformError, ValueError) as error:
-            say(f"failed: jitter at N {n}: {str(error).strip().splitlines()[0]}")
+            shares = ratio_jitter(session, bench, path, n, codes, say)
+        except NOISE_ERRORS as error:
+            failures.append(f"jitter at N {n}: {str(error).strip().splitlines()[0]}")
+            say(f"failed: {failures[-1]}")
             continue
-        figures_out[f"jitter{n}_ps"] = total
-        figures_out[f"jitter{n}_ring_ps"] = ring
+        figures_out[f"jitter{n}_ps"] = shares["total"]
+        for name, value in shares.items():
+            if name != "total":
+                figures_out[f"jitter{n}_{name}_ps"] = value
 
     if spread:
         figures_out.update({"ipd_sigma_pct": spread["ipd_sigma_pct"], "ratio_sigma_pct": spread["ratio_sigma_pct"]})
     figures_out.update({"seeds": len(seeds), "bias_settle_ns": bench.settle * 1e9,
                         "wall_s": clock.monotonic() - started})
-    results["complete"] = complete
     return results
+
+
+def lock_jitter(session, bench, path, results, say):
+    """Jitter shares at N = 16's lock point with the ring's nodes correlated, and the total with them independent."""
+    from model import analysis
+    from model import params as model_params
+    from wenmere import noise
+    band, gain, vc = results["band"], results["gain"], results["vc"]
+    data = json.loads(path.read_text())
+    section, details = noise.measure_details(session, bench.presets, bench.noise_state(), 16, band, gain, vc, say,
+                                             correlated=True)
+    data["noise"] = section
+    write_json(path, data)
+    parameters = results["parameters"] = model_params.load(path)
+    independent = analysis.jitter_ps(parameters, 16, band, gain, vc)
+    data["noise"] = dict(section, ring_rad2_per_hz=details["ring_correlated_rad2_per_hz"])
+    correlated_path = write_json(bench.folder / f"params_{session.corner}_correlated.json", data)
+    shares = analysis.jitter_ps(model_params.load(correlated_path), 16, band, gain, vc)
+    say("jitter is an estimate from impulse sensitivity and .noise at the cycle's bias points, shaped by the "
+        "loop, since ngspice's devices are silent in transient")
+    return shares, independent
 
 
 def main():
@@ -872,13 +955,13 @@ def main():
         return 1
     for name, value in results["figures"].items():
         figure(name, float(value) if isinstance(value, float) else value)
-    if results["missing"]:
-        # Keep the figures that stand without the seeds; the rows over seeds get no value and fail
-        say(f"failed: {results['missing']}; bw_mhz and pm_deg are not given")
-    if not results["complete"]:
-        say("failed: the logic did not lock around the model at every N, so some figures are missing")
-        return 1
-    return 0
+
+    # A ratio that did not lock is a miss of its rows; only a failed run fails the bench
+    for n, reason in results["unlocked"].items():
+        say(f"not locked at N {n}: {reason}")
+    for failure in results["failures"]:
+        say(f"failed: {failure}")
+    return 1 if results["failures"] else 0
 
 
 if __name__ == "__main__":
