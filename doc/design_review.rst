@@ -277,11 +277,11 @@ Review of the updated plan
        multiplier, with a DC gain near 3, so the reference moved by -2.9 % at slow devices cold
        and +6.0 % with fast devices hot, which the trim cannot see.
      - high
-     - A gain of 15 to 29 from the node to the amplifier's output, a larger reservoir for the
-       loop's dominant pole, and smaller charge switches whose charge no longer leaks into the
-       node when hot (failure note on the reference node off vdd/2).
+     - Hold the node at vdd/2 within 3 mV at every corner by gain rather than by a tail that
+       follows the reference (failure note on the reference current at the crossings). Not in
+       this version of the bias, so the miss is listed.
      - Bias deck ``check_reference`` at all five corners and the crossings; model bench
-       ``bandwidth`` at all five corners.
+       ``bandwidth`` at all five corners. Listed in ``signoff/pending`` as ``bias_reference``.
    * - J5
      - The faults ran one after another and the Csc fault reran the whole model bench, noise
        decks and seeds included, at every corner, so sign-off neared CI's time limit.
