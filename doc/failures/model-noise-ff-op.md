@@ -57,6 +57,8 @@ No tolerance was changed. In the `signoff sim` of the model bench at ff on commi
 deck converged at N = 12 and 20, with at most 2.28 nA in a keeping source (on the enable timer
 `late`, still settling through its 1 Mohm). The estimates there are 4.379 ps at N = 12 and 3.82 ps
 at N = 20 (model). The row at N = 12 is missed at ff, which is its own failure (the note on the
-jitter at N = 12 at ff and ss_cold). On commit 50f5309 every noise deck converged at the ratios that lock at
-ss_cold (N = 12, 5.463 ps, at most 21 nA in a keeping source) and ff_hot (N = 20, 3.049 ps, at most
-2.28 nA).
+jitter at N = 12). On commit 50f5309 every noise deck converged at the ratios that lock at ss_cold
+(N = 12, 5.463 ps, at most 21 nA in a keeping source) and ff_hot (N = 20, 3.049 ps, at most
+2.28 nA). At tt on the same commit the estimates are 3.649 ps at N = 12 and 3.472 ps at N = 20, as in
+the CI run of commit 8e24cb3. At ss they are 3.921 ps at N = 16, 3.487 ps at N = 12 and 3.325 ps at
+N = 20, against 3.892, 3.481 and 3.318 ps in that CI run (0.75 % at most).
