@@ -26,65 +26,96 @@ ref ──┬──────────────▶ pd ──vs──▶ 
 Every figure below is a schematic figure (hand-written transistor netlists with estimated wire
 loads in ngspice 45 and the kit's BSIM-CMG models), a model figure (the edge-by-edge model in
 `model/`, fed by block runs at that corner), an RTL figure or a routed-logic figure. Nothing analog
-is drawn, so no analog figure comes from an extracted layout. The table comes from one run of
-`bash .ci/run` on a clean clone of commit 8e24cb3 (`signoff run signoff/pll.toml` on 8 cores,
-shared with the release check of the same commit, started 20:23 UTC on 2026-12-21). Every row of
-the specification is met there; figures in bold miss a limit and are listed in `signoff/pending`.
+is drawn, so no figure comes from an extracted layout. Unless a cell names another run, the table
+comes from one run of `bash .ci/run` on a clean clone of commit 3c1cee0 (`signoff run
+signoff/pll.toml` on 8 cores, started 03:41 UTC on 2026-12-22). Figures in bold miss a limit, and
+every miss is listed in `signoff/pending`.
 
-| Row | Specification | tt | ss | ff | Source |
+| Row | Specification | tt | ss | ff | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|---|
+| Lowest frequency, band 0 at vlo | 3.0 GHz or less | 2.1748 GHz | 1.7450 GHz | 2.9383 GHz | 1.3390 GHz | **3.6423 GHz** | schematic, ring bench |
+| Highest frequency, band 15 at vhi | 5.0 GHz or more | 6.2930 GHz | 5.1218 GHz | 8.2868 GHz | **4.0945 GHz** | 9.8922 GHz | schematic, ring bench |
+| Least adjacent-band overlap at the trim's gain codes | 15 % or more | 23.17 % | 19.01 % | 26.10 % | **11.27 %** | **12.72 %** | schematic, ring bench |
+| Fastest frequency the band search meets | | 5.5923 GHz | 4.8798 GHz | 5.0345 GHz | 3.8281 GHz | 6.2294 GHz | schematic, ring bench |
+| Output duty error, worst over 3 seeds and 5 input cases | 1.5 % or less | 0.4492 % | 0.7054 % | 0.4917 % | 0.6507 % | 0.4748 % | schematic, dcc bench |
+| Closed-loop bandwidth after trim, worst of 10 mismatch seeds | 8 to 12 MHz | 10.95 MHz | 10.65 MHz | 8.584 MHz | **no figure** | 8.885 MHz | model, model bench |
+| Phase margin, worst of 10 seeds | 50 deg or more | 70.29 deg | 70.63 deg | 71.21 deg | **no figure** | 71.6 deg | model, model bench |
+| Integrated jitter, 10 kHz to 125 MHz, N = 16 | 4 ps or less at ss and ss_cold | | 3.913 ps | | **no figure** | | model from ISF and .noise sensitivities, model bench |
+| Lock from cold start at N = 16 | 5 us or less | 4.056 us | 4.072 us | 4.048 us | **no figure** | 4.244 us | model with the RTL under cocotb, model bench |
+| Lock on transistors, last 10 cycles | locks and holds | locked | locked | locked | locked | locked (b) | schematic, loop bench |
+| Reference spur | -35 dBc or lower | -79.83 dBc | -83.09 dBc | -84.92 dBc | -91.4 dBc | -81.65 dBc (b) | schematic, loop bench |
+| Power, analog blocks, divider, buffer and eight-phase output | 20 mW or less at tt | 2.443 mW | | | | | schematic, loop bench |
+| Model against transistors on a 100 ps step | 20 % or less | 2.554 % | 1.424 % | 0.6911 % | 1.928 % | 3.612 % (b) | schematic and model, loop bench |
+| Logic bench failures, outputs unknown after reset | 0, 0 | 0, 0 | | | | | RTL under Icarus, logic bench |
+| Routed logic: violations, setup and hold slack (slow and fast libraries, 5 % derate) | 0, 0 ns or more, 0 ns or more | 0, 0.0141 ns, 0.0291 ns | | | | | routed logic, flow bench |
+
+At ss_cold the loop bench starts from the ring table's codes, because the logic around the model
+does not lock at N = 16 there. (b) A hand run of the loop bench at ff_hot (`signoff sim
+signoff/pll.toml loop --corner ff_hot`) on commit 6319e06, whose loop bench still started the ring
+with a current kick. The CI run's loop bench at ff_hot had not ended when this was written.
+
+The project's own rows, in the same run:
+
+| Row | Limit | tt | ss | ff | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|---|
+| Jitter at N = 12 | 4 ps or less | 3.713 ps | 3.44 ps | **4.384 ps** | **5.321 ps** | **no figure** | model, model bench |
+| Jitter at N = 20 | 4 ps or less | 3.48 ps | 3.324 ps | 3.794 ps | **no figure** | 3.057 ps | model, model bench |
+| Lock from cold start at N = 12 | 5 us or less | 4.06 us | 4.08 us | 4.232 us | 4.052 us | **no figure** | model with the RTL, model bench |
+| Lock from cold start at N = 20 | 5 us or less | 4.056 us | 4.072 us | 4.052 us | **no figure** | 4.072 us | model with the RTL, model bench |
+| Ring start-up runs resting in phase, of 8 seeds | 0 | 0 | 0 | 0 | 0 | 0 | schematic, ring bench |
+| Bandwidth at the nominal draw | 8 to 12 MHz | 10.35 MHz | | | | | model, model_nominal bench |
+| Eight phases: largest spacing error at 3, 4 and 5 GHz | 1 ps or less | 0.5313, 0.1850, 0.2307 ps | | | | | schematic, phase8 deck |
+| Eight phases: largest duty error at 3, 4 and 5 GHz | 2 % or less | 0.1663, 0.1067, 0.0363 % | | | | | schematic, phase8 deck |
+
+The two new corners are where the design misses. At 0.665 V these devices are slower cold than
+hot, and the ring's reference current follows temperature and the resistors, so its bands cover 3
+to 5 GHz at tt, ss and ff but not at ss_cold (band 15 at vhi reaches 4.09 GHz) or ff_hot (band 0
+at vlo stays at 3.64 GHz), and the bands narrow so that adjacent ones overlap by less than 15 %
+there (failure note on the ring's range at the crossings). The logic around the model therefore
+fails its calibration at N = 16 and 20 at ss_cold as too slow at vhi, and at N = 12 at ff_hot as too
+fast at vlo. Those rows have no figure there, and the rows that need the N = 16 lock point
+(bandwidth, phase margin and jitter at ss_cold) have none either. The transistor loop, started at
+ss_cold from the ring table's codes, still locks. The jitter at N = 12 misses at ff, where the loop
+locks near vlo and the bias's Ipd noise acts over a long discharge, and at ss_cold, where the
+ring's share is 4.5 ps (failure note on the jitter at N = 12). The ring's current and noise are the
+next piece of work.
+
+The jitter at ss (3.913 ps) is 3.167 ps from the ring with its nodes' correlation kept, 2.066 ps from
+the bias, 0.809 ps from the detector, 0.596 ps from the filter switches and 0.068 ps from the divider
+(2.85 ps if the ring's nodes were independent). Jitter is an estimate from sensitivities, since
+ngspice's devices are silent in transient. The noise decks now start from the bias run's end held
+without uic and keep the bias's nodes through inductors for their noise analyses, so they converge
+at all five corners (failure note on the noise decks at ff). The stretch rows (bandwidth within 9 to
+11 MHz, jitter of 3 ps) are missed at some corners and gate nothing.
+
+The bias's amplifier that holds the switched-capacitor node at vdd/2 still takes its tail from the
+beta multiplier, so the node sits 7.7 mV high at ss_cold (reference -2.93 %, bias deck hand run on
+commit 6319e06). A redrawn amplifier has met the bias deck's reference check at all five corners in
+hand runs, but has not been run in the model and loop benches, so it is not in this version
+(`bias_reference` in `signoff/pending`).
+
+### CI time
+
+The clean-clone run of commit 3c1cee0 ran every bench at all five corners on 8 cores, about eight
+benches at a time, while two hand runs of the model bench shared the machine for its first half
+hour. Its tests took 6 s, and the benches took, from each run's start to its end:
+
+| Bench | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Lowest frequency, band 0 at vlo | 3.0 GHz or less | 2.1748 GHz | 1.7448 GHz | 2.9381 GHz | schematic, ring bench |
-| Highest frequency, band 15 at vhi | 5.0 GHz or more | 6.2937 GHz | 5.1218 GHz | 8.2866 GHz | schematic, ring bench |
-| Least adjacent-band overlap at the trim's gain codes | 15 % or more | 23.20 % | 18.87 % | 25.87 % | schematic, ring bench |
-| Fastest frequency the band search meets | | 5.5913 GHz | 4.8789 GHz | 5.0340 GHz | schematic, ring bench |
-| Output duty error, worst over 3 seeds and 5 input cases | 1.5 % or less | 0.4492 % | 0.7054 % | 0.4917 % | schematic, dcc bench |
-| Closed-loop bandwidth after trim, worst of 10 mismatch seeds (nominal) | 8 to 12 MHz | 8.337 MHz (9.094) | 10.66 MHz (10.03) | 8.56 MHz (9.507) | model, model bench |
-| Phase margin, worst of 10 seeds | 50 deg or more | 71.87 deg | 70.61 deg | 71.24 deg | model, model bench |
-| Integrated jitter, 10 kHz to 125 MHz, N = 16 | 4 ps or less at ss | | 3.892 ps | | model from ISF and .noise sensitivities, model bench |
-| Lock from cold start at N = 16 (N = 12, 20) | 5 us or less | 4.056 us (4.06, 4.056) | 4.072 us (4.076, 4.072) | 4.048 us (4.228, 4.052) | model with the RTL under cocotb, model bench |
-| Lock on transistors, last 10 cycles | locks and holds | locked | locked | locked | schematic, loop bench |
-| Reference spur | -35 dBc or lower | -80.92 dBc | -82.86 dBc | -88.97 dBc | schematic, loop bench |
-| Power, analog blocks, divider, buffer and eight-phase output | 20 mW or less at tt | 2.443 mW | | | schematic, loop bench |
-| Model against transistors on a 100 ps step | 20 % or less | 2.176 % | 1.258 % | 0.8356 % | schematic and model, loop bench |
-| Logic bench failures, outputs unknown after reset | 0, 0 | 0, 0 | | | RTL under Icarus, logic bench |
-| Routed logic: violations, setup and hold slack (slow and fast libraries, 5 % derate) | 0, 0 ns or more, 0 ns or more | 0, 0.0492 ns, 0.0298 ns | | | routed logic, flow bench |
+| ring | 603 s | 526 s | 991 s | 567 s | 790 s |
+| dcc | 141 s | 227 s | 114 s | 121 s | 196 s |
+| model | 2064 s | 1987 s | 2390 s | 1604 s | 1602 s |
+| loop (its own model run, then the transistor loop) | 3404 s | 3008 s | 3804 s | 2826 s | not ended when this was written |
+| model_nominal | 1015 s | | | | |
+| phase8 | 393 s | | | | |
+| logic, flow | 23 s, 524 s | | | | |
 
-The project's own rows, in the same run (the jitter figures as the model bench printed them, since
-sign-off takes a row only when every corner gives one):
-
-| Row | Limit | tt | ss | ff | Source |
-|---|---|---|---|---|---|
-| Jitter at N = 12 | 4 ps or less | 3.649 ps | 3.481 ps | **no figure** | model, model bench |
-| Jitter at N = 20 | 4 ps or less | 3.472 ps | 3.318 ps | **no figure** | model, model bench |
-| Lock from cold start at N = 12 and 20 | 5 us or less | 4.06, 4.056 us | 4.076, 4.072 us | 4.228, 4.052 us | model with the RTL, model bench |
-| Eight phases: largest spacing error at 3, 4 and 5 GHz | 1 ps or less | 0.5239, 0.1645, 0.2440 ps | | | schematic, phase8 deck |
-| Eight phases: largest duty error at 3, 4 and 5 GHz | 2 % or less | 0.1686, 0.1035, 0.0357 % | | | schematic, phase8 deck |
-
-The bias's beta multiplier is drawn 16 times larger than before, at the same current density, and
-its start-up now senses a copy of its branch current. The 5-fin cell had a second, low-current
-operating point on one mismatch draw, which took Ipd to 19 to 40 % of nominal and the worst seed's
-bandwidth to 1.4 to 2.8 MHz (failure note on the bias collapsing on some mismatch seeds). The larger
-cell also puts less noise on the ring's reference current, which brought the jitter estimate at ss
-from 6.548 ps (CI run of commit 7e7c3fe) to 3.892 ps. Of that, 3.161 ps come from the ring with its nodes' correlation kept,
-2.035 ps from the bias, 0.801 ps from the detector, 0.592 ps from the filter switches and 0.160 ps
-from the divider (2.828 ps if the ring's nodes were independent). Jitter is an estimate from
-sensitivities, since ngspice's devices are silent in transient. Two rows hold thin margins: the worst
-seed's bandwidth at tt is 0.337 MHz above 8 MHz, and the jitter at ss is 0.108 ps below 4 ps. The
-stretch rows (bandwidth within 9 to 11 MHz, jitter of 3 ps) are missed and gate nothing. The jitter at
-N = 12 and 20 has no figure at ff, because the noise decks find no operating point of the bias there
-(failure note on the noise decks at ff). In that run the ring bench took 249, 210 and 327 s at tt,
-ss and ff, the model bench 933, 962 and 862 s, the loop bench 1205, 1153 and 1121 s with its model
-pre-run, and the flow bench 644 s. A later CI run of commit 21757b2, which changed only documents
-and the datasheet script, had the machine to itself and gave the same verdict: its sign-off took
-966 s, and each bench kept within its CPU budget a corner (ring 55 to 94 s, model 250 to 308 s,
-loop 384 to 491 s, flow 306 s).
-
-`signoff run signoff/pll.toml --release`, run once on a clean clone of the same commit alongside it,
-ended `SIGNOFF FAIL`: it passed 26 of the 28 items of the spec check and every fault, and failed
-the project's jitter rows at N = 12 and 20, which have no figure at ff and stand open in
-`signoff/pending`. No release can be cut while they stand. The specification's own rows were all
-met there, as in the CI run. An earlier release check, on commit 05bed4b before the bias was redrawn,
-ended `SIGNOFF FAIL` on the bandwidth and jitter rows.
+The loop benches at ss_cold and ff_hot started only when the model benches had ended, about
+40 minutes into the run, so the spec stage alone takes over 90 minutes, and the faults follow it
+one after another (the short model run at tt for the detector fault took 1015 s here). That is far
+beyond the 30 minutes CI aims at. The run's whole wall time was not known when this was written.
+The longest chain is a model bench followed by a loop bench, each of which measures the blocks
+again, because sign-off's benches share no results.
 
 ### The three ratios at tt
 
@@ -180,7 +211,7 @@ and 0.13 to 0.43 ps.
 From the project's root, on a machine set up as in "Installing":
 
 ```
-make loop          # the main job: model bench, then the closed loop on transistors at tt, N = 16 (about 40 minutes)
+make loop          # the main job: model bench, then the closed loop on transistors at tt, N = 16 (about an hour)
 make test          # the unit tests of the measurement, model and bench code
 ```
 
