@@ -26,7 +26,7 @@ ref ──┬──────────────▶ pd ──vs──▶ 
 Every figure below is a schematic figure (hand-written transistor netlists with estimated wire
 loads in ngspice 45 and the kit's BSIM-CMG models), a model figure (the edge-by-edge model in
 `model/`, fed by block runs at that corner), an RTL figure or a routed-logic figure. Nothing analog
-is drawn, so no figure comes from an extracted layout. Unless a cell names another run, the table
+is drawn, so no figure comes from an extracted layout. The table
 comes from one run of `bash .ci/run` on a clean clone of commit 3c1cee0 (`signoff run
 signoff/pll.toml` on 8 cores, started 03:41 UTC on 2026-12-22). Figures in bold miss a limit, and
 every miss is listed in `signoff/pending`.
@@ -42,17 +42,15 @@ every miss is listed in `signoff/pending`.
 | Phase margin, worst of 10 seeds | 50 deg or more | 70.29 deg | 70.63 deg | 71.21 deg | **no figure** | 71.6 deg | model, model bench |
 | Integrated jitter, 10 kHz to 125 MHz, N = 16 | 4 ps or less at ss and ss_cold | | 3.913 ps | | **no figure** | | model from ISF and .noise sensitivities, model bench |
 | Lock from cold start at N = 16 | 5 us or less | 4.056 us | 4.072 us | 4.048 us | **no figure** | 4.244 us | model with the RTL under cocotb, model bench |
-| Lock on transistors, last 10 cycles | locks and holds | locked | locked | locked | locked | locked (b) | schematic, loop bench |
-| Reference spur | -35 dBc or lower | -79.83 dBc | -83.09 dBc | -84.92 dBc | -91.4 dBc | -81.65 dBc (b) | schematic, loop bench |
+| Lock on transistors, last 10 cycles | locks and holds | locked | locked | locked | locked | locked | schematic, loop bench |
+| Reference spur | -35 dBc or lower | -79.83 dBc | -83.09 dBc | -84.92 dBc | -91.4 dBc | -81.38 dBc | schematic, loop bench |
 | Power, analog blocks, divider, buffer and eight-phase output | 20 mW or less at tt | 2.443 mW | | | | | schematic, loop bench |
-| Model against transistors on a 100 ps step | 20 % or less | 2.554 % | 1.424 % | 0.6911 % | 1.928 % | 3.612 % (b) | schematic and model, loop bench |
+| Model against transistors on a 100 ps step | 20 % or less | 2.554 % | 1.424 % | 0.6911 % | 1.928 % | 4.59 % | schematic and model, loop bench |
 | Logic bench failures, outputs unknown after reset | 0, 0 | 0, 0 | | | | | RTL under Icarus, logic bench |
 | Routed logic: violations, setup and hold slack (slow and fast libraries, 5 % derate) | 0, 0 ns or more, 0 ns or more | 0, 0.0141 ns, 0.0291 ns | | | | | routed logic, flow bench |
 
 At ss_cold the loop bench starts from the ring table's codes, because the logic around the model
-does not lock at N = 16 there. (b) A hand run of the loop bench at ff_hot (`signoff sim
-signoff/pll.toml loop --corner ff_hot`) on commit 6319e06, whose loop bench still started the ring
-with a current kick. The CI run's loop bench at ff_hot had not ended when this was written.
+does not lock at N = 16 there.
 
 The project's own rows, in the same run:
 
@@ -105,7 +103,7 @@ hour. Its tests took 6 s, and the benches took, from each run's start to its end
 | ring | 603 s | 526 s | 991 s | 567 s | 790 s |
 | dcc | 141 s | 227 s | 114 s | 121 s | 196 s |
 | model | 2064 s | 1987 s | 2390 s | 1604 s | 1602 s |
-| loop (its own model run, then the transistor loop) | 3404 s | 3008 s | 3804 s | 2826 s | not ended when this was written |
+| loop (its own model run, then the transistor loop) | 3404 s | 3008 s | 3804 s | 2826 s | 2985 s |
 | model_nominal | 1015 s | | | | |
 | phase8 | 393 s | | | | |
 | logic, flow | 23 s, 524 s | | | | |
