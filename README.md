@@ -109,9 +109,11 @@ hour. Its tests took 6 s, and the benches took, from each run's start to its end
 | logic, flow | 23 s, 524 s | | | | |
 
 The loop benches at ss_cold and ff_hot started only when the model benches had ended, about
-40 minutes into the run, so the spec stage alone takes over 90 minutes, and the faults follow it
-one after another (the short model run at tt for the detector fault took 1015 s here). That is far
-beyond the 30 minutes CI aims at. The run's whole wall time was not known when this was written.
+40 minutes into the run, so the spec stage alone takes about 84 minutes, and the faults follow it
+one after another (the short model run at tt for the detector fault took 1015 s here). The spec
+check took 5050 s and ended OPEN, with 19 of its 30 items passed and the other 11 on the pending
+list. That is far beyond the 30 minutes CI aims at. The faults had not ended, so the run's verdict and
+whole wall time were not known, when this was written.
 The longest chain is a model bench followed by a loop bench, each of which measures the blocks
 again, because sign-off's benches share no results.
 
