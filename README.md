@@ -88,9 +88,10 @@ at all five corners (failure note on the noise decks at ff). The stretch rows (b
 
 The bias's amplifier that holds the switched-capacitor node at vdd/2 still takes its tail from the
 beta multiplier, so the node sits 7.7 mV high at ss_cold (reference -2.93 %, bias deck hand run on
-commit 6319e06). A redrawn amplifier has met the bias deck's reference check at all five corners in
-hand runs, but has not been run in the model and loop benches, so it is not in this version
-(`bias_reference` in `signoff/pending`).
+commit 6319e06). A redrawn amplifier with more gain met the bias deck's reference check at all five
+corners in hand runs, but raised the jitter at ss to 5.544 ps in a hand run of the model bench,
+because the amplifier's input noise reaches the sink inside its loop's bandwidth, so it is not in
+this version (`bias_reference` in `signoff/pending`).
 
 ### CI time
 
