@@ -113,8 +113,8 @@ The loop benches at ss_cold and ff_hot started only when the model benches had e
 40 minutes into the run, so the spec stage alone takes about 84 minutes, and the faults follow it
 one after another (the short model run at tt for the detector fault took 1015 s here). The spec
 check took 5050 s and ended OPEN, with 19 of its 30 items passed and the other 11 on the pending
-list. That is far beyond the 30 minutes CI aims at. The faults had not ended, so the run's verdict and
-whole wall time were not known, when this was written.
+list. The three faults then took 934 s and were all caught, and the run ended `SIGNOFF OPEN` after
+5985 s of sign-off (about 100 minutes), far beyond the 30 minutes CI aims at.
 The longest chain is a model bench followed by a loop bench, each of which measures the blocks
 again, because sign-off's benches share no results.
 
