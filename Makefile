@@ -3,8 +3,9 @@ CORNER ?= tt
 N ?= 16
 PYTHON ?= python3
 RUN = build/run
+CORNERS = tt ss ff ss_cold ff_hot
 
-.PHONY: all test loop ratios ratio-12 ratio-20 model ring dcc logic tuning wires wires-table flow datasheet bench signoff clean
+.PHONY: all test loop ratios model ring dcc logic tuning wires wires-table flow datasheet bench signoff clean
 
 all: test
 
@@ -12,16 +13,18 @@ all: test
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Closed loop on transistors at one corner, started from the model's codes
+# Closed loop on transistors at one corner, started from the model's codes (output in build/loop/CORNER-nN)
 loop:
 	$(PYTHON) benches/loop.py --corner $(CORNER) --n $(N)
 
-# Closed loop at N = 12 and 20 at tt, each from the codes the logic picks in the model
-# Run both side by side with make -j2 ratios
-ratios: ratio-12 ratio-20
+# Closed loop at N = 12 and 20 at every sign-off corner, each from the codes the logic picks in the model
+# Run them side by side with make -k -j4 ratios; each writes build/loop/CORNER-nN
+RATIO_RUNS = $(foreach corner,$(CORNERS),ratio-$(corner)-n12 ratio-$(corner)-n20)
+ratios: $(RATIO_RUNS)
+.PHONY: $(RATIO_RUNS)
 
-ratio-12 ratio-20:
-	$(PYTHON) benches/loop.py --corner tt --n $(@:ratio-%=%) --folder $(RUN)/loop-tt-n$(@:ratio-%=%)
+$(RATIO_RUNS):
+	$(PYTHON) benches/loop.py --corner $(word 1,$(subst -n, ,$(@:ratio-%=%))) --n $(word 2,$(subst -n, ,$(@:ratio-%=%)))
 
 # Block measurements, the model and the logic around it at one corner
 model:
@@ -40,7 +43,6 @@ logic:
 	$(PYTHON) benches/logic.py
 
 # Tuning curves at the sign-off corners, and their plot
-CORNERS = tt ss ff ss_cold ff_hot
 tuning:
 	for corner in $(CORNERS); do $(PYTHON) benches/ring.py --corner $$corner || exit 1; done
 	$(PYTHON) tools/plot_tuning.py

@@ -775,7 +775,7 @@ def planned_device_steps(session, cells, args):
 def main():
     parser = argparse.ArgumentParser(description="Closed loop of the clock multiplier on transistors at one corner.")
     parser.add_argument("--corner", default="tt", help="corner when SIGNOFF_HEADER is not set")
-    parser.add_argument("--folder", default=str(ROOT / "build" / "loop"), help="run folder when SIGNOFF_DIR is not set")
+    parser.add_argument("--folder", help="run folder when SIGNOFF_DIR is not set (default build/loop/CORNER-nN)")
     parser.add_argument("--n", type=int, default=16, choices=sorted(NSEL))
     parser.add_argument("--settle", type=int, default=25, help="reference cycles from the first one to the step")
     parser.add_argument("--after", type=int, default=AFTER_CYCLES, help="reference cycles after the step")
@@ -793,7 +793,8 @@ def main():
     started = clock.monotonic()
 
     try:
-        session = Session(args.corner, args.folder, say=say)
+        folder = args.folder or ROOT / "build" / "loop" / f"{args.corner}-n{args.n}"
+        session = Session(args.corner, folder, say=say)
         say(f"corner {session.corner}, run folder {session.folder}")
         band, gain, vc, parameters = model_bench_codes(session, args)
         check_blocks(Path(session.netlist).read_text())
@@ -852,7 +853,19 @@ def main():
     figure("band", band)
     figure("gain", gain)
     figure("n", args.n)
-    return 0 if comparison is not None else 1
+
+    # Give the verdict last
+    if not results["locked"]:
+        say(f"verdict: NOT LOCKED at {session.corner}, N = {args.n}; run folder {session.folder}")
+        return 1
+    if comparison is None:
+        say(f"verdict: locked at {session.corner}, N = {args.n}, but the step was not compared with the model; "
+            f"run folder {session.folder}")
+        return 1
+    spur = results.get("spur_dbc", math.nan)
+    say(f"verdict: LOCKED at {session.corner}, N = {args.n}, spur {spur:.2f} dBc, "
+        f"{results['power_mw']:.3f} mW, step error {comparison:.3f} %; run folder {session.folder}")
+    return 0
 
 
 if __name__ == "__main__":

@@ -3,7 +3,7 @@ import statistics
 
 import pytest
 
-from wenmere.spice import Session, SimulationFailed, figures, with_mismatch
+from wenmere.spice import Session, SimulationFailed, figures, kit_files, with_mismatch
 
 INVERTER = """* inverter
 .subckt inv a y vdd vss
@@ -90,3 +90,29 @@ def test_every_threshold_flavour_gets_an_offset_without_shifting_the_rest():
         assert drawn == reference
     pmos = "Np y a vdd vdd pmos_rvt l=20n nfin=256\n"
     assert set(offsets(with_mismatch(pmos, seed=1))) == {"Np"}
+
+
+def test_session_refuses_a_folder_that_is_not_the_kit_before_writing(tmp_path, monkeypatch):
+    nokit = tmp_path / "nokit"
+    nokit.mkdir()
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.setenv("PDK_ROOT", str(nokit))
+    folder = tmp_path / "run"
+    with pytest.raises(SimulationFailed, match="not the ASAP7 kit"):
+        Session("tt", folder)
+    assert not folder.exists()
+
+
+def test_session_refuses_an_unset_kit_before_writing(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    folder = tmp_path / "run"
+    with pytest.raises(SimulationFailed, match="PDK_ROOT is not set"):
+        Session("tt", folder)
+    assert not folder.exists()
+
+
+def test_kit_files_names_the_model_card_and_the_device_build():
+    found = kit_files()
+    assert [path.name for path in found] == ["7nm_TT.pm", "bsimcmg.osdi"]
+    assert all(path.is_file() for path in found)

@@ -23,6 +23,19 @@ class SimulationFailed(RuntimeError):
     """An ngspice run that did not finish cleanly, or a deck that cannot be built."""
 
 
+def kit_files(pdk_root=None):
+    """The ASAP7 model card and BSIM-CMG build under PDK_ROOT, raising before anything is written."""
+    pdk = pdk_root if pdk_root is not None else os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SimulationFailed("PDK_ROOT is not set")
+    models = Path(pdk) / "asap7" / "models"
+    wanted = [models / "ngspice" / "7nm_TT.pm", models / "osdi" / "bsimcmg.osdi"]
+    missing = [str(path) for path in wanted if not path.is_file()]
+    if missing:
+        raise SimulationFailed(f"PDK_ROOT={pdk} is not the ASAP7 kit: no {', '.join(missing)}")
+    return wanted
+
+
 def figures(text):
     """Every 'name = number' line of a log, the last value of each name kept."""
     found = {}
@@ -77,6 +90,7 @@ class Session:
             self.header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
             self.netlist = Path(netlist).resolve()
         else:
+            kit_files()
             self.folder = Path(folder or ROOT / "build" / "run" / corner).resolve()
             self.folder.mkdir(parents=True, exist_ok=True)
             self.corner = corner
