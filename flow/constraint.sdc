@@ -36,6 +36,11 @@ set_false_path -from [get_ports rst_n] \
     -to [get_cells {reset_ref.* div4_counter.reset_div4.* div_monitor.reset_div.*}]
 set_false_path -from [get_ports hit] -to [get_cells {lock_detect.hit_synchroniser.meta*}]
 
+# Start-step clear of the div4 domain
+# It is asserted asynchronously, because div4 may be stopped, and released by the domain's own
+# reset synchroniser.
+set_false_path -from [get_clocks ref_clk] -to [get_cells {div4_counter.reset_div4.*}]
+
 # Count handshake between the reference and div4 domains
 set_false_path -from [get_clocks ref_clk] -to [get_cells {div4_counter.request_meta*}]
 set_false_path -from [get_clocks div4] -to [get_cells {acknowledge_synchroniser.meta*}]

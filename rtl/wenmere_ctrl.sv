@@ -1,5 +1,7 @@
 // Clock multiplier control logic
-module wenmere_ctrl (
+module wenmere_ctrl #(
+    parameter int START_CYCLES = 64
+) (
     input  logic        ref_clk,
     input  logic        rst_n,
     input  logic        div4,
@@ -15,6 +17,7 @@ module wenmere_ctrl (
     output logic [3:0]  gain,
     output logic        cal,
     output logic [1:0]  calsel,
+    output logic        settle,
     output logic        dccen,
     output logic        lock
 );
@@ -40,6 +43,7 @@ module wenmere_ctrl (
     logic        done;
     logic        failed;
     logic [2:0]  reason;
+    logic        lock_timeout;
     logic        lock_above;
     logic [12:0] search_count;
     logic [12:0] low_count;
@@ -75,6 +79,7 @@ module wenmere_ctrl (
         .done                 (done),
         .failed               (failed),
         .reason               (reason),
+        .lock_timeout         (lock_timeout),
         .lock_above           (lock_above),
         .band                 (band),
         .gain                 (gain),
@@ -85,7 +90,9 @@ module wenmere_ctrl (
         .window_error         (window_error)
     );
 
-    wenmere_sequencer sequencer (
+    wenmere_sequencer #(
+        .START_CYCLES (START_CYCLES)
+    ) sequencer (
         .clk                  (ref_clk),
         .rst_n                (rst_ref_n),
         .enable               (en),
@@ -94,34 +101,38 @@ module wenmere_ctrl (
         .nsel_in              (nsel_register),
         .target_below_in      (target_below),
         .target_above_in      (target_above),
-        .band_override_enable (band_override_enable),
-        .band_override        (band_override),
-        .gain_override_enable (gain_override_enable),
-        .gain_override        (gain_override),
+        .band_override_enable_in (band_override_enable),
+        .band_override_in        (band_override),
+        .gain_override_enable_in (gain_override_enable),
+        .gain_override_in        (gain_override),
         .count_request        (count_request),
         .count_acknowledge    (count_acknowledge),
         .count_value          (count_value),
         .lock_run             (lock_run),
+        .lock                 (lock),
         .loss                 (loss),
         .nsel                 (nsel),
         .band                 (band),
         .gain                 (gain),
         .cal                  (cal),
         .calsel               (calsel),
+        .settle               (settle),
         .busy                 (busy),
         .done                 (done),
         .failed               (failed),
         .reason               (reason),
+        .lock_timeout         (lock_timeout),
         .lock_above           (lock_above),
         .search_count         (search_count),
         .low_count            (low_count),
         .high_count           (high_count)
     );
 
-    // Count div4 in its own domain
+    // Count div4 in its own domain, cleared through the start step
     wenmere_div4_counter div4_counter (
         .div4        (div4),
         .rst_n       (rst_n),
+        .clear       (settle),
         .request     (count_request),
         .acknowledge (count_acknowledge_raw),
         .count       (count_value)

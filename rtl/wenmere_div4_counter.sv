@@ -4,6 +4,7 @@ module wenmere_div4_counter #(
 ) (
     input  logic           div4,
     input  logic           rst_n,
+    input  logic           clear,
     input  logic           request,
     output logic           acknowledge,
     output logic [WIDTH:0] count
@@ -16,9 +17,11 @@ module wenmere_div4_counter #(
     logic [WIDTH-1:0] count_rise;
     logic [WIDTH-1:0] count_fall;
 
+    // Hold the domain in reset while clear is high
+    // div4 may be stopped, so only an asynchronous reset can clear a window that it cut short.
     wenmere_reset_sync reset_div4 (
         .clk        (div4),
-        .rst_n      (rst_n),
+        .rst_n      (rst_n && !clear),
         .rst_sync_n (rst_div4_n)
     );
 

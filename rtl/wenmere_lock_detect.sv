@@ -9,7 +9,9 @@ module wenmere_lock_detect (
     output logic              loss,
     output logic signed [7:0] window_error
 );
-    localparam int WINDOW = 32;
+    // One good window declares lock, which leaves room in the lock time for a longer start step
+    localparam int WINDOW         = 32;
+    localparam int VERIFY_WINDOWS = 1;
 
     logic       hit_sync;
     logic [7:0] gray_sync;
@@ -84,7 +86,7 @@ module wenmere_lock_detect (
                 missed       <= 1'b0;
                 if (!lock) begin
                     good_windows <= window_ok ? good_windows + 1'b1 : 3'd0;
-                    if (window_ok && good_windows == 3'd3)
+                    if (window_ok && good_windows == 3'(VERIFY_WINDOWS - 1))
                         lock <= 1'b1;
                 end else begin
                     bad_before <= !count_ok;

@@ -23,6 +23,7 @@ module wenmere_registers (
     input  logic        done,
     input  logic        failed,
     input  logic [2:0]  reason,
+    input  logic        lock_timeout,
     input  logic        lock_above,
     input  logic [3:0]  band,
     input  logic [3:0]  gain,
@@ -32,6 +33,35 @@ module wenmere_registers (
     input  logic [12:0] high_count,
     input  logic [7:0]  window_error
 );
+    // Register map
+    //
+    // | Address     | Name                  | Access | Reset      | Fields                                         |
+    // |-------------|-----------------------|--------|------------|------------------------------------------------|
+    // | 0x00        | CONTROL               | rw     | 0x0000     | 0 enable, 1 relock enable, 2 DCC enable        |
+    // | 0x01        | COMMAND               | wo     |            | 0 start, 1 clear the sticky and error bits     |
+    // | 0x02        | NSEL                  | rw     | 0x0001     | 1:0 N = 12, 16, 20 (00, 01, 10), 11 refused    |
+    // | 0x03        | OVERRIDE              | rw     | 0x0088     | 3:0 band, 7:4 gain, 8 band on, 9 gain on       |
+    // | 0x04 - 0x09 | TARGET12_BELOW ... 20 | rw     | 74 to 124  | target count below and above vpivot, 32 to 511 |
+    // | 0x0a        | STATUS                | ro     | 0x0000     | see below                                      |
+    // | 0x0b        | CODES                 | ro     |            | 3:0 band, 7:4 gain, 9:8 nsel in use            |
+    // | 0x0c - 0x0e | SEARCH, LOW, HIGH     | ro     | 0          | last counts                                    |
+    // | 0x0f        | WINDOW_ERROR          | ro     | 0          | last lock window's count error, signed         |
+    //
+    // | STATUS bit | Meaning                                                         |
+    // |------------|-----------------------------------------------------------------|
+    // | 0          | lock                                                            |
+    // | 1          | loss of lock, sticky                                            |
+    // | 2          | calibration done                                                |
+    // | 3          | calibration failed                                              |
+    // | 6:4        | reason: 1 too fast at vlo, 2 too slow at vhi, 3 gain saturated, |
+    // |            | 4 no div4 clock, 5 no lock within the time-out                  |
+    // | 7          | busy                                                            |
+    // | 8          | write error, sticky                                             |
+    // | 9          | lock side above vpivot                                          |
+    // | 10         | lock time-out, sticky                                           |
+    //
+    // The overrides, N and the targets are taken when a calibration starts.
+
     // Addresses
     localparam logic [4:0] CONTROL        = 5'h00;
     localparam logic [4:0] COMMAND        = 5'h01;
@@ -54,6 +84,7 @@ module wenmere_registers (
     logic [9:0]  override;
     logic [9:0]  targets [0:5];
     logic        loss_sticky;
+    logic        timeout_sticky;
     logic        write_error;
     logic        is_target;
     logic        target_in_range;
@@ -103,11 +134,14 @@ module wenmere_registers (
             targets[5]  <= 10'd124;
             start       <= 1'b0;
             loss_sticky <= 1'b0;
+            timeout_sticky <= 1'b0;
             write_error <= 1'b0;
         end else begin
             start <= 1'b0;
             if (loss)
                 loss_sticky <= 1'b1;
+            if (lock_timeout)
+                timeout_sticky <= 1'b1;
 
             if (reg_write && !write_ok) begin
                 write_error <= 1'b1;
@@ -118,8 +152,9 @@ module wenmere_registers (
                     COMMAND: begin
                         start <= reg_wdata[0] && control[0];
                         if (reg_wdata[1]) begin
-                            loss_sticky <= 1'b0;
-                            write_error <= 1'b0;
+                            loss_sticky    <= 1'b0;
+                            timeout_sticky <= 1'b0;
+                            write_error    <= 1'b0;
                         end
                     end
                     // A new N or target restarts a calibration in progress
@@ -143,7 +178,8 @@ module wenmere_registers (
             CONTROL:      read_value = {13'b0, control};
             NSEL:         read_value = {14'b0, nsel};
             OVERRIDE:     read_value = {6'b0, override};
-            STATUS:       read_value = {6'b0, lock_above, write_error, busy, reason, failed, done, loss_sticky, lock};
+            STATUS:       read_value = {5'b0, timeout_sticky, lock_above, write_error, busy, reason, failed, done,
+                                        loss_sticky, lock};
             CODES:        read_value = {6'b0, nsel_active, gain, band};
             SEARCH_COUNT: read_value = {3'b0, search_count};
             LOW_COUNT:    read_value = {3'b0, low_count};

@@ -1,5 +1,7 @@
 // Calibration sequencer
-module wenmere_sequencer (
+module wenmere_sequencer #(
+    parameter int START_CYCLES = 64
+) (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        enable,
@@ -8,24 +10,27 @@ module wenmere_sequencer (
     input  logic [1:0]  nsel_in,
     input  logic [9:0]  target_below_in,
     input  logic [9:0]  target_above_in,
-    input  logic        band_override_enable,
-    input  logic [3:0]  band_override,
-    input  logic        gain_override_enable,
-    input  logic [3:0]  gain_override,
+    input  logic        band_override_enable_in,
+    input  logic [3:0]  band_override_in,
+    input  logic        gain_override_enable_in,
+    input  logic [3:0]  gain_override_in,
     output logic        count_request,
     input  logic        count_acknowledge,
     input  logic [12:0] count_value,
     output logic        lock_run,
+    input  logic        lock,
     input  logic        loss,
     output logic [1:0]  nsel,
     output logic [3:0]  band,
     output logic [3:0]  gain,
     output logic        cal,
     output logic [1:0]  calsel,
+    output logic        settle,
     output logic        busy,
     output logic        done,
     output logic        failed,
     output logic [2:0]  reason,
+    output logic        lock_timeout,
     output logic        lock_above,
     output logic [12:0] search_count,
     output logic [12:0] low_count,
@@ -62,18 +67,25 @@ module wenmere_sequencer (
     localparam logic [2:0] TOO_SLOW  = 3'd2;
     localparam logic [2:0] SATURATED = 3'd3;
     localparam logic [2:0] NO_CLOCK  = 3'd4;
+    localparam logic [2:0] NO_LOCK   = 3'd5;
 
     // Cycle counts
-    localparam int START_CYCLES  = 64;
+    // The loop settled within 16 cycles of the close in every case of the logic bench, so the
+    // close step gives it twice that. The lock time-out, counted from the close, is twice the time
+    // to a good lock (the close step and one window), so two windows may fail before a lock.
     localparam int SETTLE_CYCLES = 8;
     localparam int SEARCH_WINDOW = 32;
     localparam int TRIM_WINDOW   = 128;
     localparam int DRAIN_LIMIT   = 16;
-    localparam int CLOSE_CYCLES  = 75;
+    localparam int CLOSE_CYCLES  = 32;
+    localparam int LOCK_TIMEOUT  = 128;
+    localparam int TIMER_BITS    = $clog2(START_CYCLES) > 8 ? $clog2(START_CYCLES) : 8;
+
+    typedef logic [TIMER_BITS-1:0] timer_t;
 
     logic [3:0]  state;
     logic [2:0]  measure;
-    logic [7:0]  timer;
+    timer_t      timer;
     logic [2:0]  step;
     logic [2:0]  probe;
     logic        dead;
@@ -87,6 +99,11 @@ module wenmere_sequencer (
     logic [9:0]  target_below;
     logic [9:0]  target_above;
     logic [9:0]  target;
+    logic        band_override_enable;
+    logic [3:0]  band_override;
+    logic        gain_override_enable;
+    logic [3:0]  gain_override;
+    logic        waiting;
     logic [12:0] span_mid;
     logic [17:0] accumulator;
     logic [4:0]  code;
@@ -102,7 +119,7 @@ module wenmere_sequencer (
     logic [14:0] step_size;
     logic [3:0]  code_distance;
     logic        off_by_half;
-    logic [7:0]  window_last;
+    timer_t      window_last;
     logic        relock;
     logic        pick_above;
 
@@ -117,11 +134,12 @@ module wenmere_sequencer (
 
     assign trim_goal   = {search_goal[10:0], 2'b00};
 
-    assign slow        = count < search_goal;
-    assign relock      = state == TRACK && loss && relock_enable;
-    assign busy        = state != IDLE && state != TRACK && state != FAILED;
-    assign done        = state == TRACK;
-    assign failed      = state == FAILED;
+    assign slow         = count < search_goal;
+    assign lock_timeout = state == TRACK && waiting && !lock && timer == timer_t'(LOCK_TIMEOUT - CLOSE_CYCLES);
+    assign relock       = state == TRACK && (loss || lock_timeout) && relock_enable;
+    assign busy         = state != IDLE && state != TRACK && state != FAILED;
+    assign done         = state == TRACK;
+    assign failed       = state == FAILED;
 
     // A slow band locks above vpivot, a fast one below
     always_comb begin
@@ -131,7 +149,7 @@ module wenmere_sequencer (
             pick_above = !(fast_count - search_goal < search_goal - slow_count);
     end
 
-    assign window_last = (measure == SEARCH) ? 8'(SEARCH_WINDOW - 1) : 8'(TRIM_WINDOW - 1);
+    assign window_last = (measure == SEARCH) ? timer_t'(SEARCH_WINDOW - 1) : timer_t'(TRIM_WINDOW - 1);
 
     // Trim check figures
     assign span       = {1'b0, high_count} - {1'b0, low_count};
@@ -166,6 +184,11 @@ module wenmere_sequencer (
             target_below  <= '0;
             target_above  <= '0;
             target        <= '0;
+            band_override_enable <= 1'b0;
+            band_override        <= '0;
+            gain_override_enable <= 1'b0;
+            gain_override        <= '0;
+            waiting       <= 1'b0;
             span_mid      <= '0;
             accumulator   <= '0;
             code          <= '0;
@@ -176,6 +199,7 @@ module wenmere_sequencer (
             gain          <= 4'd8;
             cal           <= 1'b1;
             calsel        <= VPIVOT;
+            settle        <= 1'b0;
             reason        <= '0;
             lock_above    <= 1'b0;
             search_count  <= '0;
@@ -187,28 +211,37 @@ module wenmere_sequencer (
             lock_run      <= 1'b0;
             cal           <= 1'b1;
             calsel        <= VPIVOT;
+            settle        <= 1'b0;
+            waiting       <= 1'b0;
         end else if (start || relock) begin
-            // Latch N and its targets, then wait for the bias and ring
+            // Latch N, its targets and the overrides, then wait for the bias and ring
             state         <= START;
             timer         <= '0;
             nsel          <= nsel_in;
             target_below  <= target_below_in;
             target_above  <= target_above_in;
+            band_override_enable <= band_override_enable_in;
+            band_override        <= band_override_in;
+            gain_override_enable <= gain_override_enable_in;
+            gain_override        <= gain_override_in;
             count_request <= 1'b0;
             lock_run      <= 1'b0;
+            waiting       <= 1'b0;
             cal           <= 1'b1;
             calsel        <= VPIVOT;
+            settle        <= 1'b1;
             band          <= 4'd8;
             gain          <= 4'd8;
             reason        <= '0;
         end else begin
             case (state)
-                IDLE, TRACK: ;
+                IDLE: ;
 
                 START: begin
                     timer <= timer + 1'b1;
-                    if (timer == 8'(START_CYCLES - 1)) begin
+                    if (timer == timer_t'(START_CYCLES - 1)) begin
                         timer      <= '0;
+                        settle     <= 1'b0;
                         measure    <= SEARCH;
                         step       <= 3'd4;
                         slow_valid <= 1'b0;
@@ -221,7 +254,7 @@ module wenmere_sequencer (
 
                 SETTLE: begin
                     timer <= timer + 1'b1;
-                    if (timer == 8'(SETTLE_CYCLES - 1)) begin
+                    if (timer == timer_t'(SETTLE_CYCLES - 1)) begin
                         timer         <= '0;
                         count_request <= 1'b1;
                         state         <= COUNT;
@@ -248,7 +281,7 @@ module wenmere_sequencer (
                         state <= dead ? FAILED : DECIDE;
                         if (dead)
                             reason <= NO_CLOCK;
-                    end else if (timer == 8'(DRAIN_LIMIT - 1)) begin
+                    end else if (timer == timer_t'(DRAIN_LIMIT - 1)) begin
                         reason <= NO_CLOCK;
                         state  <= FAILED;
                     end
@@ -375,10 +408,25 @@ module wenmere_sequencer (
                     cal    <= 1'b0;
                     calsel <= VPIVOT;
                     timer  <= timer + 1'b1;
-                    if (timer == 8'(CLOSE_CYCLES - 1)) begin
+                    if (timer == timer_t'(CLOSE_CYCLES - 1)) begin
                         timer    <= '0;
                         lock_run <= 1'b1;
+                        waiting  <= 1'b1;
                         state    <= TRACK;
+                    end
+                end
+
+                // Give up on a loop that has not locked within the time-out
+                TRACK: begin
+                    if (lock)
+                        waiting <= 1'b0;
+                    else if (waiting)
+                        timer <= timer + 1'b1;
+                    if (lock_timeout) begin
+                        lock_run <= 1'b0;
+                        waiting  <= 1'b0;
+                        reason   <= NO_LOCK;
+                        state    <= FAILED;
                     end
                 end
 

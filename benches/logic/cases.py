@@ -8,8 +8,9 @@ from cocotb.triggers import Timer
 from cocotb.types import Logic, LogicArray
 
 import harness
-from harness import (CLEAR, COMMAND, CONTROL, HIGH_COUNT, LOW_COUNT, NSEL, NSEL_CODES, OVERRIDE, OVERRIDE_BAND,
-                     OVERRIDE_GAIN, SEARCH_COUNT, STATUS, STATUS_ERROR, STATUS_FAILED, STATUS_LOSS, TARGETS)
+from harness import (CLEAR, COMMAND, CONTROL, ENABLE, HIGH_COUNT, LOW_COUNT, NSEL, NSEL_CODES, OVERRIDE,
+                     OVERRIDE_BAND, OVERRIDE_GAIN, RELOCK, SEARCH_COUNT, START, STATUS, STATUS_BUSY, STATUS_ERROR,
+                     STATUS_FAILED, STATUS_LOSS, STATUS_TIMEOUT, TARGETS)
 from model import params as model_params
 
 SETTINGS = json.loads(os.environ.get("WENMERE_SETTINGS", "{}"))
@@ -24,6 +25,10 @@ REACH_MARGIN_RELATIVE = 0.01
 VLO_PRESET, VPIVOT_PRESET, VHI_PRESET = 0b00, 0b01, 0b10
 REASON_TOO_FAST, REASON_TOO_SLOW = 1, 2
 FASTEST_SCALE = 1.12       # takes div4 at band 8 and ff past 1.5 GHz
+LOCK_TIMEOUT = 128         # reference cycles from the close to the lock time-out
+RUNT_EVERY = 16            # div4 edges between runt pulses, which read the ring 12.5 % fast
+SLOW_DIP = -0.10           # ring step beyond the loop's reach, which stops it tracking
+SLOW_DIP_CYCLES = 32       # reference cycles that the dip lasts
 
 RESET_VALUES = {CONTROL: 0x0000, NSEL: 0x0001, OVERRIDE: 0x0088, 0x04: 74, 0x05: 74, 0x06: 99, 0x07: 99,
                 0x08: 124, 0x09: 124}
@@ -432,6 +437,240 @@ async def count_fastest(dut):
     bench.check(f"{name}: too fast for N = 12", result["failed"] and result["reason"] == harness.REASONS[1],
                 f"reason {result['reason']}")
     finish(name, bench, result)
+
+
+@case
+async def override_in_search(dut):
+    name = "override_in_search"
+    p = parameters("tt", name)
+    bench = harness.Bench(dut, p, 16, say=say)
+
+    # Calibrate once without an override, for the codes it must reach
+    plain = await harness.cold_start(bench, 16, COLD_LIMIT)
+    bench.check(f"{name}: locks without the override", plain["locked"], plain["reason"])
+
+    # Write the override once the search has left band 8
+    await bench.reset()
+    bench.clear_marks()
+    await bench.configure(16)
+    await bench.start()
+    await bench.run_until(lambda b: b.state["band"] != 8, COLD_LIMIT)
+    left_band = bench.state["band"]
+    override = OVERRIDE_BAND | harness.GAIN_MID << 4 | 8
+    bench.write(OVERRIDE, override)
+    waited = await bench.run_until(lambda b: b.locked or b.failed, COLD_LIMIT)
+    status = await bench.read(STATUS)
+    locked = waited is not None and bench.locked
+    say(f"{name}: override {override:#05x} written at band {left_band}, then "
+        f"{'locked' if locked else 'no lock'} at band {bench.state['band']}, gain {bench.state['gain']} "
+        f"({harness.reason_text(status)})")
+    bench.check(f"{name}: locks after an override written in the search", locked, harness.reason_text(status))
+    bench.check(f"{name}: codes of the calibration without the override",
+                (bench.state["band"], bench.state["gain"]) == (plain["band"], plain["gain"]),
+                f"band {bench.state['band']}, gain {bench.state['gain']} against {plain['band']}, {plain['gain']}")
+    read = await bench.read(OVERRIDE)
+    bench.check(f"{name}: override reads back", read == override, f"read {read}")
+
+    # Take the override at the next calibration: band 8 from start to lock
+    bench.clear_marks()
+    await bench.start()
+    bands = set()
+    waited = await bench.run_until(lambda b: bands.add(b.state["band"]) or b.locked or b.failed, COLD_LIMIT)
+    bench.check(f"{name}: next calibration holds the band override", bands == {8}, f"bands {sorted(bands)}")
+    bench.check(f"{name}: locks with the override", waited is not None and bench.locked)
+    result = {"plain_band": plain["band"], "plain_gain": plain["gain"], "band": bench.state["band"],
+              "gain": bench.state["gain"], "locked": bench.locked}
+    if bench.locked:
+        result["lock_s"] = (bench.lock_cycle - bench.enable_cycle) * p.tref_s
+    finish(name, bench, result)
+
+
+@case
+async def div4_stopped_restart(dut):
+    name = "div4_stopped_restart"
+    p = parameters("tt", name)
+    bench = harness.Bench(dut, p, 16, say=say)
+    await bench.reset()
+    bench.clear_marks()
+    await bench.configure(16)
+    await bench.start()
+
+    def requested():
+        return dut.count_request.value.is_resolvable and int(dut.count_request.value) == 1
+
+    # Stop div4 half way through the first search window
+    await bench.run_until(lambda b: requested(), COLD_LIMIT)
+    await bench.run_until(lambda b: False, 16)
+    bench.div4_stopped = True
+    say(f"{name}: div4 stopped 16 cycles into the first window")
+
+    # Restart by command while it is stopped, and let it run again 2 cycles into the next window
+    await bench.run_until(lambda b: False, 8)
+    bench.write(COMMAND, START)
+    await bench.flush()
+    await bench.run_until(lambda b: not requested(), 8)
+    waited = await bench.run_until(lambda b: requested(), COLD_LIMIT)
+    bench.check(f"{name}: next window starts", waited is not None)
+    await bench.run_until(lambda b: False, 2)
+    bench.div4_stopped = False
+    await bench.run_until(lambda b: not requested(), 64)
+    await bench.run_until(lambda b: False, 8)
+
+    # Compare the count with the edges that div4 gave inside the window
+    count = await bench.read(SEARCH_COUNT)
+    frequency = harness.curve(p, 8, harness.GAIN_MID)(p.presets_v["vpivot"])
+    full = 2 * frequency / 4 * 32 * p.tref_s
+    low = full * 28 / 32
+    say(f"{name}: {count} div4 edges in the window after the restart, {full:.1f} in a whole window "
+        f"(div4 ran for 30 of its 32 cycles)")
+    bench.check(f"{name}: no more than a whole window", count is not None and count <= full + 2,
+                f"{count} against {full:.1f}")
+    bench.check(f"{name}: the edges after div4 ran again", count is not None and count >= low,
+                f"{count} against {low:.1f}")
+    finish(name, bench, {"count": count, "full_window": full})
+
+
+async def runt_calibration(bench, relock):
+    """Calibrate with runt pulses on div4; the cycles from the close to the first time-out or failure."""
+    await bench.reset()
+    bench.clear_marks()
+    bench.runt_every = RUNT_EVERY
+    await bench.configure(16, relock=relock)
+    await bench.start()
+    closed = await bench.run_until(lambda b: b.close_cycle is not None or b.failed, COLD_LIMIT)
+    if closed is None or bench.close_cycle is None:
+        return None, await bench.read(STATUS)
+    ended = await bench.run_until(lambda b: b.state["cal"] == 1 or b.locked, 2 * LOCK_TIMEOUT)
+    return ended, await bench.read(STATUS)
+
+
+@case
+async def runts_timeout(dut):
+    name = "runts_timeout"
+    p = parameters("tt", name)
+    bench = harness.Bench(dut, p, 16, say=say)
+    result = {}
+
+    # Relock enabled: a time-out, then a new calibration
+    ended, status = await runt_calibration(bench, relock=True)
+    say(f"{name}: with relock, the loop closed and reopened {ended} cycles later, status {status:#06x}")
+    bench.check(f"{name}: loop closed", bench.close_cycle is not None, harness.reason_text(status))
+    bench.check(f"{name}: never locks with runts", not bench.ever_locked)
+    bench.check(f"{name}: time-out within {LOCK_TIMEOUT} cycles of the close",
+                ended is not None and ended <= LOCK_TIMEOUT + 4, f"{ended} cycles")
+    bench.check(f"{name}: sticky time-out", status is not None and status & STATUS_TIMEOUT, f"status {status}")
+    bench.check(f"{name}: new calibration", status is not None and status & STATUS_BUSY, f"status {status}")
+    result["relock_cycles"] = ended
+
+    # The sticky bit clears on command
+    bench.write(COMMAND, CLEAR)
+    status = await bench.read(STATUS)
+    bench.check(f"{name}: time-out clears", status is not None and not status & STATUS_TIMEOUT, f"status {status}")
+
+    # Relock disabled: the calibration fails with its own reason and holds the loop open
+    ended, status = await runt_calibration(bench, relock=False)
+    await bench.run_until(lambda b: False, 200)
+    status = await bench.read(STATUS)
+    say(f"{name}: without relock, the loop reopened {ended} cycles after the close ({harness.reason_text(status)})")
+    bench.check(f"{name}: fails within {LOCK_TIMEOUT} cycles of the close without relock",
+                ended is not None and ended <= LOCK_TIMEOUT + 4, f"{ended} cycles")
+    bench.check(f"{name}: failed as no lock", status is not None and status & STATUS_FAILED
+                and (status >> 4) & 7 == harness.REASON_NO_LOCK, f"status {status}")
+    bench.check(f"{name}: loop held open", bench.state["cal"] == 1)
+    bench.check(f"{name}: never locks without relock", not bench.ever_locked)
+    result["fail_cycles"] = ended
+    finish(name, bench, result)
+
+
+@case
+async def slow_lock(dut):
+    name = "slow_lock"
+    p = parameters("tt", name)
+    bench = harness.Bench(dut, p, 16, say=say)
+    plain = await harness.cold_start(bench, 16, COLD_LIMIT)
+    nominal = plain["close_to_lock_cycles"]
+    bench.check(f"{name}: locks without the steps", nominal is not None, plain["reason"])
+    nominal = nominal or 64
+
+    # Take the ring beyond reach for a while in the first lock window
+    await bench.reset()
+    bench.clear_marks()
+    await bench.configure(16)
+    await bench.start()
+    await bench.run_until(lambda b: b.close_cycle is not None, COLD_LIMIT)
+    steps = {nominal - 24: SLOW_DIP, nominal - 24 + SLOW_DIP_CYCLES: 0.0}
+    for cycle in range(1, 2 * LOCK_TIMEOUT):
+        if cycle in steps:
+            bench.loop.drift = steps[cycle]
+        await bench.step()
+        if bench.locked or bench.state["cal"] == 1:
+            break
+    status = await bench.read(STATUS)
+    close_to_lock = bench.lock_cycle - bench.close_cycle if bench.lock_cycle is not None else None
+    say(f"{name}: locked {close_to_lock} cycles after the close, {nominal} without the steps "
+        f"(status {status:#06x})")
+    bench.check(f"{name}: locks", close_to_lock is not None, harness.reason_text(status))
+    bench.check(f"{name}: later than without the steps", close_to_lock is not None and close_to_lock > nominal + 32,
+                f"{close_to_lock} cycles")
+    bench.check(f"{name}: no time-out", status is not None and not status & (STATUS_TIMEOUT | STATUS_FAILED),
+                f"status {status}")
+    result = {"close_to_lock_cycles": close_to_lock, "nominal_cycles": nominal}
+    if bench.locked:
+        result["lock_s"] = (bench.lock_cycle - bench.enable_cycle) * p.tref_s
+        await hold_lock(bench, name)
+    finish(name, bench, result)
+
+
+@case
+async def settle_timing(dut):
+    name = "settle_timing"
+    p = parameters("tt", name)
+    bench = harness.Bench(dut, p, 16, say=say)
+    try:
+        start_cycles = int(dut.START_CYCLES.value)
+    except AttributeError:
+        start_cycles = 64
+    await bench.reset()
+    bench.check(f"{name}: low after reset", bench.state["settle"] == 0, f"settle {bench.state['settle']}")
+
+    async def measure(label, action):
+        """Cycles from the action to the rise of settle, and how long it stays high."""
+        requests = []
+        action()
+        rise = await bench.run_until(lambda b: b.state["settle"] == 1, 8)
+        high = await bench.run_until(lambda b: requests.append(int(dut.count_request.value)) or
+                                     b.state["settle"] != 1, 4 * start_cycles)
+        bench.check(f"{name}: rises on the {label}", rise is not None)
+        bench.check(f"{name}: high for {start_cycles} cycles after the {label}", high == start_cycles,
+                    f"{high} cycles")
+        bench.check(f"{name}: no count while high after the {label}", not any(requests[:-1]))
+        return rise, high
+
+    # Start by command, through to lock
+    bench.write(CONTROL, ENABLE | RELOCK)
+    await bench.flush()
+    bench.check(f"{name}: low while enabled and idle", bench.state["settle"] == 0)
+    rise, high = await measure("start", lambda: bench.write(COMMAND, START))
+    waited = await bench.run_until(lambda b: b.locked or b.failed or b.state["settle"] == 1, COLD_LIMIT)
+    bench.check(f"{name}: low from the start step to lock", waited is not None and bench.locked and
+                bench.state["settle"] == 0)
+    say(f"{name}: settle rose {rise} cycles after the start and stayed high {high} cycles")
+
+    # Restart with a new N in the band search
+    bench.write(COMMAND, START)
+    await bench.run_until(lambda b: False, start_cycles + 40)
+    rise, high = await measure("restart by nsel", lambda: bench.write(NSEL, NSEL_CODES[20]))
+    await bench.run_until(lambda b: False, 40)
+    bench.check(f"{name}: low in the band search", bench.state["settle"] == 0)
+
+    # Drop it with enable
+    bench.write(COMMAND, START)
+    await bench.run_until(lambda b: b.state["settle"] == 1, 8)
+    await bench.run_until(lambda b: False, 10)
+    bench.write(CONTROL, 0)
+    fell = await bench.run_until(lambda b: b.state["settle"] == 0, 4)
+    bench.check(f"{name}: falls with enable", fell is not None and fell <= 3, f"{fell} cycles")
+    finish(name, bench, {"start_cycles": start_cycles, "rise_cycles": rise, "high_cycles": high})
 
 
 for case_name, case_function in CASES.items():

@@ -54,10 +54,13 @@ STATUS_DONE = 1 << 2
 STATUS_FAILED = 1 << 3
 STATUS_BUSY = 1 << 7
 STATUS_ERROR = 1 << 8
+STATUS_TIMEOUT = 1 << 10
 REASONS = {0: "none", 1: "ring too fast at vlo", 2: "ring too slow at vhi", 3: "gain code saturated",
-           4: "no div4 clock"}
+           4: "no div4 clock", 5: "no lock within the time-out"}
+REASON_NO_LOCK = 5
+RUNT_PS = 15
 
-OUTPUTS = ("en", "nsel", "band", "gain", "cal", "calsel", "dccen", "lock", "reg_rdata")
+OUTPUTS = ("en", "nsel", "band", "gain", "cal", "calsel", "settle", "dccen", "lock", "reg_rdata")
 INPUTS = ("ref_clk", "div4", "div", "hit", "reg_write", "reg_addr", "reg_wdata")
 
 
@@ -139,10 +142,16 @@ class Bench:
         self.handles = {name: getattr(dut, name) for name in OUTPUTS + INPUTS + ("rst_n",)}
         self.pending = []
         self.div4_level = 0
+        self.div4_stopped = False
+        self.div4_edges = 0
+        self.runt_every = 0
+        self.hit_mask = 0
+        self.close_cycle = None
         self.operations = deque()
         self.read_address = STATUS
         self.read_value = None
         self.parked = 0
+        self.wrote = False
         self.status = None
         self.enable_cycle = None
         self.lock_cycle = None
@@ -198,8 +207,21 @@ class Bench:
         events = [(base, 0, "ref_clk", 1), (base + self.tref_ps // 4, 3, "hit", int(cycle.hit)),
                   (half, 1, "ref_clk", 0)]
         for time in cycle.div4_toggles:
+            # A stopped div4 holds its level and drops the model's edges
+            if self.div4_stopped:
+                continue
             self.div4_level ^= 1
-            events.append((self.origin + int(round(time * 1e12)), 4, "div4", self.div4_level))
+            self.div4_edges += 1
+            edge = self.origin + int(round(time * 1e12))
+            events.append((edge, 4, "div4", self.div4_level))
+
+            # Add a runt pulse after every runt_every-th edge
+            if self.runt_every and self.div4_edges % self.runt_every == 0:
+                events.append((edge + RUNT_PS, 4, "div4", self.div4_level ^ 1))
+                events.append((edge + 2 * RUNT_PS, 4, "div4", self.div4_level))
+        if self.hit_mask:
+            self.hit_mask -= 1
+            events[1] = (events[1][0], 3, "hit", 0)
         for time in cycle.div_rises:
             rise = self.origin + int(round(time * 1e12))
             events.append((rise, 5, "div", 1))
@@ -228,11 +250,16 @@ class Bench:
         # Track enable, lock and the status register that the port rests on
         if self.state["en"] == 1 and self.enable_cycle is None:
             self.enable_cycle = self.cycles
+        if self.state["cal"] == 0 and self.close_cycle is None:
+            self.close_cycle = self.cycles
         if self.locked and self.lock_cycle is None:
             self.lock_cycle = self.cycles
             self.lock_vc = self.loop.vc
         self.ever_locked = self.ever_locked or self.locked
-        self.parked = self.parked + 1 if self.read_address == STATUS and not self.operations else 0
+        # A write moves the port off STATUS for a cycle, so the port parks again after it
+        parked = self.read_address == STATUS and not self.operations and not self.wrote
+        self.parked = self.parked + 1 if parked else 0
+        self.wrote = False
         self.status = self.state["reg_rdata"] if self.parked > 2 else None
         return cycle
 
@@ -242,6 +269,7 @@ class Bench:
             self.read_value = int(value) if value.is_resolvable else None
         if self.operations:
             address, data = self.operations.popleft()
+            self.wrote = True
             self._set("reg_write", 1)
             self._set("reg_addr", address)
             self._set("reg_wdata", data)
@@ -310,11 +338,13 @@ class Bench:
 
     @property
     def failed(self):
-        return self.status is not None and bool(self.status & STATUS_FAILED)
+        """Failed, or timed out waiting for lock, which with relock enabled starts a new calibration at once."""
+        return self.status is not None and bool(self.status & (STATUS_FAILED | STATUS_TIMEOUT))
 
     def clear_marks(self):
         self.enable_cycle = None
         self.lock_cycle = None
+        self.close_cycle = None
         self.ever_locked = False
 
 
@@ -336,13 +366,26 @@ async def cold_start(bench, n, limit, targets=None, relock=True, override=None):
         "gain": bench.state.get("gain"),
         "vc_v": bench.lock_vc if bench.lock_cycle is not None else bench.loop.vc,
         "status": status,
-        "failed": bool(status is not None and status & STATUS_FAILED),
-        "reason": REASONS.get((status >> 4) & 0x7, "unknown") if status is not None else None,
+        "failed": bool(status is not None and status & (STATUS_FAILED | STATUS_TIMEOUT)),
+        "reason": reason_text(status),
+        "close_to_lock_cycles": None,
     }
     if waited is not None and bench.locked:
         cycles = bench.lock_cycle - bench.enable_cycle
         result.update(lock_cycles=cycles, lock_s=cycles * bench.p.tref_s)
+        if bench.close_cycle is not None:
+            result["close_to_lock_cycles"] = bench.lock_cycle - bench.close_cycle
     return result
+
+
+def reason_text(status):
+    """The failure reason that a status word gives; a time-out that restarted the calibration counts too."""
+    if status is None:
+        return None
+    code = (status >> 4) & 0x7
+    if code == 0 and status & STATUS_TIMEOUT:
+        code = REASON_NO_LOCK
+    return REASONS.get(code, "unknown")
 
 
 # Simulator runs
