@@ -12,6 +12,7 @@ module wenmere_div4_counter #(
     logic             rst_div4_n;
     logic             request_meta;
     logic             request_sync;
+    logic             request_fall;
     logic             running_rise;
     logic             running_fall;
     logic [WIDTH-1:0] count_rise;
@@ -48,15 +49,19 @@ module wenmere_div4_counter #(
         end
     end
 
-    // Count falling edges in the same window
-    // request_sync changes on rising edges only, so it is stable here.
+    // Count falling edges in a window one falling edge later
+    // The request is retimed to the falling edge first, so the counter's enable has a whole div4
+    // period instead of half of one. The window keeps its length, and its last falling edge still
+    // comes before acknowledge falls.
     always_ff @(negedge div4 or negedge rst_div4_n) begin
         if (!rst_div4_n) begin
+            request_fall <= 1'b0;
             running_fall <= 1'b0;
             count_fall   <= '0;
         end else begin
-            running_fall <= request_sync;
-            if (request_sync)
+            request_fall <= request_sync;
+            running_fall <= request_fall;
+            if (request_fall)
                 count_fall <= running_fall ? count_fall + 1'b1 : {{(WIDTH-1){1'b0}}, 1'b1};
         end
     end
