@@ -290,3 +290,29 @@ Review of the updated plan
        model run at the nominal draw (``model_nominal`` at tt, without seeds or noise decks).
      - The fault ``pd_mirror_double`` (bandwidth 24.35 MHz at tt in a hand run of the patched
        copy); CI's wall time in the README.
+   * - H7
+     - The band and gain override bits were read live, so an override of 0x188 written while the
+       band search ran stopped the search after its second step, trimmed band 4 and failed as too
+       slow, though the register map takes an override at the next calibration.
+     - medium
+     - The sequencer latches the override bits with N and the targets when a calibration starts.
+     - Logic bench case ``override_in_search``: 0x188 written at band 4, the calibration still
+       locks at band 8, gain 6 (logic bench hand run on the merged logic, 47 cases, 0 failures).
+   * - H8
+     - The divide-by-4 counter's running flag cleared only on a div4 edge, so a restart while div4
+       was stopped added the next window to the old count (382 read for about 260).
+     - low
+     - The div4 domain is held in reset through the start step (``settle`` high), so every
+       calibration starts from cleared counters, as after a reset.
+     - Logic bench case ``div4_stopped_restart``: 232 edges read after the restart for 260.1 in a
+       whole window, with div4 running 30 of the window's 32 cycles (same run).
+   * - H9
+     - Nothing timed out while waiting for lock, so with runt pulses on div4 the calibration
+       ended done with lock low, and stayed there.
+     - medium
+     - A lock time-out 128 reference cycles after the loop is closed, twice the close step and one
+       lock window, with reason 5 and a sticky STATUS bit 10, and a new calibration when relock is
+       enabled.
+     - Logic bench cases ``runts_timeout`` (the loop reopened 128 cycles after the close with
+       relock, status 0x0680, and 129 cycles after it without) and ``slow_lock`` (a good lock 127
+       cycles after the close does not trip it) (same run).

@@ -351,12 +351,15 @@ with a synchronised request and a handshake back, counts `div` for the lock dete
 domain, and takes `hit` through a two-flop synchroniser. Each domain has an asynchronous reset that
 is released synchronously.
 
-After `enable` and a start command, the sequencer waits 64 reference cycles for the bias and ring,
+After `enable` and a start command, the sequencer latches N, the targets and the override bits,
+holds `settle` high and the div4 counter cleared for 64 reference cycles while the bias and ring start,
 holds vc at vpivot for a four-step binary band search from band 8 (8 settle and 32 count cycles a
 step, then the nearer of the last two bands), counts 128 cycles at vlo and at vhi at gain code 8,
 computes the gain code from the bank's linear law and the count target for the lock's side of
-vpivot, verifies it once and steps it by one if needed, releases vc and waits for lock. Lock is
-`hit` on every cycle and a count error of at most one for four successive 32-cycle windows. Four
+vpivot, verifies it once and steps it by one if needed, releases vc for a 32-cycle close step and waits for
+lock. Lock is `hit` on every cycle and a count error of at most one over one 32-cycle window. A loop
+that has not locked 128 cycles after the close times out with reason 5, which starts a new
+calibration when relock is enabled. Four
 cycles in a row without `hit`, or a count error beyond one in two successive windows, is a loss of
 lock, which starts a new calibration when relock is enabled. Calibration fails only when the target
 lies outside the counts at vlo and vhi less a margin, or the gain code saturates.
@@ -374,19 +377,20 @@ lies outside the counts at vlo and vhi less a margin, or the gain code saturates
 | `nsel` | out | 2 | 00 for N = 12, 01 for 16, 10 for 20, latched at calibration start |
 | `band`, `gain` | out | 4 each | ring codes |
 | `cal`, `calsel` | out | 1, 2 | hold vc at vlo (00), vpivot (01) or vhi (10) |
+| `settle` | out | 1 | high through the start step; no analog block takes it in this version |
 | `dccen` | out | 1 | duty-cycle corrector enable |
 | `lock` | out | 1 | lock indicator |
 
 | Address | Name | Access | Reset | Meaning |
 |---|---|---|---|---|
 | 0x00 | CONTROL | rw | 0x0000 | bit 0 enable, bit 1 relock enable, bit 2 DCC enable |
-| 0x01 | COMMAND | wo, reads 0 | | bit 0 start calibration (while enabled), bit 1 clear the sticky loss-of-lock and error bits |
+| 0x01 | COMMAND | wo, reads 0 | | bit 0 start calibration (while enabled), bit 1 clear the sticky loss-of-lock, time-out and error bits |
 | 0x02 | NSEL | rw | 0x0001 | bits 1:0, 00 N = 12, 01 N = 16, 10 N = 20; 11 is refused |
 | 0x03 | OVERRIDE | rw | 0x0088 | bits 3:0 band, 7:4 gain, bit 8 band override, bit 9 gain override, taken at the next calibration |
 | 0x04, 0x05 | TARGET12_BELOW, TARGET12_ABOVE | rw | 74, 74 | count targets at N = 12 for lock points below and above vpivot (both edges of div4, 128 cycles), 32 to 511 |
 | 0x06, 0x07 | TARGET16_BELOW, TARGET16_ABOVE | rw | 99, 99 | the same at N = 16 |
 | 0x08, 0x09 | TARGET20_BELOW, TARGET20_ABOVE | rw | 124, 124 | the same at N = 20 |
-| 0x0A | STATUS | ro | 0 | bit 0 lock, 1 sticky loss of lock, 2 calibration done, 3 calibration failed, 6:4 reason (1 too fast at vlo, 2 too slow at vhi, 3 gain saturated, 4 no div4 clock), 7 busy, 8 write error, 9 lock side above vpivot |
+| 0x0A | STATUS | ro | 0 | bit 0 lock, 1 sticky loss of lock, 2 calibration done, 3 calibration failed, 6:4 reason (1 too fast at vlo, 2 too slow at vhi, 3 gain saturated, 4 no div4 clock, 5 no lock within 128 cycles of the close), 7 busy, 8 write error, 9 lock side above vpivot, 10 sticky lock time-out |
 | 0x0B | CODES | ro | | bits 3:0 band, 7:4 gain, 9:8 nsel in use |
 | 0x0C, 0x0D, 0x0E | SEARCH_COUNT, LOW_COUNT, HIGH_COUNT | ro | 0 | last counts |
 | 0x0F | WINDOW_ERROR | ro | 0 | last lock-window count error, signed |
