@@ -117,7 +117,7 @@ meas tran off_ipd_v avg v(ipd) from=2n to=9n
 meas tran off_ivco_v avg v(ivco) from=2n to=9n
 meas tran off_vpivot_v avg v(vpivot) from=2n to=9n
 
-* Time start-up (ivco at 90%), the fast start and Ipd settling (within 1%) from the en edge
+* Time start-up (ivco at 90%), the fast start and Ipd settling (within 1% and 0.1%) from the en edge
 let ivco_late = ivco_sink gt 0.9 * ivco_ua
 let ivco_early = time * (1 - ivco_late) * (time lt 1u)
 let startup_ns = (vecmax(ivco_early) - 10n) * 1e9
@@ -125,6 +125,8 @@ let fast_on = v(xbias.fast) gt 0.5 * vdd_v
 let fast_ns = (vecmax(time * fast_on) - 10n) * 1e9
 let ipd_off = abs(ipd_out / ipd_mirror_ua - 1) gt 0.01
 let settle_ns = (vecmax(time * ipd_off) - 10n) * 1e9
+let ipd_off_fine = abs(ipd_out / ipd_mirror_ua - 1) gt 0.001
+let settle_fine_ns = (vecmax(time * ipd_off_fine) - 10n) * 1e9
 
 * Take the filter pole from its parts and the gate capacitance of the load
 meas tran gate1 avg @npdload1[cgg] from=1.1u to=1.2u
@@ -173,7 +175,7 @@ let vgate_drift_mv = (vgate_late - vgate_early) * 1e3
 let ipd_drift_mv = (ipd_late - ipd_early) * 1e3
 let ipd_drift_pct = (iout_late / iout_early - 1) * 100
 print ipd_ref_ua expect_ua ref_error_pct mirror_ua mirror_ratio ratio_error_pct ripple_pp_na ripple_pct
-print ivco_ua power_uw startup_ns fast_ns settle_ns
+print ivco_ua power_uw startup_ns fast_ns settle_ns settle_fine_ns
 print vlo_v vpivot_v vhi_v vlo_ratio vpivot_ratio vhi_ratio
 print ipd_v x_v vg_v vgate_v vgate_ripple_mv x_ripple_mv
 print x_drift_mv vg_drift_mv vgate_drift_mv ipd_drift_mv ipd_drift_pct
