@@ -94,6 +94,7 @@ and each domain has an asynchronous reset that is released synchronously to its 
 | `gain` | out | 4 | `ref_clk` | To `gain3` to `gain0` |
 | `cal` | out | 1 | `ref_clk` | To `cal` |
 | `calsel` | out | 2 | `ref_clk` | To `calsel1`, `calsel0` |
+| `settle` | out | 1 | `ref_clk` | High through the start step. No pin of `pll` takes it in this version. |
 | `dccen` | out | 1 | `ref_clk` | To `dccen` |
 | `lock` | out | 1 | `ref_clk` | Lock indicator |
 
@@ -106,13 +107,13 @@ target during calibration restarts the calibration.
 | Address | Name | Access | Reset | Meaning |
 |---|---|---|---|---|
 | 0x00 | CONTROL | rw | 0x0000 | bit 0 enable, bit 1 relock enable, bit 2 DCC enable |
-| 0x01 | COMMAND | wo, reads 0 | | bit 0 start calibration (while enabled), bit 1 clear the sticky loss-of-lock and error bits |
+| 0x01 | COMMAND | wo, reads 0 | | bit 0 start calibration (while enabled), bit 1 clear the sticky loss-of-lock, time-out and error bits |
 | 0x02 | NSEL | rw | 0x0001 | bits 1:0, 00 N = 12, 01 N = 16, 10 N = 20; 11 is refused |
 | 0x03 | OVERRIDE | rw | 0x0088 | bits 3:0 band, 7:4 gain, bit 8 band override, bit 9 gain override, taken at the next calibration |
 | 0x04, 0x05 | TARGET12_BELOW, TARGET12_ABOVE | rw | 74, 74 | count targets at N = 12 for lock points below and above vpivot (both edges of div4, 128 cycles), 32 to 511 |
 | 0x06, 0x07 | TARGET16_BELOW, TARGET16_ABOVE | rw | 99, 99 | the same at N = 16 |
 | 0x08, 0x09 | TARGET20_BELOW, TARGET20_ABOVE | rw | 124, 124 | the same at N = 20 |
-| 0x0A | STATUS | ro | 0 | bit 0 lock, 1 sticky loss of lock, 2 calibration done, 3 calibration failed, 6:4 reason (1 too fast at vlo, 2 too slow at vhi, 3 gain saturated, 4 no div4 clock), 7 busy, 8 write error, 9 lock side above vpivot |
+| 0x0A | STATUS | ro | 0 | bit 0 lock, 1 sticky loss of lock, 2 calibration done, 3 calibration failed, 6:4 reason (1 too fast at vlo, 2 too slow at vhi, 3 gain saturated, 4 no div4 clock, 5 no lock within 128 cycles of the close), 7 busy, 8 write error, 9 lock side above vpivot, 10 sticky lock time-out |
 | 0x0B | CODES | ro | | bits 3:0 band, 7:4 gain, 9:8 nsel in use |
 | 0x0C, 0x0D, 0x0E | SEARCH_COUNT, LOW_COUNT, HIGH_COUNT | ro | 0 | last counts |
 | 0x0F | WINDOW_ERROR | ro | 0 | last lock-window count error, signed |
@@ -137,11 +138,11 @@ The sequencer takes these steps, counted in reference cycles of 4 ns.
 
 | Step | What it does | Reference cycles |
 |---|---|---|
-| Start | Waits for the bias and the ring with vc at vpivot | 64 |
+| Start | Latches N, the targets and the override bits, holds `settle` high and the `div4` counter cleared, and waits for the bias and the ring with vc at vpivot | 64 |
 | Band search | Four binary steps from band 8, each 8 cycles to settle and a 32-cycle count of both edges of `div4` against 16·N, then the nearer of the last two bands. A fifth step probes band 0 when the search reaches band 1 without having met a slow band. | 4 or 5 steps of 40 and the count's handshake |
 | Gain trim | Counts 128 cycles at vlo and at vhi at gain code 8, computes the code from the bank's linear law and the target for the lock's side of vpivot, counts at vlo and vhi once more at that code and steps it by one if it is more than half a step off | 4 counts of 136 and their handshakes, and up to 16 to compute |
-| Close | Releases vc and lets the loop settle before the lock detector starts | 75 |
-| Lock | `hit` on every cycle and a count error of at most one for four successive 32-cycle windows | at least 128 |
+| Close | Releases vc and lets the loop settle before the lock detector starts | 32 |
+| Lock | `hit` on every cycle and a count error of at most one over one 32-cycle window | at least 32, at most 96 before the time-out |
 
 Each count ends with a handshake back from the `div4` domain of a few cycles. A count that gets
 no answer within 16 cycles fails the calibration with reason 4, so a stopped ring is reported
@@ -154,6 +155,10 @@ outside the counts at vlo and vhi less a margin (reasons 1 and 2), or the gain c
 (reason 3). A search that ends at band 0 or 15 is not by itself a failure, because a trimmed band
 reaches about ±5 % about its pivot. After a failure the sequencer holds vc at vpivot until the
 next start, and you can set the band or the gain by OVERRIDE and start again.
+
+A loop that has not locked 128 cycles after the close, twice the close step and one lock window,
+times out with reason 5 and sets the sticky time-out bit, and a new calibration starts when relock
+is enabled.
 
 In lock, four successive reference cycles without `hit`, or a count error beyond one in two
 successive windows, is a loss of lock. It sets the sticky bit, which COMMAND bit 1 clears, and
