@@ -316,3 +316,181 @@ Review of the updated plan
      - Logic bench cases ``runts_timeout`` (the loop reopened 128 cycles after the close with
        relock, status 0x0680, and 129 cycles after it without) and ``slow_lock`` (a good lock 127
        cycles after the close does not trip it) (same run).
+
+Runs behind the results
+-----------------------
+
+These notes keep the hand runs and earlier versions behind the figures of the README's results.
+
+The three ratios at tt on an earlier version
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make -j2 ratios``, which then ran at tt alone, ran the loop bench at N = 12 and 20, each from the lock point that the
+logic picked around the model at that ratio. The N = 12 and 20 rows come from its run on commit
+fe0aaef (schematic, loop runs of 260 and 278 s), the N = 16 row from the CI run of commit 7e7c3fe.
+All three lock, with the ring counting exactly N cycles in each of the last 10 reference periods.
+
+.. list-table::
+   :header-rows: 1
+
+   * - N
+     - Band, gain
+     - Reference delay after div, last 10 periods
+     - vc
+     - Settling after the step
+     - Spur
+     - Power
+     - step_error_pct
+   * - 12
+     - 4, 4
+     - 1138.34 ps, 0.17 ps peak to peak
+     - 0.5102 V
+     - 60 ns
+     - -88.75 dBc
+     - 1.934 mW
+     - 1.896 %
+   * - 16
+     - 9, 5
+     - 1906.50 ps, 0.29 ps peak to peak
+     - 0.3787 V
+     - 56 ns
+     - -83.6 dBc
+     - 1.919 mW
+     - 1.952 %
+   * - 20
+     - 12, 5
+     - 1161.64 ps, 0.14 ps peak to peak
+     - 0.5056 V
+     - 52 ns
+     - -89.01 dBc
+     - 2.023 mW
+     - 0.6411 %
+
+
+An earlier version of the target started every ratio from N = 16's codes and did not lock at 12 or
+20 (failure note on the loop at N = 12 and 20). The bias, the detector, the filter and the eight-phase
+output have changed since commit fe0aaef, and the three ratios have not been run on transistors
+again; the CI run above covers N = 16 at every corner.
+
+The lock plot comes from ``tools/plot_lock.py`` on the loop bench's run at tt in the CI run of commit
+98e9fa5, whose loop is this version's (vc, the reference delay after the divider edge, and the
+normalised step responses of the transistors and the model).
+
+The tuning curves come from ``tools/plot_tuning.py`` on the ring bench's runs at the three corners in
+the CI run of commit 98e9fa5, at the lowest gain code the trim can choose there.
+
+The phase-noise plot comes from ``tools/plot_noise.py`` on a hand run of ``python3 -m wenmere.noise``
+at ss on this version's blocks, at the ss lock point of the CI run of commit 98e9fa5 (band 12, gain
+8, vc 0.3861 V) and with its parameter file. Its black total takes the ring's nodes as independent
+(2.834 ps). The specification's row takes the dashed ring, whose nodes keep their correlation, and
+gives 3.909 ps in this run (3.892 ps in the CI run of the results).
+
+Crossings
+~~~~~~~~~
+
+``tools/crossings.py`` runs each block's deck at three crossings of the specification's ranges: fast
+devices hot at the low supply, and ss and ff devices each with its passives moved against them.
+Slow devices cold is the sign-off corner ss_cold, and fast devices hot at the high supply is ff_hot,
+so their decks run there with ``tools/run_deck.sh``. The table in ``doc/crossings.md`` comes from the
+tool's run on commit 1e95c6d, when slow devices cold was still a crossing, and still shows that
+column. Hand runs of the block decks at ss_cold and ff_hot (schematic, ``tools/run_deck.sh`` on commit
+5934f5f) meet every check but two: the detector's saturation check at ff_hot (-5.312 % against
+-5 %) and the filter's transfer settling at ss_cold (9.626 mV against 1 mV). At the three crossings
+the ring's cover of 3 to 5 GHz breaks, because the ring's reference current follows temperature and
+the resistors (failure notes on the ring's range at the crossings), the detector misses its
+saturation check and the filter its transfer settling and hold with fast passives at ss. These are
+listed in ``signoff/pending``.
+
+Ring start-up
+~~~~~~~~~~~~~
+
+Every bench starts the ring from 1 mV between the two sides of its first stage, set by ``.ic``, and
+no ideal source starts it. The ring bench also starts the ring as the start step leaves it (band 8,
+gain 8, vc at vpivot), with every node at zero and the bias starting itself, over eight mismatch
+seeds (threshold offsets of 30 mV/sqrt(nfin) on every ring and bias device, seeds 1 to 8). In
+``signoff sim`` runs of the ring bench on commit 6f693d3 (schematic), every run at tt and ss_cold is
+differential within 1.6 ns, with a least differential swing of 1.972 and 1.992 of vdd and a largest
+common-mode ripple of 0.168 and 0.171 of vdd. Hand runs of the same step at ss, ff and ff_hot give
+the same verdict (least swing 1.942, largest ripple 0.173 of vdd), so the ring has no start-up
+circuit. The project's row ``ring_start`` holds the count of runs that rest in phase or stall to zero
+at every corner.
+
+Eight sampling phases
+~~~~~~~~~~~~~~~~~~~~~
+
+``analog/phase8.sp`` makes eight phases 45 degrees apart from the ring's six. Plain weighted pairs of
+tied inverters missed by 9 to 25 ps at 3 GHz, because the tied units fight and the mixing delay grows
+with the gap between the mixed edges, and resistor mixing of the plain taps still missed by 2.45 ps
+at 3 GHz, because at band 4 the band segments load the ring's three stages unequally (failure notes
+on tied inverters for the sampling phases and on the ring's stage skew). The block therefore averages
+each tap with its two neighbours from the other stages, restores the averages to full swing, and
+mixes three neighbouring averages into each output with weights of equal spread, so that every
+output sees the same mixing delay. The ``phase8`` deck runs the ring, the divider, the output buffer
+and the block at the tt lock points for 3, 4 and 5 GHz, with 10 fF of wire and 2 fF for a
+sampling-switch driver on each output. In the CI run of commit 98e9fa5 (schematic) it gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frequency
+     - Largest spacing error
+     - Largest duty error
+     - Interpolator power
+     - The ring's own largest spacing error
+   * - 3.0012 GHz
+     - 0.5239 ps
+     - 0.1686 %
+     - 348.7 uW
+     - 3.196 ps
+   * - 4.0022 GHz
+     - 0.1645 ps
+     - 0.1035 %
+     - 412.2 uW
+     - 1.978 ps
+   * - 5.0042 GHz
+     - 0.2440 ps
+     - 0.0357 %
+     - 472.3 uW
+     - 2.346 ps
+
+
+The project's rows hold the spacing error to 1 ps and the duty error to 2 % at tt, since a 1 ps skew
+at a 1.5 GHz input limits an interleaved converter to about 40 dB without skew calibration. Hand runs
+of the same deck at ss and ff, at the tt codes and so off the target frequencies, gave 0.31 to 0.67 ps
+and 0.13 to 0.43 ps.
+
+Logic flow
+~~~~~~~~~~
+
+``bash flow/run.sh`` takes the logic through the stock OpenROAD-flow-scripts in ``$FLOW_HOME`` on the
+asap7 platform, with ``flow/config.mk`` and ``flow/constraint.sdc``, from synthesis at the slow library
+to a routed and filled design. The flow repairs timing at the slow and fast libraries together; the
+script then times the routed design with OpenSTA at each library corner alone, from the flow's
+extracted parasitics and with cell and net delays derated by 5 %, and prints the router's
+violations, the worst setup and hold slack, and the logic's cell count and area. A hand run took
+351 s on 4 threads and gave 0 violations, 0.0141 ns of setup slack (slow) and 0.0291 ns of hold
+slack (fast), with 3410 cells and 435.75 um2 (``bash flow/run.sh --folder build/flow/div4-580`` on
+commit b508a6f). The SDC clocks the reference at 4000 ps, ``div4`` at 580 ps and ``div`` at 1750 ps,
+and names each synchronised crossing. The two counter clocks come from the fastest frequency that
+the band search meets over the five corners, 6.2286 GHz at ff_hot (schematic, hand runs of the ring
+bench at ff_hot on commits 6319e06 and b508a6f), divided by 4 and by 12 and made 10 % faster. The
+worst setup path is the half-cycle path into the falling-edge counter of ``div4``. The layout picture
+comes from ``tools/layout_png.py`` on the GDS of an earlier run at the older clocks.
+
+Doubled wire loads
+~~~~~~~~~~~~~~~~~~
+
+``make wires`` runs the ring, dcc, model and loop benches at tt, ss and ff, once with the stated wire
+loads and once with every wire load doubled (``signoff sim signoff/pll.toml BENCH --corner C --at
+wscale=2``), each sim in its own clone of the commit, checks that each run's corner header carries
+the wscale it asked for, and ``tools/wires.py table`` writes the margin table in ``doc/wires.md``. The
+logic and flow benches see no wire load of this configuration. All four benches ran this way on
+commit ec18f57 (schematic and model figures, 24 runs on 7 cores, 20 minutes), and no row changes
+from met to missed or back. The largest moves are the duty error at ss, from 0.7054 to 1.138 %
+against 1.5 %, the reference spur at tt, from -83.6 to -82.42 dBc, and the model's agreement with
+the transistors at ss, from 2.228 to 1.262 %. Band 15 at vhi at ss falls from 5.121 to 5.084 GHz,
+and a line through the two runs puts the break of the 3 to 5 GHz cover at 4.28 times the stated
+wire loads at ss (30.78 at tt, 60.10 at ff). The ring's range hardly moves because its band
+capacitors, not its wires, load its phases; an extracted ring would add device parasitics that these
+estimates do not hold. On that commit the bandwidth and jitter rows missed with either load. The doubled-wire runs have
+not been repeated since.

@@ -26,9 +26,9 @@ ref ──┬──────────────▶ pd ──vs──▶ 
 Every figure below is a schematic figure (hand-written transistor netlists with estimated wire
 loads in ngspice 45 and the kit's BSIM-CMG models), a model figure (the edge-by-edge model in
 `model/`, fed by block runs at that corner), an RTL figure or a routed-logic figure. Nothing analog
-is drawn, so no figure comes from an extracted layout. The table
-comes from one run of `bash .ci/run` on a clean clone of commit 3c1cee0 (`signoff run
-signoff/pll.toml` on 8 cores, started 03:41 UTC on 2026-12-22). Figures in bold miss a limit, and
+is drawn, so no figure comes from an extracted layout. Both tables come from one run of
+`bash .ci/run` on a clean clone of commit f64ff04 (`signoff run signoff/pll.toml` on 8 cores,
+started 09:51 UTC on 2026-12-22), which ended `SIGNOFF OPEN`. Figures in bold miss a limit, and
 every miss is listed in `signoff/pending`.
 
 | Row | Specification | tt | ss | ff | ss_cold | ff_hot | Source |
@@ -41,13 +41,13 @@ every miss is listed in `signoff/pending`.
 | Closed-loop bandwidth after trim, worst of 10 mismatch seeds | 8 to 12 MHz | 10.95 MHz | 10.65 MHz | 8.584 MHz | **no figure** | 8.885 MHz | model, model bench |
 | Phase margin, worst of 10 seeds | 50 deg or more | 70.29 deg | 70.63 deg | 71.21 deg | **no figure** | 71.6 deg | model, model bench |
 | Integrated jitter, 10 kHz to 125 MHz, N = 16 | 4 ps or less at ss and ss_cold | | 3.913 ps | | **no figure** | | model from ISF and .noise sensitivities, model bench |
-| Lock from cold start at N = 16 | 5 us or less | 4.056 us | 4.072 us | 4.048 us | **no figure** | 4.244 us | model with the RTL under cocotb, model bench |
+| Lock from cold start at N = 16 | 5 us or less | 3.5 us | 3.516 us | 3.492 us | **no figure** | 3.688 us | model with the RTL under cocotb, model bench |
 | Lock on transistors, last 10 cycles | locks and holds | locked | locked | locked | locked | locked | schematic, loop bench |
 | Reference spur | -35 dBc or lower | -79.83 dBc | -83.09 dBc | -84.92 dBc | -91.4 dBc | -81.38 dBc | schematic, loop bench |
 | Power, analog blocks, divider, buffer and eight-phase output | 20 mW or less at tt | 2.443 mW | | | | | schematic, loop bench |
 | Model against transistors on a 100 ps step | 20 % or less | 2.554 % | 1.424 % | 0.6911 % | 1.928 % | 4.59 % | schematic and model, loop bench |
 | Logic bench failures, outputs unknown after reset | 0, 0 | 0, 0 | | | | | RTL under Icarus, logic bench |
-| Routed logic: violations, setup and hold slack (slow and fast libraries, 5 % derate) | 0, 0 ns or more, 0 ns or more | 0, 0.0141 ns, 0.0291 ns | | | | | routed logic, flow bench |
+| Routed logic: violations, setup and hold slack (slow and fast libraries, 5 % derate) | 0, 0 ns or more, 0 ns or more | 0, 0.0254 ns, 0.0343 ns | | | | | routed logic, flow bench |
 
 At ss_cold the loop bench starts from the ring table's codes, because the logic around the model
 does not lock at N = 16 there.
@@ -58,83 +58,51 @@ The project's own rows, in the same run:
 |---|---|---|---|---|---|---|---|
 | Jitter at N = 12 | 4 ps or less | 3.713 ps | 3.44 ps | **4.384 ps** | **5.321 ps** | **no figure** | model, model bench |
 | Jitter at N = 20 | 4 ps or less | 3.48 ps | 3.324 ps | 3.794 ps | **no figure** | 3.057 ps | model, model bench |
-| Lock from cold start at N = 12 | 5 us or less | 4.06 us | 4.08 us | 4.232 us | 4.052 us | **no figure** | model with the RTL, model bench |
-| Lock from cold start at N = 20 | 5 us or less | 4.056 us | 4.072 us | 4.052 us | **no figure** | 4.072 us | model with the RTL, model bench |
+| Lock from cold start at N = 12 | 5 us or less | 3.504 us | 3.524 us | 3.676 us | 3.496 us | **no figure** | model with the RTL, model bench |
+| Lock from cold start at N = 20 | 5 us or less | 3.5 us | 3.516 us | 3.496 us | **no figure** | 3.516 us | model with the RTL, model bench |
 | Ring start-up runs resting in phase, of 8 seeds | 0 | 0 | 0 | 0 | 0 | 0 | schematic, ring bench |
 | Bandwidth at the nominal draw | 8 to 12 MHz | 10.35 MHz | | | | | model, model_nominal bench |
 | Eight phases: largest spacing error at 3, 4 and 5 GHz | 1 ps or less | 0.5313, 0.1850, 0.2307 ps | | | | | schematic, phase8 deck |
 | Eight phases: largest duty error at 3, 4 and 5 GHz | 2 % or less | 0.1663, 0.1067, 0.0363 % | | | | | schematic, phase8 deck |
 
-The two new corners are where the design misses. At 0.665 V these devices are slower cold than
+The design misses at the two cold and hot corners. At 0.665 V these devices are slower cold than
 hot, and the ring's reference current follows temperature and the resistors, so its bands cover 3
-to 5 GHz at tt, ss and ff but not at ss_cold (band 15 at vhi reaches 4.09 GHz) or ff_hot (band 0
-at vlo stays at 3.64 GHz), and the bands narrow so that adjacent ones overlap by less than 15 %
-there (failure note on the ring's range at the crossings). The logic around the model therefore
-fails its calibration at N = 16 and 20 at ss_cold as too slow at vhi, and at N = 12 at ff_hot as too
-fast at vlo. Those rows have no figure there, and the rows that need the N = 16 lock point
-(bandwidth, phase margin and jitter at ss_cold) have none either. The transistor loop, started at
-ss_cold from the ring table's codes, still locks. The jitter at N = 12 misses at ff, where the loop
-locks near vlo and the bias's Ipd noise acts over a long discharge, and at ss_cold, where the
-ring's share is 4.5 ps (failure note on the jitter at N = 12). The ring's current and noise are the
-next piece of work.
+to 5 GHz at tt, ss and ff but not at ss_cold or ff_hot, where adjacent bands also overlap by less
+than 15 %. The logic around the model therefore fails its calibration at N = 16 and 20 at ss_cold
+(too slow at vhi) and at N = 12 at ff_hot (too fast at vlo), so those rows have no figure there,
+and neither have the rows that need the N = 16 lock point at ss_cold. The transistor loop, started
+at ss_cold from the ring table's codes, still locks. The ring's current is being redrawn to follow
+the switched-capacitor reference, and `signoff/pending` gives each miss with its analysis.
 
-The jitter at ss (3.913 ps) is 3.167 ps from the ring with its nodes' correlation kept, 2.066 ps from
-the bias, 0.809 ps from the detector, 0.596 ps from the filter switches and 0.068 ps from the divider
-(2.85 ps if the ring's nodes were independent). Jitter is an estimate from sensitivities, since
-ngspice's devices are silent in transient. The noise decks now start from the bias run's end held
-without uic and keep the bias's nodes through inductors for their noise analyses, so they converge
-at all five corners (failure note on the noise decks at ff). The stretch rows (bandwidth within 9 to
-11 MHz, jitter of 3 ps) are missed at some corners and gate nothing.
+The jitter at ss (3.913 ps) is 3.167 ps from the ring with its nodes' correlation kept, 2.066 ps
+from the bias, 0.809 ps from the detector, 0.596 ps from the filter switches and 0.068 ps from the
+divider. It is an estimate from ISF and `.noise` sensitivities, since ngspice's devices are silent
+in transient. The estimate leaves out the output buffer and corrector, the phase generator's
+window path and the reference latch. The design review put the whole, at the worst mismatch seed's
+loop gain, at 3.95 to 4.05 ps.
+The stretch rows (bandwidth within 9 to 11 MHz, jitter of 3 ps) gate nothing.
 
-The bias's amplifier that holds the switched-capacitor node at vdd/2 still takes its tail from the
-beta multiplier, so the node sits 7.7 mV high at ss_cold (reference -2.93 %, bias deck hand run on
-commit 6319e06). A redrawn amplifier with more gain met the bias deck's reference check at all five
-corners in hand runs, but raised the jitter at ss to 5.544 ps in a hand run of the model bench,
-because the amplifier's input noise reaches the sink inside its loop's bandwidth, so it is not in
-this version (`bias_reference` in `signoff/pending`).
+The lock times fell by about 0.55 us from the previous run because the close step is now 32 cycles
+and lock is declared after one good 32-cycle window (see "Control logic").
 
 ### CI time
 
-The clean-clone run of commit 3c1cee0 ran every bench at all five corners on 8 cores, about eight
-benches at a time, while two hand runs of the model bench shared the machine for its first half
-hour. Its tests took 6 s, and the benches took, from each run's start to its end:
+The clean-clone run above took 4026 s of sign-off on 8 cores with nothing else running for its
+first 80 minutes: 3334 s for the spec stage and 692 s for the three faults, after 6 s of tests. Each
+bench's time below runs from its first file to its last.
 
 | Bench | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| ring | 603 s | 526 s | 991 s | 567 s | 790 s |
-| dcc | 141 s | 227 s | 114 s | 121 s | 196 s |
-| model | 2064 s | 1987 s | 2390 s | 1604 s | 1602 s |
-| loop (its own model run, then the transistor loop) | 3404 s | 3008 s | 3804 s | 2826 s | 2985 s |
-| model_nominal | 1015 s | | | | |
-| phase8 | 393 s | | | | |
-| logic, flow | 23 s, 524 s | | | | |
+| ring | 308 s | 279 s | 495 s | 293 s | 372 s |
+| dcc | 140 s | 220 s | 110 s | 123 s | 188 s |
+| model | 1199 s | 1140 s | 1494 s | 1004 s | 986 s |
+| loop (its own model run, then the transistor loop) | 2361 s | 2127 s | 2631 s | 2075 s | 2136 s |
+| model_nominal, phase8, logic, flow | 790 s, 297 s, 24 s, 445 s | | | | |
 
-The loop benches at ss_cold and ff_hot started only when the model benches had ended, about
-40 minutes into the run, so the spec stage alone takes about 84 minutes, and the faults follow it
-one after another (the short model run at tt for the detector fault took 1015 s here). The spec
-check took 5050 s and ended OPEN, with 19 of its 30 items passed and the other 11 on the pending
-list. The three faults then took 934 s and were all caught, and the run ended `SIGNOFF OPEN` after
-5985 s of sign-off (about 100 minutes), far beyond the 30 minutes CI aims at.
-The longest chain is a model bench followed by a loop bench, each of which measures the blocks
-again, because sign-off's benches share no results.
+CI aims at 30 minutes and takes about 67. The longest chain is the loop bench, which measures the
+blocks again before its transistor run because sign-off's benches share no results.
 
-### The three ratios at tt
-
-`make -j2 ratios` runs the loop bench at tt at N = 12 and 20, each from the lock point that the
-logic picked around the model at that ratio. The N = 12 and 20 rows come from its run on commit
-fe0aaef (schematic, loop runs of 260 and 278 s), the N = 16 row from the CI run of commit 7e7c3fe.
-All three lock, with the ring counting exactly N cycles in each of the last 10 reference periods.
-
-| N | Band, gain | Reference delay after div, last 10 periods | vc | Settling after the step | Spur | Power | step_error_pct |
-|---|---|---|---|---|---|---|---|
-| 12 | 4, 4 | 1138.34 ps, 0.17 ps peak to peak | 0.5102 V | 60 ns | -88.75 dBc | 1.934 mW | 1.896 % |
-| 16 | 9, 5 | 1906.50 ps, 0.29 ps peak to peak | 0.3787 V | 56 ns | -83.6 dBc | 1.919 mW | 1.952 % |
-| 20 | 12, 5 | 1161.64 ps, 0.14 ps peak to peak | 0.5056 V | 52 ns | -89.01 dBc | 2.023 mW | 0.6411 % |
-
-An earlier version of the target started every ratio from N = 16's codes and did not lock at 12 or
-20 (failure note on the loop at N = 12 and 20). The bias, the detector, the filter and the eight-phase
-output have changed since commit fe0aaef, and the three ratios have not been run on transistors
-again; the CI run above covers N = 16 at every corner.
+### Plots
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
@@ -155,72 +123,27 @@ at ss on this version's blocks, at the ss lock point of the CI run of commit 98e
 (2.834 ps). The specification's row takes the dashed ring, whose nodes keep their correlation, and
 gives 3.909 ps in this run (3.892 ps in the CI run of the results).
 
-### Crossings
+![Routed logic](doc/plots/flow_layout.png)
 
-`tools/crossings.py` runs each block's deck at three crossings of the specification's ranges: fast
-devices hot at the low supply, and ss and ff devices each with its passives moved against them.
-Slow devices cold is the sign-off corner ss_cold, and fast devices hot at the high supply is ff_hot,
-so their decks run there with `tools/run_deck.sh`. The table in `doc/crossings.md` comes from the
-tool's run on commit 1e95c6d, when slow devices cold was still a crossing, and still shows that
-column. Hand runs of the block decks at ss_cold and ff_hot (schematic, `tools/run_deck.sh` on commit
-5934f5f) meet every check but two: the detector's saturation check at ff_hot (-5.312 % against
--5 %) and the filter's transfer settling at ss_cold (9.626 mV against 1 mV). At the three crossings
-the ring's cover of 3 to 5 GHz breaks, because the ring's reference current follows temperature and
-the resistors (failure notes on the ring's range at the crossings), the detector misses its
-saturation check and the filter its transfer settling and hold with fast passives at ss. These are
-listed in `signoff/pending`.
-
-### Ring start-up
-
-Every bench starts the ring from 1 mV between the two sides of its first stage, set by `.ic`, and
-no ideal source starts it. The ring bench also starts the ring as the start step leaves it (band 8,
-gain 8, vc at vpivot), with every node at zero and the bias starting itself, over eight mismatch
-seeds (threshold offsets of 30 mV/sqrt(nfin) on every ring and bias device, seeds 1 to 8). In
-`signoff sim` runs of the ring bench on commit 6f693d3 (schematic), every run at tt and ss_cold is
-differential within 1.6 ns, with a least differential swing of 1.972 and 1.992 of vdd and a largest
-common-mode ripple of 0.168 and 0.171 of vdd. Hand runs of the same step at ss, ff and ff_hot give
-the same verdict (least swing 1.942, largest ripple 0.173 of vdd), so the ring has no start-up
-circuit. The project's row `ring_start` holds the count of runs that rest in phase or stall to zero
-at every corner.
-
-### Eight sampling phases
-
-`analog/phase8.sp` makes eight phases 45 degrees apart from the ring's six. Plain weighted pairs of
-tied inverters missed by 9 to 25 ps at 3 GHz, because the tied units fight and the mixing delay grows
-with the gap between the mixed edges, and resistor mixing of the plain taps still missed by 2.45 ps
-at 3 GHz, because at band 4 the band segments load the ring's three stages unequally (failure notes
-on tied inverters for the sampling phases and on the ring's stage skew). The block therefore averages
-each tap with its two neighbours from the other stages, restores the averages to full swing, and
-mixes three neighbouring averages into each output with weights of equal spread, so that every
-output sees the same mixing delay. The `phase8` deck runs the ring, the divider, the output buffer
-and the block at the tt lock points for 3, 4 and 5 GHz, with 10 fF of wire and 2 fF for a
-sampling-switch driver on each output. In the CI run of commit 98e9fa5 (schematic) it gave:
-
-| Frequency | Largest spacing error | Largest duty error | Interpolator power | The ring's own largest spacing error |
-|---|---|---|---|---|
-| 3.0012 GHz | 0.5239 ps | 0.1686 % | 348.7 uW | 3.196 ps |
-| 4.0022 GHz | 0.1645 ps | 0.1035 % | 412.2 uW | 1.978 ps |
-| 5.0042 GHz | 0.2440 ps | 0.0357 % | 472.3 uW | 2.346 ps |
-
-The project's rows hold the spacing error to 1 ps and the duty error to 2 % at tt, since a 1 ps skew
-at a 1.5 GHz input limits an interleaved converter to about 40 dB without skew calibration. Hand runs
-of the same deck at ss and ff, at the tt codes and so off the target frequencies, gave 0.31 to 0.67 ps
-and 0.13 to 0.43 ps.
+The layout picture comes from `tools/layout_png.py` on the GDS of an earlier flow run at older clocks.
 
 ## Commands
 
 From the project's root, on a machine set up as in "Installing":
 
 ```
-make loop          # the main job: model bench, then the closed loop on transistors at tt, N = 16 (about an hour)
+make loop          # the main job: model bench, then the closed loop on transistors at tt, N = 16 (about 40 minutes alone on the machine)
 make test          # the unit tests of the measurement, model and bench code
 ```
 
-`make loop CORNER=ss N=12` picks another corner or divide ratio, and `make -j2 ratios` runs the loop
-at tt at N = 12 and 20 side by side. `tools/crossings.py` runs the block decks at the crossings of
+`make loop` prints its progress, ends with a line `verdict: LOCKED` or `verdict: NOT LOCKED` and
+exits non-zero when the loop does not lock. It writes to `build/loop/CORNER-nN`, so
+`make loop CORNER=ss N=12` keeps its own folder. `make -k -j4 ratios` runs the loop at N = 12 and
+20 at all five corners, each from the codes the logic picks around the model there. A wrong or
+missing `PDK_ROOT` stops every bench before it writes anything. `tools/crossings.py` runs the block decks at the crossings of
 the corners. `make ring`, `make dcc`,
 `make model` and `make logic` run one sign-off bench by hand, `make tuning` runs the ring bench at
-the three corners and draws the tuning curves, and `make bench BENCH=divider CORNER=ff` runs one
+the five corners and draws the tuning curves, and `make bench BENCH=divider CORNER=ff` runs one
 block deck. `make flow` takes the logic through the stock OpenROAD flow, `make wires` runs the
 transistor benches with stated and doubled wire loads, and `make datasheet` writes the datasheet's
 tables and plots from a sign-off run. `bash .ci/run` is what CI runs: it installs the Python packages and Icarus, runs
@@ -236,7 +159,7 @@ tables and plots from a sign-off run. `bash .ci/run` is what CI runs: it install
 | `ring` | oscillation and frequency at band 8, gain 8, vpivot | a few minutes |
 | `outbuf` | settled duty of out and outb for five input cases | about 10 minutes |
 | `phase8` | spacing and duty of the eight sampling phases at the tt lock points for 3, 4 and 5 GHz, and the interpolator's power | a few minutes |
-| `pll_op` | the operating point of the whole top level | under a minute |
+| `pll_op` | the operating point of the whole top level; it fails today, since the whole top level has no operating point (`loop_operating_point` in `signoff/pending`) | under a minute |
 
 Each deck prints `check_NAME = 1` or `0` for its own pass conditions, and `tools/run_deck.sh` fails
 a deck that misses one or prints none. A wrong deck name lists the decks, and a missing `PDK_ROOT`
@@ -296,44 +219,6 @@ applies to a copy of the project:
 | `lock_ignores_hit` | the lock detector ignores `hit` | the logic bench's cases beyond the detector's reach (three failures) |
 | `pd_mirror_double` | the detector's output stack drawn at sixteen times the bias sink's fins, not eight | the model's bandwidth at the nominal draw (`model_nominal` at tt, 24.35 MHz against 8 to 12 MHz in a hand run of the patched copy on commit e87b103), which the gain trim cannot hold because it measures only Kvco |
 | `dcc_inputs_swapped` | the duty corrector's integrator takes its two sense inputs swapped | a short dcc run at tt (one seed, one case, 20 offset seeds), whose offset loop rails |
-
-## Logic flow
-
-`bash flow/run.sh` takes the logic through the stock OpenROAD-flow-scripts in `$FLOW_HOME` on the
-asap7 platform, with `flow/config.mk` and `flow/constraint.sdc`, from synthesis at the slow library
-to a routed and filled design. The flow repairs timing at the slow and fast libraries together; the
-script then times the routed design with OpenSTA at each library corner alone, from the flow's
-extracted parasitics and with cell and net delays derated by 5 %, and prints the router's
-violations, the worst setup and hold slack, and the logic's cell count and area. A hand run took
-351 s on 4 threads and gave 0 violations, 0.0141 ns of setup slack (slow) and 0.0291 ns of hold
-slack (fast), with 3410 cells and 435.75 um2 (`bash flow/run.sh --folder build/flow/div4-580` on
-commit b508a6f). The SDC clocks the reference at 4000 ps, `div4` at 580 ps and `div` at 1750 ps,
-and names each synchronised crossing. The two counter clocks come from the fastest frequency that
-the band search meets over the five corners, 6.2286 GHz at ff_hot (schematic, hand runs of the ring
-bench at ff_hot on commits 6319e06 and b508a6f), divided by 4 and by 12 and made 10 % faster. The
-worst setup path is the half-cycle path into the falling-edge counter of `div4`. The layout picture
-comes from `tools/layout_png.py` on the GDS of an earlier run at the older clocks.
-
-![Routed logic](doc/plots/flow_layout.png)
-
-## Doubled wire loads
-
-`make wires` runs the ring, dcc, model and loop benches at tt, ss and ff, once with the stated wire
-loads and once with every wire load doubled (`signoff sim signoff/pll.toml BENCH --corner C --at
-wscale=2`), each sim in its own clone of the commit, checks that each run's corner header carries
-the wscale it asked for, and `tools/wires.py table` writes the margin table in `doc/wires.md`. The
-logic and flow benches see no wire load of this configuration. All four benches ran this way on
-commit ec18f57 (schematic and model figures, 24 runs on 7 cores, 20 minutes), and no row changes
-from met to missed or back. The largest moves are the duty error at ss, from 0.7054 to 1.138 %
-against 1.5 %, the reference spur at tt, from -83.6 to -82.42 dBc, and the model's agreement with
-the transistors at ss, from 2.228 to 1.262 %. Band 15 at vhi at ss falls from 5.121 to 5.084 GHz,
-and a line through the two runs puts the break of the 3 to 5 GHz cover at 4.28 times the stated
-wire loads at ss (30.78 at tt, 60.10 at ff). The ring's range hardly moves because its band
-capacitors, not its wires, load its phases; an extracted ring would add device parasitics that these
-estimates do not hold. The bandwidth and jitter rows miss with either load, as in the results
-above.
-
-![Wire-load margins](doc/plots/wire_margins.png)
 
 ## Datasheet
 
