@@ -132,7 +132,7 @@ The layout picture comes from `tools/layout_png.py` on the GDS of an earlier flo
 From the project's root, on a machine set up as in "Installing":
 
 ```
-make loop          # the main job: model bench, then the closed loop on transistors at tt, N = 16 (about 40 minutes alone on the machine)
+make loop          # the main job: model bench, then the closed loop on transistors at tt, N = 16 (2361 s in the CI run, sharing 8 cores)
 make test          # the unit tests of the measurement, model and bench code
 ```
 

@@ -181,6 +181,8 @@ Made by `tools/datasheet.py` from the specification's limits file.
 | tt | tt | 0.7 V | 25 °C | 1.0 | 1.0 | 1.0 |
 | ss | ss | 0.665 V | 125 °C | 1.2 | 1.1 | 1.0 |
 | ff | ff | 0.735 V | -40 °C | 0.8 | 0.9 | 1.0 |
+| ss_cold | ss | 0.665 V | -40 °C | 1.2 | 1.1 | 1.0 |
+| ff_hot | ff | 0.735 V | 125 °C | 0.8 | 0.9 | 1.0 |
 <!-- end generated -->
 
 The corners pair slow devices with the low supply, hot and slow passives, and fast devices with
@@ -201,45 +203,53 @@ The table gives every row of the specification at every corner where it applies.
 each figure to its limit in the run that the table names.
 
 <!-- generated: results -->
-Made by `tools/datasheet.py` from the CI run of commit 8e24cb3 on a clean clone. The sign-off verdict of that run is OPEN.
+Made by `tools/datasheet.py` from the CI run of commit f64ff04 (clean clone, 2026-12-22). The sign-off verdict of that run is OPEN.
 
-| Row | Limit | tt | ss | ff | Source | Run |
-|---|---|---|---|---|---|---|
-| Lowest frequency of the slowest band (`range_low`) | at most 3 GHz | 2.1748 | 1.7448 | 2.9381 | schematic | ring bench, `spec/ring/tt`, `spec/ring/ss`, `spec/ring/ff` |
-| Highest frequency of the fastest band (`range_high`) | at least 5 GHz | 6.2937 | 5.1218 | 8.2866 | schematic | ring bench, `spec/ring/tt`, `spec/ring/ss`, `spec/ring/ff` |
-| Least overlap of adjacent bands, as a share of a band's span (`band_overlap`) | at least 15 % | 23.1997 | 18.8693 | 25.8719 | schematic | ring bench, `spec/ring/tt`, `spec/ring/ss`, `spec/ring/ff` |
-| Closed-loop bandwidth at 4 GHz after trim (model) (`bandwidth`) | 8 to 12 MHz | 8.337 | 10.66 | 8.56 | model, fed by schematic block runs | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff` |
-| Closed-loop bandwidth within 10% (model, stretch) (`bandwidth_stretch`, stretch) | 9 to 11 MHz | **8.337** | 10.66 | **8.56** | model, fed by schematic block runs | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff` |
-| Phase margin at 4 GHz after trim (model) (`phase_margin`) | at least 50 deg | 71.87 | 70.61 | 71.24 | model, fed by schematic block runs | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff` |
-| Integrated jitter, 10 kHz to 125 MHz, estimated from ISF and device noise (model) (`jitter`) | at most 4 ps | n/a | 3.892 | n/a | model, fed by schematic block runs | model bench, `spec/model/ss` |
-| Integrated jitter (model, stretch) (`jitter_stretch`, stretch) | at most 3 ps | n/a | **3.892** | n/a | model, fed by schematic block runs | model bench, `spec/model/ss` |
-| Lock from cold start with band search and gain trim (model and logic) (`lock_time`) | at most 5 us | 4.056 | 4.072 | 4.048 | model with the RTL under cocotb, fed by schematic block runs | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff` |
-| Closed loop on transistors reaches and holds lock (typical corner) (`lock_typical`) | at least 1 | 1 | n/a | n/a | schematic | loop bench, `spec/loop/tt` |
-| Closed loop on transistors reaches and holds lock (every corner) (`lock_corners`) | at least 1 | 1 | 1 | 1 | schematic | loop bench, `spec/loop/tt`, `spec/loop/ss`, `spec/loop/ff` |
-| Reference spur in the locked loop run (transistors) (`ref_spur`) | at most -35 dBc | -80.92 | -82.86 | -88.97 | schematic | loop bench, `spec/loop/tt`, `spec/loop/ss`, `spec/loop/ff` |
-| Power of the analog blocks, divider and buffer (transistors) (`power`) | at most 20 mW | 2.443 | n/a | n/a | schematic | loop bench, `spec/loop/tt` |
-| Model against transistors on the phase-step response (`model_agreement`) | at most 20 % | 2.176 | 1.258 | 0.8356 | schematic against the model | loop bench, `spec/loop/tt`, `spec/loop/ss`, `spec/loop/ff` |
-| Worst output duty error after correction, input duty 40 to 60%, over mismatch seeds (`duty`) | at most 1.5 % | 0.4492 | 0.7054 | 0.4917 | schematic | dcc bench, `spec/dcc/tt`, `spec/dcc/ss`, `spec/dcc/ff` |
-| Failed checks of the self-checking logic bench around the model (`logic_bench`) | at most 0 | 0 | n/a | n/a | RTL under Icarus | logic bench, `spec/logic/tt` |
-| Outputs unknown after reset in Icarus (`reset_unknowns`) | at most 0 | 0 | n/a | n/a | RTL under Icarus | logic bench, `spec/logic/tt` |
-| Violations left by the routed logic (`route_violations`) | at most 0 | 0 | n/a | n/a | routed logic | flow bench, `spec/flow/tt` |
-| Worst setup slack of the logic at slow and fast corners, 5% derate (`setup_slack`) | at least 0 ns | 0.0492 | n/a | n/a | routed logic | flow bench, `spec/flow/tt` |
-| Worst hold slack of the logic at slow and fast corners, 5% derate (`hold_slack`) | at least 0 ns | 0.0298 | n/a | n/a | routed logic | flow bench, `spec/flow/tt` |
-| Largest error of the spacing between successive sampling phases against T/8, at 3 GHz (the project's own row) (`phase8_spacing_3g`) | at most 1 ps | 0.523859 | n/a | n/a | schematic | phase8 bench, `spec/phase8/tt` |
-| Largest error of the spacing between successive sampling phases against T/8, at 4 GHz (the project's own row) (`phase8_spacing_4g`) | at most 1 ps | 0.164531 | n/a | n/a | schematic | phase8 bench, `spec/phase8/tt` |
-| Largest error of the spacing between successive sampling phases against T/8, at 5 GHz (the project's own row) (`phase8_spacing_5g`) | at most 1 ps | 0.244016 | n/a | n/a | schematic | phase8 bench, `spec/phase8/tt` |
-| Largest duty-cycle error of a sampling phase, at 3 GHz (the project's own row) (`phase8_duty_3g`) | at most 2 % | 0.168612 | n/a | n/a | schematic | phase8 bench, `spec/phase8/tt` |
-| Largest duty-cycle error of a sampling phase, at 4 GHz (the project's own row) (`phase8_duty_4g`) | at most 2 % | 0.103506 | n/a | n/a | schematic | phase8 bench, `spec/phase8/tt` |
-| Largest duty-cycle error of a sampling phase, at 5 GHz (the project's own row) (`phase8_duty_5g`) | at most 2 % | 0.0357488 | n/a | n/a | schematic | phase8 bench, `spec/phase8/tt` |
-| Lock from cold start at N = 12 with band search and gain trim (model and logic) (the project's own row) (`lock_time_n12`) | at most 5 us | 4.06 | 4.076 | 4.228 | model, fed by schematic block runs | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff` |
-| Lock from cold start at N = 20 with band search and gain trim (model and logic) (the project's own row) (`lock_time_n20`) | at most 5 us | 4.056 | 4.072 | 4.052 | model, fed by schematic block runs | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff` |
-| Integrated jitter at N = 12, 10 kHz to 125 MHz, estimated from ISF and device noise (model) (the project's own row) (`jitter_n12`) | at most 4 ps | **no figure** (the bench printed 3.649, which sign-off did not take) | **no figure** (the bench printed 3.481, which sign-off did not take) | **no figure** | model, fed by schematic block runs | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff` |
-| Integrated jitter at N = 20, 10 kHz to 125 MHz, estimated from ISF and device noise (model) (the project's own row) (`jitter_n20`) | at most 4 ps | **no figure** (the bench printed 3.472, which sign-off did not take) | **no figure** (the bench printed 3.318, which sign-off did not take) | **no figure** | model, fed by schematic block runs | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff` |
+| Row | Limit | tt | ss | ff | ss_cold | ff_hot | Source | Run |
+|---|---|---|---|---|---|---|---|---|
+| Lowest frequency of the slowest band (`range_low`) | at most 3 GHz | 2.1748 | 1.745 | 2.9383 | 1.339 | **3.6423** | schematic | ring bench, `spec/ring/tt`, `spec/ring/ss`, `spec/ring/ff`, `spec/ring/ss_cold`, `spec/ring/ff_hot` |
+| Highest frequency of the fastest band (`range_high`) | at least 5 GHz | 6.293 | 5.1218 | 8.2868 | **4.0945** | 9.8922 | schematic | ring bench, `spec/ring/tt`, `spec/ring/ss`, `spec/ring/ff`, `spec/ring/ss_cold`, `spec/ring/ff_hot` |
+| Least overlap of adjacent bands, as a share of a band's span (`band_overlap`) | at least 15 % | 23.1707 | 19.0082 | 26.1036 | **11.2673** | **12.7168** | schematic | ring bench, `spec/ring/tt`, `spec/ring/ss`, `spec/ring/ff`, `spec/ring/ss_cold`, `spec/ring/ff_hot` |
+| Closed-loop bandwidth at 4 GHz after trim (model) (`bandwidth`) | 8 to 12 MHz | **no figure** (the bench printed 10.95, which sign-off did not take) | **no figure** (the bench printed 10.65, which sign-off did not take) | **no figure** (the bench printed 8.584, which sign-off did not take) | **no figure** | **no figure** (the bench printed 8.885, which sign-off did not take) | model, fed by schematic block runs | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
+| Closed-loop bandwidth within 10% (model, stretch) (`bandwidth_stretch`, stretch) | 9 to 11 MHz | **no figure** (the bench printed 10.95, which sign-off did not take) | **no figure** (the bench printed 10.65, which sign-off did not take) | **no figure** (the bench printed 8.584, which sign-off did not take) | **no figure** | **no figure** (the bench printed 8.885, which sign-off did not take) | model, fed by schematic block runs | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
+| Phase margin at 4 GHz after trim (model) (`phase_margin`) | at least 50 deg | **no figure** (the bench printed 70.29, which sign-off did not take) | **no figure** (the bench printed 70.63, which sign-off did not take) | **no figure** (the bench printed 71.21, which sign-off did not take) | **no figure** | **no figure** (the bench printed 71.6, which sign-off did not take) | model, fed by schematic block runs | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
+| Integrated jitter, 10 kHz to 125 MHz, estimated from ISF and device noise (model) (`jitter`) | at most 4 ps | n/a | **no figure** (the bench printed 3.913, which sign-off did not take) | n/a | **no figure** | n/a | model, fed by schematic block runs | model bench, `spec/model/ss`, `spec/model/ss_cold` |
+| Integrated jitter (model, stretch) (`jitter_stretch`, stretch) | at most 3 ps | n/a | **no figure** (the bench printed 3.913, which sign-off did not take) | n/a | **no figure** | n/a | model, fed by schematic block runs | model bench, `spec/model/ss`, `spec/model/ss_cold` |
+| Lock from cold start with band search and gain trim (model and logic) (`lock_time`) | at most 5 us | **no figure** (the bench printed 3.5, which sign-off did not take) | **no figure** (the bench printed 3.516, which sign-off did not take) | **no figure** (the bench printed 3.492, which sign-off did not take) | **no figure** | **no figure** (the bench printed 3.688, which sign-off did not take) | model with the RTL under cocotb, fed by schematic block runs | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
+| Closed loop on transistors reaches and holds lock (typical corner) (`lock_typical`) | at least 1 | 1 | n/a | n/a | n/a | n/a | schematic | loop bench, `spec/loop/tt` |
+| Closed loop on transistors reaches and holds lock (every corner) (`lock_corners`) | at least 1 | 1 | 1 | 1 | 1 | 1 | schematic | loop bench, `spec/loop/tt`, `spec/loop/ss`, `spec/loop/ff`, `spec/loop/ss_cold`, `spec/loop/ff_hot` |
+| Reference spur in the locked loop run (transistors) (`ref_spur`) | at most -35 dBc | -79.83 | -83.09 | -84.92 | -91.4 | -81.38 | schematic | loop bench, `spec/loop/tt`, `spec/loop/ss`, `spec/loop/ff`, `spec/loop/ss_cold`, `spec/loop/ff_hot` |
+| Power of the analog blocks, divider and buffer (transistors) (`power`) | at most 20 mW | 2.443 | n/a | n/a | n/a | n/a | schematic | loop bench, `spec/loop/tt` |
+| Model against transistors on the phase-step response (`model_agreement`) | at most 20 % | 2.554 | 1.424 | 0.6911 | 1.928 | 4.59 | schematic against the model | loop bench, `spec/loop/tt`, `spec/loop/ss`, `spec/loop/ff`, `spec/loop/ss_cold`, `spec/loop/ff_hot` |
+| Worst output duty error after correction, input duty 40 to 60%, over mismatch seeds (`duty`) | at most 1.5 % | 0.4492 | 0.7054 | 0.4917 | 0.6507 | 0.4748 | schematic | dcc bench, `spec/dcc/tt`, `spec/dcc/ss`, `spec/dcc/ff`, `spec/dcc/ss_cold`, `spec/dcc/ff_hot` |
+| Failed checks of the self-checking logic bench around the model (`logic_bench`) | at most 0 | 0 | n/a | n/a | n/a | n/a | RTL under Icarus | logic bench, `spec/logic/tt` |
+| Outputs unknown after reset in Icarus (`reset_unknowns`) | at most 0 | 0 | n/a | n/a | n/a | n/a | RTL under Icarus | logic bench, `spec/logic/tt` |
+| Violations left by the routed logic (`route_violations`) | at most 0 | 0 | n/a | n/a | n/a | n/a | routed logic | flow bench, `spec/flow/tt` |
+| Worst setup slack of the logic at slow and fast corners, 5% derate (`setup_slack`) | at least 0 ns | 0.0254 | n/a | n/a | n/a | n/a | routed logic | flow bench, `spec/flow/tt` |
+| Worst hold slack of the logic at slow and fast corners, 5% derate (`hold_slack`) | at least 0 ns | 0.0343 | n/a | n/a | n/a | n/a | routed logic | flow bench, `spec/flow/tt` |
+| Runs of the start-up case, at the corner and over mismatch seeds, that rest in the in-phase mode or stall (the project's own row) (`ring_start`) | at most 0 | 0 | 0 | 0 | 0 | 0 | schematic | ring bench, `spec/ring/tt`, `spec/ring/ss`, `spec/ring/ff`, `spec/ring/ss_cold`, `spec/ring/ff_hot` |
+| Largest error of the spacing between successive sampling phases against T/8, at 3 GHz (the project's own row) (`phase8_spacing_3g`) | at most 1 ps | 0.531281 | n/a | n/a | n/a | n/a | schematic | phase8 bench, `spec/phase8/tt` |
+| Largest error of the spacing between successive sampling phases against T/8, at 4 GHz (the project's own row) (`phase8_spacing_4g`) | at most 1 ps | 0.185 | n/a | n/a | n/a | n/a | schematic | phase8 bench, `spec/phase8/tt` |
+| Largest error of the spacing between successive sampling phases against T/8, at 5 GHz (the project's own row) (`phase8_spacing_5g`) | at most 1 ps | 0.230719 | n/a | n/a | n/a | n/a | schematic | phase8 bench, `spec/phase8/tt` |
+| Largest duty-cycle error of a sampling phase, at 3 GHz (the project's own row) (`phase8_duty_3g`) | at most 2 % | 0.16627 | n/a | n/a | n/a | n/a | schematic | phase8 bench, `spec/phase8/tt` |
+| Largest duty-cycle error of a sampling phase, at 4 GHz (the project's own row) (`phase8_duty_4g`) | at most 2 % | 0.106707 | n/a | n/a | n/a | n/a | schematic | phase8 bench, `spec/phase8/tt` |
+| Largest duty-cycle error of a sampling phase, at 5 GHz (the project's own row) (`phase8_duty_5g`) | at most 2 % | 0.0362802 | n/a | n/a | n/a | n/a | schematic | phase8 bench, `spec/phase8/tt` |
+| Closed-loop bandwidth at 4 GHz after trim at the nominal draw (model) (the project's own row) (`bandwidth_nominal`) | 8 to 12 MHz | 10.35 | n/a | n/a | n/a | n/a | model_nominal | model_nominal bench, `spec/model_nominal/tt` |
+| Lock from cold start at N = 12 with band search and gain trim (model and logic) (the project's own row) (`lock_time_n12`) | at most 5 us | **no figure** (the bench printed 3.504, which sign-off did not take) | **no figure** (the bench printed 3.524, which sign-off did not take) | **no figure** (the bench printed 3.676, which sign-off did not take) | **no figure** (the bench printed 3.496, which sign-off did not take) | **no figure** | model, fed by schematic block runs | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
+| Lock from cold start at N = 20 with band search and gain trim (model and logic) (the project's own row) (`lock_time_n20`) | at most 5 us | **no figure** (the bench printed 3.5, which sign-off did not take) | **no figure** (the bench printed 3.516, which sign-off did not take) | **no figure** (the bench printed 3.496, which sign-off did not take) | **no figure** | **no figure** (the bench printed 3.516, which sign-off did not take) | model, fed by schematic block runs | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
+| Integrated jitter at N = 12, 10 kHz to 125 MHz, estimated from ISF and device noise (model) (the project's own row) (`jitter_n12`) | at most 4 ps | **no figure** (the bench printed 3.713, which sign-off did not take) | **no figure** (the bench printed 3.44, which sign-off did not take) | **no figure** (the bench printed 4.384, which sign-off did not take) | **no figure** (the bench printed 5.321, which sign-off did not take) | **no figure** | model, fed by schematic block runs | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
+| Integrated jitter at N = 20, 10 kHz to 125 MHz, estimated from ISF and device noise (model) (the project's own row) (`jitter_n20`) | at most 4 ps | **no figure** (the bench printed 3.48, which sign-off did not take) | **no figure** (the bench printed 3.324, which sign-off did not take) | **no figure** (the bench printed 3.794, which sign-off did not take) | **no figure** | **no figure** (the bench printed 3.057, which sign-off did not take) | model, fed by schematic block runs | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
 
 Bold marks a figure that misses its limit, or a row with no figure where it applies. n/a marks a corner at which the row sets no limit. A stretch row gates nothing. Each run folder is inside the sign-off run named above, and its `command.log` holds the bench's output.
 
-- `jitter_n12` has no figure at tt, ss, ff. Sign-off says: 1 of 3 runs gave no value: at ff, no line 'jitter12_ps = number' was printed (only: target_below, target_above, lock_us, bw_mhz, pm_deg, bw_nominal_mhz, pm_nominal_deg, band and 21 more); see build/signoff/pll/spec/model/ff/command.log
-- `jitter_n20` has no figure at tt, ss, ff. Sign-off says: 1 of 3 runs gave no value: at ff, no line 'jitter20_ps = number' was printed (only: target_below, target_above, lock_us, bw_mhz, pm_deg, bw_nominal_mhz, pm_nominal_deg, band and 21 more); see build/signoff/pll/spec/model/ff/command.log
+- `bandwidth` has no figure at tt, ss, ff, ss_cold, ff_hot. Sign-off says: 1 of 5 runs gave no value: at ss_cold, no line 'bw_mhz = number' was printed (only: target_below, target_above, target_below12, target_above12, lock12_us, bw12_mhz, pm12_deg, bw12_nominal_mhz and 17 more); see build/signoff/pll/spec/model/ss_cold/command.log
+- `phase_margin` has no figure at tt, ss, ff, ss_cold, ff_hot. Sign-off says: 1 of 5 runs gave no value: at ss_cold, no line 'pm_deg = number' was printed (only: target_below, target_above, target_below12, target_above12, lock12_us, bw12_mhz, pm12_deg, bw12_nominal_mhz and 17 more); see build/signoff/pll/spec/model/ss_cold/command.log
+- `jitter` has no figure at ss, ss_cold. Sign-off says: 1 of 2 runs gave no value: at ss_cold, no line 'jitter_ps = number' was printed (only: target_below, target_above, target_below12, target_above12, lock12_us, bw12_mhz, pm12_deg, bw12_nominal_mhz and 17 more); see build/signoff/pll/spec/model/ss_cold/command.log
+- `lock_time` has no figure at tt, ss, ff, ss_cold, ff_hot. Sign-off says: 1 of 5 runs gave no value: at ss_cold, no line 'lock_us = number' was printed (only: target_below, target_above, target_below12, target_above12, lock12_us, bw12_mhz, pm12_deg, bw12_nominal_mhz and 17 more); see build/signoff/pll/spec/model/ss_cold/command.log
+- `lock_time_n12` has no figure at tt, ss, ff, ss_cold, ff_hot. Sign-off says: 1 of 5 runs gave no value: at ff_hot, no line 'lock12_us = number' was printed (only: target_below, target_above, lock_us, bw_mhz, pm_deg, bw_nominal_mhz, pm_nominal_deg, band and 25 more); see build/signoff/pll/spec/model/ff_hot/command.log
+- `lock_time_n20` has no figure at tt, ss, ff, ss_cold, ff_hot. Sign-off says: 1 of 5 runs gave no value: at ss_cold, no line 'lock20_us = number' was printed (only: target_below, target_above, target_below12, target_above12, lock12_us, bw12_mhz, pm12_deg, bw12_nominal_mhz and 17 more); see build/signoff/pll/spec/model/ss_cold/command.log
+- `jitter_n12` has no figure at tt, ss, ff, ss_cold, ff_hot. Sign-off says: 1 of 5 runs gave no value: at ff_hot, no line 'jitter12_ps = number' was printed (only: target_below, target_above, lock_us, bw_mhz, pm_deg, bw_nominal_mhz, pm_nominal_deg, band and 25 more); see build/signoff/pll/spec/model/ff_hot/command.log
+- `jitter_n20` has no figure at tt, ss, ff, ss_cold, ff_hot. Sign-off says: 1 of 5 runs gave no value: at ss_cold, no line 'jitter20_ps = number' was printed (only: target_below, target_above, target_below12, target_above12, lock12_us, bw12_mhz, pm12_deg, bw12_nominal_mhz and 17 more); see build/signoff/pll/spec/model/ss_cold/command.log
 <!-- end generated -->
 
 ### Model lock points
@@ -247,22 +257,22 @@ Bold marks a figure that misses its limit, or a row with no figure where it appl
 <!-- generated: model -->
 Made by `tools/datasheet.py` from the model bench's logs (`spec/model/CORNER/command.log`) in the run named in the results. These are model figures at each corner's block parameters: the lock times and lock points from the RTL closed around the model under cocotb, bandwidth and phase margin from the sampled loop at that lock point without mismatch, and the count targets that the model set.
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| Lock at N = 12 (us) | 4.06 | 4.076 | 4.228 |
-| Lock at N = 16 (us) | 4.056 | 4.072 | 4.048 |
-| Lock at N = 20 (us) | 4.056 | 4.072 | 4.052 |
-| Band at N = 16 | 9 | 12 | 4 |
-| Gain code at N = 16 | 4 | 8 | 3 |
-| vc at lock, N = 16 (V) | 0.377 | 0.3861 | 0.5033 |
-| Bandwidth without mismatch, N = 16 (MHz) | 9.094 | 10.03 | 9.507 |
-| Phase margin without mismatch, N = 16 (deg) | 72.51 | 71.36 | 71.92 |
-| Target below vpivot, N = 12 | 76 | 74 | 77 |
-| Target above vpivot, N = 12 | 73 | 74 | 71 |
-| Target below vpivot, N = 16 | 100 | 99 | 103 |
-| Target above vpivot, N = 16 | 97 | 98 | 95 |
-| Target below vpivot, N = 20 | 126 | 123 | 128 |
-| Target above vpivot, N = 20 | 122 | 124 | 119 |
+| Figure | tt | ss | ff | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| Lock at N = 12 (us) | 3.504 | 3.524 | 3.676 | 3.496 | no figure |
+| Lock at N = 16 (us) | 3.5 | 3.516 | 3.492 | no figure | 3.688 |
+| Lock at N = 20 (us) | 3.5 | 3.516 | 3.496 | no figure | 3.516 |
+| Band at N = 16 | 9 | 12 | 4 | no figure | 1 |
+| Gain code at N = 16 | 5 | 8 | 3 | no figure | 8 |
+| vc at lock, N = 16 (V) | 0.3808 | 0.3854 | 0.5035 | no figure | 0.3321 |
+| Bandwidth without mismatch, N = 16 (MHz) | 10.35 | 10.02 | 9.534 | no figure | 9.36 |
+| Phase margin without mismatch, N = 16 (deg) | 70.98 | 71.37 | 71.89 | no figure | 72.09 |
+| Target below vpivot, N = 12 | 76 | 74 | 77 | 82 | 74 |
+| Target above vpivot, N = 12 | 73 | 74 | 71 | 67 | 74 |
+| Target below vpivot, N = 16 | 101 | 99 | 103 | 109 | 98 |
+| Target above vpivot, N = 16 | 97 | 99 | 95 | 90 | 99 |
+| Target below vpivot, N = 20 | 126 | 123 | 128 | 136 | 123 |
+| Target above vpivot, N = 20 | 122 | 124 | 119 | 113 | 124 |
 <!-- end generated -->
 
 ### Tuning curves
@@ -330,16 +340,26 @@ Made by `tools/datasheet.py` from the pending list of this tree (`signoff/pendin
 
 | Open item | What stands |
 |---|---|
-| Closed-loop bandwidth within 10% (model, stretch) (`bandwidth_stretch`) | A stretch row, which gates nothing. Missed at tt, ff in the run named in the results, and not on the pending list. |
-| Integrated jitter (model, stretch) (`jitter_stretch`) | A stretch row, which gates nothing. Missed at ss in the run named in the results, and not on the pending list. |
-| Ipd mismatch | Sigma(Ipd)/Ipd over the 10 seeds of the model bench's mismatch step is 2.62 % at tt, 2.47 % at ss and 2.95 % at ff (hand runs of the step on the sign-off's draw with the redrawn beta multiplier, doc/failures bias-mismatch-collapse) against the 2 % aimed at; no seed falls to a low-current state any more, and the worst seed's bandwidth stays inside 8 to 12 MHz, but the amplifier's offset and the sink stacks now set the spread; three amplifier reworks reached 1.06 to 1.71 % but missed the bias deck's ratio, settling or drift (doc/failures bias-match-1, -2 and -3). |
-| Bias ff start | The bias has no free operating point with en high at ff (-40 C) that ngspice can find; the model bench's mismatch step now starts from held nodes and does not need it (doc/failures model-mismatch-ff-op), and the bias run itself needs gear integration at 10 ps steps, or 5 ps with doubled wire loads (doc/failures model-bias-ff-doubled-wires). |
-| Bias ss ff | The detector deck's saturation check misses at ss: the current at vs = 0.14 V is 6.905 % below its mid-range value against 5 % (5.949 % at the ss-fast-rc crossing); its ratio and flatness checks now pass at every corner and crossing, after an rvt precharge switch took 0.57 uA of leakage off vs and the deck's reference servo was made stable (doc/failures pd-precharge-leakage, pd-bench-servo); the output stack gives 0.944 of its current at 0.134 V at ss, and its drain cannot rise above vs, so a cascode cannot help; closing it needs a lower current density in the bias sink and the detector stacks (doc/failures pd-saturation-ss). |
+| Closed-loop bandwidth within 10% (model, stretch) (`bandwidth_stretch`) | A stretch row, which gates nothing. Missed at tt, ss, ff, ss_cold, ff_hot in the run named in the results, and not on the pending list. |
+| Integrated jitter (model, stretch) (`jitter_stretch`) | A stretch row, which gates nothing. Missed at ss, ss_cold in the run named in the results, and not on the pending list. |
+| Ipd mismatch | Sigma(Ipd)/Ipd over the 10 seeds of the model bench's mismatch step is 2.62 % at tt, 2.47 % at ss and 2.95 % at ff (hand runs of the step on the sign-off's draw with the redrawn beta multiplier, doc/failures bias-mismatch-collapse) against the 2 % aimed at; no seed falls to a low-current state any more, and the worst seed's bandwidth stays inside 8 to 12 MHz, but the amplifier's offset and the sink stacks now set the spread; three amplifier reworks reached 1.06 to 1.71 % but missed the bias deck's ratio, settling or drift (doc/failures bias-match-1, -2 and -3); at ss_cold the mirror ratio's spread is 2.45 % but Ipd's is 6.07 % with the reference amplifier's offset, whose low gain there also moves x (bias_reference); 1.99 % at ff_hot (model bench in the CI run of commit 3c1cee0). |
+| Bias ff start | The bias has no free operating point with en high at ff (-40 C) that ngspice can find; the model bench's mismatch step and its noise decks now start from held nodes and do not need it (doc/failures model-mismatch-ff-op, model-noise-ff-op), and the bias run itself needs gear integration at 10 ps steps, or 5 ps with doubled wire loads (doc/failures model-bias-ff-doubled-wires). |
+| Bias reference | The bias deck's reference check misses at ss_cold: -2.927 % with x 7.7 mV above vdd/2 (bias deck, hand run on commit 6319e06), and by +6.03 % with fast devices hot at 0.665 V (the ff-low-hot crossing, commit 1e95c6d), against 1 %, because the amplifier that holds the switched-capacitor node at vdd/2 takes its tail from the beta multiplier and its DC gain from the node is near 3, so the trim cannot see the error (doc/failures bias-crossing-reference); a redrawn amplifier with a gain of 15 to 29, a 40 pF reservoir and smaller charge switches met the check at all five corners in hand runs of the bias deck (-0.755 % at ss_cold, +0.764 % at ff_hot), but in a hand run of the model bench at ss it raised the jitter from 3.892 to 5.544 ps (bias share 2.035 to 4.393 ps), because the amplifier's input noise, mostly the ladder's at vmid, reaches the sink as its noise times omega Cres inside the reference loop's bandwidth, so it is not in this version; the same amplifier with its gain lowered to about 10 and a 20 pF Ipd filter met every bias-deck check at tt and ss but missed the reference check at ss_cold (-1.028 %) and ff_hot (+2.279 %, x 3.46 mV below vdd/2), and the ratio at ff and ff_hot (bias deck hand runs, doc/failures bias-filter-start); filtering vmid for the amplifier at full gain is the next attempt. |
+| Bias ss ff | The detector deck's saturation check misses at ss and ff_hot: the current at vs = 0.14 V is 6.905 % below its mid-range value at ss and 5.312 % at ff_hot against 5 % (pd deck, hand run on commit 5934f5f), and passes at ss_cold (1.641 %); its ratio and flatness checks pass at every corner and crossing, after an rvt precharge switch took 0.57 uA of leakage off vs and the deck's reference servo was made stable (doc/failures pd-precharge-leakage, pd-bench-servo); the output stack gives 0.944 of its current at 0.134 V at ss, and its drain cannot rise above vs, so a cascode cannot help; closing it needs a lower current density in the bias sink and the detector stacks (doc/failures pd-saturation-ss). |
 | Loop operating point | The whole top level has no operating point at any corner (benches/blocks/pll_op.sp): the TSPC divider's dynamic nodes have no DC path at static clock levels and the buffer alone fails at tt, so the loop bench starts with uic from a settled bias, holding its quiet nodes for 8 ns. |
-| Mssf ss hold | The filter deck's transfer settling misses at ss: 17.31 mV of the acquisition step is left against 1 mV (13.53 mV at ss-cold, 8.25 mV at ss-fast-rc); its hold now passes at every corner (0.272 mV a cycle at ss, 0.278 at ff, against 0.3) with an sram-threshold PMOS in the transfer gate, and the ff dummy is retrimmed; transfer gates of 80 to 96 lvt and 104 to 112 sram fins settled at ss but put 0.45 to 3.0 mV a cycle on the hold, since no one dummy trim cancels their charge at ss and ff (doc/failures mssf-ss-hold, mssf-large-transfer-gate); a gate whose charge does not grow with its size, such as a bootstrapped NMOS, is the next step; the loop's spur at ss is -83.08 dBc in a hand run of the loop bench, against -35. |
+| Mssf ss hold | The filter deck's transfer settling misses at ss and ss_cold: 17.31 mV of the acquisition step is left at ss and 9.626 mV at ss_cold against 1 mV (pd_mssf deck, hand run on commit c112da5; 8.25 mV at the ss-fast-rc crossing); its hold passes at every corner (0.272 mV a cycle at ss, 0.278 at ff, 0.2265 at ss_cold, 0.2861 at ff_hot, against 0.3) with an sram-threshold PMOS in the transfer gate and the ff dummy retrimmed; transfer gates of 80 to 96 lvt and 104 to 112 sram fins settled at ss but put 0.45 to 3.0 mV a cycle on the hold, since no one dummy trim cancels their charge at ss and ff (doc/failures mssf-ss-hold, mssf-large-transfer-gate); a gate whose charge does not grow with its size, such as a bootstrapped NMOS, is the next step; the loop's spur at ss is -83.08 dBc in a hand run of the loop bench, against -35. |
 | Divider dynamic latches | The divide-by-3/4/5 input latches hold on charge for half an st1 period (at most 1 ns in the band); a fully static stage needs 76 devices. |
 | Divider nsel11 ff | The unused ratio code nsel = 11 stops counting at 9.8 GHz at ff in the divider deck (the three codes in use count there; the logic refuses 11). |
-| Crossings | The block decks ran at the four crossings on commit 1e95c6d (doc/crossings.md, made by tools/crossings.py); the ring misses the specification's range there: hand runs of the ring bench give f_high 4.0945 GHz and overlap 11.4882 % at ss-cold and f_low 3.302 GHz and overlap 14.3345 % at ff-low-hot, and the ring deck's band 8 at vpivot falls below 3 GHz at ss-cold, because the ring's reference current follows temperature and rscale (doc/failures ring-crossing-range); a temperature-flat resistor current still misses at both ends, and a copy of the bias's Ipd met every range row at every corner and crossing but took the ring's jitter share at ss from 6.099 to 37.65 ps with the kT/C noise of the Ipd filter (doc/failures ring-crossing-flat-resistor, ring-crossing-ipd-copy, ring-no-ivco-share); the bias misses its reference check at all four (-2.93, +6.00, +6.49 and -2.11 % at ss-cold, ff-low-hot, ss-fast-rc and ff-slow-rc) and its filter pole at ss-fast-rc, because the amplifier's tail follows the beta multiplier (doc/failures bias-crossing-reference, bias-crossing-fast-passives); the detector misses its saturation check at ss-fast-rc and the filter its transfer settling at ss-cold and ss-fast-rc and its hold at ss-fast-rc, as at the ss corner (bias_ss_ff, mssf_ss_hold). |
-| Integrated jitter at N = 12, 10 kHz to 125 MHz, estimated from ISF and device noise (model) (the project's own row) (`jitter_n12`) | At ff the noise measurement stops on the operating point of its first deck (ring_reference: "Timestep too small; initial timepoint", node xbias.enb), because ngspice finds no operating point of the bias with en high at ff (bias_ff_start), and a .nodeset at the bias run's end did not lead it there and stopped the tt run, so it was taken out (doc/failures model-noise-ff-op); the estimate at N = 12 is 3.481 ps at ss (CI run of commit 98e9fa5) and 3.649 ps at tt (signoff sim of the model bench on commit 7093fd5). |
-| Integrated jitter at N = 20, 10 kHz to 125 MHz, estimated from ISF and device noise (model) (the project's own row) (`jitter_n20`) | At ff the noise measurement stops on the operating point of its first deck, as for N = 12 (doc/failures model-noise-ff-op); the estimate at N = 20 is 3.318 ps at ss (CI run of commit 98e9fa5) and 3.472 ps at tt (signoff sim of the model bench on commit 7093fd5). |
+| Crossings | The block decks ran at the crossings on commit 1e95c6d (doc/crossings.md, made by tools/crossings.py, which now runs three: ff-low-hot, ss-fast-rc and ff-slow-rc, since slow devices cold is the sign-off corner ss_cold); the ring misses the specification's range at ff-low-hot (f_low 3.302 GHz, overlap 14.3345 %) as at the corners ss_cold and ff_hot (pll:spec:range_low and the rows after it); the bias misses its reference check at all three (+6.00, +6.49 and -2.11 % on commit 1e95c6d) and its filter pole at ss-fast-rc, because the amplifier's tail follows the beta multiplier (doc/failures bias-crossing-reference, bias-crossing-fast-passives); the detector misses its saturation check at ss-fast-rc and the filter its transfer settling and hold there, as at the ss corner (bias_ss_ff, mssf_ss_hold). |
+| Integrated jitter at N = 12, 10 kHz to 125 MHz, estimated from ISF and device noise (model) (the project's own row) (`jitter_n12`) | The estimate misses at ff, 4.384 ps, where band 0 at vpivot already runs above 3 GHz, so the loop locks near vlo and the bias's Ipd noise acts over a 2.39 ns discharge (bias share 3.086 ps), and at ss_cold, 5.321 ps, where the ring carries it (4.402 ps) with its swing shrunk by the cold reference current; no figure at ff_hot, where the logic does not lock at N = 12 (pll:spec:lock_time_n12); model, model bench in the CI run of commit 3c1cee0 (doc/failures model-jitter-n12); both misses follow the ring's range and the bias's noise, redrawn next. |
+| Integrated jitter at N = 20, 10 kHz to 125 MHz, estimated from ISF and device noise (model) (the project's own row) (`jitter_n20`) | No figure at ss_cold, where the logic does not lock at N = 20 (pll:spec:lock_time_n20); met at ff (3.794 ps) and ff_hot (3.057 ps) (model, model bench in the CI run of commit 3c1cee0). |
+| Lowest frequency of the slowest band (`range_low`) | Band 0 at vlo at the trim's highest gain code runs at 3.6423 GHz at ff_hot against at most 3.0 (schematic, ring bench in the CI run of commit 3c1cee0); every other corner meets it (1.339 GHz at ss_cold); the ring's reference current follows temperature and the resistors, so the band range that held from ss hot to ff cold falls short of the 4 to 1 that 3 to 5 GHz needs from ff_hot to ss_cold (doc/failures ring-crossing-range); a temperature-flat resistor current, a copy of the bias's Ipd and dropping the ivco share were tried (doc/failures ring-crossing-flat-resistor, ring-crossing-ipd-copy, ring-no-ivco-share); the ring's current and noise are redrawn next. |
+| Highest frequency of the fastest band (`range_high`) | Band 15 at vhi at the trim's highest gain code reaches only 4.0945 GHz at ss_cold against at least 5.0 (schematic, ring bench in the CI run of commit 3c1cee0); every other corner meets it (9.8922 GHz at ff_hot); same cause and attempts as pll:spec:range_low. |
+| Least overlap of adjacent bands, as a share of a band's span (`band_overlap`) | The least adjacent-band overlap is 11.27 % at ss_cold and 12.72 % at ff_hot against at least 15 % (schematic, ring bench in the CI run of commit 3c1cee0), because the bands at the trim's gain codes there (1 to 6 at ss_cold, 5 to 11 at ff_hot) are too narrow for their spacing; same cause as pll:spec:range_low. |
+| Lock from cold start with band search and gain trim (model and logic) (`lock_time`) | No figure at ss_cold: the logic around the model fails its calibration at N = 16 as too slow at vhi (band 15, gain 2: 1028 edges of div4 at vhi in 128 reference cycles, against 1024 at exactly 4 GHz with a margin of 5), because band 15 at vhi reaches only 4.02 GHz in the model's ring table there (pll:spec:range_high); met at the other four corners (model, model bench in the CI run of commit 3c1cee0). |
+| Closed-loop bandwidth at 4 GHz after trim (model) (`bandwidth`) | No figure at ss_cold, where the logic does not lock at N = 16 (pll:spec:lock_time); at N = 12, which locks there, the nominal bandwidth is 8.137 MHz and the worst seed's 6.295 MHz, with Ipd's spread over the seeds at 6.07 % and the reference node off vdd/2 (bias_reference) (model, model bench in the CI run of commit 3c1cee0). |
+| Phase margin at 4 GHz after trim (model) (`phase_margin`) | No figure at ss_cold, where the logic does not lock at N = 16 (pll:spec:lock_time); at N = 12 the worst seed's phase margin there is 73.06 deg (model, model bench in the CI run of commit 3c1cee0). |
+| Integrated jitter, 10 kHz to 125 MHz, estimated from ISF and device noise (model) (`jitter`) | No figure at ss_cold, where the logic does not lock at N = 16 and there is no lock point to estimate at (pll:spec:lock_time); 3.913 ps at ss (model, model bench in the CI run of commit 3c1cee0). |
+| Lock from cold start at N = 12 with band search and gain trim (model and logic) (the project's own row) (`lock_time_n12`) | No figure at ff_hot: the logic around the model fails its calibration at N = 12 as too fast at vlo (band 0, gain 5: 948 edges of div4 at vlo in 128 reference cycles, against 768 at exactly 3 GHz), because band 0 at vlo runs at 3.71 GHz in the model's ring table there (pll:spec:range_low) (model, model bench in the CI run of commit 3c1cee0). |
+| Lock from cold start at N = 20 with band search and gain trim (model and logic) (the project's own row) (`lock_time_n20`) | No figure at ss_cold: the logic around the model fails its calibration at N = 20 as too slow at vhi (band 15, gain 5: 1042 edges of div4 at vhi in 128 reference cycles, against 1280 at exactly 5 GHz), because band 15 at vhi reaches only 4.07 GHz in the model's ring table there (pll:spec:range_high) (model, model bench in the CI run of commit 3c1cee0). |
 <!-- end generated -->
