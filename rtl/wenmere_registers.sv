@@ -33,33 +33,6 @@ module wenmere_registers (
     input  logic [12:0] high_count,
     input  logic [7:0]  window_error
 );
-    // Register map
-    //
-    // | Address     | Name                  | Access | Reset      | Fields                                         |
-    // |-------------|-----------------------|--------|------------|------------------------------------------------|
-    // | 0x00        | CONTROL               | rw     | 0x0000     | 0 enable, 1 relock enable, 2 DCC enable        |
-    // | 0x01        | COMMAND               | wo     |            | 0 start, 1 clear the sticky and error bits     |
-    // | 0x02        | NSEL                  | rw     | 0x0001     | 1:0 N = 12, 16, 20 (00, 01, 10), 11 refused    |
-    // | 0x03        | OVERRIDE              | rw     | 0x0088     | 3:0 band, 7:4 gain, 8 band on, 9 gain on       |
-    // | 0x04 - 0x09 | TARGET12_BELOW ... 20 | rw     | 74 to 124  | target count below and above vpivot, 32 to 511 |
-    // | 0x0a        | STATUS                | ro     | 0x0000     | see below                                      |
-    // | 0x0b        | CODES                 | ro     |            | 3:0 band, 7:4 gain, 9:8 nsel in use            |
-    // | 0x0c - 0x0e | SEARCH, LOW, HIGH     | ro     | 0          | last counts                                    |
-    // | 0x0f        | WINDOW_ERROR          | ro     | 0          | last lock window's count error, signed         |
-    //
-    // | STATUS bit | Meaning                                                         |
-    // |------------|-----------------------------------------------------------------|
-    // | 0          | lock                                                            |
-    // | 1          | loss of lock, sticky                                            |
-    // | 2          | calibration done                                                |
-    // | 3          | calibration failed                                              |
-    // | 6:4        | reason: 1 too fast at vlo, 2 too slow at vhi, 3 gain saturated, |
-    // |            | 4 no div4 clock, 5 no lock within the time-out                  |
-    // | 7          | busy                                                            |
-    // | 8          | write error, sticky                                             |
-    // | 9          | lock side above vpivot                                          |
-    // | 10         | lock time-out, sticky                                           |
-    //
     // The overrides, N and the targets are taken when a calibration starts.
 
     // Addresses
