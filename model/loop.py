@@ -55,8 +55,9 @@ class Discharge:
 class Loop:
     """Edge-by-edge state of the loop at one divide ratio.
 
-    Set the inputs (enable, band, gain, cal, calsel, n, drift, ref_step_s) as attributes between
-    calls. Each call of cycle() starts at a reference edge and simulates one reference period.
+    Set the inputs (enable, band, gain, cal, calsel, n, drift, ref_step_s, ring_start_error,
+    ring_settle_tau_s) as attributes between calls. Each call of cycle() starts at a reference
+    edge and simulates one reference period.
 
     Ring edges are counted from enable. Every N-th edge clocks the divider, whose rising edge
     follows after the divider delay, and div4 toggles on every second edge, in step with div.
@@ -83,6 +84,8 @@ class Loop:
         self.calsel = 0b01
         self.drift = 0.0
         self.ref_step_s = 0.0
+        self.ring_start_error = 0.0
+        self.ring_settle_tau_s = 0.0
 
         # State
         self.time = 0.0
@@ -147,8 +150,20 @@ class Loop:
         if key != self._curve_key:
             self._curve = curve(self.p, self.band, self.gain)
             self._curve_key = key
-        frequency = self._curve(self.vc) * (1.0 + self.drift)
+        frequency = self._curve(self.vc) * (1.0 + self.drift) * self.ring_settling(self.time)
         return max(frequency, 1e-3 * float(self.p.ring.f_hz.min()))
+
+    def ring_settling(self, time):
+        """The ring's frequency at a time as a fraction of its settled value, while its current settles.
+
+        The current starts ring_start_error off its final value at enable and settles with the time
+        constant ring_settle_tau_s.
+        """
+        if not self.ring_start_error or self.enable_time is None or self.enable_time == -math.inf:
+            return 1.0
+        if self.ring_settle_tau_s <= 0:
+            raise ValueError(f"ring_settle_tau_s must be positive, found {self.ring_settle_tau_s!r}")
+        return 1.0 + self.ring_start_error * math.exp(-max(time - self.enable_time, 0.0) / self.ring_settle_tau_s)
 
     def bias_fraction(self, time):
         """Ipd at a time as a fraction of its settled value."""

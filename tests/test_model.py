@@ -334,6 +334,40 @@ def test_ring_stopped_until_enable():
     assert by_hand < 0.2 * 2e-9
 
 
+def counted_edges(start_error, tau_s, cycles=40):
+    p = params.load(TT)
+    loop = Loop(p, N)
+    loop.band, loop.gain, loop.cal, loop.calsel = BAND, GAIN, 1, 0b01
+    loop.ring_start_error, loop.ring_settle_tau_s = start_error, tau_s
+    loop.enable = 1
+    counts = [loop.cycle().ring_cycles for _ in range(cycles)]
+    return p, loop, counts
+
+
+@pytest.mark.parametrize("start_error", [-0.4, 0.27])
+def test_settling_ring_counts_its_known_deficit(start_error):
+    tau = 100e-9
+    p, loop, counts = counted_edges(start_error, tau)
+    settled = ring.frequency(p, BAND, GAIN, 0.42)
+
+    # Over the first 25 periods the count differs from the settled one by f * start_error * tau * (1 - exp(-span / tau))
+    span = 25 * TREF - loop.enable_time
+    expected = settled * (span + start_error * tau * (1 - math.exp(-span / tau)))
+    assert sum(counts[:25]) == pytest.approx(expected, abs=2)
+    assert abs(sum(counts[:25]) - settled * span) > 10
+    assert loop.ring_settling(loop.enable_time + tau) == pytest.approx(1 + start_error / math.e)
+    assert loop.ring_settling(loop.enable_time + 20 * tau) == pytest.approx(1.0, abs=1e-6)
+
+
+def test_settled_ring_is_untouched_and_bad_tau_fails():
+    p, loop, counts = counted_edges(0.0, 0.0)
+    _, _, settled = counted_edges(0.0, 100e-9)
+    assert counts == settled
+    loop.ring_start_error = -0.4
+    with pytest.raises(ValueError, match="ring_settle_tau_s"):
+        loop.ring_settling(loop.enable_time + 1e-9)
+
+
 @pytest.mark.parametrize("n, band", [(12, 4), (16, 8), (20, 11)])
 def test_locks_from_phase_error_with_right_count(n, band):
     p = params.load(TT)
