@@ -1,5 +1,6 @@
 """Cases of the logic bench"""
 import json
+import math
 import os
 from pathlib import Path
 
@@ -29,6 +30,7 @@ LOCK_TIMEOUT = 128         # reference cycles from the close to the lock time-ou
 RUNT_EVERY = 16            # div4 edges between runt pulses, which read the ring 12.5 % fast
 SLOW_DIP = -0.10           # ring step beyond the loop's reach, which stops it tracking
 SLOW_DIP_CYCLES = 32       # reference cycles that the dip lasts
+RING_SETTLED = 1e-3        # the ring's relative error at the end of the start step
 
 RESET_VALUES = {CONTROL: 0x0000, NSEL: 0x0001, OVERRIDE: 0x0088, 0x04: 74, 0x05: 74, 0x06: 99, 0x07: 99,
                 0x08: 124, 0x09: 124}
@@ -619,6 +621,42 @@ async def slow_lock(dut):
         result["lock_s"] = (bench.lock_cycle - bench.enable_cycle) * p.tref_s
         await hold_lock(bench, name)
     finish(name, bench, result)
+
+
+def moving_ring(label, start_error):
+    async def run(dut):
+        name = f"moving_ring_{label}"
+        p = parameters("tt", name)
+        try:
+            start_cycles = int(dut.START_CYCLES.value)
+        except AttributeError:
+            start_cycles = 64
+        settled = harness.Bench(dut, p, 16, say=say)
+        plain = await harness.cold_start(settled, 16, COLD_LIMIT)
+        settled.check(f"{name}: a settled ring locks", plain["locked"], plain["reason"])
+
+        # Start the ring off its final frequency, reaching 0.1 % at the end of the start step
+        tau = start_cycles * p.tref_s / math.log(abs(start_error) / RING_SETTLED)
+        bench = harness.Bench(dut, p, 16, say=say)
+        bench.failures = settled.failures
+        bench.loop.ring_start_error, bench.loop.ring_settle_tau_s = start_error, tau
+        result = await harness.cold_start(bench, 16, COLD_LIMIT)
+        say(f"{name}: ring {100 * start_error:+.0f} % at enable, tau {tau * 1e9:.2f} ns; band {result['band']}, "
+            f"gain {result['gain']} against {plain['band']}, {plain['gain']} settled")
+        bench.check(f"{name}: locks", result["locked"], f"status {result['status']}, reason {result['reason']}")
+        bench.check(f"{name}: same band and gain as a settled ring",
+                    (result["band"], result["gain"]) == (plain["band"], plain["gain"]),
+                    f"band {result['band']}, gain {result['gain']}")
+        if result["locked"]:
+            await hold_lock(bench, name)
+        finish(name, bench, result, start_error=start_error, tau_s=tau, settled_band=plain["band"],
+               settled_gain=plain["gain"])
+    CASES[f"moving_ring_{label}"] = run
+
+
+# The ring's start-up error at enable on its own reference, the worst slow and fast side runs
+moving_ring("slow", -0.40)
+moving_ring("fast", 0.27)
 
 
 @case
