@@ -771,16 +771,16 @@ def unlocked(result, n, p):
 
 def ratio_jitter(session, bench, path, n, codes, say):
     """Jitter at one more ratio's lock point, in a parameter file of its own: the total and its shares in ps."""
-    from model import analysis
     from model import params as model_params
     from wenmere import noise
     band, gain, vc = codes
-    data = json.loads(path.read_text())
+    parameters = model_params.load(path)
     section, details = noise.measure_details(session, bench.presets, bench.noise_state(), n, band, gain, vc, say,
-                                             correlated=True)
+                                             correlated=True, parameters=parameters)
+    data = json.loads(path.read_text())
     data["noise"] = dict(section, ring_rad2_per_hz=details["ring_correlated_rad2_per_hz"])
-    ratio_path = write_json(bench.folder / f"params_{session.corner}_n{n}_correlated.json", data)
-    return analysis.jitter_ps(model_params.load(ratio_path), n, band, gain, vc)
+    write_json(bench.folder / f"params_{session.corner}_n{n}_correlated.json", data)
+    return noise.jitter_shares(parameters, data["noise"], n, band, gain, vc)
 
 
 NOISE_ERRORS = (SimulationFailed, MeasurementError, WaveformError, ValueError)
@@ -869,7 +869,7 @@ def run_model_bench(session, say=say, jitter=None, mismatch=True):
         figures_out[f"bw{suffix}_nominal_mhz"] = nominal_bw
         figures_out[f"pm{suffix}_nominal_deg"] = nominal_pm
         if n == 16:
-            results.update({"band": band, "gain": gain, "vc": vc})
+            results.update({"band": band, "gain": gain, "vc": vc, "seeds": seeds, "bandwidths": bandwidths})
             figures_out.update({"band": band, "gain": gain, "vc_lock_v": vc})
         else:
             figures_out.update({f"band{n}": band, f"gain{n}": gain, f"vc{n}_lock_v": vc})
@@ -879,16 +879,10 @@ def run_model_bench(session, say=say, jitter=None, mismatch=True):
     # every stage at once; the sum over independent nodes is printed beside it.
     if jitter and "band" in results:
         try:
-            shares, independent = lock_jitter(session, bench, path, results, say)
+            figures_out.update(lock_jitter(session, bench, path, results, say))
         except NOISE_ERRORS as error:
             failures.append(f"jitter at N 16: {str(error).strip().splitlines()[0]}")
             say(f"failed: {failures[-1]}")
-        else:
-            figures_out["jitter_ps"] = shares["total"]
-            figures_out["jitter_independent_ps"] = independent["total"]
-            for name, value in shares.items():
-                if name != "total":
-                    figures_out[f"jitter_{name}_ps"] = value
     elif jitter:
         say("jitter at N 16 not estimated: the logic did not lock there, so there is no lock point")
     else:
@@ -921,24 +915,50 @@ def run_model_bench(session, say=say, jitter=None, mismatch=True):
 
 
 def lock_jitter(session, bench, path, results, say):
-    """Jitter shares at N = 16's lock point with the ring's nodes correlated, and the total with them independent."""
-    from model import analysis
+    """Jitter figures at N = 16's lock point: the total and every share at the worst seed's loop gain.
+
+    The worst seed is the one with the lowest bandwidth, and its file differs from the nominal one
+    only in Ipd, so the measured noise holds for both. The ring's nodes are taken as correlated,
+    and the total with them independent is given beside it, at the nominal loop gain.
+    """
     from model import params as model_params
     from wenmere import noise
     band, gain, vc = results["band"], results["gain"], results["vc"]
-    data = json.loads(path.read_text())
+    parameters = model_params.load(path)
     section, details = noise.measure_details(session, bench.presets, bench.noise_state(), 16, band, gain, vc, say,
-                                             correlated=True)
+                                             correlated=True, parameters=parameters)
+    data = json.loads(path.read_text())
     data["noise"] = section
     write_json(path, data)
-    parameters = results["parameters"] = model_params.load(path)
-    independent = analysis.jitter_ps(parameters, 16, band, gain, vc)
-    data["noise"] = dict(section, ring_rad2_per_hz=details["ring_correlated_rad2_per_hz"])
-    correlated_path = write_json(bench.folder / f"params_{session.corner}_correlated.json", data)
-    shares = analysis.jitter_ps(model_params.load(correlated_path), 16, band, gain, vc)
+    results["parameters"] = model_params.load(path)
+    independent = noise.jitter_shares(parameters, section, 16, band, gain, vc)
+    correlated = dict(section, ring_rad2_per_hz=details["ring_correlated_rad2_per_hz"])
+    data["noise"] = correlated
+    write_json(bench.folder / f"params_{session.corner}_correlated.json", data)
+    nominal = noise.jitter_shares(parameters, correlated, 16, band, gain, vc)
+
+    # Take the shares at the worst seed's loop gain, or at the nominal one without seeds
+    worst, shares, row_path = None, nominal, path
+    if results.get("seeds"):
+        worst = noise.worst_seed(results["bandwidths"])
+        shares = noise.jitter_shares(results["seeds"][worst], correlated, 16, band, gain, vc)
+        row_path = bench.folder / f"params_{session.corner}_seed{worst}.json"
+    noise.write_result(bench.folder / f"noise_{session.corner}.json", session.corner, row_path, 16, (band, gain, vc),
+                       correlated, details, shares)
     say("jitter is an estimate from impulse sensitivity and .noise at the cycle's bias points, shaped by the "
         "loop, since ngspice's devices are silent in transient")
-    return shares, independent
+    where = f"seed {worst}'s loop gain ({results['bandwidths'][worst]:.3f} MHz)" if worst else "the nominal loop gain"
+    say(f"jitter at {where}: {shares['total']:.4f} ps, nominal {nominal['total']:.4f} ps; "
+        + ", ".join(f"{name} {shares[name]:.4f}" for name in sorted(noise.SHARES, key=shares.get, reverse=True))
+        + " ps")
+    figures = {"jitter_ps": shares["total"], "jitter_nominal_ps": nominal["total"],
+               "jitter_independent_ps": independent["total"]}
+    if worst is not None:
+        figures["jitter_seed"] = worst
+    figures.update({f"jitter_{name}_ps": shares[name] for name in noise.SHARES})
+    figures.update({"lock_offset_ps": details["lock_offset_s"] * 1e12, "ipd_lock_ua": details["ipd_a"] * 1e6,
+                    "ring_sink_ma": details["sink_current_a"] * 1e3})
+    return figures
 
 
 def main():

@@ -190,23 +190,41 @@ def test_read_spectrum_refuses_bad_files(name):
         noise.read_spectrum(CASES / name)
 
 
+def made_section(ring=0.0, ring_current=0.0, inputs=0.0, outputs=0.0, **levels):
+    """A noise section with flat spectra, every source at its group's level unless named."""
+    freq = noise.OUTPUT_FREQ_HZ
+    flat = lambda level: np.full(freq.size, float(level))  # noqa: E731
+    made_inputs = {name: flat(levels.get(name, inputs)) for name in noise.INPUT_SOURCES}
+    made_outputs = {name: flat(levels.get(name, outputs)) for name in noise.OUTPUT_SOURCES}
+    return noise.section(freq, flat(ring), made_inputs, flat(ring_current), made_outputs)
+
+
 def test_section_is_a_valid_noise_section():
     freq = noise.OUTPUT_FREQ_HZ
-    inputs = {name: np.full(freq.size, 1e-30) for name in ("detector", "filter", "bias", "divider")}
-    made = noise.section(freq, 1e-10 / freq ** 2, inputs)
+    made = made_section(ring=1e-12, inputs=1e-30, outputs=2e-30)
     assert made["note"] == noise.NOTE
+    assert set(made["input_s2_per_hz"]) == set(noise.INPUT_SOURCES)
+    assert set(made["output_s2_per_hz"]) == {"buffer", "corrector"}
     data = json.loads((CASES / "params_tt.json").read_text())
     data["noise"] = made
     loaded = params.from_dict(data, "test set")
     np.testing.assert_allclose(loaded.noise.input_s2_per_hz["filter"], 1e-30)
 
     # Refuse a missing source, a short table and a short axis
+    inputs = {name: np.full(freq.size, 1e-30) for name in noise.INPUT_SOURCES}
+    outputs = {name: np.full(freq.size, 1e-30) for name in noise.OUTPUT_SOURCES}
+    ring = 1e-10 / freq ** 2
+    with pytest.raises(NoiseError, match="latch"):
+        noise.section(freq, ring, {key: value for key, value in inputs.items() if key != "latch"}, ring, outputs)
+    with pytest.raises(NoiseError, match="corrector"):
+        noise.section(freq, ring, inputs, ring, {"buffer": outputs["buffer"]})
     with pytest.raises(NoiseError):
-        noise.section(freq, 1e-10 / freq ** 2, {key: value for key, value in inputs.items() if key != "bias"})
+        noise.section(freq, ring, inputs, ring[:-1], outputs)
     with pytest.raises(NoiseError):
-        noise.section(freq, (1e-10 / freq ** 2)[:-1], inputs)
+        noise.section(freq, ring[:-1], inputs, ring, outputs)
     with pytest.raises(NoiseError):
-        noise.section(freq[:-2], (1e-10 / freq ** 2)[:-2], {key: value[:-2] for key, value in inputs.items()})
+        noise.section(freq[:-2], ring[:-2], {key: value[:-2] for key, value in inputs.items()}, ring[:-2],
+                      {key: value[:-2] for key, value in outputs.items()})
 
 
 def test_measure_refuses_bad_lock_points():
@@ -236,7 +254,7 @@ def decks(tmp_path):
     netlist.write_text(text)
     header = tmp_path / "header.spice"
     header.write_text(".temp 25\n.param vdd=0.7\n")
-    session = SimpleNamespace(netlist=netlist, header=header, corner="tt", vdd=0.7,
+    session = SimpleNamespace(netlist=netlist, header=header, corner="tt", vdd=0.7, folder=tmp_path,
                               includes=lambda netlist=None: [f".include {header}", f".include {netlist}"])
     nodes = ([f"xbias.{node}" for node in internal_nodes(text, "bias")] + list(noise.BIAS_PORTS)
              + [f"xpd.{node}" for node in internal_nodes(text, "pd") if node != "q"] + ["hit"])

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from wenmere.blocks import MeasurementError, instance, internal_nodes
+from wenmere.blocks import MeasurementError, instance, internal_nodes, subcircuit
 from wenmere.measure import WaveformError, crossings, read_wrdata
 from wenmere.spice import Session, SimulationFailed, figures
 
@@ -40,9 +40,18 @@ KEEP_H = 1e9
 # largest seen was 21 nA at ss_cold, on an enable timer still settling through its 1 Mohm.
 KEEP_LIMIT_A = 100e-9
 MAX_STEP_S = 2e-12
-C1_F = 200e-15
-C2_F = 100e-15
 CSC_F = 50e-15
+INPUT_SOURCES = ("detector", "filter", "bias", "divider", "window", "latch")
+OUTPUT_SOURCES = ("buffer", "corrector")
+SHARES = ("ring", "ring_current") + INPUT_SOURCES + OUTPUT_SOURCES
+SINK_DEVICE = "Nsink"
+SINK_DRAIN = "sink_drain"
+# The path from st0 to the window-open edge, and from inp to out's rising edge, each with the level it
+# ends at as a fraction of vdd
+WINDOW_PATH = (("st0", 1), ("xnocgen.st0d1", 0), ("xnocgen.st0d", 1), ("xnocgen.pheb", 0), ("phe", 1))
+BUFFER_PATH = (("inp", 1), ("xbuf.a0", 0), ("xbuf.a1", 1), ("xbuf.a2", 0), ("xbuf.a3", 1), ("xbuf.x", 0),
+               ("xbuf.y", 0), ("out", 1))
+LATCH_PATH = (("ref", 1), ("xpd.qb", 0))
 NOTE = "estimate from ISF and .noise sensitivities; devices are silent in transient"
 OPTIONS = [
     "* A 1 Tohm shunt on every node and a 1 nA abstol let runs through the fast edges, as in the",
@@ -261,33 +270,153 @@ def ktc_time_psd(temp_k, c1, c2, ipd, fref=FREF):
     return 2 * variance / fref
 
 
-def section(freq, ring, inputs, note=True):
-    """The parameter file's noise section, checked."""
+def edge_time_psd(freq, stages, rate, white_hz=WHITE_HZ):
+    """One-sided timing PSD in s^2/Hz of an edge through a chain of stages, sampled rate times a second.
+
+    Each stage is (drive current PSD over freq, drive current, time the drive takes to bring its
+    output to mid-swing). The stages are independent, so their timing PSDs add.
+    """
+    if not stages:
+        raise NoiseError("no stages on the edge's path")
+    return sum(discharge_time_psd(freq, psd, drive, duration, rate, white_hz) for psd, drive, duration in stages)
+
+
+def corrector_time_psd(input_psd, vdd, period):
+    """Timing PSD in s^2/Hz of the output edge from the corrector's noise referred to its out input.
+
+    The corrector holds the duty where the sensed difference of out and outb cancels its noise, so
+    a noise v referred to out moves the duty by v/(2 vdd). The trim splits that between the two
+    edges, so the rising edge moves by half of the change of the high time. The transfer is taken as
+    one up to 125 MHz, which bounds the noise above the corrector's own bandwidth.
+    """
+    vdd = _number(vdd, "vdd", positive=True)
+    period = _number(period, "period", positive=True)
+    return _vector(input_psd, "corrector noise", nonnegative=True) * (period / (4 * vdd)) ** 2
+
+
+def ring_current_phase_noise(freq, sink_psd, sink_current, carrier, out_freq):
+    """One-sided S_phi(out_freq) in rad^2/Hz of the ring from its stage sink's current noise.
+
+    The sink sets the current of every stage at once, and a relative change d in that current is
+    taken to change the ring's frequency by the same fraction, so S_phi = (S_I/I^2) (f0/f)^2. Inside
+    the loop this moves the output edge by d/(2 pi fu) at low offsets.
+    """
+    freq = _vector(freq, "frequencies", positive=True, increasing=True, minimum=2)
+    psd = _vector(sink_psd, "sink current noise", nonnegative=True, length=freq.size)
+    current = _number(sink_current, "sink current", positive=True)
+    carrier = _number(carrier, "carrier", positive=True)
+    out_freq = _vector(out_freq, "output frequencies", positive=True, increasing=True)
+    if out_freq[0] < freq[0] or out_freq[-1] > freq[-1]:
+        raise NoiseError(f"output frequencies {out_freq[0]:.3g} to {out_freq[-1]:.3g} Hz are outside the sweep")
+    relative = np.exp(np.interp(np.log(out_freq), np.log(freq), np.log(np.maximum(psd, 1e-300)))) / current ** 2
+    return relative * (carrier / out_freq) ** 2
+
+
+def lock_offset(vs_table, ipd_table, c1, vdd, vs_lock):
+    """(time in s for Ipd(vs) to bring C1 from vdd to vs_lock, Ipd at vs_lock in A)."""
+    vs_table = _vector(vs_table, "Ipd table vs", increasing=True, minimum=2)
+    ipd_table = _vector(ipd_table, "Ipd table current", positive=True, length=vs_table.size)
+    c1 = _number(c1, "C1", positive=True)
+    vdd = _number(vdd, "vdd", positive=True)
+    vs_lock = _number(vs_lock, "locked vs", positive=True)
+    if not vs_lock < vdd:
+        raise NoiseError(f"locked vs {vs_lock:.4f} V is not below vdd {vdd:.4f} V")
+    if vs_lock < vs_table[0]:
+        raise NoiseError(f"locked vs {vs_lock:.4f} V is below the Ipd table, which starts at {vs_table[0]:.4f} V")
+    volts = np.linspace(vs_lock, vdd, 2001)
+    rate = c1 / np.interp(volts, vs_table, ipd_table)
+    offset = float(np.sum(0.5 * (rate[1:] + rate[:-1]) * np.diff(volts)))
+    return offset, float(np.interp(vs_lock, vs_table, ipd_table))
+
+
+def worst_seed(bandwidths):
+    """The mismatch seed with the lowest bandwidth."""
+    if not isinstance(bandwidths, dict) or not bandwidths:
+        raise NoiseError("no bandwidths over seeds")
+    values = {seed: _number(value, f"bandwidth of seed {seed}", positive=True) for seed, value in bandwidths.items()}
+    return min(values, key=values.get)
+
+
+def section(freq, ring, inputs, ring_current, outputs, note=True):
+    """The parameter file's noise section, checked.
+
+    inputs are timing noise at the detector's input, shaped by the loop like the reference, and
+    outputs timing noise after the ring, which reaches the output unshaped. ring_current is phase
+    noise from the ring's stage current, shaped like the ring's own.
+    """
     freq = _vector(freq, "noise frequencies", positive=True, increasing=True, minimum=2)
     if freq[0] > 1e4 or freq[-1] < 1.25e8:
         raise NoiseError(f"noise frequencies must span 1e4 to 1.25e8 Hz, span {freq[0]:.3g} to {freq[-1]:.3g}")
     result = {"freq_hz": freq.tolist(),
               "ring_rad2_per_hz": _vector(ring, "ring", nonnegative=True, length=freq.size).tolist(),
-              "input_s2_per_hz": {}}
-    for name in ("detector", "filter", "bias", "divider"):
-        if name not in inputs:
-            raise NoiseError(f"no {name} timing noise")
-        result["input_s2_per_hz"][name] = _vector(inputs[name], name, nonnegative=True, length=freq.size).tolist()
+              "ring_current_rad2_per_hz": _vector(ring_current, "ring current", nonnegative=True,
+                                                  length=freq.size).tolist(),
+              "input_s2_per_hz": {}, "output_s2_per_hz": {}}
+    for key, names, given in (("input_s2_per_hz", INPUT_SOURCES, inputs), ("output_s2_per_hz", OUTPUT_SOURCES, outputs)):
+        if not isinstance(given, dict):
+            raise NoiseError(f"{key}: expected a mapping of source to spectrum")
+        for name in names:
+            if name not in given:
+                raise NoiseError(f"no {name} timing noise")
+            result[key][name] = _vector(given[name], name, nonnegative=True, length=freq.size).tolist()
     if note:
         result["note"] = NOTE
     return result
 
 
+def jitter_shares(p, noise, n, band, gain, vc, f_lo=1e4, f_hi=1.25e8):
+    """Output jitter in ps rms from f_lo to f_hi, in total and by source, from a noise section.
+
+    The ring and its current are shaped by |1 - H|^2, the input sources by |H|^2, and the output
+    sources reach the output as they are.
+    """
+    from model import analysis
+    for key in ("freq_hz", "ring_rad2_per_hz", "ring_current_rad2_per_hz", "input_s2_per_hz", "output_s2_per_hz"):
+        if key not in noise:
+            raise NoiseError(f"noise section lacks {key}")
+    freq = _vector(noise["freq_hz"], "noise frequencies", positive=True, increasing=True, minimum=2)
+    response = analysis.loop_response(p, n, band, gain, vc)
+    response._require_stable()
+    carrier = n * p.fref_hz
+    omega = 2 * math.pi * carrier
+
+    # Shape each source by the loop
+    def closed(grid):
+        return np.abs(response.closed_loop(response.at(grid))) ** 2 * omega ** 2
+
+    def ring_shaping(grid):
+        return np.abs(1 - response.closed_loop(response.at(grid))) ** 2
+
+    def output_shaping(grid):
+        return np.full(np.shape(grid), omega ** 2)
+
+    spectra = [("ring", noise["ring_rad2_per_hz"], ring_shaping),
+               ("ring_current", noise["ring_current_rad2_per_hz"], ring_shaping)]
+    spectra += [(name, noise["input_s2_per_hz"].get(name), closed) for name in INPUT_SOURCES]
+    spectra += [(name, noise["output_s2_per_hz"].get(name), output_shaping) for name in OUTPUT_SOURCES]
+    variance = {}
+    for name, psd, shaping in spectra:
+        if psd is None:
+            raise NoiseError(f"noise section lacks {name}")
+        psd = _vector(psd, name, nonnegative=True, length=freq.size)
+        variance[name] = analysis.integrate_psd(freq, psd, f_lo, f_hi, shaping)
+
+    # Refer phase to time
+    result = {name: math.sqrt(value) / omega * 1e12 for name, value in variance.items()}
+    result["total"] = math.sqrt(sum(variance.values())) / omega * 1e12
+    return result
+
+
 # Read ngspice noise output
 
-def read_spectrum(path):
-    """(freq, PSD) from a wrdata file of onoise_spectrum, which ngspice writes in units per root hertz."""
+def read_spectrum(path, vector="onoise_spectrum"):
+    """(freq, PSD) from a wrdata file of a noise spectrum, which ngspice writes in units per root hertz."""
     try:
-        waves = read_wrdata(path, ["onoise_spectrum"])
+        waves = read_wrdata(path, [vector])
     except WaveformError as error:
         raise NoiseError(str(error)) from None
     freq = _vector(waves["time"], f"{path}: frequency", positive=True, increasing=True)
-    return freq, _vector(waves["onoise_spectrum"], f"{path}: spectrum", nonnegative=True) ** 2
+    return freq, _vector(waves[vector], f"{path}: spectrum", nonnegative=True) ** 2
 
 
 def _corner_value(session, name):
@@ -300,6 +429,43 @@ def _corner_value(session, name):
     if not match:
         raise SimulationFailed(f"no {name} in the corner header {session.header}")
     return float(match[1])
+
+
+# Find the ring's sink
+
+def sink_device(netlist, cell="ring", name=SINK_DEVICE):
+    """(drain, gate) nets of the named transistor of a cell."""
+    try:
+        _, body = subcircuit(netlist, cell)
+    except MeasurementError as error:
+        raise NoiseError(str(error)) from None
+    found = [line.split() for line in body if line.split()[0].lower() == name.lower()]
+    if len(found) != 1:
+        raise NoiseError(f"expected one device {name} in {cell}, found {len(found)}")
+    words = found[0]
+    if len(words) < 6 or not words[0].lower().startswith("n"):
+        raise NoiseError(f"{name} in {cell} is not a transistor: {' '.join(words)}")
+    return words[1].lower(), words[2].lower()
+
+
+def quiet_sink_netlist(netlist, node=SINK_DRAIN, cell="ring", name=SINK_DEVICE):
+    """The netlist with the sink's drain moved to a node of its own, which a deck can hold."""
+    sink_device(netlist, cell, name)
+    lines, inside, moved = [], False, 0
+    for raw in netlist.splitlines():
+        words = raw.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword == name.lower():
+            raw = " ".join([words[0], node] + words[2:])
+            moved += 1
+        lines.append(raw)
+    if moved != 1:
+        raise NoiseError(f"{name} in {cell} is split over continuation lines, so its drain cannot be moved")
+    return "\n".join(lines) + "\n"
 
 
 # Build decks
@@ -315,6 +481,9 @@ class Decks:
         missing = [node for node in RING_NODES + ("vbot",) if node not in found]
         if missing:
             raise SimulationFailed(f"the ring has no node {', '.join(missing)}")
+        self.sink_drain, self.sink_gate = sink_device(self.netlist)
+        if self.sink_drain != "vbot":
+            raise NoiseError(f"the ring's {SINK_DEVICE} drains {self.sink_drain}, not vbot")
 
         # Every quiet node of the bias and the detector, as the settling run holds them
         self.bias_nodes = [f"xbias.{node}" for node in internal_nodes(self.netlist, "bias")] + list(BIAS_PORTS)
@@ -328,8 +497,8 @@ class Decks:
         except MeasurementError as error:
             raise SimulationFailed(str(error)) from None
 
-    def start(self, title):
-        return [title] + self.session.includes() + ["", "vsupply vdd 0 {vdd}", ""]
+    def start(self, title, netlist=None):
+        return [title] + self.session.includes(netlist) + ["", "vsupply vdd 0 {vdd}", ""]
 
     def bias(self, ref):
         """The bias enabled, with a resistor of 1/(Csc fref) into its reservoir in place of the switching.
@@ -424,7 +593,9 @@ class Decks:
         (Gamma/q_max of each node at each point, in 1/fC), a chain of controlled sources also sums
         the six node currents so weighted, which keeps the correlation between nodes.
         """
-        lines = self.start(f"Ring node noise at {self.session.corner}") + self.bias("0") + self.ring(loads=False)
+        cells = Path(self.session.folder) / "cells_quiet_sink.spice"
+        cells.write_text(quiet_sink_netlist(self.netlist))
+        lines = self.start(f"Ring node noise at {self.session.corner}", cells) + self.bias("0") + self.ring(loads=False)
         first = points[0]
         lines += ["", "* Hold the ring nodes and sense the kicked one"]
         lines += [f"vhold_{node} xring.{node} 0 dc {first[node]:.6f}" for node in RING_NODES]
@@ -434,6 +605,9 @@ class Decks:
                   "* buffer loads are left out for the same reason, as the held phases hide them from the ring."]
         lines += [f"vhold_{phase} {phase} 0 dc {first[phase]:.6f}" for phase in PHASES]
         lines += [f"vbot_level bot_level 0 dc {first['vbot']:.6f}", "lbot xring.vbot bot_level 1"]
+        lines += ["* Hold the sink's drain at vbot's level, so its noise and its gate's leave through this",
+                  "* source and are taken once, as the ring current's own source.",
+                  f"vsink xring.{SINK_DRAIN} 0 dc {first['vbot']:.6f}", "hsink sink_sense 0 vsink 1"]
         if weights is not None:
             lines += ["", "* Sum the node currents weighted by their sensitivity"]
             below = "0"
@@ -443,8 +617,9 @@ class Decks:
                 below = f"weighted_{node}"
         lines += self.keep()
         lines += [""] + OPTIONS + [".control", "set wr_singlescale", "set wr_vecnames", "op",
-                                   keep_print(self.keeping())]
-        count = 0
+                                   keep_print(self.keeping()), "let sink_a = i(vsink)", "print sink_a"]
+        lines += noise_lines("v(sink_sense)", "vvc", "ring_sink.dat", 1)
+        count = 1
         for index, point in enumerate(points):
             for node in RING_NODES + PHASES + ("vbot",):
                 source = "vbot_level" if node == "vbot" else f"vhold_{node}"
@@ -549,21 +724,28 @@ class Decks:
                    ("phe", "0.15f"), ("php", "0.15f"), ("pht", "0.15f"), ("phtb", "0.15f"), ("ckp", "1f"), ("ckn", "1f"))]
         return lines
 
-    def divider_transient(self, name, period, stop):
-        lines = self.divider_common(f"Divider edges at N = {self.n}, {self.session.corner}")
-        lines += [
+    @staticmethod
+    def ring_clock(period, positive="ckp", negative="ckn"):
+        """Ring phases at the carrier from two inverters each, as the ring's output buffers."""
+        lines = [
             "",
             "* Ring phases from two inverters each, as the ring's output buffers",
-            f"vckp_source ckp_source 0 pulse(0 {{vdd}} 100p 20p 20p {period / 2 - 20e-12:.6e} {period:.6e})",
-            f"vckn_source ckn_source 0 pulse({{vdd}} 0 100p 20p 20p {period / 2 - 20e-12:.6e} {period:.6e})",
+            f"v{positive}_source {positive}_source 0 pulse(0 {{vdd}} 100p 20p 20p {period / 2 - 20e-12:.6e} {period:.6e})",
+            f"v{negative}_source {negative}_source 0 pulse({{vdd}} 0 100p 20p 20p {period / 2 - 20e-12:.6e} {period:.6e})",
         ]
-        for net in ("ckp", "ckn"):
+        for net in (positive, negative):
             lines += [f"N{net}_n1 {net}_mid {net}_source 0 0 nmos_lvt l=20n nfin=4 $ as the ring's output buffer",
                       f"N{net}_p1 {net}_mid {net}_source vdd vdd pmos_lvt l=20n nfin=16 $ as the ring's output buffer",
                       f"N{net}_n2 {net} {net}_mid 0 0 nmos_lvt l=20n nfin=4 $ as the ring's output buffer",
                       f"N{net}_p2 {net} {net}_mid vdd vdd pmos_lvt l=20n nfin=16 $ as the ring's output buffer",
                       f"cw_{net}_mid {net}_mid 0 {{0.15f*cscale*wscale}}"]
-        vectors = ["v(ckp)", "v(st0)", "v(st1)", "v(div)"]
+        return lines
+
+    def divider_transient(self, name, period, stop):
+        lines = self.divider_common(f"Divider edges at N = {self.n}, {self.session.corner}")
+        lines += self.ring_clock(period)
+        vectors = ["v(ckp)", "v(st0)", "v(st1)", "v(div)", "v(st2)"]
+        vectors += [f"v({node})" for node, _ in WINDOW_PATH if node != "st0"]
 
         # Start the stages low, as in the ring runs, since at N = 20 at ff and ss_cold the divider had no
         # operating point with its clock at rest
@@ -590,6 +772,128 @@ class Decks:
             lines += noise_lines(f"v(sense_{stage})", "vckp", f"divider_noise_{stage}.dat", count)
         lines += [".endc", ".end", ""]
         return "\n".join(lines)
+
+    def transient_lines(self, name, vectors, stop):
+        return [""] + OPTIONS + [".control", "set wr_singlescale", "set wr_vecnames", f"save {' '.join(vectors)}",
+                                 f"tran 1p {stop:.6e} 0 {MAX_STEP_S:.3e}", f"wrdata {name}.dat {' '.join(vectors)}",
+                                 ".endc", ".end", ""]
+
+    def window_noise(self, levels):
+        """The phase generator alone with its inputs held as the window opens, for the path's stages."""
+        lines = self.start(f"Window-open path noise at {self.session.corner}")
+        lines += [
+            self.place("xnocgen", "nocgen", {"vdd": "vdd", "vss": "0", "div": "div", "st0": "st0", "st1": "st1",
+                                             "st2": "st2", "phe": "phe", "php": "php", "pht": "pht", "phtb": "phtb"}),
+            "",
+            "* Divider states as the window opens",
+        ]
+        lines += [f"v{net} {net} 0 dc {levels[net]:.6f}" for net in ("div", "st1", "st2")]
+        lines += [f"cw_{net} {net} 0 {{0.15f*cscale*wscale}}" for net in ("php", "pht", "phtb")]
+        return path_noise(lines, WINDOW_PATH, "window_noise", self.session.vdd)
+
+    def buffer(self):
+        return [
+            "",
+            "* Output buffer on ring phases, its corrector held off, as in the top level",
+            self.place("xbuf", "outbuf", {"vdd": "vdd", "vss": "0", "inp": "inp", "inn": "inn", "dccen": "0",
+                                          "out": "out", "outb": "outb"}),
+            "cw_out out 0 {10f*cscale*wscale}",
+            "cw_outb outb 0 {10f*cscale*wscale}",
+        ]
+
+    def buffer_transient(self, name, period, stop):
+        lines = self.start(f"Output buffer edges at {self.session.corner}") + self.buffer()
+        lines += self.ring_clock(period, "inp", "inn")
+        vectors = [f"v({node})" for node, _ in BUFFER_PATH] + ["v(xbuf.vctl)"]
+        return "\n".join(lines + self.transient_lines(name, vectors, stop)), vectors
+
+    def buffer_noise(self, vctl):
+        """The buffer's stages with the trim control held by a quiet source, so the corrector stays out."""
+        lines = self.start(f"Output buffer noise at {self.session.corner}") + self.buffer()
+        lines += ["vinn inn 0 dc 0", "cw_inp inp 0 {1f*cscale*wscale}", f"vtrim xbuf.vctl 0 dc {vctl:.6f}"]
+        return path_noise(lines, BUFFER_PATH, "buffer_noise", self.session.vdd)
+
+    def corrector_noise(self, vctl):
+        """The corrector with out and outb at 50 % duty, its noise referred to out.
+
+        The trim control is kept at its level through KEEP_H, because the integrator has no DC path of
+        its own while the duty loop is open.
+        """
+        vdd = self.session.vdd
+        lines = self.start(f"Duty corrector noise at {self.session.corner}")
+        lines += [
+            self.place("xdcc", "outbuf_dcc", {"vdd": "vdd", "vss": "0", "out": "out", "outb": "outb",
+                                              "dccen": "vdd", "vctl": "vctl"}),
+            f"vout out 0 dc {vdd / 2:.6f} ac 1",
+            f"voutb outb 0 dc {vdd / 2:.6f}",
+            f"vkeepc keepc 0 dc {vctl:.6f}",
+            f"lkeepc vctl keepc {KEEP_H:.3g}",
+            "cw_vctl vctl 0 {0.15f*cscale*wscale}",
+        ]
+        lines += [""] + OPTIONS + [".control", "set wr_singlescale", "set wr_vecnames", "op",
+                                   f"noise v(vctl) vout {SWEEP}", "setplot noise1",
+                                   "wrdata corrector_noise.dat inoise_spectrum", ".endc", ".end", ""]
+        return "\n".join(lines)
+
+    def latch(self, vs, ipd_level, php):
+        return [
+            "",
+            "* Detector in evaluate on a quiet gate level, vs forced at the lock point",
+            f"vipd ipd 0 dc {ipd_level:.6f}",
+            "cw_ipd ipd 0 {1f*cscale*wscale}",
+            self.place("xpd", "pd", {"vdd": "vdd", "vss": "0", "ref": "ref", "phe": "vdd", "php": "php", "ipd": "ipd",
+                                     "vs": "vs", "hit": "hit"}),
+            f"vforce vs 0 dc {vs:.6f}",
+            "cw_hit hit 0 {1f*cscale*wscale}",
+            "cw_ref ref 0 {1f*cscale*wscale}",
+            php,
+        ]
+
+    def latch_transient(self, name, vs, ipd_level, stop=1.6e-9):
+        """A precharge pulse clears the latch, then one reference edge sets it."""
+        lines = self.start(f"Reference latch edge at {self.session.corner}")
+        lines += self.latch(vs, ipd_level, "vphp php 0 pwl(0 {vdd} 0.3n {vdd} 0.32n 0)")
+        lines += ["vref_source ref_source 0 pwl(0 0 1n 0 1.02n {vdd})"]
+        for stage, (source, target) in enumerate((("ref_source", "ref_mid"), ("ref_mid", "ref"))):
+            lines += [f"Nref_n{stage} {target} {source} 0 0 nmos_lvt l=20n nfin=4 $ as the ring's output buffer",
+                      f"Nref_p{stage} {target} {source} vdd vdd pmos_lvt l=20n nfin=16 $ as the ring's output buffer"]
+        lines.append("cw_ref_mid ref_mid 0 {0.15f*cscale*wscale}")
+        vectors = [f"v({node})" for node, _ in LATCH_PATH] + ["v(xpd.q)"]
+        return "\n".join(lines + self.transient_lines(name, vectors, stop)), vectors
+
+    def latch_noise(self, vs, ipd_level):
+        """The latch's set stack with its other latches held where the reference edge finds them."""
+        vdd = self.session.vdd
+        lines = self.start(f"Reference latch noise at {self.session.corner}")
+        lines += self.latch(vs, ipd_level, "vphp php 0 dc 0")
+        lines += ["* Hold q low, arm and the window latch set, and the mark and capture latches clear,",
+                  "* since their keepers leave them without a unique operating point",
+                  "vq xpd.q 0 dc 0", f"varm xpd.arm 0 dc {vdd:.6f}", f"vopen xpd.open 0 dc {vdd:.6f}",
+                  "vw xpd.w 0 dc 0", "vsin xpd.s_in 0 dc 0"]
+        return path_noise(lines, LATCH_PATH, "latch_noise", vdd)
+
+
+def path_noise(lines, path, name, vdd):
+    """Drive-current noise of every stage on an edge's path, one noise analysis a stage.
+
+    Every node of the path is held by a source. For stage k the nodes before it sit where the edge
+    leaves them, its output at vdd/2 and the nodes after it where they were before the edge, so the
+    current in its source is the stage's drive. The path's first source is the noise input.
+    """
+    lines = list(lines) + ["", "* Hold every node on the edge's path"]
+    for index, (node, _) in enumerate(path):
+        lines.append(f"vpath{index} {node} 0 dc 0" + (" ac 1" if index == 0 else ""))
+        if index:
+            lines.append(f"hpath{index} path{index} 0 vpath{index} 1")
+    lines += [""] + OPTIONS + [".control", "set wr_singlescale", "set wr_vecnames"]
+    for stage in range(1, len(path)):
+        for index, (_, final) in enumerate(path):
+            level = final if index < stage else (0.5 if index == stage else 1 - final)
+            lines.append(f"alter vpath{index} dc = {level * vdd:.6f}")
+        lines += ["op", f"let drive{stage}_a = i(vpath{stage})", f"print drive{stage}_a"]
+        lines += noise_lines(f"v(path{stage})", "vpath0", f"{name}_{stage}.dat", stage)
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
 
 
 def noise_lines(output, source, data, count):
@@ -634,12 +938,19 @@ def kept_current(log, levels):
     return nodes[worst], found[worst]
 
 
-def _rising_slope(time, values, level):
-    """Mean slope in V/s at the rising crossings of level."""
-    index = np.nonzero((values[:-1] < level) & (values[1:] >= level))[0]
+def edge_slope(time, values, level, kind="rise"):
+    """Mean slope magnitude in V/s at the crossings of level in one direction (rise or fall)."""
+    time = _vector(time, "time", increasing=True, minimum=2)
+    values = _vector(values, "waveform", length=time.size)
+    if kind == "rise":
+        index = np.nonzero((values[:-1] < level) & (values[1:] >= level))[0]
+    elif kind == "fall":
+        index = np.nonzero((values[:-1] > level) & (values[1:] <= level))[0]
+    else:
+        raise NoiseError(f"edge kind must be rise or fall, found {kind!r}")
     if index.size == 0:
-        raise NoiseError("no rising edge")
-    return float(np.mean((values[index + 1] - values[index]) / (time[index + 1] - time[index])))
+        raise NoiseError(f"no {'rising' if kind == 'rise' else 'falling'} edge")
+    return float(np.mean(np.abs(values[index + 1] - values[index]) / (time[index + 1] - time[index])))
 
 
 def settle_bias(session, decks, say):
@@ -757,6 +1068,17 @@ def measure_ring(session, decks, n, say, correlated=False):
     details = {}
     if correlated:
         details["ring_correlated_rad2_per_hz"] = correlated_phase_noise(session, period, say).tolist()
+
+    # Take the sink's current noise as a change of every stage's current at once
+    sink_current = abs(_print_value(log, "sink_a"))
+    sink_freq, sink_psd = read_spectrum(session.folder / "ring_sink.dat")
+    current_phi = ring_current_phase_noise(sink_freq, sink_psd, sink_current, 1 / period, OUTPUT_FREQ_HZ)
+    at_10khz = math.sqrt(np.interp(4, np.log10(sink_freq), sink_psd)) / sink_current
+    say(f"ring current: {SINK_DEVICE} (gate {decks.sink_gate}) carries {sink_current * 1e3:.4f} mA, relative noise "
+        f"{at_10khz * 1e9:.3f} ppb/rtHz at 10 kHz; S_phi {10 * math.log10(np.interp(6.0, np.log10(OUTPUT_FREQ_HZ), current_phi)):.1f} "
+        f"dB rad^2/Hz at 1 MHz before the loop")
+    details["ring_current_rad2_per_hz"] = current_phi.tolist()
+    details["sink_current_a"] = sink_current
     return s_phi, details | {"period_s": period, "gamma_dc_per_fc": gamma_dc * 1e-15, "gamma_rms_per_fc": gamma_rms * 1e-15,
                    "isf_phases": phases.tolist(), "isf_per_c": gamma.tolist(), "settle_ratio": ratio,
                    "vbot_v": vbot, "vpivot_v": float(reference["v(vpivot)"][cycle].mean())}
@@ -790,31 +1112,37 @@ def _flicker_corner(freq, white, low):
     return float(freq[above[-1]]) if above.size else float(freq[0])
 
 
-def measure_detector(session, decks, vc, temp_k, cscale, say):
-    vdd = session.vdd
+def measure_detector(session, decks, vc, temp_k, parameters, say):
+    from model import analysis
+    p = parameters
+    vs_lock = analysis.lock_vs(p, vc)
+    offset, ipd_lock = lock_offset(p.detector.vs_v, p.detector.ipd_a, p.detector.c1_f, session.vdd, vs_lock)
     started = clock.monotonic()
-    log = session.run("detector_noise", decks.detector_noise("detector_noise", vc))
+    log = session.run("detector_noise", decks.detector_noise("detector_noise", vs_lock))
     keep_node, keep_amps = kept_current(log, decks.keeping())
     ipd = _print_value(log, "ipd_a")
     ipd_level = _print_value(log, "ipd_v")
     if not ipd > 0:
-        raise SimulationFailed(f"Ipd at vs = {vc:.4f} V is {ipd:.3e} A")
+        raise SimulationFailed(f"Ipd at vs = {vs_lock:.4f} V is {ipd:.3e} A")
     freq, total = read_spectrum(session.folder / "detector_noise.dat")
-    session.run("detector_alone", decks.detector_noise("detector_alone", vc, ipd_level))
+    session.run("detector_alone", decks.detector_noise("detector_alone", vs_lock, ipd_level))
     _, alone = read_spectrum(session.folder / "detector_alone.dat")
     bias_psd = np.maximum(total - alone, 0.0)
-    c1, c2 = C1_F * cscale, C2_F * cscale
-    offset = (vdd - vc) * c1 / ipd
+
+    # Refer the deck's relative Ipd noise to time over the measured discharge
     detector = np.exp(np.interp(np.log(OUTPUT_FREQ_HZ), np.log(freq),
                                 np.log(np.maximum(discharge_time_psd(freq, alone, ipd, offset), 1e-300))))
     bias = np.interp(np.log(OUTPUT_FREQ_HZ), np.log(freq), bias_psd) * (offset / ipd) ** 2
-    ktc = ktc_time_psd(temp_k, c1, c2, ipd)
-    say(f"detector runs took {clock.monotonic() - started:.1f} s: Ipd {ipd * 1e6:.3f} uA at vs = {vc:.4f} V, "
-        f"lock offset {offset * 1e12:.1f} ps; Ipd noise at 10 kHz {math.sqrt(np.interp(4, np.log10(freq), total)) * 1e12:.3f} "
+    ktc = ktc_time_psd(temp_k, p.detector.c1_f, p.filter.c2_f, ipd_lock)
+    say(f"detector runs took {clock.monotonic() - started:.1f} s: locked vs {vs_lock:.4f} V, Ipd there "
+        f"{ipd_lock * 1e6:.3f} uA from the bias run's table and {ipd * 1e6:.3f} uA in the noise deck, C1 "
+        f"{p.detector.c1_f * 1e15:.1f} fF, lock offset {offset * 1e12:.1f} ps; Ipd noise at 10 kHz {math.sqrt(np.interp(4, np.log10(freq), total)) * 1e12:.3f} "
         f"pA/rtHz ({math.sqrt(np.interp(4, np.log10(freq), alone)) * 1e12:.3f} from the detector), at 1 GHz "
         f"{math.sqrt(np.interp(9, np.log10(freq), total)) * 1e12:.3f}; kT/C {ktc:.3e} s^2/Hz at {temp_k:.1f} K; "
         f"the kept bias nodes carry at most {abs(keep_amps) * 1e9:.3g} nA ({keep_node})")
-    return detector, bias, np.full(OUTPUT_FREQ_HZ.size, ktc), {"ipd_a": ipd, "lock_offset_s": offset}
+    return detector, bias, np.full(OUTPUT_FREQ_HZ.size, ktc), {"ipd_a": ipd_lock, "ipd_deck_a": ipd,
+                                                                "ipd_level_v": ipd_level, "vs_lock_v": vs_lock,
+                                                                "lock_offset_s": offset}
 
 
 def measure_divider(session, decks, n, say):
@@ -827,7 +1155,7 @@ def measure_divider(session, decks, n, say):
     waves = read_wrdata(session.folder / "divider_edges.dat", vectors)
     late = waves["time"] > 1.5e-9
     time = waves["time"][late]
-    slopes = {stage: _rising_slope(time, waves[f"v({stage})"][late], vdd / 2) for stage in DIVIDER_STAGES}
+    slopes = {stage: edge_slope(time, waves[f"v({stage})"][late], vdd / 2) for stage in DIVIDER_STAGES}
     log = session.run("divider_noise", decks.divider_noise())
     total = None
     parts = []
@@ -839,23 +1167,97 @@ def measure_divider(session, decks, n, say):
         total = psd_time if total is None else total + psd_time
         parts.append(f"{stage} {slopes[stage] * 1e-9:.2f} V/ns, {drive * 1e6:.1f} uA "
                      f"({drive / slopes[stage] * 1e15:.2f} fF)")
-    divider = np.exp(np.interp(np.log(OUTPUT_FREQ_HZ), np.log(freq), np.log(np.maximum(total, 1e-300))))
+    divider = _on_grid(freq, total)
     say(f"divider runs took {clock.monotonic() - started:.1f} s: " + "; ".join(parts)
         + f"; edge noise {divider[-1]:.3e} s^2/Hz at 125 MHz")
-    return divider
+
+    # Hold the divider's states where the window-open edge finds them, and run its path
+    started = clock.monotonic()
+    falls = crossings(time, waves["v(xnocgen.pheb)"][late], vdd / 2, "fall")
+    if falls.size == 0:
+        raise SimulationFailed("the window does not open in the divider run")
+    levels = {net: vdd if np.interp(falls[0], time, waves[f"v({net})"][late]) > vdd / 2 else 0.0
+              for net in ("div", "st1", "st2")}
+    log = session.run("window_noise", decks.window_noise(levels))
+    window, summary = path_time_psd(session, log, time, {key: value[late] for key, value in waves.items()},
+                                    WINDOW_PATH, "window_noise", FREF)
+    say(f"window-open path runs took {clock.monotonic() - started:.1f} s with div {levels['div']:.3g} V, st1 "
+        f"{levels['st1']:.3g} V, st2 {levels['st2']:.3g} V: {summary}; edge noise {window[0]:.3e} s^2/Hz at 10 kHz")
+    return divider, window
 
 
-def measure(session, presets, state, n, band, gain, vc, say=print):
+def _on_grid(freq, psd):
+    return np.exp(np.interp(np.log(OUTPUT_FREQ_HZ), np.log(freq), np.log(np.maximum(psd, 1e-300))))
+
+
+def path_time_psd(session, log, time, waves, path, name, rate):
+    """Timing PSD on OUTPUT_FREQ_HZ of an edge along a path, from a transient's slopes and the path's noise run."""
+    vdd = session.vdd
+    stages, parts, freq = [], [], None
+    for index in range(1, len(path)):
+        node, final = path[index]
+        slope = edge_slope(time, waves[f"v({node})"], vdd / 2, "rise" if final else "fall")
+        drive = abs(_print_value(log, f"drive{index}_a"))
+        freq, psd = read_spectrum(session.folder / f"{name}_{index}.dat")
+        stages.append((psd, drive, 0.5 * vdd / slope))
+        parts.append(f"{node.split('.')[-1]} {slope * 1e-9:.2f} V/ns, {drive * 1e6:.1f} uA")
+    return _on_grid(freq, edge_time_psd(freq, stages, rate)), "; ".join(parts)
+
+
+def measure_latch(session, decks, vs, ipd_level, say):
+    """Timing noise of the reference latch's set edge, which stops the discharge."""
+    started = clock.monotonic()
+    deck, vectors = decks.latch_transient("latch_edges", vs, ipd_level)
+    session.run("latch_edges", deck)
+    waves = read_wrdata(session.folder / "latch_edges.dat", vectors)
+    late = waves["time"] > 0.8e-9
+    log = session.run("latch_noise", decks.latch_noise(vs, ipd_level))
+    latch, summary = path_time_psd(session, log, waves["time"][late], {key: value[late] for key, value in waves.items()},
+                                   LATCH_PATH, "latch_noise", FREF)
+    say(f"reference latch runs took {clock.monotonic() - started:.1f} s: {summary}; edge noise {latch[0]:.3e} "
+        f"s^2/Hz at 10 kHz")
+    return latch
+
+
+def measure_buffer(session, decks, n, say):
+    """Timing noise of the output buffer's rising edge, and of its corrector through the trim."""
+    vdd = session.vdd
+    period = 1 / (n * FREF)
+    stop = 2.5e-9
+    started = clock.monotonic()
+    deck, vectors = decks.buffer_transient("buffer_edges", period, stop)
+    session.run("buffer_edges", deck)
+    waves = read_wrdata(session.folder / "buffer_edges.dat", vectors)
+    late = waves["time"] > 1e-9
+    vctl = float(np.mean(waves["v(xbuf.vctl)"][late]))
+    log = session.run("buffer_noise", decks.buffer_noise(vctl))
+    buffer, summary = path_time_psd(session, log, waves["time"][late], {key: value[late] for key, value in waves.items()},
+                                    BUFFER_PATH, "buffer_noise", n * FREF)
+
+    # Refer the corrector's noise to out and turn it into an edge shift
+    session.run("corrector_noise", decks.corrector_noise(vctl))
+    freq, referred = read_spectrum(session.folder / "corrector_noise.dat", "inoise_spectrum")
+    corrector = corrector_time_psd(_on_grid(freq, referred), vdd, period)
+    say(f"buffer runs took {clock.monotonic() - started:.1f} s with vctl {vctl:.4f} V: {summary}; edge noise "
+        f"{buffer[-1]:.3e} s^2/Hz at 125 MHz; corrector {math.sqrt(np.interp(6, np.log10(freq), referred)) * 1e9:.2f} "
+        f"nV/rtHz at 1 MHz referred to out, {corrector[-1]:.3e} s^2/Hz at the edge")
+    return buffer, corrector
+
+
+def measure(session, presets, state, n, band, gain, vc, say=print, parameters=None):
     """The parameter file's noise section at a lock point, at the session's corner.
 
     Every figure is an estimate from simulated sensitivities and device noise, since ngspice's
     devices are silent in transient and it has no periodic noise analysis.
     """
-    return measure_details(session, presets, state, n, band, gain, vc, say)[0]
+    return measure_details(session, presets, state, n, band, gain, vc, say, parameters=parameters)[0]
 
 
-def measure_details(session, presets, state, n, band, gain, vc, say=print, correlated=False):
+def measure_details(session, presets, state, n, band, gain, vc, say=print, correlated=False, parameters=None):
     """The noise section and the figures behind it (ISF moments, Ipd, lock offset).
+
+    parameters is the corner's loaded parameter file, whose C1, Ipd(vs), filter share and offset
+    give the locked vs and the lock offset.
 
     state maps every internal node of the bias and the detector, the bias's ports and the detector's
     hit output to its level at the end of the model bench's bias run, taken with ref low; the decks
@@ -874,10 +1276,11 @@ def measure_details(session, presets, state, n, band, gain, vc, say=print, corre
     for name in ("vlo", "vpivot", "vhi"):
         if name not in presets:
             raise NoiseError(f"presets lack {name}")
+    if parameters is None:
+        raise NoiseError("the lock offset needs the corner's parameter file")
     started = clock.monotonic()
     runs = session.runs
     temp_k = _corner_value(session, "temp") + 273.15
-    cscale = _corner_value(session, "cscale")
     say(f"noise at {session.corner}, N {n}, band {band}, gain {gain}, vc {vc:.4f} V; {NOTE}")
     decks = Decks(session, n, band, gain, vc, state)
 
@@ -885,9 +1288,13 @@ def measure_details(session, presets, state, n, band, gain, vc, say=print, corre
     s_phi, ring = measure_ring(session, decks, n, say, correlated)
     if abs(ring["vpivot_v"] - presets["vpivot"]) > 0.02:
         say(f"vpivot on the bias is {ring['vpivot_v']:.4f} V against the preset {presets['vpivot']:.4f} V")
-    detector, bias, ktc, figures = measure_detector(session, decks, vc, temp_k, cscale, say)
-    divider = measure_divider(session, decks, n, say)
-    result = section(OUTPUT_FREQ_HZ, s_phi, {"detector": detector, "filter": ktc, "bias": bias, "divider": divider})
+    detector, bias, ktc, figures = measure_detector(session, decks, vc, temp_k, parameters, say)
+    divider, window = measure_divider(session, decks, n, say)
+    latch = measure_latch(session, decks, figures["vs_lock_v"], figures["ipd_level_v"], say)
+    buffer, corrector = measure_buffer(session, decks, n, say)
+    inputs = {"detector": detector, "filter": ktc, "bias": bias, "divider": divider, "window": window, "latch": latch}
+    result = section(OUTPUT_FREQ_HZ, s_phi, inputs, ring.pop("ring_current_rad2_per_hz"),
+                     {"buffer": buffer, "corrector": corrector})
     say(f"noise took {clock.monotonic() - started:.1f} s in {session.runs - runs} ngspice runs")
     details = dict(ring)
     details.update(figures)
@@ -920,30 +1327,27 @@ def main():
     state_path = Path(args.state or Path(args.params).with_name(f"bias_state_{data.get('corner')}.json"))
     try:
         state = json.loads(state_path.read_text())
+        parameters = model_params.load(args.params)
         session = Session(args.corner, args.folder or root / "build" / "noise" / args.corner, say=say)
         noise, details = measure_details(session, data["presets_v"], state, args.n, args.band, args.gain, args.vc,
-                                         say, args.correlated)
+                                         say, args.correlated, parameters)
     except (OSError, json.JSONDecodeError) as error:
         say(f"failed: the bias state {state_path} cannot be read: {error}")
         return 1
-    except (SimulationFailed, NoiseError, WaveformError) as error:
+    except (SimulationFailed, NoiseError, WaveformError, model_params.ParameterError) as error:
         say(f"failed: {error}")
         return 1
 
     # Compute the jitter on the given parameters with this noise
-    data["noise"] = noise
-    parameters = model_params.from_dict(data, f"{args.params} with measured noise")
-    jitter = analysis.jitter_ps(parameters, args.n, args.band, args.gain, args.vc)
+    jitter = jitter_shares(parameters, noise, args.n, args.band, args.gain, args.vc)
     output = Path(args.output or Path(session.folder) / f"noise_{session.corner}.json")
-    output.write_text(json.dumps({"corner": session.corner, "params": str(Path(args.params).resolve()), "n": args.n,
-                                  "band": args.band, "gain": args.gain, "vc": args.vc, "noise": noise,
-                                  "figures": details, "jitter_ps": jitter}, indent=1) + "\n")
+    write_result(output, session.corner, args.params, args.n, (args.band, args.gain, args.vc), noise, details, jitter)
     say(f"wrote {output}")
     for name, value in jitter.items():
         print(f"jitter_{name}_ps = {value:.4g}", flush=True)
     if "ring_correlated_rad2_per_hz" in details:
-        data["noise"] = dict(noise, ring_rad2_per_hz=details["ring_correlated_rad2_per_hz"])
-        bound = analysis.jitter_ps(model_params.from_dict(data, "correlated ring"), args.n, args.band, args.gain, args.vc)
+        bound = jitter_shares(parameters, dict(noise, ring_rad2_per_hz=details["ring_correlated_rad2_per_hz"]),
+                              args.n, args.band, args.gain, args.vc)
         print(f"jitter_ring_correlated_ps = {bound['ring']:.4g}", flush=True)
         print(f"jitter_total_correlated_ps = {bound['total']:.4g}", flush=True)
     total = jitter["total"] ** 2
@@ -951,6 +1355,15 @@ def main():
         if name != "total":
             print(f"share_{name}_pct = {100 * value ** 2 / total:.3g}", flush=True)
     return 0
+
+
+def write_result(output, corner, params_path, n, codes, noise, details, jitter):
+    """The JSON that tools/plot_noise.py reads: lock point, parameter file, noise section and jitter."""
+    band, gain, vc = codes
+    Path(output).write_text(json.dumps({"corner": corner, "params": str(Path(params_path).resolve()), "n": n,
+                                        "band": band, "gain": gain, "vc": vc, "noise": noise, "figures": details,
+                                        "jitter_ps": jitter}, indent=1) + "\n")
+    return Path(output)
 
 
 if __name__ == "__main__":
