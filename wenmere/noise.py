@@ -52,6 +52,10 @@ WINDOW_PATH = (("st0", 1), ("xnocgen.st0d1", 0), ("xnocgen.st0d", 1), ("xnocgen.
 BUFFER_PATH = (("inp", 1), ("xbuf.a0", 0), ("xbuf.a1", 1), ("xbuf.a2", 0), ("xbuf.a3", 1), ("xbuf.x", 0),
                ("xbuf.y", 0), ("out", 1))
 LATCH_PATH = (("ref", 1), ("xpd.qb", 0))
+# y follows x through a pass gate, so it is held with x while x is the stage; held at its old level, it
+# would feed x through the gate against the stage's drive
+FOLLOWERS = ("xbuf.y",)
+TRIM_STEP_V = 0.02
 NOTE = "estimate from ISF and .noise sensitivities; devices are silent in transient"
 OPTIONS = [
     "* A 1 Tohm shunt on every node and a 1 nA abstol let runs through the fast edges, as in the",
@@ -281,17 +285,45 @@ def edge_time_psd(freq, stages, rate, white_hz=WHITE_HZ):
     return sum(discharge_time_psd(freq, psd, drive, duration, rate, white_hz) for psd, drive, duration in stages)
 
 
-def corrector_time_psd(input_psd, vdd, period):
+def corrector_loop_gain(input_psd, output_psd, vdd, duty_slope):
+    """|L| of the duty loop over frequency, from the corrector's noise at vctl and referred to out.
+
+    Their ratio is |vctl/out|^2. A trim step dv moves the duty by duty_slope dv, which the sense
+    filters see as 2 vdd duty_slope dv on out.
+    """
+    referred = _vector(input_psd, "corrector noise referred to out", positive=True)
+    output = _vector(output_psd, "corrector noise at vctl", nonnegative=True, length=referred.size)
+    vdd = _number(vdd, "vdd", positive=True)
+    duty_slope = _number(duty_slope, "duty slope")
+    if duty_slope == 0:
+        raise NoiseError("duty slope: the trim does not move the duty")
+    return np.sqrt(output / referred) * 2 * vdd * abs(duty_slope)
+
+
+def corrector_time_psd(input_psd, vdd, period, loop_gain):
     """Timing PSD in s^2/Hz of the output edge from the corrector's noise referred to its out input.
 
-    The corrector holds the duty where the sensed difference of out and outb cancels its noise, so
-    a noise v referred to out moves the duty by v/(2 vdd). The trim splits that between the two
-    edges, so the rising edge moves by half of the change of the high time. The transfer is taken as
-    one up to 125 MHz, which bounds the noise above the corrector's own bandwidth.
+    Inside its bandwidth the corrector holds the duty where the sensed difference of out and outb
+    cancels its noise, so a noise v referred to out moves the duty by v/(2 vdd). The trim splits that
+    between the two edges, so the rising edge moves by half of the change of the high time. The
+    loop's integrator makes the transfer |L|^2/(1 + |L|^2).
     """
+    referred = _vector(input_psd, "corrector noise", nonnegative=True)
+    loop_gain = _vector(loop_gain, "duty loop gain", nonnegative=True, length=referred.size)
     vdd = _number(vdd, "vdd", positive=True)
     period = _number(period, "period", positive=True)
-    return _vector(input_psd, "corrector noise", nonnegative=True) * (period / (4 * vdd)) ** 2
+    return referred * (period / (4 * vdd)) ** 2 * loop_gain ** 2 / (1 + loop_gain ** 2)
+
+
+def duty_cycle(time, values, level):
+    """Fraction of whole periods, first rising crossing to last, that values spend above level."""
+    time = _vector(time, "time", increasing=True, minimum=2)
+    values = _vector(values, "waveform", length=time.size)
+    rises = crossings(time, values, level, "rise")
+    if rises.size < 2:
+        raise NoiseError("fewer than two rising edges, so no whole period")
+    grid = np.linspace(rises[0], rises[-1], 200001)
+    return float(np.mean(np.interp(grid, time, values) > level))
 
 
 def ring_current_phase_noise(freq, sink_psd, sink_current, carrier, out_freq):
@@ -801,9 +833,11 @@ class Decks:
             "cw_outb outb 0 {10f*cscale*wscale}",
         ]
 
-    def buffer_transient(self, name, period, stop):
+    def buffer_transient(self, name, period, stop, vctl=None):
         lines = self.start(f"Output buffer edges at {self.session.corner}") + self.buffer()
         lines += self.ring_clock(period, "inp", "inn")
+        if vctl is not None:
+            lines += ["", "* Trim control forced", f"vtrim xbuf.vctl 0 dc {vctl:.6f}"]
         vectors = [f"v({node})" for node, _ in BUFFER_PATH] + ["v(xbuf.vctl)"]
         return "\n".join(lines + self.transient_lines(name, vectors, stop)), vectors
 
@@ -832,7 +866,7 @@ class Decks:
         ]
         lines += [""] + OPTIONS + [".control", "set wr_singlescale", "set wr_vecnames", "op",
                                    f"noise v(vctl) vout {SWEEP}", "setplot noise1",
-                                   "wrdata corrector_noise.dat inoise_spectrum", ".endc", ".end", ""]
+                                   "wrdata corrector_noise.dat inoise_spectrum onoise_spectrum", ".endc", ".end", ""]
         return "\n".join(lines)
 
     def latch(self, vs, ipd_level, php):
@@ -878,7 +912,8 @@ def path_noise(lines, path, name, vdd):
 
     Every node of the path is held by a source. For stage k the nodes before it sit where the edge
     leaves them, its output at vdd/2 and the nodes after it where they were before the edge, so the
-    current in its source is the stage's drive. The path's first source is the noise input.
+    current in its source is the stage's drive. A node in FOLLOWERS is held with the node before it.
+    The path's first source is the noise input.
     """
     lines = list(lines) + ["", "* Hold every node on the edge's path"]
     for index, (node, _) in enumerate(path):
@@ -889,6 +924,8 @@ def path_noise(lines, path, name, vdd):
     for stage in range(1, len(path)):
         for index, (_, final) in enumerate(path):
             level = final if index < stage else (0.5 if index == stage else 1 - final)
+            if index == stage + 1 and path[index][0] in FOLLOWERS:
+                level = 0.5
             lines.append(f"alter vpath{index} dc = {level * vdd:.6f}")
         lines += ["op", f"let drive{stage}_a = i(vpath{stage})", f"print drive{stage}_a"]
         lines += noise_lines(f"v(path{stage})", "vpath0", f"{name}_{stage}.dat", stage)
@@ -1234,13 +1271,29 @@ def measure_buffer(session, decks, n, say):
     buffer, summary = path_time_psd(session, log, waves["time"][late], {key: value[late] for key, value in waves.items()},
                                     BUFFER_PATH, "buffer_noise", n * FREF)
 
-    # Refer the corrector's noise to out and turn it into an edge shift
+    # Find how far the trim moves the duty
+    duties = []
+    for index, offset in enumerate((-TRIM_STEP_V, TRIM_STEP_V)):
+        deck, trimmed = decks.buffer_transient(f"buffer_trim{index}", period, stop, vctl + offset)
+        session.run(f"buffer_trim{index}", deck)
+        forced = read_wrdata(session.folder / f"buffer_trim{index}.dat", trimmed)
+        keep = forced["time"] > 1e-9
+        duties.append(duty_cycle(forced["time"][keep], forced["v(out)"][keep], vdd / 2))
+    duty_slope = (duties[1] - duties[0]) / (2 * TRIM_STEP_V)
+
+    # Refer the corrector's noise to out, close the duty loop and turn it into an edge shift
     session.run("corrector_noise", decks.corrector_noise(vctl))
     freq, referred = read_spectrum(session.folder / "corrector_noise.dat", "inoise_spectrum")
-    corrector = corrector_time_psd(_on_grid(freq, referred), vdd, period)
+    _, at_vctl = read_spectrum(session.folder / "corrector_noise.dat", "onoise_spectrum")
+    loop_gain = corrector_loop_gain(referred, at_vctl, vdd, duty_slope)
+    corrector = corrector_time_psd(_on_grid(freq, referred), vdd, period,
+                                   np.interp(np.log(OUTPUT_FREQ_HZ), np.log(freq), loop_gain))
+    crossing = freq[np.argmax(loop_gain < 1)] if np.any(loop_gain < 1) else freq[-1]
     say(f"buffer runs took {clock.monotonic() - started:.1f} s with vctl {vctl:.4f} V: {summary}; edge noise "
-        f"{buffer[-1]:.3e} s^2/Hz at 125 MHz; corrector {math.sqrt(np.interp(6, np.log10(freq), referred)) * 1e9:.2f} "
-        f"nV/rtHz at 1 MHz referred to out, {corrector[-1]:.3e} s^2/Hz at the edge")
+        f"{buffer[-1]:.3e} s^2/Hz at 125 MHz; trim moves the duty by {duty_slope * 100 * 1e-3:.4f} % a mV; "
+        f"corrector {math.sqrt(np.interp(6, np.log10(freq), referred)) * 1e9:.2f} nV/rtHz at 1 MHz referred to out, "
+        f"duty loop gain falls through 1 near {crossing / 1e6:.3g} MHz, {corrector[-1]:.3e} s^2/Hz at the edge "
+        f"at 125 MHz")
     return buffer, corrector
 
 
