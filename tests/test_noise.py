@@ -360,3 +360,195 @@ def test_divider_decks_hold_nodes_that_exist(decks):
     deck = probe.divider_noise()
     assert "vin_div st2 0 dc 0" in deck
     assert ".ic v(st0)=0 v(st1)=0" in probe.divider_transient("divider_edges", 250e-12, 7.5e-9)[0]
+
+
+# Edge paths
+
+def test_edge_slope_reads_each_direction():
+    time = np.linspace(0, 1e-9, 1001)
+    wave = np.clip((time % 0.5e-9) * 7e9, 0, 0.7)
+    wave = np.where(time % 0.5e-9 < 0.25e-9, wave, 0.7 - (time % 0.5e-9 - 0.25e-9) * 14e9)
+    assert noise.edge_slope(time, wave, 0.35, "rise") == pytest.approx(7e9, rel=1e-6)
+    assert noise.edge_slope(time, wave, 0.35, "fall") == pytest.approx(14e9, rel=1e-6)
+    with pytest.raises(NoiseError):
+        noise.edge_slope(time, np.zeros_like(time), 0.35, "rise")
+    with pytest.raises(NoiseError):
+        noise.edge_slope(time, wave[:-1], 0.35, "rise")
+    with pytest.raises(NoiseError):
+        noise.edge_slope(time, wave, 0.35, "both")
+
+
+def test_edge_time_psd_adds_stages_at_their_rate():
+    freq = np.geomspace(1e3, 1e10, 71)
+    white, drive, duration, rate = 1e-24, 50e-6, 10e-12, 4e9
+    one = noise.edge_time_psd(freq, [(np.full(freq.size, white), drive, duration)], rate)
+    np.testing.assert_allclose(one, white * duration / (drive ** 2 * rate), rtol=1e-9)
+    two = noise.edge_time_psd(freq, [(np.full(freq.size, white), drive, duration),
+                                     (np.full(freq.size, white), 2 * drive, duration)], rate)
+    np.testing.assert_allclose(two, 1.25 * one, rtol=1e-9)
+    with pytest.raises(NoiseError):
+        noise.edge_time_psd(freq, [], rate)
+    with pytest.raises(NoiseError):
+        noise.edge_time_psd(freq, [(np.full(freq.size - 1, white), drive, duration)], rate)
+
+
+def test_path_noise_holds_each_stage_between_its_neighbours():
+    path = (("in", 1), ("a", 0), ("xbuf.y", 0), ("b", 1))
+    deck = noise.path_noise(["Path"], path, "chain", 0.7)
+    blocks = deck.split("\nop\n")
+    assert len(blocks) == 4
+    levels = [{line.split()[1]: float(line.split()[-1]) for line in block.splitlines() if line.startswith("alter vpath")}
+              for block in blocks[:3]]
+    assert levels[0] == {"vpath0": 0.7, "vpath1": 0.35, "vpath2": 0.35, "vpath3": 0.0}
+    assert levels[1] == {"vpath0": 0.7, "vpath1": 0.0, "vpath2": 0.35, "vpath3": 0.0}
+    assert levels[2] == {"vpath0": 0.7, "vpath1": 0.0, "vpath2": 0.0, "vpath3": 0.35}
+    assert "vpath0 in 0 dc 0 ac 1" in deck and "hpath3 path3 0 vpath3 1" in deck
+    assert "print drive3_a" in deck and "wrdata chain_3.dat onoise_spectrum" in deck
+
+
+# Duty corrector
+
+def test_duty_cycle_of_a_known_wave():
+    time = np.linspace(0, 2e-9, 20001)
+    wave = np.where((time % 0.25e-9) < 0.1e-9, 0.7, 0.0)
+    assert noise.duty_cycle(time, wave, 0.35) == pytest.approx(0.4, abs=2e-3)
+    assert noise.duty_cycle(time, 0.7 - wave, 0.35) == pytest.approx(0.6, abs=2e-3)
+    with pytest.raises(NoiseError):
+        noise.duty_cycle(time[:100], wave[:100], 0.35)
+
+
+def test_corrector_loop_gain_and_edge_noise():
+    referred, at_vctl = np.array([1e-15, 1e-15]), np.array([4e-13, 1e-17])
+    gain = noise.corrector_loop_gain(referred, at_vctl, 0.7, -1.5)
+    np.testing.assert_allclose(gain, [20 * 2 * 0.7 * 1.5, 0.1 * 2 * 0.7 * 1.5])
+
+    # Inside the loop's bandwidth a noise v referred to out moves the rising edge by v T/(4 vdd)
+    psd = noise.corrector_time_psd(referred, 0.7, 250e-12, np.array([1e6, 0.0]))
+    assert psd[0] == pytest.approx(1e-15 * (250e-12 / 2.8) ** 2, rel=1e-9)
+    assert psd[1] == 0.0
+    half = noise.corrector_time_psd(referred, 0.7, 250e-12, np.array([1.0, 1.0]))
+    np.testing.assert_allclose(half, 0.5 * 1e-15 * (250e-12 / 2.8) ** 2, rtol=1e-9)
+    with pytest.raises(NoiseError):
+        noise.corrector_loop_gain(referred, at_vctl, 0.7, 0.0)
+    with pytest.raises(NoiseError):
+        noise.corrector_loop_gain(referred, at_vctl[:1], 0.7, 1.0)
+    with pytest.raises(NoiseError):
+        noise.corrector_time_psd([1e-15, float("nan")], 0.7, 250e-12, [1.0, 1.0])
+
+
+# Ring current
+
+def test_ring_current_phase_noise_known_answer():
+    freq = np.geomspace(1e3, 1e10, 71)
+    current, carrier = 2e-3, 4e9
+    psd = 1e-18 / freq + 1e-22
+    out = np.array([1e4, 1e6])
+    s_phi = noise.ring_current_phase_noise(freq, psd, current, carrier, out)
+    expected = (1e-18 / out + 1e-22) / current ** 2 * (carrier / out) ** 2
+    np.testing.assert_allclose(s_phi, expected, rtol=1e-3)
+    doubled = noise.ring_current_phase_noise(freq, psd, 2 * current, carrier, out)
+    np.testing.assert_allclose(doubled, expected / 4, rtol=1e-3)
+    with pytest.raises(NoiseError):
+        noise.ring_current_phase_noise(freq, psd, 0.0, carrier, out)
+    with pytest.raises(NoiseError):
+        noise.ring_current_phase_noise(freq, psd[:-1], current, carrier, out)
+    with pytest.raises(NoiseError):
+        noise.ring_current_phase_noise(freq, psd, current, carrier, [1e2])
+
+
+def test_ring_current_moves_the_edge_by_d_over_2_pi_fu():
+    p = params.load(CASES / "model_tt.json")
+    from model import analysis
+    vc = p.presets_v["vpivot"]
+    fu = analysis.loop_response(p, 16, 7, 8, vc).fu_hz
+    relative = 1e-16
+    made = made_section(ring_current=0.0)
+    low = np.array(made["freq_hz"]) < 3e4
+    made["ring_current_rad2_per_hz"] = (relative * (16 * 250e6 / np.array(made["freq_hz"])) ** 2).tolist()
+    shares = noise.jitter_shares(p, made, 16, 7, 8, vc, f_lo=1e4, f_hi=2e4)
+    assert shares["ring_current"] == pytest.approx(math.sqrt(relative * 1e4) / (2 * math.pi * fu) * 1e12, rel=0.05)
+    assert low.any()
+
+
+def test_sink_device_and_quiet_netlist():
+    text = (ROOT / "analog" / "ring.sp").read_text()
+    assert noise.sink_device(text) == ("vbot", "dn")
+    quiet = noise.quiet_sink_netlist(text)
+    line = next(line for line in quiet.splitlines() if line.split() and line.split()[0] == "Nsink")
+    assert line.split()[1:3] == [noise.SINK_DRAIN, "dn"]
+    assert quiet.count("vbot") == text.count("vbot") - 1
+    with pytest.raises(NoiseError, match="Nsink"):
+        noise.sink_device(text.replace("Nsink ", "Nsunk "))
+    with pytest.raises(NoiseError):
+        noise.sink_device(text, cell="nothing")
+
+
+# Lock offset
+
+def test_lock_offset_known_answers():
+    vs, c1, vdd = np.array([0.1, 0.7]), 200e-15, 0.7
+    offset, ipd = noise.lock_offset(vs, [20e-6, 20e-6], c1, vdd, 0.4)
+    assert offset == pytest.approx(c1 * 0.3 / 20e-6, rel=1e-9)
+    assert ipd == pytest.approx(20e-6)
+
+    # Ipd linear in vs: the time is C1 ln(I(vdd)/I(vs))/slope
+    slope = 50e-6
+    offset, ipd = noise.lock_offset(vs, slope * vs, c1, vdd, 0.35)
+    assert offset == pytest.approx(c1 / slope * math.log(0.7 / 0.35), rel=1e-6)
+    assert ipd == pytest.approx(slope * 0.35)
+
+
+@pytest.mark.parametrize("vs, ipd, vs_lock", [([0.1, 0.7], [20e-6, -1e-6], 0.4), ([0.7, 0.1], [20e-6, 20e-6], 0.4),
+                                              ([0.1, 0.7], [20e-6], 0.4), ([0.1, 0.7], [20e-6, 20e-6], 0.75),
+                                              ([0.2, 0.7], [20e-6, 20e-6], 0.15),
+                                              ([0.1, float("nan")], [20e-6, 20e-6], 0.4)])
+def test_lock_offset_refuses_bad_tables(vs, ipd, vs_lock):
+    with pytest.raises(NoiseError):
+        noise.lock_offset(vs, ipd, 200e-15, 0.7, vs_lock)
+
+
+# Worst seed and the jitter by source
+
+def test_worst_seed_takes_the_lowest_bandwidth_in_both_orders():
+    assert noise.worst_seed({3: 10.4, 9: 9.8, 5: 11.2}) == 9
+    assert noise.worst_seed({5: 11.2, 9: 9.8, 3: 10.4}) == 9
+    assert noise.worst_seed({1: 9.0, 2: 12.0}) == 1
+    assert noise.worst_seed({2: 12.0, 1: 9.0}) == 1
+
+
+@pytest.mark.parametrize("bandwidths", [{}, None, {1: float("nan")}, {1: "10"}, {1: 10.0, 2: -1.0}])
+def test_worst_seed_refuses_missing_and_garbled_bandwidths(bandwidths):
+    with pytest.raises(NoiseError):
+        noise.worst_seed(bandwidths)
+
+
+def test_jitter_shares_of_an_output_source_and_the_sum():
+    p = params.load(CASES / "model_tt.json")
+    vc = p.presets_v["vpivot"]
+    level = 1e-34
+    shares = noise.jitter_shares(p, made_section(buffer=level), 16, 7, 8, vc)
+    assert shares["buffer"] == pytest.approx(math.sqrt(level * (1.25e8 - 1e4)) * 1e12, rel=1e-3)
+    assert shares["corrector"] == pytest.approx(0.0, abs=1e-30) and shares["window"] == pytest.approx(0.0, abs=1e-30)
+    assert shares["total"] == pytest.approx(shares["buffer"], rel=1e-9)
+
+    # An input source goes through |H|^2, as the model's own sources do
+    from model import analysis
+    data = json.loads((CASES / "model_tt.json").read_text())
+    made = made_section(latch=level, detector=level)
+    data["noise"] = made
+    model_shares = analysis.jitter_ps(params.from_dict(data, "test"), 16, 7, 8, vc)
+    shares = noise.jitter_shares(p, made, 16, 7, 8, vc)
+    assert shares["latch"] == pytest.approx(model_shares["detector"], rel=1e-9)
+    assert shares["total"] == pytest.approx(math.sqrt(2) * shares["latch"], rel=1e-9)
+
+
+def test_jitter_shares_refuse_a_section_without_a_source():
+    p = params.load(CASES / "model_tt.json")
+    made = made_section()
+    del made["output_s2_per_hz"]["corrector"]
+    with pytest.raises(NoiseError, match="corrector"):
+        noise.jitter_shares(p, made, 16, 7, 8, p.presets_v["vpivot"])
+    made = made_section()
+    del made["ring_current_rad2_per_hz"]
+    with pytest.raises(NoiseError, match="ring_current"):
+        noise.jitter_shares(p, made, 16, 7, 8, p.presets_v["vpivot"])
