@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Output phase noise by source after the loop's shaping, with each source's integrated jitter.
-
-Reads the JSON that `python3 -m wenmere.noise` writes (parameter file, lock point and noise section)
-and draws L(f) at the output carrier for the ring, detector, filter, bias and divider, and their sum.
-"""
+"""Phase noise by source."""
 import argparse
 import json
 import math
@@ -15,70 +11,55 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model import analysis, params  # noqa: E402
-from model.params import NOISE_SOURCES  # noqa: E402
+from model import params  # noqa: E402
+from wenmere import noise  # noqa: E402
+
+GENERATOR = "tools/plot_noise.py"
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("noise", help="JSON written by wenmere.noise (noise_CORNER.json)")
-    parser.add_argument("output", nargs="?", default=str(ROOT / "doc" / "plots" / "phase_noise_ss.png"))
+    parser = argparse.ArgumentParser(description="Output phase noise by source after the loop's shaping.")
+    parser.add_argument("noise", help="noise_CORNER.json from the model bench's run folder or from wenmere.noise")
+    parser.add_argument("output", nargs="?", help="PNG to write (default doc/plots/noise_CORNER.png)")
     args = parser.parse_args()
 
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    # Load the lock point and its parameters with the measured noise
-    saved = json.loads(Path(args.noise).read_text())
+    # Load the lock point, its parameter file and the measured noise
     print(f"plot_noise: reading {args.noise}", flush=True)
-    data = json.loads(Path(saved["params"]).read_text())
-    data["noise"] = saved["noise"]
-    p = params.from_dict(data, f"{saved['params']} with the noise of {args.noise}")
+    saved = json.loads(Path(args.noise).read_text())
+    p = params.load(saved["params"])
     n, band, gain, vc = saved["n"], saved["band"], saved["gain"], saved["vc"]
-    jitter = analysis.jitter_ps(p, n, band, gain, vc)
-    response = analysis.loop_response(p, n, band, gain, vc)
-
-    # Shape every source by the loop
+    section = saved["noise"]
+    jitter = noise.jitter_shares(p, section, n, band, gain, vc)
     freq = np.geomspace(1e4, 1.25e8, 400)
-    closed = response.closed_loop(response.at(freq))
-    carrier = n * p.fref_hz
-    shaped = {"ring": analysis._interpolate_psd(p.noise.freq_hz, p.noise.ring_rad2_per_hz, freq)
-              * np.abs(1 - closed) ** 2}
-    for name in NOISE_SOURCES:
-        shaped[name] = (analysis._interpolate_psd(p.noise.freq_hz, p.noise.input_s2_per_hz[name], freq)
-                        * np.abs(closed) ** 2 * (2 * math.pi * carrier) ** 2)
+    shaped = noise.shaped_phase_noise(p, section, n, band, gain, vc, freq)
     total = sum(shaped.values())
 
-    # Draw L(f) = S_phi/2 for each source
-    figure, axis = plt.subplots(figsize=(7.5, 4.8))
-    # Leave out the points where a source is zero, such as the bias above its filter
-    for name, values in shaped.items():
+    # Draw L(f) = S_phi/2, largest share first
+    figure, axis = plt.subplots(figsize=(6.4, 4.2))
+    order = sorted(shaped, key=jitter.get, reverse=True)
+    for index, name in enumerate(order):
         level = np.full(freq.size, np.nan)
-        shown = values > 1e-250
-        level[shown] = 10 * np.log10(values[shown] / 2)
-        axis.semilogx(freq, level, label=f"{name}, {jitter[name]:.3f} ps")
+        shown = shaped[name] > 1e-250
+        level[shown] = 10 * np.log10(shaped[name][shown] / 2)
+        style = "-" if index < 10 else "--"
+        axis.semilogx(freq, level, style, linewidth=1, label=f"{name.replace('_', ' ')}, {jitter[name]:.3f} ps")
     axis.semilogx(freq, 10 * np.log10(total / 2), "k", linewidth=2, label=f"total, {jitter['total']:.3f} ps")
-
-    # Add the ring with its nodes' correlation kept, when the run made that cross-check
-    correlated = saved.get("figures", {}).get("ring_correlated_rad2_per_hz")
-    if correlated is not None:
-        data["noise"] = dict(saved["noise"], ring_rad2_per_hz=correlated)
-        check = params.from_dict(data, "correlated ring")
-        bound = analysis.jitter_ps(check, n, band, gain, vc)
-        ring = analysis._interpolate_psd(check.noise.freq_hz, check.noise.ring_rad2_per_hz, freq) * np.abs(1 - closed) ** 2
-        axis.semilogx(freq, 10 * np.log10(ring / 2), "--", color="C0",
-                      label=f"ring, nodes correlated (cross-check), {bound['ring']:.3f} ps")
     axis.set_xlabel("Offset frequency (Hz)")
     axis.set_ylabel("L(f) at the output carrier (dBc/Hz)")
-    axis.set_ylim(max(-170, 10 * math.log10(total.min() / 2) - 40), 10 * math.log10(total.max() / 2) + 10)
-    axis.set_title(f"Output phase noise by source, {saved['corner']}, N = {n}, band {band}, gain {gain}, "
-                   f"vc {vc:.3f} V\nestimate from ISF and .noise; jitter rms 10 kHz to 125 MHz", fontsize=9)
+    axis.set_ylim(10 * math.log10(total.max() / 2) - 60, 10 * math.log10(total.max() / 2) + 5)
+    source = Path(saved["params"]).name
+    axis.set_title(f"Phase noise by source, {saved['corner']}, N = {n}, band {band}, gain {gain}, vc {vc:.3f} V\n"
+                   f"{GENERATOR} on {Path(args.noise).name} ({source}); jitter 10 kHz to 125 MHz", fontsize=8)
     axis.grid(True, which="both", alpha=0.3)
-    axis.legend(fontsize=8, loc="lower left")
+    axis.legend(fontsize=6.5, loc="lower left", ncol=2)
     figure.tight_layout()
-    figure.savefig(args.output, dpi=120)
-    print(f"plot_noise: wrote {args.output}, total {jitter['total']:.3f} ps", flush=True)
+    output = Path(args.output or ROOT / "doc" / "plots" / f"noise_{saved['corner']}.png")
+    figure.savefig(output, dpi=100)
+    print(f"plot_noise: wrote {output}, total {jitter['total']:.3f} ps", flush=True)
     return 0
 
 

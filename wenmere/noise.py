@@ -439,6 +439,27 @@ def jitter_shares(p, noise, n, band, gain, vc, f_lo=1e4, f_hi=1.25e8):
     return result
 
 
+def shaped_phase_noise(p, noise, n, band, gain, vc, freq):
+    """One-sided S_phi at the output carrier in rad^2/Hz by source after the loop, at the given offsets."""
+    from model import analysis
+    response = analysis.loop_response(p, n, band, gain, vc)
+    response._require_stable()
+    grid = _vector(noise["freq_hz"], "noise frequencies", positive=True, increasing=True, minimum=2)
+    freq = _vector(freq, "plot frequencies", positive=True, increasing=True)
+    closed = response.closed_loop(response.at(freq))
+    omega = 2 * math.pi * n * p.fref_hz
+
+    def spectrum(values):
+        return np.exp(np.interp(np.log(freq), np.log(grid), np.log(np.maximum(np.asarray(values, dtype=float), 1e-300))))
+
+    shaped = {"ring": spectrum(noise["ring_rad2_per_hz"]) * np.abs(1 - closed) ** 2,
+              "ring_current": spectrum(noise["ring_current_rad2_per_hz"]) * np.abs(1 - closed) ** 2}
+    shaped.update({name: spectrum(noise["input_s2_per_hz"][name]) * np.abs(closed) ** 2 * omega ** 2
+                   for name in INPUT_SOURCES})
+    shaped.update({name: spectrum(noise["output_s2_per_hz"][name]) * omega ** 2 for name in OUTPUT_SOURCES})
+    return shaped
+
+
 # Read ngspice noise output
 
 def read_spectrum(path, vector="onoise_spectrum"):
