@@ -150,3 +150,57 @@ def test_cycles_drop_a_transfer_after_the_last_ring_edge():
     # The same run with the transfer ending after the last ring edge loses its last cycle
     _, found = probe.cycles(timing_waves(16e-9, 3.55e-9), 16)
     assert [round(cycle["div"] * 1e9, 1) for cycle in found] == [4.3, 8.3]
+
+
+# Jitter at the worst seed
+
+def seed_parameters(tmp_path, scale, seed):
+    import json
+    from model import params
+    data = json.loads((ROOT / "tests" / "cases" / "model_tt.json").read_text())
+    data["detector"]["ipd_a"] = [value * scale for value in data["detector"]["ipd_a"]]
+    path = tmp_path / f"params_tt_seed{seed}.json"
+    path.write_text(json.dumps(data))
+    return params.load(path)
+
+
+@pytest.mark.parametrize("order", [(3, 9), (9, 3)])
+def test_lock_jitter_takes_the_row_at_the_lowest_bandwidth_seed(monkeypatch, tmp_path, order):
+    import json
+    from types import SimpleNamespace
+    from model import analysis
+    from wenmere import noise
+
+    # A flat noise section, the same for every seed
+    freq = noise.OUTPUT_FREQ_HZ
+    flat = np.full(freq.size, 1e-34)
+    section = noise.section(freq, 1e-14 * (1e6 / freq) ** 2, {name: flat for name in noise.INPUT_SOURCES},
+                            1e-15 * (1e6 / freq) ** 2, {name: flat for name in noise.OUTPUT_SOURCES})
+    details = {"ring_correlated_rad2_per_hz": (2e-14 * (1e6 / freq) ** 2).tolist(), "lock_offset_s": 1.2e-9,
+               "ipd_a": 30e-6, "sink_current_a": 2.2e-3}
+    monkeypatch.setattr(noise, "measure_details", lambda *args, **kwargs: (section, details))
+
+    path = tmp_path / "params_tt.json"
+    path.write_text((ROOT / "tests" / "cases" / "model_tt.json").read_text())
+    vc = 0.42
+    seeds = {seed: seed_parameters(tmp_path, scale, seed) for seed, scale in zip(order, (0.8, 1.2))}
+    bandwidths = {seed: analysis.bandwidth_mhz(p, 16, 7, 8, vc) for seed, p in seeds.items()}
+    low = min(bandwidths, key=bandwidths.get)
+    assert low == order[0]
+    results = {"band": 7, "gain": 8, "vc": vc, "seeds": seeds, "bandwidths": bandwidths}
+    session = SimpleNamespace(corner="tt")
+    probe = SimpleNamespace(presets={}, noise_state=lambda: {}, folder=tmp_path)
+    found = bench.lock_jitter(session, probe, path, results, lambda text: None)
+
+    correlated = dict(section, ring_rad2_per_hz=details["ring_correlated_rad2_per_hz"])
+    expected = noise.jitter_shares(seeds[low], correlated, 16, 7, 8, vc)
+    nominal = noise.jitter_shares(results["parameters"], correlated, 16, 7, 8, vc)
+    assert found["jitter_seed"] == low
+    assert found["jitter_ps"] == pytest.approx(expected["total"])
+    assert found["jitter_nominal_ps"] == pytest.approx(nominal["total"])
+    assert abs(found["jitter_ps"] - found["jitter_nominal_ps"]) > 1e-3
+    for name in noise.SHARES:
+        assert found[f"jitter_{name}_ps"] == pytest.approx(expected[name])
+    assert found["lock_offset_ps"] == pytest.approx(1200.0)
+    saved = json.loads((tmp_path / "noise_tt.json").read_text())
+    assert saved["params"].endswith(f"params_tt_seed{low}.json") and saved["jitter_ps"]["total"] == found["jitter_ps"]
