@@ -945,6 +945,11 @@ def lock_jitter(session, bench, path, results, say):
         row_path = bench.folder / f"params_{session.corner}_seed{worst}.json"
     noise.write_result(bench.folder / f"noise_{session.corner}.json", session.corner, row_path, 16, (band, gain, vc),
                        correlated, details, shares)
+
+    # Give the total with the ring's frequency taken to follow its current one to one, as a bound
+    unity = noise.jitter_shares(results["seeds"][worst] if worst else parameters,
+                                dict(correlated, ring_current_rad2_per_hz=details["ring_current_unity_rad2_per_hz"]),
+                                16, band, gain, vc)
     say("jitter is an estimate from impulse sensitivity and .noise at the cycle's bias points, shaped by the "
         "loop, since ngspice's devices are silent in transient")
     where = f"seed {worst}'s loop gain ({results['bandwidths'][worst]:.3f} MHz)" if worst else "the nominal loop gain"
@@ -957,7 +962,9 @@ def lock_jitter(session, bench, path, results, say):
         figures["jitter_seed"] = worst
     figures.update({f"jitter_{name}_ps": shares[name] for name in noise.SHARES})
     figures.update({"lock_offset_ps": details["lock_offset_s"] * 1e12, "ipd_lock_ua": details["ipd_a"] * 1e6,
-                    "ring_sink_ma": details["sink_current_a"] * 1e3})
+                    "ring_sink_ma": details["sink_current_a"] * 1e3,
+                    "ring_current_sensitivity": details["ring_current_sensitivity"],
+                    "jitter_unity_sensitivity_ps": unity["total"]})
     return figures
 
 

@@ -177,7 +177,8 @@ def test_lock_jitter_takes_the_row_at_the_lowest_bandwidth_seed(monkeypatch, tmp
     section = noise.section(freq, 1e-14 * (1e6 / freq) ** 2, {name: flat for name in noise.INPUT_SOURCES},
                             1e-15 * (1e6 / freq) ** 2, {name: flat for name in noise.OUTPUT_SOURCES})
     details = {"ring_correlated_rad2_per_hz": (2e-14 * (1e6 / freq) ** 2).tolist(), "lock_offset_s": 1.2e-9,
-               "ipd_a": 30e-6, "sink_current_a": 2.2e-3}
+               "ipd_a": 30e-6, "sink_current_a": 2.2e-3, "ring_current_sensitivity": 0.64,
+               "ring_current_unity_rad2_per_hz": (1e-15 / 0.64 ** 2 * (1e6 / freq) ** 2).tolist()}
     monkeypatch.setattr(noise, "measure_details", lambda *args, **kwargs: (section, details))
 
     path = tmp_path / "params_tt.json"
@@ -202,5 +203,6 @@ def test_lock_jitter_takes_the_row_at_the_lowest_bandwidth_seed(monkeypatch, tmp
     for name in noise.SHARES:
         assert found[f"jitter_{name}_ps"] == pytest.approx(expected[name])
     assert found["lock_offset_ps"] == pytest.approx(1200.0)
+    assert found["jitter_unity_sensitivity_ps"] > found["jitter_ps"]
     saved = json.loads((tmp_path / "noise_tt.json").read_text())
     assert saved["params"].endswith(f"params_tt_seed{low}.json") and saved["jitter_ps"]["total"] == found["jitter_ps"]

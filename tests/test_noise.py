@@ -448,6 +448,10 @@ def test_ring_current_phase_noise_known_answer():
     np.testing.assert_allclose(s_phi, expected, rtol=1e-3)
     doubled = noise.ring_current_phase_noise(freq, psd, 2 * current, carrier, out)
     np.testing.assert_allclose(doubled, expected / 4, rtol=1e-3)
+    halved = noise.ring_current_phase_noise(freq, psd, current, carrier, out, sensitivity=0.5)
+    np.testing.assert_allclose(halved, expected / 4, rtol=1e-3)
+    with pytest.raises(NoiseError):
+        noise.ring_current_phase_noise(freq, psd, current, carrier, out, sensitivity=0.0)
     with pytest.raises(NoiseError):
         noise.ring_current_phase_noise(freq, psd, 0.0, carrier, out)
     with pytest.raises(NoiseError):
@@ -552,3 +556,11 @@ def test_jitter_shares_refuse_a_section_without_a_source():
     del made["ring_current_rad2_per_hz"]
     with pytest.raises(NoiseError, match="ring_current"):
         noise.jitter_shares(p, made, 16, 7, 8, p.presets_v["vpivot"])
+
+
+def test_current_sensitivity_known_answer():
+    assert noise.current_sensitivity(0.241, 0.375) == pytest.approx(0.6427, rel=1e-3)
+    assert noise.current_sensitivity(0.375, 0.241) == pytest.approx(1 / 0.6427, rel=1e-3)
+    for kvco, sink in ((0.241, 0.0), (0.241, -0.375), (float("nan"), 0.375), ("0.2", 0.375)):
+        with pytest.raises(NoiseError):
+            noise.current_sensitivity(kvco, sink)

@@ -46,6 +46,7 @@ OUTPUT_SOURCES = ("buffer", "corrector")
 SHARES = ("ring", "ring_current") + INPUT_SOURCES + OUTPUT_SOURCES
 SINK_DEVICE = "Nsink"
 SINK_DRAIN = "sink_drain"
+SINK_STEP_V = 0.01
 # The path from st0 to the window-open edge, and from inp to out's rising edge, each with the level it
 # ends at as a fraction of vdd
 WINDOW_PATH = (("st0", 1), ("xnocgen.st0d1", 0), ("xnocgen.st0d", 1), ("xnocgen.pheb", 0), ("phe", 1))
@@ -326,13 +327,14 @@ def duty_cycle(time, values, level):
     return float(np.mean(np.interp(grid, time, values) > level))
 
 
-def ring_current_phase_noise(freq, sink_psd, sink_current, carrier, out_freq):
+def ring_current_phase_noise(freq, sink_psd, sink_current, carrier, out_freq, sensitivity=1.0):
     """One-sided S_phi(out_freq) in rad^2/Hz of the ring from its stage sink's current noise.
 
-    The sink sets the current of every stage at once, and a relative change d in that current is
-    taken to change the ring's frequency by the same fraction, so S_phi = (S_I/I^2) (f0/f)^2. Inside
-    the loop this moves the output edge by d/(2 pi fu) at low offsets.
+    The sink sets the current of every stage at once, and a relative change d in that current
+    changes the ring's frequency by sensitivity times d, so S_phi = sensitivity^2 (S_I/I^2) (f0/f)^2.
+    Inside the loop this moves the output edge by sensitivity d/(2 pi fu) at low offsets.
     """
+    sensitivity = _number(sensitivity, "ring current sensitivity", positive=True)
     freq = _vector(freq, "frequencies", positive=True, increasing=True, minimum=2)
     psd = _vector(sink_psd, "sink current noise", nonnegative=True, length=freq.size)
     current = _number(sink_current, "sink current", positive=True)
@@ -341,7 +343,18 @@ def ring_current_phase_noise(freq, sink_psd, sink_current, carrier, out_freq):
     if out_freq[0] < freq[0] or out_freq[-1] > freq[-1]:
         raise NoiseError(f"output frequencies {out_freq[0]:.3g} to {out_freq[-1]:.3g} Hz are outside the sweep")
     relative = np.exp(np.interp(np.log(out_freq), np.log(freq), np.log(np.maximum(psd, 1e-300)))) / current ** 2
-    return relative * (carrier / out_freq) ** 2
+    return sensitivity ** 2 * relative * (carrier / out_freq) ** 2
+
+
+def current_sensitivity(kvco_per_v, sink_per_v):
+    """dln f/dln I of the ring from its relative tuning slope and its sink's relative slope, both over vc.
+
+    vc acts on the ring only through the sink's gate net, so the ratio is the ring's own response to
+    its current.
+    """
+    kvco_per_v = _number(kvco_per_v, "relative tuning slope", positive=True)
+    sink_per_v = _number(sink_per_v, "relative sink slope", positive=True)
+    return kvco_per_v / sink_per_v
 
 
 def lock_offset(vs_table, ipd_table, c1, vdd, vs_lock):
@@ -683,6 +696,8 @@ class Decks:
                 lines += [f"alter eweight_{node} gain = {weights[index][node]:.6e}" for node in RING_NODES]
                 count += 1
                 lines += noise_lines(f"v(weighted_{RING_NODES[-1]})", "vvc", f"ring_phase_{index}.dat", count)
+        lines += ["* Step vc to find how the sink's current follows it",
+                  f"alter vvc dc = {self.vc + SINK_STEP_V:.6f}", "op", "let sink_up_a = i(vsink)", "print sink_up_a"]
         lines += [".endc", ".end", ""]
         return "\n".join(lines)
 
@@ -1129,14 +1144,17 @@ def measure_ring(session, decks, n, say, correlated=False):
 
     # Take the sink's current noise as a change of every stage's current at once
     sink_current = abs(_print_value(log, "sink_a"))
+    sink_slope = (abs(_print_value(log, "sink_up_a")) - sink_current) / SINK_STEP_V / sink_current
     sink_freq, sink_psd = read_spectrum(session.folder / "ring_sink.dat")
     current_phi = ring_current_phase_noise(sink_freq, sink_psd, sink_current, 1 / period, OUTPUT_FREQ_HZ)
     at_10khz = math.sqrt(np.interp(4, np.log10(sink_freq), sink_psd)) / sink_current
     say(f"ring current: {SINK_DEVICE} (gate {decks.sink_gate}) carries {sink_current * 1e3:.4f} mA, relative noise "
         f"{at_10khz * 1e9:.3f} ppb/rtHz at 10 kHz; S_phi {10 * math.log10(np.interp(6.0, np.log10(OUTPUT_FREQ_HZ), current_phi)):.1f} "
-        f"dB rad^2/Hz at 1 MHz before the loop")
+        f"dB rad^2/Hz at 1 MHz before the loop if the frequency follows the current one to one; the current "
+        f"rises {sink_slope * 100:.2f} % a volt of vc")
     details["ring_current_rad2_per_hz"] = current_phi.tolist()
     details["sink_current_a"] = sink_current
+    details["sink_relative_per_v"] = sink_slope
     return s_phi, details | {"period_s": period, "gamma_dc_per_fc": gamma_dc * 1e-15, "gamma_rms_per_fc": gamma_rms * 1e-15,
                    "isf_phases": phases.tolist(), "isf_per_c": gamma.tolist(), "settle_ratio": ratio,
                    "vbot_v": vbot, "vpivot_v": float(reference["v(vpivot)"][cycle].mean())}
@@ -1360,6 +1378,15 @@ def measure_details(session, presets, state, n, band, gain, vc, say=print, corre
 
     settle_bias(session, decks, say)
     s_phi, ring = measure_ring(session, decks, n, say, correlated)
+
+    # Scale the ring current's phase noise by the ring's measured dln f/dln I
+    from model.ring import curve
+    tuning = curve(parameters, band, gain)
+    sensitivity = current_sensitivity(tuning.slope(vc) / tuning(vc), ring["sink_relative_per_v"])
+    ring["ring_current_sensitivity"] = sensitivity
+    ring["ring_current_unity_rad2_per_hz"] = ring.pop("ring_current_rad2_per_hz")
+    say(f"ring current: Kvco/f {tuning.slope(vc) / tuning(vc):.4f} /V over the sink's "
+        f"{ring['sink_relative_per_v']:.4f} /V gives dln f/dln I = {sensitivity:.3f}")
     if abs(ring["vpivot_v"] - presets["vpivot"]) > 0.02:
         say(f"vpivot on the bias is {ring['vpivot_v']:.4f} V against the preset {presets['vpivot']:.4f} V")
     detector, bias, ktc, figures = measure_detector(session, decks, vc, temp_k, parameters, say)
@@ -1367,8 +1394,8 @@ def measure_details(session, presets, state, n, band, gain, vc, say=print, corre
     latch = measure_latch(session, decks, figures["vs_lock_v"], figures["ipd_level_v"], say)
     buffer, corrector = measure_buffer(session, decks, n, say)
     inputs = {"detector": detector, "filter": ktc, "bias": bias, "divider": divider, "window": window, "latch": latch}
-    result = section(OUTPUT_FREQ_HZ, s_phi, inputs, ring.pop("ring_current_rad2_per_hz"),
-                     {"buffer": buffer, "corrector": corrector})
+    ring_current = np.array(ring["ring_current_unity_rad2_per_hz"]) * sensitivity ** 2
+    result = section(OUTPUT_FREQ_HZ, s_phi, inputs, ring_current, {"buffer": buffer, "corrector": corrector})
     say(f"noise took {clock.monotonic() - started:.1f} s in {session.runs - runs} ngspice runs")
     details = dict(ring)
     details.update(figures)
@@ -1419,6 +1446,9 @@ def main():
     say(f"wrote {output}")
     for name, value in jitter.items():
         print(f"jitter_{name}_ps = {value:.4g}", flush=True)
+    unity = jitter_shares(parameters, dict(noise, ring_current_rad2_per_hz=details["ring_current_unity_rad2_per_hz"]),
+                          args.n, args.band, args.gain, args.vc)
+    print(f"jitter_ring_current_unity_ps = {unity['ring_current']:.4g}", flush=True)
     if "ring_correlated_rad2_per_hz" in details:
         bound = jitter_shares(parameters, dict(noise, ring_rad2_per_hz=details["ring_correlated_rad2_per_hz"]),
                               args.n, args.band, args.gain, args.vc)
