@@ -20,4 +20,4 @@ dln f/dln I. In that run Kvco/f was 0.241 /V at the lock point and the sink's cu
 
 Fix: the share is scaled by s squared in power, with s measured at each lock point (0.64 at ss), and
 the bench prints s (`ring_current_sensitivity`) and the total at s = 1 (`jitter_unity_sensitivity_ps`)
-as a bound. The same run then gave 2.999 ps for the ring current and 3.873 ps in total.
+as a bound. A rerun in the same folder gave 2.999 ps for the ring current and 3.873 ps in total.
