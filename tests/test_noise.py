@@ -324,6 +324,11 @@ def test_decks_start_from_the_settled_state(decks):
         assert "rsc vdd xbias.x" in text
     assert "lkeep" not in probe.detector_noise("detector_alone", 0.38, 0.3)
 
+    # The ring's sink drains into a node of its own, joined to vbot only at DC
+    ring = probe.ring_noise(points)
+    assert "cells_quiet_sink.spice" in ring and f"lsink xring.{noise.SINK_DRAIN} xring.vbot" in ring
+    assert "let sink_a = lsink#branch" in ring and "noise v(sink_sense) vvc" in ring
+
 
 def test_kept_current_takes_the_largest_in_both_orders():
     levels = {"xbias.x": 0.35, "ipd": 0.3}

@@ -671,9 +671,12 @@ class Decks:
                   "* buffer loads are left out for the same reason, as the held phases hide them from the ring."]
         lines += [f"vhold_{phase} {phase} 0 dc {first[phase]:.6f}" for phase in PHASES]
         lines += [f"vbot_level bot_level 0 dc {first['vbot']:.6f}", "lbot xring.vbot bot_level 1"]
-        lines += ["* Hold the sink's drain at vbot's level, so its noise and its gate's leave through this",
-                  "* source and are taken once, as the ring current's own source.",
-                  f"vsink xring.{SINK_DRAIN} 0 dc {first['vbot']:.6f}", "hsink sink_sense 0 vsink 1"]
+        lines += ["* Join the sink's drain to vbot through KEEP_H for the operating point, and to ground through",
+                  "* 1 F across the sweep, so its noise and its gate's leave through vsink and are taken once, as",
+                  "* the ring current's own source. A source holding the drain left no operating point at one",
+                  "* bias point at ss_cold.",
+                  f"lsink xring.{SINK_DRAIN} xring.vbot {KEEP_H:.3g}", f"csink xring.{SINK_DRAIN} sink_ac 1",
+                  "vsink sink_ac 0 dc 0", "hsink sink_sense 0 vsink 1"]
         if weights is not None:
             lines += ["", "* Sum the node currents weighted by their sensitivity"]
             below = "0"
@@ -683,7 +686,7 @@ class Decks:
                 below = f"weighted_{node}"
         lines += self.keep()
         lines += [""] + OPTIONS + [".control", "set wr_singlescale", "set wr_vecnames", "op",
-                                   keep_print(self.keeping()), "let sink_a = i(vsink)", "print sink_a"]
+                                   keep_print(self.keeping()), "let sink_a = lsink#branch", "print sink_a"]
         lines += noise_lines("v(sink_sense)", "vvc", "ring_sink.dat", 1)
         count = 1
         for index, point in enumerate(points):
@@ -697,7 +700,7 @@ class Decks:
                 count += 1
                 lines += noise_lines(f"v(weighted_{RING_NODES[-1]})", "vvc", f"ring_phase_{index}.dat", count)
         lines += ["* Step vc to find how the sink's current follows it",
-                  f"alter vvc dc = {self.vc + SINK_STEP_V:.6f}", "op", "let sink_up_a = i(vsink)", "print sink_up_a"]
+                  f"alter vvc dc = {self.vc + SINK_STEP_V:.6f}", "op", "let sink_up_a = lsink#branch", "print sink_up_a"]
         lines += [".endc", ".end", ""]
         return "\n".join(lines)
 
