@@ -779,8 +779,11 @@ def ratio_jitter(session, bench, path, n, codes, say):
                                              correlated=True, parameters=parameters)
     data = json.loads(path.read_text())
     data["noise"] = dict(section, ring_rad2_per_hz=details["ring_correlated_rad2_per_hz"])
-    write_json(bench.folder / f"params_{session.corner}_n{n}_correlated.json", data)
-    return noise.jitter_shares(parameters, data["noise"], n, band, gain, vc)
+    ratio_path = write_json(bench.folder / f"params_{session.corner}_n{n}_correlated.json", data)
+    shares = noise.jitter_shares(parameters, data["noise"], n, band, gain, vc)
+    noise.write_result(bench.folder / f"noise_{session.corner}_n{n}.json", session.corner, ratio_path, n, codes,
+                       data["noise"], details, shares)
+    return shares
 
 
 NOISE_ERRORS = (SimulationFailed, MeasurementError, WaveformError, ValueError)

@@ -19,8 +19,13 @@ GENERATOR = "tools/plot_noise.py"
 
 def main():
     parser = argparse.ArgumentParser(description="Output phase noise by source after the loop's shaping.")
-    parser.add_argument("noise", help="noise_CORNER.json from the model bench's run folder or from wenmere.noise")
+    parser.add_argument("noise", help="noise_CORNER.json from the model bench's run folder or from wenmere.noise, "
+                                      "or a parameter file with a noise section and the lock point given below")
     parser.add_argument("output", nargs="?", help="PNG to write (default doc/plots/noise_CORNER.png)")
+    parser.add_argument("--n", type=int, help="ratio, for a parameter file")
+    parser.add_argument("--band", type=int, help="band code, for a parameter file")
+    parser.add_argument("--gain", type=int, help="gain code, for a parameter file")
+    parser.add_argument("--vc", type=float, help="vc at lock in V, for a parameter file")
     args = parser.parse_args()
 
     import matplotlib
@@ -30,6 +35,13 @@ def main():
     # Load the lock point, its parameter file and the measured noise
     print(f"plot_noise: reading {args.noise}", flush=True)
     saved = json.loads(Path(args.noise).read_text())
+
+    # Take a parameter file as its own source, at the lock point given
+    if "presets_v" in saved:
+        if None in (args.n, args.band, args.gain, args.vc):
+            parser.error("a parameter file needs --n, --band, --gain and --vc")
+        saved = {"corner": saved["corner"], "params": args.noise, "n": args.n, "band": args.band, "gain": args.gain,
+                 "vc": args.vc, "noise": saved["noise"]}
     p = params.load(saved["params"])
     n, band, gain, vc = saved["n"], saved["band"], saved["gain"], saved["vc"]
     section = saved["noise"]
