@@ -65,6 +65,12 @@ OPTIONS = [
 ]
 
 
+# The path decks hold logic nodes at mid-swing, and at ss_cold the window path's operating point
+# failed on a nearly idle node with 1 Tohm shunts. A 10 Gohm shunt adds 1 fA/rtHz and 70 pA a node,
+# and moved the drives and spectra at ss by less than 2 ppm.
+PATH_OPTIONS = OPTIONS[:-1] + [OPTIONS[-1].replace("rshunt=1e12", "rshunt=1e10")]
+
+
 class NoiseError(ValueError):
     """A noise measurement that is missing, garbled or out of its valid range."""
 
@@ -959,7 +965,7 @@ def path_noise(lines, path, name, vdd):
         lines.append(f"vpath{index} {node} 0 dc 0" + (" ac 1" if index == 0 else ""))
         if index:
             lines.append(f"hpath{index} path{index} 0 vpath{index} 1")
-    lines += [""] + OPTIONS + [".control", "set wr_singlescale", "set wr_vecnames"]
+    lines += [""] + PATH_OPTIONS + [".control", "set wr_singlescale", "set wr_vecnames"]
     for stage in range(1, len(path)):
         for index, (_, final) in enumerate(path):
             level = final if index < stage else (0.5 if index == stage else 1 - final)
