@@ -68,7 +68,7 @@ OPTIONS = [
 # The path decks hold logic nodes at mid-swing, and at ss_cold the window path's operating point
 # failed on a nearly idle node with 1 Tohm shunts. A 10 Gohm shunt adds 1 fA/rtHz and 70 pA a node,
 # and moved the drives and spectra at ss by less than 2 ppm.
-PATH_OPTIONS = OPTIONS[:-1] + [OPTIONS[-1].replace("rshunt=1e12", "rshunt=1e10")]
+PATH_OPTIONS = ["* A 10 Gohm shunt on every node and a 1 nA abstol.", ".options method=trap abstol=1e-9 rshunt=1e10"]
 
 
 class NoiseError(ValueError):
