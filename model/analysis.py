@@ -5,7 +5,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from model.params import NOISE_SOURCES
+from model.params import NOISE_SOURCES, OUTPUT_NOISE_SOURCES
 from model.ring import curve
 
 GRID_POINTS = 20001
@@ -212,9 +212,16 @@ def jitter_ps(p, n, band, gain, vc, f_lo=1e4, f_hi=1.25e8):
     def input_shaping(grid):
         return closed(grid) * (2 * math.pi * carrier) ** 2
 
-    variance = {"ring": integrate_psd(noise.freq_hz, noise.ring_rad2_per_hz, f_lo, f_hi, ring_shaping)}
+    def output_shaping(grid):
+        return np.full(np.shape(grid), (2 * math.pi * carrier) ** 2)
+
+    variance = {"ring": integrate_psd(noise.freq_hz, noise.ring_rad2_per_hz, f_lo, f_hi, ring_shaping),
+                "ring_current": integrate_psd(noise.freq_hz, noise.ring_current_rad2_per_hz, f_lo, f_hi,
+                                              ring_shaping)}
     for name in NOISE_SOURCES:
         variance[name] = integrate_psd(noise.freq_hz, noise.input_s2_per_hz[name], f_lo, f_hi, input_shaping)
+    for name in OUTPUT_NOISE_SOURCES:
+        variance[name] = integrate_psd(noise.freq_hz, noise.output_s2_per_hz[name], f_lo, f_hi, output_shaping)
 
     # Refer phase to time
     result = {name: math.sqrt(value) / (2 * math.pi * carrier) * 1e12 for name, value in variance.items()}

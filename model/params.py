@@ -8,7 +8,8 @@ import numpy as np
 
 DIVIDE_RATIOS = (12, 16, 20)
 BANDS = 16
-NOISE_SOURCES = ("detector", "filter", "bias", "divider")
+NOISE_SOURCES = ("detector", "filter", "bias", "divider", "window", "latch")
+OUTPUT_NOISE_SOURCES = ("buffer", "corrector")
 
 
 class ParameterError(ValueError):
@@ -52,7 +53,9 @@ class Filter:
 class Noise:
     freq_hz: np.ndarray
     ring_rad2_per_hz: np.ndarray
-    input_s2_per_hz: dict       # source -> array
+    ring_current_rad2_per_hz: np.ndarray
+    input_s2_per_hz: dict       # source -> array, timing noise at the loop's input
+    output_s2_per_hz: dict      # source -> array, timing noise after the loop
 
 
 @dataclass(frozen=True)
@@ -229,7 +232,11 @@ def from_dict(data, origin="parameters"):
         inputs_data = read.table(noise_data, "input_s2_per_hz", "noise")
         inputs = {name: read.array(inputs_data, name, "noise.input_s2_per_hz", nonnegative=True, length=len(freq))
                   for name in NOISE_SOURCES}
-        noise = Noise(freq, ring_noise, inputs)
+        current_noise = read.array(noise_data, "ring_current_rad2_per_hz", "noise", nonnegative=True, length=len(freq))
+        outputs_data = read.table(noise_data, "output_s2_per_hz", "noise")
+        outputs = {name: read.array(outputs_data, name, "noise.output_s2_per_hz", nonnegative=True, length=len(freq))
+                   for name in OUTPUT_NOISE_SOURCES}
+        noise = Noise(freq, ring_noise, current_noise, inputs, outputs)
 
     return Parameters(corner, source, vdd, fref, presets, ring, detector, loop_filter, divider_delay, settle, noise)
 

@@ -222,8 +222,9 @@ def test_flat_spectrum_integrates_exactly():
 def noisy_set(ring_psd, detector_psd):
     data = raw()
     freq = [1e4, 1e5, 1e6, 1e7, 1e8, 1.25e8]
-    data["noise"] = {"freq_hz": freq, "ring_rad2_per_hz": [ring_psd] * 6,
-                     "input_s2_per_hz": {name: [0.0] * 6 for name in params.NOISE_SOURCES}}
+    data["noise"] = {"freq_hz": freq, "ring_rad2_per_hz": [ring_psd] * 6, "ring_current_rad2_per_hz": [0.0] * 6,
+                     "input_s2_per_hz": {name: [0.0] * 6 for name in params.NOISE_SOURCES},
+                     "output_s2_per_hz": {name: [0.0] * 6 for name in params.OUTPUT_NOISE_SOURCES}}
     data["noise"]["input_s2_per_hz"]["detector"] = [detector_psd] * 6
     return build(data)
 
@@ -245,7 +246,8 @@ def test_jitter_of_known_spectra():
     free_ring = math.sqrt(1e-10 * 2.5e7) / carrier * 1e12
     assert 0.8 * free_ring < high["ring"] < 1.2 * free_ring
     assert high["detector"] < 0.1 * math.sqrt(1e-30 * 2.5e7) * 1e12
-    total = math.sqrt(sum(high[name] ** 2 for name in ("ring",) + params.NOISE_SOURCES))
+    total = math.sqrt(sum(high[name] ** 2 for name in
+                          ("ring", "ring_current") + params.NOISE_SOURCES + params.OUTPUT_NOISE_SOURCES))
     assert high["total"] == pytest.approx(total)
 
 
@@ -484,3 +486,36 @@ def test_trim_to_target_gives_fu(fref_hz, band, above):
     vc = ring.lock_vc(p, band, code, N * fref_hz)
     assert (vc > 0.42) == above and 0.21 < vc < 0.63
     assert analysis.loop_response(p, N, band, code, vc).fu_hz == pytest.approx(6.4e6, rel=0.03)
+
+
+def test_output_and_ring_current_sources_take_their_own_shaping():
+    data = raw()
+    freq = [1e4, 1e5, 1e6, 1e7, 1e8, 1.25e8]
+    data["noise"] = {"freq_hz": freq, "ring_rad2_per_hz": [0.0] * 6, "ring_current_rad2_per_hz": [1e-10] * 6,
+                     "input_s2_per_hz": {name: [0.0] * 6 for name in params.NOISE_SOURCES},
+                     "output_s2_per_hz": {name: [0.0] * 6 for name in params.OUTPUT_NOISE_SOURCES}}
+    data["noise"]["output_s2_per_hz"]["buffer"] = [1e-30] * 6
+    p = build(data)
+    vc = ring.lock_vc(p, BAND, GAIN, N * p.fref_hz)
+    carrier = 2 * math.pi * N * p.fref_hz
+
+    # The buffer's timing noise passes the loop untouched at every offset
+    low = analysis.jitter_ps(p, N, BAND, GAIN, vc, f_lo=1e4, f_hi=2e4)
+    assert low["buffer"] == pytest.approx(math.sqrt(1e-30 * 1e4) * 1e12, rel=1e-6)
+    assert low["corrector"] < 1e-60
+
+    # The ring's current is suppressed inside the loop and free far outside it, as the ring is
+    free = math.sqrt(1e-10 * 1e4) / carrier * 1e12
+    assert low["ring_current"] < 0.01 * free
+    high = analysis.jitter_ps(p, N, BAND, GAIN, vc, f_lo=1e8, f_hi=1.25e8)
+    assert 0.8 * math.sqrt(1e-10 * 2.5e7) / carrier * 1e12 < high["ring_current"] < 1.2 * math.sqrt(1e-10 * 2.5e7) / carrier * 1e12
+    assert high["total"] == pytest.approx(math.hypot(high["ring_current"], high["buffer"]))
+
+
+def test_noise_section_without_output_sources_is_refused():
+    data = raw()
+    freq = [1e4, 1e5, 1e6, 1e7, 1e8, 1.25e8]
+    data["noise"] = {"freq_hz": freq, "ring_rad2_per_hz": [0.0] * 6, "ring_current_rad2_per_hz": [0.0] * 6,
+                     "input_s2_per_hz": {name: [0.0] * 6 for name in params.NOISE_SOURCES}}
+    with pytest.raises(ParameterError, match="output_s2_per_hz"):
+        build(data)

@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from model.params import NOISE_SOURCES as INPUT_SOURCES, OUTPUT_NOISE_SOURCES as OUTPUT_SOURCES
 from wenmere.blocks import MeasurementError, instance, internal_nodes, subcircuit
 from wenmere.measure import WaveformError, crossings, read_wrdata
 from wenmere.spice import Session, SimulationFailed, figures
@@ -41,8 +42,6 @@ KEEP_H = 1e9
 KEEP_LIMIT_A = 100e-9
 MAX_STEP_S = 2e-12
 CSC_F = 50e-15
-INPUT_SOURCES = ("detector", "filter", "bias", "divider", "window", "latch")
-OUTPUT_SOURCES = ("buffer", "corrector")
 SHARES = ("ring", "ring_current") + INPUT_SOURCES + OUTPUT_SOURCES
 SINK_DEVICE = "Nsink"
 SINK_DRAIN = "sink_drain"
@@ -421,41 +420,25 @@ def jitter_shares(p, noise, n, band, gain, vc, f_lo=1e4, f_hi=1.25e8):
     The ring and its current are shaped by |1 - H|^2, the input sources by |H|^2, and the output
     sources reach the output as they are.
     """
-    from model import analysis
+    import dataclasses
+
+    from model import analysis, params
     for key in ("freq_hz", "ring_rad2_per_hz", "ring_current_rad2_per_hz", "input_s2_per_hz", "output_s2_per_hz"):
         if key not in noise:
             raise NoiseError(f"noise section lacks {key}")
     freq = _vector(noise["freq_hz"], "noise frequencies", positive=True, increasing=True, minimum=2)
-    response = analysis.loop_response(p, n, band, gain, vc)
-    response._require_stable()
-    carrier = n * p.fref_hz
-    omega = 2 * math.pi * carrier
 
-    # Shape each source by the loop
-    def closed(grid):
-        return np.abs(response.closed_loop(response.at(grid))) ** 2 * omega ** 2
-
-    def ring_shaping(grid):
-        return np.abs(1 - response.closed_loop(response.at(grid))) ** 2
-
-    def output_shaping(grid):
-        return np.full(np.shape(grid), omega ** 2)
-
-    spectra = [("ring", noise["ring_rad2_per_hz"], ring_shaping),
-               ("ring_current", noise["ring_current_rad2_per_hz"], ring_shaping)]
-    spectra += [(name, noise["input_s2_per_hz"].get(name), closed) for name in INPUT_SOURCES]
-    spectra += [(name, noise["output_s2_per_hz"].get(name), output_shaping) for name in OUTPUT_SOURCES]
-    variance = {}
-    for name, psd, shaping in spectra:
+    # Check every source, then integrate as the model does
+    def spectrum(psd, name):
         if psd is None:
             raise NoiseError(f"noise section lacks {name}")
-        psd = _vector(psd, name, nonnegative=True, length=freq.size)
-        variance[name] = analysis.integrate_psd(freq, psd, f_lo, f_hi, shaping)
+        return _vector(psd, name, nonnegative=True, length=freq.size)
 
-    # Refer phase to time
-    result = {name: math.sqrt(value) / omega * 1e12 for name, value in variance.items()}
-    result["total"] = math.sqrt(sum(variance.values())) / omega * 1e12
-    return result
+    section = params.Noise(
+        freq, spectrum(noise["ring_rad2_per_hz"], "ring"), spectrum(noise["ring_current_rad2_per_hz"], "ring_current"),
+        {name: spectrum(noise["input_s2_per_hz"].get(name), name) for name in INPUT_SOURCES},
+        {name: spectrum(noise["output_s2_per_hz"].get(name), name) for name in OUTPUT_SOURCES})
+    return analysis.jitter_ps(dataclasses.replace(p, noise=section), n, band, gain, vc, f_lo, f_hi)
 
 
 def shaped_phase_noise(p, noise, n, band, gain, vc, freq):
