@@ -1,0 +1,23 @@
+# Large Ipd filter charged through the diode stack
+
+This attempt put the full-gain reference amplifier back and filtered vmid for it, to make room for a 60 pF Ipd filter. Cres was 40 pF, Rgain 1.2 M and the input pair 80n long, Ncharge an sram-threshold device and Ndump an slvt device. The amplifier's vmid input came through its own RC filter, bypassed while `fast` was high. Cfilter was 60 pF behind the 80 k Rfilter, with the 16-fin bypass onto vgate, and `fast` was held to 0.59 us at tt (Clate 900 fF). The diode stack and Nsource were those of the landed cell.
+
+## Result
+
+The reference held, but ipd never reached vgate.
+
+| Run | Reference error | Ratio error | ipd against vgate at 1.1 to 1.2 us | Settling to 1 % | Folder |
+|---|---|---|---|---|---|
+| vmid filter 50 k, 40 pF, tt | +4.460 % | +371.5 % | 416.6 against 312.8 mV | 1190 ns (missed) | `build/b5/d-v5n-tt` |
+| vmid filter 50 k, 40 pF, ff_hot | -23.42 % | +738.2 % | 401.3 against 248.5 mV | 1190 ns (missed) | `build/b5/d-v5n-ff_hot` |
+| vmid filter 1 M, 2 pF, tt | -0.299 % | -96.79 % | 193.9 against 309.9 mV | 1190 ns (missed) | `build/b5/w-v5m-tt` |
+
+With the 40 pF vmid filter the presets missed as well (vlo / vdd 0.2302 at tt), because the ladder's 35 k at vmid charges 40 pF with a time constant of 1.4 us, and the loop ran on a vmid that was still rising.
+
+## Cause
+
+Nsource and the 16-high diode stack carry only Ipd/8, about 4.4 uA. While the bypass is on, the 60 pF hangs on vgate, so vgate can rise only as fast as Nsource can charge it. With vg driven to its rail, the waveform at tt shows vgate climbing about 0.5 V/us (about 30 uA), and 18.6 pC to 0.31 V takes about 0.6 us, all of the fast start. In small signal the same capacitor puts a pole near 250 kHz on vgate below the loop's crossing, and the loop-gain runs (Csc as its mean resistor, bypass held on) gave a phase margin of 18 to 21 degrees at tt and 17 degrees at ff_hot.
+
+## Fix
+
+The diode on vgate is one 128-fin 160n device, so it carries about 16 times the sink current. Nsource is one 108-fin 80n device that passes it at the amplifier's balance point with a quarter of the old stack's gate, so the pole at vg rises as well. The loop still sets vgate by the sink stack alone, so the diode's level need not match the sink. The bypass is a 128-fin slvt switch in series with 1 k, whose zero restores the phase margin while the filter is on vgate (67 to 75 degrees at tt and ff_hot in the loop-gain runs). A strong switch without the resistor rang (`build/b5/w-m16b-tt`, ratio +10.61 %). The vmid filter is 1 M and 2 pF, which the ladder charges through the bypass in about 70 ns.
