@@ -128,6 +128,10 @@ let settle_ns = (vecmax(time * ipd_off) - 10n) * 1e9
 let ipd_off_fine = abs(ipd_out / ipd_mirror_ua - 1) gt 0.001
 let settle_fine_ns = (vecmax(time * ipd_off_fine) - 10n) * 1e9
 
+* Time the ring current's settling within 0.1% from the en edge
+let ivco_off_fine = abs(ivco_sink / ivco_ua - 1) gt 0.001
+let ivco_settle_ns = (vecmax(time * ivco_off_fine) - 10n) * 1e9
+
 * Take the filter pole from its parts and the gate capacitance of the load
 meas tran gate1 avg @npdload1[cgg] from=1.1u to=1.2u
 meas tran gate2 avg @npdload2[cgg] from=1.1u to=1.2u
@@ -149,8 +153,18 @@ meas tran rscale avg v(rscale_level) from=1.1u to=1.2u
 meas tran cscale avg v(cscale_level) from=1.1u to=1.2u
 meas tran wscale avg v(wscale_level) from=1.1u to=1.2u
 let load_gate_pf = (gate1 + gate2 + gate3 + gate4 + gate5 + gate6 + gate7 + gate8 + gate9 + gate10 + gate11 + gate12 + gate13 + gate14 + gate15 + gate16) * 1e12
-let filter_c_pf = 0.5*cscale + 1e-3*cscale*wscale + load_gate_pf
-let filter_pole_mhz = 1 / (2*pi*80e3*rscale*filter_c_pf*1e-12) / 1e6
+let filter_r = @r.xbias.rfilter[resistance]
+let filter_c_pf = @c.xbias.cfilter[capacitance] * 1e12 + 1e-3*cscale*wscale + load_gate_pf
+let filter_pole_mhz = 1 / (2*pi*filter_r*filter_c_pf*1e-12) / 1e6
+
+* Extrapolate Ipd to the end of the filter's settling
+* The filter's time constant is microseconds, so the mean at 1.1 to 1.2 us is not yet the final
+* current. The last two samples of the drift window are taken as one exponential of that time constant.
+let filter_decay = exp(-100n / (filter_r*filter_c_pf*1e-12))
+let ipd_final = iout_late + (iout_late - iout_early) * filter_decay / (1 - filter_decay)
+let ipd_off_final = abs(ipd_out / ipd_final - 1) gt 0.01
+let settle_final_ns = (vecmax(time * ipd_off_final) - 10n) * 1e9
+let final_gap_pct = (ipd_mirror_ua / ipd_final - 1) * 100
 
 * Print the figures
 let ipd_ref_ua = ipd_ref_ua * 1e6
@@ -175,7 +189,8 @@ let vgate_drift_mv = (vgate_late - vgate_early) * 1e3
 let ipd_drift_mv = (ipd_late - ipd_early) * 1e3
 let ipd_drift_pct = (iout_late / iout_early - 1) * 100
 print ipd_ref_ua expect_ua ref_error_pct mirror_ua mirror_ratio ratio_error_pct ripple_pp_na ripple_pct
-print ivco_ua power_uw startup_ns fast_ns settle_ns settle_fine_ns
+print ivco_ua power_uw startup_ns ivco_settle_ns fast_ns settle_ns settle_fine_ns
+print settle_final_ns final_gap_pct
 print vlo_v vpivot_v vhi_v vlo_ratio vpivot_ratio vhi_ratio
 print ipd_v x_v vg_v vgate_v vgate_ripple_mv x_ripple_mv
 print x_drift_mv vg_drift_mv vgate_drift_mv ipd_drift_mv ipd_drift_pct
@@ -185,7 +200,7 @@ print off_supply_na off_ipd_v off_ivco_v off_vpivot_v
 * Judge the pass conditions
 let check_ratio = abs(ratio_error_pct) lt 1
 let check_reference = abs(ref_error_pct) lt 1
-let check_settling = settle_ns lt 750
+let check_settling = (settle_ns lt 750) and (settle_final_ns lt 750)
 let check_drift = abs(ipd_drift_pct) lt 0.1
 let check_filter_pole = filter_pole_mhz le 1
 let check_presets = (abs(vlo_ratio - 0.3) lt 0.003) and (abs(vpivot_ratio - 0.6) lt 0.003) and (abs(vhi_ratio - 0.9) lt 0.003)
