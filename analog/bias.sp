@@ -42,11 +42,13 @@ Rladder4 vmid vlo {28k*rscale}
 Rladder5 vlo vss {42k*rscale}
 
 * Fast-start timers
-* pre is high for about 0.25 us after en rises and clamps the reservoir to vdd/2, which Csc alone
-* would fill in microseconds. fast is high for about 0.5 us and bypasses the ipd filter, which alone
-* would take over 1 us to settle. The first inverter of each sees a slow ramp, so it is 1 fin.
+* pre is high for about 0.33 us after en rises and clamps the reservoir to vdd/2, which Csc alone
+* would fill in microseconds. fast is high for about 0.75 us (0.55 us at ff_hot, 1.0 us at ss) and
+* bypasses the ipd and vmid filters, which alone take microseconds. At ff_hot the loop still rings
+* at 0.48 us, so fast cannot be shorter. The first inverter of each sees a slow ramp,
+* so it is 1 fin.
 Rearly en early {1meg*rscale}
-Cearly early vss {360f*cscale}
+Cearly early vss {480f*cscale}
 Nearly_n earlyb early vss vss nmos_lvt l=20n nfin=1 $ 1 fin: small crowbar current on the slow ramp
 Nearly_p earlyb early vdd vdd pmos_lvt l=20n nfin=1 $ as Nearly_n
 Nclamped_n clamped earlyb vss vss nmos_lvt l=20n nfin=1 $ static logic
@@ -58,7 +60,7 @@ Npre_nb pre clamped vss vss nmos_lvt l=20n nfin=1 $ static logic
 Npreb_n preb pre vss vss nmos_lvt l=20n nfin=4 $ drives the 96-fin clamp switch
 Npreb_p preb pre vdd vdd pmos_lvt l=20n nfin=4 $ drives the 96-fin clamp switch
 Rlate en late {1meg*rscale}
-Clate late vss {720f*cscale}
+Clate late vss {1.15p*cscale}
 Nlate_n lateb late vss vss nmos_lvt l=20n nfin=1 $ 1 fin: small crowbar current on the slow ramp
 Nlate_p lateb late vdd vdd pmos_lvt l=20n nfin=1 $ as Nlate_n
 Nsettled_n settled lateb vss vss nmos_lvt l=20n nfin=1 $ static logic
@@ -74,10 +76,10 @@ Nfast_nb fast settled vss vss nmos_lvt l=20n nfin=1 $ static logic
 * 1.6 fF small because the switch and wire capacitance on sctop swings with it. Ncharge_en stops
 * the pumping while en is low, when it would draw 5 uA into Noffx.
 Ncharge_en charge_top enb vdd vdd pmos_lvt l=20n nfin=16 $ 16 fins: in series with Ncharge, keeps its settling
-Ncharge sctop ref charge_top vdd pmos_lvt l=20n nfin=8 $ fills Csc to vdd in the 2 ns low phase
-Ndump sctop ref x vss nmos_lvt l=20n nfin=24 $ only 0.35 V of gate drive, settles Csc to x in 2 ns at ss
+Ncharge sctop ref charge_top vdd pmos_sram l=20n nfin=8 $ sram Vt: its leakage into x while ref is high put +0.8 % on the reference at ff_hot
+Ndump sctop ref x vss nmos_slvt l=20n nfin=24 $ slvt: only 0.35 V of gate drive, settles Csc to x in 2 ns at ss_cold
 Csc sctop vss {48.4f*cscale}
-Cres x vss {20p*cscale}
+Cres x vss {40p*cscale} $ the dominant pole of the full-gain loop
 Noffx x enb vss vss nmos_lvt l=20n nfin=1 $ empties Cres when off
 
 * Clamp the reservoir to vdd/2 in the fast start
@@ -87,11 +89,11 @@ Noffx x enb vss vss nmos_lvt l=20n nfin=1 $ empties Cres when off
 * to the reference current. The switches on x have their sources near vdd/2, so they open before
 * the park devices close.
 Nclamp_ps clamp_supply preb vdd vdd pmos_lvt l=20n nfin=96 $ 96 fins: about 1% of Rclamp, as Nclamp_p
-Rclamp_top clamp_supply clamp_top {2.5k*rscale}
+Rclamp_top clamp_supply clamp_top {1.25k*rscale} $ fills the 40 pF reservoir within pre at ss_cold
 Nclamp_p x preb clamp_top vdd pmos_lvt l=20n nfin=96 $ 96 fins: about 1% of Rclamp, so x lands within a few mV of vdd/2
 Npark_top clamp_top preb vss vss nmos_lvt l=20n nfin=1 $ only holds a node
 Nclamp_n x pre clamp_bottom vss nmos_lvt l=20n nfin=48 $ 48 fins: as Nclamp_p
-Rclamp_bottom clamp_bottom clamp_ground {2.5k*rscale}
+Rclamp_bottom clamp_bottom clamp_ground {1.25k*rscale}
 Nclamp_ns clamp_ground pre vss vss nmos_lvt l=20n nfin=96 $ 96 fins: with 48 the clamp left x 5 mV above vdd/2
 Npark_bottom clamp_bottom pre vdd vdd pmos_lvt l=20n nfin=1 $ only holds a node
 
@@ -116,42 +118,30 @@ Nsink15 nsink_14 vgate nsink_15 vss nmos_lvt l=160n nfin=128 $ 16 x 128 fins at 
 Nsink16 nsink_15 vgate vss vss nmos_lvt l=160n nfin=128 $ 16 x 128 fins at 4.4 uA: gm/Id near 20, 1.4% sigma with the pd stack
 
 * Gate drive
-* Nsource feeds the diode stack, whose gate carries the sink and, through the filter, the detector.
-Ndiode1 vgate vgate ndiode_1 vss nmos_lvt l=160n nfin=128 $ copy of the sink stack, low impedance on vgate
-Ndiode2 ndiode_1 vgate ndiode_2 vss nmos_lvt l=160n nfin=128 $ copy of the sink stack, low impedance on vgate
-Ndiode3 ndiode_2 vgate ndiode_3 vss nmos_lvt l=160n nfin=128 $ copy of the sink stack, low impedance on vgate
-Ndiode4 ndiode_3 vgate ndiode_4 vss nmos_lvt l=160n nfin=128 $ copy of the sink stack, low impedance on vgate
-Ndiode5 ndiode_4 vgate ndiode_5 vss nmos_lvt l=160n nfin=128 $ copy of the sink stack, low impedance on vgate
-Ndiode6 ndiode_5 vgate ndiode_6 vss nmos_lvt l=160n nfin=128 $ copy of the sink stack, low impedance on vgate
-Ndiode7 ndiode_6 vgate ndiode_7 vss nmos_lvt l=160n nfin=128 $ copy of the sink stack, low impedance on vgate
-Ndiode8 ndiode_7 vgate ndiode_8 vss nmos_lvt l=160n nfin=128 $ copy of the sink stack, low impedance on vgate
-Ndiode9 ndiode_8 vgate ndiode_9 vss nmos_lvt l=160n nfin=128 $ copy of the sink stack, low impedance on vgate
-Ndiode10 ndiode_9 vgate ndiode_10 vss nmos_lvt l=160n nfin=128 $ copy of the sink stack, low impedance on vgate
-Ndiode11 ndiode_10 vgate ndiode_11 vss nmos_lvt l=160n nfin=128 $ copy of the sink stack, low impedance on vgate
-Ndiode12 ndiode_11 vgate ndiode_12 vss nmos_lvt l=160n nfin=128 $ copy of the sink stack, low impedance on vgate
-Ndiode13 ndiode_12 vgate ndiode_13 vss nmos_lvt l=160n nfin=128 $ copy of the sink stack, low impedance on vgate
-Ndiode14 ndiode_13 vgate ndiode_14 vss nmos_lvt l=160n nfin=128 $ copy of the sink stack, low impedance on vgate
-Ndiode15 ndiode_14 vgate ndiode_15 vss nmos_lvt l=160n nfin=128 $ copy of the sink stack, low impedance on vgate
-Ndiode16 ndiode_15 vgate vss vss nmos_lvt l=160n nfin=128 $ copy of the sink stack, low impedance on vgate
-Nsource1 vgate vg nsource_1 vdd pmos_lvt l=80n nfin=54 $ 54 fins: x balances within 3 mV of vdd/2 at every corner
-Nsource2 nsource_1 vg nsource_2 vdd pmos_lvt l=80n nfin=54 $ 54 fins: x balances within 3 mV of vdd/2 at every corner
-Nsource3 nsource_2 vg nsource_3 vdd pmos_lvt l=80n nfin=54 $ 54 fins: x balances within 3 mV of vdd/2 at every corner
-Nsource4 nsource_3 vg nsource_4 vdd pmos_lvt l=80n nfin=54 $ 54 fins: x balances within 3 mV of vdd/2 at every corner
-Nsource5 nsource_4 vg nsource_5 vdd pmos_lvt l=80n nfin=54 $ 54 fins: x balances within 3 mV of vdd/2 at every corner
-Nsource6 nsource_5 vg nsource_6 vdd pmos_lvt l=80n nfin=54 $ 54 fins: x balances within 3 mV of vdd/2 at every corner
-Nsource7 nsource_6 vg nsource_7 vdd pmos_lvt l=80n nfin=54 $ 54 fins: x balances within 3 mV of vdd/2 at every corner
-Nsource8 nsource_7 vg ampvdd vdd pmos_lvt l=80n nfin=54 $ 54 fins: x balances within 3 mV of vdd/2 at every corner
+* Nsource feeds the diode, whose gate carries the sink and, through the filter, the detector. The
+* loop sets vgate by the sink stack alone, so the diode need not match it. It is one device and
+* carries about 16 times the sink current, so vgate stays a low-impedance node with the 60 pF
+* filter on it in the fast start, and Nsource can charge that filter in about 0.1 us.
+Ndiode vgate vgate vss vss nmos_lvt l=160n nfin=128 $ one device: about 70 uA at the sink's vgate, 1.6 mS
+Nsource vgate vg ampvdd vdd pmos_lvt l=80n nfin=108 $ passes the diode current near vg = ampa; a quarter of the old stack's gate
 Noffgate vgate enb vss vss nmos_lvt l=20n nfin=1 $ only holds a gate
 
+* Filter vmid for the amplifier
+* The ladder's noise at vmid reaches the sink as that noise times omega Cres inside the reference
+* loop's bandwidth. The filter's pole is near 160 kHz, and the ladder's 35 k charges it through the
+* bypass in about 40 ns.
+Rvmid vmid vmidf {1meg*rscale}
+Cvmid vmidf vss {1p*cscale}
+Nbypass_vmid vmid fast vmidf vss nmos_slvt l=20n nfin=16 $ slvt: strong at vmid in the cold corners
+
 * Amplifier holding x at vdd/2
-* In the fast start both inputs see vmid, so vg sits at ampa and Nsource passes close to the final
-* current while the clamp fills Cres.
-* Rgain holds the gain near 5. With Cres the dominant pole, the loop crosses near 3 MHz, below the
-* pole at vgate while the filter is bypassed.
-Nxin_run xin preb x vss nmos_lvt l=20n nfin=1 $ only passes a gate voltage
-Nxin_pre xin pre vmid vss nmos_lvt l=20n nfin=1 $ only passes a gate voltage
-Nampx vg xin ampt vss nmos_lvt l=20n nfin=400 $ 400 fins: 2.1 mV offset sigma for the pair
-Nampm ampa vmid ampt vss nmos_lvt l=20n nfin=400 $ pair to Nampx
+* Its DC gain from x is about 25 to 35, because the tail follows the beta multiplier while the
+* reference follows Csc, fref and vdd, and vg must sit up to 45 mV off ampa (ff_hot) for Nsource
+* to pass the diode current. x then stays within 1.6 mV of vmid. The loop crosses at 4 to 11 MHz
+* with 50 to 80 degrees of margin. Its input is x also during pre, so the clamped loop already
+* charges the filter there.
+Nampx vg x ampt vss nmos_lvt l=160n nfin=400 $ 160n: ro for the gain, and 2.1 mV or less offset sigma for the pair
+Nampm ampa vmidf ampt vss nmos_lvt l=160n nfin=400 $ pair to Nampx
 Nampd1 ampa ampa nampd_1 vdd pmos_lvt l=80n nfin=24 $ 8 x 24 fins: low gm/Id keeps the load offset near 1 mV
 Nampd2 nampd_1 ampa nampd_2 vdd pmos_lvt l=80n nfin=24 $ 8 x 24 fins: low gm/Id keeps the load offset near 1 mV
 Nampd3 nampd_2 ampa nampd_3 vdd pmos_lvt l=80n nfin=24 $ 8 x 24 fins: low gm/Id keeps the load offset near 1 mV
@@ -169,21 +159,28 @@ Nampl6 nampl_5 ampa nampl_6 vdd pmos_lvt l=80n nfin=24 $ mirror to Nampd
 Nampl7 nampl_6 ampa nampl_7 vdd pmos_lvt l=80n nfin=24 $ mirror to Nampd
 Nampl8 nampl_7 ampa ampvdd vdd pmos_lvt l=80n nfin=24 $ mirror to Nampd
 Namptail ampt vn vss vss nmos_lvt l=40n nfin=4 $ 3.6 uA from Nbeta1; low vgs keeps it saturated
-Rgain vg ampa {100k*rscale}
+Rgain vg ampa {2.4meg*rscale} $ gain 25 to 35 with the 160n pair
 Noffvg vg enb vss vss nmos_lvt l=20n nfin=1 $ only holds a gate
 
 * Gate the PMOS stacks off
 * The header opens while en is low and Noffvg pulls vg and ampa to vss, so every PMOS stack conducts
 * and its inner nodes follow vss. With the gates at vdd instead, those nodes float on leakage far
 * below gmin at -40 C and the operating point fails at ff.
-Nheader ampvdd enb vdd vdd pmos_lvt l=20n nfin=32 $ 32 fins: about 2 mV drop at the 8 uA of Nampd, Nampl and Nsource
+Nheader ampvdd enb vdd vdd pmos_lvt l=20n nfin=128 $ 128 fins: carries Nsource's 70 uA as well as the amplifier
 
 * Ipd filter
 * Rfilter is 80 k, so the gate leakage of the detector's stack drops only about 0.2 mV across it at
-* ss. With that stack's gate the pole is near 0.65 MHz. A larger Cfilter would load vgate in the fast start.
+* ss. With that stack's gate the pole is near 30 kHz, which takes the bias's noise out of the loop
+* band. In the fast start a transmission gate and Rbypass put the filter on vgate. Rbypass is a
+* zero that keeps about 50 degrees of margin with the 60 pF there, and ipd follows vgate through
+* it in about 30 ns. The gate's two halves cancel most of their charge as it opens.
 Rfilter vgate ipd {80k*rscale}
-Cfilter ipd vss {0.5p*cscale}
-Nbypass vgate fast ipd vss nmos_lvt l=20n nfin=4 $ about 3k, so ipd follows vgate within 20 ns in the fast start
+Cfilter ipd vss {60p*cscale}
+Nbypass vgate fast ipd_bypass vss nmos_slvt l=20n nfin=128 $ slvt: the filter sits near vdd/2 with 0.35 V of drive
+Nbypass_p vgate fastb ipd_bypass vdd pmos_slvt l=20n nfin=128 $ as Nbypass
+Rbypass ipd_bypass ipd {500*rscale}
+Nfastb_n fastb fast vss vss nmos_lvt l=20n nfin=4 $ drives the 128-fin bypass half
+Nfastb_p fastb fast vdd vdd pmos_lvt l=20n nfin=4 $ as Nfastb_n
 Noffipd ipd enb vss vss nmos_lvt l=160n nfin=1 $ empties Cfilter when off, 160n long to leak 0.23 nA at ss (1.8 nA at 20n)
 
 * Wire loads
@@ -203,7 +200,6 @@ Cw_pre pre vss {0.15f*cscale*wscale}
 Cw_preb preb vss {0.15f*cscale*wscale}
 Cw_clamp_top clamp_top vss {0.15f*cscale*wscale}
 Cw_clamp_bottom clamp_bottom vss {0.15f*cscale*wscale}
-Cw_xin xin vss {0.15f*cscale*wscale}
 Cw_late late vss {0.15f*cscale*wscale}
 Cw_lateb lateb vss {0.15f*cscale*wscale}
 Cw_settled settled vss {0.15f*cscale*wscale}
@@ -232,28 +228,6 @@ Cw_nsink_12 nsink_12 vss {0.15f*cscale*wscale}
 Cw_nsink_13 nsink_13 vss {0.15f*cscale*wscale}
 Cw_nsink_14 nsink_14 vss {0.15f*cscale*wscale}
 Cw_nsink_15 nsink_15 vss {0.15f*cscale*wscale}
-Cw_ndiode_1 ndiode_1 vss {0.15f*cscale*wscale}
-Cw_ndiode_2 ndiode_2 vss {0.15f*cscale*wscale}
-Cw_ndiode_3 ndiode_3 vss {0.15f*cscale*wscale}
-Cw_ndiode_4 ndiode_4 vss {0.15f*cscale*wscale}
-Cw_ndiode_5 ndiode_5 vss {0.15f*cscale*wscale}
-Cw_ndiode_6 ndiode_6 vss {0.15f*cscale*wscale}
-Cw_ndiode_7 ndiode_7 vss {0.15f*cscale*wscale}
-Cw_ndiode_8 ndiode_8 vss {0.15f*cscale*wscale}
-Cw_ndiode_9 ndiode_9 vss {0.15f*cscale*wscale}
-Cw_ndiode_10 ndiode_10 vss {0.15f*cscale*wscale}
-Cw_ndiode_11 ndiode_11 vss {0.15f*cscale*wscale}
-Cw_ndiode_12 ndiode_12 vss {0.15f*cscale*wscale}
-Cw_ndiode_13 ndiode_13 vss {0.15f*cscale*wscale}
-Cw_ndiode_14 ndiode_14 vss {0.15f*cscale*wscale}
-Cw_ndiode_15 ndiode_15 vss {0.15f*cscale*wscale}
-Cw_nsource_1 nsource_1 vss {0.15f*cscale*wscale}
-Cw_nsource_2 nsource_2 vss {0.15f*cscale*wscale}
-Cw_nsource_3 nsource_3 vss {0.15f*cscale*wscale}
-Cw_nsource_4 nsource_4 vss {0.15f*cscale*wscale}
-Cw_nsource_5 nsource_5 vss {0.15f*cscale*wscale}
-Cw_nsource_6 nsource_6 vss {0.15f*cscale*wscale}
-Cw_nsource_7 nsource_7 vss {0.15f*cscale*wscale}
 Cw_nampd_1 nampd_1 vss {0.15f*cscale*wscale}
 Cw_nampd_2 nampd_2 vss {0.15f*cscale*wscale}
 Cw_nampd_3 nampd_3 vss {0.15f*cscale*wscale}
@@ -270,4 +244,7 @@ Cw_nampl_6 nampl_6 vss {0.15f*cscale*wscale}
 Cw_nampl_7 nampl_7 vss {0.15f*cscale*wscale}
 Cw_clamp_supply clamp_supply vss {0.15f*cscale*wscale}
 Cw_clamp_ground clamp_ground vss {0.15f*cscale*wscale}
+Cw_fastb fastb vss {0.15f*cscale*wscale}
+Cw_ipd_bypass ipd_bypass vss {0.15f*cscale*wscale}
+Cw_vmidf vmidf vss {0.15f*cscale*wscale}
 .ends bias

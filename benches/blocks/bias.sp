@@ -75,41 +75,42 @@ echo "check_operating_point = $&check_operating_point"
 save vdd vdd#branch vring#branch vpddrain#branch en ipd ivco vlo vpivot vhi expect
 + rscale_level cscale_level wscale_level xbias.x xbias.vg xbias.vgate xbias.fast xbias.ampa @n.xbias.nsink1[ids] @npdload1[cgg] @npdload2[cgg] @npdload3[cgg] @npdload4[cgg] @npdload5[cgg] @npdload6[cgg] @npdload7[cgg] @npdload8[cgg] @npdload9[cgg] @npdload10[cgg] @npdload11[cgg] @npdload12[cgg] @npdload13[cgg] @npdload14[cgg] @npdload15[cgg] @npdload16[cgg]
 echo "bias bench: transient, en rises at 10 ns"
-tran 10p 1.2u 0 10p
+* The fast start lasts up to 1.03 us (ss), so the settled figures are taken from 1.3 us on
+tran 10p 1.5u 0 10p
 echo "bias bench: measuring the last 100 ns"
 
 * Measure the settled currents and taps
 let ipd_out = -i(vpddrain)
 let ivco_sink = -i(vring)
 let supply = -i(vdd)
-meas tran ipd_ref_ua avg @n.xbias.nsink1[ids] from=1.1u to=1.2u
-meas tran expect_ua avg v(expect) from=1.1u to=1.2u
-meas tran ipd_mirror_ua avg ipd_out from=1.1u to=1.2u
-meas tran ivco_ua avg ivco_sink from=1.1u to=1.2u
-meas tran supply_ua avg supply from=1.1u to=1.2u
-meas tran ripple_pp_na pp ipd_out from=1.196u to=1.2u
-meas tran vdd_v avg v(vdd) from=1.1u to=1.2u
-meas tran vlo_v avg v(vlo) from=1.1u to=1.2u
-meas tran vpivot_v avg v(vpivot) from=1.1u to=1.2u
-meas tran vhi_v avg v(vhi) from=1.1u to=1.2u
-meas tran ipd_v avg v(ipd) from=1.1u to=1.2u
-meas tran x_v avg v(xbias.x) from=1.1u to=1.2u
-meas tran vg_v avg v(xbias.vg) from=1.1u to=1.2u
-meas tran vgate_v avg v(xbias.vgate) from=1.1u to=1.2u
-meas tran vgate_pp pp v(xbias.vgate) from=1.196u to=1.2u
-meas tran x_pp pp v(xbias.x) from=1.196u to=1.2u
+meas tran ipd_ref_ua avg @n.xbias.nsink1[ids] from=1.4u to=1.5u
+meas tran expect_ua avg v(expect) from=1.4u to=1.5u
+meas tran ipd_mirror_ua avg ipd_out from=1.4u to=1.5u
+meas tran ivco_ua avg ivco_sink from=1.4u to=1.5u
+meas tran supply_ua avg supply from=1.4u to=1.5u
+meas tran ripple_pp_na pp ipd_out from=1.496u to=1.5u
+meas tran vdd_v avg v(vdd) from=1.4u to=1.5u
+meas tran vlo_v avg v(vlo) from=1.4u to=1.5u
+meas tran vpivot_v avg v(vpivot) from=1.4u to=1.5u
+meas tran vhi_v avg v(vhi) from=1.4u to=1.5u
+meas tran ipd_v avg v(ipd) from=1.4u to=1.5u
+meas tran x_v avg v(xbias.x) from=1.4u to=1.5u
+meas tran vg_v avg v(xbias.vg) from=1.4u to=1.5u
+meas tran vgate_v avg v(xbias.vgate) from=1.4u to=1.5u
+meas tran vgate_pp pp v(xbias.vgate) from=1.496u to=1.5u
+meas tran x_pp pp v(xbias.x) from=1.496u to=1.5u
 
-* Measure how far each slow node still moves from 1.0 to 1.1 us
-meas tran x_early avg v(xbias.x) from=0.996u to=1u
-meas tran x_late avg v(xbias.x) from=1.096u to=1.1u
-meas tran vg_early avg v(xbias.vg) from=0.996u to=1u
-meas tran vg_late avg v(xbias.vg) from=1.096u to=1.1u
-meas tran vgate_early avg v(xbias.vgate) from=0.996u to=1u
-meas tran vgate_late avg v(xbias.vgate) from=1.096u to=1.1u
-meas tran ipd_early avg v(ipd) from=0.996u to=1u
-meas tran ipd_late avg v(ipd) from=1.096u to=1.1u
-meas tran iout_early avg ipd_out from=0.996u to=1u
-meas tran iout_late avg ipd_out from=1.096u to=1.1u
+* Measure how far each slow node still moves from 1.3 to 1.4 us
+meas tran x_early avg v(xbias.x) from=1.296u to=1.3u
+meas tran x_late avg v(xbias.x) from=1.396u to=1.4u
+meas tran vg_early avg v(xbias.vg) from=1.296u to=1.3u
+meas tran vg_late avg v(xbias.vg) from=1.396u to=1.4u
+meas tran vgate_early avg v(xbias.vgate) from=1.296u to=1.3u
+meas tran vgate_late avg v(xbias.vgate) from=1.396u to=1.4u
+meas tran ipd_early avg v(ipd) from=1.296u to=1.3u
+meas tran ipd_late avg v(ipd) from=1.396u to=1.4u
+meas tran iout_early avg ipd_out from=1.296u to=1.3u
+meas tran iout_late avg ipd_out from=1.396u to=1.4u
 
 * Measure the off state before the en edge
 meas tran off_supply avg supply from=2n to=9n
@@ -119,7 +120,7 @@ meas tran off_vpivot_v avg v(vpivot) from=2n to=9n
 
 * Time start-up (ivco at 90%), the fast start and Ipd settling (within 1% and 0.1%) from the en edge
 let ivco_late = ivco_sink gt 0.9 * ivco_ua
-let ivco_early = time * (1 - ivco_late) * (time lt 1u)
+let ivco_early = time * (1 - ivco_late) * (time lt 1.3u)
 let startup_ns = (vecmax(ivco_early) - 10n) * 1e9
 let fast_on = v(xbias.fast) gt 0.5 * vdd_v
 let fast_ns = (vecmax(time * fast_on) - 10n) * 1e9
@@ -133,32 +134,32 @@ let ivco_off_fine = abs(ivco_sink / ivco_ua - 1) gt 0.001
 let ivco_settle_ns = (vecmax(time * ivco_off_fine) - 10n) * 1e9
 
 * Take the filter pole from its parts and the gate capacitance of the load
-meas tran gate1 avg @npdload1[cgg] from=1.1u to=1.2u
-meas tran gate2 avg @npdload2[cgg] from=1.1u to=1.2u
-meas tran gate3 avg @npdload3[cgg] from=1.1u to=1.2u
-meas tran gate4 avg @npdload4[cgg] from=1.1u to=1.2u
-meas tran gate5 avg @npdload5[cgg] from=1.1u to=1.2u
-meas tran gate6 avg @npdload6[cgg] from=1.1u to=1.2u
-meas tran gate7 avg @npdload7[cgg] from=1.1u to=1.2u
-meas tran gate8 avg @npdload8[cgg] from=1.1u to=1.2u
-meas tran gate9 avg @npdload9[cgg] from=1.1u to=1.2u
-meas tran gate10 avg @npdload10[cgg] from=1.1u to=1.2u
-meas tran gate11 avg @npdload11[cgg] from=1.1u to=1.2u
-meas tran gate12 avg @npdload12[cgg] from=1.1u to=1.2u
-meas tran gate13 avg @npdload13[cgg] from=1.1u to=1.2u
-meas tran gate14 avg @npdload14[cgg] from=1.1u to=1.2u
-meas tran gate15 avg @npdload15[cgg] from=1.1u to=1.2u
-meas tran gate16 avg @npdload16[cgg] from=1.1u to=1.2u
-meas tran rscale avg v(rscale_level) from=1.1u to=1.2u
-meas tran cscale avg v(cscale_level) from=1.1u to=1.2u
-meas tran wscale avg v(wscale_level) from=1.1u to=1.2u
+meas tran gate1 avg @npdload1[cgg] from=1.4u to=1.5u
+meas tran gate2 avg @npdload2[cgg] from=1.4u to=1.5u
+meas tran gate3 avg @npdload3[cgg] from=1.4u to=1.5u
+meas tran gate4 avg @npdload4[cgg] from=1.4u to=1.5u
+meas tran gate5 avg @npdload5[cgg] from=1.4u to=1.5u
+meas tran gate6 avg @npdload6[cgg] from=1.4u to=1.5u
+meas tran gate7 avg @npdload7[cgg] from=1.4u to=1.5u
+meas tran gate8 avg @npdload8[cgg] from=1.4u to=1.5u
+meas tran gate9 avg @npdload9[cgg] from=1.4u to=1.5u
+meas tran gate10 avg @npdload10[cgg] from=1.4u to=1.5u
+meas tran gate11 avg @npdload11[cgg] from=1.4u to=1.5u
+meas tran gate12 avg @npdload12[cgg] from=1.4u to=1.5u
+meas tran gate13 avg @npdload13[cgg] from=1.4u to=1.5u
+meas tran gate14 avg @npdload14[cgg] from=1.4u to=1.5u
+meas tran gate15 avg @npdload15[cgg] from=1.4u to=1.5u
+meas tran gate16 avg @npdload16[cgg] from=1.4u to=1.5u
+meas tran rscale avg v(rscale_level) from=1.4u to=1.5u
+meas tran cscale avg v(cscale_level) from=1.4u to=1.5u
+meas tran wscale avg v(wscale_level) from=1.4u to=1.5u
 let load_gate_pf = (gate1 + gate2 + gate3 + gate4 + gate5 + gate6 + gate7 + gate8 + gate9 + gate10 + gate11 + gate12 + gate13 + gate14 + gate15 + gate16) * 1e12
 let filter_r = @r.xbias.rfilter[resistance]
 let filter_c_pf = @c.xbias.cfilter[capacitance] * 1e12 + 1e-3*cscale*wscale + load_gate_pf
 let filter_pole_mhz = 1 / (2*pi*filter_r*filter_c_pf*1e-12) / 1e6
 
 * Extrapolate Ipd to the end of the filter's settling
-* The filter's time constant is microseconds, so the mean at 1.1 to 1.2 us is not yet the final
+* The filter's time constant is microseconds, so the mean at 1.4 to 1.5 us is not yet the final
 * current. The last two samples of the drift window are taken as one exponential of that time constant.
 let filter_decay = exp(-100n / (filter_r*filter_c_pf*1e-12))
 let ipd_final = iout_late + (iout_late - iout_early) * filter_decay / (1 - filter_decay)

@@ -21,3 +21,17 @@ Nsource and the 16-high diode stack carry only Ipd/8, about 4.4 uA. While the by
 ## Fix
 
 The diode on vgate is one 128-fin 160n device, so it carries about 16 times the sink current. Nsource is one 108-fin 80n device that passes it at the amplifier's balance point with a quarter of the old stack's gate, so the pole at vg rises as well. The loop still sets vgate by the sink stack alone, so the diode's level need not match the sink. The bypass is a 128-fin slvt switch in series with 1 k, whose zero restores the phase margin while the filter is on vgate (67 to 75 degrees at tt and ff_hot in the loop-gain runs). A strong switch without the resistor rang (`build/b5/w-m16b-tt`, ratio +10.61 %). The vmid filter is 1 M and 2 pF, which the ladder charges through the bypass in about 70 ns.
+
+## Steps after the fix
+
+The amplifier's pair is 160n long and Rgain 2.4 M, for a DC gain of about 25 to 35 from x. Each step below was run in the bias deck with its waveforms (`build/b5/w-*`). Only the last one is in the cell.
+
+| Step | Miss | Cause | Folder |
+|---|---|---|---|
+| Cres 60 pF, clamp of 2.5 k | ratio -93.48 % at tt | the clamp left x 32 mV below vmid at the end of pre, vg went to its rail and x crept up on Csc alone until after fast fell | `w-h6-tt`, `w-h6-ss_cold` |
+| Cres 40 pF, clamp of 1.25 k, bypass of 128 NMOS fins with 1 k, 4-fin vmid bypass | ratio -2.30 % at tt and -2.35 % at ss_cold, settling 844.2 ns at ss_cold | vmidf followed vmid through the weak 4-fin switch for 0.5 us, so the loop settled late and ipd still trailed vgate by 1.3 mV when fast fell | `w-k1-tt`, `w-k1-ss_cold` |
+| bypass of 256 NMOS fins with 500 ohm, amplifier on x also in pre | ratio -1.38 % at tt, settling 800.1 ns at ss_cold | the 256 fins put 0.45 mV of channel charge on ipd as they opened, and vmidf was still slow | `w-k2-tt`, `w-k2-ss_cold` |
+| transmission gate of 128 and 128 slvt fins, 16-fin slvt vmid bypass, fast at 1 pF | settling 759.5 ns at ss, ratio +2.07 % at ff_hot | at ff_hot fast fell at 0.475 us while vgate still rang after pre | `w-f1-ss`, `w-f1-ff_hot` |
+| fast at 1.25 pF | reference +1.249 % and ratio -1.570 % at ss | fast fell at 1.12 us at ss, inside the deck's window at 1.1 to 1.2 us | `w-f2-ss` |
+
+The cell keeps fast at 1.15 pF (0.55 us at ff_hot, 1.02 us at ss), and the deck now takes its settled figures from 1.3 us on. At ss Ipd still leaves the 1 % band last at 751.9 ns, 1.9 ns over the deck's 750 ns, because the loop rings for about 0.4 us after pre. During pre x sits 1 to 3 mV above vmid on the clamp's own level (+3.2 mV at ss), and the full-gain amplifier turns that into a vgate about 25 mV above its final level, which the loop removes once the clamp opens. A clamp level within a fraction of a millivolt of vmid, or a lower gain during pre, is the next step. A 200 k shunt across Rgain during pre did not shorten it (`w-f2-ss`, 783.3 ns).
