@@ -35,3 +35,19 @@ The amplifier's pair is 160n long and Rgain 2.4 M, for a DC gain of about 25 to 
 | fast at 1.25 pF | reference +1.249 % and ratio -1.570 % at ss | fast fell at 1.12 us at ss, inside the deck's window at 1.1 to 1.2 us | `w-f2-ss` |
 
 The cell keeps fast at 1.15 pF (0.55 us at ff_hot, 1.02 us at ss), and the deck now takes its settled figures from 1.3 us on. At ss Ipd still leaves the 1 % band last at 751.9 ns, 1.9 ns over the deck's 750 ns, because the loop rings for about 0.4 us after pre. During pre x sits 1 to 3 mV above vmid on the clamp's own level (+3.2 mV at ss), and the full-gain amplifier turns that into a vgate about 25 mV above its final level, which the loop removes once the clamp opens. A clamp level within a fraction of a millivolt of vmid, or a lower gain during pre, is the next step. A 200 k shunt across Rgain during pre did not shorten it (`w-f2-ss`, 783.3 ns).
+
+## Figures of the cell as committed
+
+Bias deck at each corner (`build/b5/fin-CORNER`). x is against vdd/2, settling is from the en edge against the mean at 1.4 to 1.5 us and against Ipd extrapolated along the filter's time constant, and the ring current settles to 0.1 %.
+
+| Corner | Reference error | x against vdd/2 | Ratio error | Drift | Settling to 1 % / 0.1 % | To 1 % of the final | Ring current to 0.1 % | fast | Checks |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | -0.288 % | +0.08 mV | +0.197 % | -0.0044 % | 484.8 / 566.1 ns | 481.3 ns | 1.0 ns | 757.2 ns | all 7 met |
+| ss | -0.554 % | -0.52 mV | +0.219 % | -0.0063 % | 751.9 / 933.4 ns | 732.8 ns | 0.52 ns | 1024.1 ns | settling missed |
+| ff | +0.399 % | +0.21 mV | +0.203 % | -0.0044 % | 370.7 / 462.4 ns | 372.6 ns | 1.0 ns | 536.0 ns | all 7 met |
+| ss_cold | -0.982 % | +0.69 mV | +0.185 % | -0.0031 % | 528.7 / 628.8 ns | 530.9 ns | 0.61 ns | 1007.9 ns | all 7 met |
+| ff_hot | +0.835 % | -1.56 mV | +0.483 % | -0.0154 % | 522.4 / 859.0 ns | 537.0 ns | 1.0 ns | 546.2 ns | all 7 met |
+
+The filter pole is 31.8 kHz at tt, 24.4 kHz at ss and 44.1 kHz at ff_hot. The bias draws 176.5 uW at tt, 181.7 uW at ss and 272.5 uW at ff_hot, about 50 uW more than before at tt, mostly in the diode.
+
+A `.noise` run of the bias at ss with Csc as 1/(Csc fref), ref low and the detector's stack at vs = 0.3861 V, less the same stack on a noiseless gate, gives 30.9 pA/rtHz of bias noise on Ipd at 10 kHz, 9.92 at 100 kHz and 1.72 at 1 MHz. Integrated from 10 kHz to 6.4 MHz that is 191.6 ppm of Ipd (36.53 uA), which over the 1.680 ns lock offset is 0.322 ps. The same run on the previous cell gives 2.035 ps (`build/b5/noise-base-ss`, `build/b5/noise-fin-ss`).
