@@ -30,7 +30,8 @@ SEARCH_GAIN = 8
 TABLE_GAINS = (0, 8, 15)
 ENABLE = 10e-9
 REF_DELAY = 1e-9
-BIAS_FLAT = 1.0e-6
+# The bias's fast start ends up to 1.03 us after enable at ss
+BIAS_FLAT = 1.4e-6
 RAMP_PERIODS = 24
 SETTLE_LIMIT = 0.85e-6
 PREFIX = 16e-9
@@ -40,6 +41,7 @@ HOLD_RELEASE = 2e-9
 MISMATCH_STOP = 4e-6
 MISMATCH_WINDOW = 200e-9
 MISMATCH_DRIFT = 0.002
+MISMATCH_FILTER_F = 3e-12
 # Nothing switches in the mismatch runs, and they read a settled current, which gear's damping
 # does not move.
 MISMATCH_STEPS = (("1n", "gear"), ("200p", "gear"), ("40p", "gear"))
@@ -560,6 +562,13 @@ class Bench:
         far = self._switch_side(top)
         text = pattern.sub(lambda match: f"Rsc_mean {match[2]} {far} {{1/(({value})*{FREF:.6g})}}", text)
         self.say(f"mismatch: Csc ({top} to {bottom}) taken as 1/(Csc fref) from {top} to {far}")
+
+        # Shorten the Ipd filter, whose 60 pF would leave half of a seed's offset unsettled at the stop
+        filter_pattern = re.compile(r"(?im)^(Cfilter)\s+(\S+)\s+(\S+)\s+.*$")
+        if len(filter_pattern.findall(text)) != 1:
+            raise BenchFailed("expected one Cfilter in the bias")
+        text = filter_pattern.sub(lambda match: f"Cfilter {match[2]} {match[3]} {{{MISMATCH_FILTER_F:.3g}*cscale}}", text)
+        self.say(f"mismatch: Cfilter taken as {MISMATCH_FILTER_F * 1e12:g} pF, which keeps its DC levels")
         vdd = self.vdd
         start = {"vdd": vdd, "vs": self.presets["vpivot"]}
         start.update(self.bias_state)
