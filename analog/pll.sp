@@ -10,7 +10,7 @@ xpd vdd vss ref phe php ipd vs hit pd
 xmssf vdd vss vs vc pht phtb cal calsel1 calsel0 vlo vpivot vhi mssf
 
 * Oscillator
-xring vdd vss vc vpivot ivco band3 band2 band1 band0 gain3 gain2 gain1 gain0 p1 p2 p3 n1 n2 n3 ring
+xring vdd vss vc vpivot ivco band3 band2 band1 band0 gain3 gain2 gain1 gain0 p1 p2 p3 n1 n2 n3 en ref ring
 
 * Divider and phase decoder
 xdivider vdd vss p1 n1 nsel1 nsel0 div div4 st0 st1 st2 divider

@@ -1,13 +1,12 @@
 * Three-stage current-starved ring with band and gain banks
-.subckt ring vdd vss vc vpivot ivco band3 band2 band1 band0 gain3 gain2 gain1 gain0 p1 p2 p3 n1 n2 n3
+.subckt ring vdd vss vc vpivot ivco band3 band2 band1 band0 gain3 gain2 gain1 gain0 p1 p2 p3 n1 n2 n3 en ref
 
 * Bias mirrors
-* The sink hands the reference branch's relative current noise to every stage at once, so the
-* branch runs at 185 uA, far above what the mirror alone needs, and the gain bank scales with it.
+* The reference branch takes its current from a switched capacitor of the ring's own, so it follows
+* cscale and vdd as the ring's load and swing do, and neither temperature nor rscale.
 Nivco ivco ivco vdd vdd pmos_lvt l=40n nfin=14 $ 14 fins: 3.6 uA a fin keeps ivco near 0.32 V for the bias sink
-Ndnf dn ivco vdd vdd pmos_lvt l=40n nfin=8 $ 8 fins: 29 uA of Ivco, a sixth of the reference, which the band range needs at ss and ff
-Rfeed vdd dn {3k*rscale} $ about 140 uA, the rest of the reference
-Ndn dn dn vss vss nmos_lvt l=40n nfin=192 $ 192 fins for 185 uA, the sink's density: the sink copies this branch's relative noise to every stage
+xreference vdd vss en ref dn bn ring_reference
+Ndn dn dn vss vss nmos_lvt l=40n nfin=192 $ 192 fins for 190 uA, the sink's density: the sink copies this branch's relative noise to every stage
 Nsink vbot dn vss vss nmos_lvt l=40n nfin=2280 $ 11.9 x Ndn, about 2.2 mA: weak inversion keeps it a current source down to vbot = 0.25 V at ss
 Nbnf bn ivco vdd vdd pmos_lvt l=40n nfin=2 $ 2/14 of Ivco, about 7 uA for the tail bias
 Nbn bn bn vss vss nmos_lvt l=40n nfin=28 $ 28 fins: 0.25 uA a tail fin
@@ -298,3 +297,109 @@ Cw_bitb bitb vss {0.15f*cscale*wscale}
 Cw_gate gate vss {0.15f*cscale*wscale}
 Cw_src src vss {0.15f*cscale*wscale}
 .ends ring_gain
+
+* Switched-capacitor reference of the ring
+.subckt ring_reference vdd vss en ref dn bn
+
+* Enable and clock inverters
+Nenbn enb en vss vss nmos_lvt l=20n nfin=1 $ static logic
+Nenbp enb en vdd vdd pmos_lvt l=20n nfin=1 $ static logic
+Nrefbn refb ref vss vss nmos_lvt l=20n nfin=2 $ light load on ref
+Nrefbp refb ref vdd vdd pmos_lvt l=20n nfin=2 $ light load on ref
+
+* Non-overlapping phases
+* empty discharges Csc while ref is low, fill joins it to x while ref is high. Each phase waits for
+* the other's switch gate to fall, so x never sees a path to vss through both.
+Nempty_na empty ref vss vss nmos_lvt l=20n nfin=1 $ static logic
+Nempty_nb empty fill_drive vss vss nmos_lvt l=20n nfin=1 $ static logic
+Nempty_pa empty_mid ref vdd vdd pmos_lvt l=20n nfin=2 $ series pull-up of the NOR
+Nempty_pb empty fill_drive empty_mid vdd pmos_lvt l=20n nfin=2 $ as Nempty_pa
+Nemptyb_n emptyb empty vss vss nmos_lvt l=20n nfin=2 $ drives the next inverter
+Nemptyb_p emptyb empty vdd vdd pmos_lvt l=20n nfin=2 $ drives the next inverter
+Nempty_drive_n empty_drive emptyb vss vss nmos_lvt l=20n nfin=8 $ drives the 64-fin switch in about 10 ps
+Nempty_drive_p empty_drive emptyb vdd vdd pmos_lvt l=20n nfin=8 $ as the NMOS
+Nfill_na fill refb vss vss nmos_lvt l=20n nfin=1 $ static logic
+Nfill_nb fill empty_drive vss vss nmos_lvt l=20n nfin=1 $ static logic
+Nfill_nc fill enb vss vss nmos_lvt l=20n nfin=1 $ no filling while en is low
+Nfill_pa fill_mid1 refb vdd vdd pmos_lvt l=20n nfin=3 $ series pull-up of the NOR
+Nfill_pb fill_mid2 empty_drive fill_mid1 vdd pmos_lvt l=20n nfin=3 $ as Nfill_pa
+Nfill_pc fill enb fill_mid2 vdd pmos_lvt l=20n nfin=3 $ as Nfill_pa
+Nfill_driveb_n fill_driveb fill vss vss nmos_lvt l=20n nfin=4 $ drives the PMOS half of the fill switch
+Nfill_driveb_p fill_driveb fill vdd vdd pmos_lvt l=20n nfin=4 $ as the NMOS
+Nfill_drive_n fill_drive fill_driveb vss vss nmos_lvt l=20n nfin=8 $ drives the NMOS half of the fill switch
+Nfill_drive_p fill_drive fill_driveb vdd vdd pmos_lvt l=20n nfin=8 $ as the NMOS
+
+* Switched capacitor
+* The charge Csc*x leaves x every reference cycle, so Pref carries Csc*fref*vdd/2 once x sits at mid.
+Csc sc_top vss {2.07p*cscale}
+Nempty sc_top empty_drive vss vss nmos_lvt l=20n nfin=64 $ 64 fins: empties Csc to under 0.1 % in the low phase
+Nfill_n sc_top fill_drive x vss nmos_lvt l=20n nfin=96 $ with the PMOS, settles Csc to x in the high phase
+Nfill_p sc_top fill_driveb x vdd pmos_lvt l=20n nfin=96 $ as the NMOS
+Cres x vss {20p*cscale} $ 20 pF: about 30 mV of ripple a cycle, pole with the switched capacitor near 4 MHz
+Noffx x enb vss vss nmos_lvt l=20n nfin=1 $ empties Cres when off
+
+* Mid-supply reference
+Nmid_top mid_top enb vdd vdd pmos_lvt l=20n nfin=96 $ 96 fins: as strong as Nmid_bottom, a few ohms against the 1k arms
+Rmid_top mid_top mid {1k*rscale}
+Rmid_bottom mid mid_bottom {1k*rscale}
+Nmid_bottom mid_bottom en vss vss nmos_lvt l=20n nfin=48 $ 48 fins: a few ohms against the 1k arms
+Cmid mid vss {2p*cscale}
+
+* Amplifier holding x at mid
+Nampx ampa x tail vss nmos_lvt l=40n nfin=256 $ 256 fins: weak inversion, gm near 2 mS for low input noise
+Nampm ampo mid tail vss nmos_lvt l=40n nfin=256 $ pair to Nampx
+Namptail tail bn vss vss nmos_lvt l=40n nfin=800 $ 800 fins: about 200 uA from the tail bias
+Nampd ampa ampa vdd vdd pmos_lvt l=160n nfin=50 $ same density as Pref, so ampo rests near the gate level Pref needs
+Nampl ampo ampa vdd vdd pmos_lvt l=160n nfin=50 $ mirror to Nampd
+Rgain ampo ampa {5k*rscale}
+
+* Fast start
+* fast is high for about 0.6 us after en rises and shorts Rfilter, so the amplifier slews vgate from
+* vdd to its level in about 0.2 us and settles it there. The filter alone would take microseconds, and
+* the reference current is within 0.1 % of its final value about 1 us after en rises.
+Rtimer en timer {1meg*rscale}
+Ctimer timer vss {800f*cscale}
+Ntimerb_n timerb timer vss vss nmos_lvt l=20n nfin=1 $ 1 fin: small crowbar current on the slow ramp
+Ntimerb_p timerb timer vdd vdd pmos_lvt l=20n nfin=1 $ as the NMOS
+Ndone_n done timerb vss vss nmos_lvt l=20n nfin=1 $ static logic
+Ndone_p done timerb vdd vdd pmos_lvt l=20n nfin=1 $ static logic
+Nfast_pa fast_mid enb vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: series pull-up of the NOR
+Nfast_pb fast done fast_mid vdd pmos_lvt l=20n nfin=2 $ as Nfast_pa
+Nfast_na fast enb vss vss nmos_lvt l=20n nfin=1 $ static logic
+Nfast_nb fast done vss vss nmos_lvt l=20n nfin=1 $ static logic
+
+* Gate filter
+Rfilter ampo vgate {30k*rscale}
+Nbypass ampo fast vgate vss nmos_lvt l=20n nfin=8 $ about 1k at 0.45 V of gate drive, under the amplifier's output resistance
+Cfilter vgate vdd {40p*cscale}
+Noffgate vgate en vdd vdd pmos_lvt l=20n nfin=2 $ holds Pref and Pmir off while en is low
+
+* Reference and mirror
+Npref x vgate vdd vdd pmos_lvt l=160n nfin=96 $ strong inversion, gm/Id near 6
+Npmir dn vgate vdd vdd pmos_lvt l=160n nfin=96 $ 1:1 copy into the ring's reference branch
+* Wire loads
+Cw_enb enb vss {0.15f*cscale*wscale}
+Cw_refb refb vss {0.15f*cscale*wscale}
+Cw_empty empty vss {0.15f*cscale*wscale}
+Cw_empty_mid empty_mid vss {0.15f*cscale*wscale}
+Cw_emptyb emptyb vss {0.15f*cscale*wscale}
+Cw_empty_drive empty_drive vss {0.15f*cscale*wscale}
+Cw_fill fill vss {0.15f*cscale*wscale}
+Cw_fill_mid1 fill_mid1 vss {0.15f*cscale*wscale}
+Cw_fill_mid2 fill_mid2 vss {0.15f*cscale*wscale}
+Cw_fill_driveb fill_driveb vss {0.15f*cscale*wscale}
+Cw_fill_drive fill_drive vss {0.15f*cscale*wscale}
+Cw_sc_top sc_top vss {0.15f*cscale*wscale}
+Cw_x x vss {0.15f*cscale*wscale}
+Cw_mid_top mid_top vss {0.15f*cscale*wscale}
+Cw_mid mid vss {0.15f*cscale*wscale}
+Cw_mid_bottom mid_bottom vss {0.15f*cscale*wscale}
+Cw_ampa ampa vss {0.15f*cscale*wscale}
+Cw_ampo ampo vss {0.15f*cscale*wscale}
+Cw_tail tail vss {0.15f*cscale*wscale}
+Cw_vgate vgate vss {0.15f*cscale*wscale}
+Cw_timerb timerb vss {0.15f*cscale*wscale}
+Cw_done done vss {0.15f*cscale*wscale}
+Cw_fast fast vss {0.15f*cscale*wscale}
+Cw_fast_mid fast_mid vss {0.15f*cscale*wscale}
+.ends ring_reference

@@ -27,6 +27,10 @@ def measure(session):
     vlo, vpivot, vhi = presets["vlo"], presets["vpivot"], presets["vhi"]
     known, caps = {}, {}
 
+    # Settle the ring's reference once, so every band run starts from its end
+    say(f"ring: step 0, the ring's reference from enable for {ring.REFERENCE_STOP_S * 1e6:g} us")
+    ring.reference_start(session, say)
+
     # Take every band at vpivot and gain 8, as the band search sees it
     say(f"ring: step 1, every band at vpivot and gain {ring.SEARCH_GAIN}")
     found = ring.sweep(session, range(ring.BANDS), [(ring.SEARCH_GAIN, vpivot)], say, known, "pivot", caps)
@@ -102,6 +106,10 @@ def report(session, presets, found, trim, start, wall):
     figure("f_search_max_ghz", f_search / 1e9)
     figure("trim_code_low", low)
     figure("trim_code_high", high)
+    reference = ring.reference_figures(session)
+    if reference:
+        figure("reference_ua", reference["current"] * 1e6)
+        figure("reference_settle_ns", reference["settle"] * 1e9)
 
     # Reduce the start-up runs
     summary = ring.start_summary(start)
@@ -134,6 +142,7 @@ def report(session, presets, found, trim, start, wall):
                   "runs": {str(seed): {"mode": result["mode"], "f_hz": result["frequency"],
                                        "diff_swing": result["diff_swing"], "cm_ripple": result["cm_ripple"]}
                            for seed, result in start.items()}},
+        "reference": ({"current_a": reference["current"], "settle_s": reference["settle"]} if reference else None),
         "wall_s": wall,
     }
     path = session.folder / "ring.json"

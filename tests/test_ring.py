@@ -508,7 +508,7 @@ def test_start_summary_refuses_garbled_runs(broken):
 GAIN_NETLIST = """.subckt bias vdd vss en ref ipd ivco vlo vpivot vhi
 Nb ipd ipd vss vss nmos_lvt l=40n nfin=16
 .ends bias
-.subckt ring vdd vss vc vpivot ivco band3 band2 band1 band0 gain3 gain2 gain1 gain0 p1 p2 p3 n1 n2 n3
+.subckt ring vdd vss vc vpivot ivco band3 band2 band1 band0 gain3 gain2 gain1 gain0 p1 p2 p3 n1 n2 n3 en ref
 Nnp1 rp2 rp1 vbot vss nmos_lvt l=20n nfin=192 $ stage
 xgain3 vdd vss vc vpivot dn bn gain3 ring_gain weight=8
 xgain0 vdd vss vc vpivot dn bn gain0 ring_gain weight=1
@@ -579,7 +579,7 @@ def test_measure_start_runs_each_seed_on_its_own_mismatch(tmp_path):
     assert runs[3]["frequency"] == pytest.approx(4e9, rel=1e-4)
     deck = session.decks[0]
     assert ".ic v(xring.rp1)=1m" in deck and "uic" in deck and "pulse(0 200u" not in deck
-    assert "xring vdd 0 vc vpivot ivco vdd 0 0 0 vdd 0 0 0 p1 p2 p3 n1 n2 n3 ring" in deck
+    assert "xring vdd 0 vc vpivot ivco vdd 0 0 0 vdd 0 0 0 p1 p2 p3 n1 n2 n3 vdd ref ring" in deck
     assert "vvc vcsource 0 0.42" in deck
     first = (tmp_path / "start_seed3.spice").read_text()
     assert first != (tmp_path / "start_seed5.spice").read_text()
@@ -604,3 +604,61 @@ def test_in_name_order_gives_one_draw_for_either_cell_order():
                    GAIN_NETLIST + ".ends stray\n"):
         with pytest.raises(SimulationFailed):
             ring.in_name_order(broken)
+
+
+# Reference settling
+
+def test_settling_known_answer():
+    time = np.arange(0.0, 800e-9, 1e-10)
+    current = 190e-6 * (1 - np.exp(-np.clip(time - 4e-9, 0, None) / 50e-9))
+    final, settle = ring.settling(time, current, 4e-9)
+    assert final == pytest.approx(190e-6, rel=1e-4)
+    # exp(-t/50 ns) falls below 1e-3 after 345 ns, and the cycle mean lags it by about 2 ns
+    assert 340e-9 < settle < 360e-9
+
+
+def test_settling_refuses_a_run_that_has_not_settled():
+    time = np.arange(0.0, 400e-9, 1e-10)
+    with pytest.raises(WaveformError):
+        ring.settling(time, 190e-6 * time / time[-1], 4e-9)
+    with pytest.raises(WaveformError):
+        ring.settling(time[:100], 190e-6 * np.ones(100), 4e-9)
+
+
+def test_reference_start_skips_cells_without_a_reference(tmp_path):
+    session = FakeSession(tmp_path, 3.1e9, 0.42)
+    assert ring.reference_start(session) == []
+    session.netlist = tmp_path / "cells.spice"
+    session.netlist.write_text(GAIN_NETLIST)
+    assert ring.reference_start(session) == []
+
+
+class ReferenceSession(FakeSession):
+    """Answers the reference's settling run with a written branch current and its end levels."""
+
+    def run(self, name, deck):
+        if name != "ring_reference":
+            return super().run(name, deck)
+        self.decks.append(deck)
+        time = np.arange(0.0, ring.REFERENCE_STOP_S, 1e-9)
+        current = 190e-6 * (1 - np.exp(-np.clip(time - ring.REFERENCE_DELAY_S, 0, None) / 60e-9))
+        lines = ["time i(vbranch)"] + [f"{a:.9e} {b:.9e}" for a, b in zip(time, current)]
+        (self.folder / "ring_reference.dat").write_text("\n".join(lines) + "\n")
+        return "reference dn = 3.1E-01\nreference x = 3.3E-01\nreference vgate = 2.0E-01\n"
+
+
+def test_reference_start_keeps_the_end_of_its_run(tmp_path):
+    session = ReferenceSession(tmp_path, 3.1e9, 0.42)
+    session.netlist = tmp_path / "cells.spice"
+    session.netlist.write_text(GAIN_NETLIST + ".subckt ring_reference vdd vss en ref dn bn\n"
+                               "Npref x vgate vdd vdd pmos_lvt l=160n nfin=96\n"
+                               "Cfilter vgate vdd 40p\n.ends ring_reference\n")
+    session.includes = lambda netlist=None: []
+    (tmp_path / "ring_presets.log").write_text(PRESETS_LOG)
+    lines = ring.reference_start(session)
+    assert lines == [".ic v(vdd)=0.7 v(xring.dn)=0.31 v(xring.xreference.x)=0.33 v(xring.xreference.vgate)=0.2"]
+    assert "xreference vdd 0 en ref dn bn ring_reference" in session.decks[0]
+    figures = ring.reference_figures(session)
+    assert figures["current"] == pytest.approx(190e-6, rel=1e-4)
+    assert 400e-9 < figures["settle"] < 430e-9
+    assert ring.reference_start(session) == lines and len(session.decks) == 1

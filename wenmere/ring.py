@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from wenmere.blocks import MeasurementError, internal_nodes
 from wenmere.measure import WaveformError, crossings, read_wrdata
 from wenmere.spice import ROOT, SimulationFailed, with_mismatch
 
@@ -39,7 +40,7 @@ START_STOP_S = 5e-9
 START_JUDGE_S = 2e-9
 START_SEEDS = tuple(range(1, 9))
 START_SIGMA_MV = 30.0
-START_CELLS = frozenset({"ring", "bias"})
+START_CELLS = frozenset({"ring", "ring_reference", "bias"})
 # Mode limits as shares of vdd. A differential stage swings p - n by about 1.98 with about 0.14 of
 # common-mode ripple. Sine-like sides need to be more than 97 degrees apart for a swing of 1.5, and
 # square sides that are only a little apart swing fully but ripple by a whole vdd.
@@ -49,8 +50,20 @@ START_SWING_MIN = 0.5
 STAGES = (("p1", "n1"), ("p2", "n2"), ("p3", "n3"))
 
 
+# Reference settling run: en rises after REFERENCE_DELAY_S and the run ends on a whole reference
+# cycle, in the phase every band run starts in. The settling time is the last 4 ns cycle mean of the
+# branch current more than REFERENCE_TOLERANCE from the mean of the last 40 cycles.
+REFERENCE_DELAY_S = 4e-9
+REFERENCE_STOP_S = 1.604e-6
+REFERENCE_STEP_S = 5e-12
+REFERENCE_TOLERANCE = 1e-3
+REFERENCE_CYCLE_S = 4e-9
+
 # Bias node voltages from each session's operating point, keyed by its header and cells
 _BIAS_NODES = {}
+
+# Ring reference node voltages and settling figures from each session's settling run
+_REFERENCE = {}
 
 
 class TableError(ValueError):
@@ -130,6 +143,101 @@ def bias_start(session):
     return [".ic " + " ".join(words[first:first + 4]) for first in range(0, len(words), 4)]
 
 
+def reference_nodes(session):
+    """Internal nodes of the ring's reference, or none when the session's cells have no such block."""
+    netlist = getattr(session, "netlist", None)
+    if not netlist or not Path(netlist).is_file():
+        return []
+    try:
+        return internal_nodes(Path(netlist).read_text(), "ring_reference")
+    except MeasurementError:
+        return []
+
+
+def reference_deck(session, nodes, data):
+    """The ring's reference from enable on its bias and the ring's own tail bias, into a copy of Ndn."""
+    lines = ["Ring reference settling from enable", *session.includes(), ""] + bias_lines()
+    lines += ["* Enable after the bias has started",
+              f"ven en 0 pwl(0 0 {REFERENCE_DELAY_S:.3e} 0 {REFERENCE_DELAY_S + EDGE_S:.3e} {{vdd}})",
+              "cw_en en 0 {0.15f*cscale*wscale}", "",
+              "* The ring's ivco diode, tail bias and reference branch",
+              "nivco ivco ivco vdd vdd pmos_lvt l=40n nfin=14",
+              "nbnf bn ivco vdd vdd pmos_lvt l=40n nfin=2",
+              "nbn bn bn 0 0 nmos_lvt l=40n nfin=28",
+              "xreference vdd 0 en ref dn bn ring_reference",
+              "ndn dn dn branch 0 nmos_lvt l=40n nfin=192",
+              "vbranch branch 0 0",
+              "cdn dn 0 {600f*cscale}",
+              "cw_dn dn 0 {0.15f*cscale*wscale}",
+              "cw_bn bn 0 {0.15f*cscale*wscale}", ""]
+    lines += bias_start(session)
+    vectors = [f"v(xreference.{node})" for node in nodes]
+    lines += ["", ".options method=trap abstol=1e-9 rshunt=1e12",
+              ".control", "set wr_singlescale", "set wr_vecnames",
+              f"save i(vbranch) v(dn) {' '.join(vectors)}",
+              f"tran {REFERENCE_STEP_S:.3e} {REFERENCE_STOP_S:.6e} 0 {REFERENCE_STEP_S:.3e} uic",
+              f"wrdata {data} i(vbranch)",
+              "let last = length(time) - 1"]
+    for node, vector in zip(["dn"] + nodes, ["v(dn)"] + vectors):
+        lines += [f"let level = {vector}[last]", f'echo "reference {node} = $&level"']
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def settling(time, current, start, cycle=REFERENCE_CYCLE_S, tolerance=REFERENCE_TOLERANCE, tail=40):
+    """Final cycle-mean current and the time from start until every later cycle mean stays within tolerance."""
+    time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
+    ends = np.arange(start + cycle, time[-1] + 1e-15, cycle)
+    if len(ends) < tail + 1:
+        raise WaveformError(f"settling: fewer than {tail + 1} cycles after {start * 1e9:.3f} ns")
+    means = np.array([current[(time > end - cycle) & (time <= end)].mean() for end in ends])
+    final = float(means[-tail:].mean())
+    if final == 0 or not np.isfinite(final):
+        raise WaveformError("settling: the current does not settle to a positive level")
+    outside = np.nonzero(np.abs(means / final - 1) > tolerance)[0]
+    settle = float(ends[outside[-1]] - start) if len(outside) else 0.0
+    if len(outside) and outside[-1] >= len(means) - tail:
+        raise WaveformError(f"settling: still outside {tolerance:g} in the last {tail} cycles")
+    return final, settle
+
+
+def reference_start(session, say=None):
+    """.ic lines that start the ring's reference settled, as the sequencer's start step leaves it.
+
+    The first call in a session runs the reference from enable and keeps its node voltages at the end,
+    its branch current and its settling time.
+    """
+    nodes = reference_nodes(session)
+    if not nodes:
+        return []
+    key = _key(session)
+    if key not in _REFERENCE:
+        data = "ring_reference.dat"
+        log = session.run("ring_reference", reference_deck(session, nodes, data))
+        levels = {name: float(value) for name, value in
+                  re.findall(r"(?m)^reference\s+(\S+)\s*=\s*([-+0-9.eE]+)\s*$", log)}
+        missing = [node for node in ["dn"] + nodes if node not in levels]
+        if missing:
+            raise SimulationFailed(f"the reference run gave no level for {', '.join(missing)}")
+        waves = read_wrdata(session.folder / data, ["i(vbranch)"])
+        current, settle = settling(waves["time"], waves["i(vbranch)"], REFERENCE_DELAY_S)
+        _REFERENCE[key] = {"levels": levels, "current": current, "settle": settle}
+        if say:
+            say(f"ring: reference branch {current * 1e6:.2f} uA, within {100 * REFERENCE_TOLERANCE:g} % of it "
+                f"{settle * 1e9:.0f} ns after enable")
+    levels = _REFERENCE[key]["levels"]
+    # Give vdd its level too, because with uic a capacitor to vdd takes its initial charge against
+    # zero on vdd, and Cfilter would then start vgate a whole vdd too high
+    words = [f"v(vdd)={session.vdd:.6g}", f"v(xring.dn)={levels['dn']:.6g}"]
+    words += [f"v(xring.xreference.{node})={levels[node]:.6g}" for node in nodes]
+    return [".ic " + " ".join(words[first:first + 4]) for first in range(0, len(words), 4)]
+
+
+def reference_figures(session):
+    """Branch current and settling time of the session's reference run, when it has one."""
+    return _REFERENCE.get(_key(session))
+
+
 def point_order(gain_codes, vc_values):
     """(gain, vc) points in an order that keeps each step short: vc ascends at one code, descends at the next."""
     order = []
@@ -205,7 +313,7 @@ def bias_lines():
 
 def ring_lines(code_pins):
     """The ring with its band and gain pins, and the divider, buffer and wire loads on its phases."""
-    lines = ["", f"xring vdd 0 vc vpivot ivco {code_pins} p1 p2 p3 n1 n2 n3 ring", "",
+    lines = ["", f"xring vdd 0 vc vpivot ivco {code_pins} p1 p2 p3 n1 n2 n3 vdd ref ring", "",
              "* Divider input on p1, its balance load on n1",
              "xfirst vdd 0 p1 st0 divider_tspc",
              "xsecond vdd 0 st0 st1 divider_tspc",
@@ -249,8 +357,9 @@ def band_deck(session, band, plan, stop, tmax, data):
     lines += ["",
               "* Start the bias from its own operating point and every other node from zero",
               "* The operating point of the whole deck failed at ff with nan in the models on most bands, so",
-              "* the run starts with uic. The ring starts itself from 1 mV between the sides of stage 1."]
-    lines += bias_start(session)
+              "* the run starts with uic. The ring starts itself from 1 mV between the sides of stage 1, and its",
+              "* reference from the end of its own settling run."]
+    lines += bias_start(session) + reference_start(session)
     lines += start_imbalance() + ["",
               ".options method=trap abstol=1e-9 rshunt=1e12",
               ".control", "set wr_singlescale", "set wr_vecnames",
@@ -497,8 +606,9 @@ def start_deck(session, netlist, vpivot, stop, tmax, data):
     gain_pins = " ".join("vdd" if value else "0" for value in code_bits(SEARCH_GAIN))
     band_pins = " ".join("vdd" if value else "0" for value in code_bits(START_BAND))
     lines += ring_lines(f"{band_pins} {gain_pins}")
-    lines += ["", "* Start every node from zero, the bias too, so that both start together as at power-up"]
-    lines += start_imbalance()
+    lines += ["", "* Start every node from zero, the bias too, so that both start together as at power-up",
+              "* The ring's reference starts settled, as the start step leaves it."]
+    lines += reference_start(session) + start_imbalance()
     phases = " ".join(f"v({phase})" for stage in STAGES for phase in stage)
     lines += ["", ".options method=trap abstol=1e-9 rshunt=1e12",
               ".control", "set wr_singlescale", "set wr_vecnames",

@@ -1,5 +1,5 @@
 * Behavioural ring oscillator
-.subckt ring vdd vss vc vpivot ivco band3 band2 band1 band0 gain3 gain2 gain1 gain0 p1 p2 p3 n1 n2 n3
+.subckt ring vdd vss vc vpivot ivco band3 band2 band1 band0 gain3 gain2 gain1 gain0 p1 p2 p3 n1 n2 n3 en ref
 + params: fmin=2.29e9 fmax=5.98e9 kr=0.287 edge=15p
 
 * Decode codes
