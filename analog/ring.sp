@@ -250,8 +250,8 @@ Rseg11m sm11 vbot {10k*rscale} $ keeps the stack node defined while both ends ar
 Cw_sx11 sx11 vss {0.15f*cscale*wscale}
 Cw_sy11 sy11 vss {0.15f*cscale*wscale}
 Cw_sm11 sm11 vss {0.15f*cscale*wscale}
-Cseg12p rp3 sx12 {41.84f*cscale}
-Cseg12n rn3 sy12 {41.84f*cscale}
+Cseg12p rp3 sx12 {38.4f*cscale}
+Cseg12n rn3 sy12 {38.4f*cscale}
 Rseg12x sx12 vbot {10k*rscale} $ bias only: 7 x the reactance of the largest plate at 2 GHz, settles it in 0.7 ns
 Rseg12y sy12 vbot {10k*rscale} $ bias only
 Nseg12 sx12 row3 sy12 vss nmos_lvt l=20n nfin=16 $ 16 fins: about 550 ohm, under 3% of the period with the segment
@@ -273,8 +273,8 @@ Nseg14a sx14 row3 sy14 vss nmos_lvt l=20n nfin=16 $ 16 fins: either branch alone
 Nseg14b sx14 col2 sy14 vss nmos_lvt l=20n nfin=16 $ as the other
 Cw_sx14 sx14 vss {0.15f*cscale*wscale}
 Cw_sy14 sy14 vss {0.15f*cscale*wscale}
-Cseg15p rp3 sx15 {23.64f*cscale}
-Cseg15n rn3 sy15 {23.64f*cscale}
+Cseg15p rp3 sx15 {22.6f*cscale}
+Cseg15n rn3 sy15 {22.6f*cscale}
 Rseg15x sx15 vbot {10k*rscale} $ bias only: 7 x the reactance of the largest plate at 2 GHz, settles it in 0.7 ns
 Rseg15y sy15 vbot {10k*rscale} $ bias only
 Nseg15a sx15 row3 sy15 vss nmos_lvt l=20n nfin=16 $ 16 fins: either branch alone gives 550 ohm
@@ -331,27 +331,27 @@ Nfill_drive_p fill_drive fill_driveb vdd vdd pmos_lvt l=20n nfin=8 $ as the NMOS
 
 * Switched capacitor
 * The charge Csc*x leaves x every reference cycle, so Pref carries Csc*fref*vdd/2 once x sits at mid.
-Csc sc_top vss {2.07p*cscale}
-Nempty sc_top empty_drive vss vss nmos_lvt l=20n nfin=64 $ 64 fins: empties Csc to under 0.1 % in the low phase
-Nfill_n sc_top fill_drive x vss nmos_lvt l=20n nfin=96 $ with the PMOS, settles Csc to x in the high phase
+Csc sc_top vss {2.0p*cscale} $ 2.0 pF: the branch runs near 250 uA times cscale times vdd in volts, as the range rows need
+Nempty sc_top empty_drive vss vss nmos_lvt l=40n nfin=128 $ 128 fins: empties Csc to under 0.1 % in the low phase; 40n leaks less off
+Nfill_n sc_top fill_drive x vss nmos_lvt l=40n nfin=192 $ with the PMOS, settles Csc to x in the high phase; 40n because at 20n its leakage added 4 % at ff_hot
 Nfill_p sc_top fill_driveb x vdd pmos_lvt l=20n nfin=96 $ as the NMOS
 Cres x vss {20p*cscale} $ 20 pF: about 30 mV of ripple a cycle, pole with the switched capacitor near 4 MHz
 Noffx x enb vss vss nmos_lvt l=20n nfin=1 $ empties Cres when off
 
 * Mid-supply reference
-Nmid_top mid_top enb vdd vdd pmos_lvt l=20n nfin=96 $ 96 fins: as strong as Nmid_bottom, a few ohms against the 1k arms
+Nmid_top mid_top enb vdd vdd pmos_lvt l=20n nfin=384 $ 384 fins: about 20 ohm, as Nmid_bottom, so mid sits within 0.5 % of vdd/2
 Rmid_top mid_top mid {1k*rscale}
 Rmid_bottom mid mid_bottom {1k*rscale}
-Nmid_bottom mid_bottom en vss vss nmos_lvt l=20n nfin=48 $ 48 fins: a few ohms against the 1k arms
+Nmid_bottom mid_bottom en vss vss nmos_lvt l=20n nfin=192 $ 192 fins: about 20 ohm against the 1k arms
 Cmid mid vss {2p*cscale}
 
 * Amplifier holding x at mid
 Nampx ampa x tail vss nmos_lvt l=40n nfin=256 $ 256 fins: weak inversion, gm near 2 mS for low input noise
 Nampm ampo mid tail vss nmos_lvt l=40n nfin=256 $ pair to Nampx
 Namptail tail bn vss vss nmos_lvt l=40n nfin=800 $ 800 fins: about 200 uA from the tail bias
-Nampd ampa ampa vdd vdd pmos_lvt l=160n nfin=50 $ same density as Pref, so ampo rests near the gate level Pref needs
+Nampd ampa ampa vdd vdd pmos_lvt l=160n nfin=50 $ near Pref's density, so ampo rests near the gate level Pref needs
 Nampl ampo ampa vdd vdd pmos_lvt l=160n nfin=50 $ mirror to Nampd
-Rgain ampo ampa {5k*rscale}
+Rgain ampo ampa {15k*rscale}
 
 * Fast start
 * fast is high for about 0.6 us after en rises and shorts Rfilter, so the amplifier slews vgate from

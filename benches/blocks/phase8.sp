@@ -37,7 +37,7 @@ Vg1 gain1 0 {g1*vdd}
 Vg0 gain0 0 {g0*vdd}
 * The ring's reference is held off and an ideal source gives its branch current, as in the ring deck
 xring vdd 0 vc vpivot ivco band3 band2 band1 band0 gain3 gain2 gain1 gain0 p1 p2 p3 n1 n2 n3 0 ref ring
-Ibranch vdd xring.dn {259u*cscale*vdd}
+Ibranch vdd xring.dn {250u*cscale*vdd}
 
 * Divider on p1 and n1 at the lock point's ratio
 Vs1 nsel1 0 {ns1*vdd}

@@ -29,7 +29,7 @@ Cw_vc vc 0 {1f*cscale*wscale}
 * The ring's reference is held off and an ideal source gives its branch current, Csc*fref*vdd/2,
 * because the switched reference takes about 1 us to settle from zero. The ring bench runs the real one.
 xring vdd 0 vc vpivot ivco vdd 0 0 0 vdd 0 0 0 p1 p2 p3 n1 n2 n3 0 ref ring
-Ibranch vdd xring.dn {259u*cscale*vdd}
+Ibranch vdd xring.dn {250u*cscale*vdd}
 
 * Divider input on p1, its balance load on n1
 xfirst vdd 0 p1 st0 divider_tspc
