@@ -140,6 +140,7 @@ Cw_col3x col3x vss {0.15f*cscale*wscale}
 * ground between them, so one switch serves both nodes. It is biased at vbot to keep the off switch off
 * while both plates swing. Each value was scaled from its measured frequency step, for steps of 6.7% at ss
 * (about 6.4% at tt), so that adjacent bands overlap by more than 15% at the lowest gain code the trim uses.
+* Segments 12, 14 and 15 were made smaller again on the switched reference, from the steps at ss_cold.
 Cseg1p rp1 sx1 {59.12f*cscale}
 Cseg1n rn1 sy1 {59.12f*cscale}
 Rseg1x sx1 vbot {10k*rscale} $ bias only: 7 x the reactance of the largest plate at 2 GHz, settles it in 0.7 ns
@@ -265,8 +266,8 @@ Nseg13a sx13 row3 sy13 vss nmos_lvt l=20n nfin=16 $ 16 fins: either branch alone
 Nseg13b sx13 col1 sy13 vss nmos_lvt l=20n nfin=16 $ as the other
 Cw_sx13 sx13 vss {0.15f*cscale*wscale}
 Cw_sy13 sy13 vss {0.15f*cscale*wscale}
-Cseg14p rp2 sx14 {24.86f*cscale}
-Cseg14n rn2 sy14 {24.86f*cscale}
+Cseg14p rp2 sx14 {23.3f*cscale}
+Cseg14n rn2 sy14 {23.3f*cscale}
 Rseg14x sx14 vbot {10k*rscale} $ bias only: 7 x the reactance of the largest plate at 2 GHz, settles it in 0.7 ns
 Rseg14y sy14 vbot {10k*rscale} $ bias only
 Nseg14a sx14 row3 sy14 vss nmos_lvt l=20n nfin=16 $ 16 fins: either branch alone gives 550 ohm
