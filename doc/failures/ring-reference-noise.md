@@ -21,6 +21,10 @@ it is filtered like the other sources at x.
 |---|---|---|---|---|---|---|
 | ss | 188.0 uA | 7.543e-05 | 8.269e-05 | 3.41e-05 | 1.237e-04 | `build/rr/ss` |
 
+With half the conductance replaced by a resistor of 2/(Csc*fref), whose noise is the sampled noise
+at x, the path gives 7.662e-05 at ss, so inside the loop the sampled noise adds little. The run at
+ss_cold has no figure, since its operating point did not converge, even from a nodeset.
+
 The spectrum at ss is 1.09e-7 /rtHz at 10 kHz and 3.59e-8 /rtHz at 1 MHz, and it flattens above
 about 2 MHz at 2.25e-8 /rtHz, which is Pmir's own channel noise.
 

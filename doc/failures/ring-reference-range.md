@@ -12,6 +12,11 @@ row below is a hand run of the ring bench (`python3 benches/ring.py --corner C -
 | `build/rb3-ff_hot` | as rb3 (stopped after step 3) | ff_hot | 184.36 uA | band 0 at vlo, gain 5: **3.0074 GHz** | | | 3 to 5 |
 | `build/rb5-ss_cold` | Csc 2.0 pF, segments 12 and 15 smaller | ss_cold | 180.86 uA | 1.8559 | 5.5112 | **14.7364** | 6 to 9 |
 | `build/rb5-ff_hot` | as rb5 | ff_hot | 178.44 uA | 2.9727 | 8.0965 | 25.6868 | 2 to 4 |
+| `build/rb6-ss_cold` | segment 14 smaller | ss_cold | 180.86 uA | 1.8588 | 5.5111 | **14.7561** | 6 to 9 |
+| `build/rb6-ss` | as rb6 | ss | 188.17 uA | 2.0473 | 5.9142 | 19.2659 | 9 to 12 |
+
+Every run rested in the differential mode in all 8 start-up seeds. The branch settled within 0.1 % of
+its final value 776 ns (ss_cold), 544 ns (ff_hot) and 972 ns (ss) after enable.
 
 ## Causes
 
@@ -31,6 +36,13 @@ lowest code fell from 7 to 6, where the step from band 13 to 14 (7.2 %) left 14.
 Rgain went from 5k to 15k, the switches on x to 40 nm, and the divider's switches to 384 and 192 fins,
 which took the branch at ff_hot to 184.36 uA. Csc went from 2.07 to 2.0 pF. Segments 12, 14 and 15 went
 from 41.84, 24.86 and 23.64 fF to 38.4, 23.3 and 22.6 fF.
+
+## What is still open
+
+At ss_cold the overlap is still 0.24 % short, now between bands 7 and 8 (a step of 7.25 %, from
+segment 8), at the lowest code the trim can end on (6). Segment 8 (46.31 fF) made about 6 % smaller
+should mend it, or the trim's lowest code can be raised by lowering the gain bank's weight a little.
+The ring bench has not been run at tt and ff on this version.
 
 ## Bench problem met
 
