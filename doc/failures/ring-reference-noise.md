@@ -5,8 +5,8 @@ The ring's reference branch now takes its current from a switched capacitor of t
 joined to the reservoir x while ref is high, an amplifier holds x at mid (vdd/2 from a 1k divider) by
 driving the gate of Pref, and Pmir, a 1:1 copy of Pref in strong inversion (96 fins at 160 nm), feeds
 Ndn. The amplifier reaches the shared gate through Rfilter and Cfilter, so the filter sits inside the
-loop and its resistor noise is suppressed below the loop's crossing. The branch meets the range rows
-(see the note on the ring reference at ff_hot), but its noise misses the target of 3e-5 rms relative
+loop and its resistor noise is suppressed below the loop's crossing. The range rows are nearly met
+(see the note on the range at ss_cold and ff_hot), but the noise misses the target of 3e-5 rms relative
 current from 10 kHz to 6.4 MHz.
 
 ## Figures
