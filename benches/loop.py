@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT))
 from wenmere.measure import (WaveformError, average_power, crossings, cycles_per_reference,  # noqa: E402
                              read_wrdata, settled, settling_time, spur_dbc)
 from wenmere.blocks import logical_lines  # noqa: E402
+from wenmere.ring import reference_levels as ring_reference_levels  # noqa: E402
 from wenmere.spice import Session, SimulationFailed  # noqa: E402
 
 BLOCKS = ("bias", "pd", "mssf", "nocgen", "ring", "divider", "outbuf")
@@ -806,6 +807,11 @@ def main():
 
         # Settle the bias under its detector load
         settled = settle_bias(session, cells, args.prerun)
+
+        # Start the ring's reference settled, as the sequencer's start step leaves it
+        reference = {f"xpll.{node}": level for node, level in ring_reference_levels(session).items()}
+        say(f"ring reference: {len(reference)} nodes from its own settling run, held with the bias's")
+        settled["quiet"].update(reference)
 
         # Settle the loop and step the reference
         ic, early, first, buffer_delay, hold = prepare(session, cells, args, band, gain, vc, settled, latch_delay,

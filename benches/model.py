@@ -19,6 +19,7 @@ from wenmere.blocks import (MeasurementError, discharge_capacitance, full_ring_t
                             internal_nodes, least, least_margin, period_means, ramp_crossing, relative_sigma,
                             ring_position, settle_time, settled_mean, share_fit, subcircuit)
 from wenmere.measure import WaveformError, crossings, read_wrdata  # noqa: E402
+from wenmere.ring import reference_start as ring_reference_start  # noqa: E402
 from wenmere.spice import Session, SimulationFailed, figures, with_mismatch  # noqa: E402
 
 FREF = 250e6
@@ -328,14 +329,17 @@ class Bench:
                                              "phtb": "phtb"}),
         ]
         if with_ring:
-            pins = {"vdd": "vdd", "vss": "0", "vc": "vc", "vpivot": "vpivot", "ivco": "ivco"}
+            pins = {"vdd": "vdd", "vss": "0", "vc": "vc", "vpivot": "vpivot", "ivco": "ivco", "en": "vdd",
+                    "ref": "ref"}
             for bit in range(4):
                 pins[f"band{bit}"] = "vdd" if (band >> bit) & 1 else "0"
                 pins[f"gain{bit}"] = "vdd" if (gain >> bit) & 1 else "0"
             for phase in ("p1", "p2", "p3", "n1", "n2", "n3"):
                 pins[phase] = f"ring_{phase}"
                 lines.append(f"cw_ring_{phase} ring_{phase} 0 {{1f*cscale*wscale}}")
-            lines += ["* The ring runs free here, as the load on vc and ivco.", self.place("xring", "ring", pins)]
+            lines += ["* The ring runs free here, as the load on vc and ivco, its reference settled as the start step",
+                      "* leaves it.", self.place("xring", "ring", pins)]
+            lines += ring_reference_start(self.session, self.say)
         else:
             lines += [ring_load_note(),
                       "Nring_ivco ivco ivco vdd vdd pmos_lvt l=40n nfin=14 $ 14 fins at 40 nm: the ring's ivco diode"]

@@ -1,6 +1,6 @@
 // Clock multiplier control logic
 module wenmere_ctrl #(
-    parameter int START_CYCLES = 64
+    parameter int START_CYCLES = 256
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,

@@ -1,6 +1,6 @@
 // Calibration sequencer
 module wenmere_sequencer #(
-    parameter int START_CYCLES = 64
+    parameter int START_CYCLES = 256
 ) (
     input  logic        clk,
     input  logic        rst_n,

@@ -42,6 +42,7 @@ KEEP_H = 1e9
 KEEP_LIMIT_A = 100e-9
 MAX_STEP_S = 2e-12
 CSC_F = 50e-15
+RING_CSC_F = 2.0e-12
 SHARES = ("ring", "ring_current") + INPUT_SOURCES + OUTPUT_SOURCES
 SINK_DEVICE = "Nsink"
 SINK_DRAIN = "sink_drain"
@@ -574,7 +575,7 @@ class Decks:
         ]
 
     def ring(self, loads=True):
-        pins = {"vdd": "vdd", "vss": "0", "vc": "vc", "vpivot": "vpivot", "ivco": "ivco"}
+        pins = {"vdd": "vdd", "vss": "0", "vc": "vc", "vpivot": "vpivot", "ivco": "ivco", "en": "vdd", "ref": "0"}
         for bit in range(4):
             pins[f"band{bit}"] = "vdd" if (self.band >> bit) & 1 else "0"
             pins[f"gain{bit}"] = "vdd" if (self.gain >> bit) & 1 else "0"
@@ -587,7 +588,9 @@ class Decks:
             "cw_vc vc 0 {1f*cscale*wscale}",
             "",
             f"* Ring at band {self.band}, gain {self.gain}",
+            "* Its reference's switched capacitor is taken as its mean current, with ref held low",
             self.place("xring", "ring", pins),
+            f"rscring xring.xreference.x 0 {{1/({RING_CSC_F:.3e}*cscale*{FREF:.6e})}}",
         ]
         if not loads:
             return lines

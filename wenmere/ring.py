@@ -225,12 +225,24 @@ def reference_start(session, say=None):
         if say:
             say(f"ring: reference branch {current * 1e6:.2f} uA, within {100 * REFERENCE_TOLERANCE:g} % of it "
                 f"{settle * 1e9:.0f} ns after enable")
-    levels = _REFERENCE[key]["levels"]
+    levels = reference_levels(session)
     # Give vdd its level too, because with uic a capacitor to vdd takes its initial charge against
     # zero on vdd, and Cfilter would then start vgate a whole vdd too high
-    words = [f"v(vdd)={session.vdd:.6g}", f"v(xring.dn)={levels['dn']:.6g}"]
-    words += [f"v(xring.xreference.{node})={levels[node]:.6g}" for node in nodes]
+    words = [f"v(vdd)={session.vdd:.6g}"] + [f"v({node})={level:.6g}" for node, level in levels.items()]
     return [".ic " + " ".join(words[first:first + 4]) for first in range(0, len(words), 4)]
+
+
+def reference_levels(session, prefix="xring"):
+    """Settled node voltages of the ring's reference and branch, named under the ring instance prefix."""
+    found = _REFERENCE.get(_key(session))
+    if found is None:
+        if not reference_start(session):
+            return {}
+        found = _REFERENCE[_key(session)]
+    levels = found["levels"]
+    result = {f"{prefix}.dn": levels["dn"]}
+    result.update({f"{prefix}.xreference.{node}": level for node, level in levels.items() if node != "dn"})
+    return result
 
 
 def reference_figures(session):
