@@ -557,7 +557,12 @@ class Bench:
         edge falls in the run. Ipd is read on the vs source, forced at vpivot, over the last
         MISMATCH_WINDOW; the window before it must agree within MISMATCH_DRIFT.
         """
-        text = self.netlist_text
+        # Take the bias's own Csc, not the ring reference's
+        whole = self.netlist_text
+        block = re.search(r"(?ims)^\.subckt\s+bias\s.*?^\.ends\b[^\n]*$", whole)
+        if not block:
+            raise BenchFailed("no bias subcircuit in the netlist")
+        text = block.group(0)
         pattern = re.compile(r"(?im)^(Csc)\s+(\S+)\s+(\S+)\s+\{?([^}\s$]+)\}?(.*)$")
         matches = pattern.findall(text)
         if len(matches) != 1:
@@ -573,6 +578,7 @@ class Bench:
             raise BenchFailed("expected one Cfilter in the bias")
         text = filter_pattern.sub(lambda match: f"Cfilter {match[2]} {match[3]} {{{MISMATCH_FILTER_F:.3g}*cscale}}", text)
         self.say(f"mismatch: Cfilter taken as {MISMATCH_FILTER_F * 1e12:g} pF, which keeps its DC levels")
+        text = whole[:block.start()] + text + whole[block.end():]
         vdd = self.vdd
         start = {"vdd": vdd, "vs": self.presets["vpivot"]}
         start.update(self.bias_state)

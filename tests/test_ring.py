@@ -637,13 +637,13 @@ class ReferenceSession(FakeSession):
     """Answers the reference's settling run with a written branch current and its end levels."""
 
     def run(self, name, deck):
-        if name != "ring_reference":
+        if name != "reference_settling":
             return super().run(name, deck)
         self.decks.append(deck)
         time = np.arange(0.0, ring.REFERENCE_STOP_S, 1e-9)
         current = 190e-6 * (1 - np.exp(-np.clip(time - ring.REFERENCE_DELAY_S, 0, None) / 60e-9))
         lines = ["time i(vbranch)"] + [f"{a:.9e} {b:.9e}" for a, b in zip(time, current)]
-        (self.folder / "ring_reference.dat").write_text("\n".join(lines) + "\n")
+        (self.folder / "reference_settling.dat").write_text("\n".join(lines) + "\n")
         return "reference dn = 3.1E-01\nreference x = 3.3E-01\nreference vgate = 2.0E-01\n"
 
 

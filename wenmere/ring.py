@@ -212,8 +212,8 @@ def reference_start(session, say=None):
         return []
     key = _key(session)
     if key not in _REFERENCE:
-        data = "ring_reference.dat"
-        log = session.run("ring_reference", reference_deck(session, nodes, data))
+        data = "reference_settling.dat"
+        log = session.run("reference_settling", reference_deck(session, nodes, data))
         levels = {name: float(value) for name, value in
                   re.findall(r"(?m)^reference\s+(\S+)\s*=\s*([-+0-9.eE]+)\s*$", log)}
         missing = [node for node in ["dn"] + nodes if node not in levels]
