@@ -200,8 +200,8 @@ Rseg6m sm6 vbot {10k*rscale} $ keeps the stack node defined while both ends are 
 Cw_sx6 sx6 vss {0.15f*cscale*wscale}
 Cw_sy6 sy6 vss {0.15f*cscale*wscale}
 Cw_sm6 sm6 vss {0.15f*cscale*wscale}
-Cseg7p rp1 sx7 {39.70f*cscale}
-Cseg7n rn1 sy7 {39.70f*cscale}
+Cseg7p rp1 sx7 {43.40f*cscale}
+Cseg7n rn1 sy7 {43.40f*cscale}
 Rseg7x sx7 vbot {10k*rscale} $ bias only: 7 x the reactance of the largest plate at 2 GHz, settles it in 0.7 ns
 Rseg7y sy7 vbot {10k*rscale} $ bias only
 Nseg7a sx7 row2 sm7 vss nmos_lvt l=20n nfin=32 $ 32 fins: two in series, about 550 ohm at 0.42 V of gate drive
@@ -211,8 +211,8 @@ Rseg7m sm7 vbot {10k*rscale} $ keeps the stack node defined while both ends are 
 Cw_sx7 sx7 vss {0.15f*cscale*wscale}
 Cw_sy7 sy7 vss {0.15f*cscale*wscale}
 Cw_sm7 sm7 vss {0.15f*cscale*wscale}
-Cseg8p rp2 sx8 {46.31f*cscale}
-Cseg8n rn2 sy8 {46.31f*cscale}
+Cseg8p rp2 sx8 {42.61f*cscale} $ 3.7 fF moved to segment 7: the step from band 7 to 8 set the least overlap at ss_cold
+Cseg8n rn2 sy8 {42.61f*cscale}
 Rseg8x sx8 vbot {10k*rscale} $ bias only: 7 x the reactance of the largest plate at 2 GHz, settles it in 0.7 ns
 Rseg8y sy8 vbot {10k*rscale} $ bias only
 Nseg8 sx8 row2 sy8 vss nmos_lvt l=20n nfin=16 $ 16 fins: about 550 ohm, under 3% of the period with the segment
