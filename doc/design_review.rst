@@ -261,8 +261,9 @@ Review of the updated plan
      - Two more sign-off corners, ss_cold and ff_hot, at which every sign-off bench runs. The
        ring's current is to be made to hold over temperature and rscale in its redesign.
      - Ring bench ``range_low``, ``range_high`` and ``band_overlap`` at all five corners. Both
-       ends still miss there (3.6425 GHz at ff_hot, 4.0945 GHz at ss_cold), listed in
-       ``signoff/pending`` until the ring is redrawn.
+       ends now hold with the ring's own switched-capacitor reference (2.9777 GHz at ff_hot,
+       5.4978 GHz at ss_cold, least overlap 15.03 % at ss; ring bench hand runs on commit
+       b7dc187, and on a5ef5bd at tt and ff).
    * - H2
      - Every bench started the ring with an ideal 200 uA kick into one side, so none showed the
        pseudo-differential ring leaving its in-phase mode by itself.
@@ -278,10 +279,63 @@ Review of the updated plan
        and +6.0 % with fast devices hot, which the trim cannot see.
      - high
      - Hold the node at vdd/2 within 3 mV at every corner by gain rather than by a tail that
-       follows the reference (failure note on the reference current at the crossings). Not in
-       this version of the bias, so the miss is listed.
+       follows the reference (failure note on the reference current at the crossings). The
+       amplifier now runs at full gain with its vmid filtered, and the reference check passes at
+       all five corners (-0.982 % at ss_cold, +0.835 % at ff_hot, bias deck hand runs on the bias
+       of commit d563d85).
      - Bias deck ``check_reference`` at all five corners and the crossings; model bench
        ``bandwidth`` at all five corners. Listed in ``signoff/pending`` as ``bias_reference``.
+   * - H4
+     - The Ipd filter's 3 pF gave 1.5 ps of kT/C to the bias's 2.035 ps jitter share at ss, and its
+       branches 1.4 ps more.
+     - medium
+     - A 60 pF Ipd filter behind 80 k (pole near 30 kHz) charged by a fast-start diode of about
+       16 times the sink current and a bypass, sized from the Ipd sensitivity (a change d in Ipd
+       moves the edge by d times the lock offset).
+     - Bias deck at all five corners (hand runs on the bias of commit d563d85: Ipd settles to 1 %
+       in 484.8 to 751.9 ns, the ss figure 1.9 ns over the deck's 750 ns, listed under
+       ``bias_reference``); model bench jitter by source at ss, bias share 0.162 ps (hand run on
+       commit b7dc187).
+   * - H5
+     - The ring's reference branch is mirrored 11.9:1 into the stage sink, so its noise reaches
+       every stage at once, about 2 ps squared of the ring's share at ss.
+     - medium
+     - The ring's current is its own line in the estimate, through the ring's measured
+       sensitivity to its sink current. The branch now comes from a switched capacitor of the
+       ring's own. A larger branch is the fix still open (failure note on the ring reference's
+       noise: 8.3e-5 rms relative at ss against the 3e-5 aimed at).
+     - Model bench ``jitter_ring_current_ps`` at ss: 2.464 ps of 2.734 ps (hand run on commit
+       b7dc187).
+   * - H6
+     - The estimate left out the output buffer and corrector, the window path, the reference
+       latch and the ring's current, and took a nominal lock offset and loop gain.
+     - medium
+     - Each is now a source of its own, the lock offset comes from the measured C1 and Ipd(vs),
+       and the row takes the worst mismatch seed's loop gain. The model's own jitter function
+       counts the same sources.
+     - ``tests/test_noise.py`` and ``tests/test_model.py`` (known answers for the new shapings);
+       model bench at ss, 2.734 ps at seed 4's loop gain, 2.726 ps nominal (hand run on commit
+       b7dc187). No figure at ss_cold, listed under ``pll:spec:jitter``.
+   * - J1
+     - The band search counted the ring 256 ns after enable, while a reference-fed ring current
+       was still 8 to 40 % off, so the search could pick a band that cannot reach the target.
+     - high
+     - The start step lasts 256 reference cycles (1.024 us), longer than the ring current's
+       0.1 % settling at every corner (544 to 972 ns, ring bench hand runs on commits b7dc187 and
+       a5ef5bd). The model's ring can start off its final frequency and settle.
+     - Logic bench cases ``moving_ring_slow`` and ``moving_ring_fast`` (a ring 40 % slow or 27 %
+       fast at enable, 0.1 % off at the end of the start step, picks the settled ring's band 8,
+       gain 6; with 10 % left both pick another code). Lock at N = 16 is 4.300 us at ss and
+       4.276 us at ss_cold (model bench hand runs on commit b7dc187).
+   * - J2
+     - A slow relative change d in the ring's current moves the output edge by about 25 ns times
+       d, ten times the Ipd sensitivity, so the ring's current needs d within 3e-5 rms.
+     - high
+     - The current comes from a switched capacitor of 2.0 pF through a strong-inversion 1:1 copy,
+       with the amplifier's filter inside its loop. It meets the range at all five corners, but
+       its noise is 7.5e-5 to 8.3e-5 rms at ss, since each device in the path adds about 4kT/(I V).
+     - Ring bench range rows at all five corners; model bench ring-current share at ss (2.464 ps,
+       hand run on commit b7dc187); failure notes on the ring reference's noise and range.
    * - J5
      - The faults ran one after another and the Csc fault reran the whole model bench, noise
        decks and seeds included, at every corner, so sign-off neared CI's time limit.

@@ -74,16 +74,55 @@ and neither have the rows that need the N = 16 lock point at ss_cold. The transi
 at ss_cold from the ring table's codes, still locks. The ring's current is being redrawn to follow
 the switched-capacitor reference, and `signoff/pending` gives each miss with its analysis.
 
-The jitter at ss (3.913 ps) is 3.167 ps from the ring with its nodes' correlation kept, 2.066 ps
-from the bias, 0.809 ps from the detector, 0.596 ps from the filter switches and 0.068 ps from the
-divider. It is an estimate from ISF and `.noise` sensitivities, since ngspice's devices are silent
-in transient. The estimate leaves out the output buffer and corrector, the phase generator's
-window path and the reference latch. The design review put the whole, at the worst mismatch seed's
-loop gain, at 3.95 to 4.05 ps.
-The stretch rows (bandwidth within 9 to 11 MHz, jitter of 3 ps) gate nothing.
+### Redrawn ring current and bias filter
 
-The lock times fell by about 0.55 us from the previous run because the close step is now 32 cycles
-and lock is declared after one good 32-cycle window (see "Control logic").
+The tables above come from the earlier design. The ring now takes its current from a switched
+capacitor of its own (2.0 pF clocked by ref, held at vdd/2 by an amplifier and copied 1:1 in strong
+inversion), the bias has a 60 pF Ipd filter and a full-gain reference amplifier, and the start step
+lasts 256 reference cycles (1.024 us), since the ring's current settles to 0.1 % in 972 ns at ss.
+You can read the figures below from hand runs of the sign-off benches on commit b7dc187 (schematic
+for the ring bench, model for the model bench). They are not yet from a clean-clone sign-off run.
+
+| Row | Specification | tt | ss | ff | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|---|
+| Lowest frequency, band 0 at vlo | 3.0 GHz or less | 2.2638 GHz | 2.0463 GHz | 2.4548 GHz | 1.8228 GHz | 2.9777 GHz | schematic, ring bench |
+| Highest frequency, band 15 at vhi | 5.0 GHz or more | 6.4677 GHz | 5.9141 GHz | 6.9379 GHz | 5.4978 GHz | 8.0961 GHz | schematic, ring bench |
+| Least adjacent-band overlap | 15 % or more | 26.97 % | 15.03 % | 29.13 % | 25.70 % | 24.75 % | schematic, ring bench |
+| Ring current settled to 0.1 % after enable | within the start step | 584 ns | 972 ns | 560 ns | 776 ns | 544 ns | schematic, ring bench |
+| Bandwidth, worst of 10 seeds, N = 16 | 8 to 12 MHz | | 9.390 MHz | | 9.562 MHz | | model, model bench |
+| Lock from cold start, N = 16 | 5 us or less | 4.272 us | 4.300 us | | 4.276 us | | model with the RTL |
+| Integrated jitter, N = 16, worst seed | 4 ps or less | | 2.734 ps | | **no figure** | | model, model bench |
+
+The tt and ff ring runs predate a 3.7 fF move from segment 8 to segment 7, which changes no band
+below band 7. The lock at tt is the logic bench's. At ss_cold the noise decks have no operating
+point with the ring's reference in place, and the loop bench at tt on the new ring counts 16 ring
+cycles a period but does not pass its lock check, so both are listed in `signoff/pending`.
+
+The jitter at ss, 2.734 ps at the worst seed's loop gain (2.726 ps nominal), comes from these sources:
+
+| Source | Share at ss |
+|---|---|
+| Ring current (reference branch and stage sink) | 2.464 ps |
+| Ring stages, nodes correlated | 0.834 ps |
+| Detector | 0.569 ps |
+| Filter switches | 0.566 ps |
+| Bias (Ipd) | 0.162 ps |
+| Output buffer | 0.114 ps |
+| Window path through the phase generator | 0.100 ps |
+| Reference latch | 0.074 ps |
+| Divider | 0.067 ps |
+| Duty-cycle corrector | 0.061 ps |
+
+The estimate comes from ISF and `.noise` sensitivities, since ngspice's devices are silent in
+transient. The ring's current acts through the ring's measured sensitivity to it (0.65 at ss), and
+taken one to one it would give a bound of about 4.9 ps. The ring draws 2.04 mW at ss (3.07 mA, its
+reference 0.82 mA of it). Its free-running phase noise at 4 GHz and 1 MHz is -80.78 dBc/Hz, so
+its figure of merit, L(1 MHz) - 20 log10(f0 / 1 MHz) + 10 log10(P / 1 mW), is -149.7 dBc/Hz. The
+stages alone reach -161.1 dBc/Hz, near the bound of about -165 dBc/Hz, and the current's noise
+costs the rest. Each device in the current's path adds about 4kT/(I V) of relative noise, so
+a lower figure needs a larger reference branch (failure note on the ring reference's noise).
+
+The stretch rows (bandwidth within 9 to 11 MHz, jitter of 3 ps) gate nothing.
 
 ### CI time
 
@@ -115,13 +154,14 @@ normalised step responses of the transistors and the model).
 The tuning curves come from `tools/plot_tuning.py` on the ring bench's runs at the three corners in
 the CI run of commit 98e9fa5, at the lowest gain code the trim can choose there.
 
-![Phase noise by source at ss](doc/plots/phase_noise_ss.png)
+![Phase noise by source at ss](doc/plots/noise_ss.png)
 
-The phase-noise plot comes from `tools/plot_noise.py` on a hand run of `python3 -m wenmere.noise`
-at ss on this version's blocks, at the ss lock point of the CI run of commit 98e9fa5 (band 12, gain
-8, vc 0.3861 V) and with its parameter file. Its black total takes the ring's nodes as independent
-(2.834 ps). The specification's row takes the dashed ring, whose nodes keep their correlation, and
-gives 3.909 ps in this run (3.892 ps in the CI run of the results).
+![Phase noise by source at ss_cold](doc/plots/noise_ss_cold.png)
+
+The phase-noise plots come from `tools/plot_noise.py` on hand runs of the model bench at ss (N = 16,
+worst seed's loop gain) and at ss_cold (N = 12) on the earlier ring and bias with the completed
+noise estimate, before the ring's own reference and the 60 pF Ipd filter went in. They show the
+split by source. The figures above replace their totals.
 
 ![Routed logic](doc/plots/flow_layout.png)
 
@@ -237,7 +277,7 @@ domain, and takes `hit` through a two-flop synchroniser. Each domain has an asyn
 is released synchronously.
 
 After `enable` and a start command, the sequencer latches N, the targets and the override bits,
-holds `settle` high and the div4 counter cleared for 64 reference cycles while the bias and ring start,
+holds `settle` high and the div4 counter cleared for 256 reference cycles while the bias and ring start,
 holds vc at vpivot for a four-step binary band search from band 8 (8 settle and 32 count cycles a
 step, then the nearer of the last two bands), counts 128 cycles at vlo and at vhi at gain code 8,
 computes the gain code from the bank's linear law and the count target for the lock's side of
