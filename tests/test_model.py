@@ -219,13 +219,18 @@ def test_flat_spectrum_integrates_exactly():
         analysis.integrate_psd(freq, psd, 1e3, 1e6)
 
 
+def noise_section(ring_psd=0.0, current_psd=0.0, inputs=None, outputs=None):
+    """A flat noise section over the model's band, zero for every source not given."""
+    freq = [1e4, 1e5, 1e6, 1e7, 1e8, 1.25e8]
+    flat = lambda value: [value] * len(freq)  # noqa: E731
+    return {"freq_hz": freq, "ring_rad2_per_hz": flat(ring_psd), "ring_current_rad2_per_hz": flat(current_psd),
+            "input_s2_per_hz": {name: flat((inputs or {}).get(name, 0.0)) for name in params.NOISE_SOURCES},
+            "output_s2_per_hz": {name: flat((outputs or {}).get(name, 0.0)) for name in params.OUTPUT_NOISE_SOURCES}}
+
+
 def noisy_set(ring_psd, detector_psd):
     data = raw()
-    freq = [1e4, 1e5, 1e6, 1e7, 1e8, 1.25e8]
-    data["noise"] = {"freq_hz": freq, "ring_rad2_per_hz": [ring_psd] * 6, "ring_current_rad2_per_hz": [0.0] * 6,
-                     "input_s2_per_hz": {name: [0.0] * 6 for name in params.NOISE_SOURCES},
-                     "output_s2_per_hz": {name: [0.0] * 6 for name in params.OUTPUT_NOISE_SOURCES}}
-    data["noise"]["input_s2_per_hz"]["detector"] = [detector_psd] * 6
+    data["noise"] = noise_section(ring_psd, inputs={"detector": detector_psd})
     return build(data)
 
 
@@ -490,11 +495,7 @@ def test_trim_to_target_gives_fu(fref_hz, band, above):
 
 def test_output_and_ring_current_sources_take_their_own_shaping():
     data = raw()
-    freq = [1e4, 1e5, 1e6, 1e7, 1e8, 1.25e8]
-    data["noise"] = {"freq_hz": freq, "ring_rad2_per_hz": [0.0] * 6, "ring_current_rad2_per_hz": [1e-10] * 6,
-                     "input_s2_per_hz": {name: [0.0] * 6 for name in params.NOISE_SOURCES},
-                     "output_s2_per_hz": {name: [0.0] * 6 for name in params.OUTPUT_NOISE_SOURCES}}
-    data["noise"]["output_s2_per_hz"]["buffer"] = [1e-30] * 6
+    data["noise"] = noise_section(current_psd=1e-10, outputs={"buffer": 1e-30})
     p = build(data)
     vc = ring.lock_vc(p, BAND, GAIN, N * p.fref_hz)
     carrier = 2 * math.pi * N * p.fref_hz
@@ -508,14 +509,14 @@ def test_output_and_ring_current_sources_take_their_own_shaping():
     free = math.sqrt(1e-10 * 1e4) / carrier * 1e12
     assert low["ring_current"] < 0.01 * free
     high = analysis.jitter_ps(p, N, BAND, GAIN, vc, f_lo=1e8, f_hi=1.25e8)
-    assert 0.8 * math.sqrt(1e-10 * 2.5e7) / carrier * 1e12 < high["ring_current"] < 1.2 * math.sqrt(1e-10 * 2.5e7) / carrier * 1e12
+    free = math.sqrt(1e-10 * 2.5e7) / carrier * 1e12
+    assert 0.8 * free < high["ring_current"] < 1.2 * free
     assert high["total"] == pytest.approx(math.hypot(high["ring_current"], high["buffer"]))
 
 
 def test_noise_section_without_output_sources_is_refused():
     data = raw()
-    freq = [1e4, 1e5, 1e6, 1e7, 1e8, 1.25e8]
-    data["noise"] = {"freq_hz": freq, "ring_rad2_per_hz": [0.0] * 6, "ring_current_rad2_per_hz": [0.0] * 6,
-                     "input_s2_per_hz": {name: [0.0] * 6 for name in params.NOISE_SOURCES}}
+    data["noise"] = noise_section()
+    del data["noise"]["output_s2_per_hz"]
     with pytest.raises(ParameterError, match="output_s2_per_hz"):
         build(data)
