@@ -22,7 +22,7 @@ Nout16 nout_15 ipd vss vss nmos_lvt l=160n nfin=1024 $ 8 x the bias sink stack i
 * Steer the current to vs or vdd
 Nrun vs qb x vss nmos_lvt l=20n nfin=96 $ 96 fins: about 6 mV drop with Nevaluate at vs = 0.14 V at ss, for stack headroom
 Nevaluate x phe tail vss nmos_lvt l=20n nfin=96 $ same as Nrun
-Ndump vdd pheb tail vss nmos_lvt l=20n nfin=48 $ half the run stack: same tail voltage
+Ndump vdd pheb tail vss nmos_lvt l=20n nfin=48 $ one device for the run pair's two; it holds the tail near 0.45 V while the window is shut, not at vs
 Nstop vdd q tail vss nmos_lvt l=20n nfin=48 $ as Ndump
 
 * Invert phe
