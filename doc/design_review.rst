@@ -370,6 +370,18 @@ Review of the updated plan
      - Logic bench cases ``runts_timeout`` (the loop reopened 128 cycles after the close with
        relock, status 0x0680, and 129 cycles after it without) and ``slow_lock`` (a good lock 127
        cycles after the close does not trip it) (same run).
+   * - J4
+     - The slowest model lock was 4.23 us, and a longer start step brings it near 5 us. A lock
+       time-out sized inside the lock-time budget would leave less than one 32-cycle window beyond
+       a good lock and end good but slow locks again and again.
+     - medium
+     - The start step is 256 cycles, the verify count and the close step stay at 128 and 32
+       cycles, and the time-out is 128 cycles after the close, about twice the model's slowest
+       close-to-lock time (63 cycles at every corner and ratio in the clean-clone CI run of commit
+       85d7d27).
+     - Model bench lock time at the five corners (4.248 to 4.300 us at N = 12, 16 and 20 in the
+       same run, N = 12 at ff_hot not calibrated there and listed); logic bench cases
+       ``slow_lock`` and ``runts_timeout``.
 
 Runs behind the results
 -----------------------
