@@ -12,7 +12,8 @@ module wenmere_div4_counter #(
     logic             rst_div4_n;
     logic             request_meta;
     logic             request_sync;
-    logic             request_fall;
+    logic             request_meta_fall;
+    logic             request_sync_fall;
     logic             running_rise;
     logic             running_fall;
     logic [WIDTH-1:0] count_rise;
@@ -49,25 +50,36 @@ module wenmere_div4_counter #(
         end
     end
 
-    // Count falling edges in a window one falling edge later
-    // The request is retimed to the falling edge first, so the counter's enable has a whole div4
-    // period instead of half of one. The window keeps its length, and its last falling edge still
-    // comes before acknowledge falls.
+    // Bring the request in on the falling edge as well
+    // Each edge takes the window from its own synchroniser, so the falling edges are counted over
+    // the same reference window as the rising ones and the sum resolves half a div4 period. A window
+    // derived from the rising side always counts as many falling edges as rising ones, which leaves
+    // every count even. Each counter's enable still has a whole div4 period.
     always_ff @(negedge div4 or negedge rst_div4_n) begin
         if (!rst_div4_n) begin
-            request_fall <= 1'b0;
+            request_meta_fall <= 1'b0;
+            request_sync_fall <= 1'b0;
+        end else begin
+            request_meta_fall <= request;
+            request_sync_fall <= request_meta_fall;
+        end
+    end
+
+    // Count falling edges while the request is up, restart from one when it rises
+    always_ff @(negedge div4 or negedge rst_div4_n) begin
+        if (!rst_div4_n) begin
             running_fall <= 1'b0;
             count_fall   <= '0;
         end else begin
-            request_fall <= request_sync;
-            running_fall <= request_fall;
-            if (request_fall)
+            running_fall <= request_sync_fall;
+            if (request_sync_fall)
                 count_fall <= running_fall ? count_fall + 1'b1 : {{(WIDTH-1){1'b0}}, 1'b1};
         end
     end
 
     // Hand back the running state
     // The reference side reads count only after acknowledge has fallen, when both halves hold still.
-    assign acknowledge = running_rise;
+    // Either half may stop last, so acknowledge stays up until both have.
+    assign acknowledge = running_rise || running_fall;
     assign count       = count_rise + count_fall;
 endmodule
