@@ -31,6 +31,8 @@ RUNT_EVERY = 16            # div4 edges between runt pulses, which read the ring
 SLOW_DIP = -0.10           # ring step beyond the loop's reach, which stops it tracking
 SLOW_DIP_CYCLES = 32       # reference cycles that the dip lasts
 RING_SETTLED = 1e-3        # the ring's relative error at the end of the start step
+RESOLUTION_SCALES = 8      # ring scales for the count resolution
+RESOLUTION_SCALE_STEP = 3.7e-3  # 3.6 edges at vlo in 128 cycles, so the fractions spread
 
 RESET_VALUES = {CONTROL: 0x0000, NSEL: 0x0001, OVERRIDE: 0x0088, 0x04: 74, 0x05: 74, 0x06: 99, 0x07: 99,
                 0x08: 124, 0x09: 124}
@@ -438,6 +440,40 @@ async def count_fastest(dut):
                     f"{count} against {expected:.1f}")
     bench.check(f"{name}: too fast for N = 12", result["failed"] and result["reason"] == harness.REASONS[1],
                 f"reason {result['reason']}")
+    finish(name, bench, result)
+
+
+# The trim's half-step decision needs each count to one edge (gain_law_low tied on counts that
+# were always even), so every count here must lie within one edge of the ring's own.
+@case
+async def count_resolution(dut):
+    name = "count_resolution"
+    result = {"scales": [], "counts": []}
+    failures = []
+    for index in range(RESOLUTION_SCALES):
+        scale = 1 + RESOLUTION_SCALE_STEP * index
+        p = parameters("tt", f"{name}_{index}", scale=scale)
+        bench = harness.Bench(dut, p, 16, say=say)
+        bench.failures = failures
+
+        # Hold band 8 and gain 8, so the trim counts once at vlo and once at vhi
+        band, gain = 8, harness.GAIN_MID
+        override = OVERRIDE_BAND | OVERRIDE_GAIN | gain << 4 | band
+        await harness.cold_start(bench, 16, COLD_LIMIT, override=override)
+        tuning = harness.curve(p, band, gain)
+        counts, expected_counts = [], []
+        for address, preset, window in ((SEARCH_COUNT, "vpivot", 32), (LOW_COUNT, "vlo", 128),
+                                        (HIGH_COUNT, "vhi", 128)):
+            expected = 2 * tuning(p.presets_v[preset]) / 4 * window * p.tref_s
+            count = await bench.read(address)
+            counts.append(count)
+            expected_counts.append(f"{expected:.1f}")
+            bench.check(f"{name}: count at {preset} within one edge at scale {scale:.4f}",
+                        count is not None and abs(count - expected) <= 1, f"{count} against {expected:.2f}")
+        say(f"{name}: ring scale {scale:.4f}, counts {counts} at vpivot, vlo and vhi against "
+            f"{', '.join(expected_counts)}")
+        result["scales"].append(scale)
+        result["counts"].append(counts)
     finish(name, bench, result)
 
 
