@@ -122,6 +122,8 @@ module wenmere_sequencer #(
     timer_t      window_last;
     logic        relock;
     logic        pick_above;
+    logic        pick_near;
+    logic [9:0]  target_mean;
 
     // Goals for this N: 16N edges in 32 cycles, 64N edges in 128 cycles
     always_comb begin
@@ -148,6 +150,12 @@ module wenmere_sequencer #(
         else
             pick_above = !(fast_count - search_goal < search_goal - slow_count);
     end
+
+    // A band within one edge of the goal at vpivot locks next to vpivot, where its count cannot tell
+    // the side. It takes the mean of the two targets, which is at most half their difference off,
+    // where the wrong side's target would be all of it off.
+    assign pick_near   = pick_above ? search_goal - slow_count <= 13'd1 : fast_count - search_goal <= 13'd1;
+    assign target_mean = 10'(({1'b0, target_below} + {1'b0, target_above}) >> 1);
 
     assign window_last = (measure == SEARCH) ? timer_t'(SEARCH_WINDOW - 1) : timer_t'(TRIM_WINDOW - 1);
 
@@ -352,7 +360,7 @@ module wenmere_sequencer #(
                 PICK: begin
                     band       <= band_override_enable ? band : pick_above ? slow_band : fast_band;
                     lock_above <= pick_above;
-                    target     <= pick_above ? target_above : target_below;
+                    target     <= pick_near ? target_mean : pick_above ? target_above : target_below;
                     gain       <= gain_override_enable ? gain_override : 4'd8;
                     measure    <= gain_override_enable ? LOW_TRIM : LOW_MID;
                     calsel     <= VLO;

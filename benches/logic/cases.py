@@ -31,6 +31,7 @@ RUNT_EVERY = 16            # div4 edges between runt pulses, which read the ring
 SLOW_DIP = -0.10           # ring step beyond the loop's reach, which stops it tracking
 SLOW_DIP_CYCLES = 32       # reference cycles that the dip lasts
 RING_SETTLED = 1e-3        # the ring's relative error at the end of the start step
+NEAR_PIVOT_TARGETS = (115, 83)  # below and above vpivot, 32 counts apart
 RESOLUTION_SCALES = 8      # ring scales for the count resolution
 RESOLUTION_SCALE_STEP = 3.7e-3  # 3.6 edges at vlo in 128 cycles, so the fractions spread
 
@@ -230,6 +231,44 @@ gain_case("law_low", 16, law=0.7)
 gain_case("law_high", 16, law=1.3)
 gain_case("code_0", 16, code=0)
 gain_case("code_15", 16, code=15)
+
+
+def near_pivot(label, edges):
+    async def run(dut):
+        name = f"near_pivot_{label}"
+        nominal = parameters("tt", f"{name}_nominal")
+        count = 2 * harness.curve(nominal, 8, harness.GAIN_MID)(nominal.presets_v["vpivot"]) / 4 * 32 * nominal.tref_s
+        scale = (16 * 16 + edges) / count
+        p = parameters("tt", name, scale=scale)
+        bench = harness.Bench(dut, p, 16, say=say)
+        result = await harness.cold_start(bench, 16, COLD_LIMIT, targets=NEAR_PIVOT_TARGETS)
+        bench.check(f"{name}: locks within {COLD_LIMIT} cycles", result["locked"],
+                    f"status {result['status']}, reason {result['reason']}")
+        if result["locked"]:
+            await hold_lock(bench, name)
+            band, gain = bench.state["band"], bench.state["gain"]
+            target = sum(NEAR_PIVOT_TARGETS) / 2
+            span = harness.span_count(p, band, gain)
+            error = span / target - 1
+            say(f"{name}: band {band} at {edges:+.1f} edges from the goal at vpivot, gain {gain}, span {span:.1f} "
+                f"counts against the mean target {target:.0f}, error {100 * error:+.2f} %, vc {bench.loop.vc:.4f} V")
+
+            # Compare with the next code towards the mean target, allowing two counts
+            neighbour = gain + 1 if span < target else gain - 1
+            if 0 <= neighbour <= 15:
+                other = harness.span_count(p, band, neighbour) / target - 1
+                bench.check(f"{name}: trimmed to the mean target, nearer than code {neighbour}",
+                            abs(error) <= abs(other) + 2 / target,
+                            f"error {100 * error:+.2f} % against {100 * other:+.2f} %")
+        finish(name, bench, result, scale=scale, edges=edges)
+    CASES[f"near_pivot_{label}"] = run
+
+
+# A band whose count at vpivot lies within one edge of the goal can read on either side of it, so its
+# lock point, next to vpivot, takes the mean of the two targets. The targets are split as widely as
+# ss_cold's at N = 16, where the wrong side's target is 21 % off.
+near_pivot("slow", -0.5)
+near_pivot("fast", 0.5)
 
 
 def sweep_case(index):
