@@ -31,6 +31,9 @@ RUNT_EVERY = 16            # div4 edges between runt pulses, which read the ring
 SLOW_DIP = -0.10           # ring step beyond the loop's reach, which stops it tracking
 SLOW_DIP_CYCLES = 32       # reference cycles that the dip lasts
 RING_SETTLED = 1e-3        # the ring's relative error at the end of the start step
+NEAR_PIVOT_TARGETS = (115, 83)  # below and above vpivot, 32 counts apart
+RESOLUTION_SCALES = 8      # ring scales for the count resolution
+RESOLUTION_SCALE_STEP = 3.7e-3  # 3.6 edges at vlo in 128 cycles, so the fractions spread
 
 RESET_VALUES = {CONTROL: 0x0000, NSEL: 0x0001, OVERRIDE: 0x0088, 0x04: 74, 0x05: 74, 0x06: 99, 0x07: 99,
                 0x08: 124, 0x09: 124}
@@ -228,6 +231,44 @@ gain_case("law_low", 16, law=0.7)
 gain_case("law_high", 16, law=1.3)
 gain_case("code_0", 16, code=0)
 gain_case("code_15", 16, code=15)
+
+
+def near_pivot(label, edges):
+    async def run(dut):
+        name = f"near_pivot_{label}"
+        nominal = parameters("tt", f"{name}_nominal")
+        count = 2 * harness.curve(nominal, 8, harness.GAIN_MID)(nominal.presets_v["vpivot"]) / 4 * 32 * nominal.tref_s
+        scale = (16 * 16 + edges) / count
+        p = parameters("tt", name, scale=scale)
+        bench = harness.Bench(dut, p, 16, say=say)
+        result = await harness.cold_start(bench, 16, COLD_LIMIT, targets=NEAR_PIVOT_TARGETS)
+        bench.check(f"{name}: locks within {COLD_LIMIT} cycles", result["locked"],
+                    f"status {result['status']}, reason {result['reason']}")
+        if result["locked"]:
+            await hold_lock(bench, name)
+            band, gain = bench.state["band"], bench.state["gain"]
+            target = sum(NEAR_PIVOT_TARGETS) / 2
+            span = harness.span_count(p, band, gain)
+            error = span / target - 1
+            say(f"{name}: band {band} at {edges:+.1f} edges from the goal at vpivot, gain {gain}, span {span:.1f} "
+                f"counts against the mean target {target:.0f}, error {100 * error:+.2f} %, vc {bench.loop.vc:.4f} V")
+
+            # Compare with the next code towards the mean target, allowing two counts
+            neighbour = gain + 1 if span < target else gain - 1
+            if 0 <= neighbour <= 15:
+                other = harness.span_count(p, band, neighbour) / target - 1
+                bench.check(f"{name}: trimmed to the mean target, nearer than code {neighbour}",
+                            abs(error) <= abs(other) + 2 / target,
+                            f"error {100 * error:+.2f} % against {100 * other:+.2f} %")
+        finish(name, bench, result, scale=scale, edges=edges)
+    CASES[f"near_pivot_{label}"] = run
+
+
+# A band whose count at vpivot lies within one edge of the goal can read on either side of it, so its
+# lock point, next to vpivot, takes the mean of the two targets. The targets are split as widely as
+# ss_cold's at N = 16, where the wrong side's target is 21 % off.
+near_pivot("slow", -0.5)
+near_pivot("fast", 0.5)
 
 
 def sweep_case(index):
@@ -438,6 +479,40 @@ async def count_fastest(dut):
                     f"{count} against {expected:.1f}")
     bench.check(f"{name}: too fast for N = 12", result["failed"] and result["reason"] == harness.REASONS[1],
                 f"reason {result['reason']}")
+    finish(name, bench, result)
+
+
+# The trim's half-step decision needs each count to one edge (gain_law_low tied on counts that
+# were always even), so every count here must lie within one edge of the ring's own.
+@case
+async def count_resolution(dut):
+    name = "count_resolution"
+    result = {"scales": [], "counts": []}
+    failures = []
+    for index in range(RESOLUTION_SCALES):
+        scale = 1 + RESOLUTION_SCALE_STEP * index
+        p = parameters("tt", f"{name}_{index}", scale=scale)
+        bench = harness.Bench(dut, p, 16, say=say)
+        bench.failures = failures
+
+        # Hold band 8 and gain 8, so the trim counts once at vlo and once at vhi
+        band, gain = 8, harness.GAIN_MID
+        override = OVERRIDE_BAND | OVERRIDE_GAIN | gain << 4 | band
+        await harness.cold_start(bench, 16, COLD_LIMIT, override=override)
+        tuning = harness.curve(p, band, gain)
+        counts, expected_counts = [], []
+        for address, preset, window in ((SEARCH_COUNT, "vpivot", 32), (LOW_COUNT, "vlo", 128),
+                                        (HIGH_COUNT, "vhi", 128)):
+            expected = 2 * tuning(p.presets_v[preset]) / 4 * window * p.tref_s
+            count = await bench.read(address)
+            counts.append(count)
+            expected_counts.append(f"{expected:.1f}")
+            bench.check(f"{name}: count at {preset} within one edge at scale {scale:.4f}",
+                        count is not None and abs(count - expected) <= 1, f"{count} against {expected:.2f}")
+        say(f"{name}: ring scale {scale:.4f}, counts {counts} at vpivot, vlo and vhi against "
+            f"{', '.join(expected_counts)}")
+        result["scales"].append(scale)
+        result["counts"].append(counts)
     finish(name, bench, result)
 
 
