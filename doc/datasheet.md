@@ -140,7 +140,7 @@ The sequencer takes these steps, counted in reference cycles of 4 ns.
 |---|---|---|
 | Start | Latches N, the targets and the override bits, holds `settle` high and the `div4` counter cleared, and waits for the bias and the ring with vc at vpivot | 64 |
 | Band search | Four binary steps from band 8, each 8 cycles to settle and a 32-cycle count of both edges of `div4` against 16·N, then the nearer of the last two bands. A fifth step probes band 0 when the search reaches band 1 without having met a slow band. | 4 or 5 steps of 40 and the count's handshake |
-| Gain trim | Counts 128 cycles at vlo and at vhi at gain code 8, computes the code from the bank's linear law and the target for the lock's side of vpivot, counts at vlo and vhi once more at that code and steps it by one if it is more than half a step off | 4 counts of 136 and their handshakes, and up to 16 to compute |
+| Gain trim | Counts 128 cycles at vlo and at vhi at gain code 8, computes the code from the bank's linear law and the target for the lock's side of vpivot (the mean of the two targets when the band's count at vpivot lies within one edge of the goal, since the side cannot be told there), counts at vlo and vhi once more at that code and steps it by one if it is more than half a step off | 4 counts of 136 and their handshakes, and up to 16 to compute |
 | Close | Releases vc and lets the loop settle before the lock detector starts | 32 |
 | Lock | `hit` on every cycle and a count error of at most one over one 32-cycle window | at least 32, at most 96 before the time-out |
 
