@@ -309,25 +309,94 @@ def test_decks_start_from_the_settled_state(decks):
     kept = probe.keeping()
     assert list(kept) == probe.bias_nodes and "vpivot" in kept and "xpd.tail" not in kept
 
-    # The transients hold the bias's nodes for their operating point and let them go
+    # The transients hold the bias's nodes for their operating point and let them go, and take the
+    # ring's reference as its branch current
+    probe.branch_a = 190e-6
     deck, _ = probe.transient("ring_reference", 10e-9)
     assert f"v(xbias.x)={probe.settled['xbias.x']:.6g}" in deck and " uic" not in deck
     assert ".ic v(st0)=0 v(st1)=0" in deck
+    assert "cells_ideal_reference.spice" in deck and "rscring" not in deck and "xreference" not in deck
+    cells = (probe.session.folder / "cells_ideal_reference.spice").read_text()
+    assert "ireference vdd dn dc 1.900000e-04" in cells and "ring_reference\n" not in cells.split(".ends ring\n")[0]
 
-    # The noise analyses keep them through inductors and print the keeping currents
+    # The noise analyses keep them through inductors and print the keeping currents; the ring's run
+    # keeps its reference too
     points = [{node: 0.35 for node in noise.RING_NODES + noise.PHASES + ("vbot",)}] * 2
-    for text in (probe.ring_noise(points), probe.detector_noise("detector_noise", 0.38)):
+    with pytest.raises(KeyError):
+        probe.ring_noise(points)
+    probe.settled.update({node: 0.3 for node in probe.reference_nodes})
+    ring_kept = probe.keeping(probe.ring_kept())
+    assert "xring.xreference.x" in ring_kept and "xring.dn" not in ring_kept and "xbias.x" in ring_kept
+    for text, count in ((probe.ring_noise(points), ring_kept), (probe.detector_noise("detector_noise", 0.38), kept)):
         keeps = [line for line in text.splitlines() if line.startswith("lkeep")]
-        assert len(keeps) == len(kept)
+        assert len(keeps) == len(count)
         assert any(line.split()[1] == "xbias.x" and float(line.split()[3]) == noise.KEEP_H for line in keeps)
-        assert noise.keep_print(kept) in text
+        assert noise.keep_print(count) in text
         assert "rsc vdd xbias.x" in text
     assert "lkeep" not in probe.detector_noise("detector_alone", 0.38, 0.3)
+    assert "rscring xring.xreference.x 0 {1/(2.000e-12*cscale*2.500000e+08)}" in probe.ring_noise(points)
 
     # The ring's sink drains into a node of its own, joined to vbot only at DC
     ring = probe.ring_noise(points)
     assert "cells_quiet_sink.spice" in ring and f"lsink xring.{noise.SINK_DRAIN} xring.vbot" in ring
     assert "let sink_a = lsink#branch" in ring and "noise v(sink_sense) vvc" in ring
+
+
+def test_reference_settle_starts_from_the_reference_run(decks):
+    _, probe = decks
+    point = {node: 0.35 for node in noise.RING_NODES + noise.PHASES + ("vbot",)}
+    probe.settled = dict(probe.state)
+    with pytest.raises(noise.SimulationFailed):
+        probe.reference_settle(point)
+    probe.reference_start = {node: 0.25 + 0.001 * index for index, node in enumerate(probe.reference_nodes + ["xring.dn"])}
+    deck = probe.reference_settle(point)
+    held = dict(pair.split("=") for line in deck.splitlines() if line.startswith(".ic ") for pair in line.split()[1:])
+    assert held["v(xring.xreference.vgate)"] == f"{probe.reference_start['xring.xreference.vgate']:.6g}"
+    assert held["v(xbias.x)"] == f"{probe.state['xbias.x']:.6g}" and "v(vpivot)" not in held
+    assert "uic" not in deck and "method=gear" in deck and "rscring xring.xreference.x" in deck
+    assert all(f"find v({node})" in deck for node in probe.reference_nodes + ["xring.dn"])
+    assert held["v(xring.dn)"] == f"{probe.reference_start['xring.dn']:.6g}"
+    assert "lkeep" not in deck and "vhold_rp1 xring.rp1 0 dc 0.350000" in deck
+
+
+def test_switched_capacitance_from_the_cells():
+    text = (ROOT / "analog" / "ring.sp").read_text()
+    assert noise.switched_capacitance(text) == pytest.approx(2.0e-12, rel=1e-12)
+    line = next(line for line in text.splitlines() if line.startswith("Csc "))
+    assert noise.switched_capacitance(text.replace(line, "Csc sc_top vss {500f*cscale}")) == pytest.approx(5e-13)
+    assert noise.switched_capacitance(text.replace(line, "Csc sc_top vss {1.5e-12*cscale}")) == pytest.approx(1.5e-12)
+    for broken in (text.replace(line, "Csc sc_top vss 2p"), text.replace(line, "Csc sc_top vss {2p*rscale}"),
+                   text.replace(line, ""), text.replace(line, line + "\n" + line),
+                   text.replace("Csc sc_top", "Rsc sc_top"), text.replace(".subckt ring_reference", ".subckt other")):
+        with pytest.raises(NoiseError):
+            noise.switched_capacitance(broken)
+
+
+def test_ideal_reference_netlist_feeds_dn():
+    text = (ROOT / "analog" / "ring.sp").read_text()
+    ideal = noise.ideal_reference_netlist(text, 1.9e-4)
+    ring = ideal.split(".subckt ring ")[1].split(".ends ring\n")[0]
+    assert "ireference vdd dn dc 1.900000e-04" in ring and "xreference" not in ring
+    assert ideal.count("\n") == text.count("\n") + (0 if text.endswith("\n") else 1)
+    for current in (0.0, -1e-4, float("nan")):
+        with pytest.raises(NoiseError):
+            noise.ideal_reference_netlist(text, current)
+    with pytest.raises(NoiseError):
+        noise.ideal_reference_netlist(text.replace("xreference vdd vss en ref dn bn ring_reference\n", ""), 1.9e-4)
+    with pytest.raises(NoiseError):
+        noise.ideal_reference_netlist(text.replace("xreference vdd vss en ref dn bn", "xreference vdd vss en ref dn"),
+                                      1.9e-4)
+
+
+def test_decks_refuse_cells_without_the_reference_capacitor(decks):
+    session, probe = decks
+    text = session.netlist.read_text()
+    line = next(line for line in text.splitlines() if line.startswith("Csc ") and "{2.0p*cscale}" in line)
+    session.netlist.write_text(text.replace(line, "Csc sc_top vss {1.5p*cscale}"))
+    assert noise.Decks(session, 16, 9, 5, 0.38, probe.state).ring_csc_f == pytest.approx(1.5e-12)
+    session.netlist.write_text(text.replace(line, ""))
+    with pytest.raises(NoiseError, match="Csc"):
+        noise.Decks(session, 16, 9, 5, 0.38, probe.state)
 
 
 def test_kept_current_takes_the_largest_in_both_orders():
@@ -364,6 +433,7 @@ def test_divider_decks_hold_nodes_that_exist(decks):
         assert output in ports
     deck = probe.divider_noise()
     assert "vin_div st2 0 dc 0" in deck
+    assert "rshunt=1e10" in deck and "rshunt=1e12" not in deck
     assert ".ic v(st0)=0 v(st1)=0" in probe.divider_transient("divider_edges", 250e-12, 7.5e-9)[0]
 
 

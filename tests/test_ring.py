@@ -9,6 +9,8 @@ from wenmere import ring
 from wenmere.measure import WaveformError
 from wenmere.spice import SimulationFailed
 
+ROOT = Path(__file__).resolve().parent.parent
+
 GEOMETRIC = [2.3e9 * 1.074 ** band for band in range(16)]
 
 
@@ -631,6 +633,37 @@ def test_reference_start_skips_cells_without_a_reference(tmp_path):
     session.netlist = tmp_path / "cells.spice"
     session.netlist.write_text(GAIN_NETLIST)
     assert ring.reference_start(session) == []
+
+
+def test_reference_nodes_and_levels_fail_without_the_cell(tmp_path):
+    session = FakeSession(tmp_path, 3.1e9, 0.42)
+    with pytest.raises(SimulationFailed, match="names no cells"):
+        ring.reference_nodes(session)
+    session.netlist = tmp_path / "missing.spice"
+    for call in (ring.reference_nodes, ring.reference_start, ring.reference_levels):
+        with pytest.raises(SimulationFailed, match="cannot be read"):
+            call(session)
+    session.netlist = tmp_path / "cells.spice"
+    session.netlist.write_text(GAIN_NETLIST)
+    with pytest.raises(SimulationFailed, match="no subcircuit ring_reference"):
+        ring.reference_nodes(session)
+    with pytest.raises(SimulationFailed, match="no ring_reference"):
+        ring.reference_levels(session)
+
+    # A ring that places the reference needs its cell
+    session.netlist.write_text(GAIN_NETLIST.replace(".ends ring\n", "xreference vdd vss en ref dn bn ring_reference\n"
+                                                                     ".ends ring\n"))
+    assert ring.places_reference(session)
+    with pytest.raises(SimulationFailed, match="no subcircuit ring_reference"):
+        ring.reference_start(session)
+
+
+def test_reference_nodes_of_the_project_cells(tmp_path):
+    session = FakeSession(tmp_path, 3.1e9, 0.42)
+    session.netlist = ROOT / "analog" / "ring.sp"
+    nodes = ring.reference_nodes(session)
+    assert nodes[:2] == ["enb", "refb"] and "x" in nodes and "vgate" in nodes and "dn" not in nodes
+    assert ring.places_reference(session)
 
 
 class ReferenceSession(FakeSession):

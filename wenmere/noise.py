@@ -42,7 +42,8 @@ KEEP_H = 1e9
 KEEP_LIMIT_A = 100e-9
 MAX_STEP_S = 2e-12
 CSC_F = 50e-15
-RING_CSC_F = 2.0e-12
+REFERENCE_CELL = "ring_reference"
+REFERENCE_CAPACITOR = "Csc"
 SHARES = ("ring", "ring_current") + INPUT_SOURCES + OUTPUT_SOURCES
 SINK_DEVICE = "Nsink"
 SINK_DRAIN = "sink_drain"
@@ -65,9 +66,10 @@ OPTIONS = [
 ]
 
 
-# The path decks hold logic nodes at mid-swing, and at ss_cold the window path's operating point
-# failed on a nearly idle node with 1 Tohm shunts. A 10 Gohm shunt adds 1 fA/rtHz and 70 pA a node,
-# and moved the drives and spectra at ss by less than 2 ppm.
+# The path decks and the divider's noise deck hold logic nodes at mid-swing, and at ss_cold the window
+# path's operating point failed on a nearly idle node with 1 Tohm shunts, as did the divider's at
+# N = 16. A 10 Gohm shunt adds 1 fA/rtHz and 70 pA a node, and moved the drives and spectra at ss by
+# less than 2 ppm.
 PATH_OPTIONS = ["* A 10 Gohm shunt on every node and a 1 nA abstol.", ".options method=trap abstol=1e-9 rshunt=1e10"]
 
 
@@ -524,6 +526,61 @@ def quiet_sink_netlist(netlist, node=SINK_DRAIN, cell="ring", name=SINK_DEVICE):
     return "\n".join(lines) + "\n"
 
 
+# Read the ring's reference from the cells
+
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+def switched_capacitance(netlist, cell=REFERENCE_CELL, name=REFERENCE_CAPACITOR):
+    """The nominal value in farads of a cell's switched capacitor, written {C*cscale}."""
+    try:
+        _, body = subcircuit(netlist, cell)
+    except MeasurementError as error:
+        raise NoiseError(str(error)) from None
+    found = [line.split() for line in body if line.split()[0].lower() == name.lower()]
+    if len(found) != 1:
+        raise NoiseError(f"expected one capacitor {name} in {cell}, found {len(found)}")
+    words = found[0]
+    value = words[3] if len(words) > 3 else ""
+    match = re.fullmatch(r"\{\s*([0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)\s*(meg|[fpnumkgt])?\s*\*\s*cscale\s*\}", value, re.I)
+    if not words[0].lower().startswith("c") or not match:
+        raise NoiseError(f"{name} in {cell} is not a capacitor written {{C*cscale}}: {' '.join(words)}")
+    farads = float(match[1]) * SUFFIXES.get((match[2] or "").lower(), 1.0)
+    if not farads > 0:
+        raise NoiseError(f"{name} in {cell} is not positive: {' '.join(words)}")
+    return farads
+
+
+def ideal_reference_netlist(netlist, current, cell="ring", reference=REFERENCE_CELL):
+    """The netlist with the ring's reference replaced by an ideal source of its branch current into dn."""
+    current = _number(current, "reference branch current", positive=True)
+    try:
+        ports, _ = subcircuit(netlist, reference)
+    except MeasurementError as error:
+        raise NoiseError(str(error)) from None
+    missing = [port for port in ("vdd", "dn") if port not in ports]
+    if missing:
+        raise NoiseError(f"{reference} has no port {', '.join(missing)}")
+    lines, inside, replaced = [], False, 0
+    for raw in netlist.splitlines():
+        words = raw.split()
+        keyword = words[0].lower() if words else ""
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("x") and words[-1].lower() == reference:
+            if len(words) != len(ports) + 2:
+                raise NoiseError(f"the {reference} in {cell} does not give one net a port: {raw.strip()}")
+            nets = dict(zip(ports, words[1:-1]))
+            raw = f"ireference {nets['vdd']} {nets['dn']} dc {current:.6e}"
+            replaced += 1
+        lines.append(raw)
+    if replaced != 1:
+        raise NoiseError(f"expected one {reference} placed in {cell} on a line of its own, found {replaced}")
+    return "\n".join(lines) + "\n"
+
+
 # Build decks
 
 class Decks:
@@ -546,6 +603,17 @@ class Decks:
         self.detector_nodes = [f"xpd.{node}" for node in internal_nodes(self.netlist, "pd") if node != "q"] + ["hit"]
         self.state = held_state(state, self.bias_nodes + self.detector_nodes)
         self.settled = None
+
+        # The ring's reference: its capacitor, the nodes its noise run keeps, and its settled start.
+        # dn is started with them but never kept, since the sink's step in vc moves it.
+        self.ring_csc_f = switched_capacitance(self.netlist)
+        try:
+            inside = internal_nodes(self.netlist, REFERENCE_CELL)
+        except MeasurementError as error:
+            raise NoiseError(str(error)) from None
+        self.reference_nodes = [f"xring.xreference.{node}" for node in inside]
+        self.reference_start = None
+        self.branch_a = None
 
     def place(self, name, cell, nets):
         try:
@@ -574,7 +642,8 @@ class Decks:
             "cw_vhi vhi 0 {0.15f*cscale*wscale}",
         ]
 
-    def ring(self, loads=True):
+    def ring(self, loads=True, reference=True):
+        """The ring at the lock point, its reference switching as a resistor, or as an ideal branch current."""
         pins = {"vdd": "vdd", "vss": "0", "vc": "vc", "vpivot": "vpivot", "ivco": "ivco", "en": "vdd", "ref": "0"}
         for bit in range(4):
             pins[f"band{bit}"] = "vdd" if (self.band >> bit) & 1 else "0"
@@ -588,10 +657,14 @@ class Decks:
             "cw_vc vc 0 {1f*cscale*wscale}",
             "",
             f"* Ring at band {self.band}, gain {self.gain}",
-            "* Its reference's switched capacitor is taken as its mean current, with ref held low",
-            self.place("xring", "ring", pins),
-            f"rscring xring.xreference.x 0 {{1/({RING_CSC_F:.3e}*cscale*{FREF:.6e})}}",
         ]
+        if reference:
+            lines += ["* Its reference's switched capacitor is taken as its mean current, with ref held low",
+                      self.place("xring", "ring", pins),
+                      f"rscring xring.xreference.x 0 {{1/({self.ring_csc_f:.3e}*cscale*{FREF:.6e})}}"]
+        else:
+            lines += [f"* Its reference is an ideal source of the branch's mean current ({self.branch_a * 1e6:.3f} uA)",
+                      self.place("xring", "ring", pins)]
         if not loads:
             return lines
         lines += [
@@ -619,8 +692,12 @@ class Decks:
     def transient(self, name, stop, kicks=()):
         """The ring on its bias and loads, started by one push and optionally kicked at KICKED_NODE."""
         kicks = list(kicks)
-        lines = self.start(f"Ring {'kicked' if kicks else 'reference'} run at {self.session.corner}")
-        lines += self.bias("0") + self.ring()
+        if self.branch_a is None:
+            raise SimulationFailed("the ring's reference has no branch current for this lock point")
+        cells = Path(self.session.folder) / "cells_ideal_reference.spice"
+        cells.write_text(ideal_reference_netlist(self.netlist, self.branch_a))
+        lines = self.start(f"Ring {'kicked' if kicks else 'reference'} run at {self.session.corner}", cells)
+        lines += self.bias("0") + self.ring(reference=False)
         lines += ["", "* Hold stage 1's sides 1 mV apart through the balanced operating point",
                   f".ic v(xring.rp1)={self.session.vdd / 2 + 1e-3:.6g} v(xring.rn1)={self.session.vdd / 2:.6g}"]
         if kicks:
@@ -642,19 +719,11 @@ class Decks:
                                    ".endc", ".end", ""]
         return "\n".join(lines), vectors
 
-    def ring_noise(self, points, weights=None):
-        """Noise current into the kicked node with the ring frozen at each bias point.
-
-        The six ring nodes are held by sources, and vbot is held at its mean through 1 H, so its
-        noise moves freely above a few hertz while its level is the running one. The stages are
-        alike, so the other nodes take the kicked node's noise shifted by their delay. With weights
-        (Gamma/q_max of each node at each point, in 1/fC), a chain of controlled sources also sums
-        the six node currents so weighted, which keeps the correlation between nodes.
-        """
+    def frozen(self, title, first):
+        """The ring on its bias with its nodes, phases and vbot held at a bias point and its sink apart."""
         cells = Path(self.session.folder) / "cells_quiet_sink.spice"
         cells.write_text(quiet_sink_netlist(self.netlist))
-        lines = self.start(f"Ring node noise at {self.session.corner}", cells) + self.bias("0") + self.ring(loads=False)
-        first = points[0]
+        lines = self.start(title, cells) + self.bias("0") + self.ring(loads=False)
         lines += ["", "* Hold the ring nodes and sense the kicked one"]
         lines += [f"vhold_{node} xring.{node} 0 dc {first[node]:.6f}" for node in RING_NODES]
         lines += [f"hsense sense 0 vhold_{KICKED_NODE} 1"]
@@ -669,6 +738,18 @@ class Decks:
                   "* bias point at ss_cold.",
                   f"lsink xring.{SINK_DRAIN} xring.vbot {KEEP_H:.3g}", f"csink xring.{SINK_DRAIN} sink_ac 1",
                   "vsink sink_ac 0 dc 0", "hsink sink_sense 0 vsink 1"]
+        return lines
+
+    def ring_noise(self, points, weights=None):
+        """Noise current into the kicked node with the ring frozen at each bias point.
+
+        The six ring nodes are held by sources, and vbot is held at its mean through 1 H, so its
+        noise moves freely above a few hertz while its level is the running one. The stages are
+        alike, so the other nodes take the kicked node's noise shifted by their delay. With weights
+        (Gamma/q_max of each node at each point, in 1/fC), a chain of controlled sources also sums
+        the six node currents so weighted, which keeps the correlation between nodes.
+        """
+        lines = self.frozen(f"Ring node noise at {self.session.corner}", points[0])
         if weights is not None:
             lines += ["", "* Sum the node currents weighted by their sensitivity"]
             below = "0"
@@ -676,9 +757,10 @@ class Decks:
                 lines += [f"hnode_{node} node_{node} 0 vhold_{node} 1",
                           f"eweight_{node} weighted_{node} {below} node_{node} 0 {weights[0][node]:.6e}"]
                 below = f"weighted_{node}"
-        lines += self.keep()
+        lines += self.keep(self.ring_kept())
         lines += [""] + OPTIONS + [".control", "set wr_singlescale", "set wr_vecnames", "op",
-                                   keep_print(self.keeping()), "let sink_a = lsink#branch", "print sink_a"]
+                                   keep_print(self.keeping(self.ring_kept())), "let sink_a = lsink#branch",
+                                   "print sink_a"]
         lines += noise_lines("v(sink_sense)", "vvc", "ring_sink.dat", 1)
         count = 1
         for index, point in enumerate(points):
@@ -695,6 +777,31 @@ class Decks:
                   f"alter vvc dc = {self.vc + SINK_STEP_V:.6f}", "op", "let sink_up_a = lsink#branch", "print sink_up_a"]
         lines += [".endc", ".end", ""]
         return "\n".join(lines)
+
+    def reference_settle(self, point):
+        """The ring frozen at a bias point, its reference started from its own settling run and let go.
+
+        The settling run switches ref and the noise run holds it low with Csc as a resistor, so the
+        levels differ by the ripple on x. Every node of the reference starts at its settling run's
+        end (.ic without uic), which gives the operating point that ngspice does not find from zero at
+        ss_cold and ff, and gear at 1 ns steps settles it on the resistor. The bias starts from its
+        own settled state in the same way.
+        """
+        if self.reference_start is None:
+            raise SimulationFailed("the ring's reference has no start levels for this lock point")
+        lines = self.frozen(f"Ring reference settling at {self.session.corner}", point)
+        lines += self.hold() + node_lines(".ic", self.reference_start)
+        lines += [""] + [line.replace("method=trap", "method=gear") for line in OPTIONS]
+        lines += ["* The first step is 0.1 ns, because at ff (N = 12) the run stopped on its first 1 ns step",
+                  ".control", f"tran 0.1n {SETTLE_S:.6e} 0 1n"]
+        lines += [f"meas tran reference_{index} find v({node}) at={SETTLE_S - 1e-12:.6e}"
+                  for index, node in enumerate(self.reference_nodes + ["xring.dn"])]
+        lines += [".endc", ".end", ""]
+        return "\n".join(lines)
+
+    def ring_kept(self):
+        """The nodes the ring's noise run keeps: the bias's own and its ports, and the ring's reference."""
+        return self.bias_nodes + self.reference_nodes
 
     def detector(self, title, vs, ipd_level=None):
         """The detector in evaluate with its latch held clear and vs forced, on the bias or on a gate level."""
@@ -829,7 +936,7 @@ class Decks:
         for stage, (held, output) in DIVIDER_STAGES.items():
             lines += [f"vin_{stage} {held} 0 dc 0", f"vout_{stage} {output} 0 dc {{vdd/2}}",
                       f"hsense_{stage} sense_{stage} 0 vout_{stage} 1"]
-        lines += [""] + OPTIONS + [".control", "set wr_singlescale", "set wr_vecnames", "op"]
+        lines += [""] + PATH_OPTIONS + [".control", "set wr_singlescale", "set wr_vecnames", "op"]
         lines.append("print " + " ".join(f"i(vout_{stage})" for stage in DIVIDER_STAGES))
         for count, stage in enumerate(DIVIDER_STAGES, start=1):
             lines += noise_lines(f"v(sense_{stage})", "vckp", f"divider_noise_{stage}.dat", count)
@@ -1036,6 +1143,39 @@ def settle_bias(session, decks, say):
     return decks.settled
 
 
+def reference_branch(session, decks, say):
+    """Take the ring's reference from its own settling run: its end levels and its mean branch current."""
+    from wenmere import ring as ring_cells
+    levels = ring_cells.reference_levels(session)
+    found = ring_cells.reference_figures(session)
+    if not found or "current" not in found:
+        raise SimulationFailed("the ring's reference settling run gave no branch current")
+    decks.reference_start = held_state(levels, decks.reference_nodes + ["xring.dn"])
+    decks.branch_a = _number(abs(found["current"]), "reference branch current", positive=True)
+    say(f"ring reference: branch {decks.branch_a * 1e6:.3f} uA from its settling run, x "
+        f"{decks.reference_start['xring.xreference.x']:.4f} V at its end; Csc {decks.ring_csc_f * 1e12:.3g} pF "
+        f"from the cells")
+    return decks.branch_a
+
+
+def settle_reference(session, decks, point, say):
+    """Settle the ring's reference with ref low and Csc as a resistor, the ring frozen at a bias point."""
+    started = clock.monotonic()
+    found = figures(session.run("ring_reference_settle", decks.reference_settle(point)))
+    nodes = decks.reference_nodes + ["xring.dn"]
+    missing = [node for index, node in enumerate(nodes) if f"reference_{index}" not in found]
+    if missing:
+        raise SimulationFailed(f"the reference settling run gave no end value for {', '.join(missing[:6])}")
+    levels = {node: found[f"reference_{index}"] for index, node in enumerate(nodes)}
+    decks.settled.update(levels)
+    moved = max(nodes, key=lambda node: abs(levels[node] - decks.reference_start[node]))
+    say(f"ring reference settling run took {clock.monotonic() - started:.1f} s: " + ", ".join(
+        f"{node.split('.')[-1]} {levels[node]:.4f} V ({(levels[node] - decks.reference_start[node]) * 1e3:+.2f} mV "
+        f"from its own run's end)" for node in ("xring.xreference.x", "xring.xreference.vgate", "xring.dn"))
+        + f"; most moved {moved.split('.')[-1]}, {(levels[moved] - decks.reference_start[moved]) * 1e3:+.2f} mV")
+    return levels
+
+
 def measure_ring(session, decks, n, say, correlated=False):
     period_guess = 1 / (n * FREF)
     stop = WARMUP_S + (KICK_START + KICKS * KICK_GAP_CYCLES + 6) * period_guess * 1.1
@@ -1101,13 +1241,14 @@ def measure_ring(session, decks, n, say, correlated=False):
         point.update({phase: float(np.interp(at, time, reference[f"v({phase})"])) for phase in PHASES})
         point["vbot"] = vbot
         points.append(point)
+    settle_reference(session, decks, points[0], say)
     started = clock.monotonic()
     weights = None
     if correlated:
         weights = [{node: float(periodic(phases, gamma, [fraction - delays[node]])[0]) * 1e-15 for node in RING_NODES}
                    for fraction in fractions]
     log = session.run("ring_noise", decks.ring_noise(points, weights))
-    ring_keep = kept_current(log, decks.keeping())
+    ring_keep = kept_current(log, decks.keeping(decks.ring_kept()))
     kicked_white, kicked_low, freq = [], [], None
     for index in range(BIAS_POINTS):
         freq, psd = read_spectrum(session.folder / f"ring_noise_{index}.dat")
@@ -1372,6 +1513,7 @@ def measure_details(session, presets, state, n, band, gain, vc, say=print, corre
     decks = Decks(session, n, band, gain, vc, state)
 
     settle_bias(session, decks, say)
+    reference_branch(session, decks, say)
     s_phi, ring = measure_ring(session, decks, n, say, correlated)
 
     # Scale the ring current's phase noise by the ring's measured dln f/dln I

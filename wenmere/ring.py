@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from wenmere.blocks import MeasurementError, internal_nodes
+from wenmere.blocks import MeasurementError, internal_nodes, subcircuit
 from wenmere.measure import WaveformError, crossings, read_wrdata
 from wenmere.spice import ROOT, SimulationFailed, with_mismatch
 
@@ -143,15 +143,43 @@ def bias_start(session):
     return [".ic " + " ".join(words[first:first + 4]) for first in range(0, len(words), 4)]
 
 
-def reference_nodes(session):
-    """Internal nodes of the ring's reference, or none when the session's cells have no such block."""
+def _cells(session):
+    """The text of the session's cells, which must be readable."""
     netlist = getattr(session, "netlist", None)
-    if not netlist or not Path(netlist).is_file():
-        return []
+    if not netlist:
+        raise SimulationFailed("the session names no cells, so the ring's reference cannot be found")
     try:
-        return internal_nodes(Path(netlist).read_text(), "ring_reference")
+        return Path(netlist).read_text()
+    except OSError as error:
+        raise SimulationFailed(f"the cells {netlist} cannot be read: {error}") from None
+
+
+def places_reference(session):
+    """Whether the session's ring takes its current from a ring_reference.
+
+    It does when its cells define ring_reference or the ring places one. A session that names no cells
+    has no ring of its own to place.
+    """
+    if getattr(session, "netlist", None) is None:
+        return False
+    text = _cells(session)
+    if re.search(r"(?im)^\.subckt\s+ring_reference\b", text):
+        return True
+    try:
+        _, body = subcircuit(text, "ring")
     except MeasurementError:
-        return []
+        return False
+    return any(line.split()[0].lower().startswith("x") and
+               [word for word in line.split() if "=" not in word][-1].lower() == "ring_reference" for line in body)
+
+
+def reference_nodes(session):
+    """Internal nodes of the ring's reference; unreadable cells or cells without the cell are an error."""
+    text = _cells(session)
+    try:
+        return internal_nodes(text, "ring_reference")
+    except MeasurementError:
+        raise SimulationFailed(f"the cells {session.netlist} have no subcircuit ring_reference") from None
 
 
 def reference_deck(session, nodes, data):
@@ -207,9 +235,9 @@ def reference_start(session, say=None):
     The first call in a session runs the reference from enable and keeps its node voltages at the end,
     its branch current and its settling time.
     """
-    nodes = reference_nodes(session)
-    if not nodes:
+    if not places_reference(session):
         return []
+    nodes = reference_nodes(session)
     key = _key(session)
     if key not in _REFERENCE:
         data = "reference_settling.dat"
@@ -233,11 +261,15 @@ def reference_start(session, say=None):
 
 
 def reference_levels(session, prefix="xring"):
-    """Settled node voltages of the ring's reference and branch, named under the ring instance prefix."""
+    """Settled node voltages of the ring's reference and branch, named under the ring instance prefix.
+
+    A ring without its own reference has no levels to give, which is an error here, since every
+    caller holds them.
+    """
     found = _REFERENCE.get(_key(session))
     if found is None:
         if not reference_start(session):
-            return {}
+            raise SimulationFailed("the session's ring has no ring_reference, so there are no levels to hold")
         found = _REFERENCE[_key(session)]
     levels = found["levels"]
     result = {f"{prefix}.dn": levels["dn"]}
