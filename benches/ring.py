@@ -89,13 +89,13 @@ def report(session, presets, found, trim, start, wall):
 
     # Reduce to the rows
     share, pair = ring.overlap(curves)
-    f_low = min(found[0][(code, vlo)] for code in (low, high))
-    f_high = max(found[ring.BANDS - 1][(code, vhi)] for code in (low, high))
+    f_low, f_high = ring.range_ends(found, low, high, vlo, vhi)
     f_search, search_band = ring.search_max(pivot)
     say(f"ring: the overlap is measured at gain {low}, the lowest code the trim can end on here. The gain bank is "
         "linear in its code, so the overlap share rises with code and the trim's other codes overlap more.")
     say(f"ring: least overlap between bands {pair} and {pair + 1}")
-    say(f"ring: f_low is band 0 at vlo and f_high band 15 at vhi, the further of gains {low} and {high}")
+    say(f"ring: f_low is band 0 at vlo and f_high band 15 at vhi, each at the worse of gains {low} and {high}, "
+        "because the ring must cover the range at every code the trim can end on")
     for ratio in ring.SEARCH_N:
         visited, chosen = ring.search_visits(pivot, ratio * ring.FREF)
         say(f"ring: search for N = {ratio} visits bands {visited}, keeps band {chosen}")

@@ -536,6 +536,25 @@ def overlap(curves):
     return worst
 
 
+def range_ends(found, low, high, vlo, vhi):
+    """f_low and f_high of the range rows, each at the worse of the trim's two end codes.
+
+    found maps a band to its {(gain, vc): Hz} points. The ring must cover the range at every code
+    the trim can end on, so f_low is the faster of band 0's two points at vlo and f_high the slower
+    of band 15's two points at vhi.
+    """
+    points = []
+    for band, vc in ((0, vlo), (BANDS - 1, vhi)):
+        try:
+            values = [found[band][(code, vc)] for code in (low, high)]
+        except (KeyError, TypeError) as missing:
+            raise TableError(f"band {band} has no point {missing} at the trim's end codes {low} and {high}") from None
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) and value > 0 for value in values):
+            raise TableError(f"band {band} holds a frequency that is not a positive number: {values}")
+        points.append(values)
+    return max(points[0]), min(points[1])
+
+
 def search_visits(f_pivot, target):
     """Bands the band search counts for a target: four binary steps from band 8, then the final pair.
 
