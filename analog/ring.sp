@@ -57,12 +57,12 @@ Nknrp3 rp3 rn3 vbot vss nmos_lvt l=20n nfin=64 $ 64 fins, a third of the stage: 
 Nkprp3 rp3 rn3 vdd vdd pmos_lvt l=20n nfin=64 $ 64 fins, as the NMOS
 
 * Fixed load, sets the top band
-Cfixp1 rp1 vss {83.7f*cscale} $ 83.7 fF: band 15 near 4.9 GHz at ss, so it still reaches 5 GHz at vhi
-Cfixn1 rn1 vss {83.7f*cscale} $ 83.7 fF: band 15 near 4.9 GHz at ss, so it still reaches 5 GHz at vhi
-Cfixp2 rp2 vss {83.7f*cscale} $ 83.7 fF: band 15 near 4.9 GHz at ss, so it still reaches 5 GHz at vhi
-Cfixn2 rn2 vss {83.7f*cscale} $ 83.7 fF: band 15 near 4.9 GHz at ss, so it still reaches 5 GHz at vhi
-Cfixp3 rp3 vss {83.7f*cscale} $ 83.7 fF: band 15 near 4.9 GHz at ss, so it still reaches 5 GHz at vhi
-Cfixn3 rn3 vss {83.7f*cscale} $ 83.7 fF: band 15 near 4.9 GHz at ss, so it still reaches 5 GHz at vhi
+Cfixp1 rp1 vss {87.7f*cscale} $ 87.7 fF: 4 fF added, 3.1 % of the node's load at band 15 with its devices, so the bands run 3 % slower at the same current
+Cfixn1 rn1 vss {87.7f*cscale} $ 87.7 fF: 4 fF added, 3.1 % of the node's load at band 15 with its devices, so the bands run 3 % slower at the same current
+Cfixp2 rp2 vss {87.7f*cscale} $ 87.7 fF: 4 fF added, 3.1 % of the node's load at band 15 with its devices, so the bands run 3 % slower at the same current
+Cfixn2 rn2 vss {87.7f*cscale} $ 87.7 fF: 4 fF added, 3.1 % of the node's load at band 15 with its devices, so the bands run 3 % slower at the same current
+Cfixp3 rp3 vss {87.7f*cscale} $ 87.7 fF: 4 fF added, 3.1 % of the node's load at band 15 with its devices, so the bands run 3 % slower at the same current
+Cfixn3 rn3 vss {87.7f*cscale} $ 87.7 fF: 4 fF added, 3.1 % of the node's load at band 15 with its devices, so the bands run 3 % slower at the same current
 Cw_rp1 rp1 vss {0.15f*cscale*wscale}
 Cw_rp2 rp2 vss {0.15f*cscale*wscale}
 Cw_rp3 rp3 vss {0.15f*cscale*wscale}
@@ -141,8 +141,10 @@ Cw_col3x col3x vss {0.15f*cscale*wscale}
 * while both plates swing. Each value was scaled from its measured frequency step, for steps of 6.7% at ss
 * (about 6.4% at tt), so that adjacent bands overlap by more than 15% at the lowest gain code the trim uses.
 * Segments 12, 14 and 15 were made smaller again on the switched reference, from the steps at ss_cold.
-Cseg1p rp1 sx1 {59.12f*cscale}
-Cseg1n rn1 sy1 {59.12f*cscale}
+* Every segment was then raised by 3.1 %, with the fixed load by the same share of the whole node,
+* so band 0 runs under 3 GHz at vlo at ff_hot while the ring keeps its current, and so its noise.
+Cseg1p rp1 sx1 {60.95f*cscale} $ 3.1 % up with the whole load, so every band runs 3 % slower at the same current
+Cseg1n rn1 sy1 {60.95f*cscale} $ as Cseg1p
 Rseg1x sx1 vbot {10k*rscale} $ bias only: 7 x the reactance of the largest plate at 2 GHz, settles it in 0.7 ns
 Rseg1y sy1 vbot {10k*rscale} $ bias only
 Nseg1a sx1 row1 sm1 vss nmos_lvt l=20n nfin=32 $ 32 fins: two in series, about 550 ohm at 0.42 V of gate drive
@@ -151,8 +153,8 @@ Rseg1m sm1 vbot {10k*rscale} $ keeps the stack node defined while both ends are 
 Cw_sx1 sx1 vss {0.15f*cscale*wscale}
 Cw_sy1 sy1 vss {0.15f*cscale*wscale}
 Cw_sm1 sm1 vss {0.15f*cscale*wscale}
-Cseg2p rp2 sx2 {56.01f*cscale}
-Cseg2n rn2 sy2 {56.01f*cscale}
+Cseg2p rp2 sx2 {57.75f*cscale} $ 3.1 % up with the whole load, so every band runs 3 % slower at the same current
+Cseg2n rn2 sy2 {57.75f*cscale} $ as Cseg2p
 Rseg2x sx2 vbot {10k*rscale} $ bias only: 7 x the reactance of the largest plate at 2 GHz, settles it in 0.7 ns
 Rseg2y sy2 vbot {10k*rscale} $ bias only
 Nseg2a sx2 row1 sm2 vss nmos_lvt l=20n nfin=32 $ 32 fins: two in series, about 550 ohm at 0.42 V of gate drive
@@ -161,8 +163,8 @@ Rseg2m sm2 vbot {10k*rscale} $ keeps the stack node defined while both ends are 
 Cw_sx2 sx2 vss {0.15f*cscale*wscale}
 Cw_sy2 sy2 vss {0.15f*cscale*wscale}
 Cw_sm2 sm2 vss {0.15f*cscale*wscale}
-Cseg3p rp3 sx3 {53.25f*cscale}
-Cseg3n rn3 sy3 {53.25f*cscale}
+Cseg3p rp3 sx3 {54.9f*cscale} $ 3.1 % up with the whole load, so every band runs 3 % slower at the same current
+Cseg3n rn3 sy3 {54.9f*cscale} $ as Cseg3p
 Rseg3x sx3 vbot {10k*rscale} $ bias only: 7 x the reactance of the largest plate at 2 GHz, settles it in 0.7 ns
 Rseg3y sy3 vbot {10k*rscale} $ bias only
 Nseg3a sx3 row1 sm3 vss nmos_lvt l=20n nfin=32 $ 32 fins: two in series, about 550 ohm at 0.42 V of gate drive
@@ -171,15 +173,15 @@ Rseg3m sm3 vbot {10k*rscale} $ keeps the stack node defined while both ends are 
 Cw_sx3 sx3 vss {0.15f*cscale*wscale}
 Cw_sy3 sy3 vss {0.15f*cscale*wscale}
 Cw_sm3 sm3 vss {0.15f*cscale*wscale}
-Cseg4p rp1 sx4 {53.30f*cscale}
-Cseg4n rn1 sy4 {53.30f*cscale}
+Cseg4p rp1 sx4 {54.95f*cscale} $ 3.1 % up with the whole load, so every band runs 3 % slower at the same current
+Cseg4n rn1 sy4 {54.95f*cscale} $ as Cseg4p
 Rseg4x sx4 vbot {10k*rscale} $ bias only: 7 x the reactance of the largest plate at 2 GHz, settles it in 0.7 ns
 Rseg4y sy4 vbot {10k*rscale} $ bias only
 Nseg4 sx4 row1 sy4 vss nmos_lvt l=20n nfin=16 $ 16 fins: about 550 ohm, under 3% of the period with the segment
 Cw_sx4 sx4 vss {0.15f*cscale*wscale}
 Cw_sy4 sy4 vss {0.15f*cscale*wscale}
-Cseg5p rp2 sx5 {45.73f*cscale}
-Cseg5n rn2 sy5 {45.73f*cscale}
+Cseg5p rp2 sx5 {47.15f*cscale} $ 3.1 % up with the whole load, so every band runs 3 % slower at the same current
+Cseg5n rn2 sy5 {47.15f*cscale} $ as Cseg5p
 Rseg5x sx5 vbot {10k*rscale} $ bias only: 7 x the reactance of the largest plate at 2 GHz, settles it in 0.7 ns
 Rseg5y sy5 vbot {10k*rscale} $ bias only
 Nseg5a sx5 row2 sm5 vss nmos_lvt l=20n nfin=32 $ 32 fins: two in series, about 550 ohm at 0.42 V of gate drive
@@ -189,8 +191,8 @@ Rseg5m sm5 vbot {10k*rscale} $ keeps the stack node defined while both ends are 
 Cw_sx5 sx5 vss {0.15f*cscale*wscale}
 Cw_sy5 sy5 vss {0.15f*cscale*wscale}
 Cw_sm5 sm5 vss {0.15f*cscale*wscale}
-Cseg6p rp3 sx6 {43.97f*cscale}
-Cseg6n rn3 sy6 {43.97f*cscale}
+Cseg6p rp3 sx6 {45.33f*cscale} $ 3.1 % up with the whole load, so every band runs 3 % slower at the same current
+Cseg6n rn3 sy6 {45.33f*cscale} $ as Cseg6p
 Rseg6x sx6 vbot {10k*rscale} $ bias only: 7 x the reactance of the largest plate at 2 GHz, settles it in 0.7 ns
 Rseg6y sy6 vbot {10k*rscale} $ bias only
 Nseg6a sx6 row2 sm6 vss nmos_lvt l=20n nfin=32 $ 32 fins: two in series, about 550 ohm at 0.42 V of gate drive
@@ -200,8 +202,8 @@ Rseg6m sm6 vbot {10k*rscale} $ keeps the stack node defined while both ends are 
 Cw_sx6 sx6 vss {0.15f*cscale*wscale}
 Cw_sy6 sy6 vss {0.15f*cscale*wscale}
 Cw_sm6 sm6 vss {0.15f*cscale*wscale}
-Cseg7p rp1 sx7 {43.40f*cscale}
-Cseg7n rn1 sy7 {43.40f*cscale}
+Cseg7p rp1 sx7 {42.68f*cscale} $ 3.1 % up with the load, less 2 fF moved to segment 8: the step from band 6 to 7 set the least overlap at ss
+Cseg7n rn1 sy7 {42.68f*cscale} $ as Cseg7p
 Rseg7x sx7 vbot {10k*rscale} $ bias only: 7 x the reactance of the largest plate at 2 GHz, settles it in 0.7 ns
 Rseg7y sy7 vbot {10k*rscale} $ bias only
 Nseg7a sx7 row2 sm7 vss nmos_lvt l=20n nfin=32 $ 32 fins: two in series, about 550 ohm at 0.42 V of gate drive
@@ -211,15 +213,15 @@ Rseg7m sm7 vbot {10k*rscale} $ keeps the stack node defined while both ends are 
 Cw_sx7 sx7 vss {0.15f*cscale*wscale}
 Cw_sy7 sy7 vss {0.15f*cscale*wscale}
 Cw_sm7 sm7 vss {0.15f*cscale*wscale}
-Cseg8p rp2 sx8 {42.61f*cscale} $ 3.7 fF moved to segment 7: the step from band 7 to 8 set the least overlap at ss_cold
-Cseg8n rn2 sy8 {42.61f*cscale}
+Cseg8p rp2 sx8 {45.99f*cscale} $ 3.1 % up with the load, and 2 fF back from segment 7 to even the steps either side of band 7
+Cseg8n rn2 sy8 {45.99f*cscale} $ as Cseg8p
 Rseg8x sx8 vbot {10k*rscale} $ bias only: 7 x the reactance of the largest plate at 2 GHz, settles it in 0.7 ns
 Rseg8y sy8 vbot {10k*rscale} $ bias only
 Nseg8 sx8 row2 sy8 vss nmos_lvt l=20n nfin=16 $ 16 fins: about 550 ohm, under 3% of the period with the segment
 Cw_sx8 sx8 vss {0.15f*cscale*wscale}
 Cw_sy8 sy8 vss {0.15f*cscale*wscale}
-Cseg9p rp3 sx9 {35.53f*cscale}
-Cseg9n rn3 sy9 {35.53f*cscale}
+Cseg9p rp3 sx9 {36.63f*cscale} $ 3.1 % up with the whole load, so every band runs 3 % slower at the same current
+Cseg9n rn3 sy9 {36.63f*cscale} $ as Cseg9p
 Rseg9x sx9 vbot {10k*rscale} $ bias only: 7 x the reactance of the largest plate at 2 GHz, settles it in 0.7 ns
 Rseg9y sy9 vbot {10k*rscale} $ bias only
 Nseg9a sx9 row3 sm9 vss nmos_lvt l=20n nfin=32 $ 32 fins: two in series, about 550 ohm at 0.42 V of gate drive
@@ -229,8 +231,8 @@ Rseg9m sm9 vbot {10k*rscale} $ keeps the stack node defined while both ends are 
 Cw_sx9 sx9 vss {0.15f*cscale*wscale}
 Cw_sy9 sy9 vss {0.15f*cscale*wscale}
 Cw_sm9 sm9 vss {0.15f*cscale*wscale}
-Cseg10p rp1 sx10 {32.28f*cscale}
-Cseg10n rn1 sy10 {32.28f*cscale}
+Cseg10p rp1 sx10 {33.28f*cscale} $ 3.1 % up with the whole load, so every band runs 3 % slower at the same current
+Cseg10n rn1 sy10 {33.28f*cscale} $ as Cseg10p
 Rseg10x sx10 vbot {10k*rscale} $ bias only: 7 x the reactance of the largest plate at 2 GHz, settles it in 0.7 ns
 Rseg10y sy10 vbot {10k*rscale} $ bias only
 Nseg10a sx10 row3 sm10 vss nmos_lvt l=20n nfin=32 $ 32 fins: two in series, about 550 ohm at 0.42 V of gate drive
@@ -240,8 +242,8 @@ Rseg10m sm10 vbot {10k*rscale} $ keeps the stack node defined while both ends ar
 Cw_sx10 sx10 vss {0.15f*cscale*wscale}
 Cw_sy10 sy10 vss {0.15f*cscale*wscale}
 Cw_sm10 sm10 vss {0.15f*cscale*wscale}
-Cseg11p rp2 sx11 {31.13f*cscale}
-Cseg11n rn2 sy11 {31.13f*cscale}
+Cseg11p rp2 sx11 {32.1f*cscale} $ 3.1 % up with the whole load, so every band runs 3 % slower at the same current
+Cseg11n rn2 sy11 {32.1f*cscale} $ as Cseg11p
 Rseg11x sx11 vbot {10k*rscale} $ bias only: 7 x the reactance of the largest plate at 2 GHz, settles it in 0.7 ns
 Rseg11y sy11 vbot {10k*rscale} $ bias only
 Nseg11a sx11 row3 sm11 vss nmos_lvt l=20n nfin=32 $ 32 fins: two in series, about 550 ohm at 0.42 V of gate drive
@@ -251,31 +253,31 @@ Rseg11m sm11 vbot {10k*rscale} $ keeps the stack node defined while both ends ar
 Cw_sx11 sx11 vss {0.15f*cscale*wscale}
 Cw_sy11 sy11 vss {0.15f*cscale*wscale}
 Cw_sm11 sm11 vss {0.15f*cscale*wscale}
-Cseg12p rp3 sx12 {38.4f*cscale}
-Cseg12n rn3 sy12 {38.4f*cscale}
+Cseg12p rp3 sx12 {39.59f*cscale} $ 3.1 % up with the whole load, so every band runs 3 % slower at the same current
+Cseg12n rn3 sy12 {39.59f*cscale} $ as Cseg12p
 Rseg12x sx12 vbot {10k*rscale} $ bias only: 7 x the reactance of the largest plate at 2 GHz, settles it in 0.7 ns
 Rseg12y sy12 vbot {10k*rscale} $ bias only
 Nseg12 sx12 row3 sy12 vss nmos_lvt l=20n nfin=16 $ 16 fins: about 550 ohm, under 3% of the period with the segment
 Cw_sx12 sx12 vss {0.15f*cscale*wscale}
 Cw_sy12 sy12 vss {0.15f*cscale*wscale}
-Cseg13p rp1 sx13 {25.82f*cscale}
-Cseg13n rn1 sy13 {25.82f*cscale}
+Cseg13p rp1 sx13 {26.62f*cscale} $ 3.1 % up with the whole load, so every band runs 3 % slower at the same current
+Cseg13n rn1 sy13 {26.62f*cscale} $ as Cseg13p
 Rseg13x sx13 vbot {10k*rscale} $ bias only: 7 x the reactance of the largest plate at 2 GHz, settles it in 0.7 ns
 Rseg13y sy13 vbot {10k*rscale} $ bias only
 Nseg13a sx13 row3 sy13 vss nmos_lvt l=20n nfin=16 $ 16 fins: either branch alone gives 550 ohm
 Nseg13b sx13 col1 sy13 vss nmos_lvt l=20n nfin=16 $ as the other
 Cw_sx13 sx13 vss {0.15f*cscale*wscale}
 Cw_sy13 sy13 vss {0.15f*cscale*wscale}
-Cseg14p rp2 sx14 {23.3f*cscale}
-Cseg14n rn2 sy14 {23.3f*cscale}
+Cseg14p rp2 sx14 {24.02f*cscale} $ 3.1 % up with the whole load, so every band runs 3 % slower at the same current
+Cseg14n rn2 sy14 {24.02f*cscale} $ as Cseg14p
 Rseg14x sx14 vbot {10k*rscale} $ bias only: 7 x the reactance of the largest plate at 2 GHz, settles it in 0.7 ns
 Rseg14y sy14 vbot {10k*rscale} $ bias only
 Nseg14a sx14 row3 sy14 vss nmos_lvt l=20n nfin=16 $ 16 fins: either branch alone gives 550 ohm
 Nseg14b sx14 col2 sy14 vss nmos_lvt l=20n nfin=16 $ as the other
 Cw_sx14 sx14 vss {0.15f*cscale*wscale}
 Cw_sy14 sy14 vss {0.15f*cscale*wscale}
-Cseg15p rp3 sx15 {22.6f*cscale}
-Cseg15n rn3 sy15 {22.6f*cscale}
+Cseg15p rp3 sx15 {23.3f*cscale} $ 3.1 % up with the whole load, so every band runs 3 % slower at the same current
+Cseg15n rn3 sy15 {23.3f*cscale} $ as Cseg15p
 Rseg15x sx15 vbot {10k*rscale} $ bias only: 7 x the reactance of the largest plate at 2 GHz, settles it in 0.7 ns
 Rseg15y sy15 vbot {10k*rscale} $ bias only
 Nseg15a sx15 row3 sy15 vss nmos_lvt l=20n nfin=16 $ 16 fins: either branch alone gives 550 ohm
