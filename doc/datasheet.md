@@ -277,18 +277,19 @@ Made by `tools/datasheet.py` from the model bench's logs (`spec/model/CORNER/com
 
 ### Tuning curves
 
-![Tuning curves at tt, ss and ff](plots/tuning_curves.png)
+![Tuning curves at tt, ss, ff, ss_cold and ff_hot](plots/tuning_curves.png)
 
 Frequency against vc for every band at each corner, at the lowest gain code the trim can choose
-there, drawn by `tools/plot_tuning.py` from the ring bench's runs in the CI run of commit 98e9fa5,
-whose ring and bias are this version's. The grey band is the 3 to 5 GHz range that must be covered.
+there, drawn by `tools/plot_tuning.py` from the ring bench's hand runs at the five corners on commit
+6eb6824, whose ring is this version's. The grey band is the 3 to 5 GHz range that must be covered.
 
 ### Lock transient
 
 ![Lock transient at tt](plots/lock_transient_tt.png)
 
 The closed loop on transistors at tt and N = 16, drawn by `tools/plot_lock.py` from the loop
-bench's run in the CI run of commit 98e9fa5, whose loop is this version's: vc, the reference delay after the divider edge, and the normalised responses of
+bench's run in the CI run of commit 98e9fa5, an earlier version whose ring took its current from the
+bias rather than from a switched capacitor of its own: vc, the reference delay after the divider edge, and the normalised responses of
 the transistors and of the model to a 100 ps reference step.
 
 ### Phase noise at ss
