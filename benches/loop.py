@@ -16,7 +16,6 @@ sys.path.insert(0, str(ROOT))
 from wenmere.measure import (WaveformError, average_power, crossings, cycles_per_reference,  # noqa: E402
                              read_wrdata, settled, settling_time, spur_dbc)
 from wenmere.blocks import logical_lines  # noqa: E402
-from wenmere.ring import reference_levels as ring_reference_levels  # noqa: E402
 from wenmere.spice import Session, SimulationFailed  # noqa: E402
 
 BLOCKS = ("bias", "pd", "mssf", "nocgen", "ring", "divider", "outbuf")
@@ -33,11 +32,14 @@ DRIFT_S = 20e-9
 SLOW_NODES = ("xpll.ipd", "xpll.xbias.x")
 HELD_PREFIXES = ("xpll.ipd", "xpll.xbias.", "xpll.xpd.nout_")
 QUIET_V = 5e-3
+RING_PROBES = ("xpll.ivco", "xpll.xring.")
+RING_CURRENT = "@n.xpll.xring.xreference.npmir[ids]"
+PRERUN_SAVED = 6
 RELEASE_S = 2 * TREF
 # Whole-loop runs at tt cost about 26 us per transistor and time step on one core
 DEVICE_STEP_S = 26e-6
 VECTORS = ["v(ref)", "v(div)", "v(xpll.p1)", "v(vc)", "v(xpll.vs)", "v(xpll.vlo)", "v(xpll.vhi)", "v(xpll.ipd)",
-           "v(clk_out)", "i(vmeter)"]
+           "v(clk_out)", "i(vmeter)", RING_CURRENT]
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
 
@@ -144,6 +146,68 @@ def phase_drift(times, delays, start, stop):
         raise WaveformError(f"phase_drift: fewer than three edges in [{start:g}, {stop:g}]")
     slope = np.polyfit(times[inside], delays[inside], 1)[0]
     return float(slope * (stop - start))
+
+
+def period_means(time, values, edges):
+    """Trapezoidal mean of values over each interval between consecutive edges."""
+    time = _series(time, "time")
+    values = _series(values, "values")
+    edges = _series(edges, "edges")
+    if len(time) != len(values):
+        raise WaveformError("period_means: time and values differ in length")
+    if len(edges) < 2 or np.any(np.diff(edges) <= 0):
+        raise WaveformError("period_means: needs two or more advancing edges")
+    if edges[0] < time[0] or edges[-1] > time[-1]:
+        raise WaveformError(f"period_means: edges [{edges[0]:g}, {edges[-1]:g}] are not inside the data "
+                            f"[{time[0]:g}, {time[-1]:g}]")
+    means = []
+    for start, stop in zip(edges[:-1], edges[1:]):
+        inside = (time > start) & (time < stop)
+        points = np.concatenate([[start], time[inside], [stop]])
+        samples = np.concatenate([[np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]])
+        means.append(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(points)) / (stop - start))
+    return np.array(means)
+
+
+def current_drift(time, current, edges):
+    """Mean magnitude of a branch current over the periods between edges, and its fitted relative change.
+
+    The change is the fitted slope of the period means over the whole window, divided by their mean,
+    so a current that keeps settling shows where a ripple at the edge rate does not.
+    """
+    means = np.abs(period_means(time, current, edges))
+    if len(means) < 3:
+        raise WaveformError(f"current_drift: needs three periods or more, got {len(means)}")
+    level = float(means.mean())
+    if level == 0:
+        raise WaveformError("current_drift: no current flows")
+    slope = np.polyfit(np.arange(len(means)), means, 1)[0]
+    return level, float(slope * (len(means) - 1) / level)
+
+
+def phase_state(time, nodes, rises, first_rise):
+    """Node values at the latest saved time that lies first_rise ahead of a reference rise.
+
+    A start with uic from these values sees its first reference rise at first_rise, so a switched-
+    capacitor node starts in the phase it had in the run that gave the values.
+    Returns (time picked, {node: value}).
+    """
+    time = _series(time, "time")
+    rises = _series(rises, "rises")
+    if not math.isfinite(first_rise) or first_rise < 0:
+        raise WaveformError(f"phase_state: first rise {first_rise!r} is not a time at or after the start")
+    candidates = rises - first_rise
+    candidates = candidates[(candidates >= time[0]) & (candidates <= time[-1])]
+    if len(candidates) == 0:
+        raise WaveformError(f"phase_state: no reference rise {first_rise * 1e9:.3f} ns after a saved time")
+    at = float(candidates[-1])
+    state = {}
+    for node, values in nodes.items():
+        values = _series(values, node)
+        if len(values) != len(time):
+            raise WaveformError(f"phase_state: {node} and time differ in length")
+        state[node] = float(np.interp(at, time, values))
+    return at, state
 
 
 # Read and edit netlists
@@ -321,8 +385,12 @@ def initial_conditions(values):
 
 
 def control(analysis, vectors, data):
-    return [".options method=trap", ".control", "set wr_singlescale", "set wr_vecnames", analysis,
-            f"wrdata {data} {' '.join(vectors)}", "rusage all", ".endc", ".end", ""]
+    # Device currents are kept only when saved by name, along with every node
+    saves = [vector for vector in vectors if vector.startswith("@")]
+    lines = [".options method=trap", ".control", "set wr_singlescale", "set wr_vecnames"]
+    if saves:
+        lines.append(f"save all {' '.join(saves)}")
+    return lines + [analysis, f"wrdata {data} {' '.join(vectors)}", "rusage all", ".endc", ".end", ""]
 
 
 def clamps(hold, release, vdd):
@@ -391,7 +459,7 @@ def quiet_nodes(waves, start, prefixes=HELD_PREFIXES, spread=QUIET_V):
 
 
 def settle_bias(session, cells, stop):
-    """Bias and detector sink state at the end of a run on the reference, from enable.
+    """Bias, detector sink and ring reference state at the end of a run on the reference, from enable.
 
     The operating point sees a static reference, so it has no switched-capacitor current and no Ipd,
     and the filtered Ipd gate takes about half a microsecond to settle even with the bias's fast start.
@@ -399,20 +467,38 @@ def settle_bias(session, cells, stop):
     sink stack loads the filtered gate and runs its current into the dump switch as in the loop. The
     switching detector stopped the run at the reference buffer at tt.
 
-    Returns the slow nodes (reservoir and filtered gate), held through an operating point, and every
-    bias and sink node that is quiet over the last reference period, held in a start with uic.
+    The ring's own switched-capacitor reference runs here too, on the loop's ivco, tail bias and
+    reference buffer, because its current rings for hundreds of nanoseconds after any kick, and one
+    kick of 0.1 % moves this Type-I loop's static phase by about 50 ps.
+
+    Returns the slow nodes (reservoir and filtered gate), held through an operating point, every bias
+    and sink node that is quiet over the last reference period, held in a start with uic, and the ring
+    reference's waves over the last saved periods with the reference rises among them.
     """
     stop = TREF * math.ceil(stop / TREF)
-    say(f"bias pre-run over {stop * 1e9:.0f} ns on the reference, with the idle detector on ipd")
+    say(f"bias pre-run over {stop * 1e9:.0f} ns on the reference, with the idle detector on ipd and the ring's "
+        "reference on ivco")
     lines = deck_start(session, "Bias pre-run", cells)
     lines += [
         "",
-        "* Bias as in the loop; the resistor on ivco stands in for the ring's mirror device",
+        "* Ring reference with the ring's ivco diode, tail bias and reference branch",
+        ".subckt loop_prerun_ring vdd vss ivco en ref",
+        "Nivco ivco ivco vdd vdd pmos_lvt l=40n nfin=14 $ as the ring's Nivco",
+        "xreference vdd vss en ref dn bn ring_reference",
+        "Ndn dn dn vss vss nmos_lvt l=40n nfin=192 $ as the ring's Ndn",
+        "Nbnf bn ivco vdd vdd pmos_lvt l=40n nfin=2 $ as the ring's Nbnf",
+        "Nbn bn bn vss vss nmos_lvt l=40n nfin=28 $ as the ring's Nbn",
+        "Cdn dn vss {600f*cscale}",
+        "Cw_dn dn vss {0.15f*cscale*wscale}",
+        "Cw_bn bn vss {0.15f*cscale*wscale}",
+        ".ends loop_prerun_ring",
+        "",
+        "* Bias as in the loop, with the ring's reference",
         ".subckt loop_prerun vdd vss ref en",
         "xbias vdd vss en ref ipd ivco vlo vpivot vhi bias",
         "xpd vdd vss vss vss vss ipd vsidle hit pd",
         "vvsidle vsidle vss {vdd-0.05}",
-        "rivco vdd ivco {6k*rscale}",
+        "xring vdd vss ivco en ref loop_prerun_ring",
         "cw_ipd ipd vss {1f*cscale*wscale}",
         "cw_ivco ivco vss {1f*cscale*wscale}",
         "cw_hit hit vss {0.15f*cscale*wscale}",
@@ -423,8 +509,9 @@ def settle_bias(session, cells, stop):
     lines += ["* Enable after the reference starts, as the logic does, so the bias's fast start runs",
               "ven en 0 pwl(0 0 5n 0 5.02n {vdd})",
               "xpll vdd 0 ref en loop_prerun", ""]
-    lines += [".options method=trap", ".control", "set filetype=ascii",
-              f"tran 10p {stop:.6e} {stop - 2 * TREF:.6e} 10p", "write prerun.raw", "rusage all", ".endc", ".end", ""]
+    lines += [".options method=trap", ".control", "set filetype=ascii", f"save all {RING_CURRENT}",
+              f"tran 10p {stop:.6e} {stop - PRERUN_SAVED * TREF:.6e} 10p", "write prerun.raw", "rusage all",
+              ".endc", ".end", ""]
     _, wall = timed_run(session, "prerun", "\n".join(lines))
     waves = read_raw(session.folder / "prerun.raw")
     time = waves["time"]
@@ -442,7 +529,35 @@ def settle_bias(session, cells, stop):
     changes = ", ".join(f"{node} {slow[node]:.5f} V ({(slow[node] - waves[node][earlier].mean()) * 1e6:+.2f} uV "
                         f"over the last period)" for node in SLOW_NODES)
     say(f"bias pre-run took {wall:.1f} s: {changes}, {len(quiet)} quiet bias and sink nodes")
-    return {"slow": slow, "quiet": quiet}
+
+    # Keep the ring reference's waves, and check that its branch current has settled
+    current = f"i({RING_CURRENT})"
+    if current not in waves or "refs" not in waves:
+        raise SimulationFailed("bias pre-run has no ring reference current or no reference source")
+    rises = crossings(time, waves["refs"], session.vdd / 2, "rise")
+    level, drift = current_drift(time, waves[current], rises)
+    ring = {node: values for node, values in waves.items()
+            if node.startswith(RING_PROBES) and "#" not in node}
+    ring_quiet = [node for node in ring if np.ptp(ring[node][last]) <= QUIET_V]
+    say(f"ring reference branch {level * 1e6:.3f} uA at the end of the pre-run, {drift * 1e6:+.1f} ppm over "
+        f"its last {len(rises) - 1} periods; {len(ring)} ring nodes, {len(ring_quiet)} of them quiet")
+    return {"slow": slow, "quiet": quiet,
+            "ring": {"time": time, "nodes": ring, "quiet": ring_quiet, "rises": rises,
+                     "current_a": level, "drift": drift}}
+
+
+def ring_start(ring, first_rise):
+    """Held and free start values of the ring reference for a loop whose first reference rise is first_rise.
+
+    Both come from the pre-run at the time whose next reference rise lies first_rise ahead, so the
+    switched capacitor and its reservoir start in phase. The quiet nodes are held, at their values at
+    that time rather than their means, because the hold is released two whole periods later, in the
+    same phase; the others start free.
+    """
+    at, state = phase_state(ring["time"], ring["nodes"], ring["rises"], first_rise)
+    held = {node: value for node, value in state.items() if node in ring["quiet"]}
+    free = {node: value for node, value in state.items() if node not in ring["quiet"]}
+    return at, held, free
 
 
 # Place the reference
@@ -564,6 +679,14 @@ def measure_loop(session, waves, n, edges, step_index, tolerance):
         "vs": float(np.interp(last_div, time, waves["v(xpll.vs)"])),
         "offset_s": float(step - STEP_S - last_div),
     }
+
+    # Check the ring's reference branch over the judged cycles and ahead of the step
+    level, judged = current_drift(time, waves[RING_CURRENT], seen[-(JUDGED_CYCLES + 1):])
+    _, before_step = current_drift(time, waves[RING_CURRENT], times[step_index - round(DRIFT_S / TREF) - 1:step_index])
+    say(f"ring reference branch {level * 1e6:.3f} uA over the last {JUDGED_CYCLES} periods, moving {judged * 1e6:+.1f} ppm "
+        f"there and {before_step * 1e6:+.1f} ppm over the {DRIFT_S * 1e9:.0f} ns before the step")
+    results["ring_current_ua"] = level * 1e6
+    results["ring_drift_ppm"] = judged * 1e6
 
     results.update(last_cycles(session, waves, seen))
     return results
@@ -727,11 +850,13 @@ def prepare(session, cells, args, band, gain, vc, settled, latch_delay, name):
         start_state(session, cells, args.n, band, gain, ic, name)
     except SimulationFailed as error:
         say(f"no operating point for the whole loop ({str(error).splitlines()[0]})")
-        say(f"every loop run starts with uic, with {len(settled['quiet'])} settled bias and sink nodes held for "
+        say(f"every loop run starts with uic, with {len(settled['quiet'])} settled bias, sink and ring reference "
+            f"nodes held for "
             f"the first {RELEASE_S * 1e9:.0f} ns, vc, vs and the ring's stage 1 sides 1 mV apart; the other nodes "
             "start at 0 V")
         uic = True
         ic.update(settled["quiet"])
+        ic.update(settled.get("free", {}))
 
     # Start stage 1's sides of the ring 1 mV apart
     ic.update({"xpll.xring.rp1": session.vdd / 2 + 1e-3, "xpll.xring.rn1": session.vdd / 2})
@@ -780,7 +905,7 @@ def main():
     parser.add_argument("--n", type=int, default=16, choices=sorted(NSEL))
     parser.add_argument("--settle", type=int, default=25, help="reference cycles from the first one to the step")
     parser.add_argument("--after", type=int, default=AFTER_CYCLES, help="reference cycles after the step")
-    parser.add_argument("--prerun", default="1u", help="bias pre-run length")
+    parser.add_argument("--prerun", default="1.5u", help="bias and ring reference pre-run length")
     parser.add_argument("--band", type=int, help="band code, instead of the model bench's (needs --gain and --vc)")
     parser.add_argument("--gain", type=int)
     parser.add_argument("--vc", type=float)
@@ -808,10 +933,11 @@ def main():
         # Settle the bias under its detector load
         settled = settle_bias(session, cells, args.prerun)
 
-        # Start the ring's reference settled, as the sequencer's start step leaves it
-        reference = {f"xpll.{node}": level for node, level in ring_reference_levels(session).items()}
-        say(f"ring reference: {len(reference)} nodes from its own settling run, held with the bias's")
-        settled["quiet"].update(reference)
+        # Start the ring's reference from the pre-run, half a period ahead of a rise until the edges are placed
+        _, held, free = ring_start(settled["ring"], TREF / 2)
+        settled["quiet"].update(held)
+        settled["free"] = free
+        say(f"ring reference: {len(held)} nodes held and {len(free)} started free from the pre-run")
 
         # Settle the loop and step the reference
         ic, early, first, buffer_delay, hold = prepare(session, cells, args, band, gain, vc, settled, latch_delay,
@@ -819,6 +945,16 @@ def main():
         edges = first + TREF * np.arange(args.settle + args.after + 1)
         edges[args.settle:] += STEP_S
         say(f"step of {STEP_S * 1e12:.0f} ps at {edges[args.settle] * 1e9:.3f} ns")
+
+        # Restart the ring's reference in the phase of the loop's first reference rise
+        if hold is not None:
+            first_rise = 40e-12 if early else edges[0] - buffer_delay
+            at, held, free = ring_start(settled["ring"], first_rise)
+            hold = {**hold, **held}
+            ic.update(held)
+            ic.update(free)
+            say(f"ring reference starts from the pre-run at {at * 1e9:.3f} ns, {first_rise * 1e9:.3f} ns ahead of "
+                f"a reference rise as in the loop")
         waves, steps, devices, wall = close_loop(session, cells, args, band, gain, ic, edges, early, buffer_delay,
                                                  "loop", hold)
         results = measure_loop(session, waves, args.n, edges, args.settle, tolerance)
@@ -845,7 +981,8 @@ def main():
             say(f"step not compared with the model: {error}")
 
     figure("locked", results["locked"])
-    for name in ("spur_dbc", "power_mw", "vc_final", "vc_to_vlo_mv", "vc_to_vhi_mv", "settle_ns", "drift_ps"):
+    for name in ("spur_dbc", "power_mw", "vc_final", "vc_to_vlo_mv", "vc_to_vhi_mv", "settle_ns", "drift_ps",
+                 "ring_current_ua", "ring_drift_ppm"):
         if name in results and math.isfinite(results[name]):
             figure(name, float(results[name]) if isinstance(results[name], float) else results[name])
     if comparison is not None:
