@@ -35,6 +35,9 @@ QUIET_V = 5e-3
 RING_PROBES = ("xpll.ivco", "xpll.xring.")
 RING_CURRENT = "@n.xpll.xring.xreference.npmir[ids]"
 PRERUN_SAVED = 6
+# With the ring's reference in the pre-run, 10 ps steps stopped at tt at refm on the first falling
+# reference edge, before enable; 5 ps is the step of the reference's own settling run
+PRERUN_STEP_S = 5e-12
 RELEASE_S = 2 * TREF
 # Whole-loop runs at tt cost about 26 us per transistor and time step on one core
 DEVICE_STEP_S = 26e-6
@@ -510,8 +513,8 @@ def settle_bias(session, cells, stop):
               "ven en 0 pwl(0 0 5n 0 5.02n {vdd})",
               "xpll vdd 0 ref en loop_prerun", ""]
     lines += [".options method=trap", ".control", "set filetype=ascii", f"save all {RING_CURRENT}",
-              f"tran 10p {stop:.6e} {stop - PRERUN_SAVED * TREF:.6e} 10p", "write prerun.raw", "rusage all",
-              ".endc", ".end", ""]
+              f"tran {PRERUN_STEP_S:.0e} {stop:.6e} {stop - PRERUN_SAVED * TREF:.6e} {PRERUN_STEP_S:.0e}",
+              "write prerun.raw", "rusage all", ".endc", ".end", ""]
     _, wall = timed_run(session, "prerun", "\n".join(lines))
     waves = read_raw(session.folder / "prerun.raw")
     time = waves["time"]
