@@ -175,8 +175,8 @@ def period_means(time, values, edges):
 def current_drift(time, current, edges):
     """Mean magnitude of a branch current over the periods between edges, and its fitted relative change.
 
-    The change is the fitted slope of the period means over the whole window, divided by their mean,
-    so a current that keeps settling shows where a ripple at the edge rate does not.
+    The change is the fitted slope of the period means times their count, divided by their mean, so a
+    current that keeps settling shows where a ripple at the edge rate does not.
     """
     means = np.abs(period_means(time, current, edges))
     if len(means) < 3:
@@ -185,7 +185,7 @@ def current_drift(time, current, edges):
     if level == 0:
         raise WaveformError("current_drift: no current flows")
     slope = np.polyfit(np.arange(len(means)), means, 1)[0]
-    return level, float(slope * (len(means) - 1) / level)
+    return level, float(slope * len(means) / level)
 
 
 def phase_state(time, nodes, rises, first_rise):
