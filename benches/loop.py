@@ -861,6 +861,11 @@ def prepare(session, cells, args, band, gain, vc, settled, latch_delay, name):
         ic.update(settled["quiet"])
         ic.update(settled.get("free", {}))
 
+        # Give the supplies their level too, because with uic a capacitor to vdd takes its initial charge
+        # against 0 V there, and the ring reference's filter then starts its gate a whole vdd high and
+        # stops the reference for about 2 ns, which leaves the free reservoir low
+        ic.update({"vdd": session.vdd, "vddp": session.vdd})
+
     # Start stage 1's sides of the ring 1 mV apart
     ic.update({"xpll.xring.rp1": session.vdd / 2 + 1e-3, "xpll.xring.rn1": session.vdd / 2})
     phase = start_state(session, cells, args.n, band, gain, ic, name, settled["quiet"] if uic else None)
