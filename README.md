@@ -143,7 +143,7 @@ blocks again before its transistor run because sign-off's benches share no resul
 
 ### Plots
 
-![Lock transient at tt](doc/plots/lock_transient_tt.png)
+![Lock transient at ss](doc/plots/lock_transient_ss.png)
 
 The lock plot comes from `tools/plot_lock.py` on the loop bench's run at tt in the CI run of commit
 98e9fa5, whose loop is this version's (vc, the reference delay after the divider edge, and the

@@ -285,12 +285,13 @@ there, drawn by `tools/plot_tuning.py` from the ring bench's hand runs at the fi
 
 ### Lock transient
 
-![Lock transient at tt](plots/lock_transient_tt.png)
+![Lock transient at ss](plots/lock_transient_ss.png)
 
-The closed loop on transistors at tt and N = 16, drawn by `tools/plot_lock.py` from the loop
-bench's run in the CI run of commit 98e9fa5, an earlier version whose ring took its current from the
-bias rather than from a switched capacitor of its own: vc, the reference delay after the divider edge, and the normalised responses of
-the transistors and of the model to a 100 ps reference step.
+The closed loop on transistors at ss and N = 16, drawn by `tools/plot_lock.py` from a hand run of
+the loop bench on commit 568986e (schematic): vc, the reference delay after the divider edge, and the
+normalised responses of the transistors and of the model to a 100 ps reference step. At tt the same
+bench judges the loop not locked, because the step disturbs the ring's own reference, which is
+clocked by the reference (`signoff/pending`, lock_typical).
 
 ### Phase noise at ss
 
