@@ -39,7 +39,7 @@ VC_STEP_MAX = 0.15
 # Mismatch at tt
 SIGMA_MV = 30.0
 SEEDS = tuple(range(1, 9))
-SEED_CASES = ("f4",)
+SEED_CASES = ("f3", "f5")
 SEED_CORNER = "tt"
 
 
