@@ -1,6 +1,6 @@
 # Sampling phases and the buffers' threshold offsets
 
-With threshold mismatch (delvtrand, sigma 30 mV/sqrt(nfin), on the interpolator and the ring core at tt), the phase8 bench gives spacing errors of several picoseconds where the nominal devices give 0.48 ps or less. At 3 GHz the worst step over seeds 1 to 5 is 4 to 13 ps, and the duty errors are 2.0 to 4.9 %. Every seed runs at its own lock point (vc found again within 0.5 %), so the ring's frequency shift is not the cause.
+With threshold mismatch (delvtrand, sigma 30 mV/sqrt(nfin), on the interpolator and the ring core at tt), the phase8 bench gives spacing errors of several picoseconds where the nominal devices give 0.48 ps or less. Over seeds 1 to 8 the worst step of each seed is 4.9 to 14.2 ps at 3 GHz and 5.1 to 10.7 ps at 5 GHz, and its duty error 2.0 to 4.9 % and 3.3 to 6.4 %. The largest sigma of one step over the seeds is 7.47 and 5.73 ps (phase8 bench at tt on commit 379c4a7). Every seed runs at its own lock point (vc found again within 0.5 %), so the ring's frequency shift is not the cause.
 
 ## Cause
 
