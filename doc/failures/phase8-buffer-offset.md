@@ -8,4 +8,4 @@ A self-biased stage does not hold its duty at 50 % under an offset. Rfb closes a
 
 ## Fix
 
-No fix is in place. Larger devices cut the error only as the square root of the fin count, so a twentyfold cut needs about 400 times the fins in every buffer. The mixed node rises only about 1.4 mV/ps (0.2 V swing behind 190 to 290 ps of mixing time constant), so a buffer whose offset is not fed back into its duty still turns a few millivolts into picoseconds. The next step is a first stage kept linear (a small output swing), so that its feedback finds the crossing rather than the duty, with a faster mixing node of larger swing, or else a per-phase skew trim.
+No fix is in place. Larger devices cut the error only as the square root of the fin count, so a twentyfold cut needs about 400 times the fins in every buffer. A side run with the first stage of every restoring and output buffer at 16 and 24 fins (8 times) took seed 2 at 3 GHz from 12.88 to 7.08 ps and its duty error from 4.85 to 2.54 %, while the nominal error went from 0.479 to 0.496 ps and the interpolator's power from 349 to 1060 uW, so the size was not kept. The mixed node rises only about 1.4 mV/ps (0.2 V swing behind 190 to 290 ps of mixing time constant), so a buffer whose offset is not fed back into its duty still turns a few millivolts into picoseconds. The next step is a first stage kept linear (a small output swing), so that its feedback finds the crossing rather than the duty, with a faster mixing node of larger swing, or else a per-phase skew trim.
