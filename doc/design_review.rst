@@ -388,6 +388,68 @@ Runs behind the results
 
 These notes keep the hand runs and earlier versions behind the figures of the README's results.
 
+The first run at five corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+One run of ``bash .ci/run`` on a clean clone of commit f64ff04 (``signoff run signoff/pll.toml`` on 8
+cores) ended ``SIGNOFF OPEN`` on the ring whose current followed the bias. Its bands covered 3 to 5 GHz
+at tt, ss and ff but not at ss_cold or ff_hot, so the logic failed its calibration at N = 16 and 20 at
+ss_cold and at N = 12 at ff_hot, and the rows that need those lock points had no figure there. That
+miss led to the ring's own switched-capacitor reference.
+
+.. csv-table::
+   :header-rows: 1
+
+   "Row", "Specification", "tt", "ss", "ff", "ss_cold", "ff_hot", "Source"
+   "Lowest frequency, band 0 at vlo", "3.0 GHz or less", "2.1748 GHz", "1.7450 GHz", "2.9383 GHz", "1.3390 GHz", "3.6423 GHz", "schematic, ring bench"
+   "Highest frequency, band 15 at vhi", "5.0 GHz or more", "6.2930 GHz", "5.1218 GHz", "8.2868 GHz", "4.0945 GHz", "9.8922 GHz", "schematic, ring bench"
+   "Least adjacent-band overlap at the trim's gain codes", "15 % or more", "23.17 %", "19.01 %", "26.10 %", "11.27 %", "12.72 %", "schematic, ring bench"
+   "Fastest frequency the band search meets", "", "5.5923 GHz", "4.8798 GHz", "5.0345 GHz", "3.8281 GHz", "6.2294 GHz", "schematic, ring bench"
+   "Output duty error, worst over 3 seeds and 5 input cases", "1.5 % or less", "0.4492 %", "0.7054 %", "0.4917 %", "0.6507 %", "0.4748 %", "schematic, dcc bench"
+   "Closed-loop bandwidth after trim, worst of 10 mismatch seeds", "8 to 12 MHz", "10.95 MHz", "10.65 MHz", "8.584 MHz", "no figure", "8.885 MHz", "model, model bench"
+   "Phase margin, worst of 10 seeds", "50 deg or more", "70.29 deg", "70.63 deg", "71.21 deg", "no figure", "71.6 deg", "model, model bench"
+   "Integrated jitter, 10 kHz to 125 MHz, N = 16", "4 ps or less at ss and ss_cold", "", "3.913 ps", "", "no figure", "", "model from ISF and .noise sensitivities, model bench"
+   "Lock from cold start at N = 16", "5 us or less", "3.5 us", "3.516 us", "3.492 us", "no figure", "3.688 us", "model with the RTL under cocotb, model bench"
+   "Lock on transistors, last 10 cycles", "locks and holds", "locked", "locked", "locked", "locked", "locked", "schematic, loop bench"
+   "Reference spur", "-35 dBc or lower", "-79.83 dBc", "-83.09 dBc", "-84.92 dBc", "-91.4 dBc", "-81.38 dBc", "schematic, loop bench"
+   "Power, analog blocks, divider, buffer and eight-phase output", "20 mW or less at tt", "2.443 mW", "", "", "", "", "schematic, loop bench"
+   "Model against transistors on a 100 ps step", "20 % or less", "2.554 %", "1.424 %", "0.6911 %", "1.928 %", "4.59 %", "schematic and model, loop bench"
+   "Logic bench failures, outputs unknown after reset", "0, 0", "0, 0", "", "", "", "", "RTL under Icarus, logic bench"
+   "Routed logic: violations, setup and hold slack (slow and fast libraries, 5 % derate)", "0, 0 ns or more, 0 ns or more", "0, 0.0254 ns, 0.0343 ns", "", "", "", "", "routed logic, flow bench"
+
+.. csv-table::
+   :header-rows: 1
+
+   "Row", "Limit", "tt", "ss", "ff", "ss_cold", "ff_hot", "Source"
+   "Jitter at N = 12", "4 ps or less", "3.713 ps", "3.44 ps", "4.384 ps", "5.321 ps", "no figure", "model, model bench"
+   "Jitter at N = 20", "4 ps or less", "3.48 ps", "3.324 ps", "3.794 ps", "no figure", "3.057 ps", "model, model bench"
+   "Lock from cold start at N = 12", "5 us or less", "3.504 us", "3.524 us", "3.676 us", "3.496 us", "no figure", "model with the RTL, model bench"
+   "Lock from cold start at N = 20", "5 us or less", "3.5 us", "3.516 us", "3.496 us", "no figure", "3.516 us", "model with the RTL, model bench"
+   "Ring start-up runs resting in phase, of 8 seeds", "0", "0", "0", "0", "0", "0", "schematic, ring bench"
+   "Bandwidth at the nominal draw", "8 to 12 MHz", "10.35 MHz", "", "", "", "", "model, model_nominal bench"
+   "Eight phases: largest spacing error at 3, 4 and 5 GHz", "1 ps or less", "0.5313, 0.1850, 0.2307 ps", "", "", "", "", "schematic, phase8 deck"
+   "Eight phases: largest duty error at 3, 4 and 5 GHz", "2 % or less", "0.1663, 0.1067, 0.0363 %", "", "", "", "", "schematic, phase8 deck"
+
+The redrawn ring current and bias filter, first hand runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Hand runs of the sign-off benches on commit b7dc187 (and a5ef5bd at tt and ff for the ring), after the
+ring took its current from a switched capacitor of its own, the bias gained its 60 pF Ipd filter and
+the start step grew to 256 reference cycles. The tt and ff ring runs predate a 3.7 fF move from
+segment 8 to segment 7.
+
+.. csv-table::
+   :header-rows: 1
+
+   "Row", "Specification", "tt", "ss", "ff", "ss_cold", "ff_hot", "Source"
+   "Lowest frequency, band 0 at vlo", "3.0 GHz or less", "2.2638 GHz", "2.0463 GHz", "2.4548 GHz", "1.8228 GHz", "2.9777 GHz", "schematic, ring bench"
+   "Highest frequency, band 15 at vhi", "5.0 GHz or more", "6.4677 GHz", "5.9141 GHz", "6.9379 GHz", "5.4978 GHz", "8.0961 GHz", "schematic, ring bench"
+   "Least adjacent-band overlap", "15 % or more", "26.97 %", "15.03 %", "29.13 %", "25.70 %", "24.75 %", "schematic, ring bench"
+   "Ring current settled to 0.1 % after enable", "within the start step", "584 ns", "972 ns", "560 ns", "776 ns", "544 ns", "schematic, ring bench"
+   "Bandwidth, worst of 10 seeds, N = 16", "8 to 12 MHz", "", "9.390 MHz", "", "9.562 MHz", "", "model, model bench"
+   "Lock from cold start, N = 16", "5 us or less", "4.272 us", "4.300 us", "", "4.276 us", "", "model with the RTL"
+   "Integrated jitter, N = 16, worst seed", "4 ps or less", "", "2.734 ps", "", "no figure", "", "model, model bench"
+
 The three ratios at tt on an earlier version
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -438,18 +500,20 @@ An earlier version of the target started every ratio from N = 16's codes and did
 output have changed since commit fe0aaef, and the three ratios have not been run on transistors
 again; the CI run above covers N = 16 at every corner.
 
-The lock plot comes from ``tools/plot_lock.py`` on the loop bench's run at tt in the CI run of commit
-98e9fa5, whose loop is this version's (vc, the reference delay after the divider edge, and the
-normalised step responses of the transistors and the model).
+The lock plot comes from ``tools/plot_lock.py`` on a hand run of the loop bench at ss on commit
+568986e (vc, the reference delay after the divider edge, and the normalised step responses of the
+transistors and the model). An earlier plot at tt, from the CI run of commit 98e9fa5, showed the ring
+whose current followed the bias.
 
-The tuning curves come from ``tools/plot_tuning.py`` on the ring bench's runs at the three corners in
-the CI run of commit 98e9fa5, at the lowest gain code the trim can choose there.
+The tuning curves come from ``tools/plot_tuning.py`` on hand runs of the ring bench at the five
+corners on commit 6eb6824, at the lowest gain code the trim can choose there.
 
-The phase-noise plot comes from ``tools/plot_noise.py`` on a hand run of ``python3 -m wenmere.noise``
-at ss on this version's blocks, at the ss lock point of the CI run of commit 98e9fa5 (band 12, gain
-8, vc 0.3861 V) and with its parameter file. Its black total takes the ring's nodes as independent
-(2.834 ps). The specification's row takes the dashed ring, whose nodes keep their correlation, and
-gives 3.909 ps in this run (3.892 ps in the CI run of the results).
+The phase-noise plot ``phase_noise_ss.png`` comes from ``tools/plot_noise.py`` on a hand run of
+``python3 -m wenmere.noise`` at ss on the blocks of commit 98e9fa5, at that CI run's ss lock point
+(band 12, gain 8, vc 0.3861 V), before the ring took its own reference. Its black total takes the
+ring's nodes as independent (2.834 ps), the dashed ring keeps their correlation (3.909 ps). The plots
+by source at ss and ss_cold (``noise_ss.png``, ``noise_ss_cold.png``) come from hand runs of the model
+bench with the completed estimate on the earlier ring and bias.
 
 Crossings
 ~~~~~~~~~
