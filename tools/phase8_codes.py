@@ -10,9 +10,9 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss", "ff", "ss_cold", "ff_hot")
 # Figure names of the model bench for each ratio: band, gain and the model's vc at lock
 NAMES = {12: ("band12", "gain12", "vc12_lock_v"), 16: ("band", "gain", "vc_lock_v"), 20: ("band20", "gain20", "vc20_lock_v")}
-UNLOCKED = re.compile(r"(?m)^model: N (\d+) did not lock: .*? at band (\d+), gain (\d+);.*?runs ([0-9.]+) GHz at vlo "
+UNLOCKED = re.compile(r"(?m)^(?:\w+: )+N (\d+) did not lock: .*? at band (\d+), gain (\d+);.*?runs ([0-9.]+) GHz at vlo "
                       r"and ([0-9.]+) GHz at vhi")
-PRESETS = re.compile(r"(?m)^ring: presets vlo ([0-9.]+) V, vpivot ([0-9.]+) V, vhi ([0-9.]+) V")
+PRESETS = re.compile(r"(?m)^(?:\w+: )+presets vlo ([0-9.]+) V, vpivot ([0-9.]+) V, vhi ([0-9.]+) V")
 
 
 def figures(text):
@@ -46,15 +46,21 @@ def main():
     parser = argparse.ArgumentParser(description="Band and gain codes at lock from the model bench's logs.")
     parser.add_argument("run", help="folder holding model/CORNER/command.log and ring/CORNER/command.log")
     parser.add_argument("--name", required=True, help="the run as the table should name it")
+    parser.add_argument("--logs", help="one log a corner, with {corner} in its path, holding the codes and the "
+                                       "ring's presets (as model_nominal prints them), in place of the run's logs")
+    parser.add_argument("--bench", default="model bench", help="the bench that wrote the logs, as the table names it")
     parser.add_argument("--output", default=str(ROOT / "benches" / "phase8_codes.json"))
     args = parser.parse_args()
-    table = {"source": f"band, gain and vc at lock from the model bench of {args.name} "
+    table = {"source": f"band, gain and vc at lock from the {args.bench} of {args.name} "
                        "(figures band, gain, band12, gain12, band20, gain20 and the vc at lock); where the logic "
                        "did not lock, the codes it stopped at and vc between the ring's vlo and vhi rates",
              "corners": {}}
     for corner in CORNERS:
-        log = Path(args.run, "model", corner, "command.log").read_text()
-        ring_log = Path(args.run, "ring", corner, "command.log").read_text()
+        if args.logs:
+            log = ring_log = Path(args.run, args.logs.format(corner=corner)).read_text()
+        else:
+            log = Path(args.run, "model", corner, "command.log").read_text()
+            ring_log = Path(args.run, "ring", corner, "command.log").read_text()
         table["corners"][corner] = codes(log, ring_log)
     Path(args.output).write_text(json.dumps(table, indent=1) + "\n")
     print(f"phase8_codes: wrote {args.output}")
