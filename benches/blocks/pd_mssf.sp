@@ -94,20 +94,58 @@ rgate gsink ipd 1k
 xpd vdd_pd 0 ref phe php ipd vs hit pd
 xmssf vdd_mssf 0 vs vc pht phtb cal calsel1 calsel0 vlo vpivot vhi mssf
 
-* Load the long nets and the ring's tuning input
+* Load the long nets
 Cw_vs vs 0 {1f*cscale*wscale}
 Cw_vc vc 0 {1f*cscale*wscale}
 Cw_ipd ipd 0 {1f*cscale*wscale}
-Nring_load vdd vc ring_load 0 nmos_lvt l=20n nfin=128 $ the ring's followers at gain 8
-Rring_load ring_load 0 {200k*rscale}
+
+* Place the ring's vc input as the ring has it
+* The fixed follower is copied from the ring, and the four gain units are its own ring_gain cells,
+* all switched by one code bit that the control section sets to code 0 or 15. The followers' bias
+* nodes dn and bn are copies of the ring's diodes on ideal currents.
+vgain_select gain_select 0 0
+bgain_bits gain_bits 0 v = v(vdd)*v(gain_select)
+Nring_fixvc vdd vc ring_fixsrc 0 nmos_lvt l=20n nfin=512 $ as the ring's Nfixvc
+Nring_fixtail ring_fixsrc ring_bn 0 0 nmos_lvt l=40n nfin=64 $ as the ring's Nfixtail
+Rring_fix ring_fixsrc ring_dn {190k*rscale/8}
+xring_gain3 vdd 0 vc vpivot ring_dn ring_bn gain_bits ring_gain weight=8
+xring_gain2 vdd 0 vc vpivot ring_dn ring_bn gain_bits ring_gain weight=4
+xring_gain1 vdd 0 vc vpivot ring_dn ring_bn gain_bits ring_gain weight=2
+xring_gain0 vdd 0 vc vpivot ring_dn ring_bn gain_bits ring_gain weight=1
+* The reference branch carries Csc*fref*vdd/2 with the ring's 2 pF, and the tail bias 2/14 of a 50 uA Ivco.
+iring_dn vdd ring_dn {2p*cscale*250e6*vdd/2}
+Nring_dn ring_dn ring_dn 0 0 nmos_lvt l=40n nfin=192 $ as the ring's Ndn
+Cring_dn ring_dn 0 {600f*cscale}
+iring_bn vdd ring_bn 7.2u
+Nring_bn ring_bn ring_bn 0 0 nmos_lvt l=40n nfin=28 $ as the ring's Nbn
+Cw_fixsrc ring_fixsrc 0 {0.15f*cscale*wscale}
+Cw_gain_bits gain_bits 0 {0.15f*cscale*wscale}
 
 .control
 set num_threads=1
 save v(vs) v(vc) v(ref) v(phe) v(pht) v(php) v(vdd) v(ipd) v(vlo) v(vpivot) v(vhi)
 save v(xpd.tail) @n.xpd.nout1[ids] i(vdd_pd) i(vdd_mssf)
 save v(xmssf.gn) v(xmssf.gp)
-echo "pd_mssf: transient, 74 cycles"
+save v(xring_gain0.gate) v(xring_gain3.gate)
+
+* Run the deck at the lowest and the highest gain code
+set worst_transfer_mv = 0
+set worst_precharge_mv = 0
+set worst_hold_mv = 0
+set worst_preset_mv = 0
+set worst_transfer_end_ps = 0
+set all_transfer_settle = 1
+set all_precharge_settle = 1
+set all_hold = 1
+set all_presets = 1
+set all_transfer_timing = 1
+foreach code 0 15
+set tag = "gain$code"
+let select = $code/15
+alter vgain_select dc = $&select
+echo "pd_mssf: transient at gain code $code, 74 cycles"
 tran 1p 296.5n 0 2p
+
 
 let vddv = v(vdd)[0]
 let half = vddv/2
@@ -131,8 +169,8 @@ if vddv gt 0.72
   end
 end
 let settle_ps = settle*1e12
-echo "temperature_c = $&temp_c"
-echo "settle_ps = $&settle_ps"
+echo "{$tag}_temperature_c = $&temp_c"
+echo "{$tag}_settle_ps = $&settle_ps"
 
 * Sample vs before each transfer
 echo "pd_mssf: sampling vs"
@@ -165,9 +203,9 @@ while k < 6
   let vs_sweep[k] = vs_pre[k+1]
   let cycle = k + 1
   let value = td[k]*1e12
-  echo "td_ps_$&cycle = $&value"
+  echo "{$tag}_td_ps_$&cycle = $&value"
   let value = vs_sweep[k]
-  echo "vs_before_transfer_v_$&cycle = $&value"
+  echo "{$tag}_vs_before_transfer_v_$&cycle = $&value"
   let k = k + 1
 end
 
@@ -179,14 +217,14 @@ let fit_error = vs_sweep - (vsm + slope*(td - tdm))
 let linearity_mv = 1e3*vecmax(abs(fit_error))
 let slope_v_per_ns = -slope*1e-9
 let kpd = -slope*4n/(2*pi)
-echo "slope_v_per_ns = $&slope_v_per_ns"
-echo "kpd_v_per_rad = $&kpd"
-echo "linearity_mv = $&linearity_mv"
+echo "{$tag}_slope_v_per_ns = $&slope_v_per_ns"
+echo "{$tag}_kpd_v_per_rad = $&kpd"
+echo "{$tag}_linearity_mv = $&linearity_mv"
 let k = 0
 while k < 5
   let local = -(vs_sweep[k+1] - vs_sweep[k])/(td[k+1] - td[k])*4n/(2*pi)
   let cycle = k + 1
-  echo "kpd_local_v_per_rad_$&cycle = $&local"
+  echo "{$tag}_kpd_local_v_per_rad_$&cycle = $&local"
   let k = k + 1
 end
 
@@ -195,16 +233,16 @@ let vs_before = vs_pre[7]
 let vs_php_edge = vs_pre[8]
 let vs_never = vs_pre[9]
 let vs_pht_edge = vs_pre[10]
-echo "vs_ref_before_phe_v = $&vs_before"
-echo "vs_ref_in_php_v = $&vs_php_edge"
-echo "vs_ref_never_v = $&vs_never"
-echo "vs_ref_in_pht_v = $&vs_pht_edge"
+echo "{$tag}_vs_ref_before_phe_v = $&vs_before"
+echo "{$tag}_vs_ref_in_php_v = $&vs_php_edge"
+echo "{$tag}_vs_ref_never_v = $&vs_never"
+echo "{$tag}_vs_ref_in_pht_v = $&vs_pht_edge"
 let disarm_mv = 1e3*(vs_pre[11] - vs_pre[5])
 let duty30_mv = 1e3*(vs_pre[12] - vs_pre[2])
 let duty80_mv = 1e3*(vs_pre[13] - vs_pre[1])
-echo "after_pht_edge_error_mv = $&disarm_mv"
-echo "duty30_error_mv = $&duty30_mv"
-echo "duty80_error_mv = $&duty80_mv"
+echo "{$tag}_after_pht_edge_error_mv = $&disarm_mv"
+echo "{$tag}_duty30_error_mv = $&duty30_mv"
+echo "{$tag}_duty80_error_mv = $&duty80_mv"
 
 * Measure the mirror on the no-edge ramp
 echo "pd_mssf: mirror"
@@ -224,8 +262,8 @@ while k < 3
   let c_eff = 1e15*ids*(tlower - tupper)/0.04
   let ids_ua = 1e6*ids
   let mv = 1e3*centre
-  echo "mirror_current_ua_at_vs_mv_$&mv = $&ids_ua"
-  echo "c1_eff_ff_at_vs_mv_$&mv = $&c_eff"
+  echo "{$tag}_mirror_current_ua_at_vs_mv_$&mv = $&ids_ua"
+  echo "{$tag}_c1_eff_ff_at_vs_mv_$&mv = $&c_eff"
   let k = k + 1
 end
 meas tran ids_min min @n.xpd.nout1[ids] from=4.5n to=28.5n
@@ -235,9 +273,9 @@ meas tran ipd_max max v(ipd) from=4.5n to=28.5n
 let ids_min_ua = 1e6*ids_min
 let ids_max_ua = 1e6*ids_max
 let ipd_ripple_mv = 1e3*(ipd_max - ipd_min)
-echo "mirror_current_min_ua = $&ids_min_ua"
-echo "mirror_current_max_ua = $&ids_max_ua"
-echo "ipd_gate_ripple_mv = $&ipd_ripple_mv"
+echo "{$tag}_mirror_current_min_ua = $&ids_min_ua"
+echo "{$tag}_mirror_current_max_ua = $&ids_max_ua"
+echo "{$tag}_ipd_gate_ripple_mv = $&ipd_ripple_mv"
 
 * Measure the precharge and transfer residuals
 echo "pd_mssf: settling"
@@ -246,15 +284,15 @@ meas tran tphp_end when v(php)=$&half fall=11
 let t = tphp + settle
 meas tran vs_settle find v(vs) at=$&t
 let precharge_mv = 1e3*(vddv - vs_settle)
-echo "precharge_residual_mv = $&precharge_mv"
+echo "{$tag}_precharge_residual_mv = $&precharge_mv"
 meas tran vs_end find v(vs) at=$&tphp_end
 let precharge_end_mv = 1e3*(vddv - vs_end)
-echo "precharge_residual_end_mv = $&precharge_end_mv"
+echo "{$tag}_precharge_residual_end_mv = $&precharge_end_mv"
 meas tran tphe10 when v(phe)=$&half rise=11
 let t = tphe10 - 5p
 meas tran vs_start find v(vs) at=$&t
 let kick_mv = 1e3*(vs_start - vddv)
-echo "vs_at_phe_minus_vdd_mv = $&kick_mv"
+echo "{$tag}_vs_at_phe_minus_vdd_mv = $&kick_mv"
 let transfer_worst_mv = 0
 let k = 7
 while k < 10
@@ -263,15 +301,13 @@ while k < 10
   meas tran vc_t find v(vc) at=$&t
   let residual_mv = 1e3*abs(vs_t - vc_t)
   let step_v = vs_pre[k] - vc_pre[k]
-  echo "transfer_step_v_$&k = $&step_v"
-  echo "transfer_residual_mv_$&k = $&residual_mv"
+  echo "{$tag}_transfer_step_v_$&k = $&step_v"
+  echo "{$tag}_transfer_residual_mv_$&k = $&residual_mv"
   let transfer_worst_mv = transfer_worst_mv + (residual_mv - transfer_worst_mv)*(residual_mv gt transfer_worst_mv)
   let k = k + 1
 end
 let check_transfer_settle = transfer_worst_mv lt 1
 let check_precharge_settle = abs(precharge_mv) lt 1
-echo "check_transfer_settle = $&check_transfer_settle"
-echo "check_precharge_settle = $&check_precharge_settle"
 
 * Measure the charge shared by one transfer
 let n = 3
@@ -280,8 +316,8 @@ let t = tpht_fall + 60p
 meas tran vc_after find v(vc) at=$&t
 let vc_step_mv = 1e3*(vc_after - vc_pre[1])
 let share = (vc_after - vc_pre[1])/(vs_pre[1] - vc_pre[1])
-echo "vc_step_one_transfer_mv = $&vc_step_mv"
-echo "filter_share = $&share"
+echo "{$tag}_vc_step_one_transfer_mv = $&vc_step_mv"
+echo "{$tag}_filter_share = $&share"
 
 * Measure switch charge and hold droop at lock
 echo "pd_mssf: lock levels"
@@ -314,11 +350,11 @@ while j < 3
   let hold_mv = abs(injection_mv) + abs(droop_mv)
   let error_mv = 1e3*(vs_lock - vc_lock)
   let n = lock_cycle[j]
-  echo "lock_vc_v_$&n = $&vc_lock"
-  echo "lock_vs_minus_vc_mv_$&n = $&error_mv"
-  echo "lock_vc_injection_mv_$&n = $&injection_mv"
-  echo "lock_vc_hold_droop_mv_$&n = $&droop_mv"
-  echo "lock_vc_hold_total_mv_$&n = $&hold_mv"
+  echo "{$tag}_lock_vc_v_$&n = $&vc_lock"
+  echo "{$tag}_lock_vs_minus_vc_mv_$&n = $&error_mv"
+  echo "{$tag}_lock_vc_injection_mv_$&n = $&injection_mv"
+  echo "{$tag}_lock_vc_hold_droop_mv_$&n = $&droop_mv"
+  echo "{$tag}_lock_vc_hold_total_mv_$&n = $&hold_mv"
   let hold_worst_mv = hold_worst_mv + (hold_mv - hold_worst_mv)*(hold_mv gt hold_worst_mv)
   let offset_sum = offset_sum + injection_mv
   let leak_sum = leak_sum + leak
@@ -328,11 +364,10 @@ end
 * Report the filter figures for the model
 let offset_mv = offset_sum/3
 let leak_v_per_s = leak_sum/3
-echo "filter_offset_mv = $&offset_mv"
-echo "filter_leak_v_per_s = $&leak_v_per_s"
-echo "hold_worst_mv = $&hold_worst_mv"
+echo "{$tag}_filter_offset_mv = $&offset_mv"
+echo "{$tag}_filter_leak_v_per_s = $&leak_v_per_s"
+echo "{$tag}_hold_worst_mv = $&hold_worst_mv"
 let check_hold = hold_worst_mv lt 0.3
-echo "check_hold = $&check_hold"
 
 * Check the calibration presets
 echo "pd_mssf: presets"
@@ -348,14 +383,14 @@ let err00 = 1e3*(vc00 - vlo00)
 let err01 = 1e3*(vc01 - vpivot01)
 let err10 = 1e3*(vc10 - vhi10)
 let err11 = 1e3*(vc11 - vpivot11)
-echo "preset00_vc_v = $&vc00"
-echo "preset00_error_mv = $&err00"
-echo "preset01_vc_v = $&vc01"
-echo "preset01_error_mv = $&err01"
-echo "preset10_vc_v = $&vc10"
-echo "preset10_error_mv = $&err10"
-echo "preset11_vc_v = $&vc11"
-echo "preset11_error_mv = $&err11"
+echo "{$tag}_preset00_vc_v = $&vc00"
+echo "{$tag}_preset00_error_mv = $&err00"
+echo "{$tag}_preset01_vc_v = $&vc01"
+echo "{$tag}_preset01_error_mv = $&err01"
+echo "{$tag}_preset10_vc_v = $&vc10"
+echo "{$tag}_preset10_error_mv = $&err10"
+echo "{$tag}_preset11_vc_v = $&vc11"
+echo "{$tag}_preset11_error_mv = $&err11"
 let target = vpivot01 - 1m
 meas tran t01 when v(vc)=$&target rise=1 td=185.5n
 let target = vhi10 - 1m
@@ -365,13 +400,13 @@ meas tran t11 when v(vc)=$&target fall=1 td=249.5n
 let settle01 = 1e9*(t01 - 185.51n)
 let settle10 = 1e9*(t10 - 217.51n)
 let settle11 = 1e9*(t11 - 249.51n)
-echo "preset_settle_00_to_01_ns = $&settle01"
-echo "preset_settle_01_to_10_ns = $&settle10"
-echo "preset_settle_10_to_11_ns = $&settle11"
+echo "{$tag}_preset_settle_00_to_01_ns = $&settle01"
+echo "{$tag}_preset_settle_01_to_10_ns = $&settle10"
+echo "{$tag}_preset_settle_10_to_11_ns = $&settle11"
 meas tran vc_cal_max max v(vc) from=245.5n to=249.5n
 meas tran vc_cal_min min v(vc) from=245.5n to=249.5n
 let cal_ripple_mv = 1e3*(vc_cal_max - vc_cal_min)
-echo "vc_ripple_in_cal_mv = $&cal_ripple_mv"
+echo "{$tag}_vc_ripple_in_cal_mv = $&cal_ripple_mv"
 let errors = vector(4)
 let errors[0] = abs(err00)
 let errors[1] = abs(err01)
@@ -379,7 +414,6 @@ let errors[2] = abs(err10)
 let errors[3] = abs(err11)
 let preset_worst_mv = vecmax(errors)
 let check_presets = preset_worst_mv lt 1
-echo "check_presets = $&check_presets"
 
 * Time the end of a transfer from the falling pht
 * The phase generator deck gives pht's fall from the divider edge, and the two add up to the
@@ -393,23 +427,57 @@ meas tran t_gn when v(xmssf.gn)=$&half fall=1 td=$&t_pht
 meas tran t_gp when v(xmssf.gp)=$&half rise=1 td=$&t_pht
 let t_end = t_gn + (t_gp - t_gn)*(t_gp gt t_gn)
 let after_ps = 1e12*(t_end - t_pht)
-echo "transfer_end_after_pht_ps = $&after_ps"
+echo "{$tag}_transfer_end_after_pht_ps = $&after_ps"
 let check_transfer_timing = (t_pht gt 0) and (t_gn gt t_pht) and (t_gp gt t_pht) and (after_ps lt 100)
-echo "check_transfer_timing = $&check_transfer_timing"
 
 * Average the supply power over the sweep and at lock
 meas tran i_pd avg i(vdd_pd) from=4.5n to=28.5n
 meas tran i_mssf avg i(vdd_mssf) from=4.5n to=28.5n
 let p_pd = -1e6*vddv*i_pd
 let p_mssf = -1e6*vddv*i_mssf
-echo "power_pd_uw = $&p_pd"
-echo "power_mssf_uw = $&p_mssf"
+echo "{$tag}_power_pd_uw = $&p_pd"
+echo "{$tag}_power_mssf_uw = $&p_mssf"
 meas tran i_pd_lock avg i(vdd_pd) from=94.5n to=118.5n
 meas tran i_mssf_lock avg i(vdd_mssf) from=94.5n to=118.5n
 let p_pd_lock = -1e6*vddv*i_pd_lock
 let p_mssf_lock = -1e6*vddv*i_mssf_lock
-echo "power_pd_lock_uw = $&p_pd_lock"
-echo "power_mssf_lock_uw = $&p_mssf_lock"
+echo "{$tag}_power_pd_lock_uw = $&p_pd_lock"
+echo "{$tag}_power_mssf_lock_uw = $&p_mssf_lock"
+
+* Keep the worse of the two loads
+let value = $worst_transfer_mv + (transfer_worst_mv - $worst_transfer_mv)*(transfer_worst_mv gt $worst_transfer_mv)
+set worst_transfer_mv = "$&value"
+let value = $worst_precharge_mv + (abs(precharge_mv) - $worst_precharge_mv)*(abs(precharge_mv) gt $worst_precharge_mv)
+set worst_precharge_mv = "$&value"
+let value = $worst_hold_mv + (hold_worst_mv - $worst_hold_mv)*(hold_worst_mv gt $worst_hold_mv)
+set worst_hold_mv = "$&value"
+let value = $worst_preset_mv + (preset_worst_mv - $worst_preset_mv)*(preset_worst_mv gt $worst_preset_mv)
+set worst_preset_mv = "$&value"
+let value = $worst_transfer_end_ps + (after_ps - $worst_transfer_end_ps)*(after_ps gt $worst_transfer_end_ps)
+set worst_transfer_end_ps = "$&value"
+let value = $all_transfer_settle and check_transfer_settle
+set all_transfer_settle = "$&value"
+let value = $all_precharge_settle and check_precharge_settle
+set all_precharge_settle = "$&value"
+let value = $all_hold and check_hold
+set all_hold = "$&value"
+let value = $all_presets and check_presets
+set all_presets = "$&value"
+let value = $all_transfer_timing and check_transfer_timing
+set all_transfer_timing = "$&value"
+end
+
+* Judge the worse load
+echo "transfer_residual_worst_mv = $worst_transfer_mv"
+echo "precharge_residual_worst_mv = $worst_precharge_mv"
+echo "hold_worst_both_mv = $worst_hold_mv"
+echo "preset_error_worst_mv = $worst_preset_mv"
+echo "transfer_end_after_pht_worst_ps = $worst_transfer_end_ps"
+echo "check_transfer_settle = $all_transfer_settle"
+echo "check_precharge_settle = $all_precharge_settle"
+echo "check_hold = $all_hold"
+echo "check_presets = $all_presets"
+echo "check_transfer_timing = $all_transfer_timing"
 echo "pd_mssf: done"
 .endc
 .end
