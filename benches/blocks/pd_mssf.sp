@@ -121,6 +121,11 @@ Nring_bn ring_bn ring_bn 0 0 nmos_lvt l=40n nfin=28 $ as the ring's Nbn
 Cw_fixsrc ring_fixsrc 0 {0.15f*cscale*wscale}
 Cw_gain_bits gain_bits 0 {0.15f*cscale*wscale}
 
+* Start vc at vpivot
+* Only leakage sets vc while the transfer and preset switches are off, and with the gain units on vc
+* ngspice finds no operating point at ff.
+.ic v(vc)={0.6*vdd}
+
 .control
 set num_threads=1
 save v(vs) v(vc) v(ref) v(phe) v(pht) v(php) v(vdd) v(ipd) v(vlo) v(vpivot) v(vhi)
