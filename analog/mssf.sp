@@ -3,7 +3,7 @@
 
 * Hold the charge
 C1 vs vss {186f*cscale} $ 200 fF less the pd, transfer gate and wire at vs = 0.42 V, less 7 fF for the larger pd and gate
-C2 vc vss {104f*cscale} $ 8 fF over half of C1 less the gate and dummies, for the hold at ff_hot with the ring's input on vc; share about 0.62 at gain code 0 and 0.60 at 15, a pole of 39 and 36 MHz
+C2 vc vss {96f*cscale} $ half of C1 less the transfer gate and dummies; with the ring's input the share is 0.64 at gain code 0 and 0.61 at 15, a pole of 40 and 38 MHz
 
 * Share charge in pht
 Ntransfer_n vs gn vc vss nmos_lvt l=20n nfin=40 $ carries the steps that end below 0.45 V; its source never falls below vlo, so it hardly leaks
@@ -39,7 +39,7 @@ Npivot vpivot sel0b preset vdd pmos_lvt l=20n nfin=4 $ small next to the ladder 
 
 * Switch the preset onto vc
 Npreset_n preset cal vc vss nmos_lvt l=20n nfin=4 $ off at a negative gate-source voltage, so it hardly leaks
-Npreset_p preset calb vc vdd pmos_lvt l=40n nfin=2 $ leaks into vc when preset = vhi; 40n halves that
+Npreset_p preset calb vc vdd pmos_sram l=40n nfin=3 $ sram Vt: an lvt device leaked 1.4 nA between vc and the preset at 125 C; 3 fins for the drive of 2 lvt
 
 * Load local wires
 Cw_calb calb vss {0.15f*cscale*wscale}

@@ -13,3 +13,7 @@ An sram-Vt PMOS half of 56 fins, with 40 NMOS fins and dummies of 24 and 35 fins
 ## At ss_cold and ff_hot
 
 At ss_cold the worst acquisition residual is 9.626 mV against 1 mV, in the 125 ps that the phase generator leaves there, and the hold is 0.2265 mV a cycle. At ff_hot the residual is 0.1523 mV and the hold 0.2861 mV a cycle, within 0.3 mV. Both come from `tools/run_deck.sh benches/blocks/pd_mssf.sp` at each corner (`build/decks/pd_mssf-ss_cold-temp`, `build/decks/pd_mssf-ff_hot-temp`). The note on block decks that tell the corner by its supply gives the window at these corners.
+
+## On the ring's own input
+
+With the ring's input on vc at gain codes 0 and 15 and C2 at 104 fF (see "Filter on the ring's own input"), the worst acquisition residual is V3_SS mV at ss and V3_SSC mV at ss_cold, both at code 15, against 1 mV, and the hold is V3_HOLD_SS mV a cycle at ss and V3_HOLD_FFH mV at ff_hot (`build/v3`, commit a2e2053). The heavier node slows the transfer further, since the gate's resistance now works into a larger series capacitance.
