@@ -39,7 +39,7 @@ Npivot vpivot sel0b preset vdd pmos_lvt l=20n nfin=4 $ small next to the ladder 
 
 * Switch the preset onto vc
 Npreset_n preset cal vc vss nmos_lvt l=20n nfin=4 $ off at a negative gate-source voltage, so it hardly leaks
-Npreset_p preset calb vc vdd pmos_sram l=40n nfin=4 $ sram Vt: a tenth of the lvt leakage at 125 C; 4 fins, since 3 settled the presets slower than 2 lvt fins at ss_cold
+Npreset_p preset calb vc vdd pmos_sram l=40n nfin=4 $ sram Vt: an eighth of the lvt leakage at 125 C; 4 fins, since 3 settled the presets slower than 2 lvt fins at ss_cold
 
 * Load local wires
 Cw_calb calb vss {0.15f*cscale*wscale}

@@ -16,4 +16,4 @@ At ss_cold the worst acquisition residual is 9.626 mV against 1 mV, in the 125 p
 
 ## On the ring's own input
 
-With the ring's input on vc at gain codes 0 and 15 and C2 at 104 fF (see "Filter on the ring's own input"), the worst acquisition residual is V3_SS mV at ss and V3_SSC mV at ss_cold, both at code 15, against 1 mV, and the hold is V3_HOLD_SS mV a cycle at ss and V3_HOLD_FFH mV at ff_hot (`build/v3`, commit a2e2053). The heavier node slows the transfer further, since the gate's resistance now works into a larger series capacitance.
+With the ring's input on vc at gain codes 0 and 15 and the sram-threshold preset PMOS of 4 fins (see "Filter on the ring's own input"), the worst acquisition residual is 24.373 mV at ss and 17.263 mV at ss_cold, both at code 15, against 1 mV, and the hold is 0.2827 mV a cycle at ss and 0.2622 mV at ff_hot (`build/v5`, commit 6905bb3). The heavier node slows the transfer further. Code 0 leaves 18.924 mV at ss and 11.298 mV at ss_cold, and the stand-in load had left 17.31 and 9.626 mV.

@@ -26,4 +26,4 @@ Three more side runs of the pd deck at ss tried the remedies named above, with t
 | a quarter of the density: 16 x 4096 and 16 x 512 fins | -5.585 % | 133.5 mV | +2.48 %, misses 2 % |
 | half the density and 192-fin steering switches | -5.062 % | 136.7 mV | +1.72 % |
 
-Halving the density gains 1.4 points, but halving it again gains nothing and breaks the flatness check, because the stack then sits deep in weak inversion, where its drain-induced barrier lowering between 0.134 and 0.375 V sets the drop. The best of the three, half the density with the wider switches, still misses by 0.06 points and doubles the stack's area and the bias sink's. At ff_hot the same deck gives -5.312 % on the unchanged detector (`build/v2/pd-ff_hot`). A longer sink device, with less barrier lowering, is the step left, and like the density it must be made in the bias and the detector together.
+Halving the density gains 1.4 points, but halving it again gains nothing and breaks the flatness check. Deep in weak inversion the drop is most likely set by the stack's drain-induced barrier lowering between 0.134 and 0.375 V rather than by its saturation. The best of the three, half the density with the wider switches, still misses by 0.06 points and doubles the stack's area and the bias sink's. At ff_hot the same deck gives -5.312 % on the unchanged detector (`build/v2/pd-ff_hot`). A longer sink device, with less barrier lowering, is the step left, and like the density it must be made in the bias and the detector together.
