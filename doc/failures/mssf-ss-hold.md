@@ -13,3 +13,7 @@ An sram-Vt PMOS half of 56 fins, with 40 NMOS fins and dummies of 24 and 35 fins
 ## At ss_cold and ff_hot
 
 At ss_cold the worst acquisition residual is 9.626 mV against 1 mV, in the 125 ps that the phase generator leaves there, and the hold is 0.2265 mV a cycle. At ff_hot the residual is 0.1523 mV and the hold 0.2861 mV a cycle, within 0.3 mV. Both come from `tools/run_deck.sh benches/blocks/pd_mssf.sp` at each corner (`build/decks/pd_mssf-ss_cold-temp`, `build/decks/pd_mssf-ff_hot-temp`). The note on block decks that tell the corner by its supply gives the window at these corners.
+
+## On the ring's own input
+
+With the ring's input on vc at gain codes 0 and 15 and the sram-threshold preset PMOS of 4 fins (see "Filter on the ring's own input"), the worst acquisition residual is 24.373 mV at ss and 17.263 mV at ss_cold, both at code 15, against 1 mV, and the hold is 0.2827 mV a cycle at ss and 0.2622 mV at ff_hot (`build/v5`, commit 6905bb3). The heavier node slows the transfer further. Code 0 leaves 18.924 mV at ss and 11.298 mV at ss_cold, and the stand-in load had left 17.31 and 9.626 mV.
