@@ -41,6 +41,8 @@ SIGMA_MV = 30.0
 SEEDS = tuple(range(1, 9))
 SEED_CASES = ("f3", "f5")
 SEED_CORNER = "tt"
+SEED_BAND_STEPS = 2
+BANDS = 16
 
 
 def say(text):
@@ -282,6 +284,24 @@ def next_vc(points, target, slope):
     return vc + max(-VC_STEP_MAX, min(VC_STEP_MAX, step))
 
 
+class OutOfRange(SimulationFailed):
+    """The search needs a vc outside the supply, so the ring cannot reach the target on this band."""
+
+    def __init__(self, message, vc):
+        super().__init__(message)
+        self.vc = vc
+
+
+def band_toward(band, vc, vdd):
+    """The adjacent band that the band search would take after a search left the supply at vc."""
+    if 0 < vc < vdd:
+        raise SimulationFailed(f"band_toward: vc {vc:.4f} V lies inside the supply, so no band step is due")
+    stepped = band + 1 if vc >= vdd else band - 1
+    if not 0 <= stepped < BANDS:
+        raise SimulationFailed(f"band_toward: no band beyond {band} for a search that left the supply at vc {vc:.4f} V")
+    return stepped
+
+
 def lock(session, netlist, name, ratio, band, gain, vc, slope=ring.TRIM_KVCO_PER_F):
     """Runs at vc found by a secant search until the ring is within FREQ_TOLERANCE of N x fref."""
     target = ratio * FREF
@@ -299,7 +319,7 @@ def lock(session, netlist, name, ratio, band, gain, vc, slope=ring.TRIM_KVCO_PER
             return result
         vc = next_vc(points, target, slope)
         if not 0 < vc < session.vdd:
-            raise SimulationFailed(f"{name}: the search left the supply range at vc {vc:.4f} V")
+            raise OutOfRange(f"{name}: the search left the supply range at vc {vc:.4f} V", vc)
     raise SimulationFailed(f"{name}: not within {100 * FREQ_TOLERANCE:g} % of {target / 1e9:g} GHz after "
                            f"{SEARCH_RUNS} runs; last {points[-1][1] / 1e9:.4f} GHz at {points[-1][0]:.4f} V")
 
@@ -361,10 +381,21 @@ def main():
                 for seed in seeds:
                     seeded = session.folder / f"seed{seed}.spice"
                     seeded.write_text(seeded_netlist(text, seed))
-                    result = lock(session, seeded, f"{case}_seed{seed}", base["ratio"], base["band"], base["gain"],
-                                  base["vc"])
+
+                    # Step the band as the logic's search would when the seed's ring misses on the nominal one
+                    band = base["band"]
+                    for step in range(SEED_BAND_STEPS + 1):
+                        name = f"{case}_seed{seed}" + (f"_band{band}" if step else "")
+                        try:
+                            result = lock(session, seeded, name, base["ratio"], band, base["gain"], base["vc"])
+                            break
+                        except OutOfRange as error:
+                            if step == SEED_BAND_STEPS:
+                                raise
+                            band = band_toward(band, error.vc, session.vdd)
+                            say(f"{case} seed {seed}: {error}; searching again on band {band}")
                     errors[seed] = result["spacing"]
-                    say(f"{case} seed {seed}: vc {result['vc']:.4f} V, {result['frequency'] / 1e9:.4f} GHz, spacing errors "
+                    say(f"{case} seed {seed}: band {band}, vc {result['vc']:.4f} V, {result['frequency'] / 1e9:.4f} GHz, spacing errors "
                         "in ps " + " ".join(f"{1e12 * value:+.3f}" for value in result["spacing"])
                         + f", duty error {result['duty_err']:.3f} %")
                 worst, sigma = seed_spread(errors)

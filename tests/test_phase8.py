@@ -160,6 +160,22 @@ def test_next_vc_secant_and_first_step():
     assert secant == pytest.approx(0.44)
 
 
+def test_band_toward_steps_up_for_a_slow_ring_and_down_for_a_fast_one():
+    assert phase8.band_toward(4, 0.7476, 0.7) == 5
+    assert phase8.band_toward(4, -0.0123, 0.7) == 3
+    assert phase8.band_toward(4, 0.7, 0.7) == 5
+    assert phase8.band_toward(4, 0.0, 0.7) == 3
+
+
+def test_band_toward_fails_inside_the_supply_and_past_the_ends():
+    with pytest.raises(SimulationFailed):
+        phase8.band_toward(4, 0.35, 0.7)
+    with pytest.raises(SimulationFailed):
+        phase8.band_toward(15, 0.8, 0.7)
+    with pytest.raises(SimulationFailed):
+        phase8.band_toward(0, -0.1, 0.7)
+
+
 def test_codes_table_covers_every_corner():
     table = json.loads(phase8.CODES.read_text())
     for corner in ("tt", "ss", "ff", "ss_cold", "ff_hot"):
