@@ -5,7 +5,7 @@ PYTHON ?= python3
 RUN = build/run
 CORNERS = tt ss ff ss_cold ff_hot
 
-.PHONY: all test loop ratios model ring dcc logic tuning wires wires-table flow datasheet bench signoff clean
+.PHONY: all test loop ratios model ring ring-reference dcc logic tuning wires wires-table flow datasheet bench signoff clean
 
 all: test
 
@@ -33,6 +33,10 @@ model:
 # Tuning range and band overlap at one corner
 ring:
 	$(PYTHON) benches/ring.py --corner $(CORNER)
+
+# One long reference period on the ring's own reference at one corner, and its linear run
+ring-reference:
+	$(PYTHON) benches/ring_reference.py --corner $(CORNER) --linear
 
 # Output duty over mismatch seeds at one corner
 dcc:

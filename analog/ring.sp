@@ -355,11 +355,13 @@ Namptail tail bn vss vss nmos_lvt l=40n nfin=800 $ 800 fins: about 200 uA from t
 Nampd ampa ampa vdd vdd pmos_lvt l=160n nfin=50 $ near Pref's density, so ampo rests near the gate level Pref needs
 Nampl ampo ampa vdd vdd pmos_lvt l=160n nfin=50 $ mirror to Nampd
 Rgain ampo ampa {15k*rscale}
+Campo ampo vdd {1p*cscale} $ 1 pF: filters x's sawtooth at ampo above 35 MHz, so the amplifier stays linear and its mean does not jump when the fast start ends; with the 1k bypass its pole stays 40 times above the filter's zero
 
 * Fast start
-* fast is high for about 0.6 us after en rises and shorts Rfilter, so the amplifier slews vgate from
-* vdd to its level in about 0.2 us and settles it there. The filter alone would take microseconds, and
-* the reference current is within 0.1 % of its final value about 1 us after en rises.
+* fast is high for about 0.55 us after en rises and shorts the gate filter, so the amplifier slews
+* vgate from vdd to its level in about 0.2 us. settle then keeps the filter at 30 k until about 1 us
+* after en, which settles vgate as the earlier 30 k filter did. The full filter alone would take tens
+* of microseconds, and the reference current is within 0.1 % of its final value about 1 us after en.
 Rtimer en timer {1meg*rscale}
 Ctimer timer vss {800f*cscale}
 Ntimerb_n timerb timer vss vss nmos_lvt l=20n nfin=1 $ 1 fin: small crowbar current on the slow ramp
@@ -370,12 +372,27 @@ Nfast_pa fast_mid enb vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: series pull-up of 
 Nfast_pb fast done fast_mid vdd pmos_lvt l=20n nfin=2 $ as Nfast_pa
 Nfast_na fast enb vss vss nmos_lvt l=20n nfin=1 $ static logic
 Nfast_nb fast done vss vss nmos_lvt l=20n nfin=1 $ static logic
+Rsettle_timer en settle_timer {1meg*rscale}
+Csettle_timer settle_timer vss {1.45p*cscale} $ 1.45 pF: 1.0 us at tt, 1.3 us at ss, before the loop bench's 1.5 us pre-run ends
+Nsettleb_n settleb settle_timer vss vss nmos_lvt l=20n nfin=1 $ 1 fin: small crowbar current on the slow ramp
+Nsettleb_p settleb settle_timer vdd vdd pmos_lvt l=20n nfin=1 $ as the NMOS
+Nsettled_n settled settleb vss vss nmos_lvt l=20n nfin=1 $ static logic
+Nsettled_p settled settleb vdd vdd pmos_lvt l=20n nfin=1 $ static logic
+Nsettle_pa settle_mid enb vdd vdd pmos_lvt l=20n nfin=2 $ 2 fins: series pull-up of the NOR
+Nsettle_pb settle settled settle_mid vdd pmos_lvt l=20n nfin=2 $ as Nsettle_pa
+Nsettle_na settle enb vss vss nmos_lvt l=20n nfin=1 $ static logic
+Nsettle_nb settle settled vss vss nmos_lvt l=20n nfin=1 $ static logic
 
 * Gate filter
-Rfilter ampo vgate {30k*rscale}
+* The loop's amplifier gain is 13 at tt and 5 at ss, so with 30 k alone the loop rang near 200 ns
+* at tt and one long reference period moved the branch by 0.13 %. With Rslow the loop settles on
+* one slow real pole (about 1 us at tt, 4 us at ss), and a long period moves the branch smoothly.
+Rfilter ampo vfilter {30k*rscale}
+Rslow vfilter vgate {1meg*rscale} $ 1 M: with Cfilter a 40 us pole, far below the loop's x pole, so the loop is overdamped at every corner
+Nsettle vfilter settle vgate vss nmos_lvt l=20n nfin=2 $ about 5k: shorts Rslow while settle is high
 Nbypass ampo fast vgate vss nmos_lvt l=20n nfin=8 $ about 1k at 0.45 V of gate drive, under the amplifier's output resistance
 Cfilter vgate vdd {40p*cscale}
-Noffgate vgate en vdd vdd pmos_lvt l=20n nfin=2 $ holds Pref and Pmir off while en is low
+Noffgate vgate en vdd vdd pmos_sram l=20n nfin=1 $ sram Vt: an lvt switch leaked 16 nA into vgate at ff_hot, 13 mV across Rslow
 
 * Reference and mirror
 Npref x vgate vdd vdd pmos_lvt l=160n nfin=96 $ strong inversion, gm/Id near 6
@@ -405,4 +422,9 @@ Cw_timerb timerb vss {0.15f*cscale*wscale}
 Cw_done done vss {0.15f*cscale*wscale}
 Cw_fast fast vss {0.15f*cscale*wscale}
 Cw_fast_mid fast_mid vss {0.15f*cscale*wscale}
+Cw_settleb settleb vss {0.15f*cscale*wscale}
+Cw_settled settled vss {0.15f*cscale*wscale}
+Cw_settle settle vss {0.15f*cscale*wscale}
+Cw_settle_mid settle_mid vss {0.15f*cscale*wscale}
+Cw_vfilter vfilter vss {0.15f*cscale*wscale}
 .ends ring_reference
