@@ -50,4 +50,6 @@ static phase follows it: the reference delay after div falls to 1333.4 ps at 178
 before the step, 1347.91 ps at the end). At ss the same kick moves the branch by only 47.5 ppm. The
 model has no such path, so the step error at tt rose from 2.176 % on the earlier ring to 15.21 %. The
 fix belongs to the ring's reference: a reservoir that takes less from one long period, or a reference
-loop that settles well inside the 160 ns after the step.
+loop that settles well inside the 160 ns after the step. A third attempt put a 30 k settling phase
+ahead of a 1 M gate filter, and the loop bench then locked at tt with 0.03 ps peak to peak over the
+judged cycles (see "Ring reference with a 30 k settling phase before the slow filter").

@@ -1,8 +1,8 @@
 # Ring reference with a slow gate filter and a capacitor on ampo: tt start
 
-The second attempt kept `Rfilter` at 1 M and the sram `Noffgate` of the first attempt
-(`ring-reference-slow-filter-start.md`) and added `Campo` from ampo to vdd, so that the amplifier's
-output mean would not move when the fast start ends.
+The second attempt kept `Rfilter` at 1 M and the sram `Noffgate` of the first attempt ("Ring reference
+with a slow gate filter: start kick at the end of the fast start") and added `Campo` from ampo to vdd,
+so that the amplifier's output mean would not move when the fast start ends.
 
 ## Result
 

@@ -1,7 +1,8 @@
 # Ring reference with a slow gate filter: start kick at the end of the fast start
 
-The first attempt at the tt lock problem (see `loop-ring-reference-lock.md`) raised `Rfilter` from
-30 k to 1 M and made `Noffgate` an sram device, and left the rest of `ring_reference` as it was.
+The first attempt at the tt lock problem (see "Loop bench on the ring's own reference: not judged
+locked", Still open at tt) raised `Rfilter` from 30 k to 1 M and made `Noffgate` an sram device, and
+left the rest of `ring_reference` as it was.
 
 ## Result
 
