@@ -166,22 +166,33 @@ def period_means(time, values, edges):
     means = []
     for start, stop in zip(edges[:-1], edges[1:]):
         inside = (time >= start) & (time <= stop)
+        if np.count_nonzero(inside) < 2:
+            raise WaveformError(f"period_means: fewer than two samples from {start * 1e9:.3f} to {stop * 1e9:.3f} ns")
         means.append(np.trapezoid(values[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
-    return np.array(means)
+    means = np.array(means)
+    if not np.all(np.isfinite(means)):
+        raise WaveformError("period_means: a period's mean is nan or inf")
+    return means
 
 
 def measure(waves, step_at, vdd):
     time = waves["time"]
     current = np.abs(waves[CURRENT.lower()] if CURRENT.lower() in waves else waves[CURRENT])
     rises = crossings(time, waves["v(refs)"], vdd / 2, "rise")
+    if len(rises) < 12:
+        raise WaveformError(f"measure: {len(rises)} reference rises, too few to judge a step")
     means = period_means(time, current, rises)
     centres = rises[1:]
 
     # Take the level over the 10 periods before the step
     before = (centres <= step_at) & (centres > step_at - 10 * TREF)
+    after = centres > step_at
+    if np.count_nonzero(before) < 10 or centres[-1] < step_at + JUDGED_AFTER_S:
+        raise WaveformError(f"measure: the run needs 10 periods before the step and {JUDGED_AFTER_S * 1e9:g} ns "
+                            f"after it, and has {np.count_nonzero(before)} and "
+                            f"{max(0.0, centres[-1] - step_at) * 1e9:.1f} ns")
     level = means[before].mean()
     drift_before = (means[before][-1] - means[before][0]) / level
-    after = centres > step_at
     deviation = means[after] / level - 1
     after_time = centres[after] - step_at
     largest = deviation[np.argmax(np.abs(deviation))]
