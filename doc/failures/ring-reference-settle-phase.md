@@ -17,6 +17,11 @@ periods before the long one.
 |---|---|---|---|---|---|---|---|
 | tt | 179.110 uA | -94.6 ppm at 164 ns | -94.6 ppm | 1.34 ppm | -1.90 ppm | +30.7 ppm | `build/refstep/settle-tt` |
 | ss | 189.211 uA | -48.6 ppm at 200 ns | -42.5 ppm | 5.78 ppm | -5.82 ppm | +115.5 ppm | `build/refstep/settle-ss` |
+| ff_hot | | -144.0 ppm at 200 ns | -136.9 ppm | 8.36 ppm | | +180.8 ppm | `build/refstep/settle-ff_hot` (commit 6695cbf) |
+
+At ss_cold the step deck has no operating point (the reference buffer's node refm has no solution from
+zero, as the loop bench finds without uic), so the start and the step there come only from the sign-off
+runs of the loop and model benches.
 
 At tt the branch rang during the 30 k phase (+522 ppm at 0.7 us, -84 ppm at 0.8 us after en), read
 +28.6 ppm 1.024 us after en and then crept down by about 6 ppm every 100 ns on the slow pole. At ss it
