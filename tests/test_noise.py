@@ -359,6 +359,79 @@ def test_reference_settle_starts_from_the_reference_run(decks):
     assert "lkeep" not in deck and "vhold_rp1 xring.rp1 0 dc 0.350000" in deck
 
 
+
+TIES = ["rtie_row1x xring.row1x 0 1e+10", "rtie_row3x xring.row3x 0 1e+10", "rtie_col1x xring.col1x 0 1e+10",
+        "rtie_col3x xring.col3x 0 1e+10"]
+
+
+def test_frozen_decks_tie_the_decoder_only_when_asked(decks):
+    _, probe = decks
+    point = {node: 0.35 for node in noise.RING_NODES + noise.PHASES + ("vbot",)}
+    probe.settled = dict(probe.state)
+    probe.settled.update({node: 0.3 for node in probe.reference_nodes})
+    probe.reference_start = {node: 0.25 for node in probe.reference_nodes + ["xring.dn"]}
+    assert probe.decoder_nodes == ["row1x", "row3x", "col1x", "col3x"] and not probe.tied
+    plain = {"noise": probe.ring_noise([point] * 2), "settle": probe.reference_settle(point)}
+    assert not any("rtie_" in text for text in plain.values())
+
+    # The tied decks add the four resistors and their comment, and nothing else
+    probe.tied = True
+    for name, text in (("noise", probe.ring_noise([point] * 2)), ("settle", probe.reference_settle(point))):
+        lines = text.splitlines()
+        assert [line for line in lines if line.startswith("rtie_")] == TIES
+        start = lines.index(TIES[0]) - 3
+        assert lines[start].startswith("* Tie the band decoder's series nodes to ground")
+        assert lines[:start] + lines[start + 3 + len(TIES):] == plain[name].splitlines()
+
+
+def frozen_session(tmp_path, logs):
+    """A session whose runs write the given logs in turn and fail on every log that shows an error."""
+    runs = []
+
+    def run(name, deck):
+        log = logs[len(runs)]
+        runs.append(deck)
+        (tmp_path / f"{name}.log").write_text(log)
+        if "rror" in log:
+            raise noise.SimulationFailed(f"ngspice run {name} failed")
+        return log
+    return SimpleNamespace(folder=tmp_path, run=run), runs
+
+
+LOST_OP = ("Warning: source stepping failed\nError: The operating point could not be simulated successfully.\n"
+           "DC solution failed -\ndoAnalyses: OP:  Timestep too small; trouble with node \"xbias.enb\"\n")
+
+
+def test_run_frozen_ties_the_decoder_where_the_plain_operating_point_fails(decks, tmp_path):
+    _, probe = decks
+    said = []
+    build = lambda: f"tied {probe.tied}"  # noqa: E731
+
+    # A plain deck that converges is run once, untied
+    session, runs = frozen_session(tmp_path, ["sink_a = -1.9e-03\n"])
+    assert noise.run_frozen(session, probe, "ring_noise", build, said.append) == "sink_a = -1.9e-03\n"
+    assert runs == ["tied False"] and not probe.tied and not said
+
+    # One that loses its operating point is run again tied, and the log says so
+    session, runs = frozen_session(tmp_path, [LOST_OP, "sink_a = -1.9e-03\n"])
+    assert noise.run_frozen(session, probe, "ring_noise", build, said.append) == "sink_a = -1.9e-03\n"
+    assert runs == ["tied False", "tied True"] and probe.tied
+    assert said == ["ring_noise: no operating point in the plain deck (operating point could not be simulated, node "
+                    "xbias.enb); running it again with the band decoder's row1x, row3x, col1x, col3x tied to ground "
+                    "through 10 Gohm"]
+    assert (tmp_path / "ring_noise_plain.log").read_text() == LOST_OP
+
+    # A tied deck that fails, or a failure of another kind, is not run again
+    session, runs = frozen_session(tmp_path, [LOST_OP])
+    with pytest.raises(noise.SimulationFailed):
+        noise.run_frozen(session, probe, "ring_noise", lambda: "deck", said.append)
+    probe.tied = False
+    session, runs = frozen_session(tmp_path, ["Error: no such vector sink_up_a\n"])
+    with pytest.raises(noise.SimulationFailed):
+        noise.run_frozen(session, probe, "ring_noise", lambda: "deck", said.append)
+    assert runs == ["deck"] and not probe.tied and len(said) == 1
+
+
 def test_switched_capacitance_from_the_cells():
     text = (ROOT / "analog" / "ring.sp").read_text()
     assert noise.switched_capacitance(text) == pytest.approx(2.0e-12, rel=1e-12)

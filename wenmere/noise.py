@@ -41,6 +41,11 @@ KEEP_H = 1e9
 # largest seen was 21 nA at ss_cold, on an enable timer still settling through its 1 Mohm.
 KEEP_LIMIT_A = 100e-9
 MAX_STEP_S = 2e-12
+# The band decoder's series nodes. For every band code one or two of them sit between two off devices,
+# with nothing but leakage and the 1 Tohm shunt to set their level.
+DECODER_NODES = ("row1x", "row3x", "col1x", "col3x")
+TIE_OHM = 10e9
+OP_FAILED = re.compile(r"operating point could not be simulated|(?:DC|Transient) solution failed", re.I)
 CSC_F = 50e-15
 REFERENCE_CELL = "ring_reference"
 REFERENCE_CAPACITOR = "Csc"
@@ -594,6 +599,8 @@ class Decks:
         missing = [node for node in RING_NODES + ("vbot",) if node not in found]
         if missing:
             raise SimulationFailed(f"the ring has no node {', '.join(missing)}")
+        self.decoder_nodes = [node for node in DECODER_NODES if node in found]
+        self.tied = False
         self.sink_drain, self.sink_gate = sink_device(self.netlist)
         if self.sink_drain != "vbot":
             raise NoiseError(f"the ring's {SINK_DEVICE} drains {self.sink_drain}, not vbot")
@@ -738,6 +745,11 @@ class Decks:
                   "* bias point at ss_cold.",
                   f"lsink xring.{SINK_DRAIN} xring.vbot {KEEP_H:.3g}", f"csink xring.{SINK_DRAIN} sink_ac 1",
                   "vsink sink_ac 0 dc 0", "hsink sink_sense 0 vsink 1"]
+        if self.tied:
+            lines += ["* Tie the band decoder's series nodes to ground. One or two of them sit between two off",
+                      "* devices, and with only leakage to set their level the operating point failed at ss_cold",
+                      "* (N = 16, band 12). The row and column lines do not move measurably."]
+            lines += [f"rtie_{node} xring.{node} 0 {TIE_OHM:.3g}" for node in self.decoder_nodes]
         return lines
 
     def ring_noise(self, points, weights=None):
@@ -1158,10 +1170,35 @@ def reference_branch(session, decks, say):
     return decks.branch_a
 
 
+def run_frozen(session, decks, name, build, say):
+    """Run a deck of the frozen ring, again with the decoder's series nodes tied where its operating point fails.
+
+    build makes the deck's text. The tie stays for the lock point's later frozen decks, so that the
+    kept levels come from the circuit that keeps them, and the plain deck's log is kept as
+    NAME_plain.log.
+    """
+    try:
+        return session.run(name, build())
+    except SimulationFailed:
+        log = (Path(session.folder) / f"{name}.log").read_text(errors="replace")
+        if decks.tied or not decks.decoder_nodes or not OP_FAILED.search(log):
+            raise
+
+    # Keep the plain deck's log and tie the decoder
+    (Path(session.folder) / f"{name}_plain.log").write_text(log)
+    found = OP_FAILED.search(log)[0]
+    trouble = re.search(r'trouble with node "([^"]+)"', log)
+    decks.tied = True
+    say(f"{name}: no operating point in the plain deck ({found}{', node ' + trouble[1] if trouble else ''}); "
+        f"running it again with the band decoder's {', '.join(decks.decoder_nodes)} tied to ground through "
+        f"{TIE_OHM / 1e9:g} Gohm")
+    return session.run(name, build())
+
+
 def settle_reference(session, decks, point, say):
     """Settle the ring's reference with ref low and Csc as a resistor, the ring frozen at a bias point."""
     started = clock.monotonic()
-    found = figures(session.run("ring_reference_settle", decks.reference_settle(point)))
+    found = figures(run_frozen(session, decks, "ring_reference_settle", lambda: decks.reference_settle(point), say))
     nodes = decks.reference_nodes + ["xring.dn"]
     missing = [node for index, node in enumerate(nodes) if f"reference_{index}" not in found]
     if missing:
@@ -1247,7 +1284,7 @@ def measure_ring(session, decks, n, say, correlated=False):
     if correlated:
         weights = [{node: float(periodic(phases, gamma, [fraction - delays[node]])[0]) * 1e-15 for node in RING_NODES}
                    for fraction in fractions]
-    log = session.run("ring_noise", decks.ring_noise(points, weights))
+    log = run_frozen(session, decks, "ring_noise", lambda: decks.ring_noise(points, weights), say)
     ring_keep = kept_current(log, decks.keeping(decks.ring_kept()))
     kicked_white, kicked_low, freq = [], [], None
     for index in range(BIAS_POINTS):
