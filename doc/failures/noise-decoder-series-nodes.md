@@ -1,8 +1,8 @@
 # Frozen ring decks at ss_cold, N = 16: the band decoder's series nodes
 
-At ss_cold, N = 16 the lock point is band 12, gain 10, vc 0.3007 V. In a CI run the ring reference's
-settling deck stopped on its operating point, and in a hand run of the jitter step alone
-(`build/ns16-main`, same lock point) the settling deck passed and the ring's noise deck failed
+At ss_cold, N = 16 the lock point is band 12, gain 10, vc 0.3007 V. In the clean-clone CI run of commit
+06dcd83 the ring reference's settling deck stopped on its operating point, and in a hand run of the jitter step alone
+(`build/ns16-main`, same lock point and parameter file, on commit 06dcd83) the settling deck passed and the ring's noise deck failed
 ("Transient op failed, timestep too small", "DC solution failed", node xbias.enb). The model bench
 then had no figures at ss_cold. N = 12 and N = 20 passed at ss_cold in the same CI run.
 
