@@ -261,9 +261,8 @@ Review of the updated plan
      - Two more sign-off corners, ss_cold and ff_hot, at which every sign-off bench runs. The
        ring's current is to be made to hold over temperature and rscale in its redesign.
      - Ring bench ``range_low``, ``range_high`` and ``band_overlap`` at all five corners. Both
-       ends now hold with the ring's own switched-capacitor reference (2.9777 GHz at ff_hot,
-       5.4978 GHz at ss_cold, least overlap 15.03 % at ss; ring bench hand runs on commit
-       b7dc187, and on a5ef5bd at tt and ff).
+       ends hold with the ring's own switched-capacitor reference (2.9031 GHz at ff_hot,
+       5.2564 GHz at ss_cold, least overlap 17.58 % at ss; clean-clone CI run of commit 89a8475).
    * - H2
      - Every bench started the ring with an ideal 200 uA kick into one side, so none showed the
        pseudo-differential ring leaving its in-phase mode by itself.
@@ -294,8 +293,8 @@ Review of the updated plan
        moves the edge by d times the lock offset).
      - Bias deck at all five corners (hand runs on the bias of commit d563d85: Ipd settles to 1 %
        in 484.8 to 751.9 ns, the ss figure 1.9 ns over the deck's 750 ns, listed under
-       ``bias_reference``); model bench jitter by source at ss, bias share 0.162 ps (hand run on
-       commit b7dc187).
+       ``bias_reference``); model bench jitter by source at ss, bias share 0.334 ps
+       (clean-clone CI run of commit 89a8475).
    * - H5
      - The ring's reference branch is mirrored 11.9:1 into the stage sink, so its noise reaches
        every stage at once, about 2 ps squared of the ring's share at ss.
@@ -304,8 +303,7 @@ Review of the updated plan
        sensitivity to its sink current. The branch now comes from a switched capacitor of the
        ring's own. A larger branch is the fix still open (failure note on the ring reference's
        noise: 8.3e-5 rms relative at ss against the 3e-5 aimed at).
-     - Model bench ``jitter_ring_current_ps`` at ss: 2.464 ps of 2.734 ps (hand run on commit
-       b7dc187).
+     - Model bench ``jitter_ring_current_ps`` at ss: 2.516 ps of 2.857 ps (clean-clone CI run of commit 89a8475).
    * - H6
      - The estimate left out the output buffer and corrector, the window path, the reference
        latch and the ring's current, and took a nominal lock offset and loop gain.
@@ -314,28 +312,30 @@ Review of the updated plan
        and the row takes the worst mismatch seed's loop gain. The model's own jitter function
        counts the same sources.
      - ``tests/test_noise.py`` and ``tests/test_model.py`` (known answers for the new shapings);
-       model bench at ss, 2.734 ps at seed 4's loop gain, 2.726 ps nominal (hand run on commit
-       b7dc187). No figure at ss_cold, listed under ``pll:spec:jitter``.
+       model bench at ss, 2.857 ps at seed 7's loop gain, 2.833 ps nominal (clean-clone CI run of commit 89a8475). The
+       bench stopped at ss_cold in that run on the ring noise deck's operating point, which the
+       decks now recover by tying the band decoder's floating nodes (listed under ``pll:spec:jitter``).
    * - J1
      - The band search counted the ring 256 ns after enable, while a reference-fed ring current
        was still 8 to 40 % off, so the search could pick a band that cannot reach the target.
      - high
      - The start step lasts 256 reference cycles (1.024 us), longer than the ring current's
-       0.1 % settling at every corner (544 to 972 ns, ring bench hand runs on commits b7dc187 and
-       a5ef5bd). The model's ring can start off its final frequency and settle.
+       0.1 % settling at every corner (520 to 776 ns, ring bench in the clean-clone CI run of commit 89a8475).
+       The model's ring can start off its final frequency and settle.
      - Logic bench cases ``moving_ring_slow`` and ``moving_ring_fast`` (a ring 40 % slow or 27 %
        fast at enable, 0.1 % off at the end of the start step, picks the settled ring's band 8,
-       gain 6; with 10 % left both pick another code). Lock at N = 16 is 4.300 us at ss and
-       4.276 us at ss_cold (model bench hand runs on commit b7dc187).
+       gain 6; with 10 % left both pick another code). Lock at N = 16 is 4.296 us at ss and
+       4.288 us at ss_cold (model bench in the clean-clone CI run of commit 89a8475, ss_cold from its log).
    * - J2
      - A slow relative change d in the ring's current moves the output edge by about 25 ns times
        d, ten times the Ipd sensitivity, so the ring's current needs d within 3e-5 rms.
      - high
      - The current comes from a switched capacitor of 2.0 pF through a strong-inversion 1:1 copy,
-       with the amplifier's filter inside its loop. It meets the range at all five corners, but
-       its noise is 7.5e-5 to 8.3e-5 rms at ss, since each device in the path adds about 4kT/(I V).
-     - Ring bench range rows at all five corners; model bench ring-current share at ss (2.464 ps,
-       hand run on commit b7dc187); failure notes on the ring reference's noise and range.
+       with the amplifier's filter inside its loop and, after a settling phase, a 1 M gate filter.
+       It meets the range at all five corners, but its noise was 7.5e-5 to 8.3e-5 rms at ss before
+       the settling phase, since each device in the path adds about 4kT/(I V).
+     - Ring bench range rows at all five corners; model bench ring-current share at ss (2.516 ps,
+       clean-clone CI run of commit 89a8475); failure notes on the ring reference's noise, range and settling phase.
    * - J5
      - The faults ran one after another and the Csc fault reran the whole model bench, noise
        decks and seeds included, at every corner, so sign-off neared CI's time limit.

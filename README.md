@@ -30,42 +30,44 @@ bold miss a limit, and every miss is listed with its analysis in `signoff/pendin
 
 | Row | Limit | tt | ss | ff | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|---|---|
-| Lowest rate at vlo, over the trim's codes | 3.0 GHz or less | 2.2017 | 1.9975 | 2.4074 | 1.7679 | 2.9007 | ring bench, hand runs on 6eb6824 (schematic) |
-| Highest rate at vhi, over the trim's codes | 5.0 GHz or more | 6.2371 | 5.6824 | 6.6469 | 5.2468 | 7.8214 | same runs |
-| Adjacent band overlap | 15 % or more | 27.34 | 18.03 | 29.53 | 29.99 | 33.11 | same runs |
-| Output duty error | 1.5 % or less | 0.4492 | 0.7054 | 0.4917 | 0.6507 | 0.4748 | dcc bench, CI run of 85d7d27 (schematic) |
-| Bandwidth, N = 16, worst seed | 8 to 12 MHz | 8.468 | 9.071 | **12.26** | 9.106 | 8.361 | model bench, CI run of 85d7d27, ff_hot hand run on 6eb6824 (model); ff predates the logic's count fix |
-| Phase margin, worst seed | 50 deg or more | 72.23 | 71.6 | 68.34 | 70.78 | 72.49 | CI run of 85d7d27 (tt, ss), hand runs on 8f6a5ef (ff, ss_cold) and 6eb6824 (ff_hot) (model) |
-| Lock time, N = 12 / 16 / 20 | 5 us or less | 4.272 / 4.264 / 4.268 | 4.292 / 4.300 / 4.300 | 4.248 / 4.252 / 4.248 | 4.292 / 4.276 / 4.280 | 4.436 / 4.26 / 4.26 | same runs as the phase margin (model and logic) |
-| Jitter, N = 16, worst seed | 4 ps or less at ss and ss_cold | | 2.755 | | 3.384 | | CI run of 85d7d27 (ss), hand run on 8f6a5ef (ss_cold) (model) |
-| Jitter, N = 12 | 4 ps or less | 3.605 | 2.909 | **4.304** | 3.335 | 3.661 | hand runs on 8f6a5ef (tt, ff, ss_cold) and 6eb6824 (ff_hot), CI run of 85d7d27 (ss) (model) |
-| Jitter, N = 20 | 4 ps or less | 3.700 | 2.880 | **4.654** | 3.105 | 3.432 | same runs, tt from the CI run (model) |
-| Closed loop on transistors locks | locked | **not locked** | locked | not run | not run | not run | loop bench, hand runs on 568986e (schematic) |
-| Reference spur | -35 dBc or less | -56.36 | -76.80 | | | | same runs |
-| Power | 20 mW or less at tt | 3.103 | 3.012 | | | | same runs |
-| Model against transistors, phase step | 20 % or less | 15.21 | 2.692 | | | | same runs |
-| Logic bench failures | 0 | 0 of 52 cases | | | | | logic bench, hand run on the merged count fix (RTL) |
-| Routing violations, setup and hold slack | 0, 0 ns or more | 0, 0.0298 ns, 0.0359 ns at the slow library | | | | | flow, hand run on the same logic |
+| Lowest rate at vlo, over the trim's codes | 3.0 GHz or less | 2.2060 | 2.0052 | 2.4074 | 1.7726 | 2.9031 | ring bench, clean-clone CI run of 89a8475 (schematic) |
+| Highest rate at vhi, over the trim's codes | 5.0 GHz or more | 6.2484 | 5.6992 | 6.6491 | 5.2564 | 7.8283 | same run |
+| Adjacent band overlap | 15 % or more | 26.69 | 17.58 | 27.94 | 29.56 | 32.87 | same run |
+| Output duty error | 1.5 % or less | 0.4492 | 0.7054 | 0.4917 | 0.6507 | 0.4748 | dcc bench, same run (schematic) |
+| Bandwidth, N = 16, worst seed | 8 to 12 MHz | 10.91 | 9.402 | 9.136 | **6.935** | 9.162 | model bench, same run (model); ss_cold from the bench's log before it stopped at its jitter step |
+| Phase margin, N = 16, worst seed | 50 deg or more | 70.32 | 71.17 | 70.95 | 74.36 | 71.26 | same runs (model) |
+| Lock time, N = 12 / 16 / 20 | 5 us or less | 4.272 / 4.268 / 4.268 | 4.296 / 4.296 / 4.304 | 4.252 / 4.248 / 4.248 | 4.280 / 4.288 / 4.284 | 4.436 / 4.26 / 4.26 | same runs (model and logic) |
+| Jitter, N = 16, worst seed | 4 ps or less at ss and ss_cold | | 2.857 | | 2.817 | | same run at ss, hand run of the model bench on 78095d6 at ss_cold (model) |
+| Jitter, N = 12 | 4 ps or less | 3.129 | 3.000 | 3.712 | 3.058 | 3.290 | same runs (model) |
+| Jitter, N = 20 | 4 ps or less | 3.117 | 2.573 | 3.675 | 2.984 | 3.183 | same runs (model) |
+| Closed loop on transistors locks | locked | locked | locked | locked | **no start** | locked | loop bench, clean-clone CI run of 89a8475 (schematic) |
+| Reference spur | -35 dBc or less | -59.93 | -66.24 | -56.04 | | -67.00 | same run |
+| Power | 20 mW or less at tt | 3.035 | 2.935 | 3.321 | | 4.179 | same run |
+| Model against transistors, phase step | 20 % or less | 2.385 | 0.8235 | 2.824 | | 2.163 | same run |
+| Phase spacing error, 3 / 4 / 5 GHz | 1 ps or less | 0.496 / 0.167 / 0.237 | 0.151 / 0.061 / 0.269 | 0.533 / 0.419 / 0.203 | 0.246 / 0.329 / 0.468 | 0.370 / 0.374 / 0.243 | phase8 bench, same run (schematic) |
+| Phase duty error, 3 / 4 / 5 GHz | 2 % or less | 0.160 / 0.101 / 0.028 | 0.806 / 0.200 / 0.999 | 0.426 / 0.431 / 0.424 | 0.111 / 0.204 / 0.479 | 0.852 / 0.786 / 0.722 | same run |
+| Logic bench failures | 0 | 0 | | | | | logic bench, same run (RTL) |
+| Routing violations, setup and hold slack | 0, 0 ns or more | 0, 0.0298 ns, 0.0359 ns at the slow library | | | | | flow, same run |
 
 An empty cell is a corner where the specification sets no limit for that row, or where the bench did not run in the runs named.
 
 The integrated jitter is an estimate from ISF and `.noise` sensitivities, since ngspice's devices are
-silent in transient. At ss (CI run of commit 85d7d27, model, N = 16, worst seed's loop gain) it
-splits by source as follows.
+silent in transient. At N = 16 and the worst seed's loop gain it splits by source as follows (model,
+ss from the clean-clone CI run of commit 89a8475, ss_cold from a hand run of the model bench on commit 78095d6, which adds the noise decks' recovery of their operating point to that design).
 
-| Source | Share at ss |
-|---|---|
-| Ring current (its switched-capacitor reference, mirror and stage sink) | 2.489 ps |
-| Ring stages, nodes correlated | 0.842 ps |
-| Detector | 0.561 ps |
-| Filter switches | 0.559 ps |
-| Bias (Ipd) | 0.162 ps |
-| Output buffer | 0.114 ps |
-| Window path through the phase generator | 0.098 ps |
-| Reference latch | 0.073 ps |
-| Divider | 0.066 ps |
-| Duty-cycle corrector | 0.061 ps |
-| Total | 2.755 ps |
+| Source | ss | ss_cold |
+|---|---|---|
+| Ring current (its switched-capacitor reference, mirror and stage sink) | 2.516 ps | 2.534 ps |
+| Ring stages, nodes correlated | 0.849 ps | 0.741 ps |
+| Detector | 0.801 ps | 0.781 ps |
+| Filter switches | 0.569 ps | 0.388 ps |
+| Bias (Ipd) | 0.334 ps | 0.416 ps |
+| Output buffer | 0.114 ps | 0.147 ps |
+| Window path through the phase generator | 0.100 ps | 0.061 ps |
+| Reference latch | 0.074 ps | 0.051 ps |
+| Divider | 0.067 ps | 0.039 ps |
+| Duty-cycle corrector | 0.061 ps | 0.069 ps |
+| Total | 2.857 ps | 2.817 ps |
 
 The ring's current dominates at every corner. In a Type-I loop a slow relative change d in the
 ring's current moves the output edge by about d/(2 pi fu), some 25 ns times d, so the current must
@@ -76,16 +78,18 @@ reference (hand run of the model bench on commit b7dc187). Its free-running phas
 -165 dBc/Hz, and the current's noise costs the rest. A larger reference branch is the next step
 (failure note on the ring reference's noise).
 
-![Lock transient at ss](doc/plots/lock_transient_ss.png)
+![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
-The lock plot comes from `tools/plot_lock.py` on a hand run of the loop bench at ss on commit 568986e
-(schematic). The tuning curves come from `tools/plot_tuning.py` on hand runs of the ring bench at the
-five corners on commit 6eb6824, and the phase-noise plots by source from `tools/plot_noise.py` on hand
-runs of the model bench on an earlier ring and bias (`doc/design_review.rst` gives each run).
+The lock plot comes from `tools/plot_lock.py` on the loop bench at tt in the clean-clone CI run of
+commit 89a8475 (schematic), and the tuning curves from `tools/plot_tuning.py` on the ring bench at the
+five corners in the same run. The phase-noise plots by source come from `tools/plot_noise.py` on the
+model bench at ss in the same run and on the hand run at ss_cold on commit 78095d6 named above.
 
 ![Tuning curves](doc/plots/tuning_curves.png)
 
 ![Phase noise by source at ss](doc/plots/noise_ss.png)
+
+![Phase noise by source at ss_cold](doc/plots/noise_ss_cold.png)
 
 ## Running it
 
@@ -99,7 +103,7 @@ make test     # the unit tests
 
 `make loop` first runs the block measurements and the model with the logic around it to find the
 codes the logic picks, then simulates the whole loop on transistors from those codes, applies a
-100 ps step to the reference and compares the response with the model. It took 2953 s at tt in the clean-clone CI run of commit 85d7d27, sharing 8 cores with the other benches. It prints its
+100 ps step to the reference and compares the response with the model. It took about 66 minutes at tt in the clean-clone CI run of commit 89a8475, 1656 s of it in the transistor run, sharing 8 cores with the other benches. It prints its
 progress as it goes and ends with a line `verdict: LOCKED` or `verdict: NOT LOCKED`, and it exits
 non-zero when the loop does not lock. Its output goes to `build/loop/CORNER-nN`, so
 `make loop CORNER=ss N=12` keeps its own folder. A missing or wrong `PDK_ROOT` stops it before it

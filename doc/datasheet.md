@@ -285,13 +285,13 @@ there, drawn by `tools/plot_tuning.py` from the ring bench's hand runs at the fi
 
 ### Lock transient
 
-![Lock transient at ss](plots/lock_transient_ss.png)
+![Lock transient at tt](plots/lock_transient_tt.png)
 
-The closed loop on transistors at ss and N = 16, drawn by `tools/plot_lock.py` from a hand run of
-the loop bench on commit 568986e (schematic): vc, the reference delay after the divider edge, and the
-normalised responses of the transistors and of the model to a 100 ps reference step. At tt the same
-bench judges the loop not locked, because the step disturbs the ring's own reference, which is
-clocked by the reference (`signoff/pending`, lock_typical).
+The closed loop on transistors at tt and N = 16, drawn by `tools/plot_lock.py` from the loop bench in
+the clean-clone CI run of commit 89a8475 (schematic): vc, the reference delay after the divider edge,
+and the normalised responses of the transistors and of the model to a 100 ps reference step. The same
+run locks at ss, ff and ff_hot, and its pre-run has no operating point at ss_cold
+(`signoff/pending`, lock_corners).
 
 ### Phase noise at ss
 
