@@ -203,53 +203,60 @@ The table gives every row of the specification at every corner where it applies.
 each figure to its limit in the run that the table names.
 
 <!-- generated: results -->
-Made by `tools/datasheet.py` from the CI run of commit f64ff04 (clean clone, 2026-12-22). The sign-off verdict of that run is OPEN.
+Made by `tools/datasheet.py` from the clean-clone CI run of commit 89a8475. The sign-off verdict of that run is OPEN.
 
 | Row | Limit | tt | ss | ff | ss_cold | ff_hot | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Lowest frequency of the slowest band (`range_low`) | at most 3 GHz | 2.1748 | 1.745 | 2.9383 | 1.339 | **3.6423** | schematic | ring bench, `spec/ring/tt`, `spec/ring/ss`, `spec/ring/ff`, `spec/ring/ss_cold`, `spec/ring/ff_hot` |
-| Highest frequency of the fastest band (`range_high`) | at least 5 GHz | 6.293 | 5.1218 | 8.2868 | **4.0945** | 9.8922 | schematic | ring bench, `spec/ring/tt`, `spec/ring/ss`, `spec/ring/ff`, `spec/ring/ss_cold`, `spec/ring/ff_hot` |
-| Least overlap of adjacent bands, as a share of a band's span (`band_overlap`) | at least 15 % | 23.1707 | 19.0082 | 26.1036 | **11.2673** | **12.7168** | schematic | ring bench, `spec/ring/tt`, `spec/ring/ss`, `spec/ring/ff`, `spec/ring/ss_cold`, `spec/ring/ff_hot` |
-| Closed-loop bandwidth at 4 GHz after trim (model) (`bandwidth`) | 8 to 12 MHz | **no figure** (the bench printed 10.95, which sign-off did not take) | **no figure** (the bench printed 10.65, which sign-off did not take) | **no figure** (the bench printed 8.584, which sign-off did not take) | **no figure** | **no figure** (the bench printed 8.885, which sign-off did not take) | model, fed by schematic block runs | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
-| Closed-loop bandwidth within 10% (model, stretch) (`bandwidth_stretch`, stretch) | 9 to 11 MHz | **no figure** (the bench printed 10.95, which sign-off did not take) | **no figure** (the bench printed 10.65, which sign-off did not take) | **no figure** (the bench printed 8.584, which sign-off did not take) | **no figure** | **no figure** (the bench printed 8.885, which sign-off did not take) | model, fed by schematic block runs | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
-| Phase margin at 4 GHz after trim (model) (`phase_margin`) | at least 50 deg | **no figure** (the bench printed 70.29, which sign-off did not take) | **no figure** (the bench printed 70.63, which sign-off did not take) | **no figure** (the bench printed 71.21, which sign-off did not take) | **no figure** | **no figure** (the bench printed 71.6, which sign-off did not take) | model, fed by schematic block runs | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
-| Integrated jitter, 10 kHz to 125 MHz, estimated from ISF and device noise (model) (`jitter`) | at most 4 ps | n/a | **no figure** (the bench printed 3.913, which sign-off did not take) | n/a | **no figure** | n/a | model, fed by schematic block runs | model bench, `spec/model/ss`, `spec/model/ss_cold` |
-| Integrated jitter (model, stretch) (`jitter_stretch`, stretch) | at most 3 ps | n/a | **no figure** (the bench printed 3.913, which sign-off did not take) | n/a | **no figure** | n/a | model, fed by schematic block runs | model bench, `spec/model/ss`, `spec/model/ss_cold` |
-| Lock from cold start with band search and gain trim (model and logic) (`lock_time`) | at most 5 us | **no figure** (the bench printed 3.5, which sign-off did not take) | **no figure** (the bench printed 3.516, which sign-off did not take) | **no figure** (the bench printed 3.492, which sign-off did not take) | **no figure** | **no figure** (the bench printed 3.688, which sign-off did not take) | model with the RTL under cocotb, fed by schematic block runs | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
+| Lowest frequency of the slowest band (`range_low`) | at most 3 GHz | 2.206 | 2.0052 | 2.4074 | 1.7726 | 2.9031 | schematic | ring bench, `spec/ring/tt`, `spec/ring/ss`, `spec/ring/ff`, `spec/ring/ss_cold`, `spec/ring/ff_hot` |
+| Highest frequency of the fastest band (`range_high`) | at least 5 GHz | 6.2484 | 5.6992 | 6.6491 | 5.2564 | 7.8283 | schematic | ring bench, `spec/ring/tt`, `spec/ring/ss`, `spec/ring/ff`, `spec/ring/ss_cold`, `spec/ring/ff_hot` |
+| Least overlap of adjacent bands, as a share of a band's span (`band_overlap`) | at least 15 % | 26.6939 | 17.5762 | 27.94 | 29.5596 | 32.8716 | schematic | ring bench, `spec/ring/tt`, `spec/ring/ss`, `spec/ring/ff`, `spec/ring/ss_cold`, `spec/ring/ff_hot` |
+| Closed-loop bandwidth at 4 GHz after trim (model) (`bandwidth`) | 8 to 12 MHz | **no figure** (the bench printed 10.91, which sign-off did not take) | **no figure** (the bench printed 9.402, which sign-off did not take) | **no figure** (the bench printed 9.136, which sign-off did not take) | **no figure** (the bench printed 6.935, which sign-off did not take) | **no figure** (the bench printed 9.162, which sign-off did not take) | model, fed by schematic block runs | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
+| Closed-loop bandwidth within 10% (model, stretch) (`bandwidth_stretch`, stretch) | 9 to 11 MHz | **no figure** (the bench printed 10.91, which sign-off did not take) | **no figure** (the bench printed 9.402, which sign-off did not take) | **no figure** (the bench printed 9.136, which sign-off did not take) | **no figure** (the bench printed 6.935, which sign-off did not take) | **no figure** (the bench printed 9.162, which sign-off did not take) | model, fed by schematic block runs | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
+| Phase margin at 4 GHz after trim (model) (`phase_margin`) | at least 50 deg | **no figure** (the bench printed 70.32, which sign-off did not take) | **no figure** (the bench printed 71.17, which sign-off did not take) | **no figure** (the bench printed 70.95, which sign-off did not take) | **no figure** (the bench printed 74.36, which sign-off did not take) | **no figure** (the bench printed 71.26, which sign-off did not take) | model, fed by schematic block runs | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
+| Integrated jitter, 10 kHz to 125 MHz, estimated from ISF and device noise (model) (`jitter`) | at most 4 ps | n/a | **no figure** (the bench printed 2.857, which sign-off did not take) | n/a | **no figure** (the bench printed 2.848, which sign-off did not take) | n/a | model, fed by schematic block runs | model bench, `spec/model/ss`, `spec/model/ss_cold` |
+| Integrated jitter (model, stretch) (`jitter_stretch`, stretch) | at most 3 ps | n/a | **no figure** (the bench printed 2.857, which sign-off did not take) | n/a | **no figure** (the bench printed 2.848, which sign-off did not take) | n/a | model, fed by schematic block runs | model bench, `spec/model/ss`, `spec/model/ss_cold` |
+| Lock from cold start with band search and gain trim (model and logic) (`lock_time`) | at most 5 us | **no figure** (the bench printed 4.268, which sign-off did not take) | **no figure** (the bench printed 4.296, which sign-off did not take) | **no figure** (the bench printed 4.248, which sign-off did not take) | **no figure** (the bench printed 4.288, which sign-off did not take) | **no figure** (the bench printed 4.26, which sign-off did not take) | model with the RTL under cocotb, fed by schematic block runs | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
 | Closed loop on transistors reaches and holds lock (typical corner) (`lock_typical`) | at least 1 | 1 | n/a | n/a | n/a | n/a | schematic | loop bench, `spec/loop/tt` |
-| Closed loop on transistors reaches and holds lock (every corner) (`lock_corners`) | at least 1 | 1 | 1 | 1 | 1 | 1 | schematic | loop bench, `spec/loop/tt`, `spec/loop/ss`, `spec/loop/ff`, `spec/loop/ss_cold`, `spec/loop/ff_hot` |
-| Reference spur in the locked loop run (transistors) (`ref_spur`) | at most -35 dBc | -79.83 | -83.09 | -84.92 | -91.4 | -81.38 | schematic | loop bench, `spec/loop/tt`, `spec/loop/ss`, `spec/loop/ff`, `spec/loop/ss_cold`, `spec/loop/ff_hot` |
-| Power of the analog blocks, divider and buffer (transistors) (`power`) | at most 20 mW | 2.443 | n/a | n/a | n/a | n/a | schematic | loop bench, `spec/loop/tt` |
-| Model against transistors on the phase-step response (`model_agreement`) | at most 20 % | 2.554 | 1.424 | 0.6911 | 1.928 | 4.59 | schematic against the model | loop bench, `spec/loop/tt`, `spec/loop/ss`, `spec/loop/ff`, `spec/loop/ss_cold`, `spec/loop/ff_hot` |
+| Closed loop on transistors reaches and holds lock (every corner) (`lock_corners`) | at least 1 | **no figure** (the bench printed 1, which sign-off did not take) | **no figure** (the bench printed 1, which sign-off did not take) | **no figure** (the bench printed 1, which sign-off did not take) | **no figure** | **no figure** (the bench printed 1, which sign-off did not take) | schematic | loop bench, `spec/loop/tt`, `spec/loop/ss`, `spec/loop/ff`, `spec/loop/ss_cold`, `spec/loop/ff_hot` |
+| Reference spur in the locked loop run (transistors) (`ref_spur`) | at most -35 dBc | **no figure** (the bench printed -59.93, which sign-off did not take) | **no figure** (the bench printed -66.24, which sign-off did not take) | **no figure** (the bench printed -56.04, which sign-off did not take) | **no figure** | **no figure** (the bench printed -67, which sign-off did not take) | schematic | loop bench, `spec/loop/tt`, `spec/loop/ss`, `spec/loop/ff`, `spec/loop/ss_cold`, `spec/loop/ff_hot` |
+| Power of the analog blocks, divider and buffer (transistors) (`power`) | at most 20 mW | 3.035 | n/a | n/a | n/a | n/a | schematic | loop bench, `spec/loop/tt` |
+| Model against transistors on the phase-step response (`model_agreement`) | at most 20 % | **no figure** (the bench printed 2.385, which sign-off did not take) | **no figure** (the bench printed 0.8235, which sign-off did not take) | **no figure** (the bench printed 2.824, which sign-off did not take) | **no figure** | **no figure** (the bench printed 2.163, which sign-off did not take) | schematic against the model | loop bench, `spec/loop/tt`, `spec/loop/ss`, `spec/loop/ff`, `spec/loop/ss_cold`, `spec/loop/ff_hot` |
 | Worst output duty error after correction, input duty 40 to 60%, over mismatch seeds (`duty`) | at most 1.5 % | 0.4492 | 0.7054 | 0.4917 | 0.6507 | 0.4748 | schematic | dcc bench, `spec/dcc/tt`, `spec/dcc/ss`, `spec/dcc/ff`, `spec/dcc/ss_cold`, `spec/dcc/ff_hot` |
 | Failed checks of the self-checking logic bench around the model (`logic_bench`) | at most 0 | 0 | n/a | n/a | n/a | n/a | RTL under Icarus | logic bench, `spec/logic/tt` |
 | Outputs unknown after reset in Icarus (`reset_unknowns`) | at most 0 | 0 | n/a | n/a | n/a | n/a | RTL under Icarus | logic bench, `spec/logic/tt` |
 | Violations left by the routed logic (`route_violations`) | at most 0 | 0 | n/a | n/a | n/a | n/a | routed logic | flow bench, `spec/flow/tt` |
-| Worst setup slack of the logic at slow and fast corners, 5% derate (`setup_slack`) | at least 0 ns | 0.0254 | n/a | n/a | n/a | n/a | routed logic | flow bench, `spec/flow/tt` |
-| Worst hold slack of the logic at slow and fast corners, 5% derate (`hold_slack`) | at least 0 ns | 0.0343 | n/a | n/a | n/a | n/a | routed logic | flow bench, `spec/flow/tt` |
+| Worst setup slack of the logic at slow and fast corners, 5% derate (`setup_slack`) | at least 0 ns | 0.0298 | n/a | n/a | n/a | n/a | routed logic | flow bench, `spec/flow/tt` |
+| Worst hold slack of the logic at slow and fast corners, 5% derate (`hold_slack`) | at least 0 ns | 0.0359 | n/a | n/a | n/a | n/a | routed logic | flow bench, `spec/flow/tt` |
 | Runs of the start-up case, at the corner and over mismatch seeds, that rest in the in-phase mode or stall (the project's own row) (`ring_start`) | at most 0 | 0 | 0 | 0 | 0 | 0 | schematic | ring bench, `spec/ring/tt`, `spec/ring/ss`, `spec/ring/ff`, `spec/ring/ss_cold`, `spec/ring/ff_hot` |
-| Largest error of the spacing between successive sampling phases against T/8, at 3 GHz (the project's own row) (`phase8_spacing_3g`) | at most 1 ps | 0.531281 | n/a | n/a | n/a | n/a | schematic | phase8 bench, `spec/phase8/tt` |
-| Largest error of the spacing between successive sampling phases against T/8, at 4 GHz (the project's own row) (`phase8_spacing_4g`) | at most 1 ps | 0.185 | n/a | n/a | n/a | n/a | schematic | phase8 bench, `spec/phase8/tt` |
-| Largest error of the spacing between successive sampling phases against T/8, at 5 GHz (the project's own row) (`phase8_spacing_5g`) | at most 1 ps | 0.230719 | n/a | n/a | n/a | n/a | schematic | phase8 bench, `spec/phase8/tt` |
-| Largest duty-cycle error of a sampling phase, at 3 GHz (the project's own row) (`phase8_duty_3g`) | at most 2 % | 0.16627 | n/a | n/a | n/a | n/a | schematic | phase8 bench, `spec/phase8/tt` |
-| Largest duty-cycle error of a sampling phase, at 4 GHz (the project's own row) (`phase8_duty_4g`) | at most 2 % | 0.106707 | n/a | n/a | n/a | n/a | schematic | phase8 bench, `spec/phase8/tt` |
-| Largest duty-cycle error of a sampling phase, at 5 GHz (the project's own row) (`phase8_duty_5g`) | at most 2 % | 0.0362802 | n/a | n/a | n/a | n/a | schematic | phase8 bench, `spec/phase8/tt` |
-| Closed-loop bandwidth at 4 GHz after trim at the nominal draw (model) (the project's own row) (`bandwidth_nominal`) | 8 to 12 MHz | 10.35 | n/a | n/a | n/a | n/a | model_nominal | model_nominal bench, `spec/model_nominal/tt` |
-| Lock from cold start at N = 12 with band search and gain trim (model and logic) (the project's own row) (`lock_time_n12`) | at most 5 us | **no figure** (the bench printed 3.504, which sign-off did not take) | **no figure** (the bench printed 3.524, which sign-off did not take) | **no figure** (the bench printed 3.676, which sign-off did not take) | **no figure** (the bench printed 3.496, which sign-off did not take) | **no figure** | model, fed by schematic block runs | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
-| Lock from cold start at N = 20 with band search and gain trim (model and logic) (the project's own row) (`lock_time_n20`) | at most 5 us | **no figure** (the bench printed 3.5, which sign-off did not take) | **no figure** (the bench printed 3.516, which sign-off did not take) | **no figure** (the bench printed 3.496, which sign-off did not take) | **no figure** | **no figure** (the bench printed 3.516, which sign-off did not take) | model, fed by schematic block runs | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
-| Integrated jitter at N = 12, 10 kHz to 125 MHz, estimated from ISF and device noise (model) (the project's own row) (`jitter_n12`) | at most 4 ps | **no figure** (the bench printed 3.713, which sign-off did not take) | **no figure** (the bench printed 3.44, which sign-off did not take) | **no figure** (the bench printed 4.384, which sign-off did not take) | **no figure** (the bench printed 5.321, which sign-off did not take) | **no figure** | model, fed by schematic block runs | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
-| Integrated jitter at N = 20, 10 kHz to 125 MHz, estimated from ISF and device noise (model) (the project's own row) (`jitter_n20`) | at most 4 ps | **no figure** (the bench printed 3.48, which sign-off did not take) | **no figure** (the bench printed 3.324, which sign-off did not take) | **no figure** (the bench printed 3.794, which sign-off did not take) | **no figure** | **no figure** (the bench printed 3.057, which sign-off did not take) | model, fed by schematic block runs | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
+| Largest error of the spacing between successive sampling phases against T/8, at 3 GHz (the project's own row) (`phase8_spacing_3g`) | at most 1 ps | 0.496046 | 0.150759 | 0.532763 | 0.246157 | 0.370074 | schematic | phase8 bench, `spec/phase8/tt`, `spec/phase8/ss`, `spec/phase8/ff`, `spec/phase8/ss_cold`, `spec/phase8/ff_hot` |
+| Largest error of the spacing between successive sampling phases against T/8, at 4 GHz (the project's own row) (`phase8_spacing_4g`) | at most 1 ps | 0.167345 | 0.0613822 | 0.418534 | 0.32859 | 0.37427 | schematic | phase8 bench, `spec/phase8/tt`, `spec/phase8/ss`, `spec/phase8/ff`, `spec/phase8/ss_cold`, `spec/phase8/ff_hot` |
+| Largest error of the spacing between successive sampling phases against T/8, at 5 GHz (the project's own row) (`phase8_spacing_5g`) | at most 1 ps | 0.237252 | 0.268995 | 0.203039 | 0.467577 | 0.242996 | schematic | phase8 bench, `spec/phase8/tt`, `spec/phase8/ss`, `spec/phase8/ff`, `spec/phase8/ss_cold`, `spec/phase8/ff_hot` |
+| Largest duty-cycle error of a sampling phase, at 3 GHz (the project's own row) (`phase8_duty_3g`) | at most 2 % | 0.160425 | 0.806473 | 0.425696 | 0.110543 | 0.852071 | schematic | phase8 bench, `spec/phase8/tt`, `spec/phase8/ss`, `spec/phase8/ff`, `spec/phase8/ss_cold`, `spec/phase8/ff_hot` |
+| Largest duty-cycle error of a sampling phase, at 4 GHz (the project's own row) (`phase8_duty_4g`) | at most 2 % | 0.101411 | 0.200035 | 0.430555 | 0.204248 | 0.785982 | schematic | phase8 bench, `spec/phase8/tt`, `spec/phase8/ss`, `spec/phase8/ff`, `spec/phase8/ss_cold`, `spec/phase8/ff_hot` |
+| Largest duty-cycle error of a sampling phase, at 5 GHz (the project's own row) (`phase8_duty_5g`) | at most 2 % | 0.0282713 | 0.998589 | 0.423732 | 0.479024 | 0.721905 | schematic | phase8 bench, `spec/phase8/tt`, `spec/phase8/ss`, `spec/phase8/ff`, `spec/phase8/ss_cold`, `spec/phase8/ff_hot` |
+| Largest spacing error between successive sampling phases against T/8 over the mismatch seeds, at 3 GHz (the project's own row) (`phase8_skew_3g`) | at most 1 ps | **14.2292** | n/a | n/a | n/a | n/a | schematic | phase8 bench, `spec/phase8/tt` |
+| Largest sigma over the mismatch seeds of one spacing step's error, at 3 GHz, so that three sigma stays inside the 1 ps spacing limit (the project's own row) (`phase8_skew_sigma_3g`) | at most 0.33 ps | **7.46752** | n/a | n/a | n/a | n/a | schematic | phase8 bench, `spec/phase8/tt` |
+| Largest spacing error between successive sampling phases against T/8 over the mismatch seeds, at 5 GHz (the project's own row) (`phase8_skew_5g`) | at most 1 ps | **10.6882** | n/a | n/a | n/a | n/a | schematic | phase8 bench, `spec/phase8/tt` |
+| Largest sigma over the mismatch seeds of one spacing step's error, at 5 GHz, so that three sigma stays inside the 1 ps spacing limit (the project's own row) (`phase8_skew_sigma_5g`) | at most 0.33 ps | **5.73489** | n/a | n/a | n/a | n/a | schematic | phase8 bench, `spec/phase8/tt` |
+| Closed-loop bandwidth at 4 GHz after trim at the nominal draw (model) (the project's own row) (`bandwidth_nominal`) | 8 to 12 MHz | 10.44 | n/a | n/a | n/a | n/a | model_nominal | model_nominal bench, `spec/model_nominal/tt` |
+| Lock from cold start at N = 12 with band search and gain trim (model and logic) (the project's own row) (`lock_time_n12`) | at most 5 us | **no figure** (the bench printed 4.272, which sign-off did not take) | **no figure** (the bench printed 4.296, which sign-off did not take) | **no figure** (the bench printed 4.252, which sign-off did not take) | **no figure** (the bench printed 4.28, which sign-off did not take) | **no figure** (the bench printed 4.436, which sign-off did not take) | model, fed by schematic block runs | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
+| Lock from cold start at N = 20 with band search and gain trim (model and logic) (the project's own row) (`lock_time_n20`) | at most 5 us | **no figure** (the bench printed 4.268, which sign-off did not take) | **no figure** (the bench printed 4.304, which sign-off did not take) | **no figure** (the bench printed 4.248, which sign-off did not take) | **no figure** (the bench printed 4.284, which sign-off did not take) | **no figure** (the bench printed 4.26, which sign-off did not take) | model, fed by schematic block runs | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
+| Integrated jitter at N = 12, 10 kHz to 125 MHz, estimated from ISF and device noise (model) (the project's own row) (`jitter_n12`) | at most 4 ps | **no figure** (the bench printed 3.129, which sign-off did not take) | **no figure** (the bench printed 3, which sign-off did not take) | **no figure** (the bench printed 3.712, which sign-off did not take) | **no figure** (the bench printed 3.061, which sign-off did not take) | **no figure** (the bench printed 3.29, which sign-off did not take) | model, fed by schematic block runs | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
+| Integrated jitter at N = 20, 10 kHz to 125 MHz, estimated from ISF and device noise (model) (the project's own row) (`jitter_n20`) | at most 4 ps | **no figure** (the bench printed 3.117, which sign-off did not take) | **no figure** (the bench printed 2.573, which sign-off did not take) | **no figure** (the bench printed 3.675, which sign-off did not take) | **no figure** | **no figure** (the bench printed 3.183, which sign-off did not take) | model, fed by schematic block runs | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
 
 Bold marks a figure that misses its limit, or a row with no figure where it applies. n/a marks a corner at which the row sets no limit. A stretch row gates nothing. Each run folder is inside the sign-off run named above, and its `command.log` holds the bench's output.
 
-- `bandwidth` has no figure at tt, ss, ff, ss_cold, ff_hot. Sign-off says: 1 of 5 runs gave no value: at ss_cold, no line 'bw_mhz = number' was printed (only: target_below, target_above, target_below12, target_above12, lock12_us, bw12_mhz, pm12_deg, bw12_nominal_mhz and 17 more); see build/signoff/pll/spec/model/ss_cold/command.log
-- `phase_margin` has no figure at tt, ss, ff, ss_cold, ff_hot. Sign-off says: 1 of 5 runs gave no value: at ss_cold, no line 'pm_deg = number' was printed (only: target_below, target_above, target_below12, target_above12, lock12_us, bw12_mhz, pm12_deg, bw12_nominal_mhz and 17 more); see build/signoff/pll/spec/model/ss_cold/command.log
-- `jitter` has no figure at ss, ss_cold. Sign-off says: 1 of 2 runs gave no value: at ss_cold, no line 'jitter_ps = number' was printed (only: target_below, target_above, target_below12, target_above12, lock12_us, bw12_mhz, pm12_deg, bw12_nominal_mhz and 17 more); see build/signoff/pll/spec/model/ss_cold/command.log
-- `lock_time` has no figure at tt, ss, ff, ss_cold, ff_hot. Sign-off says: 1 of 5 runs gave no value: at ss_cold, no line 'lock_us = number' was printed (only: target_below, target_above, target_below12, target_above12, lock12_us, bw12_mhz, pm12_deg, bw12_nominal_mhz and 17 more); see build/signoff/pll/spec/model/ss_cold/command.log
-- `lock_time_n12` has no figure at tt, ss, ff, ss_cold, ff_hot. Sign-off says: 1 of 5 runs gave no value: at ff_hot, no line 'lock12_us = number' was printed (only: target_below, target_above, lock_us, bw_mhz, pm_deg, bw_nominal_mhz, pm_nominal_deg, band and 25 more); see build/signoff/pll/spec/model/ff_hot/command.log
-- `lock_time_n20` has no figure at tt, ss, ff, ss_cold, ff_hot. Sign-off says: 1 of 5 runs gave no value: at ss_cold, no line 'lock20_us = number' was printed (only: target_below, target_above, target_below12, target_above12, lock12_us, bw12_mhz, pm12_deg, bw12_nominal_mhz and 17 more); see build/signoff/pll/spec/model/ss_cold/command.log
-- `jitter_n12` has no figure at tt, ss, ff, ss_cold, ff_hot. Sign-off says: 1 of 5 runs gave no value: at ff_hot, no line 'jitter12_ps = number' was printed (only: target_below, target_above, lock_us, bw_mhz, pm_deg, bw_nominal_mhz, pm_nominal_deg, band and 25 more); see build/signoff/pll/spec/model/ff_hot/command.log
-- `jitter_n20` has no figure at tt, ss, ff, ss_cold, ff_hot. Sign-off says: 1 of 5 runs gave no value: at ss_cold, no line 'jitter20_ps = number' was printed (only: target_below, target_above, target_below12, target_above12, lock12_us, bw12_mhz, pm12_deg, bw12_nominal_mhz and 17 more); see build/signoff/pll/spec/model/ss_cold/command.log
+- `bandwidth` has no figure at tt, ss, ff, ss_cold, ff_hot. Sign-off says: 1 of 5 runs gave no value: at ss_cold, the command of bench model exited with 1: model: failed: jitter at N 20: ngspice run ring_noise failed (exit 0, Error); see /tmp/ci2/main/build/signoff/pll/spec/model/ss_cold/ring_noise.log; see build/signoff/pll/spec/model/ss_cold/command.log
+- `phase_margin` has no figure at tt, ss, ff, ss_cold, ff_hot. Sign-off says: 1 of 5 runs gave no value: at ss_cold, the command of bench model exited with 1: model: failed: jitter at N 20: ngspice run ring_noise failed (exit 0, Error); see /tmp/ci2/main/build/signoff/pll/spec/model/ss_cold/ring_noise.log; see build/signoff/pll/spec/model/ss_cold/command.log
+- `jitter` has no figure at ss, ss_cold. Sign-off says: 1 of 2 runs gave no value: at ss_cold, the command of bench model exited with 1: model: failed: jitter at N 20: ngspice run ring_noise failed (exit 0, Error); see /tmp/ci2/main/build/signoff/pll/spec/model/ss_cold/ring_noise.log; see build/signoff/pll/spec/model/ss_cold/command.log
+- `lock_time` has no figure at tt, ss, ff, ss_cold, ff_hot. Sign-off says: 1 of 5 runs gave no value: at ss_cold, the command of bench model exited with 1: model: failed: jitter at N 20: ngspice run ring_noise failed (exit 0, Error); see /tmp/ci2/main/build/signoff/pll/spec/model/ss_cold/ring_noise.log; see build/signoff/pll/spec/model/ss_cold/command.log
+- `lock_corners` has no figure at tt, ss, ff, ss_cold, ff_hot. Sign-off says: 1 of 5 runs gave no value: at ss_cold, the command of bench loop exited with 1: loop: failed: ngspice run prerun failed (exit 1, Error); see /tmp/ci2/main/build/signoff/pll/spec/loop/ss_cold/prerun.log; see build/signoff/pll/spec/loop/ss_cold/command.log
+- `ref_spur` has no figure at tt, ss, ff, ss_cold, ff_hot. Sign-off says: 1 of 5 runs gave no value: at ss_cold, the command of bench loop exited with 1: loop: failed: ngspice run prerun failed (exit 1, Error); see /tmp/ci2/main/build/signoff/pll/spec/loop/ss_cold/prerun.log; see build/signoff/pll/spec/loop/ss_cold/command.log
+- `model_agreement` has no figure at tt, ss, ff, ss_cold, ff_hot. Sign-off says: 1 of 5 runs gave no value: at ss_cold, the command of bench loop exited with 1: loop: failed: ngspice run prerun failed (exit 1, Error); see /tmp/ci2/main/build/signoff/pll/spec/loop/ss_cold/prerun.log; see build/signoff/pll/spec/loop/ss_cold/command.log
+- `lock_time_n12` has no figure at tt, ss, ff, ss_cold, ff_hot. Sign-off says: 1 of 5 runs gave no value: at ss_cold, the command of bench model exited with 1: model: failed: jitter at N 20: ngspice run ring_noise failed (exit 0, Error); see /tmp/ci2/main/build/signoff/pll/spec/model/ss_cold/ring_noise.log; see build/signoff/pll/spec/model/ss_cold/command.log
+- `lock_time_n20` has no figure at tt, ss, ff, ss_cold, ff_hot. Sign-off says: 1 of 5 runs gave no value: at ss_cold, the command of bench model exited with 1: model: failed: jitter at N 20: ngspice run ring_noise failed (exit 0, Error); see /tmp/ci2/main/build/signoff/pll/spec/model/ss_cold/ring_noise.log; see build/signoff/pll/spec/model/ss_cold/command.log
+- `jitter_n12` has no figure at tt, ss, ff, ss_cold, ff_hot. Sign-off says: 1 of 5 runs gave no value: at ss_cold, the command of bench model exited with 1: model: failed: jitter at N 20: ngspice run ring_noise failed (exit 0, Error); see /tmp/ci2/main/build/signoff/pll/spec/model/ss_cold/ring_noise.log; see build/signoff/pll/spec/model/ss_cold/command.log
+- `jitter_n20` has no figure at tt, ss, ff, ss_cold, ff_hot. Sign-off says: 1 of 5 runs gave no value: at ss_cold, the command of bench model exited with 1: model: failed: jitter at N 20: ngspice run ring_noise failed (exit 0, Error); see /tmp/ci2/main/build/signoff/pll/spec/model/ss_cold/ring_noise.log; see build/signoff/pll/spec/model/ss_cold/command.log
 <!-- end generated -->
 
 ### Model lock points
@@ -259,20 +266,20 @@ Made by `tools/datasheet.py` from the model bench's logs (`spec/model/CORNER/com
 
 | Figure | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| Lock at N = 12 (us) | 3.504 | 3.524 | 3.676 | 3.496 | no figure |
-| Lock at N = 16 (us) | 3.5 | 3.516 | 3.492 | no figure | 3.688 |
-| Lock at N = 20 (us) | 3.5 | 3.516 | 3.496 | no figure | 3.516 |
-| Band at N = 16 | 9 | 12 | 4 | no figure | 1 |
-| Gain code at N = 16 | 5 | 8 | 3 | no figure | 8 |
-| vc at lock, N = 16 (V) | 0.3808 | 0.3854 | 0.5035 | no figure | 0.3321 |
-| Bandwidth without mismatch, N = 16 (MHz) | 10.35 | 10.02 | 9.534 | no figure | 9.36 |
-| Phase margin without mismatch, N = 16 (deg) | 70.98 | 71.37 | 71.89 | no figure | 72.09 |
-| Target below vpivot, N = 12 | 76 | 74 | 77 | 82 | 74 |
-| Target above vpivot, N = 12 | 73 | 74 | 71 | 67 | 74 |
-| Target below vpivot, N = 16 | 101 | 99 | 103 | 109 | 98 |
-| Target above vpivot, N = 16 | 97 | 99 | 95 | 90 | 99 |
-| Target below vpivot, N = 20 | 126 | 123 | 128 | 136 | 123 |
-| Target above vpivot, N = 20 | 122 | 124 | 119 | 113 | 124 |
+| Lock at N = 12 (us) | 4.272 | 4.296 | 4.252 | 4.28 | 4.436 |
+| Lock at N = 16 (us) | 4.268 | 4.296 | 4.248 | 4.288 | 4.26 |
+| Lock at N = 20 (us) | 4.268 | 4.304 | 4.248 | 4.284 | 4.26 |
+| Band at N = 16 | 9 | 10 | 8 | 12 | 4 |
+| Gain code at N = 16 | 5 | 12 | 0 | 10 | 4 |
+| vc at lock, N = 16 (V) | 0.3348 | 0.3863 | 0.3385 | 0.2918 | 0.5645 |
+| Bandwidth without mismatch, N = 16 (MHz) | 10.44 | 9.865 | 9.727 | 7.354 | 9.616 |
+| Phase margin without mismatch, N = 16 (deg) | 70.87 | 71.55 | 71.65 | 74.78 | 71.77 |
+| Target below vpivot, N = 12 | 75 | 74 | 77 | 83 | 74 |
+| Target above vpivot, N = 12 | 73 | 74 | 72 | 67 | 74 |
+| Target below vpivot, N = 16 | 100 | 98 | 101 | 110 | 98 |
+| Target above vpivot, N = 16 | 98 | 100 | 97 | 90 | 99 |
+| Target below vpivot, N = 20 | 125 | 122 | 128 | 136 | 123 |
+| Target above vpivot, N = 20 | 122 | 125 | 120 | 113 | 125 |
 <!-- end generated -->
 
 ### Tuning curves
@@ -344,24 +351,28 @@ Made by `tools/datasheet.py` from the pending list of this tree (`signoff/pendin
 |---|---|
 | Closed-loop bandwidth within 10% (model, stretch) (`bandwidth_stretch`) | A stretch row, which gates nothing. Missed at tt, ss, ff, ss_cold, ff_hot in the run named in the results, and not on the pending list. |
 | Integrated jitter (model, stretch) (`jitter_stretch`) | A stretch row, which gates nothing. Missed at ss, ss_cold in the run named in the results, and not on the pending list. |
-| Ipd mismatch | Sigma(Ipd)/Ipd over the 10 seeds of the model bench's mismatch step is 2.62 % at tt, 2.47 % at ss and 2.95 % at ff (hand runs of the step on the sign-off's draw with the redrawn beta multiplier, doc/failures bias-mismatch-collapse) against the 2 % aimed at; no seed falls to a low-current state any more, and the worst seed's bandwidth stays inside 8 to 12 MHz, but the amplifier's offset and the sink stacks now set the spread; three amplifier reworks reached 1.06 to 1.71 % but missed the bias deck's ratio, settling or drift (doc/failures bias-match-1, -2 and -3); at ss_cold the mirror ratio's spread is 2.45 % but Ipd's is 6.07 % with the reference amplifier's offset, whose low gain there also moves x (bias_reference); 1.99 % at ff_hot (model bench in the CI run of commit 3c1cee0). |
+| Ipd mismatch | Sigma(Ipd)/Ipd over the 10 seeds of the model bench's mismatch step is 1.57 % at ss and 1.94 % at ss_cold with the redrawn bias (model bench hand runs on commit b7dc187, the Ipd filter shortened to 3 pF in the mismatch runs only), against the 2 % aimed at; tt, ff and ff_hot have not been run on this bias, and the earlier bias gave 2.62, 2.95 and 1.99 % there (CI run of commit f64ff04). |
 | Bias ff start | The bias has no free operating point with en high at ff (-40 C) that ngspice can find; the model bench's mismatch step and its noise decks now start from held nodes and do not need it (doc/failures model-mismatch-ff-op, model-noise-ff-op), and the bias run itself needs gear integration at 10 ps steps, or 5 ps with doubled wire loads (doc/failures model-bias-ff-doubled-wires). |
-| Bias reference | The bias deck's reference check misses at ss_cold: -2.927 % with x 7.7 mV above vdd/2 (bias deck, hand run on commit 6319e06), and by +6.03 % with fast devices hot at 0.665 V (the ff-low-hot crossing, commit 1e95c6d), against 1 %, because the amplifier that holds the switched-capacitor node at vdd/2 takes its tail from the beta multiplier and its DC gain from the node is near 3, so the trim cannot see the error (doc/failures bias-crossing-reference); a redrawn amplifier with a gain of 15 to 29, a 40 pF reservoir and smaller charge switches met the check at all five corners in hand runs of the bias deck (-0.755 % at ss_cold, +0.764 % at ff_hot), but in a hand run of the model bench at ss it raised the jitter from 3.892 to 5.544 ps (bias share 2.035 to 4.393 ps), because the amplifier's input noise, mostly the ladder's at vmid, reaches the sink as its noise times omega Cres inside the reference loop's bandwidth, so it is not in this version; the same amplifier with its gain lowered to about 10 and a 20 pF Ipd filter met every bias-deck check at tt and ss but missed the reference check at ss_cold (-1.028 %) and ff_hot (+2.279 %, x 3.46 mV below vdd/2), and the ratio at ff and ff_hot (bias deck hand runs, doc/failures bias-filter-start); filtering vmid for the amplifier at full gain is the next attempt. |
+| Bias reference | The bias deck's reference check now passes at all five corners with the full-gain amplifier, its vmid filtered and a 60 pF Ipd filter (-0.288, -0.554, +0.399, -0.982 and +0.835 % at tt, ss, ff, ss_cold and ff_hot, bias deck hand runs on the bias of commit d563d85, doc/failures bias-filter-charge), but its settling check misses at ss: Ipd settles to 1 % 751.9 ns after enable against 750 ns, because the clamp holds x about 3 mV above vmid during the precharge and the amplifier loop rings for about 0.4 us once it opens; the ss_cold margin on the reference is thin (-0.982 % against 1 %); the crossings have not been run on this bias. |
 | Bias ss ff | The detector deck's saturation check misses at ss and ff_hot: the current at vs = 0.14 V is 6.905 % below its mid-range value at ss and 5.312 % at ff_hot against 5 % (pd deck, hand run on commit 5934f5f), and passes at ss_cold (1.641 %); its ratio and flatness checks pass at every corner and crossing, after an rvt precharge switch took 0.57 uA of leakage off vs and the deck's reference servo was made stable (doc/failures pd-precharge-leakage, pd-bench-servo); the output stack gives 0.944 of its current at 0.134 V at ss, and its drain cannot rise above vs, so a cascode cannot help; closing it needs a lower current density in the bias sink and the detector stacks (doc/failures pd-saturation-ss). |
-| Loop operating point | The whole top level has no operating point at any corner (benches/blocks/pll_op.sp): the TSPC divider's dynamic nodes have no DC path at static clock levels and the buffer alone fails at tt, so the loop bench starts with uic from a settled bias, holding its quiet nodes for 8 ns. |
-| Mssf ss hold | The filter deck's transfer settling misses at ss and ss_cold: 17.31 mV of the acquisition step is left at ss and 9.626 mV at ss_cold against 1 mV (pd_mssf deck, hand run on commit c112da5; 8.25 mV at the ss-fast-rc crossing); its hold passes at every corner (0.272 mV a cycle at ss, 0.278 at ff, 0.2265 at ss_cold, 0.2861 at ff_hot, against 0.3) with an sram-threshold PMOS in the transfer gate and the ff dummy retrimmed; transfer gates of 80 to 96 lvt and 104 to 112 sram fins settled at ss but put 0.45 to 3.0 mV a cycle on the hold, since no one dummy trim cancels their charge at ss and ff (doc/failures mssf-ss-hold, mssf-large-transfer-gate); a gate whose charge does not grow with its size, such as a bootstrapped NMOS, is the next step; the loop's spur at ss is -83.08 dBc in a hand run of the loop bench, against -35. |
+| Loop operating point | The whole top level has no operating point at any corner (benches/blocks/pll_op.sp): the TSPC divider's dynamic nodes have no DC path at static clock levels and the buffer alone fails at tt, so the loop bench starts with uic from a 1.5 us pre-run of the bias and the ring's switched-capacitor reference, holding their quiet nodes for 8 ns and starting the reference in the phase of the loop's first reference edge, with the supplies given an .ic at vdd (doc/failures loop-ring-reference-lock). |
+| Mssf ss hold | The filter deck, which now loads vc with the ring's own input at gain codes 0 and 15 and judges the worse of the two, misses its transfer settling at tt, ss and ss_cold: 2.7698 mV of the acquisition step is left at tt, 24.373 mV at ss and 17.263 mV at ss_cold, all at code 15, against 1 mV, while ff (0.2667 mV) and ff_hot (0.6667 mV) pass (pd_mssf deck, hand runs on commit 6905bb3); its hold passes at every corner (0.2393 mV a cycle at tt, 0.2827 at ss, 0.2067 at ff, 0.2257 at ss_cold, 0.2622 at ff_hot, against 0.3) with sram-threshold PMOS devices in the transfer gate and, from commit 6905bb3, in the preset switch (4 fins at 40 nm; the 2 lvt fins left 0.3006 mV at ff_hot, and 3 sram fins settled the presets more slowly at ss_cold and left the deck without an operating point at ff on commit 9f7413c); the tt miss is new with the ring's input, because the ring's weight-8 gain unit hangs 512 follower fins on one mux fin; muxes of one fin a weight in ring_gain cut it to 0.7294 mV (side run on commit 9f7413c), a change that belongs to the ring and needs sram-threshold mux PMOS devices, since with lvt ones the hold at ss rises to 0.5705 mV, and at ss the residual stays at 24.70 mV because the transfer gate itself limits there; transfer gates of 80 to 96 lvt and 104 to 112 sram fins settled at ss but put 0.45 to 3.0 mV a cycle on the hold, since no one dummy trim cancels their charge at ss and ff (earlier runs on the stand-in load, not rerun; doc/failures mssf-ss-hold, mssf-large-transfer-gate, mssf-ring-input); a boosted 40-fin NMOS beside the gate (commit 5fbe25f, since taken out) left 0.3097 mV at code 0 but 2.0564 mV at code 15 at ss, where the ring's weight-8 mux now sets the residual, and raised the hold at ss to 0.570624 mV a cycle, since no passive device cancels its switch charge from ss to ff (pd_mssf deck, build/mssf2/attempt1, doc/failures mssf-boosted-gate); the next step is the ring's muxes of one fin a weight (0.9962 mV at ss with the boosted NMOS in a side run) together with a boosted dummy; the ss-fast-rc crossing (8.25 mV on the stand-in load) and the loop's spur at ss (-83.08 dBc against -35) have not been rerun with the ring's input. |
 | Divider dynamic latches | The divide-by-3/4/5 input latches hold on charge for half an st1 period (at most 1 ns in the band); a fully static stage needs 76 devices. |
 | Divider nsel11 ff | The unused ratio code nsel = 11 stops counting at 9.8 GHz at ff in the divider deck (the three codes in use count there; the logic refuses 11). |
 | Crossings | The block decks ran at the crossings on commit 1e95c6d (doc/crossings.md, made by tools/crossings.py, which now runs three: ff-low-hot, ss-fast-rc and ff-slow-rc, since slow devices cold is the sign-off corner ss_cold); the ring misses the specification's range at ff-low-hot (f_low 3.302 GHz, overlap 14.3345 %) as at the corners ss_cold and ff_hot (pll:spec:range_low and the rows after it); the bias misses its reference check at all three (+6.00, +6.49 and -2.11 % on commit 1e95c6d) and its filter pole at ss-fast-rc, because the amplifier's tail follows the beta multiplier (doc/failures bias-crossing-reference, bias-crossing-fast-passives); the detector misses its saturation check at ss-fast-rc and the filter its transfer settling and hold there, as at the ss corner (bias_ss_ff, mssf_ss_hold). |
-| Integrated jitter at N = 12, 10 kHz to 125 MHz, estimated from ISF and device noise (model) (the project's own row) (`jitter_n12`) | The estimate misses at ff, 4.384 ps, where band 0 at vpivot already runs above 3 GHz, so the loop locks near vlo and the bias's Ipd noise acts over a 2.39 ns discharge (bias share 3.086 ps), and at ss_cold, 5.321 ps, where the ring carries it (4.402 ps) with its swing shrunk by the cold reference current; no figure at ff_hot, where the logic does not lock at N = 12 (pll:spec:lock_time_n12); model, model bench in the CI run of commit 3c1cee0 (doc/failures model-jitter-n12); both misses follow the ring's range and the bias's noise, redrawn next. |
-| Integrated jitter at N = 20, 10 kHz to 125 MHz, estimated from ISF and device noise (model) (the project's own row) (`jitter_n20`) | No figure at ss_cold, where the logic does not lock at N = 20 (pll:spec:lock_time_n20); met at ff (3.794 ps) and ff_hot (3.057 ps) (model, model bench in the CI run of commit 3c1cee0). |
-| Lowest frequency of the slowest band (`range_low`) | Band 0 at vlo at the trim's highest gain code runs at 3.6423 GHz at ff_hot against at most 3.0 (schematic, ring bench in the CI run of commit 3c1cee0); every other corner meets it (1.339 GHz at ss_cold); the ring's reference current follows temperature and the resistors, so the band range that held from ss hot to ff cold falls short of the 4 to 1 that 3 to 5 GHz needs from ff_hot to ss_cold (doc/failures ring-crossing-range); a temperature-flat resistor current, a copy of the bias's Ipd and dropping the ivco share were tried (doc/failures ring-crossing-flat-resistor, ring-crossing-ipd-copy, ring-no-ivco-share); the ring's current and noise are redrawn next. |
-| Highest frequency of the fastest band (`range_high`) | Band 15 at vhi at the trim's highest gain code reaches only 4.0945 GHz at ss_cold against at least 5.0 (schematic, ring bench in the CI run of commit 3c1cee0); every other corner meets it (9.8922 GHz at ff_hot); same cause and attempts as pll:spec:range_low. |
-| Least overlap of adjacent bands, as a share of a band's span (`band_overlap`) | The least adjacent-band overlap is 11.27 % at ss_cold and 12.72 % at ff_hot against at least 15 % (schematic, ring bench in the CI run of commit 3c1cee0), because the bands at the trim's gain codes there (1 to 6 at ss_cold, 5 to 11 at ff_hot) are too narrow for their spacing; same cause as pll:spec:range_low. |
-| Lock from cold start with band search and gain trim (model and logic) (`lock_time`) | No figure at ss_cold: the logic around the model fails its calibration at N = 16 as too slow at vhi (band 15, gain 2: 1028 edges of div4 at vhi in 128 reference cycles, against 1024 at exactly 4 GHz with a margin of 5), because band 15 at vhi reaches only 4.02 GHz in the model's ring table there (pll:spec:range_high); met at the other four corners (model, model bench in the CI run of commit 3c1cee0). |
-| Closed-loop bandwidth at 4 GHz after trim (model) (`bandwidth`) | No figure at ss_cold, where the logic does not lock at N = 16 (pll:spec:lock_time); at N = 12, which locks there, the nominal bandwidth is 8.137 MHz and the worst seed's 6.295 MHz, with Ipd's spread over the seeds at 6.07 % and the reference node off vdd/2 (bias_reference) (model, model bench in the CI run of commit 3c1cee0). |
-| Phase margin at 4 GHz after trim (model) (`phase_margin`) | No figure at ss_cold, where the logic does not lock at N = 16 (pll:spec:lock_time); at N = 12 the worst seed's phase margin there is 73.06 deg (model, model bench in the CI run of commit 3c1cee0). |
-| Integrated jitter, 10 kHz to 125 MHz, estimated from ISF and device noise (model) (`jitter`) | No figure at ss_cold, where the logic does not lock at N = 16 and there is no lock point to estimate at (pll:spec:lock_time); 3.913 ps at ss (model, model bench in the CI run of commit 3c1cee0). |
-| Lock from cold start at N = 12 with band search and gain trim (model and logic) (the project's own row) (`lock_time_n12`) | No figure at ff_hot: the logic around the model fails its calibration at N = 12 as too fast at vlo (band 0, gain 5: 948 edges of div4 at vlo in 128 reference cycles, against 768 at exactly 3 GHz), because band 0 at vlo runs at 3.71 GHz in the model's ring table there (pll:spec:range_low) (model, model bench in the CI run of commit 3c1cee0). |
-| Lock from cold start at N = 20 with band search and gain trim (model and logic) (the project's own row) (`lock_time_n20`) | No figure at ss_cold: the logic around the model fails its calibration at N = 20 as too slow at vhi (band 15, gain 5: 1042 edges of div4 at vhi in 128 reference cycles, against 1280 at exactly 5 GHz), because band 15 at vhi reaches only 4.07 GHz in the model's ring table there (pll:spec:range_high) (model, model bench in the CI run of commit 3c1cee0). |
+| Integrated jitter at N = 12, 10 kHz to 125 MHz, estimated from ISF and device noise (model) (the project's own row) (`jitter_n12`) | No figure at ss_cold, because the model bench stopped there at its jitter step on the N = 20 lock point (the ring noise deck had no operating point; clean-clone CI run of commit 89a8475); 3.129, 3.000, 3.712 and 3.290 ps at tt, ss, ff and ff_hot in the same run, where ff missed at 4.415 ps on the ring before its reference's settling phase (clean-clone CI run of commit 06dcd83), since the 1 M gate filter that now follows the settling phase filters the reference's noise; the frozen ring decks now tie the band decoder's floating series nodes where a plain deck loses its operating point (doc/failures noise-decoder-series-nodes), and a hand run of the model bench at ss_cold on commit 78095d6, which carries that tie, exits 0 (build/model-ss_cold) and gives 3.058 ps at N = 12. |
+| Integrated jitter at N = 20, 10 kHz to 125 MHz, estimated from ISF and device noise (model) (the project's own row) (`jitter_n20`) | No figure at ss_cold, for the reason given under pll:spec:jitter_n12; 3.117, 2.573, 3.675 and 3.183 ps at tt, ss, ff and ff_hot (clean-clone CI run of commit 89a8475), where ff missed at 4.513 ps on the ring before its reference's settling phase (clean-clone CI run of commit 06dcd83); the hand run on commit 78095d6 gives 2.984 ps at ss_cold. |
+| Integrated jitter, 10 kHz to 125 MHz, estimated from ISF and device noise (model) (`jitter`) | No figure at ss_cold in sign-off, for the reason given under pll:spec:jitter_n12; at ss 2.857 ps at the worst seed's loop gain (seed 7) and 2.833 ps nominal, 2.516 ps of it from the ring's current (clean-clone CI run of commit 89a8475), above the 2.0 ps the design aims at; the hand run of the model bench at ss_cold on commit 78095d6 (build/model-ss_cold) gives 2.817 ps at the worst seed's loop gain (seed 4, 7.262 MHz) and 2.809 ps nominal, 2.534 ps of it from the ring's current, within 4 ps and 3 ps but above the 2.0 ps aim. |
+| Lock from cold start at N = 12 with band search and gain trim (model and logic) (the project's own row) (`lock_time_n12`) | No figure at ss_cold in sign-off, since the model bench stopped there at its jitter step (pll:spec:jitter_n12), though its log gives the N = 12 lock at 4.280 us; 4.272, 4.296, 4.252 and 4.436 us at tt, ss, ff and ff_hot (clean-clone CI run of commit 89a8475), the last at band 0, gain 3. |
+| Closed loop on transistors reaches and holds lock (every corner) (`lock_corners`) | The loop bench locks at tt, ss and ff (clean-clone CI run of commit 89a8475: spur -59.93, -66.24 and -56.04 dBc, step error 2.385, 0.823 and 2.824 %) since the ring's reference gained its settling phase and slow gate filter (doc/failures ring-reference-settle-phase), and at ff_hot (-67.00 dBc, 2.163 %); at ss_cold the bench's pre-run has no operating point (node refm of the reference buffer, as in the reference step deck there), so the loop does not start; the pre-run needs the held start that the loop run itself uses. |
+| Closed-loop bandwidth at 4 GHz after trim (model) (`bandwidth`) | Misses at ss_cold: the worst seed gives 6.935 MHz at N = 16 and 7.354 MHz nominal, at band 12, gain 10, vc 0.2918 V, against 8 MHz (log of the model bench in the clean-clone CI run of commit 89a8475, before it stopped at its jitter step, and 7.262 MHz worst-seed in a hand run of the model bench on commit 78095d6, build/model-ss_cold), where the ring before its reference's settling phase gave 12.66 MHz worst-seed and 12.13 MHz nominal at vc 0.3007 V (clean-clone CI run of commit 06dcd83); the lock point sits 0.1 V below vpivot, so the loop gain there follows the ring's local tuning slope, which moves by a factor of 1.7 over 9 mV of vc and has not been analysed; N = 12 and 20 give 9.019 and 9.897 MHz worst-seed at ss_cold in the same log; 10.91, 9.402, 9.136 and 9.162 MHz at tt, ss, ff and ff_hot (clean-clone CI run of commit 89a8475). |
+| Phase margin at 4 GHz after trim (model) (`phase_margin`) | No figure at ss_cold in sign-off, since the model bench stopped there at its jitter step (pll:spec:jitter_n12); its log gives 74.36 deg worst-seed at N = 16; 70.32, 71.17, 70.95 and 71.26 deg at tt, ss, ff and ff_hot (clean-clone CI run of commit 89a8475). |
+| Lock from cold start with band search and gain trim (model and logic) (`lock_time`) | No figure at ss_cold in sign-off, since the model bench stopped there at its jitter step (pll:spec:jitter_n12), though its log gives the N = 16 lock at 4.288 us; 4.268, 4.296, 4.248 and 4.26 us at tt, ss, ff and ff_hot (clean-clone CI run of commit 89a8475). |
+| Lock from cold start at N = 20 with band search and gain trim (model and logic) (the project's own row) (`lock_time_n20`) | No figure at ss_cold in sign-off, since the model bench stopped there at its jitter step (pll:spec:jitter_n12), though its log gives the N = 20 lock at 4.284 us; 4.268, 4.304, 4.248 and 4.26 us at tt, ss, ff and ff_hot (clean-clone CI run of commit 89a8475). |
+| Reference spur in the locked loop run (transistors) (`ref_spur`) | No figure at ss_cold, where the loop bench does not start (pll:spec:lock_corners); -59.93, -66.24 and -56.04 dBc at tt, ss and ff (clean-clone CI run of commit 89a8475), -67.00 dBc at ff_hot, within -35 dBc. |
+| Model against transistors on the phase-step response (`model_agreement`) | No figure at ss_cold, where the loop bench does not start (pll:spec:lock_corners); step error 2.385, 0.823 and 2.824 % at tt, ss and ff (clean-clone CI run of commit 89a8475), 2.163 % at ff_hot, within 20 %. |
+| Largest spacing error between successive sampling phases against T/8 over the mismatch seeds, at 3 GHz (the project's own row) (`phase8_skew_3g`) | Over mismatch seeds 1 to 8 at tt (delvtrand sigma 30 mV/sqrt(nfin) on the interpolator and the ring core and gain units, each seed at its own lock point, seed 4 one band up since its ring cannot reach 3 GHz on the nominal band within the supply) the worst spacing error at 3 GHz is 14.23 ps against 1 ps, and the seeds' duty errors reach 4.896 %, where the nominal devices give 0.4960 ps and 0.1604 % (clean-clone CI run of commit 89a8475); the interpolator's self-biased buffers set each output's duty by their own threshold, so a threshold offset moves the edges apart (doc/failures phase8-buffer-offset); a fit of the duty errors of seeds 1 to 3 on each output buffer's own offsets leaves 0.18 of 2.07 % rms, most of it from the first stage's 2 and 3 fins; fins cut the error only as their square root (about 400 times the fins for a twentyfold cut), and a side run with every buffer's first stage at 8 times the fins (16 and 24) took seed 2 from 12.88 to 7.08 ps and its duty error from 4.85 to 2.54 % for 1060 rather than 349 uW at 3 GHz, so it was not kept; a faster mixed node with a larger swing, or a per-phase skew trim, is next. |
+| Largest sigma over the mismatch seeds of one spacing step's error, at 3 GHz, so that three sigma stays inside the 1 ps spacing limit (the project's own row) (`phase8_skew_sigma_3g`) | The largest sigma over seeds 1 to 8 of one spacing step's error at 3 GHz is 7.468 ps against 0.33 ps (clean-clone CI run of commit 89a8475); same cause as pll:spec:phase8_skew_3g. |
+| Largest spacing error between successive sampling phases against T/8 over the mismatch seeds, at 5 GHz (the project's own row) (`phase8_skew_5g`) | The worst spacing error over seeds 1 to 8 at 5 GHz is 10.69 ps against 1 ps, and the seeds' duty errors reach 6.368 %, where the nominal devices give 0.2373 ps and 0.0283 % (clean-clone CI run of commit 89a8475, seed 4 one band up); same cause as pll:spec:phase8_skew_3g. |
+| Largest sigma over the mismatch seeds of one spacing step's error, at 5 GHz, so that three sigma stays inside the 1 ps spacing limit (the project's own row) (`phase8_skew_sigma_5g`) | The largest sigma over seeds 1 to 8 of one spacing step's error at 5 GHz is 5.735 ps against 0.33 ps (clean-clone CI run of commit 89a8475); same cause as pll:spec:phase8_skew_3g. |
 <!-- end generated -->
