@@ -382,6 +382,12 @@ Review of the updated plan
      - Model bench lock time at the five corners (4.248 to 4.300 us at N = 12, 16 and 20 in the
        same run, N = 12 at ff_hot not calibrated there and listed); logic bench cases
        ``slow_lock`` and ``runts_timeout``.
+   * - J6
+     - The datasheet read three seeds' duty as a bound over mismatch, per-corner count targets as
+       a chip's, and every row as met.
+     - low
+     - Each now says what was run.
+     - Datasheet: Registers, Results, What is still open.
 
 Runs behind the results
 -----------------------

@@ -58,6 +58,9 @@ def test_limits_and_sources_are_given():
     text = made()
     line = next(line for line in text.splitlines() if "(`bandwidth`)" in line)
     assert "| 8 to 12 MHz |" in line and "model, fed by schematic block runs" in line
+    assert "per-corner count targets" in line
+    duty = next(line for line in text.splitlines() if "(`duty`)" in line)
+    assert "mismatch seeds 1 to 3, at 4 GHz only" in duty
     assert "`spec/model/tt`, `spec/model/ss`" in line
     assert "| at most 3 GHz |" in next(line for line in text.splitlines() if "(`range_low`)" in line)
     assert f"from {LABEL}. The sign-off verdict of that run is FAIL." in text

@@ -28,14 +28,18 @@ SOURCES = {
     "ring": "schematic",
     "dcc": "schematic",
     "loop": "schematic",
-    "model": "model, fed by schematic block runs",
+    "model": "model, fed by schematic block runs, with the model bench's per-corner count targets",
+    "model_nominal": "model at the nominal draw, fed by schematic block runs, with the model bench's per-corner count "
+                     "targets",
     "logic": "RTL under Icarus",
     "flow": "routed logic",
     "phase8": "schematic",
 }
-# Rows whose figure joins two sources
+# Rows whose source needs more words than their bench's
 ROW_SOURCES = {
-    "lock_time": "model with the RTL under cocotb, fed by schematic block runs",
+    "lock_time": "model with the RTL under cocotb, fed by schematic block runs, with the model bench's per-corner "
+                 "count targets",
+    "duty": "schematic, worst of the nominal devices and mismatch seeds 1 to 3, at 4 GHz only",
     "model_agreement": "schematic against the model",
 }
 # The routed logic may have no bench yet; its rows then name their pending entry
@@ -262,7 +266,9 @@ def model_table(corner_names, run):
              "in the run named in the results. These are model figures at each corner's block parameters: the "
              "lock times and lock points from the RTL closed around the model under cocotb, bandwidth and phase "
              "margin from the sampled loop at that lock point without mismatch, and the count targets that the "
-             "model set.", "",
+             "model set for each corner from its tuning curve. Every lock point, bandwidth and phase margin of the "
+             "model here and in the results was found with these per-corner targets, while a chip writes one set "
+             "for every corner (see \"Registers\").", "",
              "| Figure | " + " | ".join(corner_names) + " |", "|---|" + "---|" * len(corner_names)]
     for figure, title in names:
         cells = []

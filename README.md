@@ -33,10 +33,10 @@ bold miss a limit, and every miss is listed with its analysis in `signoff/pendin
 | Lowest rate at vlo, over the trim's codes | 3.0 GHz or less | 2.2060 | 2.0052 | 2.4074 | 1.7726 | 2.9031 | ring bench, clean-clone CI run of 89a8475 (schematic) |
 | Highest rate at vhi, over the trim's codes | 5.0 GHz or more | 6.2484 | 5.6992 | 6.6491 | 5.2564 | 7.8283 | same run |
 | Adjacent band overlap | 15 % or more | 26.69 | 17.58 | 27.94 | 29.56 | 32.87 | same run |
-| Output duty error | 1.5 % or less | 0.4492 | 0.7054 | 0.4917 | 0.6507 | 0.4748 | dcc bench, same run (schematic) |
-| Bandwidth, N = 16, worst seed | 8 to 12 MHz | 10.91 | 9.402 | 9.136 | **6.935** | 9.162 | model bench, same run (model); ss_cold from the bench's log before it stopped at its jitter step |
-| Phase margin, N = 16, worst seed | 50 deg or more | 70.32 | 71.17 | 70.95 | 74.36 | 71.26 | same runs (model) |
-| Lock time, N = 12 / 16 / 20 | 5 us or less | 4.272 / 4.268 / 4.268 | 4.296 / 4.296 / 4.304 | 4.252 / 4.248 / 4.248 | 4.280 / 4.288 / 4.284 | 4.436 / 4.26 / 4.26 | same runs (model and logic) |
+| Output duty error, worst of nominal devices and three mismatch seeds, at 4 GHz only | 1.5 % or less | 0.4492 | 0.7054 | 0.4917 | 0.6507 | 0.4748 | dcc bench, same run (schematic) |
+| Bandwidth, N = 16, worst seed | 8 to 12 MHz | 10.91 | 9.402 | 9.136 | **6.935** | 9.162 | model bench, same run (model, per-corner count targets); ss_cold from the bench's log before it stopped at its jitter step |
+| Phase margin, N = 16, worst seed | 50 deg or more | 70.32 | 71.17 | 70.95 | 74.36 | 71.26 | same runs (model, per-corner count targets) |
+| Lock time, N = 12 / 16 / 20 | 5 us or less | 4.272 / 4.268 / 4.268 | 4.296 / 4.296 / 4.304 | 4.252 / 4.248 / 4.248 | 4.280 / 4.288 / 4.284 | 4.436 / 4.26 / 4.26 | same runs (model and logic, per-corner count targets) |
 | Jitter, N = 16, worst seed | 4 ps or less at ss and ss_cold | | 2.857 | | 2.817 | | same run at ss, hand run of the model bench on 78095d6 at ss_cold (model) |
 | Jitter, N = 12 | 4 ps or less | 3.129 | 3.000 | 3.712 | 3.058 | 3.290 | same runs (model) |
 | Jitter, N = 20 | 4 ps or less | 3.117 | 2.573 | 3.675 | 2.984 | 3.183 | same runs (model) |
@@ -50,6 +50,10 @@ bold miss a limit, and every miss is listed with its analysis in `signoff/pendin
 | Routing violations, setup and hold slack | 0, 0 ns or more | 0, 0.0298 ns, 0.0359 ns at the slow library | | | | | flow, same run |
 
 An empty cell is a corner where the specification sets no limit for that row, or where the bench did not run in the runs named.
+The model bench sets the gain trim's count targets for each corner from that corner's tuning curve,
+and its bandwidth, phase margin and lock times were found with them. A chip does not know its
+corner and writes one set, such as the reset targets; the trim sets the bandwidth about in
+proportion to the target (datasheet, "Registers").
 
 The integrated jitter is an estimate from ISF and `.noise` sensitivities, since ngspice's devices are
 silent in transient. At N = 16 and the worst seed's loop gain it splits by source as follows (model,

@@ -119,10 +119,14 @@ target during calibration restarts the calibration.
 | 0x0F | WINDOW_ERROR | ro | 0 | last lock-window count error, signed |
 | 0x10 to 0x1F | | unmapped | | |
 
-The reset targets are the first cut, equal on both sides of vpivot. The model bench sets the
-targets of each ratio from the corner's tuning curve and the design's detector gain, and its lock
-points were found with them. They are listed under "Model lock points", and you write them before
-you start a calibration.
+A chip does not know its corner, so it writes one set of targets for every corner: the reset
+targets, equal on both sides of vpivot, unless your own characterisation gives others. The model
+bench instead sets each ratio's targets from the corner's own tuning curve and the design's
+detector gain (listed under "Model lock points"), and every model bandwidth, phase margin and lock
+point in the results was found with those per-corner targets. The trim sets the tuning gain, and so
+the bandwidth, about in proportion to the target. At N = 16 the per-corner targets run from 90 to
+110 against the reset 99, so a chip with the reset targets sits up to about a tenth away from the
+model's bandwidth at that corner. This datasheet gives no bandwidth with the reset targets.
 
 ## Start-up and calibration
 
@@ -170,7 +174,7 @@ compensated, so if the die temperature moves a long way after lock, start a new 
 The IP runs from a 250 MHz reference at N = 12, 16 or 20, from a supply of 0.7 V ±5 % and from
 -40 to 125 °C. The PDK has no resistors or capacitors, so they are ideal elements whose spread is
 carried by the corners' `rscale` and `cscale`, and `wscale` scales every wire load. Mismatch is a
-threshold offset with a sigma of 30 mV divided by the square root of the fin count. The three
+threshold offset with a sigma of 30 mV divided by the square root of the fin count. The five
 sign-off corners are these.
 
 <!-- generated: corners -->
@@ -185,17 +189,20 @@ Made by `tools/datasheet.py` from the specification's limits file.
 | ff_hot | ff | 0.735 V | 125 °C | 0.8 | 0.9 | 1.0 |
 <!-- end generated -->
 
-The corners pair slow devices with the low supply, hot and slow passives, and fast devices with
-the high supply, cold and fast passives. Each block's shortest deck was also run at the four
-crossings that the ranges allow (slow devices cold, fast devices hot at the low supply, and each
-with its passives moved against its devices), as the table "Block decks at the crossings" records.
-The phase generator, the divider and the buffer meet every check there. The ring's 3 to 5 GHz
-cover breaks with slow devices cold and with fast devices hot, because the ring's reference
-current follows temperature and the resistors. The bias misses its reference check at all four
-crossings, by -2.9 to +6.5 %. The detector misses its saturation check, and the filter its transfer
-settling and hold, with fast passives at ss, and the filter misses its transfer settling with slow
-devices cold as well. None of these is mended yet, so you should treat the IP as specified at the
-three corners alone.
+The corners pair slow devices with the low supply and slow passives, hot and cold, and fast
+devices with the high supply and fast passives, cold and hot. Each block's shortest deck was also
+run, on an earlier design (commit 1e95c6d), at the crossings that the ranges allow (slow devices
+cold, now the corner ss_cold, fast devices hot at the low supply, and each with its passives moved
+against its devices), as the table "Block decks at the crossings" records. The phase generator,
+the divider and the buffer met every check there. The ring's 3 to 5 GHz cover broke with fast
+devices hot at the low supply (f_low 3.302 GHz), because the ring's reference current then followed
+temperature and the resistors; at ss_cold the ring now meets range and overlap (1.7726 and
+5.2564 GHz, 29.56 %, clean-clone CI run of commit 89a8475). The bias missed its reference check at
+every crossing, by -2.9 to +6.5 %. The detector missed its saturation check, and the filter its
+transfer settling and hold, with fast passives at ss, and the filter missed its transfer settling
+with slow devices cold as well, as it still does at the corner ss_cold. The crossings have not been
+rerun on the present ring and bias, so treat the IP as specified at the five sign-off corners
+alone.
 
 ## Results
 
@@ -210,18 +217,18 @@ Made by `tools/datasheet.py` from the clean-clone CI run of commit 89a8475. The 
 | Lowest frequency of the slowest band (`range_low`) | at most 3 GHz | 2.206 | 2.0052 | 2.4074 | 1.7726 | 2.9031 | schematic | ring bench, `spec/ring/tt`, `spec/ring/ss`, `spec/ring/ff`, `spec/ring/ss_cold`, `spec/ring/ff_hot` |
 | Highest frequency of the fastest band (`range_high`) | at least 5 GHz | 6.2484 | 5.6992 | 6.6491 | 5.2564 | 7.8283 | schematic | ring bench, `spec/ring/tt`, `spec/ring/ss`, `spec/ring/ff`, `spec/ring/ss_cold`, `spec/ring/ff_hot` |
 | Least overlap of adjacent bands, as a share of a band's span (`band_overlap`) | at least 15 % | 26.6939 | 17.5762 | 27.94 | 29.5596 | 32.8716 | schematic | ring bench, `spec/ring/tt`, `spec/ring/ss`, `spec/ring/ff`, `spec/ring/ss_cold`, `spec/ring/ff_hot` |
-| Closed-loop bandwidth at 4 GHz after trim (model) (`bandwidth`) | 8 to 12 MHz | **no figure** (the bench printed 10.91, which sign-off did not take) | **no figure** (the bench printed 9.402, which sign-off did not take) | **no figure** (the bench printed 9.136, which sign-off did not take) | **no figure** (the bench printed 6.935, which sign-off did not take) | **no figure** (the bench printed 9.162, which sign-off did not take) | model, fed by schematic block runs | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
-| Closed-loop bandwidth within 10% (model, stretch) (`bandwidth_stretch`, stretch) | 9 to 11 MHz | **no figure** (the bench printed 10.91, which sign-off did not take) | **no figure** (the bench printed 9.402, which sign-off did not take) | **no figure** (the bench printed 9.136, which sign-off did not take) | **no figure** (the bench printed 6.935, which sign-off did not take) | **no figure** (the bench printed 9.162, which sign-off did not take) | model, fed by schematic block runs | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
-| Phase margin at 4 GHz after trim (model) (`phase_margin`) | at least 50 deg | **no figure** (the bench printed 70.32, which sign-off did not take) | **no figure** (the bench printed 71.17, which sign-off did not take) | **no figure** (the bench printed 70.95, which sign-off did not take) | **no figure** (the bench printed 74.36, which sign-off did not take) | **no figure** (the bench printed 71.26, which sign-off did not take) | model, fed by schematic block runs | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
-| Integrated jitter, 10 kHz to 125 MHz, estimated from ISF and device noise (model) (`jitter`) | at most 4 ps | n/a | **no figure** (the bench printed 2.857, which sign-off did not take) | n/a | **no figure** (the bench printed 2.848, which sign-off did not take) | n/a | model, fed by schematic block runs | model bench, `spec/model/ss`, `spec/model/ss_cold` |
-| Integrated jitter (model, stretch) (`jitter_stretch`, stretch) | at most 3 ps | n/a | **no figure** (the bench printed 2.857, which sign-off did not take) | n/a | **no figure** (the bench printed 2.848, which sign-off did not take) | n/a | model, fed by schematic block runs | model bench, `spec/model/ss`, `spec/model/ss_cold` |
-| Lock from cold start with band search and gain trim (model and logic) (`lock_time`) | at most 5 us | **no figure** (the bench printed 4.268, which sign-off did not take) | **no figure** (the bench printed 4.296, which sign-off did not take) | **no figure** (the bench printed 4.248, which sign-off did not take) | **no figure** (the bench printed 4.288, which sign-off did not take) | **no figure** (the bench printed 4.26, which sign-off did not take) | model with the RTL under cocotb, fed by schematic block runs | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
+| Closed-loop bandwidth at 4 GHz after trim (model) (`bandwidth`) | 8 to 12 MHz | **no figure** (the bench printed 10.91, which sign-off did not take) | **no figure** (the bench printed 9.402, which sign-off did not take) | **no figure** (the bench printed 9.136, which sign-off did not take) | **no figure** (the bench printed 6.935, which sign-off did not take) | **no figure** (the bench printed 9.162, which sign-off did not take) | model, fed by schematic block runs, with the model bench's per-corner count targets | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
+| Closed-loop bandwidth within 10% (model, stretch) (`bandwidth_stretch`, stretch) | 9 to 11 MHz | **no figure** (the bench printed 10.91, which sign-off did not take) | **no figure** (the bench printed 9.402, which sign-off did not take) | **no figure** (the bench printed 9.136, which sign-off did not take) | **no figure** (the bench printed 6.935, which sign-off did not take) | **no figure** (the bench printed 9.162, which sign-off did not take) | model, fed by schematic block runs, with the model bench's per-corner count targets | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
+| Phase margin at 4 GHz after trim (model) (`phase_margin`) | at least 50 deg | **no figure** (the bench printed 70.32, which sign-off did not take) | **no figure** (the bench printed 71.17, which sign-off did not take) | **no figure** (the bench printed 70.95, which sign-off did not take) | **no figure** (the bench printed 74.36, which sign-off did not take) | **no figure** (the bench printed 71.26, which sign-off did not take) | model, fed by schematic block runs, with the model bench's per-corner count targets | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
+| Integrated jitter, 10 kHz to 125 MHz, estimated from ISF and device noise (model) (`jitter`) | at most 4 ps | n/a | **no figure** (the bench printed 2.857, which sign-off did not take) | n/a | **no figure** (the bench printed 2.848, which sign-off did not take) | n/a | model, fed by schematic block runs, with the model bench's per-corner count targets | model bench, `spec/model/ss`, `spec/model/ss_cold` |
+| Integrated jitter (model, stretch) (`jitter_stretch`, stretch) | at most 3 ps | n/a | **no figure** (the bench printed 2.857, which sign-off did not take) | n/a | **no figure** (the bench printed 2.848, which sign-off did not take) | n/a | model, fed by schematic block runs, with the model bench's per-corner count targets | model bench, `spec/model/ss`, `spec/model/ss_cold` |
+| Lock from cold start with band search and gain trim (model and logic) (`lock_time`) | at most 5 us | **no figure** (the bench printed 4.268, which sign-off did not take) | **no figure** (the bench printed 4.296, which sign-off did not take) | **no figure** (the bench printed 4.248, which sign-off did not take) | **no figure** (the bench printed 4.288, which sign-off did not take) | **no figure** (the bench printed 4.26, which sign-off did not take) | model with the RTL under cocotb, fed by schematic block runs, with the model bench's per-corner count targets | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
 | Closed loop on transistors reaches and holds lock (typical corner) (`lock_typical`) | at least 1 | 1 | n/a | n/a | n/a | n/a | schematic | loop bench, `spec/loop/tt` |
 | Closed loop on transistors reaches and holds lock (every corner) (`lock_corners`) | at least 1 | **no figure** (the bench printed 1, which sign-off did not take) | **no figure** (the bench printed 1, which sign-off did not take) | **no figure** (the bench printed 1, which sign-off did not take) | **no figure** | **no figure** (the bench printed 1, which sign-off did not take) | schematic | loop bench, `spec/loop/tt`, `spec/loop/ss`, `spec/loop/ff`, `spec/loop/ss_cold`, `spec/loop/ff_hot` |
 | Reference spur in the locked loop run (transistors) (`ref_spur`) | at most -35 dBc | **no figure** (the bench printed -59.93, which sign-off did not take) | **no figure** (the bench printed -66.24, which sign-off did not take) | **no figure** (the bench printed -56.04, which sign-off did not take) | **no figure** | **no figure** (the bench printed -67, which sign-off did not take) | schematic | loop bench, `spec/loop/tt`, `spec/loop/ss`, `spec/loop/ff`, `spec/loop/ss_cold`, `spec/loop/ff_hot` |
 | Power of the analog blocks, divider and buffer (transistors) (`power`) | at most 20 mW | 3.035 | n/a | n/a | n/a | n/a | schematic | loop bench, `spec/loop/tt` |
 | Model against transistors on the phase-step response (`model_agreement`) | at most 20 % | **no figure** (the bench printed 2.385, which sign-off did not take) | **no figure** (the bench printed 0.8235, which sign-off did not take) | **no figure** (the bench printed 2.824, which sign-off did not take) | **no figure** | **no figure** (the bench printed 2.163, which sign-off did not take) | schematic against the model | loop bench, `spec/loop/tt`, `spec/loop/ss`, `spec/loop/ff`, `spec/loop/ss_cold`, `spec/loop/ff_hot` |
-| Worst output duty error after correction, input duty 40 to 60%, over mismatch seeds (`duty`) | at most 1.5 % | 0.4492 | 0.7054 | 0.4917 | 0.6507 | 0.4748 | schematic | dcc bench, `spec/dcc/tt`, `spec/dcc/ss`, `spec/dcc/ff`, `spec/dcc/ss_cold`, `spec/dcc/ff_hot` |
+| Worst output duty error after correction, input duty 40 to 60%, over mismatch seeds (`duty`) | at most 1.5 % | 0.4492 | 0.7054 | 0.4917 | 0.6507 | 0.4748 | schematic, worst of the nominal devices and mismatch seeds 1 to 3, at 4 GHz only | dcc bench, `spec/dcc/tt`, `spec/dcc/ss`, `spec/dcc/ff`, `spec/dcc/ss_cold`, `spec/dcc/ff_hot` |
 | Failed checks of the self-checking logic bench around the model (`logic_bench`) | at most 0 | 0 | n/a | n/a | n/a | n/a | RTL under Icarus | logic bench, `spec/logic/tt` |
 | Outputs unknown after reset in Icarus (`reset_unknowns`) | at most 0 | 0 | n/a | n/a | n/a | n/a | RTL under Icarus | logic bench, `spec/logic/tt` |
 | Violations left by the routed logic (`route_violations`) | at most 0 | 0 | n/a | n/a | n/a | n/a | routed logic | flow bench, `spec/flow/tt` |
@@ -238,11 +245,11 @@ Made by `tools/datasheet.py` from the clean-clone CI run of commit 89a8475. The 
 | Largest sigma over the mismatch seeds of one spacing step's error, at 3 GHz, so that three sigma stays inside the 1 ps spacing limit (the project's own row) (`phase8_skew_sigma_3g`) | at most 0.33 ps | **7.46752** | n/a | n/a | n/a | n/a | schematic | phase8 bench, `spec/phase8/tt` |
 | Largest spacing error between successive sampling phases against T/8 over the mismatch seeds, at 5 GHz (the project's own row) (`phase8_skew_5g`) | at most 1 ps | **10.6882** | n/a | n/a | n/a | n/a | schematic | phase8 bench, `spec/phase8/tt` |
 | Largest sigma over the mismatch seeds of one spacing step's error, at 5 GHz, so that three sigma stays inside the 1 ps spacing limit (the project's own row) (`phase8_skew_sigma_5g`) | at most 0.33 ps | **5.73489** | n/a | n/a | n/a | n/a | schematic | phase8 bench, `spec/phase8/tt` |
-| Closed-loop bandwidth at 4 GHz after trim at the nominal draw (model) (the project's own row) (`bandwidth_nominal`) | 8 to 12 MHz | 10.44 | n/a | n/a | n/a | n/a | model_nominal | model_nominal bench, `spec/model_nominal/tt` |
-| Lock from cold start at N = 12 with band search and gain trim (model and logic) (the project's own row) (`lock_time_n12`) | at most 5 us | **no figure** (the bench printed 4.272, which sign-off did not take) | **no figure** (the bench printed 4.296, which sign-off did not take) | **no figure** (the bench printed 4.252, which sign-off did not take) | **no figure** (the bench printed 4.28, which sign-off did not take) | **no figure** (the bench printed 4.436, which sign-off did not take) | model, fed by schematic block runs | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
-| Lock from cold start at N = 20 with band search and gain trim (model and logic) (the project's own row) (`lock_time_n20`) | at most 5 us | **no figure** (the bench printed 4.268, which sign-off did not take) | **no figure** (the bench printed 4.304, which sign-off did not take) | **no figure** (the bench printed 4.248, which sign-off did not take) | **no figure** (the bench printed 4.284, which sign-off did not take) | **no figure** (the bench printed 4.26, which sign-off did not take) | model, fed by schematic block runs | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
-| Integrated jitter at N = 12, 10 kHz to 125 MHz, estimated from ISF and device noise (model) (the project's own row) (`jitter_n12`) | at most 4 ps | **no figure** (the bench printed 3.129, which sign-off did not take) | **no figure** (the bench printed 3, which sign-off did not take) | **no figure** (the bench printed 3.712, which sign-off did not take) | **no figure** (the bench printed 3.061, which sign-off did not take) | **no figure** (the bench printed 3.29, which sign-off did not take) | model, fed by schematic block runs | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
-| Integrated jitter at N = 20, 10 kHz to 125 MHz, estimated from ISF and device noise (model) (the project's own row) (`jitter_n20`) | at most 4 ps | **no figure** (the bench printed 3.117, which sign-off did not take) | **no figure** (the bench printed 2.573, which sign-off did not take) | **no figure** (the bench printed 3.675, which sign-off did not take) | **no figure** | **no figure** (the bench printed 3.183, which sign-off did not take) | model, fed by schematic block runs | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
+| Closed-loop bandwidth at 4 GHz after trim at the nominal draw (model) (the project's own row) (`bandwidth_nominal`) | 8 to 12 MHz | 10.44 | n/a | n/a | n/a | n/a | model at the nominal draw, fed by schematic block runs, with the model bench's per-corner count targets | model_nominal bench, `spec/model_nominal/tt` |
+| Lock from cold start at N = 12 with band search and gain trim (model and logic) (the project's own row) (`lock_time_n12`) | at most 5 us | **no figure** (the bench printed 4.272, which sign-off did not take) | **no figure** (the bench printed 4.296, which sign-off did not take) | **no figure** (the bench printed 4.252, which sign-off did not take) | **no figure** (the bench printed 4.28, which sign-off did not take) | **no figure** (the bench printed 4.436, which sign-off did not take) | model, fed by schematic block runs, with the model bench's per-corner count targets | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
+| Lock from cold start at N = 20 with band search and gain trim (model and logic) (the project's own row) (`lock_time_n20`) | at most 5 us | **no figure** (the bench printed 4.268, which sign-off did not take) | **no figure** (the bench printed 4.304, which sign-off did not take) | **no figure** (the bench printed 4.248, which sign-off did not take) | **no figure** (the bench printed 4.284, which sign-off did not take) | **no figure** (the bench printed 4.26, which sign-off did not take) | model, fed by schematic block runs, with the model bench's per-corner count targets | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
+| Integrated jitter at N = 12, 10 kHz to 125 MHz, estimated from ISF and device noise (model) (the project's own row) (`jitter_n12`) | at most 4 ps | **no figure** (the bench printed 3.129, which sign-off did not take) | **no figure** (the bench printed 3, which sign-off did not take) | **no figure** (the bench printed 3.712, which sign-off did not take) | **no figure** (the bench printed 3.061, which sign-off did not take) | **no figure** (the bench printed 3.29, which sign-off did not take) | model, fed by schematic block runs, with the model bench's per-corner count targets | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
+| Integrated jitter at N = 20, 10 kHz to 125 MHz, estimated from ISF and device noise (model) (the project's own row) (`jitter_n20`) | at most 4 ps | **no figure** (the bench printed 3.117, which sign-off did not take) | **no figure** (the bench printed 2.573, which sign-off did not take) | **no figure** (the bench printed 3.675, which sign-off did not take) | **no figure** | **no figure** (the bench printed 3.183, which sign-off did not take) | model, fed by schematic block runs, with the model bench's per-corner count targets | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
 
 Bold marks a figure that misses its limit, or a row with no figure where it applies. n/a marks a corner at which the row sets no limit. A stretch row gates nothing. Each run folder is inside the sign-off run named above, and its `command.log` holds the bench's output.
 
@@ -262,7 +269,7 @@ Bold marks a figure that misses its limit, or a row with no figure where it appl
 ### Model lock points
 
 <!-- generated: model -->
-Made by `tools/datasheet.py` from the model bench's logs (`spec/model/CORNER/command.log`) in the run named in the results. These are model figures at each corner's block parameters: the lock times and lock points from the RTL closed around the model under cocotb, bandwidth and phase margin from the sampled loop at that lock point without mismatch, and the count targets that the model set.
+Made by `tools/datasheet.py` from the model bench's logs (`spec/model/CORNER/command.log`) in the run named in the results. These are model figures at each corner's block parameters: the lock times and lock points from the RTL closed around the model under cocotb, bandwidth and phase margin from the sampled loop at that lock point without mismatch, and the count targets that the model set for each corner from its tuning curve. Every lock point, bandwidth and phase margin of the model here and in the results was found with these per-corner targets, while a chip writes one set for every corner (see "Registers").
 
 | Figure | tt | ss | ff | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -302,24 +309,25 @@ run locks at ss, ff and ff_hot, and its pre-run has no operating point at ss_col
 
 ### Phase noise at ss
 
-![Phase noise by source at ss](plots/phase_noise_ss.png)
+![Phase noise by source at ss](plots/noise_ss.png)
 
-Output phase noise by source after the loop's shaping at ss, with each source's integrated jitter
-from 10 kHz to 125 MHz, drawn by `tools/plot_noise.py` from a hand run of the noise measurement at
-the ss lock point of the CI run of commit 98e9fa5 (band 12, gain 8, vc 0.3861 V), which gave
-3.909 ps with the ring's nodes correlated against the 3.892 ps of the results table. ngspice's devices are silent in transient, so the jitter is an estimate from
-the ring's impulse sensitivity and the `.noise` sources at the cycle's bias points, never the
-jitter of a noiseless run. The specification's row keeps the correlation between the ring's nodes
-(the dashed ring curve), while the black total takes them as independent.
+Output phase noise by source after the loop's shaping at ss and N = 16, at the worst mismatch seed's
+loop gain, with each source's integrated jitter from 10 kHz to 125 MHz, drawn by `tools/plot_noise.py`
+from the model bench at ss in the clean-clone CI run of commit 89a8475 (band 10, gain 12,
+vc 0.386 V); its total of 2.857 ps is the figure in the results. ngspice's devices are silent in
+transient, so the jitter is an estimate from the ring's impulse sensitivity and the `.noise` sources
+at the cycle's bias points, never the jitter of a noiseless run. The ring's current, which comes
+from its switched-capacitor reference, is the largest source at every offset in the plot.
 
 ### Output duty against input duty
 
 ![Duty error against input duty](plots/duty_input.png)
 
-The worst output duty error over the mismatch seeds for an input duty of 40, 50 and 60 %, with
-the two ring phases complementary, and for 40 and 60 % with two equal-duty phases half a period
-apart, at each corner. `tools/plot_duty.py` draws it from the dcc bench's logs in the sign-off run
-named in the results, and the dashed line is the specification's limit.
+The worst output duty error of the nominal devices and mismatch seeds 1 to 3, at 4 GHz only, for
+an input duty of 40, 50 and 60 %, with the two ring phases complementary, and for 40 and 60 % with
+two equal-duty phases half a period apart, at each corner. Three seeds are a sample, not a bound
+over mismatch. `tools/plot_duty.py` draws it from the dcc bench's logs in the sign-off run named in
+the results, and the dashed line is the specification's limit.
 
 ### Doubled wire loads
 
@@ -334,15 +342,20 @@ A run that has not finished is marked as not run.
 ## What is still open
 
 Every figure still unmet, and every part not built yet, stands below. A row that the run named in
-the results missed, but that the pending list does not name, comes first. Every row of the
-specification is met in that run, with thin margins on two: the worst seed's bandwidth at tt sits
-a few tenths of a MHz above 8 MHz, and the jitter estimate at ss is within a few percent of 4 ps.
-The stretch rows for bandwidth and jitter are missed, and gate nothing. The jitter at N = 12 and 20
-has no estimate at ff, because the noise decks cannot find the bias's operating point there. The
-spread of Ipd over mismatch seeds is above the 2 % aimed at. The detector's current at the bottom of
-vs and the filter's transfer settling miss their block checks at ss, the ring's cover and these two
-blocks miss at some crossings described under "Operating conditions", and the whole top level has
-no operating point, so the loop bench starts from held nodes.
+the results missed, but that the pending list does not name, comes first. The IP does not meet
+the specification at ss_cold in that run. The worst seed's bandwidth at N = 16 is 6.935 MHz against
+8 MHz there (the model bench's log, with its per-corner count targets), and the closed loop on
+transistors does not start there, because the loop bench's pre-run finds no operating point, so
+ss_cold has no lock, spur or step-response figure. The model bench stopped at ss_cold at its jitter
+step for N = 20, so sign-off took none of the model bench's figures at any corner; the results give
+what the bench printed, and those figures meet their rows at tt, ss, ff and ff_hot. The stretch row
+for bandwidth misses at ss_cold as well. The spread of Ipd over mismatch seeds is above the 2 %
+aimed at, except at ss, and the jitter is above the 2.0 ps the design aims at. Over mismatch seeds
+the eight phases' spacing misses the project's own rows at tt by more than ten times. The
+detector's current at the bottom of vs misses its block check at ss and ff_hot, the filter's
+transfer settling misses at tt, ss and ss_cold, the crossings have not been rerun on the present
+ring and bias, and the whole top level has no operating point, so the loop bench starts from held
+nodes.
 
 <!-- generated: pending -->
 Made by `tools/datasheet.py` from the pending list of this tree (`signoff/pending`) and the misses of the run named in the results. No release is cut while any of these stands.
@@ -351,7 +364,7 @@ Made by `tools/datasheet.py` from the pending list of this tree (`signoff/pendin
 |---|---|
 | Closed-loop bandwidth within 10% (model, stretch) (`bandwidth_stretch`) | A stretch row, which gates nothing. Missed at tt, ss, ff, ss_cold, ff_hot in the run named in the results, and not on the pending list. |
 | Integrated jitter (model, stretch) (`jitter_stretch`) | A stretch row, which gates nothing. Missed at ss, ss_cold in the run named in the results, and not on the pending list. |
-| Ipd mismatch | Sigma(Ipd)/Ipd over the 10 seeds of the model bench's mismatch step is 1.57 % at ss and 1.94 % at ss_cold with the redrawn bias (model bench hand runs on commit b7dc187, the Ipd filter shortened to 3 pF in the mismatch runs only), against the 2 % aimed at; tt, ff and ff_hot have not been run on this bias, and the earlier bias gave 2.62, 2.95 and 1.99 % there (CI run of commit f64ff04). |
+| Ipd mismatch | Sigma(Ipd)/Ipd over the 10 seeds of the model bench's mismatch step is 2.3, 1.926, 2.864, 2.483 and 2.208 % at tt, ss, ff, ss_cold and ff_hot (clean-clone CI run of commit 89a8475), against the 2 % aimed at, so it misses at every corner but ss; a hand run of the model bench at ss_cold on commit 78095d6 gave 1.936 %, and why it differs from the sign-off run's 2.483 % has not been traced; hand runs on commit b7dc187 with the Ipd filter shortened to 3 pF in the mismatch runs only gave 1.57 % at ss and 1.94 % at ss_cold. |
 | Bias ff start | The bias has no free operating point with en high at ff (-40 C) that ngspice can find; the model bench's mismatch step and its noise decks now start from held nodes and do not need it (doc/failures model-mismatch-ff-op, model-noise-ff-op), and the bias run itself needs gear integration at 10 ps steps, or 5 ps with doubled wire loads (doc/failures model-bias-ff-doubled-wires). |
 | Bias reference | The bias deck's reference check now passes at all five corners with the full-gain amplifier, its vmid filtered and a 60 pF Ipd filter (-0.288, -0.554, +0.399, -0.982 and +0.835 % at tt, ss, ff, ss_cold and ff_hot, bias deck hand runs on the bias of commit d563d85, doc/failures bias-filter-charge), but its settling check misses at ss: Ipd settles to 1 % 751.9 ns after enable against 750 ns, because the clamp holds x about 3 mV above vmid during the precharge and the amplifier loop rings for about 0.4 us once it opens; the ss_cold margin on the reference is thin (-0.982 % against 1 %); the crossings have not been run on this bias. |
 | Bias ss ff | The detector deck's saturation check misses at ss and ff_hot: the current at vs = 0.14 V is 6.905 % below its mid-range value at ss and 5.312 % at ff_hot against 5 % (pd deck, hand run on commit 5934f5f), and passes at ss_cold (1.641 %); its ratio and flatness checks pass at every corner and crossing, after an rvt precharge switch took 0.57 uA of leakage off vs and the deck's reference servo was made stable (doc/failures pd-precharge-leakage, pd-bench-servo); the output stack gives 0.944 of its current at 0.134 V at ss, and its drain cannot rise above vs, so a cascode cannot help; closing it needs a lower current density in the bias sink and the detector stacks (doc/failures pd-saturation-ss). |
@@ -362,10 +375,10 @@ Made by `tools/datasheet.py` from the pending list of this tree (`signoff/pendin
 | Crossings | The block decks ran at the crossings on commit 1e95c6d (doc/crossings.md, made by tools/crossings.py, which now runs three: ff-low-hot, ss-fast-rc and ff-slow-rc, since slow devices cold is the sign-off corner ss_cold); the ring misses the specification's range at ff-low-hot (f_low 3.302 GHz, overlap 14.3345 %) as at the corners ss_cold and ff_hot (pll:spec:range_low and the rows after it); the bias misses its reference check at all three (+6.00, +6.49 and -2.11 % on commit 1e95c6d) and its filter pole at ss-fast-rc, because the amplifier's tail follows the beta multiplier (doc/failures bias-crossing-reference, bias-crossing-fast-passives); the detector misses its saturation check at ss-fast-rc and the filter its transfer settling and hold there, as at the ss corner (bias_ss_ff, mssf_ss_hold). |
 | Integrated jitter at N = 12, 10 kHz to 125 MHz, estimated from ISF and device noise (model) (the project's own row) (`jitter_n12`) | No figure at ss_cold, because the model bench stopped there at its jitter step on the N = 20 lock point (the ring noise deck had no operating point; clean-clone CI run of commit 89a8475); 3.129, 3.000, 3.712 and 3.290 ps at tt, ss, ff and ff_hot in the same run, where ff missed at 4.415 ps on the ring before its reference's settling phase (clean-clone CI run of commit 06dcd83), since the 1 M gate filter that now follows the settling phase filters the reference's noise; the frozen ring decks now tie the band decoder's floating series nodes where a plain deck loses its operating point (doc/failures noise-decoder-series-nodes), and a hand run of the model bench at ss_cold on commit 78095d6, which carries that tie, exits 0 (build/model-ss_cold) and gives 3.058 ps at N = 12. |
 | Integrated jitter at N = 20, 10 kHz to 125 MHz, estimated from ISF and device noise (model) (the project's own row) (`jitter_n20`) | No figure at ss_cold, for the reason given under pll:spec:jitter_n12; 3.117, 2.573, 3.675 and 3.183 ps at tt, ss, ff and ff_hot (clean-clone CI run of commit 89a8475), where ff missed at 4.513 ps on the ring before its reference's settling phase (clean-clone CI run of commit 06dcd83); the hand run on commit 78095d6 gives 2.984 ps at ss_cold. |
-| Integrated jitter, 10 kHz to 125 MHz, estimated from ISF and device noise (model) (`jitter`) | No figure at ss_cold in sign-off, for the reason given under pll:spec:jitter_n12; at ss 2.857 ps at the worst seed's loop gain (seed 7) and 2.833 ps nominal, 2.516 ps of it from the ring's current (clean-clone CI run of commit 89a8475), above the 2.0 ps the design aims at; the hand run of the model bench at ss_cold on commit 78095d6 (build/model-ss_cold) gives 2.817 ps at the worst seed's loop gain (seed 4, 7.262 MHz) and 2.809 ps nominal, 2.534 ps of it from the ring's current, within 4 ps and 3 ps but above the 2.0 ps aim. |
+| Integrated jitter, 10 kHz to 125 MHz, estimated from ISF and device noise (model) (`jitter`) | No figure at ss_cold in sign-off, for the reason given under pll:spec:jitter_n12; at ss 2.857 ps at the worst seed's loop gain (seed 7) and 2.833 ps nominal, 2.516 ps of it from the ring's current (clean-clone CI run of commit 89a8475), above the 2.0 ps the design aims at; the hand run of the model bench at ss_cold on commit 78095d6 (build/model-ss_cold) gives 2.817 ps at the worst seed's loop gain (seed 4, 7.262 MHz) and 2.809 ps nominal, 2.534 ps of it from the ring's current, within 4 ps and 3 ps but above the 2.0 ps aim; that hand run's mismatch step gave a different sigma(Ipd) from the sign-off run's at ss_cold (ipd_mismatch), so its figure is not yet a sign-off figure. |
 | Lock from cold start at N = 12 with band search and gain trim (model and logic) (the project's own row) (`lock_time_n12`) | No figure at ss_cold in sign-off, since the model bench stopped there at its jitter step (pll:spec:jitter_n12), though its log gives the N = 12 lock at 4.280 us; 4.272, 4.296, 4.252 and 4.436 us at tt, ss, ff and ff_hot (clean-clone CI run of commit 89a8475), the last at band 0, gain 3. |
-| Closed loop on transistors reaches and holds lock (every corner) (`lock_corners`) | The loop bench locks at tt, ss and ff (clean-clone CI run of commit 89a8475: spur -59.93, -66.24 and -56.04 dBc, step error 2.385, 0.823 and 2.824 %) since the ring's reference gained its settling phase and slow gate filter (doc/failures ring-reference-settle-phase), and at ff_hot (-67.00 dBc, 2.163 %); at ss_cold the bench's pre-run has no operating point (node refm of the reference buffer, as in the reference step deck there), so the loop does not start; the pre-run needs the held start that the loop run itself uses. |
-| Closed-loop bandwidth at 4 GHz after trim (model) (`bandwidth`) | Misses at ss_cold: the worst seed gives 6.935 MHz at N = 16 and 7.354 MHz nominal, at band 12, gain 10, vc 0.2918 V, against 8 MHz (log of the model bench in the clean-clone CI run of commit 89a8475, before it stopped at its jitter step, and 7.262 MHz worst-seed in a hand run of the model bench on commit 78095d6, build/model-ss_cold), where the ring before its reference's settling phase gave 12.66 MHz worst-seed and 12.13 MHz nominal at vc 0.3007 V (clean-clone CI run of commit 06dcd83); the lock point sits 0.1 V below vpivot, so the loop gain there follows the ring's local tuning slope, which moves by a factor of 1.7 over 9 mV of vc and has not been analysed; N = 12 and 20 give 9.019 and 9.897 MHz worst-seed at ss_cold in the same log; 10.91, 9.402, 9.136 and 9.162 MHz at tt, ss, ff and ff_hot (clean-clone CI run of commit 89a8475). |
+| Closed loop on transistors reaches and holds lock (every corner) (`lock_corners`) | The loop bench locks at tt, ss and ff (clean-clone CI run of commit 89a8475: spur -59.93, -66.24 and -56.04 dBc, step error 2.385, 0.823 and 2.824 %) since the ring's reference gained its settling phase and slow gate filter (doc/failures ring-reference-settle-phase), and at ff_hot (-67.00 dBc, 2.163 %); at ss_cold the bench's pre-run has no operating point (node refm of the reference buffer, as in the reference step deck there), so the loop does not start; the pre-run needs the held start that the loop run itself uses (doc/failures loop-ss-cold-prerun-op). |
+| Closed-loop bandwidth at 4 GHz after trim (model) (`bandwidth`) | Misses at ss_cold, where, as at every corner, the model bench set the count targets from the corner's own tuning curve (110 below and 90 above vpivot at N = 16 there), while a chip writes one set for every corner: the worst seed gives 6.935 MHz at N = 16 and 7.354 MHz nominal, at band 12, gain 10, vc 0.2918 V, against 8 MHz (log of the model bench in the clean-clone CI run of commit 89a8475, before it stopped at its jitter step, and 7.262 MHz worst-seed in a hand run of the model bench on commit 78095d6, build/model-ss_cold), where the ring before its reference's settling phase gave 12.66 MHz worst-seed and 12.13 MHz nominal at vc 0.3007 V (clean-clone CI run of commit 06dcd83); both lock points lie within 9 mV of the ring table's knot at 0.299 V, where the model's linear interpolation steps the tuning slope at gain 10 from 0.801 to 1.122 GHz/V, and the ring moved by 0.2 % between the runs, so each figure follows one chord of the table rather than the ring's slope; a table with points close on either side of the lock point is next (doc/failures model-ss-cold-bandwidth-knot); N = 12 and 20 give 9.019 and 9.897 MHz worst-seed at ss_cold in the same log; 10.91, 9.402, 9.136 and 9.162 MHz at tt, ss, ff and ff_hot (clean-clone CI run of commit 89a8475). |
 | Phase margin at 4 GHz after trim (model) (`phase_margin`) | No figure at ss_cold in sign-off, since the model bench stopped there at its jitter step (pll:spec:jitter_n12); its log gives 74.36 deg worst-seed at N = 16; 70.32, 71.17, 70.95 and 71.26 deg at tt, ss, ff and ff_hot (clean-clone CI run of commit 89a8475). |
 | Lock from cold start with band search and gain trim (model and logic) (`lock_time`) | No figure at ss_cold in sign-off, since the model bench stopped there at its jitter step (pll:spec:jitter_n12), though its log gives the N = 16 lock at 4.288 us; 4.268, 4.296, 4.248 and 4.26 us at tt, ss, ff and ff_hot (clean-clone CI run of commit 89a8475). |
 | Lock from cold start at N = 20 with band search and gain trim (model and logic) (the project's own row) (`lock_time_n20`) | No figure at ss_cold in sign-off, since the model bench stopped there at its jitter step (pll:spec:jitter_n12), though its log gives the N = 20 lock at 4.284 us; 4.268, 4.304, 4.248 and 4.26 us at tt, ss, ff and ff_hot (clean-clone CI run of commit 89a8475). |
