@@ -34,11 +34,11 @@ bold miss a limit, and every miss is listed with its analysis in `signoff/pendin
 | Highest rate at vhi, over the trim's codes | 5.0 GHz or more | 6.2484 | 5.6992 | 6.6491 | 5.2564 | 7.8283 | same run |
 | Adjacent band overlap | 15 % or more | 26.69 | 17.58 | 27.94 | 29.56 | 32.87 | same run |
 | Output duty error, worst of nominal devices and three mismatch seeds, at 4 GHz only | 1.5 % or less | 0.4492 | 0.7054 | 0.4917 | 0.6507 | 0.4748 | dcc bench, same run (schematic) |
-| Bandwidth, N = 16, worst seed | 8 to 12 MHz | 10.91 | 9.402 | 9.136 | **6.935** | 9.162 | model bench, same run (model, per-corner count targets); ss_cold from the bench's log before it stopped at its jitter step |
+| Bandwidth, N = 16, worst seed | 8 to 12 MHz | 10.91 | 9.402 | 9.136 | **6.935** | 9.162 | model bench, same run (model, per-corner count targets), and in the clean-clone CI run of 96d5ad5, the first in which sign-off takes the ss_cold figures |
 | Phase margin, N = 16, worst seed | 50 deg or more | 70.32 | 71.17 | 70.95 | 74.36 | 71.26 | same runs (model, per-corner count targets) |
 | Lock time, N = 12 / 16 / 20 | 5 us or less | 4.272 / 4.268 / 4.268 | 4.296 / 4.296 / 4.304 | 4.252 / 4.248 / 4.248 | 4.280 / 4.288 / 4.284 | 4.436 / 4.26 / 4.26 | same runs (model and logic, per-corner count targets) |
-| Jitter, N = 16, worst seed | 4 ps or less at ss and ss_cold | | 2.857 | | 2.817 | | same run at ss, hand run of the model bench on 78095d6 at ss_cold (model) |
-| Jitter, N = 12 | 4 ps or less | 3.129 | 3.000 | 3.712 | 3.058 | 3.290 | same runs (model) |
+| Jitter, N = 16, worst seed | 4 ps or less at ss and ss_cold | | 2.857 | | 2.848 | | same runs (model) |
+| Jitter, N = 12 | 4 ps or less | 3.129 | 3.000 | 3.712 | 3.061 | 3.290 | same runs (model) |
 | Jitter, N = 20 | 4 ps or less | 3.117 | 2.573 | 3.675 | 2.984 | 3.183 | same runs (model) |
 | Closed loop on transistors locks | locked | locked | locked | locked | **no start** | locked | loop bench, clean-clone CI run of 89a8475 (schematic) |
 | Reference spur | -35 dBc or less | -59.93 | -66.24 | -56.04 | | -67.00 | same run |
@@ -57,21 +57,21 @@ proportion to the target (datasheet, "Registers").
 
 The integrated jitter is an estimate from ISF and `.noise` sensitivities, since ngspice's devices are
 silent in transient. At N = 16 and the worst seed's loop gain it splits by source as follows (model,
-ss from the clean-clone CI run of commit 89a8475, ss_cold from a hand run of the model bench on commit 78095d6, which adds the noise decks' recovery of their operating point to that design).
+ss from the clean-clone CI run of commit 89a8475, ss_cold from the clean-clone CI run of commit 96d5ad5, whose figures at ss are the same).
 
 | Source | ss | ss_cold |
 |---|---|---|
-| Ring current (its switched-capacitor reference, mirror and stage sink) | 2.516 ps | 2.534 ps |
-| Ring stages, nodes correlated | 0.849 ps | 0.741 ps |
-| Detector | 0.801 ps | 0.781 ps |
-| Filter switches | 0.569 ps | 0.388 ps |
-| Bias (Ipd) | 0.334 ps | 0.416 ps |
+| Ring current (its switched-capacitor reference, mirror and stage sink) | 2.516 ps | 2.571 ps |
+| Ring stages, nodes correlated | 0.849 ps | 0.751 ps |
+| Detector | 0.801 ps | 0.766 ps |
+| Filter switches | 0.569 ps | 0.381 ps |
+| Bias (Ipd) | 0.334 ps | 0.414 ps |
 | Output buffer | 0.114 ps | 0.147 ps |
-| Window path through the phase generator | 0.100 ps | 0.061 ps |
-| Reference latch | 0.074 ps | 0.051 ps |
-| Divider | 0.067 ps | 0.039 ps |
+| Window path through the phase generator | 0.100 ps | 0.060 ps |
+| Reference latch | 0.074 ps | 0.050 ps |
+| Divider | 0.067 ps | 0.038 ps |
 | Duty-cycle corrector | 0.061 ps | 0.069 ps |
-| Total | 2.857 ps | 2.817 ps |
+| Total | 2.857 ps | 2.848 ps |
 
 The ring's current dominates at every corner. In a Type-I loop a slow relative change d in the
 ring's current moves the output edge by about d/(2 pi fu), some 25 ns times d, so the current must
@@ -87,7 +87,7 @@ reference (hand run of the model bench on commit b7dc187). Its free-running phas
 The lock plot comes from `tools/plot_lock.py` on the loop bench at tt in the clean-clone CI run of
 commit 89a8475 (schematic), and the tuning curves from `tools/plot_tuning.py` on the ring bench at the
 five corners in the same run. The phase-noise plots by source come from `tools/plot_noise.py` on the
-model bench at ss in the same run and on the hand run at ss_cold on commit 78095d6 named above.
+model bench at ss in the same run and at ss_cold in the clean-clone CI run of commit 96d5ad5.
 
 ![Tuning curves](doc/plots/tuning_curves.png)
 

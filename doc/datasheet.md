@@ -210,19 +210,19 @@ The table gives every row of the specification at every corner where it applies.
 each figure to its limit in the run that the table names.
 
 <!-- generated: results -->
-Made by `tools/datasheet.py` from the clean-clone CI run of commit 89a8475. The sign-off verdict of that run is OPEN.
+Made by `tools/datasheet.py` from the clean-clone CI run of commit 96d5ad5. The sign-off verdict of that run is OPEN.
 
 | Row | Limit | tt | ss | ff | ss_cold | ff_hot | Source | Run |
 |---|---|---|---|---|---|---|---|---|
 | Lowest frequency of the slowest band (`range_low`) | at most 3 GHz | 2.206 | 2.0052 | 2.4074 | 1.7726 | 2.9031 | schematic | ring bench, `spec/ring/tt`, `spec/ring/ss`, `spec/ring/ff`, `spec/ring/ss_cold`, `spec/ring/ff_hot` |
 | Highest frequency of the fastest band (`range_high`) | at least 5 GHz | 6.2484 | 5.6992 | 6.6491 | 5.2564 | 7.8283 | schematic | ring bench, `spec/ring/tt`, `spec/ring/ss`, `spec/ring/ff`, `spec/ring/ss_cold`, `spec/ring/ff_hot` |
 | Least overlap of adjacent bands, as a share of a band's span (`band_overlap`) | at least 15 % | 26.6939 | 17.5762 | 27.94 | 29.5596 | 32.8716 | schematic | ring bench, `spec/ring/tt`, `spec/ring/ss`, `spec/ring/ff`, `spec/ring/ss_cold`, `spec/ring/ff_hot` |
-| Closed-loop bandwidth at 4 GHz after trim (model) (`bandwidth`) | 8 to 12 MHz | **no figure** (the bench printed 10.91, which sign-off did not take) | **no figure** (the bench printed 9.402, which sign-off did not take) | **no figure** (the bench printed 9.136, which sign-off did not take) | **no figure** (the bench printed 6.935, which sign-off did not take) | **no figure** (the bench printed 9.162, which sign-off did not take) | model, fed by schematic block runs, with the model bench's per-corner count targets | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
-| Closed-loop bandwidth within 10% (model, stretch) (`bandwidth_stretch`, stretch) | 9 to 11 MHz | **no figure** (the bench printed 10.91, which sign-off did not take) | **no figure** (the bench printed 9.402, which sign-off did not take) | **no figure** (the bench printed 9.136, which sign-off did not take) | **no figure** (the bench printed 6.935, which sign-off did not take) | **no figure** (the bench printed 9.162, which sign-off did not take) | model, fed by schematic block runs, with the model bench's per-corner count targets | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
-| Phase margin at 4 GHz after trim (model) (`phase_margin`) | at least 50 deg | **no figure** (the bench printed 70.32, which sign-off did not take) | **no figure** (the bench printed 71.17, which sign-off did not take) | **no figure** (the bench printed 70.95, which sign-off did not take) | **no figure** (the bench printed 74.36, which sign-off did not take) | **no figure** (the bench printed 71.26, which sign-off did not take) | model, fed by schematic block runs, with the model bench's per-corner count targets | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
-| Integrated jitter, 10 kHz to 125 MHz, estimated from ISF and device noise (model) (`jitter`) | at most 4 ps | n/a | **no figure** (the bench printed 2.857, which sign-off did not take) | n/a | **no figure** (the bench printed 2.848, which sign-off did not take) | n/a | model, fed by schematic block runs, with the model bench's per-corner count targets | model bench, `spec/model/ss`, `spec/model/ss_cold` |
-| Integrated jitter (model, stretch) (`jitter_stretch`, stretch) | at most 3 ps | n/a | **no figure** (the bench printed 2.857, which sign-off did not take) | n/a | **no figure** (the bench printed 2.848, which sign-off did not take) | n/a | model, fed by schematic block runs, with the model bench's per-corner count targets | model bench, `spec/model/ss`, `spec/model/ss_cold` |
-| Lock from cold start with band search and gain trim (model and logic) (`lock_time`) | at most 5 us | **no figure** (the bench printed 4.268, which sign-off did not take) | **no figure** (the bench printed 4.296, which sign-off did not take) | **no figure** (the bench printed 4.248, which sign-off did not take) | **no figure** (the bench printed 4.288, which sign-off did not take) | **no figure** (the bench printed 4.26, which sign-off did not take) | model with the RTL under cocotb, fed by schematic block runs, with the model bench's per-corner count targets | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
+| Closed-loop bandwidth at 4 GHz after trim (model) (`bandwidth`) | 8 to 12 MHz | 10.91 | 9.402 | 9.136 | **6.935** | 9.162 | model, fed by schematic block runs, with the model bench's per-corner count targets | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
+| Closed-loop bandwidth within 10% (model, stretch) (`bandwidth_stretch`, stretch) | 9 to 11 MHz | 10.91 | 9.402 | 9.136 | **6.935** | 9.162 | model, fed by schematic block runs, with the model bench's per-corner count targets | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
+| Phase margin at 4 GHz after trim (model) (`phase_margin`) | at least 50 deg | 70.32 | 71.17 | 70.95 | 74.36 | 71.26 | model, fed by schematic block runs, with the model bench's per-corner count targets | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
+| Integrated jitter, 10 kHz to 125 MHz, estimated from ISF and device noise (model) (`jitter`) | at most 4 ps | n/a | 2.857 | n/a | 2.848 | n/a | model, fed by schematic block runs, with the model bench's per-corner count targets | model bench, `spec/model/ss`, `spec/model/ss_cold` |
+| Integrated jitter (model, stretch) (`jitter_stretch`, stretch) | at most 3 ps | n/a | 2.857 | n/a | 2.848 | n/a | model, fed by schematic block runs, with the model bench's per-corner count targets | model bench, `spec/model/ss`, `spec/model/ss_cold` |
+| Lock from cold start with band search and gain trim (model and logic) (`lock_time`) | at most 5 us | 4.268 | 4.296 | 4.248 | 4.288 | 4.26 | model with the RTL under cocotb, fed by schematic block runs, with the model bench's per-corner count targets | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
 | Closed loop on transistors reaches and holds lock (typical corner) (`lock_typical`) | at least 1 | 1 | n/a | n/a | n/a | n/a | schematic | loop bench, `spec/loop/tt` |
 | Closed loop on transistors reaches and holds lock (every corner) (`lock_corners`) | at least 1 | **no figure** (the bench printed 1, which sign-off did not take) | **no figure** (the bench printed 1, which sign-off did not take) | **no figure** (the bench printed 1, which sign-off did not take) | **no figure** | **no figure** (the bench printed 1, which sign-off did not take) | schematic | loop bench, `spec/loop/tt`, `spec/loop/ss`, `spec/loop/ff`, `spec/loop/ss_cold`, `spec/loop/ff_hot` |
 | Reference spur in the locked loop run (transistors) (`ref_spur`) | at most -35 dBc | **no figure** (the bench printed -59.93, which sign-off did not take) | **no figure** (the bench printed -66.24, which sign-off did not take) | **no figure** (the bench printed -56.04, which sign-off did not take) | **no figure** | **no figure** (the bench printed -67, which sign-off did not take) | schematic | loop bench, `spec/loop/tt`, `spec/loop/ss`, `spec/loop/ff`, `spec/loop/ss_cold`, `spec/loop/ff_hot` |
@@ -246,24 +246,16 @@ Made by `tools/datasheet.py` from the clean-clone CI run of commit 89a8475. The 
 | Largest spacing error between successive sampling phases against T/8 over the mismatch seeds, at 5 GHz (the project's own row) (`phase8_skew_5g`) | at most 1 ps | **10.6882** | n/a | n/a | n/a | n/a | schematic | phase8 bench, `spec/phase8/tt` |
 | Largest sigma over the mismatch seeds of one spacing step's error, at 5 GHz, so that three sigma stays inside the 1 ps spacing limit (the project's own row) (`phase8_skew_sigma_5g`) | at most 0.33 ps | **5.73489** | n/a | n/a | n/a | n/a | schematic | phase8 bench, `spec/phase8/tt` |
 | Closed-loop bandwidth at 4 GHz after trim at the nominal draw (model) (the project's own row) (`bandwidth_nominal`) | 8 to 12 MHz | 10.44 | n/a | n/a | n/a | n/a | model at the nominal draw, fed by schematic block runs, with the model bench's per-corner count targets | model_nominal bench, `spec/model_nominal/tt` |
-| Lock from cold start at N = 12 with band search and gain trim (model and logic) (the project's own row) (`lock_time_n12`) | at most 5 us | **no figure** (the bench printed 4.272, which sign-off did not take) | **no figure** (the bench printed 4.296, which sign-off did not take) | **no figure** (the bench printed 4.252, which sign-off did not take) | **no figure** (the bench printed 4.28, which sign-off did not take) | **no figure** (the bench printed 4.436, which sign-off did not take) | model, fed by schematic block runs, with the model bench's per-corner count targets | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
-| Lock from cold start at N = 20 with band search and gain trim (model and logic) (the project's own row) (`lock_time_n20`) | at most 5 us | **no figure** (the bench printed 4.268, which sign-off did not take) | **no figure** (the bench printed 4.304, which sign-off did not take) | **no figure** (the bench printed 4.248, which sign-off did not take) | **no figure** (the bench printed 4.284, which sign-off did not take) | **no figure** (the bench printed 4.26, which sign-off did not take) | model, fed by schematic block runs, with the model bench's per-corner count targets | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
-| Integrated jitter at N = 12, 10 kHz to 125 MHz, estimated from ISF and device noise (model) (the project's own row) (`jitter_n12`) | at most 4 ps | **no figure** (the bench printed 3.129, which sign-off did not take) | **no figure** (the bench printed 3, which sign-off did not take) | **no figure** (the bench printed 3.712, which sign-off did not take) | **no figure** (the bench printed 3.061, which sign-off did not take) | **no figure** (the bench printed 3.29, which sign-off did not take) | model, fed by schematic block runs, with the model bench's per-corner count targets | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
-| Integrated jitter at N = 20, 10 kHz to 125 MHz, estimated from ISF and device noise (model) (the project's own row) (`jitter_n20`) | at most 4 ps | **no figure** (the bench printed 3.117, which sign-off did not take) | **no figure** (the bench printed 2.573, which sign-off did not take) | **no figure** (the bench printed 3.675, which sign-off did not take) | **no figure** | **no figure** (the bench printed 3.183, which sign-off did not take) | model, fed by schematic block runs, with the model bench's per-corner count targets | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
+| Lock from cold start at N = 12 with band search and gain trim (model and logic) (the project's own row) (`lock_time_n12`) | at most 5 us | 4.272 | 4.296 | 4.252 | 4.28 | 4.436 | model, fed by schematic block runs, with the model bench's per-corner count targets | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
+| Lock from cold start at N = 20 with band search and gain trim (model and logic) (the project's own row) (`lock_time_n20`) | at most 5 us | 4.268 | 4.304 | 4.248 | 4.284 | 4.26 | model, fed by schematic block runs, with the model bench's per-corner count targets | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
+| Integrated jitter at N = 12, 10 kHz to 125 MHz, estimated from ISF and device noise (model) (the project's own row) (`jitter_n12`) | at most 4 ps | 3.129 | 3 | 3.712 | 3.061 | 3.29 | model, fed by schematic block runs, with the model bench's per-corner count targets | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
+| Integrated jitter at N = 20, 10 kHz to 125 MHz, estimated from ISF and device noise (model) (the project's own row) (`jitter_n20`) | at most 4 ps | 3.117 | 2.573 | 3.675 | 2.984 | 3.183 | model, fed by schematic block runs, with the model bench's per-corner count targets | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
 
 Bold marks a figure that misses its limit, or a row with no figure where it applies. n/a marks a corner at which the row sets no limit. A stretch row gates nothing. Each run folder is inside the sign-off run named above, and its `command.log` holds the bench's output.
 
-- `bandwidth` has no figure at tt, ss, ff, ss_cold, ff_hot. Sign-off says: 1 of 5 runs gave no value: at ss_cold, the command of bench model exited with 1: model: failed: jitter at N 20: ngspice run ring_noise failed (exit 0, Error); see /tmp/ci2/main/build/signoff/pll/spec/model/ss_cold/ring_noise.log; see build/signoff/pll/spec/model/ss_cold/command.log
-- `phase_margin` has no figure at tt, ss, ff, ss_cold, ff_hot. Sign-off says: 1 of 5 runs gave no value: at ss_cold, the command of bench model exited with 1: model: failed: jitter at N 20: ngspice run ring_noise failed (exit 0, Error); see /tmp/ci2/main/build/signoff/pll/spec/model/ss_cold/ring_noise.log; see build/signoff/pll/spec/model/ss_cold/command.log
-- `jitter` has no figure at ss, ss_cold. Sign-off says: 1 of 2 runs gave no value: at ss_cold, the command of bench model exited with 1: model: failed: jitter at N 20: ngspice run ring_noise failed (exit 0, Error); see /tmp/ci2/main/build/signoff/pll/spec/model/ss_cold/ring_noise.log; see build/signoff/pll/spec/model/ss_cold/command.log
-- `lock_time` has no figure at tt, ss, ff, ss_cold, ff_hot. Sign-off says: 1 of 5 runs gave no value: at ss_cold, the command of bench model exited with 1: model: failed: jitter at N 20: ngspice run ring_noise failed (exit 0, Error); see /tmp/ci2/main/build/signoff/pll/spec/model/ss_cold/ring_noise.log; see build/signoff/pll/spec/model/ss_cold/command.log
-- `lock_corners` has no figure at tt, ss, ff, ss_cold, ff_hot. Sign-off says: 1 of 5 runs gave no value: at ss_cold, the command of bench loop exited with 1: loop: failed: ngspice run prerun failed (exit 1, Error); see /tmp/ci2/main/build/signoff/pll/spec/loop/ss_cold/prerun.log; see build/signoff/pll/spec/loop/ss_cold/command.log
-- `ref_spur` has no figure at tt, ss, ff, ss_cold, ff_hot. Sign-off says: 1 of 5 runs gave no value: at ss_cold, the command of bench loop exited with 1: loop: failed: ngspice run prerun failed (exit 1, Error); see /tmp/ci2/main/build/signoff/pll/spec/loop/ss_cold/prerun.log; see build/signoff/pll/spec/loop/ss_cold/command.log
-- `model_agreement` has no figure at tt, ss, ff, ss_cold, ff_hot. Sign-off says: 1 of 5 runs gave no value: at ss_cold, the command of bench loop exited with 1: loop: failed: ngspice run prerun failed (exit 1, Error); see /tmp/ci2/main/build/signoff/pll/spec/loop/ss_cold/prerun.log; see build/signoff/pll/spec/loop/ss_cold/command.log
-- `lock_time_n12` has no figure at tt, ss, ff, ss_cold, ff_hot. Sign-off says: 1 of 5 runs gave no value: at ss_cold, the command of bench model exited with 1: model: failed: jitter at N 20: ngspice run ring_noise failed (exit 0, Error); see /tmp/ci2/main/build/signoff/pll/spec/model/ss_cold/ring_noise.log; see build/signoff/pll/spec/model/ss_cold/command.log
-- `lock_time_n20` has no figure at tt, ss, ff, ss_cold, ff_hot. Sign-off says: 1 of 5 runs gave no value: at ss_cold, the command of bench model exited with 1: model: failed: jitter at N 20: ngspice run ring_noise failed (exit 0, Error); see /tmp/ci2/main/build/signoff/pll/spec/model/ss_cold/ring_noise.log; see build/signoff/pll/spec/model/ss_cold/command.log
-- `jitter_n12` has no figure at tt, ss, ff, ss_cold, ff_hot. Sign-off says: 1 of 5 runs gave no value: at ss_cold, the command of bench model exited with 1: model: failed: jitter at N 20: ngspice run ring_noise failed (exit 0, Error); see /tmp/ci2/main/build/signoff/pll/spec/model/ss_cold/ring_noise.log; see build/signoff/pll/spec/model/ss_cold/command.log
-- `jitter_n20` has no figure at tt, ss, ff, ss_cold, ff_hot. Sign-off says: 1 of 5 runs gave no value: at ss_cold, the command of bench model exited with 1: model: failed: jitter at N 20: ngspice run ring_noise failed (exit 0, Error); see /tmp/ci2/main/build/signoff/pll/spec/model/ss_cold/ring_noise.log; see build/signoff/pll/spec/model/ss_cold/command.log
+- `lock_corners` has no figure at tt, ss, ff, ss_cold, ff_hot. Sign-off says: 1 of 5 runs gave no value: at ss_cold, the command of bench loop exited with 1: loop: failed: ngspice run prerun failed (exit 1, Error); see /tmp/cleanci/main/build/signoff/pll/spec/loop/ss_cold/prerun.log; see build/signoff/pll/spec/loop/ss_cold/command.log
+- `ref_spur` has no figure at tt, ss, ff, ss_cold, ff_hot. Sign-off says: 1 of 5 runs gave no value: at ss_cold, the command of bench loop exited with 1: loop: failed: ngspice run prerun failed (exit 1, Error); see /tmp/cleanci/main/build/signoff/pll/spec/loop/ss_cold/prerun.log; see build/signoff/pll/spec/loop/ss_cold/command.log
+- `model_agreement` has no figure at tt, ss, ff, ss_cold, ff_hot. Sign-off says: 1 of 5 runs gave no value: at ss_cold, the command of bench loop exited with 1: loop: failed: ngspice run prerun failed (exit 1, Error); see /tmp/cleanci/main/build/signoff/pll/spec/loop/ss_cold/prerun.log; see build/signoff/pll/spec/loop/ss_cold/command.log
 <!-- end generated -->
 
 ### Model lock points
@@ -344,12 +336,10 @@ A run that has not finished is marked as not run.
 Every figure still unmet, and every part not built yet, stands below. A row that the run named in
 the results missed, but that the pending list does not name, comes first. The IP does not meet
 the specification at ss_cold in that run. The worst seed's bandwidth at N = 16 is 6.935 MHz against
-8 MHz there (the model bench's log, with its per-corner count targets), and the closed loop on
+8 MHz there (model, with the model bench's per-corner count targets), and the closed loop on
 transistors does not start there, because the loop bench's pre-run finds no operating point, so
-ss_cold has no lock, spur or step-response figure. The model bench stopped at ss_cold at its jitter
-step for N = 20, so sign-off took none of the model bench's figures at any corner; the results give
-what the bench printed, and those figures meet their rows at tt, ss, ff and ff_hot. The stretch row
-for bandwidth misses at ss_cold as well. The spread of Ipd over mismatch seeds is above the 2 %
+ss_cold has no lock, spur or step-response figure. Every other model row meets its limit at every
+corner in that run, and the stretch row for bandwidth misses at ss_cold as well. The spread of Ipd over mismatch seeds is above the 2 %
 aimed at, except at ss, and the jitter is above the 2.0 ps the design aims at. Over mismatch seeds
 the eight phases' spacing misses the project's own rows at tt by more than ten times. The
 detector's current at the bottom of vs misses its block check at ss and ff_hot, the filter's
@@ -362,8 +352,7 @@ Made by `tools/datasheet.py` from the pending list of this tree (`signoff/pendin
 
 | Open item | What stands |
 |---|---|
-| Closed-loop bandwidth within 10% (model, stretch) (`bandwidth_stretch`) | A stretch row, which gates nothing. Missed at tt, ss, ff, ss_cold, ff_hot in the run named in the results, and not on the pending list. |
-| Integrated jitter (model, stretch) (`jitter_stretch`) | A stretch row, which gates nothing. Missed at ss, ss_cold in the run named in the results, and not on the pending list. |
+| Closed-loop bandwidth within 10% (model, stretch) (`bandwidth_stretch`) | A stretch row, which gates nothing. Missed at ss_cold in the run named in the results, and not on the pending list. |
 | Ipd mismatch | Sigma(Ipd)/Ipd over the 10 seeds of the model bench's mismatch step is 2.3, 1.926, 2.864, 2.483 and 2.208 % at tt, ss, ff, ss_cold and ff_hot (clean-clone CI run of commit 89a8475), against the 2 % aimed at, so it misses at every corner but ss; a hand run of the model bench at ss_cold on commit 78095d6 gave 1.936 %, and why it differs from the sign-off run's 2.483 % has not been traced; hand runs on commit b7dc187 with the Ipd filter shortened to 3 pF in the mismatch runs only gave 1.57 % at ss and 1.94 % at ss_cold. |
 | Bias ff start | The bias has no free operating point with en high at ff (-40 C) that ngspice can find; the model bench's mismatch step and its noise decks now start from held nodes and do not need it (doc/failures model-mismatch-ff-op, model-noise-ff-op), and the bias run itself needs gear integration at 10 ps steps, or 5 ps with doubled wire loads (doc/failures model-bias-ff-doubled-wires). |
 | Bias reference | The bias deck's reference check now passes at all five corners with the full-gain amplifier, its vmid filtered and a 60 pF Ipd filter (-0.288, -0.554, +0.399, -0.982 and +0.835 % at tt, ss, ff, ss_cold and ff_hot, bias deck hand runs on the bias of commit d563d85, doc/failures bias-filter-charge), but its settling check misses at ss: Ipd settles to 1 % 751.9 ns after enable against 750 ns, because the clamp holds x about 3 mV above vmid during the precharge and the amplifier loop rings for about 0.4 us once it opens; the ss_cold margin on the reference is thin (-0.982 % against 1 %); the crossings have not been run on this bias. |
@@ -373,15 +362,8 @@ Made by `tools/datasheet.py` from the pending list of this tree (`signoff/pendin
 | Divider dynamic latches | The divide-by-3/4/5 input latches hold on charge for half an st1 period (at most 1 ns in the band); a fully static stage needs 76 devices. |
 | Divider nsel11 ff | The unused ratio code nsel = 11 stops counting at 9.8 GHz at ff in the divider deck (the three codes in use count there; the logic refuses 11). |
 | Crossings | The block decks ran at the crossings on commit 1e95c6d (doc/crossings.md, made by tools/crossings.py, which now runs three: ff-low-hot, ss-fast-rc and ff-slow-rc, since slow devices cold is the sign-off corner ss_cold); the ring misses the specification's range at ff-low-hot (f_low 3.302 GHz, overlap 14.3345 %) as at the corners ss_cold and ff_hot (pll:spec:range_low and the rows after it); the bias misses its reference check at all three (+6.00, +6.49 and -2.11 % on commit 1e95c6d) and its filter pole at ss-fast-rc, because the amplifier's tail follows the beta multiplier (doc/failures bias-crossing-reference, bias-crossing-fast-passives); the detector misses its saturation check at ss-fast-rc and the filter its transfer settling and hold there, as at the ss corner (bias_ss_ff, mssf_ss_hold). |
-| Integrated jitter at N = 12, 10 kHz to 125 MHz, estimated from ISF and device noise (model) (the project's own row) (`jitter_n12`) | No figure at ss_cold, because the model bench stopped there at its jitter step on the N = 20 lock point (the ring noise deck had no operating point; clean-clone CI run of commit 89a8475); 3.129, 3.000, 3.712 and 3.290 ps at tt, ss, ff and ff_hot in the same run, where ff missed at 4.415 ps on the ring before its reference's settling phase (clean-clone CI run of commit 06dcd83), since the 1 M gate filter that now follows the settling phase filters the reference's noise; the frozen ring decks now tie the band decoder's floating series nodes where a plain deck loses its operating point (doc/failures noise-decoder-series-nodes), and a hand run of the model bench at ss_cold on commit 78095d6, which carries that tie, exits 0 (build/model-ss_cold) and gives 3.058 ps at N = 12. |
-| Integrated jitter at N = 20, 10 kHz to 125 MHz, estimated from ISF and device noise (model) (the project's own row) (`jitter_n20`) | No figure at ss_cold, for the reason given under pll:spec:jitter_n12; 3.117, 2.573, 3.675 and 3.183 ps at tt, ss, ff and ff_hot (clean-clone CI run of commit 89a8475), where ff missed at 4.513 ps on the ring before its reference's settling phase (clean-clone CI run of commit 06dcd83); the hand run on commit 78095d6 gives 2.984 ps at ss_cold. |
-| Integrated jitter, 10 kHz to 125 MHz, estimated from ISF and device noise (model) (`jitter`) | No figure at ss_cold in sign-off, for the reason given under pll:spec:jitter_n12; at ss 2.857 ps at the worst seed's loop gain (seed 7) and 2.833 ps nominal, 2.516 ps of it from the ring's current (clean-clone CI run of commit 89a8475), above the 2.0 ps the design aims at; the hand run of the model bench at ss_cold on commit 78095d6 (build/model-ss_cold) gives 2.817 ps at the worst seed's loop gain (seed 4, 7.262 MHz) and 2.809 ps nominal, 2.534 ps of it from the ring's current, within 4 ps and 3 ps but above the 2.0 ps aim; that hand run's mismatch step gave a different sigma(Ipd) from the sign-off run's at ss_cold (ipd_mismatch), so its figure is not yet a sign-off figure. |
-| Lock from cold start at N = 12 with band search and gain trim (model and logic) (the project's own row) (`lock_time_n12`) | No figure at ss_cold in sign-off, since the model bench stopped there at its jitter step (pll:spec:jitter_n12), though its log gives the N = 12 lock at 4.280 us; 4.272, 4.296, 4.252 and 4.436 us at tt, ss, ff and ff_hot (clean-clone CI run of commit 89a8475), the last at band 0, gain 3. |
 | Closed loop on transistors reaches and holds lock (every corner) (`lock_corners`) | The loop bench locks at tt, ss and ff (clean-clone CI run of commit 89a8475: spur -59.93, -66.24 and -56.04 dBc, step error 2.385, 0.823 and 2.824 %) since the ring's reference gained its settling phase and slow gate filter (doc/failures ring-reference-settle-phase), and at ff_hot (-67.00 dBc, 2.163 %); at ss_cold the bench's pre-run has no operating point (node refm of the reference buffer, as in the reference step deck there), so the loop does not start; the pre-run needs the held start that the loop run itself uses (doc/failures loop-ss-cold-prerun-op). |
-| Closed-loop bandwidth at 4 GHz after trim (model) (`bandwidth`) | Misses at ss_cold, where, as at every corner, the model bench set the count targets from the corner's own tuning curve (110 below and 90 above vpivot at N = 16 there), while a chip writes one set for every corner: the worst seed gives 6.935 MHz at N = 16 and 7.354 MHz nominal, at band 12, gain 10, vc 0.2918 V, against 8 MHz (log of the model bench in the clean-clone CI run of commit 89a8475, before it stopped at its jitter step, and 7.262 MHz worst-seed in a hand run of the model bench on commit 78095d6, build/model-ss_cold), where the ring before its reference's settling phase gave 12.66 MHz worst-seed and 12.13 MHz nominal at vc 0.3007 V (clean-clone CI run of commit 06dcd83); both lock points lie within 9 mV of the ring table's knot at 0.299 V, where the model's linear interpolation steps the tuning slope at gain 10 from 0.801 to 1.122 GHz/V, and the ring moved by 0.2 % between the runs, so each figure follows one chord of the table rather than the ring's slope; a table with points close on either side of the lock point is next (doc/failures model-ss-cold-bandwidth-knot); N = 12 and 20 give 9.019 and 9.897 MHz worst-seed at ss_cold in the same log; 10.91, 9.402, 9.136 and 9.162 MHz at tt, ss, ff and ff_hot (clean-clone CI run of commit 89a8475). |
-| Phase margin at 4 GHz after trim (model) (`phase_margin`) | No figure at ss_cold in sign-off, since the model bench stopped there at its jitter step (pll:spec:jitter_n12); its log gives 74.36 deg worst-seed at N = 16; 70.32, 71.17, 70.95 and 71.26 deg at tt, ss, ff and ff_hot (clean-clone CI run of commit 89a8475). |
-| Lock from cold start with band search and gain trim (model and logic) (`lock_time`) | No figure at ss_cold in sign-off, since the model bench stopped there at its jitter step (pll:spec:jitter_n12), though its log gives the N = 16 lock at 4.288 us; 4.268, 4.296, 4.248 and 4.26 us at tt, ss, ff and ff_hot (clean-clone CI run of commit 89a8475). |
-| Lock from cold start at N = 20 with band search and gain trim (model and logic) (the project's own row) (`lock_time_n20`) | No figure at ss_cold in sign-off, since the model bench stopped there at its jitter step (pll:spec:jitter_n12), though its log gives the N = 20 lock at 4.284 us; 4.268, 4.304, 4.248 and 4.26 us at tt, ss, ff and ff_hot (clean-clone CI run of commit 89a8475). |
+| Closed-loop bandwidth at 4 GHz after trim (model) (`bandwidth`) | Misses at ss_cold, where, as at every corner, the model bench set the count targets from the corner's own tuning curve (110 below and 90 above vpivot at N = 16 there), while a chip writes one set for every corner: the worst seed gives 6.935 MHz at N = 16 and 7.354 MHz nominal, at band 12, gain 10, vc 0.2918 V, against 8 MHz (model bench in the clean-clone CI run of commit 96d5ad5, as in the log of the run of commit 89a8475, and 7.262 MHz worst-seed in a hand run of the model bench on commit 78095d6, build/model-ss_cold), where the ring before its reference's settling phase gave 12.66 MHz worst-seed and 12.13 MHz nominal at vc 0.3007 V (clean-clone CI run of commit 06dcd83); both lock points lie within 9 mV of the ring table's knot at 0.299 V, where the model's linear interpolation steps the tuning slope at gain 10 from 0.801 to 1.122 GHz/V, and the ring moved by 0.2 % between the runs, so each figure follows one chord of the table rather than the ring's slope; a table with points close on either side of the lock point is next (doc/failures model-ss-cold-bandwidth-knot); N = 12 and 20 give 9.019 and 11 MHz worst-seed at ss_cold in the run of commit 96d5ad5; 10.91, 9.402, 9.136 and 9.162 MHz at tt, ss, ff and ff_hot (clean-clone CI runs of commits 89a8475 and 96d5ad5). |
 | Reference spur in the locked loop run (transistors) (`ref_spur`) | No figure at ss_cold, where the loop bench does not start (pll:spec:lock_corners); -59.93, -66.24 and -56.04 dBc at tt, ss and ff (clean-clone CI run of commit 89a8475), -67.00 dBc at ff_hot, within -35 dBc. |
 | Model against transistors on the phase-step response (`model_agreement`) | No figure at ss_cold, where the loop bench does not start (pll:spec:lock_corners); step error 2.385, 0.823 and 2.824 % at tt, ss and ff (clean-clone CI run of commit 89a8475), 2.163 % at ff_hot, within 20 %. |
 | Largest spacing error between successive sampling phases against T/8 over the mismatch seeds, at 3 GHz (the project's own row) (`phase8_skew_3g`) | Over mismatch seeds 1 to 8 at tt (delvtrand sigma 30 mV/sqrt(nfin) on the interpolator and the ring core and gain units, each seed at its own lock point, seed 4 one band up since its ring cannot reach 3 GHz on the nominal band within the supply) the worst spacing error at 3 GHz is 14.23 ps against 1 ps, and the seeds' duty errors reach 4.896 %, where the nominal devices give 0.4960 ps and 0.1604 % (clean-clone CI run of commit 89a8475); the interpolator's self-biased buffers set each output's duty by their own threshold, so a threshold offset moves the edges apart (doc/failures phase8-buffer-offset); a fit of the duty errors of seeds 1 to 3 on each output buffer's own offsets leaves 0.18 of 2.07 % rms, most of it from the first stage's 2 and 3 fins; fins cut the error only as their square root (about 400 times the fins for a twentyfold cut), and a side run with every buffer's first stage at 8 times the fins (16 and 24) took seed 2 from 12.88 to 7.08 ps and its duty error from 4.85 to 2.54 % for 1060 rather than 349 uW at 3 GHz, so it was not kept; a faster mixed node with a larger swing, or a per-phase skew trim, is next. |
