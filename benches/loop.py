@@ -930,16 +930,17 @@ def main():
         folder = args.folder or ROOT / "build" / "loop" / f"{args.corner}-n{args.n}"
         session = Session(args.corner, folder, say=say)
         say(f"corner {session.corner}, run folder {session.folder}")
-        band, gain, vc, parameters = model_bench_codes(session, args)
         check_blocks(Path(session.netlist).read_text())
         cells = write_cells(session)
-        latch_delay = parameters.detector.latch_delay_s if parameters is not None else seconds(args.latch_delay)
         planned = planned_device_steps(session, cells, args)
         say(f"form: whole loop on transistors, {args.settle} cycles to the step and {args.after} after it, "
             f"{planned / 1e6:.1f} million device-steps planned, about {planned * DEVICE_STEP_S / 60:.0f} minutes")
 
-        # Settle the bias under its detector load
+        # Settle the bias under its detector load, which needs no code, ahead of the model bench's block
+        # runs, so that the model bench at this corner has run them by the time they are wanted here
         settled = settle_bias(session, cells, args.prerun)
+        band, gain, vc, parameters = model_bench_codes(session, args)
+        latch_delay = parameters.detector.latch_delay_s if parameters is not None else seconds(args.latch_delay)
 
         # Start the ring's reference from the pre-run, half a period ahead of a rise until the edges are placed
         _, held, free = ring_start(settled["ring"], TREF / 2)

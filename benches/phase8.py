@@ -341,6 +341,8 @@ def main():
     parser.add_argument("--folder", help="run folder for a hand run")
     parser.add_argument("--cases", default=",".join(case for case, _ in CASES), help="comma-separated cases")
     parser.add_argument("--seeds", type=int, default=len(SEEDS), help="mismatch seeds at tt, 0 for none")
+    parser.add_argument("--seeds-only", action="store_true",
+                        help="the mismatch seeds alone, each searched from the lock codes, without the nominal runs")
     args = parser.parse_args()
     began = clock.monotonic()
     try:
@@ -356,23 +358,33 @@ def main():
         if not cases:
             raise SimulationFailed(f"no known case in {args.cases!r}")
         seeds = SEEDS[:args.seeds]
+        if args.seeds_only and not seeds:
+            raise SimulationFailed("--seeds-only needs one or more seeds")
         nominal = {}
         for case, ratio in cases:
             point = codes[str(ratio)]
+            if args.seeds_only:
+                # The seeds' searches start from the codes, where the nominal search starts
+                nominal[case] = {"band": point["band"], "gain": point["gain"], "vc": point["vc"], "ratio": ratio}
+                continue
             note = "" if point.get("locked", True) else ", where the logic stopped without lock"
             say(f"{case}: N = {ratio}, band {point['band']}, gain {point['gain']}{note}, search from vc {point['vc']:.4f} V")
             nominal[case] = lock(session, netlist, case, ratio, point["band"], point["gain"], point["vc"])
             nominal[case].update(band=point["band"], gain=point["gain"], ratio=ratio)
-        for case, _ in cases:
+        for case, _ in [] if args.seeds_only else cases:
             report_case(case, nominal[case])
 
         # Spacing over mismatch seeds at tt
-        if corner != SEED_CORNER or not seeds:
+        if args.seeds_only and corner != SEED_CORNER:
+            raise SimulationFailed(f"the mismatch seeds run at {SEED_CORNER} only, not at {corner}")
+        if not seeds:
+            say("no mismatch seeds in this run")
+        elif corner != SEED_CORNER:
             say(f"mismatch seeds skipped at {corner}; they run at {SEED_CORNER} only")
         else:
             say(f"mismatch: delvtrand sigma {SIGMA_MV:g} mV/sqrt(nfin) on every device of the interpolator "
                 f"(each buffer its own draw) and of the ring core and gain units, seeds "
-                f"{', '.join(str(seed) for seed in seeds)}, at {', '.join(SEED_CASES)}; the ring's reference and "
+                f"{', '.join(str(seed) for seed in seeds)}, at {', '.join(case for case in SEED_CASES if case in nominal)}; the ring's reference and "
                 f"the bias are left nominal, since their offsets only move the ring's current, which vc takes out")
             text = Path(netlist).read_text()
             for case in (case for case in SEED_CASES if case in nominal):

@@ -202,3 +202,26 @@ def test_instances_apart_gives_each_instance_a_copy():
     assert text.count("Nn p q q q nmos_lvt") == 3
     with pytest.raises(SimulationFailed):
         phase8.instances_apart(netlist, "missing")
+
+
+def seeds_only(tmp_path, monkeypatch, corner, *words):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=0.7\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text("* no cells\n")
+    for name, value in {"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": cells, "SIGNOFF_DIR": tmp_path,
+                        "SIGNOFF_CORNER": corner, "WENMERE_RUN_CACHE": "off"}.items():
+        monkeypatch.setenv(name, str(value))
+    monkeypatch.setattr("sys.argv", ["phase8.py", "--seeds-only", *words])
+    monkeypatch.setattr(phase8, "lock", lambda *args, **kwargs: pytest.fail("no run is due"))
+    return phase8.main()
+
+
+def test_seeds_only_without_seeds_fails(tmp_path, monkeypatch, capsys):
+    assert seeds_only(tmp_path, monkeypatch, "tt", "--seeds", "0", "--cases", "f3") == 1
+    assert "needs one or more seeds" in capsys.readouterr().out
+
+
+def test_seeds_only_off_the_seed_corner_fails(tmp_path, monkeypatch, capsys):
+    assert seeds_only(tmp_path, monkeypatch, "ss", "--cases", "f5") == 1
+    assert "run at tt only, not at ss" in capsys.readouterr().out

@@ -34,6 +34,8 @@ SOURCES = {
     "logic": "RTL under Icarus",
     "flow": "routed logic",
     "phase8": "schematic",
+    "phase8_seeds_f3": "schematic",
+    "phase8_seeds_f5": "schematic",
 }
 # Rows whose source needs more words than their bench's
 ROW_SOURCES = {

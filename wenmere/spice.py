@@ -1,4 +1,5 @@
 """ngspice runs for command benches."""
+import contextlib
 import math
 import os
 import random
@@ -6,6 +7,8 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+
+from wenmere import run_cache
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -116,26 +119,45 @@ class Session:
         else:
             raise SimulationFailed(f"no .param vdd in {self.header}")
         self.runs = 0
+        self.cached = 0
 
     def includes(self, netlist=None):
         """The .include lines of a deck: the corner header, then the cells (or another netlist file)."""
         return [f".include {self.header}", f".include {netlist or self.netlist}"]
 
     def run(self, name, deck):
-        """Run one deck in the run folder and return its log, raising on any error in it."""
+        """Run one deck in the run folder and return its log, raising on any error in it.
+
+        Where the session has a run cache, a deck whose key was run before in this sign-off run takes
+        that run's log and outputs, and one that another bench is running waits for it.
+        """
         path = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
         path.write_text(deck)
-        for output in re.findall(r"(?m)^\s*(?:wrdata|write)\s+(\S+)", deck):
+        names = run_cache.outputs(deck)
+        for output in names:
             (self.folder / output).unlink(missing_ok=True)
-        with open(log, "w") as handle:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, env=self.environment,
-                                  stdout=handle, stderr=subprocess.STDOUT)
+        cache = run_cache.root_for(self.folder, self.environment)
+        digest = run_cache.key(deck, self.folder, self.environment) if cache else None
+        with run_cache.Entry(cache, digest) if digest else contextlib.nullcontext() as entry:
+            if entry is not None and entry.hit:
+                returncode, text, source = entry.load(self.folder)
+                log.write_text(text)
+                self.cached += 1
+                self.say(f"ngspice run {name}: the same deck and inputs ran in {source}, whose log and outputs "
+                         "are taken")
+            else:
+                with open(log, "w") as handle:
+                    done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, env=self.environment,
+                                          stdout=handle, stderr=subprocess.STDOUT)
+                returncode = done.returncode
+                text = log.read_text(errors="replace")
+                if entry is not None:
+                    entry.store(self.folder, names, returncode, text)
         self.runs += 1
-        text = log.read_text(errors="replace")
         problems = [match.group(0).strip() for match in LOG_ERRORS.finditer(text)]
-        if done.returncode != 0 or problems:
+        if returncode != 0 or problems:
             tail = "\n".join(text.splitlines()[-12:])
-            raise SimulationFailed(f"ngspice run {name} failed (exit {done.returncode}"
+            raise SimulationFailed(f"ngspice run {name} failed (exit {returncode}"
                                    f"{', ' + problems[0] if problems else ''}); see {log}\n{tail}")
         return text

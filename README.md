@@ -105,8 +105,8 @@ make loop     # the main job: the closed loop on transistors at tt, N = 16
 make test     # the unit tests
 ```
 
-`make loop` first runs the block measurements and the model with the logic around it to find the
-codes the logic picks, then simulates the whole loop on transistors from those codes, applies a
+`make loop` first settles the bias and the ring's reference on the reference clock, then runs the
+block measurements and the model with the logic around it to find the codes the logic picks, then simulates the whole loop on transistors from those codes, applies a
 100 ps step to the reference and compares the response with the model. It took about 66 minutes at tt in the clean-clone CI run of commit 89a8475, 1656 s of it in the transistor run, sharing 8 cores with the other benches. It prints its
 progress as it goes and ends with a line `verdict: LOCKED` or `verdict: NOT LOCKED`, and it exits
 non-zero when the loop does not lock. Its output goes to `build/loop/CORNER-nN`, so
@@ -162,13 +162,23 @@ reason and figures, in `signoff/pending`, which also lists what is not built yet
 
 At 0.7 V these devices are slower cold than hot, so ss_cold and ff_hot bound the ring's range.
 
+Within one sign-off run the benches share their ngspice runs. A run's key is the deck's text, with
+each included file replaced by its lines outside subcircuits and by the subcircuits that the deck's
+instances reach, along with ngspice's start-up file and binary. A bench whose deck has the key of an
+earlier run takes that run's log and output files, and its log says so. One that another bench is
+running waits for it. The cache lives in `build/signoff/pll/run_cache`, which sign-off empties at
+the start of each run. A fault planted in a copy shares it too, so only the decks that the fault
+changes run again. Hand runs (`make loop` and the others) use no cache unless
+`WENMERE_RUN_CACHE` names a folder.
+
 | Bench | Rows |
 |---|---|
 | ring | range_low, range_high, band_overlap, ring start-up |
 | dcc | duty |
 | model | bandwidth, phase margin, jitter, lock time, at N = 12, 16 and 20 |
 | loop | lock, reference spur, power, model against transistors |
-| phase8 | spacing and duty of the eight phases |
+| phase8 | spacing and duty of the eight phases, nominal devices |
+| phase8_seeds_f3, phase8_seeds_f5 | spacing of the eight phases over mismatch seeds at tt, at 3 and 5 GHz |
 | logic, flow | logic bench failures, reset unknowns, routing and timing of the logic |
 
 ## Pins and registers
