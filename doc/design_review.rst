@@ -506,20 +506,11 @@ An earlier version of the target started every ratio from N = 16's codes and did
 output have changed since commit fe0aaef, and the three ratios have not been run on transistors
 again; the CI run above covers N = 16 at every corner.
 
-The lock plot comes from ``tools/plot_lock.py`` on a hand run of the loop bench at ss on commit
-568986e (vc, the reference delay after the divider edge, and the normalised step responses of the
-transistors and the model). An earlier plot at tt, from the CI run of commit 98e9fa5, showed the ring
-whose current followed the bias.
-
-The tuning curves come from ``tools/plot_tuning.py`` on hand runs of the ring bench at the five
-corners on commit 6eb6824, at the lowest gain code the trim can choose there.
-
-The phase-noise plot ``phase_noise_ss.png`` comes from ``tools/plot_noise.py`` on a hand run of
-``python3 -m wenmere.noise`` at ss on the blocks of commit 98e9fa5, at that CI run's ss lock point
-(band 12, gain 8, vc 0.3861 V), before the ring took its own reference. Its black total takes the
-ring's nodes as independent (2.834 ps), the dashed ring keeps their correlation (3.909 ps). The plots
-by source at ss and ss_cold (``noise_ss.png``, ``noise_ss_cold.png``) come from hand runs of the model
-bench with the completed estimate on the earlier ring and bias.
+The lock plot comes from ``tools/plot_lock.py`` on the loop bench at tt in the clean-clone CI run of
+commit 89a8475 (schematic), and the tuning curves from ``tools/plot_tuning.py`` on the ring bench at
+the five corners in the same run. The phase-noise plots by source (``noise_ss.png``,
+``noise_ss_cold.png``) come from ``tools/plot_noise.py`` on the model bench at ss in the same run and
+at ss_cold in the clean-clone CI run of commit 96d5ad5.
 
 Crossings
 ~~~~~~~~~

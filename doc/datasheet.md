@@ -210,7 +210,7 @@ The table gives every row of the specification at every corner where it applies.
 each figure to its limit in the run that the table names.
 
 <!-- generated: results -->
-Made by `tools/datasheet.py` from the clean-clone CI run of commit 96d5ad5. The sign-off verdict of that run is OPEN.
+Made by `tools/datasheet.py` from the clean-clone CI run of commit ae7b4b9. The sign-off verdict of that run is OPEN.
 
 | Row | Limit | tt | ss | ff | ss_cold | ff_hot | Source | Run |
 |---|---|---|---|---|---|---|---|---|
@@ -241,10 +241,10 @@ Made by `tools/datasheet.py` from the clean-clone CI run of commit 96d5ad5. The 
 | Largest duty-cycle error of a sampling phase, at 3 GHz (the project's own row) (`phase8_duty_3g`) | at most 2 % | 0.160425 | 0.806473 | 0.425696 | 0.110543 | 0.852071 | schematic | phase8 bench, `spec/phase8/tt`, `spec/phase8/ss`, `spec/phase8/ff`, `spec/phase8/ss_cold`, `spec/phase8/ff_hot` |
 | Largest duty-cycle error of a sampling phase, at 4 GHz (the project's own row) (`phase8_duty_4g`) | at most 2 % | 0.101411 | 0.200035 | 0.430555 | 0.204248 | 0.785982 | schematic | phase8 bench, `spec/phase8/tt`, `spec/phase8/ss`, `spec/phase8/ff`, `spec/phase8/ss_cold`, `spec/phase8/ff_hot` |
 | Largest duty-cycle error of a sampling phase, at 5 GHz (the project's own row) (`phase8_duty_5g`) | at most 2 % | 0.0282713 | 0.998589 | 0.423732 | 0.479024 | 0.721905 | schematic | phase8 bench, `spec/phase8/tt`, `spec/phase8/ss`, `spec/phase8/ff`, `spec/phase8/ss_cold`, `spec/phase8/ff_hot` |
-| Largest spacing error between successive sampling phases against T/8 over the mismatch seeds, at 3 GHz (the project's own row) (`phase8_skew_3g`) | at most 1 ps | **14.2292** | n/a | n/a | n/a | n/a | schematic | phase8 bench, `spec/phase8/tt` |
-| Largest sigma over the mismatch seeds of one spacing step's error, at 3 GHz, so that three sigma stays inside the 1 ps spacing limit (the project's own row) (`phase8_skew_sigma_3g`) | at most 0.33 ps | **7.46752** | n/a | n/a | n/a | n/a | schematic | phase8 bench, `spec/phase8/tt` |
-| Largest spacing error between successive sampling phases against T/8 over the mismatch seeds, at 5 GHz (the project's own row) (`phase8_skew_5g`) | at most 1 ps | **10.6882** | n/a | n/a | n/a | n/a | schematic | phase8 bench, `spec/phase8/tt` |
-| Largest sigma over the mismatch seeds of one spacing step's error, at 5 GHz, so that three sigma stays inside the 1 ps spacing limit (the project's own row) (`phase8_skew_sigma_5g`) | at most 0.33 ps | **5.73489** | n/a | n/a | n/a | n/a | schematic | phase8 bench, `spec/phase8/tt` |
+| Largest spacing error between successive sampling phases against T/8 over the mismatch seeds, at 3 GHz (the project's own row) (`phase8_skew_3g`) | at most 1 ps | **14.2292** | n/a | n/a | n/a | n/a | schematic | phase8_seeds_f3 bench, `spec/phase8_seeds_f3/tt` |
+| Largest sigma over the mismatch seeds of one spacing step's error, at 3 GHz, so that three sigma stays inside the 1 ps spacing limit (the project's own row) (`phase8_skew_sigma_3g`) | at most 0.33 ps | **7.46752** | n/a | n/a | n/a | n/a | schematic | phase8_seeds_f3 bench, `spec/phase8_seeds_f3/tt` |
+| Largest spacing error between successive sampling phases against T/8 over the mismatch seeds, at 5 GHz (the project's own row) (`phase8_skew_5g`) | at most 1 ps | **10.6882** | n/a | n/a | n/a | n/a | schematic | phase8_seeds_f5 bench, `spec/phase8_seeds_f5/tt` |
+| Largest sigma over the mismatch seeds of one spacing step's error, at 5 GHz, so that three sigma stays inside the 1 ps spacing limit (the project's own row) (`phase8_skew_sigma_5g`) | at most 0.33 ps | **5.73489** | n/a | n/a | n/a | n/a | schematic | phase8_seeds_f5 bench, `spec/phase8_seeds_f5/tt` |
 | Closed-loop bandwidth at 4 GHz after trim at the nominal draw (model) (the project's own row) (`bandwidth_nominal`) | 8 to 12 MHz | 10.44 | n/a | n/a | n/a | n/a | model at the nominal draw, fed by schematic block runs, with the model bench's per-corner count targets | model_nominal bench, `spec/model_nominal/tt` |
 | Lock from cold start at N = 12 with band search and gain trim (model and logic) (the project's own row) (`lock_time_n12`) | at most 5 us | 4.272 | 4.296 | 4.252 | 4.28 | 4.436 | model, fed by schematic block runs, with the model bench's per-corner count targets | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
 | Lock from cold start at N = 20 with band search and gain trim (model and logic) (the project's own row) (`lock_time_n20`) | at most 5 us | 4.268 | 4.304 | 4.248 | 4.284 | 4.26 | model, fed by schematic block runs, with the model bench's per-corner count targets | model bench, `spec/model/tt`, `spec/model/ss`, `spec/model/ff`, `spec/model/ss_cold`, `spec/model/ff_hot` |
@@ -361,7 +361,7 @@ Made by `tools/datasheet.py` from the pending list of this tree (`signoff/pendin
 | Mssf ss hold | The filter deck, which now loads vc with the ring's own input at gain codes 0 and 15 and judges the worse of the two, misses its transfer settling at tt, ss and ss_cold: 2.7698 mV of the acquisition step is left at tt, 24.373 mV at ss and 17.263 mV at ss_cold, all at code 15, against 1 mV, while ff (0.2667 mV) and ff_hot (0.6667 mV) pass (pd_mssf deck, hand runs on commit 6905bb3); its hold passes at every corner (0.2393 mV a cycle at tt, 0.2827 at ss, 0.2067 at ff, 0.2257 at ss_cold, 0.2622 at ff_hot, against 0.3) with sram-threshold PMOS devices in the transfer gate and, from commit 6905bb3, in the preset switch (4 fins at 40 nm; the 2 lvt fins left 0.3006 mV at ff_hot, and 3 sram fins settled the presets more slowly at ss_cold and left the deck without an operating point at ff on commit 9f7413c); the tt miss is new with the ring's input, because the ring's weight-8 gain unit hangs 512 follower fins on one mux fin; muxes of one fin a weight in ring_gain cut it to 0.7294 mV (side run on commit 9f7413c), a change that belongs to the ring and needs sram-threshold mux PMOS devices, since with lvt ones the hold at ss rises to 0.5705 mV, and at ss the residual stays at 24.70 mV because the transfer gate itself limits there; transfer gates of 80 to 96 lvt and 104 to 112 sram fins settled at ss but put 0.45 to 3.0 mV a cycle on the hold, since no one dummy trim cancels their charge at ss and ff (earlier runs on the stand-in load, not rerun; doc/failures mssf-ss-hold, mssf-large-transfer-gate, mssf-ring-input); a boosted 40-fin NMOS beside the gate (commit 5fbe25f, since taken out) left 0.3097 mV at code 0 but 2.0564 mV at code 15 at ss, where the ring's weight-8 mux now sets the residual, and raised the hold at ss to 0.570624 mV a cycle, since no passive device cancels its switch charge from ss to ff (pd_mssf deck, build/mssf2/attempt1, doc/failures mssf-boosted-gate); the next step is the ring's muxes of one fin a weight (0.9962 mV at ss with the boosted NMOS in a side run) together with a boosted dummy; the ss-fast-rc crossing (8.25 mV on the stand-in load) and the loop's spur at ss (-83.08 dBc against -35) have not been rerun with the ring's input. |
 | Divider dynamic latches | The divide-by-3/4/5 input latches hold on charge for half an st1 period (at most 1 ns in the band); a fully static stage needs 76 devices. |
 | Divider nsel11 ff | The unused ratio code nsel = 11 stops counting at 9.8 GHz at ff in the divider deck (the three codes in use count there; the logic refuses 11). |
-| Crossings | The block decks ran at the crossings on commit 1e95c6d (doc/crossings.md, made by tools/crossings.py, which now runs three: ff-low-hot, ss-fast-rc and ff-slow-rc, since slow devices cold is the sign-off corner ss_cold); the ring misses the specification's range at ff-low-hot (f_low 3.302 GHz, overlap 14.3345 %) as at the corners ss_cold and ff_hot (pll:spec:range_low and the rows after it); the bias misses its reference check at all three (+6.00, +6.49 and -2.11 % on commit 1e95c6d) and its filter pole at ss-fast-rc, because the amplifier's tail follows the beta multiplier (doc/failures bias-crossing-reference, bias-crossing-fast-passives); the detector misses its saturation check at ss-fast-rc and the filter its transfer settling and hold there, as at the ss corner (bias_ss_ff, mssf_ss_hold). |
+| Crossings | The block decks ran at the crossings on commit 1e95c6d (doc/crossings.md, made by tools/crossings.py, which now runs three: ff-low-hot, ss-fast-rc and ff-slow-rc, since slow devices cold is the sign-off corner ss_cold); the ring of that commit missed the specification's range at ff-low-hot (f_low 3.302 GHz, overlap 14.3345 %), and the ring that now meets range and overlap at all five sign-off corners has not been run at the crossings; the bias misses its reference check at all three (+6.00, +6.49 and -2.11 % on commit 1e95c6d) and its filter pole at ss-fast-rc, because the amplifier's tail follows the beta multiplier (doc/failures bias-crossing-reference, bias-crossing-fast-passives); the detector misses its saturation check at ss-fast-rc and the filter its transfer settling and hold there, as at the ss corner (bias_ss_ff, mssf_ss_hold). |
 | Closed loop on transistors reaches and holds lock (every corner) (`lock_corners`) | The loop bench locks at tt, ss and ff (clean-clone CI run of commit 89a8475: spur -59.93, -66.24 and -56.04 dBc, step error 2.385, 0.823 and 2.824 %) since the ring's reference gained its settling phase and slow gate filter (doc/failures ring-reference-settle-phase), and at ff_hot (-67.00 dBc, 2.163 %); at ss_cold the bench's pre-run has no operating point (node refm of the reference buffer, as in the reference step deck there), so the loop does not start; the pre-run needs the held start that the loop run itself uses (doc/failures loop-ss-cold-prerun-op). |
 | Closed-loop bandwidth at 4 GHz after trim (model) (`bandwidth`) | Misses at ss_cold, where, as at every corner, the model bench set the count targets from the corner's own tuning curve (110 below and 90 above vpivot at N = 16 there), while a chip writes one set for every corner: the worst seed gives 6.935 MHz at N = 16 and 7.354 MHz nominal, at band 12, gain 10, vc 0.2918 V, against 8 MHz (model bench in the clean-clone CI run of commit 96d5ad5, as in the log of the run of commit 89a8475, and 7.262 MHz worst-seed in a hand run of the model bench on commit 78095d6, build/model-ss_cold), where the ring before its reference's settling phase gave 12.66 MHz worst-seed and 12.13 MHz nominal at vc 0.3007 V (clean-clone CI run of commit 06dcd83); both lock points lie within 9 mV of the ring table's knot at 0.299 V, where the model's linear interpolation steps the tuning slope at gain 10 from 0.801 to 1.122 GHz/V, and the ring moved by 0.2 % between the runs, so each figure follows one chord of the table rather than the ring's slope; a table with points close on either side of the lock point is next (doc/failures model-ss-cold-bandwidth-knot); N = 12 and 20 give 9.019 and 11 MHz worst-seed at ss_cold in the run of commit 96d5ad5; 10.91, 9.402, 9.136 and 9.162 MHz at tt, ss, ff and ff_hot (clean-clone CI runs of commits 89a8475 and 96d5ad5). |
 | Reference spur in the locked loop run (transistors) (`ref_spur`) | No figure at ss_cold, where the loop bench does not start (pll:spec:lock_corners); -59.93, -66.24 and -56.04 dBc at tt, ss and ff (clean-clone CI run of commit 89a8475), -67.00 dBc at ff_hot, within -35 dBc. |
