@@ -31,5 +31,5 @@ Fix:
 
 Result: in the clean-clone CI run of commit ae7b4b9, sign-off took 4360 s on 8 cores (spec stage
 3850 s, faults 510 s), with the same verdict (OPEN) and the same figures as the run of 96d5ad5.
-The loop benches took 29 to 32 of their runs from the cache, `model_nominal` all 29 (5.5 s), and the
+The loop benches at tt, ss, ff and ff_hot took 26 to 32 of their runs from the cache, `model_nominal` all 29 (5.5 s), and the
 planted detector fault 21 (508 s).
