@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from wenmere.measure import (WaveformError, average_power, crossings, cycles_per_reference,  # noqa: E402
                              read_wrdata, settled, settling_time, spur_dbc)
-from wenmere.blocks import logical_lines  # noqa: E402
+from wenmere.blocks import instance_target, subcircuits  # noqa: E402
 from wenmere.spice import Session, SimulationFailed  # noqa: E402
 
 BLOCKS = ("bias", "pd", "mssf", "nocgen", "ring", "divider", "outbuf")
@@ -214,38 +214,6 @@ def phase_state(time, nodes, rises, first_rise):
 
 
 # Read and edit netlists
-
-def subcircuits(text):
-    """Top-level .subckt definitions as {name: lines}, and the other logical lines."""
-    found, other, depth, name = {}, [], 0, None
-    for line in logical_lines(text):
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            depth += 1
-            if depth == 1:
-                name = words[1].lower()
-                found[name] = []
-                continue
-        elif keyword == ".ends":
-            depth -= 1
-            if depth == 0:
-                name = None
-                continue
-        if name is None:
-            other.append(line)
-        else:
-            found[name].append(line)
-    return found, other
-
-
-def instance_target(line):
-    words = line.split()[1:]
-    if "params:" in [word.lower() for word in words]:
-        words = words[:[word.lower() for word in words].index("params:")]
-    words = [word for word in words if "=" not in word]
-    return words[-1].lower()
-
 
 def count_devices(texts):
     """Transistors in the flattened deck, counted through every instance from the top."""

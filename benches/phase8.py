@@ -371,8 +371,9 @@ def main():
             say(f"{case}: N = {ratio}, band {point['band']}, gain {point['gain']}{note}, search from vc {point['vc']:.4f} V")
             nominal[case] = lock(session, netlist, case, ratio, point["band"], point["gain"], point["vc"])
             nominal[case].update(band=point["band"], gain=point["gain"], ratio=ratio)
-        for case, _ in [] if args.seeds_only else cases:
-            report_case(case, nominal[case])
+        if not args.seeds_only:
+            for case, _ in cases:
+                report_case(case, nominal[case])
 
         # Spacing over mismatch seeds at tt
         if args.seeds_only and corner != SEED_CORNER:

@@ -206,3 +206,22 @@ def test_settled_mean_refuses_a_move_either_way():
 def test_settled_mean_refuses_a_garbled_window(last, before):
     with pytest.raises(MeasurementError):
         settled_mean(last, before, 0.002)
+
+
+def test_instance_target_stops_at_parameters():
+    from wenmere.blocks import instance_target
+    assert instance_target("x1 a b sub w=1 l=2") == "sub"
+    assert instance_target("x1 a b sub w = 1") == "sub"
+    assert instance_target("x1 a b sub params: w=1") == "sub"
+    assert instance_target("Xtop a b Top") == "top"
+    with pytest.raises(MeasurementError):
+        instance_target("xlonely")
+
+
+def test_subcircuits_keeps_nested_definitions_inside_the_outer_one():
+    from wenmere.blocks import subcircuits
+    found, other = subcircuits(".param a=1\n.subckt outer x\n.subckt inner y\nR1 y 0 1k\n.ends inner\n"
+                               "x1 x inner\n.ends outer\nxtop n outer\n")
+    assert list(found) == ["outer"]
+    assert found["outer"][0].lower().startswith(".subckt inner")
+    assert other == [".param a=1", "xtop n outer"]

@@ -67,11 +67,9 @@ def test_key_is_none_for_a_missing_include(tmp_path):
     assert run_cache.key(deck, tmp_path, {"PATH": "/usr/bin:/bin"}) is None
 
 
-def test_instance_master_stops_at_parameters():
-    assert run_cache.instance_master("x1 a b sub w=1 l=2") == "sub"
-    assert run_cache.instance_master("x1 a b sub w = 1") == "sub"
-    assert run_cache.instance_master("Xtop a b Top") == "top"
-    assert run_cache.instance_master("R1 a b 1k") is None
+def test_key_is_none_for_an_instance_of_no_known_subcircuit(tmp_path):
+    assert digest(tmp_path, CELLS, DECK.replace("xdut a y 0 divider", "xdut a y 0 nosuchcell")) is None
+    assert digest(tmp_path, CELLS, DECK.replace("xdut a y 0 divider", "xdut")) is None
 
 
 def test_root_for_a_sign_off_run_and_its_faults(tmp_path):
@@ -110,17 +108,18 @@ def test_second_bench_takes_the_first_ones_log_and_outputs(tmp_path, monkeypatch
     assert (second.folder / "out.dat").read_text() == (first.folder / "out.dat").read_text()
     value = float((second.folder / "out.dat").read_text().split()[-1])
     assert value == pytest.approx(0.5, abs=1e-6)
-    assert (first.cached, second.cached, second.runs) == (0, 1, 1)
-    assert str(first.folder) in said[0]
+    assert second.runs == 1
+    assert said == [f"ngspice run divider: the same deck and inputs ran in {first.folder}, whose log and outputs "
+                    "are taken"]
 
 
 def test_a_failed_run_fails_again_from_the_cache(tmp_path, monkeypatch):
-    broken = "Broken\n{includes}\nxdut a y 0 nosuchcell\n.control\nop\n.endc\n.end\n"
+    broken = "Broken\n{includes}\nvin a 0 1\nxdut a y 0 divider\nrload y 0 {{nosuchparam}}\n.control\nop\n.endc\n.end\n"
     for name in ("one", "two"):
-        ran, _ = session(tmp_path, monkeypatch, name)
+        ran, said = session(tmp_path, monkeypatch, name)
         with pytest.raises(SimulationFailed):
             ran.run("broken", broken.format(includes="\n".join(ran.includes())))
-    assert ran.cached == 1
+    assert len(said) == 1 and "the same deck and inputs ran in" in said[0]
 
 
 def test_an_entry_that_lost_an_output_fails(tmp_path, monkeypatch):

@@ -282,6 +282,43 @@ def subcircuit(text, name):
     raise MeasurementError(f"no subcircuit {name} in the netlist")
 
 
+def subcircuits(text):
+    """Top-level .subckt definitions as {name: lines}, and the other logical lines."""
+    found, other, depth, name = {}, [], 0, None
+    for line in logical_lines(text):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            depth += 1
+            if depth == 1:
+                name = words[1].lower()
+                found[name] = []
+                continue
+        elif keyword == ".ends":
+            depth -= 1
+            if depth == 0:
+                name = None
+                continue
+        if name is None:
+            other.append(line)
+        else:
+            found[name].append(line)
+    return found, other
+
+
+def instance_target(line):
+    """The subcircuit an X line places: its last word before any parameter."""
+    words = line.split()[1:]
+    names = []
+    for index, word in enumerate(words):
+        if word.lower() == "params:" or "=" in word or (index + 1 < len(words) and words[index + 1].startswith("=")):
+            break
+        names.append(word)
+    if not names:
+        raise MeasurementError(f"no subcircuit on the instance line {line.strip()!r}")
+    return names[-1].lower()
+
+
 def internal_nodes(text, name):
     """Nets inside a subcircuit that are not its ports, in order of first use."""
     ports, body = subcircuit(text, name)

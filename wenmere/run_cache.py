@@ -1,5 +1,4 @@
 """ngspice run cache."""
-import contextlib
 import fcntl
 import hashlib
 import json
@@ -9,18 +8,13 @@ import shutil
 import tempfile
 from pathlib import Path
 
+from wenmere.blocks import MeasurementError, instance_target, logical_lines, subcircuits
+
 # Bump when the key's make-up or the stored entry changes
-VERSION = 1
+VERSION = 2
 
 INCLUDE = re.compile(r"""(?i)^\s*\.(?:include|inc|lib)\s+["']?([^"'\s]+)["']?""")
 OUTPUT = re.compile(r"(?m)^\s*(?:wrdata|write)\s+(\S+)")
-SUBCKT = re.compile(r"(?i)^\s*\.subckt\s+(\S+)")
-ENDS = re.compile(r"(?i)^\s*\.ends\b")
-# ngspice ends an element line at a '$' that follows white space
-INLINE_COMMENT = re.compile(r"\s\$.*$")
-
-# File digests of this process, by path, size and modification time
-_DIGESTS = {}
 
 
 class CacheError(RuntimeError):
@@ -46,80 +40,29 @@ def root_for(folder, environment=None):
     return None
 
 
-def logical_lines(text):
-    """Lines with continuations joined and blank and comment lines dropped, as ngspice reads a netlist."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+") and lines:
-            lines[-1] += " " + line.lstrip()[1:].strip()
+def _included(path, folder, seen, top, definitions):
+    """Add a file's lines outside subcircuits to top and its subcircuits to definitions, following its includes.
+
+    Returns False where the key cannot follow the file: it is missing (ngspice would look along its
+    source path), a subcircuit is defined twice or holds an include.
+    """
+    path = Path(path) if Path(path).is_absolute() else folder / path
+    if not path.is_file():
+        return False
+    resolved = path.resolve()
+    if resolved in seen:
+        return True
+    found, other = subcircuits(path.read_text(errors="replace"))
+    if found.keys() & definitions.keys() or any(INCLUDE.match(line) for lines in found.values() for line in lines):
+        return False
+    definitions.update(found)
+    for line in other:
+        if (match := INCLUDE.match(line)):
+            if not _included(match[1], resolved.parent, seen | {resolved}, top, definitions):
+                return False
         else:
-            lines.append(line)
-    return lines
-
-
-def instance_master(line):
-    """The subcircuit an X line places: the last word before its parameters."""
-    words = line.split()
-    if not words or not words[0].lower().startswith("x"):
-        return None
-    names = []
-    for index, word in enumerate(words[1:], 1):
-        if "=" in word or (index + 1 < len(words) and words[index + 1].startswith("=")):
-            break
-        names.append(word)
-    return names[-1].lower() if names else None
-
-
-class _Netlist:
-    """Every included file's lines outside subcircuits, in order, and its subcircuits by name."""
-
-    def __init__(self):
-        self.top, self.subckts, self.open = [], {}, True
-
-    def add(self, path, seen, folder):
-        path = Path(path)
-        if not path.is_absolute():
-            path = folder / path
-        if not path.is_file():
-            # ngspice would look along its sourcepath, which the key does not follow
-            self.open = False
-            return
-        resolved = path.resolve()
-        if resolved in seen:
-            return
-        seen = seen | {resolved}
-        current = None
-        for line in logical_lines(path.read_text(errors="replace")):
-            if (match := INCLUDE.match(line)):
-                if current is not None:
-                    self.open = False
-                    return
-                self.add(match[1], seen, resolved.parent)
-                continue
-            if (match := SUBCKT.match(line)):
-                if current is not None:
-                    # A subcircuit inside another one: keep the key whole rather than follow it
-                    self.open = False
-                    return
-                current = match[1].lower()
-                if current in self.subckts:
-                    self.open = False
-                    return
-                self.subckts[current] = [line]
-                continue
-            if current is not None:
-                if not line.lstrip().startswith("."):
-                    line = INLINE_COMMENT.sub("", line)
-                self.subckts[current].append(line)
-                if ENDS.match(line):
-                    current = None
-                continue
-            self.top.append(line if line.lstrip().startswith(".") else INLINE_COMMENT.sub("", line))
-        if current is not None:
-            self.open = False
+            top.append(line)
+    return True
 
 
 def _spiceinit(environment, folder):
@@ -133,34 +76,42 @@ def _spiceinit(environment, folder):
 
 
 def key(deck, folder, environment, ngspice="ngspice"):
-    """The digest of all that a deck's run reads, or None where the deck reaches a file the key cannot follow.
+    """The digest of all that a deck's run reads, or None where the deck reaches what the key cannot follow.
 
     That is the deck's own text with its include lines taken out, the included files' lines outside
     subcircuits, the subcircuits that the deck's instances reach, the start-up files and the ngspice
-    binary. Comments and subcircuits that nothing places do not change a run, so they stay out.
+    binary. Comments and subcircuits that nothing places do not change a run, so they stay out. An
+    instance of a subcircuit that neither the deck nor its includes define leaves the deck uncached.
     """
     folder = Path(folder)
-    netlist, body = _Netlist(), []
+    top, definitions, body = [], {}, []
     for line in deck.splitlines():
         if (match := INCLUDE.match(line)):
-            netlist.add(match[1], frozenset(), folder)
+            if not _included(match[1], folder, frozenset(), top, definitions):
+                return None
             body.append(".include")
         else:
             body.append(line)
-    if not netlist.open:
+    # The first line is the title
+    netlist = "\n".join(body[1:])
+    own, _ = subcircuits(netlist)
+    if own.keys() & definitions.keys():
         return None
 
     # Follow the instances from the deck through the included subcircuits
-    wanted, reached = [], set()
-    for line in logical_lines("\n".join(body)):
-        if (master := instance_master(line)):
-            wanted.append(master)
-    while wanted:
-        name = wanted.pop()
-        if name in reached or name not in netlist.subckts:
-            continue
-        reached.add(name)
-        wanted += [master for line in netlist.subckts[name] if (master := instance_master(line))]
+    try:
+        wanted = [instance_target(line) for line in logical_lines(netlist) if line.lstrip()[0] in "xX"]
+        reached = set()
+        while wanted:
+            name = wanted.pop()
+            if name in reached or name in own:
+                continue
+            if name not in definitions:
+                return None
+            reached.add(name)
+            wanted += [instance_target(line) for line in definitions[name] if line.lstrip()[0] in "xX"]
+    except MeasurementError:
+        return None
 
     binary = shutil.which(ngspice, path=environment.get("PATH"))
     if not binary:
@@ -168,7 +119,7 @@ def key(deck, folder, environment, ngspice="ngspice"):
     stat = Path(binary).stat()
     digest = hashlib.sha256()
     for part in [f"wenmere run cache {VERSION}", f"{binary} {stat.st_size} {stat.st_mtime_ns}", *_spiceinit(environment, folder),
-                 "\n".join(body), "\n".join(netlist.top)] + ["\n".join(netlist.subckts[name]) for name in sorted(reached)]:
+                 "\n".join(body), "\n".join(top)] + ["\n".join(definitions[name]) for name in sorted(reached)]:
         digest.update(part.encode())
         digest.update(b"\0")
     return digest.hexdigest()
@@ -227,6 +178,4 @@ class Entry:
         (staging / "log").write_text(log)
         (staging / "entry.json").write_text(json.dumps({"returncode": returncode, "outputs": kept,
                                                         "source": str(folder)}))
-        with contextlib.suppress(FileNotFoundError):
-            shutil.rmtree(self.folder)
         staging.rename(self.folder)

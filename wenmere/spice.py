@@ -119,7 +119,6 @@ class Session:
         else:
             raise SimulationFailed(f"no .param vdd in {self.header}")
         self.runs = 0
-        self.cached = 0
 
     def includes(self, netlist=None):
         """The .include lines of a deck: the corner header, then the cells (or another netlist file)."""
@@ -143,7 +142,6 @@ class Session:
             if entry is not None and entry.hit:
                 returncode, text, source = entry.load(self.folder)
                 log.write_text(text)
-                self.cached += 1
                 self.say(f"ngspice run {name}: the same deck and inputs ran in {source}, whose log and outputs "
                          "are taken")
             else:
